@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+from plux import channel_check, spice
+
+TRACE = ROOT / "bench" / "channel" / "trace.sp"
+IMAGE = ROOT / "doc" / "img" / "channel_loss.png"
+
+
+def deck(header):
+    return f"""channel transfer to 32 GHz
+.include {header}
+.include {TRACE}
+
+* VICTIM DRIVEN
+Vv sv 0 dc 0 ac 1
+Rsv sv vn 50
+Ran an 0 50
+Rbn bn 0 50
+Xv an vn bn af vf bf 0 trace3
+Raf af 0 50
+Rvf vf 0 50
+Rbf bf 0 50
+
+* NEIGHBOUR A DRIVEN
+Va sa 0 dc 0 ac 1
+Rsa sa xan 50
+Rxvn xvn 0 50
+Rxbn xbn 0 50
+Xa xan xvn xbn xaf xvf xbf 0 trace3
+Rxaf xaf 0 50
+Rxvf xvf 0 50
+Rxbf xbf 0 50
+
+* CLOCK LINE
+Vc sc 0 dc 0 ac 1
+Rsc sc cn 50
+Xc cn cf 0 trace1
+Rcf cf 0 50
+
+.ac lin 320 0.1e9 32e9
+
+.control
+run
+wrdata victim.txt 2*v(vf)
+wrdata fext.txt 2*v(xvf)
+wrdata clock.txt 2*v(cf)
+.endc
+.end
+"""
+
+
+def main():
+    folder = ROOT / "build" / "channel" / "plot"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(deck(spice.header(folder)), folder, "channel_plot")
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name, label in (("victim", "victim"), ("clock", "clock line"), ("fext", "FEXT, A to victim far end")):
+        freq, s21 = channel_check.load_s21(folder / f"{name}.txt")
+        axes.plot(freq / 1e9, 20 * np.log10(np.abs(s21)), label=label)
+    axes.axvline(8, color="grey", linestyle="--", linewidth=0.8)
+    axes.text(8.3, -39, "8 GHz", color="grey")
+    axes.set_xlim(0, 32)
+    axes.set_ylim(-40, 0)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("|S21| (dB), 50 ohm ports")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    IMAGE.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(IMAGE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane  # noqa: E402
+from plux import spice, wave  # noqa: E402
+
+UI = lane.UI
+IMAGE = Path(__file__).resolve().parents[1] / "doc" / "img" / "lane_eyes.png"
+
+
+def folded(folder, figures):
+    """Summing-node differential over the compared window, folded over 2 UI with the samples at 0.5 and 1.5 UI."""
+    data = wave.read(Path(folder) / "lane.dat", ["v(sump)", "v(sumn)"])
+    time, diff = data["time"], data["v(sump)"] - data["v(sumn)"]
+    instants = figures["instants"]
+    grid = np.arange(instants[0] - UI / 2, instants[-1] + UI / 2, 0.5e-12)
+    values = np.interp(grid, time, diff)
+    phase = ((grid - instants[0] + UI / 2) % (2 * UI)) / UI
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    samples = np.interp(instants, time, diff)
+    sample_phase = ((instants - instants[0] + UI / 2) % (2 * UI)) / UI
+    return np.split(phase, breaks), np.split(1e3 * values, breaks), sample_phase, 1e3 * samples
+
+
+def main():
+    folder = spice.run_folder()
+    runs = {}
+    try:
+        for name, taps_on in (("taps off", False), ("taps on", True)):
+            run_folder = folder / name.replace(" ", "_")
+            run_folder.mkdir(parents=True, exist_ok=True)
+            figures, _ = lane.run(run_folder, taps_on=taps_on)
+            runs[name] = (figures, folded(run_folder, figures))
+    except Exception as error:  # any failed run leaves the old image in place
+        print(f"plot_eyes: {error}", file=sys.stderr)
+        return 1
+
+    corner = spice.corner_params()["corner"]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, (name, (figures, (phases, values, sample_phase, samples))) in zip(axes, runs.items()):
+        for phase, value in zip(phases, values):
+            axis.plot(phase, value, color="tab:blue", linewidth=0.4, alpha=0.5)
+        axis.plot(sample_phase, samples, "k.", markersize=2)
+        axis.set_title(f"{name}: eye {figures['eye_height_mv']:.0f} mV, {figures['prbs_errors']} errors", fontsize=9)
+        axis.set_xlabel("time (UI)")
+        axis.set_xlim(0, 2)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("summing node (mV, differential)")
+    figure.suptitle(f"Plux lane at {corner}, schematic, {lane.COMPARED} bits compared, PRBS-7 with both neighbours "
+                    "switching", fontsize=9)
+    figure.tight_layout()
+    IMAGE.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(IMAGE, dpi=80)
+    print(f"{IMAGE}: {IMAGE.stat().st_size} bytes", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+"""ngspice runs for the Plux benches: header, cell netlist, batch run and log checks."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ROOT / "cells"
+
+# CORNERS
+# Hand runs use the same corners as signoff/plux.limits.toml.
+CORNERS = {
+    "tt": ("tt", 0.70, 25, 1.0, 1.0, 1.0),
+    "ss_hot": ("ss", 0.665, 105, 1.2, 1.2, 1.0),
+    "ss_cold": ("ss", 0.665, 0, 1.2, 1.2, 1.0),
+    "ff_cold": ("ff", 0.735, 0, 0.8, 0.8, 1.0),
+}
+
+ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname|"
+    r"unknown subckt|Could not find include file",
+    re.M,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_folder():
+    """The folder a bench works in: $SIGNOFF_DIR under signoff, else build/hand/<bench>."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "hand"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner_params():
+    """Supply and scale parameters of the corner in force, as floats."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]),
+            "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]),
+            "wire_scale": float(os.environ["SIGNOFF_WIRE_SCALE"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        }
+    name = os.environ.get("PLUX_CORNER", "tt")
+    _, vdd, temp, res, cap, wire = CORNERS[name]
+    return {"vdd": vdd, "temp": temp, "res_scale": res, "cap_scale": cap, "wire_scale": wire, "corner": name}
+
+
+def header(folder):
+    """Path of the corner header: signoff's own, or one written for a hand run (PLUX_CORNER, default tt)."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"])
+    name = os.environ.get("PLUX_CORNER", "tt")
+    process, vdd, temp, res, cap, wire = CORNERS[name]
+    pdk = os.environ["PDK_ROOT"]
+    path = folder / "header.spice"
+    path.write_text(
+        f"* {name}, hand run\n"
+        f".include {pdk}/asap7/models/ngspice/7nm_{process.upper()}.pm\n"
+        f".option seed=1\n.temp {temp}\n.param vdd={vdd}\n"
+        f".param res_scale={res}\n.param cap_scale={cap}\n.param wire_scale={wire}\n"
+    )
+    return path
+
+
+def netlist(folder, cells):
+    """Path of the leaf-cell netlist: signoff's own, or the listed cells/*.sp for a hand run."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    path = folder / "cells.spice"
+    path.write_text("".join((CELLS / f"{cell}.sp").read_text() + "\n" for cell in cells))
+    return path
+
+
+def environment():
+    """ngspice's start-up file: signoff's where it set one, else one that loads the kit's BSIM-CMG."""
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        folder = ROOT / "build" / "spiceinit"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
+        )
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run(deck_text, folder, name, expect=()):
+    """Run one deck in batch mode and return its log. Errors, an aborted run or a missing measure raise."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(), capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [m.group(0).strip() for m in ERROR.finditer(text)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{deck}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    values = measures(text)
+    missing = [key for key in expect if key not in values]
+    if missing:
+        raise SimulationError(f"{deck}: no value for {', '.join(missing)}; see {log}")
+    return text
+
+
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
+FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", re.M | re.I)
+
+
+def measures(text):
+    """Every 'name = number' of a log; a measure that ngspice reports as failed is left out."""
+    failed = {name.lower() for name in FAILED.findall(text)}
+    return {name.lower(): float(value) for name, value in MEASURE.findall(text) if name.lower() not in failed}

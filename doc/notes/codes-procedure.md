@@ -1,0 +1,44 @@
+# Codes for the first lane
+
+The transistor lane needs six tap codes, four slicer trims, two error levels and the clock-delay code. In the
+finished slice the logic and the link model find these codes (CAL, the eye scan, ADAPT and the rescan). Until that
+work lands, `bench/lane_codes.py` finds them at tt from transistor runs by the steps below and writes
+`bench/codes_tt.param`, which the lane deck includes. `make codes` runs it.
+
+## Tap codes
+
+We fit the taps to the transistor pulse responses at the summing node.
+
+- Four lane decks are run with the victim quiet (all words zero) and a lone one on each neighbour, neighbour A in
+  word 2 and neighbour B in word 6, so the two responses never overlap.
+- The first run has every tap at zero and gives each neighbour's crosstalk x(t) at the summing node
+  (differential, sump minus sumn).
+- The next three runs set one tap of each line to code +16 (taps 0 and 3, then 1 and 4, then 2 and 5). The change
+  from the first run, divided by 16, is that tap's response per code q(t).
+- Over a window from 0.3 ns before to 1.5 ns after each lone bit leaves its pad, on a 1 ps grid and with the level
+  just before the bit removed, we solve the least-squares problem min |x + Q c|^2 for the three codes c of that
+  neighbour. The result is rounded and clipped to -31..31.
+
+The fit minimises the residual over the whole window rather than at the data samples, because the specification
+holds the peak crosstalk, which sits at the neighbours' edges.
+
+## Clock-delay code
+
+- A small deck runs all 64 codes of clk_delay side by side, each copy driving an rx_clkbuf, and gives the delay
+  of each code relative to code 0.
+- One lane deck with PRBS on all three lines, the fitted taps and clock code 0 gives the summing node and the
+  slicer clock edges.
+- The eye height (lowest sample of a sent one minus highest sample of a sent zero over the 127 compared bits) is
+  computed for every code by moving the sampling instants by that code's relative delay.
+- The chosen code is the middle of the run of codes whose eye is at least half of the best one.
+
+## Trims and levels
+
+- The trims are zero, since the lane has no mismatch.
+- Both error levels are set to half of the distance between the mean sampled one and the mean sampled zero at
+  the chosen clock code, with the level_dac step taken as its nominal 2.5 mV. The lane does not compare the error
+  bits, so the levels only need to be sensible.
+
+## Limits
+
+The codes hold at tt only. Other corners and the seeded mismatch runs need the logic and the link model.

@@ -1,0 +1,43 @@
+# dl_stage output common mode at ss hot
+
+The output common mode of dl_stage falls below the 0.45 to 0.50 V window at ss hot. This is missed, and the
+stage is kept on a pure constant-gm bias because its gain then holds at every corner.
+
+## Cause
+
+The constant-gm reference runs its devices in weak to moderate inversion, where gm/I falls as temperature rises.
+Holding gm against the load resistors therefore makes the bias current, and with it the drop across every load,
+close to proportional to absolute temperature. The drop is 0.183 V at ss cold and 0.249 V at ss hot, a ratio
+of 1.36, while the window allows at most 1.30 (0.165 V to 0.215 V of drop at 0.665 V). Ideal resistors have
+no temperature coefficient to absorb it.
+
+## Figures
+
+Schematic, `python3 bench/delay_stage.py` with PLUX_CORNER set, output common mode of stage a1 from the
+operating point in the run's log.
+
+| corner | output CM (V) | small-signal gain | stage current (mA) |
+|---|---|---|---|
+| tt | 0.482 | 1.003 | 1.03 |
+| ss_hot | 0.416 | 1.015 | 0.98 |
+| ss_cold | 0.482 | 0.961 | 0.72 |
+| ff_cold | 0.512 | 1.044 | 1.31 |
+
+The stage currents come from hand runs of a single stage with its own supply source.
+
+## Alternatives tried
+
+Both were run at tt, ss_hot and ss_cold on the schematic in hand runs, and neither was kept.
+
+- Half the tail current from a resistor-fed diode, half from the constant-gm core. The CM at ss hot rose
+  to 0.444 V (still out) and the gain there fell to 0.886.
+- Pull-down resistors of 6.2 kOhm on the outputs with the transimpedance stage at half current. The CM came
+  to 0.453 V at ss hot and 0.493 V at ss cold, but the gain at ss hot fell about 10% below tt and the two-stage
+  compression at +-75 mV reached 1 dB.
+
+## Consequence
+
+The next stage and the tap inputs see the lower common mode only where the NMOS threshold is also lowest
+(0.181 V at ss hot), so the tail nodes keep about 0.14 V at ss hot against 0.21 V at ss cold. A fix that keeps
+both the window and the gain needs a common-mode path that does not touch the differential load, such as
+PMOS bleed sources with their own temperature-tracking reference.

@@ -1,0 +1,54 @@
+# rx_input linearity at the top of the line swing
+
+The first cut of rx_input missed the gain match between the settled line levels by a factor of five. The
+line device left saturation when the tap rose to VDD and above, and the tail on the line side lost output
+resistance when the tap fell to its low level. We changed devices and bias to fix it. The match is now met
+at tt and ss_cold, and missed by a small margin at ss_hot.
+
+## Cause
+
+The tap swings from 0.69 VDD to 1.06 VDD once both crosstalk peaks are added, and the line device's source
+follows it over about 0.18 V. Two limits close in from either side of that swing.
+
+- At the top, the output common mode must stay inside 0.45 to 0.50 V at ss, so the gate rises 0.24 V or more
+  above the drain. An slvt device (Vth near 0.22 V) is then in triode.
+- At the bottom, the tail drain drops to about 0.1 V. A 20 nm tail's output conductance there is three to four
+  times its value at mid level, and because only the line side's source moves, that extra current appears as
+  differential gain on the low level alone.
+
+The first cut had slvt devices throughout, a resistor-fed bias mirror and a 24-fin pair.
+
+## Figures
+
+Every figure below comes from the schematic, in hand runs of `python3 bench/rx_input.py` with PLUX_CORNER set.
+The first two rows were run with the earlier stand-in load (two 8-fin pairs per output), and the rows marked
+as built with dl_stage and tap_cell as the load.
+
+| design | corner | gain low / high | mismatch (%) | output CM (V) |
+|---|---|---|---|---|
+| first cut, slvt, resistor-fed bias | tt | 0.594 / 0.333 | 56.4 | 0.479 |
+| rvt pair and tails, resistor-fed bias | tt | 0.755 / 0.666 | 12.5 | 0.502 |
+| as built, Vgs-referenced bias | tt | 0.640 / 0.603 | 6.0 | 0.524 |
+| as built | ss_cold | 0.661 / 0.618 | 6.7 | 0.492 |
+| as built | ss_hot | 0.615 / 0.555 | 10.3 | 0.497 |
+| as built | ff_cold | 0.649 / 0.617 | 5.2 | 0.551 |
+
+## Fix
+
+- The pair moved to rvt (128 fins), so Vgd at the top of the swing stays below a Vth near 0.33 V.
+- The tails moved to rvt at 256 fins each and about 0.65 uA per fin. This keeps them saturated at the low level.
+- The bias current became Vgs(slvt)/R from a self-biased loop with a PMOS mirror. The load drop then follows
+  Vth instead of VDD, which holds the common mode near 0.49 V at ss and lets it rise to 0.52 V at tt, where the
+  top of the swing is highest above the drain.
+- The total current fell to 0.35 mA at tt, below the 0.5 mA that was planned. A lower overdrive widens the
+  window between the two limits. Higher current made the match worse in every sweep we ran.
+
+## Still missed
+
+- The gain mismatch at ss_hot is 10.3% against 10%. The rvt threshold is 35 mV lower there than at ss_cold
+  while the common mode cannot go above 0.50 V. The best tail and pair sizes we tried gave 10.2%.
+- The bench prints compression as the large-signal gain out to each crosstalk peak against the small-signal
+  gain at mid level. By that measure the worst figure is 0.53 dB (ss_hot, high side). The incremental gain at
+  the peak above the high level is lower by 1.46 dB at tt, 2.05 dB at ss_hot and 1.77 dB at ff_cold. The
+  bench prints these figures as rx_incremental_compression_high_db. If the row is meant for the incremental
+  gain, it is missed at those three corners.
