@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import sys
 
 from plux import spice
@@ -74,9 +75,24 @@ def output_common(log):
         words = line.split()
         if len(words) == 3 and words[0] in ("v(xc.a1p)", "v(xc.a1n)") and words[1] == "=":
             values[words[0]] = float(words[2])
-    if len(values) != 2:
+    if len(values) != 2 or not all(math.isfinite(v) for v in values.values()):
         raise spice.SimulationError("no operating point of stage a1 in the log")
     return (values["v(xc.a1p)"] + values["v(xc.a1n)"]) / 2
+
+
+def stage_figures(values):
+    """Delay (mean of the rising and falling 50% crossings) and gain of every stage, in STAGES order."""
+    delays, gains = [], []
+    for stage in STAGES:
+        rise, fall, gain = values[f"rise_{stage}"], values[f"fall_{stage}"], values[f"gain_{stage}"]
+        if not all(math.isfinite(v) for v in (rise, fall, gain)):
+            raise ValueError(f"stage {stage} has a measure that is not a number")
+        # A crossing before its trigger means the measure caught the wrong edge.
+        if rise <= 0 or fall <= 0:
+            raise ValueError(f"stage {stage} has a delay at or below zero")
+        delays.append((rise + fall) / 2)
+        gains.append(gain)
+    return delays, gains
 
 
 def main():
@@ -89,13 +105,12 @@ def main():
         log = spice.run(deck(folder, common), folder, f"delay_stage_{attempt}", expect=expect)
         common = output_common(log)
     log = spice.run(deck(folder, common), folder, "delay_stage", expect=expect)
-    values = spice.measures(log)
+    delays, gains = stage_figures(spice.measures(log))
 
-    for stage in STAGES:
-        delay = (values[f"rise_{stage}"] + values[f"fall_{stage}"]) / 2
+    for delay in delays:
         print(f"stage_delay_ps = {delay * 1e12:.2f}")
-    for stage in STAGES:
-        print(f"stage_gain = {values[f'gain_{stage}']:.4f}")
+    for gain in gains:
+        print(f"stage_gain = {gain:.4f}")
 
 
 if __name__ == "__main__":

@@ -13,9 +13,9 @@ COMPARED = lane_deck.COMPARED
 
 # Leaf cells of the lane, as signoff must list them.
 LEAF_CELLS = [
-    "tspc_dff", "tx_clkbuf", "sst_segment", "pad_esd", "rx_term", "rx_vref", "rx_input", "dl_stage", "tap_bias",
-    "tap_cell", "through_gm", "sum_fold", "trim_dac", "level_dac", "slicer_sa", "sr_latch", "cml2cmos",
-    "clk_delay", "rx_clkbuf",
+    "tspc_dff", "tx_inv", "tx_buf", "tx_mux2", "tx_nand3", "tx_ser_out", "tx_xor2", "tx_clkbuf", "sst_segment",
+    "pad_esd", "rx_term", "rx_vref", "rx_input", "dl_stage", "tap_bias", "tap_cell", "through_gm", "sum_fold",
+    "trim_dac", "level_dac", "slicer_sa", "sr_latch", "cml2cmos", "clk_delay", "rx_clkbuf", "rx_inv", "rx_inv4",
 ]
 
 
@@ -23,8 +23,42 @@ class MeasureError(RuntimeError):
     pass
 
 
+PROBES = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(clk2g)", *[f"v(d{b})" for b in range(8)],
+          "v(tx_v)", "v(tx_a)", "v(tx_b)", "v(rx_a)", "v(rx_b)", "i(vtx)", "i(vrx)"]
+
+
+# WAVEFORM CHECKS
+
+def trace(time, values):
+    """Time and values as float arrays, refused when empty, unequal, not finite or running backwards."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"{time.shape} time points for {values.shape} values")
+    if len(time) < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, values
+
+
+def column(wave_data, name):
+    """One waveform of a run, checked against its time column."""
+    if name not in wave_data or "time" not in wave_data:
+        raise MeasureError(f"no column {name}")
+    return trace(wave_data["time"], wave_data[name])[1]
+
+
+def in_window(times, window):
+    return times[(times > window[0]) & (times < window[1])]
+
+
+# EDGES AND BITS
+
 def edges(time, values, level, rising):
     """Crossings of a level in one direction."""
+    time, values = trace(time, values)
     times = eye.crossings(time, values, level)
     after = np.interp(times + 0.5e-12, time, values)
     return times[(after > level) == rising]
@@ -36,85 +70,139 @@ def word_stream(wave_data, vdd, start, order):
     Word bit d(2i) comes from the even demux and d(2i+1) from the odd one. order 0 puts the even bit of
     each pair first in time, order 1 the odd bit.
     """
-    time = wave_data["time"]
-    rises = edges(time, wave_data["v(clk2g)"], vdd / 2, True)
+    if order not in (0, 1):
+        raise ValueError(f"pair order {order} is neither 0 nor 1")
+    time = column(wave_data, "time")
+    rises = edges(time, column(wave_data, "v(clk2g)"), vdd / 2, True)
     rises = rises[rises > start]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} clk2g rising edges after {start:g} s, no whole word")
     instants = (rises[:-1] + rises[1:]) / 2
     stream = []
-    columns = [wave_data[f"v(d{b})"] for b in range(8)]
+    columns = [column(wave_data, f"v(d{b})") for b in range(8)]
     for instant in instants:
-        word = [bits.sample(time, column, [instant], vdd / 2)[0] for column in columns]
+        word = [bits.sample(time, values, [instant], vdd / 2)[0] for values in columns]
         for i in range(4):
             pair = (word[2 * i], word[2 * i + 1])
             stream += pair if order == 0 else pair[::-1]
     return stream
 
 
+def compare(sent, wave_data, vdd, start):
+    """Fewest errors of the first COMPARED received bits over both pair orders and every shift."""
+    if len(sent) < COMPARED:
+        raise ValueError(f"{len(sent)} sent bits, fewer than the {COMPARED} compared")
+    best = None
+    for order in (0, 1):
+        received = word_stream(wave_data, vdd, start, order)[:COMPARED]
+        if len(received) < COMPARED:
+            raise MeasureError(f"only {len(received)} received bits after {start:g} s")
+        result = bits.align(sent, received, len(sent) - COMPARED)
+        if best is None or result.errors < best.errors:
+            best = result
+    return best
+
+
 def sampling_instants(wave_data, vdd, start):
     """Instants at which the slicers decide: falling edges of ck_even and ck_odd after start."""
-    time = wave_data["time"]
-    both = np.concatenate([edges(time, wave_data["v(ck_even)"], vdd / 2, False),
-                           edges(time, wave_data["v(ck_odd)"], vdd / 2, False)])
+    time = column(wave_data, "time")
+    both = np.concatenate([edges(time, column(wave_data, "v(ck_even)"), vdd / 2, False),
+                           edges(time, column(wave_data, "v(ck_odd)"), vdd / 2, False)])
     both = np.sort(both[both > start])
     if len(both) < COMPARED:
         raise MeasureError(f"only {len(both)} sampling instants in the window")
     return both[:COMPARED]
 
 
+# EYE
+
+def eye_labels(time, diff, instants, sent):
+    """Sent bits lined up with the summing-node decisions at the instants."""
+    time, diff = trace(time, diff)
+    if len(sent) < len(instants):
+        raise ValueError(f"{len(sent)} sent bits for {len(instants)} sampling instants")
+    decided = bits.sample(time, diff, instants, 0.0)
+    shift = bits.align(sent, decided, len(sent) - len(decided)).shift
+    return list(sent[shift:shift + len(decided)])
+
+
+def eye_at(time, diff, instants, sent):
+    """Eye height at the instants, each sample labelled by its sent bit, and the labels."""
+    labels = eye_labels(time, diff, instants, sent)
+    return eye.eye_height(time, diff, instants, labels), labels
+
+
+# NEIGHBOURS
+
+def edge_count(time, values, level, window):
+    """Crossings of a level either way inside the window."""
+    return len(in_window(eye.crossings(*trace(time, values), level), window))
+
+
+def neighbour_offset(time, neighbour, victim, level, window):
+    """Mean offset in UI of the neighbour's edges from the victim's, over edges within half a UI of a victim edge."""
+    victim_edges = in_window(eye.crossings(*trace(time, victim), level), window)
+    crossing = in_window(eye.crossings(*trace(time, neighbour), level), window)
+    near = [t for t in crossing if len(victim_edges) and np.min(np.abs(victim_edges - t)) < UI / 2]
+    return eye.edge_offset(near, victim_edges, UI)
+
+
+# ENERGY
+
+def energy_pj_per_bit(time, currents, vdd, window):
+    """Energy a bit drawn from the supplies over the window.
+
+    ngspice gives a source's current flowing into its positive terminal, so a supply that delivers power
+    shows a negative current and the sign is turned here. A supply that absorbs power on average is refused.
+    """
+    if not len(currents):
+        raise MeasureError("no supply current")
+    power = 0
+    for current in currents:
+        drawn = energy.average_power(*trace(time, -np.asarray(current, dtype=float)), vdd, *window)
+        if not drawn > 0:
+            raise MeasureError(f"a supply delivers {drawn:g} W, not a positive power")
+        power += drawn
+    return 1e12 * energy.energy_per_bit(power, UI)
+
+
+# LANE FIGURES
+
 def measure(folder, info, vdd):
     """Figures of one lane run from its waveform file."""
-    names = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(clk2g)", *[f"v(d{b})" for b in range(8)],
-             "v(tx_v)", "v(tx_a)", "v(tx_b)", "v(rx_a)", "v(rx_b)", "i(vtx)", "i(vrx)"]
-    data = wave.read(Path(folder) / "lane.dat", names)
+    data = wave.read(Path(folder) / "lane.dat", PROBES)
     time = data["time"]
     sent = info["sent"]
     start = info["timing"]["start"]
     figures = {}
 
     # PRBS COMPARE
-    best = None
-    for order in (0, 1):
-        received = word_stream(data, vdd, start, order)[:COMPARED]
-        if len(received) < COMPARED:
-            raise MeasureError(f"only {len(received)} received bits after {start:g} s")
-        result = bits.align(sent["v"], received, len(sent["v"]) - COMPARED)
-        if best is None or result.errors < best.errors:
-            best = result
+    best = compare(sent["v"], data, vdd, start)
     figures["prbs_errors"] = best.errors
     figures["prbs_bits"] = best.bits
 
     # EYE AT THE SAMPLING INSTANTS
     instants = sampling_instants(data, vdd, start)
     diff = data["v(sump)"] - data["v(sumn)"]
-    decided = bits.sample(time, diff, instants, 0.0)
-    shift = bits.align(sent["v"], decided, len(sent["v"]) - COMPARED).shift
-    labels = sent["v"][shift:shift + COMPARED]
+    height, labels = eye_at(time, diff, instants, sent["v"])
     window = (instants[0] - UI / 2, instants[-1] + UI / 2)
 
     # NEIGHBOURS
     level = 0.75 * vdd
-    for lane in "ab":
-        crossing = eye.crossings(time, data[f"v(rx_{lane})"], level)
-        figures.setdefault("neighbour_edges", []).append(int(np.sum((crossing > window[0]) & (crossing < window[1]))))
-    victim = eye.crossings(time, data["v(tx_v)"], level)
-    victim = victim[(victim > window[0]) & (victim < window[1])]
-    for lane in "ab":
-        crossing = eye.crossings(time, data[f"v(tx_{lane})"], level)
-        crossing = crossing[(crossing > window[0]) & (crossing < window[1])]
-        near = [t for t in crossing if len(victim) and np.min(np.abs(victim - t)) < UI / 2]
-        figures.setdefault("neighbour_offset_ui", []).append(eye.edge_offset(near, victim, UI))
+    figures["neighbour_edges"] = [edge_count(time, data[f"v(rx_{lane})"], level, window) for lane in "ab"]
+    figures["neighbour_offset_ui"] = [neighbour_offset(time, data[f"v(tx_{lane})"], data["v(tx_v)"], level, window)
+                                      for lane in "ab"]
 
-    figures["eye_height_mv"] = 1e3 * eye.eye_height(time, diff, instants, labels)
-    power = sum(energy.average_power(time, -data[f"i({source})"], vdd, *window) for source in ("vtx", "vrx"))
-    figures["energy_pj_per_bit"] = 1e12 * energy.energy_per_bit(power, UI)
+    figures["eye_height_mv"] = 1e3 * height
+    figures["energy_pj_per_bit"] = energy_pj_per_bit(time, [data["i(vtx)"], data["i(vrx)"]], vdd, window)
     figures["eye_labels"] = labels
     figures["instants"] = instants
     return figures
 
 
-def run(folder, taps_on=True, standins=False, codes=lane_deck.CODES, name="lane"):
-    """Write and run one lane deck, and measure it."""
-    text, info = lane_deck.deck(folder, taps_on=taps_on, standins=standins, codes=codes)
+def run(folder, taps_on=True, codes=lane_deck.CODES, name="lane"):
+    """Write and run one lane deck on the listed cells, and measure it. Stand-ins are refused."""
+    text, info = lane_deck.deck(folder, taps_on=taps_on, codes=codes, leaf_cells=LEAF_CELLS)
     spice.run(text, folder, name)
     return measure(folder, info, spice.corner_params()["vdd"]), info
 
@@ -128,9 +216,6 @@ def main():
         figures, info = run(folder, taps_on=not options.taps_off)
     except (lane_deck.MissingBlock, spice.SimulationError, wave.WaveError, MeasureError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
-        return 1
-    if sorted(info["leaves"]) != sorted(LEAF_CELLS):
-        print(f"lane: leaves {sorted(info['leaves'])} differ from LEAF_CELLS", file=sys.stderr)
         return 1
     for name in ("prbs_errors", "prbs_bits"):
         print(f"{name} = {figures[name]}")

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
-from plux import bits, eye, lane_deck, spice, txdrive, wave  # noqa: E402
+from plux import lane_deck, spice, txdrive, wave  # noqa: E402
 
 UI = lane_deck.UI
 KNOWN_CODE = 16
@@ -16,10 +16,11 @@ TAP_LIMIT = 31
 DELAY_CODES = 64
 
 # Lone-bit pulses on the neighbours, word and slot of each, far enough apart that the responses never overlap.
-PULSE_WORDS = {"a": 2, "b": 6}
+PULSE_WORDS = {"a": 1, "b": 4}
 PULSE_SLOT = 3
-PULSE_RUN_WORDS = 10
-WINDOW = (-0.3e-9, 1.5e-9)
+PULSE_RUN_WORDS = 8
+PULSE_STEP = 2e-12
+WINDOW = (-0.3e-9, 1.2e-9)
 BASELINE = (-0.3e-9, -0.15e-9)
 
 
@@ -63,7 +64,7 @@ def pulse_runs(folder):
             codes[f"tap{run + 2}"] = KNOWN_CODE
         path = folder / f"codes_pulse{run}.param"
         write_codes(path, codes, "pulse run")
-        text, _ = lane_deck.deck(folder, codes=path, patterns=patterns)
+        text, _ = lane_deck.deck(folder, codes=path, patterns=patterns, tmax=PULSE_STEP, leaf_cells=lane.LEAF_CELLS)
         spice.run(text, folder, f"pulse{run}")
         (folder / "lane.dat").rename(folder / f"pulse{run}.dat")
         data = wave.read(folder / f"pulse{run}.dat", ["v(sump)", "v(sumn)"])
@@ -73,8 +74,10 @@ def pulse_runs(folder):
 
 def window(response, centre):
     """A response on a 1 ps grid around a pulse, less its level just before the pulse."""
-    time, diff = response
+    time, diff = lane.trace(*response)
     grid = centre + np.arange(WINDOW[0], WINDOW[1], 1e-12)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise ValueError(f"pulse window {grid[0]:g} to {grid[-1]:g} s lies outside the run")
     values = np.interp(grid, time, diff)
     quiet = (grid >= centre + BASELINE[0]) & (grid < centre + BASELINE[1])
     return values - values[quiet].mean()
@@ -82,12 +85,16 @@ def window(response, centre):
 
 def fit_taps(responses):
     """Least-squares tap codes that cancel each neighbour's crosstalk over its window, rounded."""
+    if len(responses) != 4:
+        raise ValueError(f"{len(responses)} pulse responses, not 4")
     codes = {}
     for name, first in (("a", 0), ("b", 3)):
         centre = pulse_time(name)
         crosstalk = window(responses[0], centre)
         per_code = np.column_stack([(window(responses[run], centre) - crosstalk) / KNOWN_CODE for run in (1, 2, 3)])
-        solution, *_ = np.linalg.lstsq(per_code, -crosstalk, rcond=None)
+        solution, _, rank, _ = np.linalg.lstsq(per_code, -crosstalk, rcond=None)
+        if rank < 3:
+            raise ValueError(f"neighbour {name}: the three taps do not act independently (rank {rank})")
         for i, value in enumerate(solution):
             codes[f"tap{first + i}"] = int(np.clip(np.round(value), -TAP_LIMIT, TAP_LIMIT))
         residual = crosstalk + per_code @ np.array([codes[f"tap{first + i}"] for i in range(3)])
@@ -99,15 +106,20 @@ def fit_taps(responses):
 # CLOCK DELAY
 
 def delay_table(folder):
-    """Delay of clk_delay at every code relative to code 0, each copy driving an rx_clkbuf."""
+    """Delay of clk_delay at every code relative to code 0, each measured copy driving an rx_clkbuf.
+
+    Only code 0, each single bit and code 63 are simulated. A code's delay is the sum of its bits' delays,
+    since each bit switches its own capacitors, and code 63 checks that sum.
+    """
     vdd = spice.corner_params()["vdd"]
+    measured = [0] + [1 << b for b in range(6)] + [DELAY_CODES - 1]
     leaves, _, behavioural = lane_deck.resolve(["clk_delay", "rx_clkbuf"])
     text = ["* clk_delay against code\n", f".include {spice.header(folder)}\n",
             f".include {spice.netlist(folder, leaves)}\n"]
     text += [f".include {lane_deck.STANDINS / name}.sp\n" for name in behavioural]
     text.append("Vdd vdd 0 {vdd}\nVck ck_src 0 pulse(0 {vdd} 100p 12p 12p 50.5p 125p)\n")
     text.append("Von on_reg 0 {vdd}\nVoff off_reg 0 0\n")
-    for code in range(DELAY_CODES):
+    for code in measured:
         nodes = []
         for b in range(6):
             level = "on" if (code >> b) & 1 else "off"
@@ -116,14 +128,54 @@ def delay_table(folder):
         text.append(f"Rck{code} ck_src ck{code} 100\n")
         text.append(f"Xd{code} ck{code} {' '.join(nodes)} cko{code} vdd 0 clk_delay\n")
         text.append(f"Xb{code} cko{code} ckp{code} ckn{code} vdd 0 rx_clkbuf\n")
-    measures = [f"rise{code}" for code in range(DELAY_CODES)]
-    for code in range(DELAY_CODES):
+    names = [f"rise{code}" for code in measured]
+    for code in measured:
         text.append(f".meas tran rise{code} when v(ckp{code})={vdd / 2:g} rise=4\n")
-    text.append(".tran 0.5p 900p 0 1p\n.end\n")
-    log = spice.run("".join(text), folder, "delay_table", expect=measures)
-    values = spice.measures(log)
-    table = np.array([values[name] for name in measures])
-    return table - table[0]
+    text.append(".tran 0.5p 700p 0 1p\n.end\n")
+    values = spice.measures(spice.run("".join(text), folder, "delay_table", expect=names))
+    weights = [values[f"rise{1 << b}"] - values["rise0"] for b in range(6)]
+    table = np.array([sum(weight for b, weight in enumerate(weights) if (code >> b) & 1) for code in range(DELAY_CODES)])
+    full = values[f"rise{DELAY_CODES - 1}"] - values["rise0"]
+    print(f"clock delay: range {1e12 * full:.1f} ps, sum of bits {1e12 * table[-1]:.1f} ps", file=sys.stderr)
+    return table
+
+
+def eye_against_code(time, diff, instants, sent, table):
+    """Eye height with the sampling instants moved by each code's delay."""
+    return np.array([lane.eye_at(time, diff, instants + shift, sent)[0] for shift in table])
+
+
+def clock_code(heights):
+    """Middle of the run of codes around the best eye whose eye is at least half the best."""
+    heights = np.asarray(heights, dtype=float)
+    if heights.ndim != 1 or len(heights) == 0 or not np.all(np.isfinite(heights)):
+        raise ValueError("eye against code holds no height or one that is not a number")
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        raise ValueError(f"the eye is shut at every clock code (best {1e3 * heights[best]:.1f} mV)")
+    open_codes = [best]
+    while open_codes[0] > 0 and heights[open_codes[0] - 1] >= 0.5 * heights[best]:
+        open_codes.insert(0, open_codes[0] - 1)
+    while open_codes[-1] < len(heights) - 1 and heights[open_codes[-1] + 1] >= 0.5 * heights[best]:
+        open_codes.append(open_codes[-1] + 1)
+    return open_codes[len(open_codes) // 2]
+
+
+def error_level(time, diff, instants, sent):
+    """Error slicer level: a fraction of the mean sample of the ones less that of the zeros."""
+    labels = np.array(lane.eye_labels(time, diff, instants, sent))
+    samples = np.interp(instants, time, diff)
+    if not (np.any(labels == 1) and np.any(labels == 0)):
+        raise ValueError("the level needs both ones and zeros")
+    spread = samples[labels == 1].mean() - samples[labels == 0].mean()
+    return LEVEL_FRACTION * spread
+
+
+def level_code(level):
+    """level_dac code of a level in volts, rounded and held to the top code."""
+    if not np.isfinite(level) or level < 0:
+        raise ValueError(f"error slicer level {level:g} V gives no level code")
+    return int(np.clip(np.round(level / LEVEL_STEP), 0, 127))
 
 
 def scan_clock(folder, codes, table):
@@ -132,32 +184,13 @@ def scan_clock(folder, codes, table):
     write_codes(path, codes, "clock scan")
     figures, info = lane.run(folder, codes=path, name="scan")
     time_data = wave.read(folder / "lane.dat", ["v(sump)", "v(sumn)"])
+    time = time_data["time"]
     diff = time_data["v(sump)"] - time_data["v(sumn)"]
     sent = info["sent"]["v"]
-    heights = []
-    for shift in table:
-        instants = figures["instants"] + shift
-        decided = bits.sample(time_data["time"], diff, instants, 0.0)
-        offset = bits.align(sent, decided, len(sent) - len(decided)).shift
-        labels = sent[offset:offset + len(decided)]
-        heights.append(eye.eye_height(time_data["time"], diff, instants, labels))
-    heights = np.array(heights)
-    best = int(np.argmax(heights))
-    open_codes = [best]
-    while open_codes[0] > 0 and heights[open_codes[0] - 1] >= 0.5 * heights[best]:
-        open_codes.insert(0, open_codes[0] - 1)
-    while open_codes[-1] < len(heights) - 1 and heights[open_codes[-1] + 1] >= 0.5 * heights[best]:
-        open_codes.append(open_codes[-1] + 1)
-    centre = open_codes[len(open_codes) // 2]
+    heights = eye_against_code(time, diff, figures["instants"], sent, table)
+    centre = clock_code(heights)
     print("eye against code (mV): " + " ".join(f"{1e3 * h:.0f}" for h in heights), file=sys.stderr)
-
-    instants = figures["instants"] + table[centre]
-    samples = np.interp(instants, time_data["time"], diff)
-    decided = bits.sample(time_data["time"], diff, instants, 0.0)
-    offset = bits.align(sent, decided, len(sent) - len(decided)).shift
-    labels = np.array(sent[offset:offset + len(decided)])
-    spread = samples[labels == 1].mean() - samples[labels == 0].mean()
-    return centre, LEVEL_FRACTION * spread, heights
+    return centre, error_level(time, diff, figures["instants"] + table[centre], sent), heights
 
 
 def main():
@@ -169,12 +202,11 @@ def main():
         codes.update(fit_taps(responses))
         table = delay_table(folder)
         centre, level, heights = scan_clock(folder, codes, table)
+        codes["level_even"] = codes["level_odd"] = level_code(level)
     except (lane_deck.MissingBlock, spice.SimulationError, wave.WaveError, lane.MeasureError, ValueError) as error:
         print(f"lane_codes: {error}", file=sys.stderr)
         return 1
     codes["clock_delay"] = centre
-    level_code = int(np.clip(np.round(level / LEVEL_STEP), 0, 127))
-    codes["level_even"] = codes["level_odd"] = level_code
     write_codes(lane_deck.CODES, codes, f"eye {1e3 * heights[centre]:.0f} mV at the chosen clock code")
     print(Path(lane_deck.CODES).read_text(), end="")
     return 0

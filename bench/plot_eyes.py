@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import io
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
@@ -21,7 +23,7 @@ def folded(folder, figures):
     data = wave.read(Path(folder) / "lane.dat", ["v(sump)", "v(sumn)"])
     time, diff = data["time"], data["v(sump)"] - data["v(sumn)"]
     instants = figures["instants"]
-    grid = np.arange(instants[0] - UI / 2, instants[-1] + UI / 2, 0.5e-12)
+    grid = np.arange(instants[0] - UI / 2, instants[-1] + UI / 2, 1e-12)
     values = np.interp(grid, time, diff)
     phase = ((grid - instants[0] + UI / 2) % (2 * UI)) / UI
     breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
@@ -37,8 +39,10 @@ def main():
         for name, taps_on in (("taps off", False), ("taps on", True)):
             run_folder = folder / name.replace(" ", "_")
             run_folder.mkdir(parents=True, exist_ok=True)
-            figures, _ = lane.run(run_folder, taps_on=taps_on)
+            figures, info = lane.run(run_folder, taps_on=taps_on)
             runs[name] = (figures, folded(run_folder, figures))
+            simulated = 8 * info["timing"]["words"]
+            print(f"{name}: {figures['prbs_errors']} errors, eye {figures['eye_height_mv']:.1f} mV", file=sys.stderr)
     except Exception as error:  # any failed run leaves the old image in place
         print(f"plot_eyes: {error}", file=sys.stderr)
         return 1
@@ -47,18 +51,22 @@ def main():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, (name, (figures, (phases, values, sample_phase, samples))) in zip(axes, runs.items()):
         for phase, value in zip(phases, values):
-            axis.plot(phase, value, color="tab:blue", linewidth=0.4, alpha=0.5)
+            axis.plot(phase, value, color="#5b84b1", linewidth=0.4)
         axis.plot(sample_phase, samples, "k.", markersize=2)
         axis.set_title(f"{name}: eye {figures['eye_height_mv']:.0f} mV, {figures['prbs_errors']} errors", fontsize=9)
         axis.set_xlabel("time (UI)")
         axis.set_xlim(0, 2)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("summing node (mV, differential)")
-    figure.suptitle(f"Plux lane at {corner}, schematic, {lane.COMPARED} bits compared, PRBS-7 with both neighbours "
-                    "switching", fontsize=9)
+    figure.suptitle(f"Plux lane at {corner}, schematic: {simulated} bits simulated, {lane.COMPARED} compared, "
+                    "PRBS-7 with both neighbours switching", fontsize=9)
     figure.tight_layout()
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(IMAGE, dpi=80)
+
+    # A 32-colour palette keeps the image small.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=80)
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(IMAGE, optimize=True)
     print(f"{IMAGE}: {IMAGE.stat().st_size} bytes", file=sys.stderr)
     return 0
 

@@ -87,13 +87,26 @@ def table(path, columns, rows):
     return data
 
 
+def response(data):
+    """Frequency and gain columns of one AC table, refused when empty, short or not finite."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
+        raise ValueError(f"AC table has shape {data.shape}, expected two columns and 2+ rows")
+    if not np.all(np.isfinite(data)):
+        raise ValueError("AC table holds a value that is not a number")
+    if np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] <= 0):
+        raise ValueError("AC table needs rising frequencies and a positive gain")
+    return data[:, 0], data[:, 1]
+
+
 def peaking(data):
-    return float(20 * np.log10(np.max(data[:, 1]) / data[0, 1]))
+    frequency, gain = response(data)
+    return float(20 * np.log10(np.max(gain) / gain[0]))
 
 
 def bandwidth(data):
     """First frequency where the gain falls 3 dB below its low-frequency value."""
-    frequency, gain = data[:, 0], data[:, 1]
+    frequency, gain = response(data)
     below = np.nonzero(gain < gain[0] / np.sqrt(2))[0]
     if below.size == 0:
         raise ValueError("gain never falls 3 dB inside the sweep")
@@ -101,8 +114,22 @@ def bandwidth(data):
     return float(np.interp(gain[0] / np.sqrt(2), [gain[k], gain[k - 1]], [frequency[k], frequency[k - 1]]))
 
 
+def decibels(ratio):
+    """Largest departure of a gain ratio from one, in dB."""
+    # A ratio at or below zero means the gain changed sign, which log10 would turn into a silent NaN.
+    if ratio.size == 0 or np.any(ratio <= 0):
+        raise ValueError("gain changes sign or no point in the range")
+    return float(np.max(np.abs(20 * np.log10(ratio))))
+
+
 def figures(supply, tap, outp, outn, current):
     """Gain, compression, load margin and current from a DC sweep of the line level."""
+    tap, outp, outn, current = (np.asarray(a, dtype=float) for a in (tap, outp, outn, current))
+    if tap.ndim != 1 or tap.size < 3 or any(a.shape != tap.shape for a in (outp, outn, current)):
+        raise ValueError("sweep columns are empty or of unequal length")
+    finite = all(np.all(np.isfinite(a)) for a in (tap, outp, outn, current))
+    if not (finite and np.isfinite(supply) and supply > 0):
+        raise ValueError("sweep holds a value that is not a number")
     if np.any(np.diff(tap) <= 0):
         raise ValueError("tap is not monotonic in the sweep")
     bottom = (TAP_LOW - CROSSTALK) * supply
@@ -124,11 +151,11 @@ def figures(supply, tap, outp, outn, current):
     def compression(lo, hi):
         inside = (tap >= lo) & (tap <= hi) & (np.abs(tap - quiet) > 0.01 * supply)
         secant = (diff[inside] - rest) / (tap[inside] - quiet)
-        return float(np.max(np.abs(20 * np.log10(secant / mid))))
+        return decibels(secant / mid)
 
     def incremental(lo, hi):
         inside = (tap >= lo) & (tap <= hi)
-        return float(np.max(np.abs(20 * np.log10(gain[inside] / mid))))
+        return decibels(gain[inside] / mid)
 
     # LOAD MARGIN
     span = (tap >= bottom) & (tap <= top)
@@ -153,6 +180,24 @@ def figures(supply, tap, outp, outn, current):
     }
 
 
+def sweep_figures(transfer):
+    """Figures of the DC table (sweep, vdd, tap, vref, outp, outn, supply current)."""
+    vdd, tap, vref, outp, outn, current = transfer[:, 1:].T
+    if np.ptp(vdd) > 1e-6:
+        raise ValueError("supply moved in the sweep")
+    return figures(float(np.mean(vdd)), tap, outp, outn, current)
+
+
+def ac_figures(responses):
+    """Worst bandwidth and peaking over the levels."""
+    if not responses:
+        raise ValueError("no AC response")
+    return {
+        "rx_bandwidth_ghz": min(bandwidth(data) for data in responses) / 1e9,
+        "rx_peaking_db": max(peaking(data) for data in responses),
+    }
+
+
 def main():
     folder = spice.run_folder().resolve()
     for old in ["transfer.txt"] + [f"ac{n}.txt" for n in range(len(LEVELS))]:
@@ -161,17 +206,13 @@ def main():
 
     start, stop, step = SWEEP
     transfer = table(folder / "transfer.txt", 7, int((stop - start) / step))
-    vdd, tap, vref, outp, outn, current = transfer[:, 1:].T
-    if np.ptp(vdd) > 1e-6:
-        raise ValueError("supply moved in the sweep")
-    results = figures(float(np.mean(vdd)), tap, outp, outn, current)
+    results = sweep_figures(transfer)
 
     # BANDWIDTH
     # Taken from the line source, so pad and termination are in the figure. From the tap alone,
     # gate-drain feedthrough can hold the gain above the 3 dB line far past the stage's pole.
     responses = [table(folder / f"ac{n}.txt", 2, 100) for n in range(len(LEVELS))]
-    results["rx_bandwidth_ghz"] = min(bandwidth(data) for data in responses) / 1e9
-    results["rx_peaking_db"] = max(peaking(data) for data in responses)
+    results.update(ac_figures(responses))
 
     for name in ORDER:
         print(f"{name} = {results[name]:.4f}")

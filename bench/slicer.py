@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plux import spice
+from plux import decision, spice
 
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
 PERIOD = 125e-12
@@ -13,6 +13,8 @@ EDGE = 15e-12
 DATA_EDGE = 10e-12
 COMMON_MODE = 0.28
 SOURCE_OHMS = 300
+TRIM_CODES = 63  # trim code -32 to +31
+WIDENINGS = 16  # threshold search gives up beyond about 400 mV from its guess
 
 
 def sample_time(k):
@@ -26,6 +28,8 @@ def code_sources(prefix, code, bits):
 
 def data_sources(levels, common_mode):
     """Differential data through the summing-node source resistance, changing between samples."""
+    if len(levels) == 0:
+        raise ValueError("no data level")
     points_p, points_n = [], []
     for k, level in enumerate(levels):
         start = 0 if k == 0 else sample_time(k) - PERIOD / 2
@@ -91,9 +95,7 @@ def decisions(folder, levels, trim=0, level=None, name="decide", common_mode=COM
     checks = "\n".join(f".meas tran q{k} find v(q) at={sample_time(k) + 100e-12:.4e}" for k in range(len(levels)))
     text = spice.run(deck(folder, levels, trim, level, common_mode, measures=checks), folder, name,
                      expect=[f"q{k}" for k in range(len(levels))])
-    values = spice.measures(text)
-    vdd = spice.corner_params()["vdd"]
-    return [values[f"q{k}"] > vdd / 2 for k in range(len(levels))]
+    return decision.states(spice.measures(text), [f"q{k}" for k in range(len(levels))], spice.corner_params()["vdd"])
 
 
 def decides_high(folder, input_mv, trim, level, common_mode):
@@ -103,14 +105,28 @@ def decides_high(folder, input_mv, trim, level, common_mode):
 
 def threshold(folder, trim=0, level=None, guess_mv=0.0, half_width_mv=12.0, steps=9, common_mode=COMMON_MODE):
     """Input at which the decision flips, by bisection."""
+    return flip_point(lambda input_mv: decides_high(folder, input_mv, trim, level, common_mode),
+                      guess_mv, half_width_mv, steps)
+
+
+def flip_point(high_at, guess_mv, half_width_mv, steps):
+    """Bisection for the input (mV) where high_at(input) turns true, widening the bracket from a guess."""
     low, high = guess_mv - half_width_mv, guess_mv + half_width_mv
-    while decides_high(folder, low, trim, level, common_mode):
+    for widening in range(WIDENINGS + 1):
+        if not high_at(low):
+            break
+        if widening == WIDENINGS:
+            raise ValueError(f"decision stays high down to {low:.1f} mV")
         low -= 2 * half_width_mv
-    while not decides_high(folder, high, trim, level, common_mode):
+    for widening in range(WIDENINGS + 1):
+        if high_at(high):
+            break
+        if widening == WIDENINGS:
+            raise ValueError(f"decision stays low up to {high:.1f} mV")
         high += 2 * half_width_mv
     for _ in range(steps):
         middle = (low + high) / 2
-        if decides_high(folder, middle, trim, level, common_mode):
+        if high_at(middle):
             high = middle
         else:
             low = middle
@@ -138,10 +154,49 @@ def timing_and_current(folder):
                                                       "slicer_current", "dac_current"]
     text = spice.run(deck(folder, levels, 0, measures="\n".join(lines)), folder, "timing", expect=names)
     values = spice.measures(text)
-    vdd = spice.corner_params()["vdd"]
-    got = [values[f"q{k}"] > vdd / 2 for k in range(len(levels))]
+    got = decision.states(values, [f"q{k}" for k in range(len(levels))], spice.corner_params()["vdd"])
     wanted = [v > 0 for v in pattern_mv]
     return got == wanted, values
+
+
+def timing_figures(values, vdd):
+    """Clock-to-q (ps), and supply currents (uA) and power (uW) drawn from the sources."""
+    return {
+        "slicer_clk_to_q_rise_ps": values["slicer2"] * 1e12,
+        "slicer_clk_to_q_fall_ps": values["slicer3"] * 1e12,
+        "latch_clk_to_q_rise_ps": values["latch2"] * 1e12,
+        "latch_clk_to_q_fall_ps": values["latch3"] * 1e12,
+        "slicer_latch_current_ua": -values["slicer_current"] * 1e6,
+        "trim_dac_current_ua": -values["dac_current"] * 1e6,
+        "slicer_latch_power_uw": -values["slicer_current"] * vdd * 1e6,
+    }
+
+
+def trim_step(bottom_mv, top_mv):
+    """Mean step from the thresholds at trim codes -32 and +31."""
+    return (top_mv - bottom_mv) / TRIM_CODES
+
+
+def trim_figures(trim):
+    """Offset, step and span from thresholds keyed by signed trim code (-32, -1, 0, 1, 31)."""
+    return {
+        "offset_code0_mv": trim[0],
+        "trim_step_mv": trim_step(trim[-32], trim[31]),
+        "trim_step_near_zero_mv": (trim[1] - trim[-1]) / 2,
+        "trim_span_negative_mv": trim[-32] - trim[0],
+        "trim_span_positive_mv": trim[31] - trim[0],
+    }
+
+
+def level_figures(level, level_top, offset_mv):
+    """Level DAC step and span from thresholds keyed by level code (0, 1, 64, 127), trim at zero."""
+    return {
+        "level_step_mv": (level[127] - level[0]) / 127,
+        "level_step_first_mv": level[1] - level[0],
+        "level_step_lower_half_mv": (level[64] - level[0]) / 64,
+        "level_span_mv": level[127] - level[0],
+        "level_with_trim_mv": level_top - offset_mv,
+    }
 
 
 def main():
@@ -155,35 +210,30 @@ def main():
     # RESOLUTION, TIMING, CURRENT
     resolved, values = timing_and_current(folder)
     print(f"resolves_5mv = {int(resolved)}")
-    print(f"slicer_clk_to_q_rise_ps = {values['slicer2'] * 1e12:.2f}")
-    print(f"slicer_clk_to_q_fall_ps = {values['slicer3'] * 1e12:.2f}")
-    print(f"latch_clk_to_q_rise_ps = {values['latch2'] * 1e12:.2f}")
-    print(f"latch_clk_to_q_fall_ps = {values['latch3'] * 1e12:.2f}")
-    print(f"slicer_latch_current_ua = {-values['slicer_current'] * 1e6:.2f}")
-    print(f"trim_dac_current_ua = {-values['dac_current'] * 1e6:.2f}")
-    print(f"slicer_latch_power_uw = {-values['slicer_current'] * vdd * 1e6:.2f}")
+    for name, value in timing_figures(values, vdd).items():
+        print(f"{name} = {value:.2f}")
 
     # TRIM
     trim = {code: threshold(folder, trim=code, guess_mv=2.0 * code) for code in (-32, -1, 0, 1, 31)}
-    print(f"offset_code0_mv = {trim[0]:.3f}")
-    print(f"trim_step_mv = {(trim[31] - trim[-32]) / 63:.3f}")
-    print(f"trim_step_near_zero_mv = {(trim[1] - trim[-1]) / 2:.3f}")
-    print(f"trim_span_negative_mv = {trim[-32] - trim[0]:.2f}")
-    print(f"trim_span_positive_mv = {trim[31] - trim[0]:.2f}")
+    figures = trim_figures(trim)
+    for name in ("offset_code0_mv", "trim_step_mv", "trim_step_near_zero_mv"):
+        print(f"{name} = {figures[name]:.3f}")
+    for name in ("trim_span_negative_mv", "trim_span_positive_mv"):
+        print(f"{name} = {figures[name]:.2f}")
 
     # SUMMING NODE COMMON MODE
     for common_mode in (0.25, 0.32):
         ends = [threshold(folder, trim=code, guess_mv=2.0 * code, common_mode=common_mode) for code in (-32, 31)]
-        print(f"trim_step_cm{round(common_mode * 1000)}_mv = {(ends[1] - ends[0]) / 63:.3f}")
+        print(f"trim_step_cm{round(common_mode * 1000)}_mv = {trim_step(*ends):.3f}")
 
     # LEVEL
     level = {code: threshold(folder, trim=0, level=code, guess_mv=2.5 * code) for code in (0, 1, 64, 127)}
     level_top = threshold(folder, trim=31, level=127, guess_mv=level[127] + trim[31] - trim[0])
-    print(f"level_step_mv = {(level[127] - level[0]) / 127:.3f}")
-    print(f"level_step_first_mv = {level[1] - level[0]:.3f}")
-    print(f"level_step_lower_half_mv = {(level[64] - level[0]) / 64:.3f}")
-    print(f"level_span_mv = {level[127] - level[0]:.2f}")
-    print(f"level_with_trim_mv = {level_top - trim[0]:.2f}")
+    figures = level_figures(level, level_top, trim[0])
+    for name in ("level_step_mv", "level_step_first_mv", "level_step_lower_half_mv"):
+        print(f"{name} = {figures[name]:.3f}")
+    for name in ("level_span_mv", "level_with_trim_mv"):
+        print(f"{name} = {figures[name]:.2f}")
 
 
 if __name__ == "__main__":

@@ -7,10 +7,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plux import spice
+from plux import decision, spice
 
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
-SEEDS = range(1, 21)
+# PLUX_SLICER_SEEDS shortens a hand run. The bench prints the count, so a short run cannot pass signoff.
+SEEDS = range(1, 1 + int(os.environ.get("PLUX_SLICER_SEEDS", "20")))
 KINDS = ("data", "error")
 SIGMA_SINGLE_FIN = 0.010
 PERIOD = 125e-12
@@ -42,7 +43,71 @@ def with_mismatch(body, name, rng):
     words = first.split()
     words[1] = name
     rest = re.sub(r"^\.ends\b.*$", f".ends {name}", rest, flags=re.M | re.I)
-    return " ".join(words) + "\n" + DEVICE.sub(draw, rest)
+    devices = len(re.findall(r"^N\w+\s", rest, re.M | re.I))
+    drawn, count = DEVICE.subn(draw, rest)
+    if count == 0 or count != devices:
+        raise ValueError(f"{name}: {count} of {devices} devices have an nfin to size their mismatch")
+    return " ".join(words) + "\n" + drawn
+
+
+def mismatch_library(cells):
+    """Every seed's data and error slicer cells, renamed per seed and kind, with their own draws."""
+    missing = [cell for cell in CELLS if cell not in cells]
+    if missing:
+        raise ValueError(f"netlist has no {', '.join(missing)}")
+    library = []
+    for seed in SEEDS:
+        rng = random.Random(seed)
+        for kind in KINDS:
+            for cell in CELLS:
+                if cell == "level_dac" and kind == "data":
+                    continue
+                library.append(with_mismatch(cells[cell], f"{cell}_{seed}_{kind}", rng))
+    return library
+
+
+def bisect_offsets(decide, count, span_mv, steps):
+    """Input at which each decision flips, by bisection run on every unit at once.
+
+    decide(inputs_mv, step) returns the decision of every unit, True for high.
+    """
+    low = [-span_mv] * count
+    high = [span_mv] * count
+    for step in range(steps):
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        decisions = decide(middle, step)
+        if len(decisions) != count:
+            raise ValueError(f"{len(decisions)} decisions for {count} units")
+        for i, high_decision in enumerate(decisions):
+            if high_decision:
+                high[i] = middle[i]
+            else:
+                low[i] = middle[i]
+
+    # A unit that never flipped has its offset outside the span, and the edge value would hide it.
+    stuck = [i for i in range(count) if low[i] == -span_mv or high[i] == span_mv]
+    if stuck:
+        raise ValueError(f"units {stuck} do not flip inside +-{span_mv} mV")
+    return [(a + b) / 2 for a, b in zip(low, high)]
+
+
+def successive_approximation(decide, count):
+    """Two's complement trim code of every unit, found with the input at zero.
+
+    decide(codes, bit) returns the decision of every unit, True for high.
+    """
+    biased = [0] * count
+    for bit in reversed(range(TRIM_BITS)):
+        trial = [value | (1 << bit) for value in biased]
+        codes = [value ^ (1 << (TRIM_BITS - 1)) for value in trial]
+        decisions = decide(codes, bit)
+        if len(decisions) != count:
+            raise ValueError(f"{len(decisions)} decisions for {count} units")
+        for i, high_decision in enumerate(decisions):
+            # a high decision at zero input means the threshold is still below zero
+            if high_decision:
+                biased[i] = trial[i]
+    return [value ^ (1 << (TRIM_BITS - 1)) for value in biased]
 
 
 class Slicers:
@@ -53,14 +118,7 @@ class Slicers:
         self.header = spice.header(folder)
         cells = subcircuits(Path(spice.netlist(folder, CELLS)).read_text())
         self.units = [(seed, kind) for seed in SEEDS for kind in KINDS]
-        library = []
-        for seed in SEEDS:
-            rng = random.Random(seed)
-            for kind in KINDS:
-                for cell in CELLS:
-                    if cell == "level_dac" and kind == "data":
-                        continue
-                    library.append(with_mismatch(cells[cell], f"{cell}_{seed}_{kind}", rng))
+        library = mismatch_library(cells)
         self.library = folder / "mismatch.spice"
         self.library.write_text("\n\n".join(library) + "\n")
 
@@ -109,38 +167,23 @@ Rck ck clk 10
 .end
 """
         text = spice.run(deck, self.folder, name, expect=[f"q{i}" for i in range(len(self.units))])
-        values = spice.measures(text)
-        vdd = spice.corner_params()["vdd"]
-        return [values[f"q{i}"] > vdd / 2 for i in range(len(self.units))]
+        return decision.states(spice.measures(text), [f"q{i}" for i in range(len(self.units))],
+                               spice.corner_params()["vdd"])
 
     def offsets(self, trims, span_mv, steps, name):
         """Input at which each decision flips, by bisection run on every slicer at once."""
-        low = [-span_mv] * len(self.units)
-        high = [span_mv] * len(self.units)
-        for step in range(steps):
-            middle = [(a + b) / 2 for a, b in zip(low, high)]
-            for i, high_decision in enumerate(self.decide(middle, trims, f"{name}{step}")):
-                if high_decision:
-                    high[i] = middle[i]
-                else:
-                    low[i] = middle[i]
-        return [(a + b) / 2 for a, b in zip(low, high)]
+        return bisect_offsets(lambda middle, step: self.decide(middle, trims, f"{name}{step}"),
+                              len(self.units), span_mv, steps)
 
     def calibrate(self):
         """Successive approximation on the two's complement trim code with the input at zero."""
         count = len(self.units)
-        biased = [0] * count
-        for bit in reversed(range(TRIM_BITS)):
-            trial = [value | (1 << bit) for value in biased]
-            codes = [value ^ (1 << (TRIM_BITS - 1)) for value in trial]
-            for i, high_decision in enumerate(self.decide([0.0] * count, codes, f"sar{bit}")):
-                # a high decision at zero input means the threshold is still below zero
-                if high_decision:
-                    biased[i] = trial[i]
-        return [value ^ (1 << (TRIM_BITS - 1)) for value in biased]
+        return successive_approximation(lambda codes, bit: self.decide([0.0] * count, codes, f"sar{bit}"), count)
 
 
 def signed(code):
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {code} is outside {TRIM_BITS} bits")
     return code - (1 << TRIM_BITS) if code >> (TRIM_BITS - 1) else code
 
 

@@ -4,13 +4,13 @@
 * common mode of the trim loads stays put. A clear bit dumps both currents to the rails.
 
 * BIAS
-Rdegp vdd sbp {50k*res_scale}
+Rdegp vdd sbp {50k*res_scale} $ 100 mV degeneration at 16 units
 Nbiasp vbp vbp sbp vdd pmos_slvt l=20n nfin=32 $ 16 units, 0.06 uA per fin
-Rset vbp vss {245k*res_scale}
-Rdegm vdd sm {50k*res_scale}
+Rset vbp vss {245k*res_scale} $ bias current, 0.12 uA a unit
+Rdegm vdd sm {50k*res_scale} $ matches Rdegp for a 1:1 copy
 Nmirror vbn vbp sm vdd pmos_slvt l=20n nfin=32 $ copy of Nbiasp into the sink diode
 Nbiasn vbn vbn sbn vss nmos_slvt l=20n nfin=32 $ 16 units of sink
-Rdegn sbn vss {25k*res_scale}
+Rdegn sbn vss {25k*res_scale} $ 50 mV degeneration at 16 units
 
 * CODE INVERTERS
 Ninvp0 codeb0 code0 vdd vdd pmos_rvt l=20n nfin=1 $ static code, minimum size
@@ -29,106 +29,106 @@ Ninvp6 codeb6 code6 vdd vdd pmos_rvt l=20n nfin=1 $ static code, minimum size
 Ninvn6 codeb6 code6 vss vss nmos_rvt l=20n nfin=1 $ static code, minimum size
 
 * SOURCE BITS
-Rdegp0 vdd sp0 {800k*res_scale}
+Rdegp0 vdd sp0 {800k*res_scale} $ bit 0, 100 mV degeneration at 1 unit
 Nsrc0 dp0 vbp sp0 vdd pmos_slvt l=20n nfin=2 $ 1 unit, 100 mV degeneration
 Nswp0 refp codeb0 dp0 vdd pmos_lvt l=20n nfin=1 $ steering, sized with the bit so every unit sees the same drop
 Ndmp0 vss code0 dp0 vdd pmos_lvt l=20n nfin=1 $ dump while clear
-Rdegp1 vdd sp1 {400k*res_scale}
+Rdegp1 vdd sp1 {400k*res_scale} $ bit 1, 100 mV degeneration at 2 units
 Nsrc1 dp1 vbp sp1 vdd pmos_slvt l=20n nfin=4 $ 2 units, 100 mV degeneration
 Nswp1 refp codeb1 dp1 vdd pmos_lvt l=20n nfin=1 $ steering, sized with the bit so every unit sees the same drop
 Ndmp1 vss code1 dp1 vdd pmos_lvt l=20n nfin=1 $ dump while clear
-Rdegp2 vdd sp2 {200k*res_scale}
+Rdegp2 vdd sp2 {200k*res_scale} $ bit 2, 100 mV degeneration at 4 units
 Nsrc2 dp2 vbp sp2 vdd pmos_slvt l=20n nfin=8 $ 4 units, 100 mV degeneration
 Nswp2 refp codeb2 dp2 vdd pmos_lvt l=20n nfin=2 $ steering, sized with the bit so every unit sees the same drop
 Ndmp2 vss code2 dp2 vdd pmos_lvt l=20n nfin=1 $ dump while clear
-Rdegp3 vdd sp3 {100k*res_scale}
+Rdegp3 vdd sp3 {100k*res_scale} $ bit 3, 100 mV degeneration at 8 units
 Nsrc3 dp3 vbp sp3 vdd pmos_slvt l=20n nfin=16 $ 8 units, 100 mV degeneration
 Nswp3 refp codeb3 dp3 vdd pmos_lvt l=20n nfin=4 $ steering, sized with the bit so every unit sees the same drop
 Ndmp3 vss code3 dp3 vdd pmos_lvt l=20n nfin=1 $ dump while clear
-Rdegp4 vdd sp4 {50k*res_scale}
+Rdegp4 vdd sp4 {50k*res_scale} $ bit 4, 100 mV degeneration at 16 units
 Nsrc4 dp4 vbp sp4 vdd pmos_slvt l=20n nfin=32 $ 16 units, 100 mV degeneration
 Nswp4 refp codeb4 dp4 vdd pmos_lvt l=20n nfin=8 $ steering, sized with the bit so every unit sees the same drop
 Ndmp4 vss code4 dp4 vdd pmos_lvt l=20n nfin=1 $ dump while clear
-Rdegp5 vdd sp5 {25k*res_scale}
+Rdegp5 vdd sp5 {25k*res_scale} $ bit 5, 100 mV degeneration at 32 units
 Nsrc5 dp5 vbp sp5 vdd pmos_slvt l=20n nfin=64 $ 32 units, 100 mV degeneration
 Nswp5 refp codeb5 dp5 vdd pmos_lvt l=20n nfin=16 $ steering, sized with the bit so every unit sees the same drop
 Ndmp5 vss code5 dp5 vdd pmos_lvt l=20n nfin=1 $ dump while clear
-Rdegp6 vdd sp6 {12.5k*res_scale}
+Rdegp6 vdd sp6 {12.5k*res_scale} $ bit 6, 100 mV degeneration at 64 units
 Nsrc6 dp6 vbp sp6 vdd pmos_slvt l=20n nfin=128 $ 64 units, 100 mV degeneration
 Nswp6 refp codeb6 dp6 vdd pmos_lvt l=20n nfin=32 $ steering, sized with the bit so every unit sees the same drop
 Ndmp6 vss code6 dp6 vdd pmos_lvt l=20n nfin=1 $ dump while clear
 
 * SINK BITS
-Rdegn0 sn0 vss {400k*res_scale}
+Rdegn0 sn0 vss {400k*res_scale} $ bit 0, 50 mV degeneration at 1 unit
 Nsnk0 dn0 vbn sn0 vss nmos_slvt l=20n nfin=2 $ 1 unit, 50 mV degeneration
 Nswn0 refn code0 dn0 vss nmos_lvt l=20n nfin=1 $ steering, sized with the bit so every unit sees the same drop
 Ndmn0 vdd codeb0 dn0 vss nmos_lvt l=20n nfin=1 $ dump while clear
-Rdegn1 sn1 vss {200k*res_scale}
+Rdegn1 sn1 vss {200k*res_scale} $ bit 1, 50 mV degeneration at 2 units
 Nsnk1 dn1 vbn sn1 vss nmos_slvt l=20n nfin=4 $ 2 units, 50 mV degeneration
 Nswn1 refn code1 dn1 vss nmos_lvt l=20n nfin=1 $ steering, sized with the bit so every unit sees the same drop
 Ndmn1 vdd codeb1 dn1 vss nmos_lvt l=20n nfin=1 $ dump while clear
-Rdegn2 sn2 vss {100k*res_scale}
+Rdegn2 sn2 vss {100k*res_scale} $ bit 2, 50 mV degeneration at 4 units
 Nsnk2 dn2 vbn sn2 vss nmos_slvt l=20n nfin=8 $ 4 units, 50 mV degeneration
 Nswn2 refn code2 dn2 vss nmos_lvt l=20n nfin=2 $ steering, sized with the bit so every unit sees the same drop
 Ndmn2 vdd codeb2 dn2 vss nmos_lvt l=20n nfin=1 $ dump while clear
-Rdegn3 sn3 vss {50k*res_scale}
+Rdegn3 sn3 vss {50k*res_scale} $ bit 3, 50 mV degeneration at 8 units
 Nsnk3 dn3 vbn sn3 vss nmos_slvt l=20n nfin=16 $ 8 units, 50 mV degeneration
 Nswn3 refn code3 dn3 vss nmos_lvt l=20n nfin=4 $ steering, sized with the bit so every unit sees the same drop
 Ndmn3 vdd codeb3 dn3 vss nmos_lvt l=20n nfin=1 $ dump while clear
-Rdegn4 sn4 vss {25k*res_scale}
+Rdegn4 sn4 vss {25k*res_scale} $ bit 4, 50 mV degeneration at 16 units
 Nsnk4 dn4 vbn sn4 vss nmos_slvt l=20n nfin=32 $ 16 units, 50 mV degeneration
 Nswn4 refn code4 dn4 vss nmos_lvt l=20n nfin=8 $ steering, sized with the bit so every unit sees the same drop
 Ndmn4 vdd codeb4 dn4 vss nmos_lvt l=20n nfin=1 $ dump while clear
-Rdegn5 sn5 vss {12.5k*res_scale}
+Rdegn5 sn5 vss {12.5k*res_scale} $ bit 5, 50 mV degeneration at 32 units
 Nsnk5 dn5 vbn sn5 vss nmos_slvt l=20n nfin=64 $ 32 units, 50 mV degeneration
 Nswn5 refn code5 dn5 vss nmos_lvt l=20n nfin=16 $ steering, sized with the bit so every unit sees the same drop
 Ndmn5 vdd codeb5 dn5 vss nmos_lvt l=20n nfin=1 $ dump while clear
-Rdegn6 sn6 vss {6.25k*res_scale}
+Rdegn6 sn6 vss {6.25k*res_scale} $ bit 6, 50 mV degeneration at 64 units
 Nsnk6 dn6 vbn sn6 vss nmos_slvt l=20n nfin=128 $ 64 units, 50 mV degeneration
 Nswn6 refn code6 dn6 vss nmos_lvt l=20n nfin=32 $ steering, sized with the bit so every unit sees the same drop
 Ndmn6 vdd codeb6 dn6 vss nmos_lvt l=20n nfin=1 $ dump while clear
 
 * WIRES
-Cwsbp sbp vss {0.15f*wire_scale}
-Cwvbp vbp vss {0.15f*wire_scale}
-Cwsm sm vss {0.15f*wire_scale}
-Cwvbn vbn vss {0.15f*wire_scale}
-Cwsbn sbn vss {0.15f*wire_scale}
-Cwcodeb0 codeb0 vss {0.15f*wire_scale}
-Cwcodeb1 codeb1 vss {0.15f*wire_scale}
-Cwcodeb2 codeb2 vss {0.15f*wire_scale}
-Cwcodeb3 codeb3 vss {0.15f*wire_scale}
-Cwcodeb4 codeb4 vss {0.15f*wire_scale}
-Cwcodeb5 codeb5 vss {0.15f*wire_scale}
-Cwcodeb6 codeb6 vss {0.15f*wire_scale}
-Cwsp0 sp0 vss {0.15f*wire_scale}
-Cwsp1 sp1 vss {0.15f*wire_scale}
-Cwsp2 sp2 vss {0.15f*wire_scale}
-Cwsp3 sp3 vss {0.15f*wire_scale}
-Cwsp4 sp4 vss {0.15f*wire_scale}
-Cwsp5 sp5 vss {0.15f*wire_scale}
-Cwsp6 sp6 vss {0.15f*wire_scale}
-Cwdp0 dp0 vss {0.15f*wire_scale}
-Cwdp1 dp1 vss {0.15f*wire_scale}
-Cwdp2 dp2 vss {0.15f*wire_scale}
-Cwdp3 dp3 vss {0.15f*wire_scale}
-Cwdp4 dp4 vss {0.15f*wire_scale}
-Cwdp5 dp5 vss {0.15f*wire_scale}
-Cwdp6 dp6 vss {0.15f*wire_scale}
-Cwsn0 sn0 vss {0.15f*wire_scale}
-Cwsn1 sn1 vss {0.15f*wire_scale}
-Cwsn2 sn2 vss {0.15f*wire_scale}
-Cwsn3 sn3 vss {0.15f*wire_scale}
-Cwsn4 sn4 vss {0.15f*wire_scale}
-Cwsn5 sn5 vss {0.15f*wire_scale}
-Cwsn6 sn6 vss {0.15f*wire_scale}
-Cwdn0 dn0 vss {0.15f*wire_scale}
-Cwdn1 dn1 vss {0.15f*wire_scale}
-Cwdn2 dn2 vss {0.15f*wire_scale}
-Cwdn3 dn3 vss {0.15f*wire_scale}
-Cwdn4 dn4 vss {0.15f*wire_scale}
-Cwdn5 dn5 vss {0.15f*wire_scale}
-Cwdn6 dn6 vss {0.15f*wire_scale}
-Cwrefp refp vss {0.15f*wire_scale}
-Cwrefn refn vss {0.15f*wire_scale}
+Cwsbp sbp vss {0.15f*wire_scale} $ local wire estimate
+Cwvbp vbp vss {0.15f*wire_scale} $ local wire estimate
+Cwsm sm vss {0.15f*wire_scale} $ local wire estimate
+Cwvbn vbn vss {0.15f*wire_scale} $ local wire estimate
+Cwsbn sbn vss {0.15f*wire_scale} $ local wire estimate
+Cwcodeb0 codeb0 vss {0.15f*wire_scale} $ local wire estimate
+Cwcodeb1 codeb1 vss {0.15f*wire_scale} $ local wire estimate
+Cwcodeb2 codeb2 vss {0.15f*wire_scale} $ local wire estimate
+Cwcodeb3 codeb3 vss {0.15f*wire_scale} $ local wire estimate
+Cwcodeb4 codeb4 vss {0.15f*wire_scale} $ local wire estimate
+Cwcodeb5 codeb5 vss {0.15f*wire_scale} $ local wire estimate
+Cwcodeb6 codeb6 vss {0.15f*wire_scale} $ local wire estimate
+Cwsp0 sp0 vss {0.15f*wire_scale} $ local wire estimate
+Cwsp1 sp1 vss {0.15f*wire_scale} $ local wire estimate
+Cwsp2 sp2 vss {0.15f*wire_scale} $ local wire estimate
+Cwsp3 sp3 vss {0.15f*wire_scale} $ local wire estimate
+Cwsp4 sp4 vss {0.15f*wire_scale} $ local wire estimate
+Cwsp5 sp5 vss {0.15f*wire_scale} $ local wire estimate
+Cwsp6 sp6 vss {0.15f*wire_scale} $ local wire estimate
+Cwdp0 dp0 vss {0.15f*wire_scale} $ local wire estimate
+Cwdp1 dp1 vss {0.15f*wire_scale} $ local wire estimate
+Cwdp2 dp2 vss {0.15f*wire_scale} $ local wire estimate
+Cwdp3 dp3 vss {0.15f*wire_scale} $ local wire estimate
+Cwdp4 dp4 vss {0.15f*wire_scale} $ local wire estimate
+Cwdp5 dp5 vss {0.15f*wire_scale} $ local wire estimate
+Cwdp6 dp6 vss {0.15f*wire_scale} $ local wire estimate
+Cwsn0 sn0 vss {0.15f*wire_scale} $ local wire estimate
+Cwsn1 sn1 vss {0.15f*wire_scale} $ local wire estimate
+Cwsn2 sn2 vss {0.15f*wire_scale} $ local wire estimate
+Cwsn3 sn3 vss {0.15f*wire_scale} $ local wire estimate
+Cwsn4 sn4 vss {0.15f*wire_scale} $ local wire estimate
+Cwsn5 sn5 vss {0.15f*wire_scale} $ local wire estimate
+Cwsn6 sn6 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn0 dn0 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn1 dn1 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn2 dn2 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn3 dn3 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn4 dn4 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn5 dn5 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn6 dn6 vss {0.15f*wire_scale} $ local wire estimate
+Cwrefp refp vss {0.15f*wire_scale} $ local wire estimate
+Cwrefn refn vss {0.15f*wire_scale} $ local wire estimate
 .ends level_dac

@@ -29,10 +29,10 @@ Nnn ckn a2 vss vss nmos_slvt l=20n nfin=8 $ two slicer tails and wire
 Npn ckn a2 vdd vdd pmos_slvt l=20n nfin=10 $ rise matched to fall
 
 * WIRE LOADS
-Cwa1 a1 vss {0.15f*wire_scale}
-Cwa2 a2 vss {0.15f*wire_scale}
-Cwb0 b0 vss {0.15f*wire_scale}
-Cwb1 b1 vss {0.15f*wire_scale}
-Cwckp ckp vss {0.15f*wire_scale}
-Cwckn ckn vss {0.15f*wire_scale}
+Cwa1 a1 vss {0.15f*wire_scale} $ local wire estimate
+Cwa2 a2 vss {0.15f*wire_scale} $ local wire estimate
+Cwb0 b0 vss {0.15f*wire_scale} $ local wire estimate
+Cwb1 b1 vss {0.15f*wire_scale} $ local wire estimate
+Cwckp ckp vss {0.15f*wire_scale} $ local wire estimate
+Cwckn ckn vss {0.15f*wire_scale} $ local wire estimate
 .ends rx_clkbuf

@@ -4,13 +4,13 @@
 * The core current is Vgs(Nref)/Rbias rather than a supply-over-resistor current, so the load drop
 * follows Vth. That lifts the output common mode at typical and fast corners, where the line device
 * would otherwise leave saturation at the top of the swing.
-Rbias vgsref vss {20k*res_scale}
+Rbias vgsref vss {20k*res_scale} $ 12 uA from Vgs near 0.24 V
 Nref sense vgsref vss vss nmos_slvt l=20n nfin=5 $ Vgs near 0.24 V at 12 uA
 Nfollow mirror sense vgsref vss nmos_slvt l=20n nfin=8 $ drives Rbias, low Vgs leaves Vds for the mirror
 Nmirror mirror mirror vdd vdd pmos_slvt l=20n nfin=4 $ 12 uA, Vsd near 0.27 V
 Nfeed sense mirror vdd vdd pmos_slvt l=20n nfin=4 $ matches Nmirror
 * Start-up leak of about 0.5 uA, small against the 12 uA core
-Rstart vdd sense {500k*res_scale}
+Rstart vdd sense {500k*res_scale} $ start-up leak, small against the 12 uA core
 
 * TAIL MIRROR
 Nsource nbias mirror vdd vdd pmos_slvt l=20n nfin=4 $ copies the core current
@@ -21,22 +21,22 @@ Ntailp sp nbias vss vss nmos_rvt l=20n nfin=256 $ matches Ntailn
 * DEGENERATED PAIR
 Nline outn in sn vss nmos_rvt l=20n nfin=128 $ rvt keeps Vgd below Vth at the top of the swing
 Nvref outp vref sp vss nmos_rvt l=20n nfin=128 $ matches Nline
-Rdegen sn sp {3.4k*res_scale}
+Rdegen sn sp {3.4k*res_scale} $ degeneration for gain 0.5 to 0.7
 * The zero of Cpeak with Rdegen offsets the droop from the delay stage's input RC. Above
 * 3 fF the response peaks by more than 1 dB at ss.
-Cpeak sn sp {3f*cap_scale}
+Cpeak sn sp {3f*cap_scale} $ zero offsets the delay stage input droop
 
 * LOADS
-Rloadp vdd outp {1130*res_scale}
-Rloadn vdd outn {1130*res_scale}
+Rloadp vdd outp {1130*res_scale} $ output CM and gain with Rdegen
+Rloadn vdd outn {1130*res_scale} $ output CM and gain with Rdegen
 
 * WIRE
-Cwvgsref vgsref vss {0.15f*wire_scale}
-Cwsense sense vss {0.15f*wire_scale}
-Cwmirror mirror vss {0.15f*wire_scale}
-Cwnbias nbias vss {0.15f*wire_scale}
-Cwsn sn vss {0.15f*wire_scale}
-Cwsp sp vss {0.15f*wire_scale}
-Cwoutp outp vss {2f*wire_scale}
-Cwoutn outn vss {2f*wire_scale}
+Cwvgsref vgsref vss {0.15f*wire_scale} $ local wire estimate
+Cwsense sense vss {0.15f*wire_scale} $ local wire estimate
+Cwmirror mirror vss {0.15f*wire_scale} $ local wire estimate
+Cwnbias nbias vss {0.15f*wire_scale} $ local wire estimate
+Cwsn sn vss {0.15f*wire_scale} $ local wire estimate
+Cwsp sp vss {0.15f*wire_scale} $ local wire estimate
+Cwoutp outp vss {2f*wire_scale} $ canceller-crossing wire estimate
+Cwoutn outn vss {2f*wire_scale} $ canceller-crossing wire estimate
 .ends rx_input

@@ -4,7 +4,7 @@
 * The decision is q high when v(inp)-v(inn) > v(refp)-v(refn).
 
 * TAILS
-Ntail tail clk vdd vdd pmos_slvt l=20n nfin=8 $ main pair current, 5 mV decided in 25 ps
+Ntail tail clk vdd vdd pmos_slvt l=20n nfin=8 $ main pair current, 5 mV decided in 13 ps
 Ntailr tailr clk vdd vdd pmos_slvt l=20n nfin=8 $ same as main tail so the ref pair gain is 1
 
 * INPUT PAIR
@@ -28,10 +28,10 @@ Nrqa qb clk vss vss nmos_slvt l=20n nfin=2 $ clears qb in 20 ps
 Nrqb q clk vss vss nmos_slvt l=20n nfin=2 $ clears q in 20 ps
 
 * WIRES
-Cwtail tail vss {0.15f*wire_scale}
-Cwtailr tailr vss {0.15f*wire_scale}
-Cwxa xa vss {0.15f*wire_scale}
-Cwxb xb vss {0.15f*wire_scale}
-Cwq q vss {0.15f*wire_scale}
-Cwqb qb vss {0.15f*wire_scale}
+Cwtail tail vss {0.15f*wire_scale} $ local wire estimate
+Cwtailr tailr vss {0.15f*wire_scale} $ local wire estimate
+Cwxa xa vss {0.15f*wire_scale} $ local wire estimate
+Cwxb xb vss {0.15f*wire_scale} $ local wire estimate
+Cwq q vss {0.15f*wire_scale} $ local wire estimate
+Cwqb qb vss {0.15f*wire_scale} $ local wire estimate
 .ends slicer_sa

@@ -14,8 +14,8 @@ Nrn1 q r vss vss nmos_rvt l=20n nfin=2 $ rvt ignores the slicer common-mode rise
 Nrn2 q qb vss vss nmos_slvt l=20n nfin=2 $ feedback pull-down
 
 * WIRES
-Cwqbs qbs vss {0.15f*wire_scale}
-Cwqr qr vss {0.15f*wire_scale}
-Cwq q vss {0.15f*wire_scale}
-Cwqb qb vss {0.15f*wire_scale}
+Cwqbs qbs vss {0.15f*wire_scale} $ local wire estimate
+Cwqr qr vss {0.15f*wire_scale} $ local wire estimate
+Cwq q vss {0.15f*wire_scale} $ local wire estimate
+Cwqb qb vss {0.15f*wire_scale} $ local wire estimate
 .ends sr_latch

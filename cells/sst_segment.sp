@@ -28,13 +28,13 @@ Nn9 drain gn vss vss nmos_slvt l=20n nfin=40 $ 150 ohm on at 50 mV across it
 Rs drain pad {250*res_scale} $ series part of the 400 ohm slice, keeps the driver linear
 
 * WIRE LOADS
-Cwmidb midb vss {0.15f*wire_scale}
-Cwe e vss {0.15f*wire_scale}
-Cwenb enb vss {0.15f*wire_scale}
-Cwgp gp vss {0.15f*wire_scale}
-Cwgn gn vss {0.15f*wire_scale}
-Cwnand nand vss {0.15f*wire_scale}
-Cwnor nor vss {0.15f*wire_scale}
-Cwdrain drain vss {0.15f*wire_scale}
-Cwpad pad vss {0.15f*wire_scale}
+Cwmidb midb vss {0.15f*wire_scale} $ local wire estimate
+Cwe e vss {0.15f*wire_scale} $ local wire estimate
+Cwenb enb vss {0.15f*wire_scale} $ local wire estimate
+Cwgp gp vss {0.15f*wire_scale} $ local wire estimate
+Cwgn gn vss {0.15f*wire_scale} $ local wire estimate
+Cwnand nand vss {0.15f*wire_scale} $ local wire estimate
+Cwnor nor vss {0.15f*wire_scale} $ local wire estimate
+Cwdrain drain vss {0.15f*wire_scale} $ local wire estimate
+Cwpad pad vss {0.15f*wire_scale} $ local wire estimate
 .ends sst_segment

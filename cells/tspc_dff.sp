@@ -20,11 +20,11 @@ Np10 q qb vdd vdd pmos_slvt l=20n nfin=2 $ drives two flop inputs and wire
 Nn10 q qb vss vss nmos_slvt l=20n nfin=2 $ with Np10, balanced output edges
 
 * WIRE LOADS
-Cwa a vss {0.15f*wire_scale}
-Cwx x vss {0.15f*wire_scale}
-Cwy y vss {0.15f*wire_scale}
-Cwb b vss {0.15f*wire_scale}
-Cwqb qb vss {0.15f*wire_scale}
-Cwc c vss {0.15f*wire_scale}
-Cwq q vss {0.15f*wire_scale}
+Cwa a vss {0.15f*wire_scale} $ local wire estimate
+Cwx x vss {0.15f*wire_scale} $ local wire estimate
+Cwy y vss {0.15f*wire_scale} $ local wire estimate
+Cwb b vss {0.15f*wire_scale} $ local wire estimate
+Cwqb qb vss {0.15f*wire_scale} $ local wire estimate
+Cwc c vss {0.15f*wire_scale} $ local wire estimate
+Cwq q vss {0.15f*wire_scale} $ local wire estimate
 .ends tspc_dff

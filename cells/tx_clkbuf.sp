@@ -25,12 +25,12 @@ Np8 ck270 ck270_b vdd vdd pmos_slvt l=20n nfin=10 $ same as phase 0
 Nn8 ck270 ck270_b vss vss nmos_slvt l=20n nfin=7 $ same as phase 0
 
 * WIRE LOADS
-Cwck0b ck0_b vss {0.15f*wire_scale}
-Cwck90b ck90_b vss {0.15f*wire_scale}
-Cwck180b ck180_b vss {0.15f*wire_scale}
-Cwck270b ck270_b vss {0.15f*wire_scale}
-Cwck0 ck0 vss {0.15f*wire_scale}
-Cwck90 ck90 vss {0.15f*wire_scale}
-Cwck180 ck180 vss {0.15f*wire_scale}
-Cwck270 ck270 vss {0.15f*wire_scale}
+Cwck0b ck0_b vss {0.15f*wire_scale} $ local wire estimate
+Cwck90b ck90_b vss {0.15f*wire_scale} $ local wire estimate
+Cwck180b ck180_b vss {0.15f*wire_scale} $ local wire estimate
+Cwck270b ck270_b vss {0.15f*wire_scale} $ local wire estimate
+Cwck0 ck0 vss {0.15f*wire_scale} $ local wire estimate
+Cwck90 ck90 vss {0.15f*wire_scale} $ local wire estimate
+Cwck180 ck180 vss {0.15f*wire_scale} $ local wire estimate
+Cwck270 ck270 vss {0.15f*wire_scale} $ local wire estimate
 .ends tx_clkbuf

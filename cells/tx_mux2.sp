@@ -19,10 +19,10 @@ Np6 y yb vdd vdd pmos_slvt l=20n nfin=2 $ drives one or two flop inputs
 Nn6 y yb vss vss nmos_slvt l=20n nfin=2 $ same as Np6
 
 * WIRE LOADS
-Cwsb sb vss {0.15f*wire_scale}
-Cwtop top vss {0.15f*wire_scale}
-Cwyb yb vss {0.15f*wire_scale}
-Cwleft left vss {0.15f*wire_scale}
-Cwright right vss {0.15f*wire_scale}
-Cwy y vss {0.15f*wire_scale}
+Cwsb sb vss {0.15f*wire_scale} $ local wire estimate
+Cwtop top vss {0.15f*wire_scale} $ local wire estimate
+Cwyb yb vss {0.15f*wire_scale} $ local wire estimate
+Cwleft left vss {0.15f*wire_scale} $ local wire estimate
+Cwright right vss {0.15f*wire_scale} $ local wire estimate
+Cwy y vss {0.15f*wire_scale} $ local wire estimate
 .ends tx_mux2

@@ -7,7 +7,7 @@ Nn2 mid b low vss nmos_slvt l=20n nfin=5 $ three-high stack for a fast window st
 Nn3 low a vss vss nmos_slvt l=20n nfin=5 $ data input, settled well before the window
 
 * WIRE LOADS
-Cwmid mid vss {0.15f*wire_scale}
-Cwlow low vss {0.15f*wire_scale}
-Cwy y vss {0.15f*wire_scale}
+Cwmid mid vss {0.15f*wire_scale} $ local wire estimate
+Cwlow low vss {0.15f*wire_scale} $ local wire estimate
+Cwy y vss {0.15f*wire_scale} $ local wire estimate
 .ends tx_nand3

@@ -17,10 +17,10 @@ Np6 dout doutb vdd vdd pmos_slvt l=20n nfin=28 $ eight SST segment inputs and th
 Nn6 dout doutb vss vss nmos_slvt l=20n nfin=21 $ balanced with Np6
 
 * WIRE LOADS
-Cwsum sum vss {0.15f*wire_scale}
-Cws1 s1 vss {0.15f*wire_scale}
-Cws2 s2 vss {0.15f*wire_scale}
-Cws3 s3 vss {0.15f*wire_scale}
-Cwdoutb doutb vss {0.15f*wire_scale}
-Cwdout dout vss {0.15f*wire_scale}
+Cwsum sum vss {0.15f*wire_scale} $ local wire estimate
+Cws1 s1 vss {0.15f*wire_scale} $ local wire estimate
+Cws2 s2 vss {0.15f*wire_scale} $ local wire estimate
+Cws3 s3 vss {0.15f*wire_scale} $ local wire estimate
+Cwdoutb doutb vss {0.15f*wire_scale} $ local wire estimate
+Cwdout dout vss {0.15f*wire_scale} $ local wire estimate
 .ends tx_ser_out

@@ -29,15 +29,15 @@ Np10 y xb vdd vdd pmos_slvt l=20n nfin=18 $ eight SST segment inputs, same as th
 Nn10 y xb vss vss nmos_slvt l=20n nfin=14 $ balanced with Np10
 
 * WIRE LOADS
-Cwab ab vss {0.15f*wire_scale}
-Cwat at vss {0.15f*wire_scale}
-Cwbb bb vss {0.15f*wire_scale}
-Cwbt bt vss {0.15f*wire_scale}
-Cwup1 up1 vss {0.15f*wire_scale}
-Cwup2 up2 vss {0.15f*wire_scale}
-Cwdn1 dn1 vss {0.15f*wire_scale}
-Cwdn2 dn2 vss {0.15f*wire_scale}
-Cwx x vss {0.15f*wire_scale}
-Cwxb xb vss {0.15f*wire_scale}
-Cwy y vss {0.15f*wire_scale}
+Cwab ab vss {0.15f*wire_scale} $ local wire estimate
+Cwat at vss {0.15f*wire_scale} $ local wire estimate
+Cwbb bb vss {0.15f*wire_scale} $ local wire estimate
+Cwbt bt vss {0.15f*wire_scale} $ local wire estimate
+Cwup1 up1 vss {0.15f*wire_scale} $ local wire estimate
+Cwup2 up2 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn1 dn1 vss {0.15f*wire_scale} $ local wire estimate
+Cwdn2 dn2 vss {0.15f*wire_scale} $ local wire estimate
+Cwx x vss {0.15f*wire_scale} $ local wire estimate
+Cwxb xb vss {0.15f*wire_scale} $ local wire estimate
+Cwy y vss {0.15f*wire_scale} $ local wire estimate
 .ends tx_xor2

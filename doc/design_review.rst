@@ -25,7 +25,9 @@ Findings on the plan
      - ``dl_stage`` is centred on 29 ps at tt with explicit capacitors and keeps its gain with a constant-gm bias.
        The ss-to-tt delay ratio of the first-cut stage is reported.
      - ``delay_stage`` bench, five stages loaded as in the canceller (rows ``stage_delay``,
-       ``stage_delay_typical``). Results: DELAY_RESULT
+       ``stage_delay_typical``). First cut, ``bench/delay_stage.py`` at each corner (schematic): 29.4 ps at tt, 40.9 ps
+       at ss_hot, 20.2 ps at ff_cold, so the ss_cold-to-tt ratio is 1.38 and the margins are 4.1 ps to 45 ps and
+       5.9 ps to 14 ps.
    * - 2
      - The input stage's gate sits near 0.875 VDD, leaving about 165 mV for its load at ss, so a gain above one is
        out of reach once degenerated. With one side on vref, the whole swing lands on one output, which clips near
@@ -34,7 +36,8 @@ Findings on the plan
      - ``rx_input`` is a degenerated pair with a split tail, so both outputs swing. Its gain is 0.5 to 0.7 and the
        through transconductor makes up the rest. The gains at the two settled levels must match within 10 %, and
        every load keeps 1.5 times its largest excursion as DC drop at ss.
-     - ``rx_input`` bench (compression on each polarity, both level gains). Results: RXIN_RESULT. The canceller
+     - ``rx_input`` bench (compression on each polarity, both level gains). First cut, ``bench/rx_input.py`` (schematic): compression at most 0.53 dB and the level gains
+       within 6 % at tt, but 10.26 % apart at ss_hot, which stands open in ``signoff/pending``. The canceller
        bench with the victim held low and high is later work.
    * - 3
      - One 6-bit DAC on the error slicer cannot span trim and level (-40 to +190 mV at 3 mV steps needs 77 steps),
@@ -42,7 +45,9 @@ Findings on the plan
      - high
      - Separate ``trim_dac`` (6 bits signed, about 2 mV) and ``level_dac`` (7 bits, 2 to 3 mV), summed on the
        slicer's second pair.
-     - Slicer bench (trim and level step and span). Results: SLICER_RESULT. The seeded ``slicer_offset`` bench and
+     - Slicer bench (trim and level step and span). ``bench/slicer.py`` at tt (schematic): trim step 2.08 mV over -66.7 to
+       +64.2 mV, level step 2.63 mV reaching 388 mV with the trim. ``bench/slicer_offset.py`` at tt leaves at most
+       2.19 mV after trim over 20 seeds. The seeded ``slicer_offset`` bench and
        the logic case with a 150 mV level and a -40 mV offset are later work.
    * - 4
      - The crosstalk peaks at the neighbours' edges, half a UI from the data sample. Adaptation at the data phase
@@ -65,14 +70,16 @@ Findings on the plan
      - medium
      - ``through_gm`` is its own cell at 2.2 to 2.9 times a tap's full-scale current, and every DAC bit is a whole
        Gilbert slice, so the weight is linear in code. Adaptation ends on the rounded mean of its last updates.
-     - ``tap_weight`` bench, codes 1 to 5 printed (nominal devices). Results: TAP_RESULT. The dither case on the
+     - ``tap_weight`` bench, codes 1 to 5 printed. ``bench/tap_weight.py`` at tt (schematic): code 1 is 0.0147 of through and steps are
+       equal within 1 % nominal, 0.74 LSB smallest over ten seeds, reach ±0.456. The dither case on the
        canceller bench is later work.
    * - 7
      - A binary tail of small units has a 15-to-16 carry whose mismatch sigma is about a third of an LSB, so
        negative steps are expected over seeds and corners.
      - medium
      - Unit slice of at least 8 fins at moderate gm/I, or unary top bits.
-     - ``tap_weight`` bench prints the smallest step in LSB (nominal). The ten-seed mismatch loop is later work.
+     - ``tap_weight`` bench prints the smallest step in LSB, nominal and over ten fixed seeds of 10 mV/√fin at
+       every corner (``tap_monotonic``).
    * - 8
      - Neighbours driven from bench sources straight into an SST lack the victim's mux, serialiser and predriver
        delay, so their edges sit about 0.3 UI off the victim's and the tap sign table is wrong.

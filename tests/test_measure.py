@@ -80,6 +80,8 @@ def test_align_refuses_short_or_bad_input():
         bits.align([0, 1, 2, 0], [0, 1], 1)
     with pytest.raises(ValueError):
         bits.align([0, 1], [], 1)
+    with pytest.raises(ValueError):
+        bits.align([0, 1, 0], [0, 1], -1)
 
 
 # EYE

@@ -1,7 +1,7 @@
-.subckt tap_cell inp inn code0 code1 code2 code3 code4 sign signb foldp foldn vss
+.subckt tap_cell inp inn code0 code1 code2 code3 code4 sign signb foldp foldn vss nbias vdd
 
 * CODE
-* The cell has no supply port, so the rail is taken from the complementary sign pair.
+* The rail is taken from the complementary sign pair.
 Bw w vss V = (v(sign,vss)-v(signb,vss))/(v(sign,vss)+v(signb,vss)+1u)*(
 + (v(code0,vss) > 0.25*(v(sign,vss)+v(signb,vss)) ? 1 : 0) + (v(code1,vss) > 0.25*(v(sign,vss)+v(signb,vss)) ? 2 : 0)
 + + (v(code2,vss) > 0.25*(v(sign,vss)+v(signb,vss)) ? 4 : 0) + (v(code3,vss) > 0.25*(v(sign,vss)+v(signb,vss)) ? 8 : 0)

@@ -1,4 +1,4 @@
-.subckt through_gm inp inn foldp foldn vss
+.subckt through_gm inp inn foldp foldn vss nbias vdd
 
 * TRANSCONDUCTOR
 Bp foldp vss I = 500u - 2m*(v(inp,vss)-v(inn,vss))

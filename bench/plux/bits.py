@@ -31,6 +31,8 @@ def align(sent, received, max_shift):
     sent, received = list(sent), list(received)
     if not received:
         raise ValueError("no received bit")
+    if max_shift < 0:
+        raise ValueError("the largest shift must not be negative")
     if len(sent) < len(received) + max_shift:
         raise ValueError(f"{len(sent)} sent bits cannot cover {len(received)} received bits at shifts up to {max_shift}")
     if any(bit not in (0, 1) for bit in sent + received):

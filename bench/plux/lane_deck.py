@@ -15,17 +15,23 @@ UI = 62.5e-12
 WORD = 8 * UI
 COMPARED = 127
 
-# Instance names in the deck and the top blocks that they use.
+# Blocks instanced at the top of the deck
 TOP_BLOCKS = ["tx_lane", "tx_clkfwd", "tx_xor2", "pad_esd", "rx_lane"]
 
-# Every element letter that is not a transistor, a passive or an instance.
+# Element letters that no transistor cell holds
 BEHAVIOURAL = re.compile(r"^\s*[BEFGHVISWAU]\w*\s", re.M | re.I)
 NEIGHBOURS = {"a": 9, "b": 11}
 
-# Static codes in codes_tt.param, with their bus widths and formats.
+# The neighbours start 64 bits into their sequences, past the sparse first bits of an all-ones register, so that
+# every compared window holds enough neighbour edges.
+NEIGHBOUR_SKIP = 64
+
+# Code names in codes_tt.param
 TAP_NAMES = [f"tap{j}" for j in range(6)]
 TRIM_NAMES = {"de": "trim_data_even", "do": "trim_data_odd", "ee": "trim_error_even", "eo": "trim_error_odd"}
 LEVEL_NAMES = {"ee": "level_even", "eo": "level_odd"}
+CODE_RANGES = {**{name: (-31, 31) for name in TAP_NAMES}, **{name: (-32, 31) for name in TRIM_NAMES.values()},
+               **{name: (0, 127) for name in LEVEL_NAMES.values()}, "clock_delay": (0, 63)}
 
 
 class MissingBlock(RuntimeError):
@@ -104,12 +110,31 @@ def check_leaves(netlist_text, leaves):
 
 # CODES
 
-def read_codes(path=CODES):
-    """The .param values of a codes file as a dict of ints."""
+def read_codes(path):
+    """Every static code of a codes file as an int.
+
+    The deck turns codes into bits inside ngspice, where a code out of range would silently lose its top
+    bits, so a missing, fractional or out-of-range code is refused here.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no codes file")
     values = {}
-    for name, value in re.findall(r"^\s*\.param\s+(\w+)\s*=\s*([-+]?\d+)", Path(path).read_text(), re.M):
-        values[name.lower()] = int(value)
-    return values
+    for line in path.read_text().splitlines():
+        if line.strip().lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line.strip()[len(".param"):]):
+                values[name.lower()] = value
+    codes = {}
+    for name, (low, high) in CODE_RANGES.items():
+        if name not in values:
+            raise ValueError(f"{path}: no {name}")
+        try:
+            codes[name] = int(values[name])
+        except ValueError:
+            raise ValueError(f"{path}: {name}={values[name]} is not an integer") from None
+        if not low <= codes[name] <= high:
+            raise ValueError(f"{path}: {name}={codes[name]} lies outside {low}..{high}")
+    return codes
 
 
 def _bit_source(name, expression):
@@ -160,28 +185,34 @@ def tx_levels():
 
 # DECK
 
-def timing(lead_words=4, tail_words=2):
+def timing(lead_words=2, tail_words=1):
     """Word count, stop time and the start of the compared window at the receiver."""
     words = lead_words + (COMPARED + 7) // 8 + tail_words
     return {"words": words, "stop": words * WORD + txdrive.CLOCK_DELAY, "start": lead_words * WORD}
 
 
-def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=4, tail_words=2, tmax=1e-12, extra=(),
-         patterns=None):
+def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_words=1, tmax=2e-12, extra=(),
+         patterns=None, leaf_cells=None):
     """Deck text, the blocks it uses and the sent bits of each lane (victim 'v', neighbours 'a' and 'b').
 
-    patterns replaces the PRBS words of each lane with given bits, and then sets the run length.
+    patterns replaces the PRBS words of each lane with given bits, and then sets the run length. leaf_cells,
+    when given, must name exactly the leaves under the top blocks.
     """
     folder = Path(folder).resolve()
+    read_codes(codes)
     leaves, assemblies, behavioural = resolve(standins=standins)
     when = timing(lead_words, tail_words)
     count = 8 * when["words"]
-    sent = {"v": prbs.prbs(7, count), "a": prbs.prbs(NEIGHBOURS["a"], count), "b": prbs.prbs(NEIGHBOURS["b"], count)}
+    sent = {"v": prbs.prbs(7, count)}
+    for lane, order in NEIGHBOURS.items():
+        sent[lane] = prbs.prbs(order, NEIGHBOUR_SKIP + count)[NEIGHBOUR_SKIP:]
     if patterns:
         sent = {lane: list(bits) for lane, bits in patterns.items()}
         words = min(len(bits) for bits in sent.values()) // 8
         when = {"words": words, "stop": words * WORD + txdrive.CLOCK_DELAY, "start": 0.0}
 
+    if leaf_cells is not None and sorted(leaf_cells) != sorted(leaves):
+        raise MissingBlock(f"the lane's leaves are {', '.join(sorted(leaves))}, not the listed cells")
     netlist = spice.netlist(folder, leaves)
     check_leaves(Path(netlist).read_text(), leaves)
     includes = [spice.header(folder), netlist]
@@ -231,8 +262,13 @@ def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=4, tail_w
 
     probes = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(clk2g)", *[f"v(d{b})" for b in range(8)],
               "v(tx_v)", "v(tx_a)", "v(tx_b)", "v(rx_a)", "v(rx_b)", "i(vtx)", "i(vrx)", *extra]
-    text.append(f"\n* RUN\n.option reltol=2e-3 method=gear\n.tran 0.5p {when['stop']:.4g} 0 {tmax:.3g}\n")
-    text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\n"
+    text.append("\n* RUN\n* Gmin stepping never converges on this deck and costs over a minute, so the operating\n"
+                "* point goes straight to source stepping.\n")
+    text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
+                f".tran 0.5p {when['stop']:.4g} 0 {tmax:.3g}\n")
+    saved = [probe[2:-1] + ("#branch" if probe.startswith("i(") else "") for probe in probes]
+    text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+                f"save {' '.join(saved)}\nrun\n"
                 f"wrdata lane.dat {' '.join(probes)}\n.endc\n.end\n")
     return "".join(text), {"leaves": leaves, "assemblies": assemblies, "standins": behavioural,
                            "sent": sent, "timing": when}

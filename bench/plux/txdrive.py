@@ -1,5 +1,7 @@
 """Bench drivers of the Plux TX: quadrature clocks, data words and static control bits."""
 
+import math
+
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
 WORD_PERIOD = 8 * UI
@@ -21,6 +23,8 @@ def first_capture(k):
     36 ps later at tt. Bit d0 of word k starts at the pad LATENCY after first_capture(k), and d1 ... d7
     follow one UI apart.
     """
+    if k != int(k) or k < 0:
+        raise ValueError(f"no word {k}")
     return CLOCK_DELAY + CLOCK_EDGE / 2 + k * WORD_PERIOD
 
 
@@ -33,6 +37,8 @@ def clock_sources(prefix="", vdd_param="vdd", t_edge=CLOCK_EDGE):
 
     Phases 180 and 270 start high so that the four phases are in quadrature from t = 0.
     """
+    if not 0 < t_edge < CLOCK_PERIOD / 2:
+        raise ValueError(f"clock edge {t_edge} s does not fit in half a period")
     text = ["* QUADRATURE CLOCKS\n"]
     nodes = {}
     width = CLOCK_PERIOD / 2 - t_edge
@@ -54,9 +60,13 @@ def word_sources(prefix, bits, vdd_param="vdd", t_edge=WORD_EDGE):
     Word k holds from first_capture(k) - 250 ps to first_capture(k + 1) - 250 ps, so every change sits
     half a word away from the capture edges on either side.
     """
-    words = [bits[i:i + 8] for i in range(0, len(bits) - len(bits) % 8, 8)]
-    if not words:
-        raise ValueError("word_sources needs at least eight bits")
+    if len(bits) == 0 or len(bits) % 8:
+        raise ValueError(f"{len(bits)} bits do not fill whole words")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("a bit is neither 0 nor 1")
+    if not 0 < t_edge < WORD_PERIOD:
+        raise ValueError(f"word edge {t_edge} s does not fit in a word")
+    words = [[int(bit) for bit in bits[i:i + 8]] for i in range(0, len(bits), 8)]
     text = ["* DATA WORDS\n"]
     nodes = {}
     for b in range(8):
@@ -80,6 +90,8 @@ def code_sources(prefix, levels, vdd_param="vdd"):
     text = ["* CONTROL BITS\n"]
     nodes = {}
     for name, level in levels.items():
+        if level not in (0, 1):
+            raise ValueError(f"{name} level {level!r} is neither 0 nor 1")
         source = f"{prefix}{name}_reg"
         node = f"{prefix}{name}"
         text.append(f"V{prefix}{name} {source} 0 {{{int(bool(level))}*{vdd_param}}}\n")
@@ -93,4 +105,6 @@ def divider_start(lane, clk2g, vdd):
 
     clk2g is the top-level net on the instance's clk2g port and vdd the supply in volts.
     """
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd} V")
     return f".ic v({clk2g})=0 v({lane}.xdiv.qb)={vdd:g}\n"

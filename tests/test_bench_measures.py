@@ -1,0 +1,509 @@
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from plux import decision, spice
+
+BENCH = Path(__file__).resolve().parents[1] / "bench"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCH / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+rx_input = load("rx_input")
+delay_stage = load("delay_stage")
+slicer = load("slicer")
+slicer_offset = load("slicer_offset")
+
+
+# RX_INPUT DC SWEEP
+SUPPLY = 0.7
+GAIN = 0.6
+CURVE = 0.4  # diff = GAIN * x + CURVE * x**2 around the mid level
+
+
+def sweep(common_p=0.47, common_n=0.50, curve=CURVE):
+    tap = SUPPLY * np.linspace(0.6, 1.2, 1201)
+    x = tap - rx_input.TAP_MID * SUPPLY
+    diff = GAIN * x + curve * x**2
+    return tap, common_p + diff / 2, common_n - diff / 2, 1e-3 * tap
+
+
+def test_rx_figures_on_quadratic_transfer():
+    results = rx_input.figures(SUPPLY, *sweep())
+    peak = (rx_input.TAP_HIGH + rx_input.CROSSTALK - rx_input.TAP_MID) * SUPPLY  # 0.1295 V either side
+    level = (rx_input.TAP_HIGH - rx_input.TAP_MID) * SUPPLY
+
+    assert results["rx_gain_mid"] == pytest.approx(0.6, rel=1e-4)
+    assert results["rx_gain_low"] == pytest.approx(GAIN - 2 * CURVE * level, rel=1e-4)  # 0.53
+    assert results["rx_gain_high"] == pytest.approx(GAIN + 2 * CURVE * level, rel=1e-4)  # 0.67
+    assert results["rx_gain_mismatch_pct"] == pytest.approx(0.14 / 0.6 * 100, rel=1e-3)
+    assert results["rx_compression_low_db"] == pytest.approx(-20 * math.log10(1 - CURVE * peak / GAIN), rel=1e-3)
+    assert results["rx_compression_high_db"] == pytest.approx(20 * math.log10(1 + CURVE * peak / GAIN), rel=1e-3)
+    assert results["rx_incremental_compression_low_db"] == pytest.approx(
+        -20 * math.log10(1 - 2 * CURVE * peak / GAIN), rel=1e-3)
+    assert results["rx_incremental_compression_high_db"] == pytest.approx(
+        20 * math.log10(1 + 2 * CURVE * peak / GAIN), rel=1e-3)
+    assert results["rx_output_swing_mv"] == pytest.approx((GAIN * peak + CURVE * peak**2) * 1e3, rel=1e-3)
+    assert results["rx_output_cm"] == pytest.approx(0.485, abs=1e-6)
+    assert results["rx_current_ma"] == pytest.approx(0.6125, rel=1e-6)
+
+
+@pytest.mark.parametrize("common_p,common_n", [(0.47, 0.50), (0.50, 0.47)])
+def test_rx_load_margin_keeps_the_worse_side(common_p, common_n):
+    peak = (rx_input.TAP_HIGH + rx_input.CROSSTALK - rx_input.TAP_MID) * SUPPLY
+    excursion = (GAIN * peak + CURVE * peak**2) / 2
+    results = rx_input.figures(SUPPLY, *sweep(common_p, common_n))
+    assert results["rx_load_margin"] == pytest.approx((SUPPLY - 0.50) / excursion, rel=1e-3)
+
+
+def test_rx_swapped_outputs_give_negative_gain():
+    tap, outp, outn, current = sweep(0.485, 0.485)
+    results = rx_input.figures(SUPPLY, tap, outn, outp, current)
+    assert results["rx_gain_mid"] == pytest.approx(-0.6, rel=1e-4)
+
+
+def test_rx_sweep_figures_match_and_refuse_a_moving_supply():
+    tap, outp, outn, current = sweep()
+    transfer = np.column_stack([tap, np.full_like(tap, SUPPLY), tap, np.full_like(tap, 0.3), outp, outn, current])
+    # The mean supply differs from SUPPLY in the last bit, which can move a range end by one sweep point.
+    expected = rx_input.figures(SUPPLY, tap, outp, outn, current)
+    assert rx_input.sweep_figures(transfer) == pytest.approx(expected, rel=1e-2)
+    transfer[600, 1] += 0.01
+    with pytest.raises(ValueError):
+        rx_input.sweep_figures(transfer)
+    with pytest.raises(ValueError):
+        rx_input.sweep_figures(transfer[:, :6])
+
+
+def broken_sweeps():
+    tap, outp, outn, current = sweep()
+    backwards = tap.copy()
+    backwards[[400, 401]] = backwards[[401, 400]]
+    nan = outp.copy()
+    nan[700] = np.nan
+    folding = sweep(curve=-4.0)  # incremental gain turns negative before the top crosstalk peak
+    return {
+        "backwards tap": (backwards, outp, outn, current),
+        "short of the low peak": (tap[200:], outp[200:], outn[200:], current[200:]),
+        "short of the high peak": (tap[:900], outp[:900], outn[:900], current[:900]),
+        "nan": (tap, nan, outn, current),
+        "empty": (tap[:0], outp[:0], outn[:0], current[:0]),
+        "unequal": (tap, outp[:-1], outn, current),
+        "gain sign change": folding,
+    }
+
+
+@pytest.mark.parametrize("case", list(broken_sweeps()))
+def test_rx_figures_refuse_a_broken_sweep(case):
+    with pytest.raises(ValueError):
+        rx_input.figures(SUPPLY, *broken_sweeps()[case])
+
+
+# RX_INPUT AC
+FREQUENCY = np.logspace(8, 12, 161)  # ac dec 40 100meg 1t
+
+
+def second_order(corner, quality, gain=0.6):
+    u = FREQUENCY / corner
+    return np.column_stack([FREQUENCY, gain / np.sqrt((1 - u**2) ** 2 + (u / quality) ** 2)])
+
+
+def single_pole(corner, gain=0.6):
+    return np.column_stack([FREQUENCY, gain / np.sqrt(1 + (FREQUENCY / corner) ** 2)])
+
+
+def test_bandwidth_of_known_responses():
+    assert rx_input.bandwidth(single_pole(20e9)) == pytest.approx(20e9, rel=5e-3)
+    assert rx_input.bandwidth(second_order(15e9, 1 / math.sqrt(2))) == pytest.approx(15e9, rel=5e-3)
+
+
+def test_peaking_of_known_responses():
+    # second order, Q = 1: peak Q / sqrt(1 - 1 / 4Q^2)
+    assert rx_input.peaking(second_order(30e9, 1.0)) == pytest.approx(20 * math.log10(1 / math.sqrt(0.75)), abs=5e-3)
+    assert rx_input.peaking(single_pole(20e9)) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ac_figures_keep_the_worst_level(reverse):
+    responses = [single_pole(10e9), second_order(30e9, 1.0), single_pole(25e9)]
+    if reverse:
+        responses.reverse()
+    results = rx_input.ac_figures(responses)
+    assert results["rx_bandwidth_ghz"] == pytest.approx(10, rel=5e-3)
+    assert results["rx_peaking_db"] == pytest.approx(1.249, abs=5e-3)
+
+
+def broken_responses():
+    flat = np.column_stack([FREQUENCY, np.full_like(FREQUENCY, 0.6)])
+    nan = single_pole(20e9)
+    nan[80, 1] = np.nan
+    return {
+        "never falls": flat,
+        "nan": nan,
+        "empty": np.zeros((0, 2)),
+        "one row": single_pole(20e9)[:1],
+        "one column": single_pole(20e9)[:, :1],
+        "zero gain": np.column_stack([FREQUENCY, np.zeros_like(FREQUENCY)]),
+    }
+
+
+@pytest.mark.parametrize("case", list(broken_responses()))
+def test_ac_measures_refuse_a_broken_response(case):
+    with pytest.raises(ValueError):
+        rx_input.ac_figures([single_pole(20e9), broken_responses()[case]])
+    if case != "never falls":
+        with pytest.raises(ValueError):
+            rx_input.peaking(broken_responses()[case])
+
+
+def test_ac_figures_refuse_no_response():
+    with pytest.raises(ValueError):
+        rx_input.ac_figures([])
+
+
+# RX_INPUT TABLES
+def test_table_reads_wrdata(tmp_path):
+    path = tmp_path / "ac0.txt"
+    path.write_text("frequency gain\n1e8 0.6\n2e8 0.59\n4e8 0.55\n")
+    data = rx_input.table(path, 2, 3)
+    assert data.shape == (3, 2)
+    assert data[2, 1] == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("text,error", [
+    ("frequency gain\n1e8 0.6\n2e8 nan\n", spice.SimulationError),
+    ("frequency gain\n1e8\n2e8\n", spice.SimulationError),
+    ("frequency gain\n1e8 0.6\n", spice.SimulationError),
+    ("frequency gain\n1e8 0.6\n2e8 garbled\n", ValueError),
+    ("", spice.SimulationError),
+])
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_table_refuses_bad_files(tmp_path, text, error):
+    path = tmp_path / "ac0.txt"
+    path.write_text(text)
+    with pytest.raises(error):
+        rx_input.table(path, 2, 2)
+
+
+def test_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        rx_input.table(tmp_path / "transfer.txt", 7, 10)
+
+
+# DELAY STAGE
+def stage_values():
+    values = {}
+    for n, stage in enumerate(delay_stage.STAGES):
+        values[f"rise_{stage}"] = (28 + n) * 1e-12
+        values[f"fall_{stage}"] = (32 + 2 * n) * 1e-12
+        values[f"gain_{stage}"] = 0.9 + 0.01 * n
+    return values
+
+
+def test_stage_figures_average_both_edges_in_order():
+    delays, gains = delay_stage.stage_figures(stage_values())
+    assert delays == pytest.approx([30e-12, 31.5e-12, 33e-12, 34.5e-12, 36e-12], rel=1e-12)
+    assert gains == pytest.approx([0.9, 0.91, 0.92, 0.93, 0.94])
+
+
+@pytest.mark.parametrize("name,value", [("rise_b1", None), ("gain_v", None), ("fall_a2", math.nan),
+                                        ("rise_a1", -3e-12), ("fall_v", 0.0)])
+def test_stage_figures_refuse_missing_or_bad_measures(name, value):
+    values = stage_values()
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises((KeyError, ValueError)):
+        delay_stage.stage_figures(values)
+
+
+def test_delay_deck_times_each_stage_from_its_own_driver(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "header", lambda folder: tmp_path / "header.spice")
+    monkeypatch.setattr(spice, "netlist", lambda folder, cells: tmp_path / "cells.spice")
+    text = delay_stage.deck(tmp_path, 0.48)
+    for stage, driver in delay_stage.DRIVERS.items():
+        for edge in ("rise", "fall"):
+            line = next(line for line in text.splitlines() if line.startswith(f"meas tran {edge}_{stage} "))
+            assert re.search(rf"trig d_{driver} val=\$&mid_{driver} td=100p {edge}=1 ", line)
+            assert re.search(rf"targ d_{stage} val=\$&mid_{stage} td=100p {edge}=1$", line)
+    assert delay_stage.differential("a1") == "v(xc.a1p)-v(xc.a1n)"
+    assert delay_stage.differential("ia") == "v(ap)-v(an)"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_delay_source_steps_the_right_way(sign):
+    text = delay_stage.source("sap", "ap", 0.48, sign)
+    levels = [float(v) for v in re.search(r"pwl\((.*)\)", text).group(1).split()[1::2]]
+    swing = sign * delay_stage.SWING / 2
+    assert levels == pytest.approx([0.48, 0.48 - swing, 0.48 - swing, 0.48 + swing, 0.48 + swing, 0.48 - swing])
+
+
+def test_output_common_reads_the_operating_point():
+    log = "v(xc.a1p) = 4.700000e-01\nv(xc.a1n) = 4.900000e-01\n"
+    assert delay_stage.output_common(log) == pytest.approx(0.48)
+
+
+@pytest.mark.parametrize("log", ["v(xc.a1p) = 4.7e-01\n", "", "v(xc.a1p) = 4.7e-01\nv(xc.a1n) = nan\n"])
+def test_output_common_refuses_a_missing_point(log):
+    with pytest.raises(spice.SimulationError):
+        delay_stage.output_common(log)
+
+
+# LATCH DECISIONS
+def test_states_split_at_half_supply():
+    values = {"q0": 0.36, "q1": 0.34, "q2": 0.69, "q3": 0.01}
+    assert decision.states(values, ["q0", "q1", "q2", "q3"], 0.7) == [True, False, True, False]
+    assert decision.states(values, ["q1", "q0"], 0.7) == [False, True]
+
+
+def test_states_refuse_missing_or_bad_levels():
+    with pytest.raises(KeyError):
+        decision.states({"q0": 0.7}, ["q0", "q1"], 0.7)
+    with pytest.raises(ValueError):
+        decision.states({"q0": math.nan}, ["q0"], 0.7)
+    with pytest.raises(ValueError):
+        decision.states({}, [], 0.7)
+
+
+# SLICER MISMATCH
+NETLIST = """* leaf cells
+.subckt slicer_sa inp inn clk q vdd vss
+N1 x inp tail vdd pmos_slvt l=20n nfin=4 $ input pair
+N2 y inn tail vdd pmos_slvt l=20n nfin=1
+Cw1 x 0 {0.15f*wire_scale}
+.ends slicer_sa
+
+.SUBCKT trim_dac c0 refp vdd vss
+N5 refp c0 vss vss nmos_lvt l=20n nfin=16
+.ENDS
+
+.subckt level_dac c0 refp vdd vss
+N6 refp c0 vss vss nmos_lvt l=20n nfin=9
+.ends level_dac
+
+.subckt sr_latch s r q vdd vss
+N7 q s vss vss nmos_slvt l=20n nfin=2
+.ends sr_latch
+"""
+
+
+class SigmaRandom:
+    """Draws exactly one sigma, so each delvtrand shows the sigma it was given."""
+
+    def gauss(self, mean, sigma):
+        assert mean == 0
+        return sigma
+
+
+def test_subcircuits_by_lowercase_name():
+    cells = slicer_offset.subcircuits(NETLIST)
+    assert sorted(cells) == ["level_dac", "slicer_sa", "sr_latch", "trim_dac"]
+    assert cells["trim_dac"].startswith(".SUBCKT trim_dac") and cells["trim_dac"].endswith(".ENDS")
+    assert "N5" in cells["trim_dac"] and "N6" not in cells["trim_dac"]
+
+
+def test_mismatch_sigma_follows_fin_count():
+    text = slicer_offset.with_mismatch(slicer_offset.subcircuits(NETLIST)["slicer_sa"], "slicer_sa_3_data",
+                                       SigmaRandom())
+    lines = text.splitlines()
+    assert lines[0] == ".subckt slicer_sa_3_data inp inn clk q vdd vss"
+    assert lines[-1] == ".ends slicer_sa_3_data"
+    assert lines[1] == "N1 x inp tail vdd pmos_slvt l=20n nfin=4 delvtrand=5.000000e-03 $ input pair"
+    assert lines[2] == "N2 y inn tail vdd pmos_slvt l=20n nfin=1 delvtrand=1.000000e-02"
+    assert "delvtrand" not in lines[3]
+
+
+def test_mismatch_draws_have_the_stated_spread():
+    body = ".subckt unit a vss\n" + "".join(
+        f"N{i} a a vss vss nmos_slvt l=20n nfin=4\n" for i in range(4000)) + ".ends unit"
+    draws = [float(v) for v in re.findall(r"delvtrand=(\S+)", slicer_offset.with_mismatch(
+        body, "unit_1", slicer_offset.random.Random(1)))]
+    assert len(draws) == 4000
+    assert np.std(draws) == pytest.approx(0.005, rel=0.05)
+    assert abs(np.mean(draws)) < 0.0005
+
+
+@pytest.mark.parametrize("body", [
+    ".subckt unit a vss\nN1 a a vss vss nmos_slvt l=20n\n.ends unit",
+    ".subckt unit a vss\nN1 a a vss vss nmos_slvt l=20n nfin=2\nN2 a a vss vss nmos_slvt\n.ends unit",
+    ".subckt unit a vss\nR1 a vss 100\n.ends unit",
+])
+def test_mismatch_refuses_a_device_without_fins(body):
+    with pytest.raises(ValueError):
+        slicer_offset.with_mismatch(body, "unit_1", SigmaRandom())
+
+
+def test_mismatch_library_has_every_unit_and_repeats_per_seed():
+    cells = slicer_offset.subcircuits(NETLIST)
+    library = slicer_offset.mismatch_library(cells)
+    names = [text.split()[1] for text in library]
+    seeds = len(slicer_offset.SEEDS)
+    assert len(names) == len(set(names)) == seeds * 7
+    assert "level_dac_1_error" in names and "level_dac_1_data" not in names
+    assert library == slicer_offset.mismatch_library(cells)
+    assert library[0].replace("_1_", "_2_") != library[7]
+
+
+def test_mismatch_library_refuses_a_missing_cell():
+    cells = slicer_offset.subcircuits(NETLIST)
+    del cells["sr_latch"]
+    with pytest.raises(ValueError):
+        slicer_offset.mismatch_library(cells)
+
+
+# SLICER OFFSET SEARCHES
+def comparator(thresholds_mv):
+    calls = []
+
+    def decide(inputs_mv, step):
+        calls.append(step)
+        return [value > threshold for value, threshold in zip(inputs_mv, thresholds_mv)]
+    return decide, calls
+
+
+def test_bisect_offsets_find_each_threshold():
+    thresholds = [-37.3, 0.4, 12.9, -76.0, 61.0]
+    decide, calls = comparator(thresholds)
+    found = slicer_offset.bisect_offsets(decide, len(thresholds), 80.0, 7)
+    assert calls == list(range(7))
+    for value, threshold in zip(found, thresholds):
+        assert abs(value - threshold) <= 80.0 / 2**7
+
+
+@pytest.mark.parametrize("threshold", [95.0, -95.0])
+def test_bisect_offsets_refuse_an_offset_outside_the_span(threshold):
+    decide, _ = comparator([1.0, threshold])
+    with pytest.raises(ValueError):
+        slicer_offset.bisect_offsets(decide, 2, 80.0, 7)
+
+
+def test_bisect_offsets_refuse_a_short_answer():
+    decide, _ = comparator([1.0])
+    with pytest.raises(ValueError):
+        slicer_offset.bisect_offsets(decide, 2, 80.0, 7)
+
+
+def test_successive_approximation_centres_each_threshold():
+    step_mv = 2.0
+    offsets = [-7.3, 7.3, 0.5, -63.0, 70.0]
+
+    def decide(codes, bit):
+        return [0.0 > offset + step_mv * slicer_offset.signed(code) for offset, code in zip(offsets, codes)]
+    codes = slicer_offset.successive_approximation(decide, len(offsets))
+    assert [slicer_offset.signed(code) for code in codes] == [3, -4, -1, 31, -32]
+    for offset, code in zip(offsets[:3], codes):
+        assert -step_mv <= offset + step_mv * slicer_offset.signed(code) < 0
+
+
+def test_successive_approximation_refuses_a_short_answer():
+    with pytest.raises(ValueError):
+        slicer_offset.successive_approximation(lambda codes, bit: [True], 2)
+
+
+def test_signed_trim_code():
+    assert [slicer_offset.signed(code) for code in (0, 1, 31, 32, 33, 63)] == [0, 1, 31, -32, -31, -1]
+    for code in (64, -1):
+        with pytest.raises(ValueError):
+            slicer_offset.signed(code)
+
+
+def test_offset_unit_polarity_and_trim_bits():
+    slicers = object.__new__(slicer_offset.Slicers)
+    slicers.units = [(1, "data"), (1, "error")]
+    data = slicers.unit(0, 10.0, 5).splitlines()
+    assert data[0].endswith(f" {slicer_offset.COMMON_MODE + 0.005:.7f}") and data[0].startswith("Vp0 sp0 ")
+    assert data[1].endswith(f" {slicer_offset.COMMON_MODE - 0.005:.7f}") and data[1].startswith("Vn0 sn0 ")
+    assert data[4] == "Xtrim0 hi 0 hi 0 0 0 refp0 refn0 vdda 0 trim_dac_1_data"
+    assert not any("level_dac" in line for line in data)
+    error = slicers.unit(1, -4.0, 32)
+    assert "Xtrim1 0 0 0 0 0 hi refp1 refn1 vdda 0 trim_dac_1_error" in error
+    assert "level_dac_1_error" in error
+
+
+# SLICER HAND BENCH
+def pwl(text, node):
+    words = re.search(rf"^Vin{node} s{node} 0 PWL\((.*)\)$", text, re.M).group(1).split()
+    return np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+
+
+def test_sample_time_is_mid_falling_edge():
+    assert slicer.sample_time(0) == pytest.approx(107.5e-12)
+    assert slicer.sample_time(3) == pytest.approx(482.5e-12)
+
+
+def test_data_sources_hold_each_level_at_its_sample():
+    levels = [0.15, -0.005, 0.005, -0.15]
+    text = slicer.data_sources(levels, 0.28)
+    time_p, value_p = pwl(text, "p")
+    time_n, value_n = pwl(text, "n")
+    assert np.all(np.diff(time_p) > 0) and np.array_equal(time_p, time_n)
+    for k, level in enumerate(levels):
+        instant = slicer.sample_time(k)
+        positive, negative = np.interp(instant, time_p, value_p), np.interp(instant, time_n, value_n)
+        assert positive - negative == pytest.approx(level, abs=1e-9)
+        assert (positive + negative) / 2 == pytest.approx(0.28, abs=1e-9)
+
+
+def test_data_sources_refuse_no_level():
+    with pytest.raises(ValueError):
+        slicer.data_sources([], 0.28)
+
+
+def test_code_sources_lsb_first():
+    assert slicer.code_sources("t", 5, 3).splitlines() == [
+        "Vt0 t0 0 {vdd*1}", "Vt1 t1 0 {vdd*0}", "Vt2 t2 0 {vdd*1}"]
+
+
+@pytest.mark.parametrize("threshold,guess", [(3.3, 0.0), (-50.7, 0.0), (181.0, 190.0), (140.2, 100.0)])
+def test_flip_point_finds_threshold(threshold, guess):
+    found = slicer.flip_point(lambda mv: mv > threshold, guess, 12.0, 9)
+    assert found == pytest.approx(threshold, abs=0.08)  # 72 mV bracket after two widenings
+
+
+@pytest.mark.parametrize("answer", [True, False])
+def test_flip_point_refuses_a_stuck_decision(answer):
+    with pytest.raises(ValueError):
+        slicer.flip_point(lambda mv: answer, 0.0, 12.0, 9)
+
+
+def test_timing_figures():
+    values = {"slicer2": 21e-12, "slicer3": 23e-12, "latch2": 35e-12, "latch3": 38e-12,
+              "slicer_current": -40e-6, "dac_current": -12e-6}
+    assert slicer.timing_figures(values, 0.7) == pytest.approx({
+        "slicer_clk_to_q_rise_ps": 21.0, "slicer_clk_to_q_fall_ps": 23.0,
+        "latch_clk_to_q_rise_ps": 35.0, "latch_clk_to_q_fall_ps": 38.0,
+        "slicer_latch_current_ua": 40.0, "trim_dac_current_ua": 12.0, "slicer_latch_power_uw": 28.0})
+    del values["latch3"]
+    with pytest.raises(KeyError):
+        slicer.timing_figures(values, 0.7)
+
+
+def test_trim_figures():
+    trim = {-32: -60.0, -1: -0.5, 0: 1.5, 1: 3.6, 31: 66.0}
+    assert slicer.trim_figures(trim) == pytest.approx({
+        "offset_code0_mv": 1.5, "trim_step_mv": 2.0, "trim_step_near_zero_mv": 2.05,
+        "trim_span_negative_mv": -61.5, "trim_span_positive_mv": 64.5})
+    assert slicer.trim_step(-60.0, 66.0) == pytest.approx(2.0)
+    del trim[1]
+    with pytest.raises(KeyError):
+        slicer.trim_figures(trim)
+
+
+def test_level_figures():
+    level = {0: 1.0, 1: 3.2, 64: 161.0, 127: 319.0}
+    assert slicer.level_figures(level, 385.0, 1.5) == pytest.approx({
+        "level_step_mv": 318.0 / 127, "level_step_first_mv": 2.2, "level_step_lower_half_mv": 2.5,
+        "level_span_mv": 318.0, "level_with_trim_mv": 383.5})
+    del level[64]
+    with pytest.raises(KeyError):
+        slicer.level_figures(level, 385.0, 1.5)

@@ -1,0 +1,661 @@
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from plux import bits, lane_deck, prbs, spice, wave
+
+BENCH = Path(__file__).resolve().parents[1] / "bench"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCH / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+lane_codes = load("lane_codes")
+lane = lane_codes.lane  # one module, so that both raise the same MeasureError
+
+VDD = 0.7
+UI = lane_deck.UI
+WORD = lane_deck.WORD
+EDGE = 10e-12
+BAD = (lane.MeasureError, ValueError)
+
+
+def levels(time, toggles, start_level, high=VDD, edge=EDGE):
+    """A logic waveform starting at start_level (0 or 1) that toggles at each time, with linear edges."""
+    points, values = [time[0]], [start_level * high]
+    state = start_level
+    for t in toggles:
+        points += [t - edge / 2, t + edge / 2]
+        values += [state * high, (1 - state) * high]
+        state = 1 - state
+    points.append(time[-1])
+    values.append(state * high)
+    return np.interp(time, points, values)
+
+
+def bit_wave(time, changes, bit_values, high=VDD, edge=EDGE):
+    """A waveform holding bit_values[k] from changes[k] on."""
+    toggles = [t for k, t in enumerate(changes[1:], 1) if bit_values[k] != bit_values[k - 1]]
+    return levels(time, toggles, bit_values[0], high, edge)
+
+
+# EDGES
+def test_edges_rising_and_falling_apart():
+    time = np.arange(0, 1e-9, 1e-12)
+    values = levels(time, [100e-12, 400e-12, 650e-12], 0)
+    assert lane.edges(time, values, VDD / 2, True) == pytest.approx([100e-12, 650e-12], abs=1e-15)
+    assert lane.edges(time, values, VDD / 2, False) == pytest.approx([400e-12], abs=1e-15)
+    # a quarter of the edge off centre at 0.75 vdd
+    assert lane.edges(time, values, 0.75 * VDD, True) == pytest.approx([102.5e-12, 652.5e-12], abs=1e-15)
+    assert lane.edges(time, values, 0.75 * VDD, False) == pytest.approx([397.5e-12], abs=1e-15)
+
+
+def test_edges_of_a_quiet_wave_are_none():
+    time = np.arange(0, 1e-9, 1e-12)
+    assert len(lane.edges(time, np.full_like(time, VDD), VDD / 2, True)) == 0
+
+
+@pytest.mark.parametrize("case", ["empty", "nan", "unequal", "backwards", "one point"])
+def test_edges_refuse_a_broken_wave(case):
+    time = np.arange(0, 1e-9, 1e-12)
+    values = levels(time, [100e-12, 400e-12], 0)
+    if case == "empty":
+        time, values = time[:0], values[:0]
+    elif case == "nan":
+        values[300] = np.nan
+    elif case == "unequal":
+        values = values[:-1]
+    elif case == "backwards":
+        time[[200, 201]] = time[[201, 200]]
+    else:
+        time, values = time[:1], values[:1]
+    with pytest.raises(lane.MeasureError):
+        lane.edges(time, values, VDD / 2, True)
+
+
+# RECEIVED WORDS
+FIRST_RISE = 0.1e-9
+RISES = 20
+START = 0.3e-9  # leaves out the first clk2g rise
+
+
+def word_waves(stream, order, time=None):
+    """clk2g and d0..d7 that carry the stream as words, one word between each pair of rises after START."""
+    time = np.arange(0, 10e-9, 1e-12) if time is None else time
+    rises = FIRST_RISE + WORD * np.arange(RISES)
+    clock_toggles = sorted(list(rises) + list(rises + WORD / 2))
+    data = {"time": time, "v(clk2g)": levels(time, clock_toggles, 0)}
+    words = (RISES - 2) * 8
+    stream = list(stream[:words]) + [0] * max(0, words - len(stream))
+    for b in range(8):
+        column = []
+        for k in range(RISES - 2):
+            i, odd = divmod(b, 2)
+            slot = 8 * k + 2 * i + (odd if order == 0 else 1 - odd)
+            column.append(stream[slot])
+        changes = [0.0] + list(rises[1:-1] + WORD / 4)
+        data[f"v(d{b})"] = bit_wave(time, changes, [0] + column)
+    return data
+
+
+def test_word_stream_even_bit_first_or_odd_bit_first():
+    stream = [(7 * n) % 5 % 2 for n in range(144)]
+    data = word_waves(stream, 0)
+    assert lane.word_stream(data, VDD, START, 0) == stream
+    swapped = lane.word_stream(data, VDD, START, 1)
+    assert swapped[0::2] == stream[1::2] and swapped[1::2] == stream[0::2]
+    assert lane.word_stream(word_waves(stream, 1), VDD, START, 1) == stream
+
+
+def test_word_stream_takes_one_word_between_each_pair_of_rises():
+    stream = [1, 0, 0, 0, 0, 0, 0, 0] * 18
+    data = word_waves(stream, 0)
+    assert len(lane.word_stream(data, VDD, START, 0)) == 8 * 18
+    # one rise fewer after the start
+    later = lane.word_stream(data, VDD, FIRST_RISE + WORD + 1e-12, 0)
+    assert len(later) == 8 * 17 and later[:8] == [1, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_word_stream_refuses_missing_clock_or_data():
+    stream = [1, 0] * 72
+    data = word_waves(stream, 0)
+    for name in ("v(clk2g)", "v(d5)", "time"):
+        broken = dict(data)
+        del broken[name]
+        with pytest.raises(BAD):
+            lane.word_stream(broken, VDD, START, 0)
+    with pytest.raises(lane.MeasureError):
+        lane.word_stream(data, VDD, data["time"][-1] - WORD, 0)
+    broken = dict(data, **{"v(d2)": data["v(d2)"].copy()})
+    broken["v(d2)"][5000] = np.nan
+    with pytest.raises(lane.MeasureError):
+        lane.word_stream(broken, VDD, START, 0)
+    with pytest.raises(ValueError):
+        lane.word_stream(data, VDD, START, 2)
+
+
+# PRBS COMPARE
+SENT = prbs.prbs(7, 200)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_finds_pair_order_and_shift(order):
+    data = word_waves(SENT[9:9 + 144], order)
+    found = lane.compare(SENT, data, VDD, START)
+    assert (found.errors, found.bits, found.shift) == (0, 127, 9)
+
+
+def test_compare_counts_errors_in_the_compared_bits_only():
+    stream = list(SENT[30:30 + 144])
+    for n in (4, 70, 126, 130):
+        stream[n] ^= 1
+    found = lane.compare(SENT, word_waves(stream, 0), VDD, START)
+    assert (found.errors, found.bits, found.shift) == (3, 127, 30)
+
+
+def test_compare_refuses_too_few_words_or_sent_bits():
+    data = word_waves(SENT[:144], 0)
+    with pytest.raises(lane.MeasureError):
+        lane.compare(SENT, data, VDD, FIRST_RISE + 4 * WORD + 1e-12)
+    with pytest.raises(ValueError):
+        lane.compare(SENT[:126], data, VDD, START)
+
+
+# SAMPLING INSTANTS
+def slicer_clocks(time, first_fall, high_time=40e-12, periods=70):
+    """ck_even and ck_odd at 2 UI period, high for high_time, the odd clock one UI behind the even one."""
+    data = {"time": time}
+    for name, delay in (("v(ck_even)", 0.0), ("v(ck_odd)", UI)):
+        falls = first_fall + delay + 2 * UI * np.arange(periods)
+        toggles = sorted(list(falls - high_time) + list(falls))
+        data[name] = levels(time, toggles, 0)
+    return data
+
+
+def test_sampling_instants_are_falling_edges_of_both_clocks():
+    time = np.arange(0, 10e-9, 1e-12)
+    data = slicer_clocks(time, 0.2e-9)
+    instants = lane.sampling_instants(data, VDD, 0.3e-9)
+    first = 0.2e-9 + 2 * UI  # first falling edge after the start, on ck_even
+    assert len(instants) == lane.COMPARED
+    assert instants == pytest.approx(first + UI * np.arange(lane.COMPARED), abs=1e-15)
+
+
+def test_sampling_instants_merge_both_clocks_in_time_order():
+    time = np.arange(0, 10e-9, 1e-12)
+    data = slicer_clocks(time, 0.2e-9)
+    data["v(ck_even)"], data["v(ck_odd)"] = data["v(ck_odd)"], data["v(ck_even)"]
+    instants = lane.sampling_instants(data, VDD, 0.25e-9)
+    assert instants[0] == pytest.approx(0.2e-9 + UI, abs=1e-15)
+    assert np.diff(instants) == pytest.approx(np.full(lane.COMPARED - 1, UI), abs=1e-15)
+
+
+def test_sampling_instants_refuse_too_few_or_missing_clocks():
+    time = np.arange(0, 10e-9, 1e-12)
+    data = slicer_clocks(time, 0.2e-9)
+    with pytest.raises(lane.MeasureError):
+        lane.sampling_instants(data, VDD, 2.5e-9)
+    with pytest.raises(lane.MeasureError):
+        lane.sampling_instants(dict(data, **{"v(ck_odd)": np.zeros_like(time)}), VDD, 0.3e-9)
+    del data["v(ck_even)"]
+    with pytest.raises(lane.MeasureError):
+        lane.sampling_instants(data, VDD, 0.3e-9)
+
+
+# EYE AT THE SAMPLING INSTANTS
+def held_samples(instants, samples, hold=20e-12):
+    """A waveform that holds each sample for hold around its instant, and the first and last for 100 ps."""
+    time = np.ravel(np.column_stack([instants - hold, instants + hold]))
+    time = np.concatenate([[time[0] - 100e-12], time, [time[-1] + 100e-12]])
+    samples = np.asarray(samples, dtype=float)
+    return time, np.concatenate([[samples[0]], np.repeat(samples, 2), [samples[-1]]])
+
+
+def eye_case(shift=11, reverse=False):
+    instants = 1e-9 + UI * np.arange(lane.COMPARED)
+    labels = np.array(SENT[shift:shift + lane.COMPARED])
+    ones = np.linspace(0.030, 0.060, lane.COMPARED)  # worst one 30 mV
+    zeros = np.linspace(-0.020, -0.050, lane.COMPARED)  # worst zero -20 mV
+    if reverse:
+        ones, zeros = ones[::-1], zeros[::-1]
+    samples = np.where(labels == 1, ones, zeros)
+    return instants, labels, samples
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_eye_at_labels_each_sample_by_its_sent_bit(reverse):
+    instants, labels, samples = eye_case(reverse=reverse)
+    time, diff = held_samples(instants, samples)
+    height, found = lane.eye_at(time, diff, instants, SENT)
+    assert found == list(labels)
+    worst_one = samples[labels == 1].min()
+    worst_zero = samples[labels == 0].max()
+    assert height == pytest.approx(worst_one - worst_zero, abs=1e-12)
+    assert 0.045 < height < 0.051
+
+
+def test_eye_at_keeps_the_worst_one_and_the_worst_zero():
+    instants, labels, samples = eye_case()
+    one, zero = np.nonzero(labels == 1)[0][40], np.nonzero(labels == 0)[0][40]
+    samples[one] = 0.004
+    time, diff = held_samples(instants, samples)
+    assert lane.eye_at(time, diff, instants, SENT)[0] == pytest.approx(0.004 + 0.020, abs=1e-6)
+    samples[zero] = 0.003  # a wrong decision shuts the eye
+    time, diff = held_samples(instants, samples)
+    assert lane.eye_at(time, diff, instants, SENT)[0] == pytest.approx(0.004 - 0.003, abs=1e-12)
+
+
+def test_eye_at_refuses_bad_input():
+    instants, labels, samples = eye_case()
+    time, diff = held_samples(instants, samples)
+    nan = diff.copy()
+    nan[30] = np.nan
+    with pytest.raises(BAD):
+        lane.eye_at(time, nan, instants, SENT)
+    with pytest.raises(ValueError):
+        lane.eye_at(time, diff, instants + 1e-9, SENT)  # past the waveform
+    with pytest.raises(ValueError):
+        lane.eye_at(time, diff, instants[:0], SENT)
+    with pytest.raises(ValueError):
+        lane.eye_at(time, diff, instants, SENT[:100])
+    with pytest.raises(BAD):
+        lane.eye_at(time[:0], diff[:0], instants, SENT)
+
+
+# NEIGHBOURS
+WINDOW = (1e-9, 3e-9)
+
+
+def test_edge_count_inside_the_window_only():
+    time = np.arange(0, 4e-9, 1e-12)
+    # 0.75 vdd crossings at toggle + 2.5 ps rising, - 2.5 ps falling
+    toggles = [0.5e-9, 1e-9 - 1.5e-12, 1.2e-9, 1.5e-9, 2.0e-9, 3e-9 + 3.5e-12, 3.5e-9]
+    values = levels(time, toggles, 0)
+    assert lane.edge_count(time, values, 0.75 * VDD, WINDOW) == 3
+    assert lane.edge_count(time, values, 0.75 * VDD, (0.9e-9, 3.1e-9)) == 5
+    assert lane.edge_count(time, np.zeros_like(time), 0.75 * VDD, WINDOW) == 0
+
+
+def test_edge_count_refuses_a_broken_wave():
+    time = np.arange(0, 4e-9, 1e-12)
+    values = levels(time, [1.5e-9], 0)
+    values[10] = np.nan
+    with pytest.raises(lane.MeasureError):
+        lane.edge_count(time, values, 0.75 * VDD, WINDOW)
+    with pytest.raises(lane.MeasureError):
+        lane.edge_count(time[:0], values[:0], 0.75 * VDD, WINDOW)
+
+
+@pytest.mark.parametrize("lag", [3e-12, -5e-12])
+def test_neighbour_offset_sign_and_scale(lag):
+    time = np.arange(0, 4e-9, 1e-12)
+    victim_toggles = [1.2e-9, 1.5e-9, 2.0e-9, 2.6e-9]
+    victim = levels(time, victim_toggles, 0)
+    # two edges with the victim's, one 40 ps from a victim edge, one outside the window
+    neighbour = levels(time, [1.2e-9 + lag, 1.5e-9 + lag, 2.04e-9, 3.4e-9], 0)
+    offset = lane.neighbour_offset(time, neighbour, victim, 0.75 * VDD, WINDOW)
+    assert offset == pytest.approx(lag / UI, abs=1e-6)
+
+
+def test_neighbour_offset_averages_unequal_offsets():
+    time = np.arange(0, 4e-9, 1e-12)
+    victim = levels(time, [1.2e-9, 1.5e-9], 0)
+    neighbour = levels(time, [1.2e-9 + 2e-12, 1.5e-9 - 10e-12], 0)
+    offset = lane.neighbour_offset(time, neighbour, victim, 0.75 * VDD, WINDOW)
+    assert offset == pytest.approx(-4e-12 / UI, abs=1e-6)
+
+
+def test_neighbour_offset_refuses_no_edge_to_compare():
+    time = np.arange(0, 4e-9, 1e-12)
+    victim = levels(time, [1.2e-9, 1.5e-9], 0)
+    far = levels(time, [1.35e-9], 0)
+    with pytest.raises(ValueError):
+        lane.neighbour_offset(time, far, victim, 0.75 * VDD, WINDOW)
+    with pytest.raises(ValueError):
+        lane.neighbour_offset(time, victim, np.zeros_like(time), 0.75 * VDD, WINDOW)
+    broken = victim.copy()
+    broken[100] = np.nan
+    with pytest.raises(lane.MeasureError):
+        lane.neighbour_offset(time, victim, broken, 0.75 * VDD, WINDOW)
+
+
+# ENERGY
+def supply_currents():
+    time = np.linspace(0, 4e-9, 4001)
+    tx = np.full_like(time, -1e-3)
+    rx = np.where(time < 2e-9, -0.5e-3, -1.5e-3)
+    return time, tx, rx
+
+
+def test_energy_from_negative_source_currents():
+    time, tx, rx = supply_currents()
+    # (1 mA + 1 mA) at 0.7 V for 62.5 ps
+    assert lane.energy_pj_per_bit(time, [tx, rx], VDD, WINDOW) == pytest.approx(0.0875, rel=1e-3)
+    assert lane.energy_pj_per_bit(time, [tx], VDD, WINDOW) == pytest.approx(0.04375, rel=1e-3)
+    assert lane.energy_pj_per_bit(time, [rx], VDD, (0.5e-9, 1.5e-9)) == pytest.approx(0.021875, rel=1e-3)
+
+
+def test_energy_refuses_a_supply_that_absorbs_power():
+    time, tx, rx = supply_currents()
+    with pytest.raises(lane.MeasureError):
+        lane.energy_pj_per_bit(time, [-tx, -rx], VDD, WINDOW)
+    with pytest.raises(lane.MeasureError):
+        lane.energy_pj_per_bit(time, [tx, -rx], VDD, WINDOW)
+
+
+def test_energy_refuses_broken_currents():
+    time, tx, rx = supply_currents()
+    nan = rx.copy()
+    nan[2000] = np.nan
+    with pytest.raises(lane.MeasureError):
+        lane.energy_pj_per_bit(time, [tx, nan], VDD, WINDOW)
+    with pytest.raises(lane.MeasureError):
+        lane.energy_pj_per_bit(time, [], VDD, WINDOW)
+    with pytest.raises(lane.MeasureError):
+        lane.energy_pj_per_bit(time, [tx[:-1]], VDD, WINDOW)
+    with pytest.raises(ValueError):
+        lane.energy_pj_per_bit(time, [tx, rx], VDD, (3e-9, 5e-9))
+
+
+# WAVEFORM FILE
+def write_wave(path, names, rows=3):
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join([f"{n * 1e-12:e}"] + ["0.0"] * len(names)) for n in range(rows)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_measure_refuses_a_missing_file_or_column(tmp_path):
+    info = {"sent": {"v": SENT}, "timing": {"start": 0.0}}
+    with pytest.raises(wave.WaveError):
+        lane.measure(tmp_path, info, VDD)
+    write_wave(tmp_path / "lane.dat", [name for name in lane.PROBES if name != "i(vrx)"])
+    with pytest.raises(wave.WaveError):
+        lane.measure(tmp_path, info, VDD)
+
+
+def test_measure_refuses_a_run_without_words(tmp_path):
+    write_wave(tmp_path / "lane.dat", lane.PROBES, rows=50)
+    with pytest.raises(lane.MeasureError):
+        lane.measure(tmp_path, {"sent": {"v": SENT}, "timing": {"start": 0.0}}, VDD)
+
+
+# STAND-INS
+def block_tree(tmp_path, monkeypatch, cells, standins):
+    for folder, texts in (("cells", cells), ("behavioural", standins)):
+        (tmp_path / folder).mkdir()
+        for name, text in texts.items():
+            (tmp_path / folder / f"{name}.sp").write_text(text)
+    monkeypatch.setattr(lane_deck, "CELLS", tmp_path / "cells")
+    monkeypatch.setattr(lane_deck, "STANDINS", tmp_path / "behavioural")
+
+
+TOP = ".subckt top a b vdd vss\nXl a m vdd vss leaf\nXr m b vdd vss rest\n.ends top\n"
+LEAF = ".subckt leaf a b vdd vss\nN1 b a vss vss nmos_slvt l=20n nfin=2 $ pull-down\n.ends leaf\n"
+REST = ".subckt rest a b vdd vss\nR1 a b {1k*res_scale}\n.ends rest\n"
+STANDIN = ".subckt rest a b vdd vss\nE1 b 0 a 0 1\n.ends rest\n"
+
+
+def test_resolve_refuses_a_stand_in_unless_asked(tmp_path, monkeypatch):
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF}, {"rest": STANDIN})
+    with pytest.raises(lane_deck.MissingBlock):
+        lane_deck.resolve(["top"])
+    assert lane_deck.resolve(["top"], standins=True) == (["leaf"], ["top"], ["rest"])
+
+
+def test_resolve_takes_cells_before_stand_ins(tmp_path, monkeypatch):
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST}, {"rest": STANDIN})
+    assert lane_deck.resolve(["top"]) == (["leaf", "rest"], ["top"], [])
+
+
+@pytest.mark.parametrize("line", ["B1 b 0 v=v(a)", "e1 b 0 a 0 2", "G1 b 0 a 0 1m", "Vx a 0 0.7", "S1 a b c 0 sw",
+                                  "I1 a 0 1u", "W1 a b vx sw", "H1 b 0 vx 1k", "F1 b 0 vx 2", "A1 a b gate",
+                                  "U1 a b 0 line"])
+def test_check_leaves_refuses_behavioural_elements(line):
+    netlist = LEAF + REST.replace("R1 a b {1k*res_scale}", line)
+    with pytest.raises(lane_deck.MissingBlock):
+        lane_deck.check_leaves(netlist, ["leaf", "rest"])
+
+
+def test_check_leaves_passes_devices_and_finds_a_missing_cell():
+    lane_deck.check_leaves(LEAF + REST + "* V1 in a comment\n", ["leaf", "rest"])
+    with pytest.raises(lane_deck.MissingBlock):
+        lane_deck.check_leaves(LEAF, ["leaf", "rest"])
+
+
+def test_lane_run_refuses_stand_ins_before_simulating(tmp_path, monkeypatch):
+    codes = tmp_path / "codes.param"
+    lane_codes.write_codes(codes, lane_codes.zero_codes(), "test")
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF}, {"rest": STANDIN})
+    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"], False))
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated with a stand-in"))
+    with pytest.raises(lane_deck.MissingBlock):
+        lane.run(tmp_path, codes=codes)
+
+
+def test_deck_refuses_leaves_other_than_the_listed_ones(tmp_path, monkeypatch):
+    codes = tmp_path / "codes.param"
+    lane_codes.write_codes(codes, lane_codes.zero_codes(), "test")
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST}, {})
+    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"], False))
+    monkeypatch.setattr(spice, "netlist", lambda *args: pytest.fail("netlist written for the wrong leaves"))
+    with pytest.raises(lane_deck.MissingBlock):
+        lane_deck.deck(tmp_path, codes=codes, leaf_cells=["leaf"])
+
+
+def test_listed_leaves_are_the_lanes_leaves():
+    leaves, _, standins = lane_deck.resolve()
+    assert sorted(leaves) == sorted(lane.LEAF_CELLS)
+    assert standins == []
+
+
+# STATIC CODE SOURCES
+def ternary(expression):
+    match = re.fullmatch(r"(.*?)\?(.*?):(.*)", expression)
+    return f"(({match.group(2)}) if ({match.group(1)}) else ({match.group(3)}))" if match else expression
+
+
+def python_expression(expression):
+    inner = re.sub(r"\(([^()]*\?[^()]*)\)", lambda m: "(" + ternary(m.group(1)) + ")", expression)
+    return ternary(inner) if "?" in inner else inner
+
+
+def source_levels(text, codes):
+    """Each code node's level in units of vdd, from the deck's .func and V lines evaluated here."""
+    names = {"floor": math.floor, "pow": math.pow, "abs": abs, "vdd": 1.0, **codes}
+    for name, arguments, body in re.findall(r"^\.func (\w+)\((.*?)\) \{(.*)\}$", text, re.M):
+        names[name] = eval(f"lambda {arguments}: {python_expression(body)}", dict(names))
+    found = {}
+    for node, expression in re.findall(r"^V\w+ (\w+)_reg 0 \{(.*)\}$", text, re.M):
+        found[node] = eval(python_expression(expression), dict(names))
+    return found
+
+
+def code_set(**changes):
+    codes = lane_codes.zero_codes()
+    codes.update(changes)
+    return codes
+
+
+def word(found, names):
+    return [found[name] for name in names]
+
+
+@pytest.mark.parametrize("tap,magnitude,sign", [(13, [1, 0, 1, 1, 0], 1), (-13, [1, 0, 1, 1, 0], 0),
+                                                (-31, [1, 1, 1, 1, 1], 0), (16, [0, 0, 0, 0, 1], 1),
+                                                (0, [0, 0, 0, 0, 0], 1), (-1, [1, 0, 0, 0, 0], 0)])
+def test_tap_codes_as_magnitude_and_sign(tap, magnitude, sign):
+    found = source_levels(lane_deck.code_sources(), code_set(tap4=tap, tap1=-7))
+    assert word(found, [f"t4_code{b}" for b in range(5)]) == magnitude
+    assert (found["t4_sign"], found["t4_signb"]) == (sign, 1 - sign)
+    assert word(found, [f"t1_code{b}" for b in range(5)]) == [1, 1, 1, 0, 0]
+    assert (found["t1_sign"], found["t1_signb"]) == (0, 1)
+    assert word(found, [f"t0_code{b}" for b in range(5)]) == [0] * 5
+
+
+def test_taps_off_clears_the_magnitude_only():
+    found = source_levels(lane_deck.code_sources(taps_on=False), code_set(tap2=-21))
+    assert word(found, [f"t2_code{b}" for b in range(5)]) == [0] * 5
+    assert (found["t2_sign"], found["t2_signb"]) == (0, 1)
+
+
+@pytest.mark.parametrize("trim,expected", [(5, [1, 0, 1, 0, 0, 0]), (-5, [1, 1, 0, 1, 1, 1]),
+                                           (31, [1, 1, 1, 1, 1, 0]), (-32, [0, 0, 0, 0, 0, 1]),
+                                           (-1, [1, 1, 1, 1, 1, 1]), (0, [0] * 6)])
+def test_trim_codes_in_twos_complement(trim, expected):
+    found = source_levels(lane_deck.code_sources(), code_set(trim_error_odd=trim, trim_data_even=3))
+    assert word(found, [f"eo_trim{b}" for b in range(6)]) == expected
+    assert word(found, [f"de_trim{b}" for b in range(6)]) == [1, 1, 0, 0, 0, 0]
+    assert word(found, [f"do_trim{b}" for b in range(6)]) == [0] * 6
+
+
+def test_clock_and_level_codes_lsb_first():
+    found = source_levels(lane_deck.code_sources(), code_set(clock_delay=42, level_even=13, level_odd=100))
+    assert word(found, [f"delay{b}" for b in range(6)]) == [0, 1, 0, 1, 0, 1]
+    assert word(found, [f"ee_level{b}" for b in range(7)]) == [1, 0, 1, 1, 0, 0, 0]
+    assert word(found, [f"eo_level{b}" for b in range(7)]) == [0, 0, 1, 0, 0, 1, 1]
+
+
+def test_every_code_port_has_its_source():
+    found = source_levels(lane_deck.code_sources(), code_set())
+    ports = lane_deck.rx_code_ports()
+    assert len(ports) == len(set(ports)) == 6 * 7 + 4 * 6 + 2 * 7 + 6
+    assert sorted(ports) == sorted(found)
+
+
+def test_read_codes_of_a_written_file(tmp_path):
+    codes = code_set(tap0=-31, tap5=31, trim_data_odd=-32, level_odd=127, clock_delay=63)
+    lane_codes.write_codes(tmp_path / "codes.param", codes, "test")
+    assert lane_deck.read_codes(tmp_path / "codes.param") == codes
+
+
+@pytest.mark.parametrize("name,value", [("tap3", 32), ("tap0", -32), ("trim_error_even", -33),
+                                        ("trim_data_even", 32), ("level_even", 128), ("level_odd", -1),
+                                        ("clock_delay", 64), ("tap2", 2.5), ("clock_delay", None)])
+def test_read_codes_refuses_a_bad_code(tmp_path, name, value):
+    path = tmp_path / "codes.param"
+    lane_codes.write_codes(path, code_set(**{name: value}), "test")
+    if value is None:
+        path.write_text(path.read_text().replace(f"{name}=None", ""))
+    with pytest.raises(ValueError):
+        lane_deck.read_codes(path)
+    with pytest.raises(ValueError):
+        lane_deck.deck(tmp_path, codes=path)
+
+
+def test_read_codes_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        lane_deck.read_codes(tmp_path / "codes.param")
+
+
+# TAP FIT
+def pulse_responses(targets, time=None, offsets=(0.0, 1e-3, -2e-3, 0.5e-3)):
+    """Responses of the four pulse runs when each neighbour's crosstalk is cancelled exactly by targets."""
+    time = np.arange(0, 4.1e-9, 1e-12) if time is None else time
+    per_code = {}
+    for name, first in (("a", 0), ("b", 3)):
+        centre = lane_codes.pulse_time(name)
+        for i in range(3):
+            bump = np.exp(-(((time - centre - (80 + 60 * i) * 1e-12) / 30e-12) ** 2))
+            per_code[first + i] = (1e-4 * (1 + i)) * bump * (-1) ** i
+    crosstalk = -sum(targets[f"tap{j}"] * per_code[j] for j in range(6))
+    responses = [(time, crosstalk + offsets[0])]
+    for run in (1, 2, 3):
+        response = crosstalk + lane_codes.KNOWN_CODE * (per_code[run - 1] + per_code[run + 2]) + offsets[run]
+        responses.append((time, response))
+    return responses
+
+
+def test_fit_taps_rounds_and_clips():
+    targets = {"tap0": 7.3, "tap1": -5.4, "tap2": -2.2, "tap3": 40.0, "tap4": -33.6, "tap5": 0.4}
+    codes = lane_codes.fit_taps(pulse_responses(targets))
+    assert codes == {"tap0": 7, "tap1": -5, "tap2": -2, "tap3": 31, "tap4": -31, "tap5": 0}
+
+
+def test_fit_taps_keeps_each_neighbour_on_its_own_taps():
+    targets = {"tap0": 0, "tap1": 0, "tap2": 0, "tap3": 12, "tap4": -9, "tap5": 3}
+    assert lane_codes.fit_taps(pulse_responses(targets)) == targets
+    swapped = {"tap0": 12, "tap1": -9, "tap2": 3, "tap3": 0, "tap4": 0, "tap5": 0}
+    assert lane_codes.fit_taps(pulse_responses(swapped)) == swapped
+
+
+def test_fit_taps_refuses_broken_responses():
+    targets = {f"tap{j}": 4 for j in range(6)}
+    responses = pulse_responses(targets)
+    with pytest.raises(ValueError):
+        lane_codes.fit_taps(responses[:3])
+    time, values = responses[2]
+    nan = values.copy()
+    nan[1500] = np.nan
+    with pytest.raises(lane.MeasureError):
+        lane_codes.fit_taps([*responses[:2], (time, nan), responses[3]])
+    short = [(time[:3000], values[:3000]) for time, values in responses]  # ends before neighbour b's window
+    with pytest.raises(ValueError):
+        lane_codes.fit_taps(short)
+    dead = [responses[0], responses[1], responses[0], responses[3]]  # the middle tap does nothing
+    with pytest.raises(ValueError):
+        lane_codes.fit_taps(dead)
+
+
+# CLOCK CODE
+@pytest.mark.parametrize("heights,code", [
+    ([1, 2, 6, 9, 10, 9, 8, 7, 4], 5),
+    ([4, 7, 8, 9, 10, 9, 6, 2, 1], 4),
+    ([9, 9, 1, 4, 10, 6, 1], 5),
+    ([1, 6, 10, 4, 1, 9, 9], 2),
+    ([0, 5, 10, 5, 0], 2),
+    ([0, 4.99, 10, 5, 5, 0], 3),
+    ([-3, -1, 2, -1], 2),
+])
+def test_clock_code_is_the_middle_of_the_open_run(heights, code):
+    assert lane_codes.clock_code(np.array(heights) * 1e-3) == code
+
+
+@pytest.mark.parametrize("heights", [[], [1e-3, np.nan, 2e-3], [-1e-3, -2e-3, -0.5e-3], [0.0, 0.0]])
+def test_clock_code_refuses_a_broken_or_shut_table(heights):
+    with pytest.raises(ValueError):
+        lane_codes.clock_code(heights)
+
+
+def test_eye_against_code_moves_the_instants():
+    instants, labels, samples = eye_case()
+    time, diff = held_samples(instants + 20e-12, samples, hold=8e-12)
+    heights = lane_codes.eye_against_code(time, diff, instants, SENT, np.array([0.0, 10e-12, 20e-12, 35e-12]))
+    assert heights[2] == pytest.approx(samples[labels == 1].min() - samples[labels == 0].max(), abs=1e-12)
+    assert np.argmax(heights) == 2 and heights[2] - max(heights[0], heights[1], heights[3]) > 0.002
+
+
+# ERROR SLICER LEVEL
+def test_error_level_is_half_the_spread_of_the_means():
+    instants, labels, samples = eye_case()
+    samples = np.where(labels == 1, 0.040, -0.025)
+    samples[3] += 0.010 if labels[3] else -0.010
+    time, diff = held_samples(instants, samples)
+    ones, zeros = samples[labels == 1].mean(), samples[labels == 0].mean()
+    assert lane_codes.error_level(time, diff, instants, SENT) == pytest.approx(0.5 * (ones - zeros), abs=1e-12)
+
+
+def test_error_level_refuses_one_sided_bits():
+    instants = 1e-9 + UI * np.arange(20)
+    time, diff = held_samples(instants, np.full(20, 0.03))
+    with pytest.raises(ValueError):
+        lane_codes.error_level(time, diff, instants, [1] * 40)
+
+
+@pytest.mark.parametrize("level,code", [(0.0325, 13), (0.0024, 1), (0.0, 0), (0.3175, 127), (0.5, 127),
+                                        (0.0063, 3)])
+def test_level_code(level, code):
+    assert lane_codes.level_code(level) == code
+
+
+@pytest.mark.parametrize("level", [np.nan, -0.001, np.inf])
+def test_level_code_refuses_a_bad_level(level):
+    with pytest.raises(ValueError):
+        lane_codes.level_code(level)

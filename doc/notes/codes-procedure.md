@@ -39,6 +39,28 @@ holds the peak crosstalk, which sits at the neighbours' edges.
   the chosen clock code, with the level_dac step taken as its nominal 2.5 mV. The lane does not compare the error
   bits, so the levels only need to be sensible.
 
+## Result at tt
+
+The run of `bench/lane_codes.py` at tt on the schematic (four pulse decks with a 2 ps step, the delay deck and
+one lane deck with a 1 ps step) gave:
+
+| item | result |
+|---|---|
+| tap codes, neighbour A (taps 0, 1, 2) | +8, -5, -2 (fit +7.67, -5.48, -2.44) |
+| tap codes, neighbour B (taps 3, 4, 5) | +8, -6, -2 (fit +7.78, -5.59, -2.35) |
+| lone-bit crosstalk peak at the summing node, A and B | 9.6 and 9.5 mV with zero codes, 4.3 and 4.5 mV with the fit |
+| clk_delay range, code 0 to 63 | 85.2 ps (the sum of the six bit delays is 82.6 ps) |
+| best eye over the scan | 34 mV at codes 39 to 41 |
+| chosen clock code | 42 (eye 33 mV), the middle of codes 31 to 53, where the eye is at least half the best |
+| error levels | code 13 on both slicers |
+
+The largest weight falls on tap 0, because the crosstalk at the summing node leads the tap positions (see the note
+on crosstalk timing). The lone-bit peak falls by 7 dB only.
+
 ## Limits
 
-The codes hold at tt only. Other corners and the seeded mismatch runs need the logic and the link model.
+- The codes hold at tt only. Other corners and the seeded mismatch runs need the logic and the link model.
+- The codes belong to the cells they were fitted on. When a cell of the lane changes, `make codes` must be run
+  again (about 35 CPU minutes at tt).
+- The pulse decks use a 2 ps maximum step, since their responses are smooth. The scan's lane deck uses the lane's
+  1 ps step.

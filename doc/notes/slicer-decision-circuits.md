@@ -39,16 +39,38 @@ For calibration, a high decision at zero input means the threshold is still belo
 
 The rows below come from `python3 bench/slicer.py` at tt (build/slicer/bench_tt.txt), from the schematic. A 300 ohm source with 10 ps edges and 2 fF of node wiring stands in for the summing node. The clock is 8 GHz with 15 ps edges through 100 ohm, and each latch output drives a TSPC-input-sized gate (2 + 2 fins). Thresholds are found by a nine-step bisection of three-cycle transients, with 0.25 ps steps.
 
-RESULTS_TABLE
+| figure | tt, schematic | requirement |
+|---|---|---|
+| ±5 mV bits after ±150 mV bits, 16 decisions | all correct | resolve 5 mV in 62.5 ps |
+| clk fall to slicer output at vdd/2, 5 mV input | 12.7 ps (rise and fall) | under 62.5 ps |
+| clk fall to latch q at vdd/2, 5 mV input | 30.9 ps rising, 24.6 ps falling | |
+| offset at trim code 0, no mismatch | +0.02 mV | |
+| trim step, mean over -32 to +31 | 2.078 mV | about 2 mV, at most 3 mV |
+| trim step, codes -1 to +1 | 2.070 mV | |
+| trim span | -66.7 to +64.2 mV | at least ±40 mV |
+| trim step at input common mode 0.25 / 0.32 V | 2.022 / 2.230 mV | |
+| level step, mean over 0 to 127 | 2.631 mV | 2.0 to 3.0 mV |
+| level step, code 0 to 1 / mean over 0 to 64 | 2.453 / 2.672 mV | |
+| level span | 334 mV | |
+| level 127 with trim +31 | 388 mV | at least 190 mV |
+| slicer and latch supply, 8 GHz clock, mixed data | 22.4 uA (15.7 uW) | |
+| trim_dac supply (dividers, bias and units) | 37.8 uA (26.5 uW) | |
 
 ## Mismatch and trim
 
 `python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw. The bench then measures the untrimmed offset (bisection, 1.25 mV resolution) and runs the successive approximation at zero input. Finally it bisects the offset at the chosen code (0.125 mV resolution) and prints its magnitude as trimmed_offset_mv. All 40 slicers sit in one deck for each step, with 1 ps steps, and the second decision of each transient is read.
 
-OFFSET_TABLE
+| figure at tt (schematic, build/slicer/offset_tt.txt) | value | limit |
+|---|---|---|
+| untrimmed offset, largest of 40 | 23.1 mV | |
+| trim code chosen, range over 40 | -11 to +11 | -32 to +31 |
+| trimmed offset, largest of 40 (data and error) | 2.19 mV | 10 mV |
+| seeds | 20 | 20 |
+
+The residuals lie between -2.2 and +0.6 mV, which is the one-step window that successive approximation leaves. The run took 722 CPU s at tt, which is more than the few minutes we aim at. The operating point of the 40-slicer deck needs gmin stepping (10 to 15 s of each 35 s deck), and 21 decks are run.
 
 ## Not done
 
-- Corners were not run for this note. The trim step must stay at or below 3 mV and the level step within 2.0 to 3.0 mV at every corner. Only the tt figures above exist.
+- Corners were not run for this note, neither for the hand bench nor for the offset bench. The trim step must stay at or below 3 mV and the level step within 2.0 to 3.0 mV at every corner. Only the tt figures above exist.
 - No noise was simulated. The ngspice transient devices are silent, so the 5 mV resolution is a noiseless figure.
 - The slicer's clock load and the clock driver's power are not in the supply current figure.
