@@ -34,7 +34,25 @@ victim passes through one matching stage.
 Typical corner (tt, 0.70 V, 25 °C), schematic. The lane compares 127 bits after a lead-in, with both neighbours
 switching, and uses the codes in `bench/codes_tt.param`.
 
-RESULTS_TABLE
+| figure | value | limit | run |
+|---|---|---|---|
+| PRBS-7 errors, both neighbours switching | 0 of 127 bits | 0 of at least 127 | lane, tt |
+| eye height, differential at the slicer input | 30.2 mV (26.1 mV with taps at zero) | at least 50 mV | lane, tt |
+| energy (TX, whole RX, delay lines, clock buffers) | 1.10 pJ/bit | at most 1.8 (stretch 1.2) | lane, tt |
+| neighbour edges in the compared window, A / B | 67 / 59 | at least 50 | lane, tt |
+| neighbour-to-victim edge offset, A / B | -0.007 / -0.003 UI | within 0.1 UI | lane, tt |
+| victim trace loss at 8 GHz / clock trace loss | 4.98 / 5.00 dB | 4.75 to 5.25 dB | channel, tt |
+| FEXT peak, each neighbour | 0.1197 of the step | 0.115 to 0.125 | channel, tt |
+| delay stage, tt / worst over corners | 28.7 to 29.4 ps / 19.8 to 40.8 ps | 28 to 35 ps / 14 to 45 ps | delay_stage, all corners |
+| tap reach, worst over corners and ten seeds | ±0.450 of through | at least ±0.35 | tap_weight, all corners |
+| tap non-monotonic steps, nominal and ten seeds | 0 | 0 | tap_weight, all corners |
+| slicer offset after trim, 20 seeds | at most 3.3 mV | at most 10 mV | slicer_offset, all corners |
+| rx_input level-gain mismatch | 5.2 to 10.26% | at most 10% | rx_input, all corners |
+
+Runs: `signoff sim signoff/plux.toml BENCH` at the corners named, on the schematic. The lane compares 127 bits,
+which proves no low error rate. The eye with taps at zero comes from `bench/plot_eyes.py` at tt. At the other
+corners the lane uses the typical codes: it is error-free at ff_cold (eye 29.3 mV), makes 35 errors at ss_cold
+with the eye shut, and its operating point does not converge at ss_hot.
 
 Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`. The main gaps are the
 eye height (the through path gives a gain of about 1 where the plan has 2), the other corners of the lane, the
@@ -50,7 +68,7 @@ off. The slice currently ends SIGNOFF OPEN, because open rows stand in `signoff/
 On a fresh machine:
 
 ```
-make lane     # the whole lane at typical, on transistors (about 15 CPU minutes)
+make lane     # the whole lane at typical, on transistors (about 8 CPU minutes)
 make test     # unit tests, then signoff run on every bench and corner (what .ci/run calls)
 ```
 
@@ -63,6 +81,7 @@ channel and eye plots, `make channel` runs the channel bench alone.
 |---|---|
 | `cells/` | one block a file: leaf cells (devices only) and assemblies (instances only) |
 | `bench/` | command benches (`channel.py`, `delay_stage.py`, `rx_input.py`, `tap_weight.py`, `slicer_offset.py`, `lane.py`), the channel models, bench drivers and measurement code (`bench/plux/`) |
+| `bench/behavioural/` | stand-ins with the leaf cells' ports, used only to bring the lane deck up; `bench/lane.py` refuses to run with any of them |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | unit tests of the measurement code, with their cases |

@@ -17,7 +17,20 @@ The whole lane on transistors: three `tx_lane` copies (victim and both neighbour
 channel with pads, and the receiver with the canceller, slicers, demuxes and clock path. The victim sends PRBS-7,
 the neighbours PRBS-9 and PRBS-11, and 127 bits are compared after a lead-in of two words.
 
-LANE_TABLE
+Run: `signoff sim signoff/plux.toml lane`, 152 bits simulated and 127 compared at each corner. The other corners
+use the typical codes.
+
+| figure | tt | ff_cold | ss_cold | ss_hot | limit |
+|---|---|---|---|---|---|
+| PRBS-7 errors of 127 | 0 | 0 | 35 | no result | 0 |
+| eye height at the slicer input | 30.2 mV | 29.3 mV | shut (-3.4 mV) | | at least 50 mV |
+| energy | 1.10 pJ/bit | 1.47 pJ/bit | 0.81 pJ/bit | | at most 1.8 pJ/bit at tt |
+| neighbour edges in the window, A / B | 67 / 59 | 68 / 58 | 67 / 58 | | at least 50 |
+| neighbour edge offset | -0.007 / -0.003 UI | -0.005 / -0.004 UI | -0.009 / -0.001 UI | | within 0.1 UI |
+
+At ss_hot the lane deck's operating point does not converge, so the corner gives no figures. At ss_cold the
+typical clock code no longer samples near the eye centre, and the eye is shut there. Both corners wait for the logic
+and the link model, which choose the codes at each corner.
 
 The eye is below the specification's 50 mV. The through path (dl_stage output to the summing node) has a gain of
 about 1.0 where the plan has about 2, and the slice has no equaliser for the 5 dB of channel loss. The eye with all
@@ -31,10 +44,10 @@ In the finished slice the logic and the link model find these codes.
 
 | control | width | format | code used at tt |
 |---|---|---|---|
-| tap code, each of 6 | sign + 5 bits | sign on `sign`/`signb`, magnitude on code0..code4 | CODES_TAPS |
+| tap code, each of 6 | sign + 5 bits | sign on `sign`/`signb`, magnitude on code0..code4 | +8, -6, -2 (A) and +8, -6, -2 (B) |
 | slicer trim, each of 4 | 6 bits | two's complement, code5 is the sign, a positive code raises the threshold | 0 (no mismatch in the lane) |
-| error level, even and odd | 7 bits | unsigned | CODES_LEVEL |
-| clock delay | 6 bits | unsigned, delay rises with code | CODES_CLOCK |
+| error level, even and odd | 7 bits | unsigned | 13 (both) |
+| clock delay | 6 bits | unsigned, delay rises with code | 42 |
 | TX segments and mid | 8 + 1 bits | all segments on, mid low in mission | |
 
 ## Blocks
@@ -147,7 +160,11 @@ Run: `python3 bench/rx_clock.py` (an 8 GHz near-sine standing in for the clock r
 
 ## Power at typical
 
-POWER_TEXT
+From the lane run at tt, averaged over the last 127 bits: the victim transmitter (tx_lane and tx_clkfwd) draws
+1.41 mW and the receiver 16.0 mW, 17.5 mW in all, or 1.09 pJ/bit against the bench's own figure of 1.10 pJ/bit over
+its compared window. The receiver's share holds the four line terminations, about 2.45 mW each from the plan's
+arithmetic, so the active receiver takes about 6 mW. The neighbours' transmitters and the bench clock sources are
+not counted.
 
 ## Not characterised yet
 

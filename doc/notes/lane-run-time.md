@@ -21,6 +21,19 @@ From ngspice's own accounting on the lane deck at tt:
 - The lead-in is two words and the tail one word.
 - The pulse decks of the codes procedure use a 2 ps step, since their responses are smooth.
 
-The lane itself keeps the 1 ps step. What remains is the device count, most of it static (the code inverters and
-switches of the tap cells, the DACs and clk_delay), which the lane cannot remove. Four corners of the lane cost about
-an hour of CPU, against 70 minutes budgeted for the model, canceller and lane together.
+## Solver settings
+
+A study on the tt deck (ngspice's `acct` statistics, one run at a time) found device evaluation at 82% of the
+time, about 5 us a device evaluation, at 3.6 Newton iterations a time point. The sparse solver took 13%, and the
+deck kept all 9419 equations in memory.
+
+- `klu`, a save list of the measured nets, `abstol=1e-10` and `vntol=1e-5` cut a 2 ns run from 165 s to 126 s
+  with the summing node within 0.03 mV.
+- Gear at a 2 ps step moved the summing node by up to 2.9 mV, so we did not take it. Trapezoidal integration at
+  2 ps stayed within 0.9 mV (0.12 mV rms) of gear at 1 ps over the whole 9.6 ns run.
+- With trapezoidal at 2 ps the full run took 468 CPU s against 821 s, with the same figures: no errors, eye 30.41
+  against 30.61 mV, energy 1.1025 against 1.1026 pJ/bit, the same neighbour edges and offsets.
+
+The lane deck now uses these settings. At about 3 CPU s a bit, the lane still misses the plan's one CPU second
+a bit. What remains is the device count (3167 BSIM-CMG devices, two thirds of the TX devices in the neighbours'
+copies), which the bench cannot remove without giving up the neighbours as real transmitters.
