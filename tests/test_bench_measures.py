@@ -1,21 +1,15 @@
-import importlib.util
 import math
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
+from benchload import load
 
 from plux import decision, spice
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCH / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 rx_input = load("rx_input")

@@ -1,21 +1,13 @@
-import importlib.util
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
+from benchload import load
 
-from plux import bits, lane_deck, prbs, spice, wave
-
-BENCH = Path(__file__).resolve().parents[1] / "bench"
+from plux import lane_deck, prbs, spice, wave
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCH / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 lane_codes = load("lane_codes")

@@ -1,18 +1,14 @@
-import importlib.util
 import math
 import random
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
+from benchload import load
 
 from plux import spice
 
-BENCH = Path(__file__).resolve().parents[1] / "bench"
-spec = importlib.util.spec_from_file_location("bench_rx_clock", BENCH / "rx_clock.py")
-rx_clock = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(rx_clock)
+rx_clock = load("rx_clock")
 
 PS = 1e-12
 PERIOD = rx_clock.PERIOD

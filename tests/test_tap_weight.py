@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import random
 import re
@@ -6,17 +5,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from benchload import load
 
 from plux import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 tap_weight = load("tap_weight")
