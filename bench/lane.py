@@ -166,6 +166,34 @@ def energy_pj_per_bit(time, currents, vdd, window):
     return 1e12 * energy.energy_per_bit(power, UI)
 
 
+# KICKBACK
+
+def periodic_part(time, values, period, window, bins=125):
+    """The part of a waveform periodic in `period` over the window, as the mean profile of one period.
+
+    A straight line fitted over the window is taken out first, so that slow settling does not fold into
+    the profile. Only whole periods from the start of the window are used, and at least four are needed.
+    """
+    time, values = trace(time, values)
+    if not period > 0 or bins < 4:
+        raise ValueError(f"period {period} s in {bins} bins")
+    if window[0] < time[0] or window[1] > time[-1]:
+        raise MeasureError(f"window {window[0]:g} to {window[1]:g} s lies outside the waveform")
+    cycles = int((window[1] - window[0]) // period)
+    if cycles < 4:
+        raise MeasureError(f"only {cycles} whole periods in the window")
+    grid = window[0] + (np.arange(cycles * bins) + 0.5) * period / bins
+    samples = np.interp(grid, time, values)
+    slope, offset = np.polyfit(grid, samples, 1)
+    profile = (samples - slope * grid - offset).reshape(cycles, bins).mean(axis=0)
+    return profile - profile.mean()
+
+
+def kickback_pp(time, values, period, window, bins=125):
+    """Peak-to-peak of the part of a waveform periodic in `period` over the window."""
+    return float(np.ptp(periodic_part(time, values, period, window, bins)))
+
+
 # LANE FIGURES
 
 def measure(folder, info, vdd):
@@ -207,11 +235,39 @@ def run(folder, taps_on=True, codes=lane_deck.CODES, name="lane"):
     return measure(folder, info, spice.corner_params()["vdd"]), info
 
 
+QUIET_BITS = 48
+QUIET_SETTLE = 1e-9
+
+
+def kickback_run(folder, victim=0, codes=lane_deck.CODES):
+    """Summing-node kickback in volts, peak-to-peak over 2 UI, with every lane held and the slicers clocked."""
+    if victim not in (0, 1):
+        raise ValueError(f"victim level {victim} is neither 0 nor 1")
+    folder = Path(folder) / f"quiet_{victim}"
+    folder.mkdir(parents=True, exist_ok=True)
+    patterns = {"v": [victim] * QUIET_BITS, "a": [0] * QUIET_BITS, "b": [0] * QUIET_BITS}
+    text, info = lane_deck.deck(folder, codes=codes, patterns=patterns, leaf_cells=LEAF_CELLS)
+    spice.run(text, folder, "lane_quiet")
+    data = wave.read(folder / "lane.dat", PROBES)
+    window = (QUIET_SETTLE, info["timing"]["stop"] - UI)
+    return kickback_pp(data["time"], data["v(sump)"] - data["v(sumn)"], 2 * UI, window)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plux lane at one corner on transistors")
     parser.add_argument("--taps-off", action="store_true", help="all tap codes zero")
+    parser.add_argument("--kickback", action="store_true",
+                        help="only the summing-node kickback, every lane held, victim low and high")
     options = parser.parse_args()
     folder = spice.run_folder()
+    if options.kickback:
+        try:
+            for victim in (0, 1):
+                print(f"kickback_mv = {1e3 * kickback_run(folder, victim):.3f}")
+        except (lane_deck.MissingBlock, spice.SimulationError, wave.WaveError, MeasureError, ValueError) as error:
+            print(f"lane: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         figures, info = run(folder, taps_on=not options.taps_off)
     except (lane_deck.MissingBlock, spice.SimulationError, wave.WaveError, MeasureError, ValueError) as error:

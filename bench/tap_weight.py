@@ -20,6 +20,7 @@ OFFSET = 0.02
 CONDITIONS = 1 + 2 * (1 + TAPS)
 SLICERS = 4
 SLICER_FINS = 12
+REFERENCES = (0, 31)  # every slice off, every slice on
 
 
 def index(code):
@@ -38,7 +39,7 @@ def offset_pwl(plus_at, minus_at):
     return points + [(CONDITIONS, 0.0)]
 
 
-def circuit(header, netlist):
+def circuit(header, netlist, nodesets=()):
     lines = [
         "* tap weight testbench",
         f".include {header}",
@@ -85,6 +86,9 @@ def circuit(header, netlist):
             f"Nslicetail{i} stail{i} vdd vdd vdd pmos_slvt l=20n nfin={2 * SLICER_FINS}",
             f"Rslicetail{i} stail{i} vdd {{1meg*res_scale}}",
         ]
+    if nodesets:
+        lines += ["", "* START"]
+        lines += [f".nodeset v({node})={value:.9g}" for node, value in nodesets]
     return lines
 
 
@@ -126,19 +130,81 @@ def mismatch(seed, netlist_text):
     return lines
 
 
-def control(seed_lines, data):
-    lines = [".control", "set appendwrite"]
-    for code in CODES:
-        # Start every code afresh, because continuing from the previous code's solution can fail to converge.
-        # KLU is left off for the same reason.
-        lines += ["reset"] + seed_lines
-        for k in range(TAPS):
-            for b in range(5):
-                lines.append(f"alter vlevel{k}_{b} dc = {(abs(code) >> b) & 1}")
-            lines.append(f"alter vlevel{k}_s dc = {int(code >= 0)}")
-        lines += [f"dc Vcondition 0 {CONDITIONS - 1} 1", f"wrdata {data} v(sump) v(sumn)", "destroy all"]
-    lines += [".endc", ".end"]
+def code_lines(code):
+    lines = []
+    for k in range(TAPS):
+        for b in range(5):
+            lines.append(f"alter vlevel{k}_{b} dc = {(abs(code) >> b) & 1}")
+        lines.append(f"alter vlevel{k}_s dc = {int(code >= 0)}")
     return lines
+
+
+def reference_control():
+    """Operating points from a fresh start with every slice off and with every slice on."""
+    lines = [".control", "set filetype=ascii"]
+    for code in REFERENCES:
+        # Start each afresh, because continuing from the other's solution can fail to converge.
+        # KLU is left off for the same reason.
+        lines += ["reset"] + code_lines(code) + ["op", f"write {solution_file(code)}", "destroy all"]
+    return lines + [".endc", ".end"]
+
+
+def code_control(code, runs):
+    """Every run at one code, each given as (data file, mismatch lines); each run's own lines replace the last."""
+    lines = [".control", "set appendwrite"] + code_lines(code)
+    for data, seed_lines in runs:
+        lines += seed_lines
+        lines += [f"dc Vcondition 0 {CONDITIONS - 1} 1", f"wrdata {data} v(sump) v(sumn)", "destroy all"]
+    return lines + [".endc", ".end"]
+
+
+def solution_file(code):
+    return f"tap_weight_solution{index(code)}.raw"
+
+
+SLICE_NODE = re.compile(r"^xtap\d\.[a-z]+(\d)$")
+CODE_NET = re.compile(r"^(c\d_\d|level\d_[0-4s]|s\d|sb\d)$")
+
+
+def start(code, off, on):
+    """A near solution at one code: each slice's own nodes from the reference in its state, the rest from off.
+
+    The fold current does not move with the code, so the shared nodes stay close. Code nets follow their
+    sources and are left out.
+    """
+    if set(off) != set(on):
+        raise spice.SimulationError("the two reference solutions have different nodes")
+    found = []
+    for node, value in off.items():
+        if CODE_NET.match(node):
+            continue
+        piece = SLICE_NODE.match(node)
+        found.append((node, on[node] if piece and (abs(code) >> int(piece.group(1))) & 1 else value))
+    return found
+
+
+def read_solution(path):
+    """Node voltages at the first point of an ngspice ASCII rawfile, device-internal nodes left out."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path}: no solution written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        listed = lines.index("Variables:") + 1
+        names = [lines[listed + n].split()[1] for n in range(count)]
+        values_at = lines.index("Values:") + 1
+        first = lines[values_at].split()
+        values = [float(first[1])] + [float(lines[values_at + n].strip()) for n in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"{path}: not a rawfile ({error})") from error
+    if first[0] != "0" or not all(math.isfinite(v) for v in values):
+        raise spice.SimulationError(f"{path}: first point garbled")
+    solution = [(name[2:-1], value) for name, value in zip(names, values)
+                if name.startswith("v(") and name.endswith(")") and "#" not in name and name != "v(v-sweep)"]
+    if not solution:
+        raise spice.SimulationError(f"{path}: no node voltages")
+    return solution
 
 
 def read_table(path):
@@ -186,16 +252,40 @@ def sweep_figures(plus, minus):
     return weights, common, through
 
 
-def simulate(folder, name, header, netlist, seed_lines):
-    data = Path(folder) / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    deck = "\n".join(circuit(header, netlist) + [""] + control(seed_lines, data.name)) + "\n"
-    spice.run(deck, folder, name)
+def fresh(path):
+    if path.exists():
+        path.unlink()
+    return path
+
+
+def figures_of(path, name):
     try:
-        return sweep_figures(*read_table(data))
+        return sweep_figures(*read_table(path))
     except spice.SimulationError as error:
         raise spice.SimulationError(f"{name}: {error}") from error
+
+
+def simulate(folder, header, netlist, seeds):
+    """Nominal figures, then each seed's, as (weights, common, through).
+
+    seeds maps a label to its mismatch lines. A fresh operating point costs several hundred Newton steps with
+    gmin stepping, so only the two references start cold. Every code's deck then starts each run from the
+    references' nodes (.nodeset), which converges in a few steps, and sweeps the inputs from there.
+    """
+    folder = Path(folder)
+    for code in REFERENCES:
+        fresh(folder / solution_file(code))
+    deck = "\n".join(circuit(header, netlist) + [""] + reference_control()) + "\n"
+    spice.run(deck, folder, "tap_weight_references")
+    off, on = (dict(read_solution(folder / solution_file(code))) for code in REFERENCES)
+
+    labels = ["nominal"] + list(seeds)
+    files = {label: fresh(folder / f"tap_weight_{label}.txt") for label in labels}
+    runs = [(files["nominal"].name, [])] + [(files[label].name, lines) for label, lines in seeds.items()]
+    for code in CODES:
+        deck = "\n".join(circuit(header, netlist, start(code, off, on)) + [""] + code_control(code, runs)) + "\n"
+        spice.run(deck, folder, f"tap_weight_code{index(code)}")
+    return [figures_of(files[label], f"tap_weight_{label}") for label in labels]
 
 
 def steps(row):
@@ -263,14 +353,15 @@ def main():
     netlist = spice.netlist(folder, CELLS)
     netlist_text = Path(netlist).read_text()
 
-    weights, common, through = simulate(folder, "tap_weight_nominal", header, netlist, [])
+    seeds = {f"seed{seed}": mismatch(seed, netlist_text) for seed in SEEDS}
+    results = simulate(folder, header, netlist, seeds)
+    weights, common, through = results[0]
     print("\n".join(nominal_report(weights, common, through)))
 
     # SEEDED MISMATCH
     print(f"mismatch_sigma_mv = {SIGMA_FIN * 1e3:.1f}")
-    print(f"seeds = {len(SEEDS)}")
-    for seed in SEEDS:
-        weights, _, _ = simulate(folder, f"tap_weight_seed{seed}", header, netlist, mismatch(seed, netlist_text))
+    print(f"seeds = {len(results) - 1}")
+    for weights, _, _ in results[1:]:
         print("\n".join(seed_report(weights)))
 
 

@@ -22,13 +22,13 @@ Ntailp sp nbias vss vss nmos_rvt l=20n nfin=256 $ matches Ntailn
 Nline outn in sn vss nmos_rvt l=20n nfin=128 $ rvt keeps Vgd below Vth at the top of the swing
 Nvref outp vref sp vss nmos_rvt l=20n nfin=128 $ matches Nline
 Rdegen sn sp {3.4k*res_scale} $ degeneration for gain 0.5 to 0.7
-* The zero of Cpeak with Rdegen offsets the droop from the delay stage's input RC. Above
-* 3 fF the response peaks by more than 1 dB at ss.
-Cpeak sn sp {3f*cap_scale} $ zero offsets the delay stage input droop
+* Cpeak puts a zero near 2 GHz that equalises the 5 dB channel and the roll-off of the delay stage
+* and the summing side. The neighbours and the clock use this cell too, so they see the same filter.
+Cpeak sn sp {22f*cap_scale} $ equaliser zero with Rdegen
 
 * LOADS
-Rloadp vdd outp {1130*res_scale} $ output CM and gain with Rdegen
-Rloadn vdd outn {1130*res_scale} $ output CM and gain with Rdegen
+Rloadp vdd outp {1100*res_scale} $ output CM and gain with Rdegen
+Rloadn vdd outn {1100*res_scale} $ output CM and gain with Rdegen
 
 * WIRE
 Cwvgsref vgsref vss {0.15f*wire_scale} $ local wire estimate

@@ -15,6 +15,12 @@ Ninn xb inn tail vdd pmos_slvt l=20n nfin=6 $ matched to Ninp
 Nrefn xa refn tailr vdd pmos_slvt l=20n nfin=6 $ copy of main pair, threshold equals refp-refn
 Nrefp xb refp tailr vdd pmos_slvt l=20n nfin=6 $ matched to Nrefn
 
+* NEUTRALISATION
+* Each input carries a dummy whose drain and source sit on the opposite drain node, so that the charge the
+* drain nodes throw back at evaluation and reset reaches both inputs alike.
+Nntp xb inp xb vdd pmos_slvt l=20n nfin=3 $ half the input pair, least kickback of 2, 3, 4 and 6 fins
+Nntn xa inn xa vdd pmos_slvt l=20n nfin=3 $ matched to Nntp
+
 * LATCH
 Nlpa qb q xa vdd pmos_slvt l=20n nfin=4 $ regeneration, kept below pair size
 Nlpb q qb xb vdd pmos_slvt l=20n nfin=4 $ matched to Nlpa

@@ -1,19 +1,24 @@
 .subckt sum_fold foldp foldn outp outn vdd vss
 
 * FOLD SOURCES
-Nsrcp foldp pgate vdd vdd pmos_slvt l=20n nfin=224 $ 1.2 mA at 5.4 uA/fin, saturated at Vsd 0.2 V
-Nsrcn foldn pgate vdd vdd pmos_slvt l=20n nfin=224 $ 1.2 mA at 5.4 uA/fin, saturated at Vsd 0.2 V
-Ndiode pgate pgate vdd vdd pmos_slvt l=20n nfin=6 $ mirror 1:37 into the fold sources
+* The 22 ohm source resistors drop about 50 mV and cut the sources' share of the summing-node
+* offset by about 40%. More drop pushes the sources towards triode at ss hot, where the through gain falls.
+Nsrcp foldp pgate srcp vdd pmos_slvt l=20n nfin=448 $ 2.2 mA at 5 uA/fin
+Nsrcn foldn pgate srcn vdd pmos_slvt l=20n nfin=448 $ 2.2 mA at 5 uA/fin
+Rsrcp vdd srcp {22*res_scale} $ degeneration, gm*R near 0.5
+Rsrcn vdd srcn {22*res_scale} $ degeneration, gm*R near 0.5
+Ndiode pgate pgate srcd vdd pmos_slvt l=20n nfin=6 $ mirror 1:75 into the fold sources
+Rsrcd vdd srcd {1643*res_scale} $ 75 times Rsrcp, so the mirror tracks
 Nctl pgate sensed vss vss nmos_slvt l=20n nfin=16 $ 8 times the sense diode
 Cpgate pgate vdd {400f*cap_scale} $ CM loop pole, value an estimate
 
 * COMMON GATE
-Ncgp outp cgate foldp vdd pmos_slvt l=20n nfin=64 $ 225 uA at 3.5 uA/fin, gm well above the source gds
-Ncgn outn cgate foldn vdd pmos_slvt l=20n nfin=64 $ 225 uA at 3.5 uA/fin, gm well above the source gds
+Ncgp outp cgate foldp vdd pmos_slvt l=20n nfin=128 $ 230 uA at 1.8 uA/fin, low Vsg gives the sources Vsd
+Ncgn outn cgate foldn vdd pmos_slvt l=20n nfin=128 $ 230 uA at 1.8 uA/fin, low Vsg gives the sources Vsd
 
 * SHARED LOAD
-Rloadp outp vss {1220*res_scale} $ 225 uA sets the 0.275 V output CM
-Rloadn outn vss {1220*res_scale} $ 225 uA sets the 0.275 V output CM
+Rloadp outp vss {1220*res_scale} $ 230 uA sets the 0.28 V output CM
+Rloadn outn vss {1220*res_scale} $ 230 uA sets the 0.28 V output CM
 
 * REFERENCES
 Rtop vdd vref {60k*res_scale} $ divider top, vref at 0.4 VDD
@@ -44,5 +49,8 @@ Cwsense sense vss {0.15f*wire_scale} $ local wire estimate
 Cwvref vref vss {0.15f*wire_scale} $ local wire estimate
 Cwatail atail vss {0.15f*wire_scale} $ local wire estimate
 Cwrefd refd vss {0.15f*wire_scale} $ local wire estimate
+Cwsrcp srcp vss {0.15f*wire_scale} $ local wire estimate
+Cwsrcn srcn vss {0.15f*wire_scale} $ local wire estimate
+Cwsrcd srcd vss {0.15f*wire_scale} $ local wire estimate
 
 .ends sum_fold

@@ -1,15 +1,15 @@
 .subckt through_gm inp inn foldp foldn vss nbias vdd
 
 * FIXED SLICE
-Ntaila sa nbias ra vss nmos_rvt l=20n nfin=272 $ 68 tap units, 2.2 times a tap's full scale
-Ntailb sb nbias rb vss nmos_rvt l=20n nfin=272 $ 68 tap units, 2.2 times a tap's full scale
-Rtaila ra vss {220.59*res_scale} $ 68 units, replica's 60 mV drop
-Rtailb rb vss {220.59*res_scale} $ 68 units, replica's 60 mV drop
-Npaira da inp sa vss nmos_slvt l=20n nfin=68 $ 4 uA/fin, linear over +-75 mV with degeneration
-Npairb db inn sb vss nmos_slvt l=20n nfin=68 $ 4 uA/fin, linear over +-75 mV with degeneration
-Rdegen sa sb {735.29*res_scale} $ 68 units, linear over +-75 mV
-Nquadap foldn vdd da vss nmos_lvt l=20n nfin=68 $ lvt lowers the pair drain, both saturate
-Nquadbp foldp vdd db vss nmos_lvt l=20n nfin=68 $ lvt lowers the pair drain, both saturate
+Ntaila sa nbias ra vss nmos_rvt l=20n nfin=544 $ 68 tap units of 8 fins, 2.2 times a tap's full scale
+Ntailb sb nbias rb vss nmos_rvt l=20n nfin=544 $ 68 tap units of 8 fins, 2.2 times a tap's full scale
+Rtaila ra vss {110.3*res_scale} $ 68 units, replica's 60 mV drop
+Rtailb rb vss {110.3*res_scale} $ 68 units, replica's 60 mV drop
+Npaira da inp sa vss nmos_slvt l=20n nfin=136 $ 4 uA/fin, linear over +-75 mV with degeneration
+Npairb db inn sb vss nmos_slvt l=20n nfin=136 $ 4 uA/fin, linear over +-75 mV with degeneration
+Rdegen sa sb {367.6*res_scale} $ 68 units, linear over +-75 mV
+Nquadap foldn vdd da vss nmos_lvt l=20n nfin=136 $ lvt lowers the pair drain, both saturate
+Nquadbp foldp vdd db vss nmos_lvt l=20n nfin=136 $ lvt lowers the pair drain, both saturate
 Cwsa sa vss {0.15f*wire_scale} $ local wire estimate
 Cwsb sb vss {0.15f*wire_scale} $ local wire estimate
 Cwra ra vss {0.15f*wire_scale} $ local wire estimate

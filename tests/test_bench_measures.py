@@ -411,17 +411,171 @@ def test_signed_trim_code():
             slicer_offset.signed(code)
 
 
-def test_offset_unit_polarity_and_trim_bits():
-    slicers = object.__new__(slicer_offset.Slicers)
-    slicers.units = [(1, "data"), (1, "error")]
-    data = slicers.unit(0, 10.0, 5).splitlines()
+def test_offset_unit_polarity_trim_bits_and_source():
+    data = slicer_offset.unit_lines(0, slicer_offset.Unit("seed 1 data", "_1_data"), 10.0, 5, 0.7).splitlines()
     assert data[0].endswith(f" {slicer_offset.COMMON_MODE + 0.005:.7f}") and data[0].startswith("Vp0 sp0 ")
     assert data[1].endswith(f" {slicer_offset.COMMON_MODE - 0.005:.7f}") and data[1].startswith("Vn0 sn0 ")
+    assert data[2] == "Rp0 sp0 inp0 300"
     assert data[4] == "Xtrim0 hi 0 hi 0 0 0 refp0 refn0 vdda 0 trim_dac_1_data"
     assert not any("level_dac" in line for line in data)
-    error = slicers.unit(1, -4.0, 32)
+    assert data[-1] == "Nlnq0 lq0 q0 0 0 nmos_slvt l=20n nfin=2"
+    error = slicer_offset.unit_lines(1, slicer_offset.Unit("seed 1 error", "_1_error", 0), -4.0, 32, 0.7)
     assert "Xtrim1 0 0 0 0 0 hi refp1 refn1 vdda 0 trim_dac_1_error" in error
-    assert "level_dac_1_error" in error
+    assert "Xlevel1 0 0 0 0 0 0 0 refp1 refn1 vdda 0 level_dac_1_error" in error
+    nominal = slicer_offset.unit_lines(2, slicer_offset.Unit("trim +31 level 127", level=127), 0.0, 31, 0.7)
+    assert "Xtrim2 hi hi hi hi hi 0 refp2 refn2 vdda 0 trim_dac\n" in nominal
+    assert "Xlevel2 hi hi hi hi hi hi hi refp2 refn2 vdda 0 level_dac\n" in nominal
+    assert "Xslicer2 inp2 inn2 refp2 refn2 clk sq2 sqb2 vdd 0 slicer_sa\n" in nominal
+
+
+def test_offset_deck_reads_the_second_decision_of_every_unit():
+    units = [slicer_offset.Unit("a", "_1_data"), slicer_offset.Unit("b", level=3)]
+    text = slicer_offset.deck_text("h.spice", "lib.spice", "c.spice", units, [1.0, -2.0], [0, 63], 0.7)
+    assert slicer_offset.read_time() == pytest.approx(30e-12 + 125e-12 + 7.5e-12 + 60e-12)
+    checks = re.findall(r"^\.meas tran q(\d) find v\(q(\d)\) at=(\S+)$", text, re.M)
+    assert [(a, b) for a, b, _ in checks] == [("0", "0"), ("1", "1")]
+    assert all(float(at) == pytest.approx(slicer_offset.read_time(), rel=1e-4) for _, _, at in checks)
+    assert re.search(r"^\.tran 1p (\S+) 0 1\.0e-12$", text, re.M)
+    assert "Rck ck clk 10" in text
+
+
+LOG = """Circuit: slicer offset and trim, seeded mismatch
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+vn1#branch                        -7.8134e-14
+refp0                                 0.281276
+xtrim0.sb                             0.550185
+q1                                   0.351
+xlatch1.qbs                           0.69
+n.xslicer0.ninp#t                     25
+
+No. of Data Rows : 145
+q0                  =  7.000278e-01
+"""
+
+
+def test_initial_solution_reads_node_voltages_only():
+    assert slicer_offset.initial_solution(LOG) == {"vdd": 0.7, "refp0": 0.281276, "xtrim0.sb": 0.550185,
+                                                   "q1": 0.351, "xlatch1.qbs": 0.69}
+
+
+@pytest.mark.parametrize("log", ["", LOG.replace("Initial Transient Solution", "Operating point"),
+                                 LOG.replace("0.281276", "nan"), LOG.replace("vdd                                        0.7\n", "").replace(
+                                     "refp0", "refp0#branch").replace("xtrim0.sb ", "x#").replace("q1 ", "q#").replace(
+                                     "xlatch1.qbs ", "x#b").replace("n.xslicer0.ninp#t", "n#t")])
+def test_initial_solution_refuses_a_bad_log(log):
+    with pytest.raises(spice.SimulationError):
+        slicer_offset.initial_solution(log)
+
+
+def test_renumbered_copies_one_unit_to_another():
+    solution = slicer_offset.initial_solution(LOG)
+    assert slicer_offset.renumbered(solution, 0, 17) == {"refp17": 0.281276, "xtrim17.sb": 0.550185}
+    assert slicer_offset.renumbered(solution, 1, 3) == {"q3": 0.351, "xlatch3.qbs": 0.69}
+
+
+def test_nodesets_cover_every_node_given():
+    assert slicer_offset.nodeset_lines({"refp0": 0.281276, "q0": 0.349089, "xtrim0.sb": 0.55}) == [
+        ".nodeset v(q0)=0.349089", ".nodeset v(refp0)=0.281276", ".nodeset v(xtrim0.sb)=0.55"]
+
+
+def reference_template():
+    """Reference units 0 to 3 and two nominal units (4, 5), each node marked by the unit it came from."""
+    template = {"vdd": 0.7, "clk": 0.7}
+    refp = {0: 0.280, 1: 0.279, 2: 0.311, 3: 0.285, 4: 0.250, 5: 0.300}
+    for unit in range(6):
+        template[f"refp{unit}"] = refp[unit]
+        template[f"refn{unit}"] = 0.56 - refp[unit]
+        template[f"xslicer{unit}.tail"] = 0.27 + 0.001 * unit
+        for b in range(6):
+            template[f"xtrim{unit}.codeb{b}"] = 0.0 if unit == 1 else 0.7
+    return template
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_composed_start_takes_each_trim_bit_from_its_state(order):
+    seeded = [slicer_offset.Unit("a", "_1_data"), slicer_offset.Unit("b", "_1_error", 0)]
+    nominal = [slicer_offset.Unit("trim +31"), slicer_offset.Unit("trim -32")]
+    units = (seeded + nominal)[::order]
+    trims = ([slicer_offset.encoded(5), slicer_offset.encoded(-31), 0, 0])[::order]
+    references = [slicer_offset.unit_reference(unit, nominal) for unit in units]
+    assert references == [0, 3, 4, 5][::order]
+    found = slicer_offset.composed(reference_template(), references, trims)
+    index = {unit.label: n for n, unit in enumerate(units)}
+    a, b, top, bottom = (index[name] for name in ("a", "b", "trim +31", "trim -32"))
+    assert found["vdd"] == 0.7 and found["clk"] == 0.7
+    assert [found[f"xtrim{a}.codeb{bit}"] for bit in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.7, 0.7]
+    assert [found[f"xtrim{b}.codeb{bit}"] for bit in range(6)] == [0.0, 0.7, 0.7, 0.7, 0.7, 0.0]
+    assert found[f"refp{a}"] == pytest.approx(0.280 + 5 / 31 * 0.031)
+    assert found[f"refn{a}"] == pytest.approx(0.280 - 5 / 31 * 0.031)
+    assert found[f"refp{b}"] == pytest.approx(0.285 - 0.031)
+    assert found[f"xslicer{b}.tail"] == pytest.approx(0.273)
+    assert found[f"refp{top}"] == 0.250 and found[f"refp{bottom}"] == 0.300
+    assert found[f"xslicer{bottom}.tail"] == pytest.approx(0.275)
+    assert len(found) == 2 + 4 * (3 + 6)
+
+
+def test_nominal_units_and_their_codes():
+    units = slicer_offset.nominal_units()
+    assert [unit.level for unit in units] == [None] * 5 + [0, 127, 127]
+    assert all(unit.suffix == "" for unit in units)
+    assert [slicer_offset.signed(code) for code in slicer_offset.nominal_trims()] == [-32, -1, 0, 1, 31, 0, 0, 31]
+    low, high = slicer_offset.nominal_brackets()
+    assert low[0] == pytest.approx(-80 - 4 * 32) and high[0] == pytest.approx(80)
+    assert low[4] == pytest.approx(-80) and high[4] == pytest.approx(80 + 4 * 31)
+    assert high[-1] == pytest.approx(80 + 4 * 158) and high[-2] == pytest.approx(80 + 4 * 127)
+    assert low[-3] == pytest.approx(-80) and high[-3] == pytest.approx(80)
+
+
+def test_encoded_trim_code():
+    assert [slicer_offset.encoded(code) for code in (-32, -1, 0, 1, 31)] == [32, 63, 0, 1, 31]
+    for code in (-33, 32):
+        with pytest.raises(ValueError):
+            slicer_offset.encoded(code)
+
+
+def test_bisect_brackets_each_unit_in_its_own_span():
+    thresholds = [-150.2, 0.3, 371.9]
+    decide, calls = comparator(thresholds)
+    low, high = slicer_offset.bisect(decide, [-210.0, -80.0, -80.0], [80.0, 80.0, 720.0], 7)
+    assert calls == list(range(7))
+    for a, b, threshold, width in zip(low, high, thresholds, (290.0, 160.0, 800.0)):
+        assert a < threshold <= b
+        assert b - a == pytest.approx(width / 2**7)
+
+
+@pytest.mark.parametrize("low,high", [([-1.0, 5.0], [1.0, 5.0]), ([-1.0], [1.0, 2.0]), ([2.0], [1.0])])
+def test_bisect_refuses_a_bad_bracket(low, high):
+    decide, _ = comparator([0.0] * len(low))
+    with pytest.raises(ValueError):
+        slicer_offset.bisect(decide, low, high, 4)
+
+
+def nominal_thresholds(offset=0.4, trim_step=2.1, level_step=2.6):
+    trim = [offset + trim_step * code for code in slicer_offset.TRIM_CODES]
+    level = [offset + trim_step * trim_code + level_step * level_code
+             for trim_code, level_code in slicer_offset.LEVEL_CODES]
+    return trim + level
+
+
+def test_dac_figures_of_linear_dacs():
+    found = slicer_offset.dac_figures(nominal_thresholds())
+    assert found == pytest.approx({
+        "offset_code0_mv": 0.4, "trim_step_mv": 2.1, "trim_step_near_zero_mv": 2.1,
+        "trim_span_negative_mv": -67.2, "trim_span_positive_mv": 65.1,
+        "level_step_mv": 2.6, "level_span_mv": 330.2, "level_with_trim_mv": 395.3})
+
+
+def test_dac_figures_tell_trim_from_level():
+    found = slicer_offset.dac_figures(nominal_thresholds(trim_step=1.5, level_step=2.9))
+    assert found["trim_step_mv"] == pytest.approx(1.5) and found["level_step_mv"] == pytest.approx(2.9)
+    assert found["level_with_trim_mv"] == pytest.approx(31 * 1.5 + 127 * 2.9)
+    with pytest.raises(ValueError):
+        slicer_offset.dac_figures(nominal_thresholds()[:-1])
 
 
 # SLICER HAND BENCH
@@ -501,3 +655,39 @@ def test_level_figures():
     del level[64]
     with pytest.raises(KeyError):
         slicer.level_figures(level, 385.0, 1.5)
+
+
+def fake_slicers(thresholds, nominal):
+    slicers = object.__new__(slicer_offset.Slicers)
+    slicers.seeded = [slicer_offset.Unit(label, f"_{n}_data") for n, label in enumerate(thresholds)]
+    slicers.nominal = slicer_offset.nominal_units()
+    calls = []
+
+    def decide(units, inputs_mv, trims, name):
+        calls.append((name, len(units)))
+        limits = [thresholds[unit.label] if unit.label in thresholds else nominal[slicers.nominal.index(unit)]
+                  for unit in units]
+        return [value > limit for value, limit in zip(inputs_mv, limits)]
+    slicers.decide = decide
+    return slicers, calls
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trimmed_search_widens_only_for_a_slicer_outside_the_window(order):
+    thresholds = dict(list({"seed 0": -1.3, "seed 1": 9.7, "seed 2": 0.4}.items())[::order])
+    slicers, calls = fake_slicers(thresholds, [])
+    found = slicers.trimmed([0, 0, 0])
+    assert found == pytest.approx(list(thresholds.values()),
+                                  abs=slicer_offset.WIDE_SPAN_MV / 2**slicer_offset.WIDE_STEPS)
+    assert calls[:slicer_offset.TRIMMED_STEPS] == [(f"trimmed{n}", 3) for n in range(slicer_offset.TRIMMED_STEPS)]
+    assert calls[slicer_offset.TRIMMED_STEPS:] == [(f"wide{n}", 1) for n in range(slicer_offset.WIDE_STEPS)]
+
+
+def test_dac_units_are_searched_in_decks_of_their_own():
+    nominal = [2.0 * code for code in slicer_offset.TRIM_CODES] + [2.0 * trim + 2.5 * level
+                                                                    for trim, level in slicer_offset.LEVEL_CODES]
+    slicers, calls = fake_slicers({"seed 0": 1.0}, nominal)
+    assert slicers.dac_units() == pytest.approx(nominal, abs=0.3)
+    assert {count for _, count in calls} == {len(slicers.nominal)}
+    assert [name for name, _ in calls] == [f"dac_coarse{n}" for n in range(slicer_offset.UNTRIMMED_STEPS)] + [
+        f"dac_fine{n}" for n in range(slicer_offset.TRIMMED_STEPS)]

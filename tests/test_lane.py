@@ -442,6 +442,17 @@ def test_deck_refuses_leaves_other_than_the_listed_ones(tmp_path, monkeypatch):
         lane_deck.deck(tmp_path, codes=codes, leaf_cells=["leaf"])
 
 
+def test_deck_tries_the_dc_point_before_the_supply_ramp(tmp_path):
+    text, _ = lane_deck.deck(tmp_path)
+    control = text[text.index(".control"):]
+    words = re.search(r"^optran (.*)$", control, re.M).group(1).split()
+    assert words[:3] == ["1", "0", "1"]  # DC iteration and source stepping first, no gmin stepping
+    step, stop, rise = (float(word) for word in words[3:])
+    assert step <= 5e-12 and rise >= 100e-12
+    assert stop >= 8 * 2.3e-9  # eight time constants of the tap bias at ss_hot
+    assert control.index("optran") < control.index("\nrun")
+
+
 def test_listed_leaves_are_the_lanes_leaves():
     leaves, _, standins = lane_deck.resolve()
     assert sorted(leaves) == sorted(lane.LEAF_CELLS)
@@ -651,3 +662,60 @@ def test_level_code(level, code):
 def test_level_code_refuses_a_bad_level(level):
     with pytest.raises(ValueError):
         lane_codes.level_code(level)
+
+
+# KICKBACK
+KICK_PERIOD = 2 * UI
+KICK_WINDOW = (1e-9, 3e-9)
+
+
+def kick_wave(time, height, width=20e-12, at=20e-12):
+    """A triangular kick of the given height once every 2 UI."""
+    phase = np.mod(time - at, KICK_PERIOD)
+    return height * np.clip(1 - np.abs(phase - width) / width, 0, None)
+
+
+def test_kickback_finds_the_height_of_a_periodic_kick():
+    time = np.arange(0, 3.2e-9, 0.25e-12)
+    assert lane.kickback_pp(time, kick_wave(time, 3e-3), KICK_PERIOD, KICK_WINDOW) == pytest.approx(3e-3, rel=0.03)
+    assert lane.kickback_pp(time, kick_wave(time, -1.5e-3), KICK_PERIOD, KICK_WINDOW) == pytest.approx(1.5e-3, rel=0.03)
+
+
+def test_kickback_ignores_drift_and_steps_that_do_not_repeat():
+    time = np.arange(0, 3.2e-9, 0.25e-12)
+    drift = 0.02 * time / 1e-9 + 0.1
+    lone = np.where((time > 2.0e-9) & (time < 2.03e-9), 4e-3, 0.0)
+    found = lane.kickback_pp(time, kick_wave(time, 3e-3) + drift + lone, KICK_PERIOD, KICK_WINDOW)
+    assert found == pytest.approx(3e-3, abs=0.5e-3)
+
+
+def test_kickback_profile_keeps_the_kick_where_it_falls():
+    time = np.arange(0, 3.2e-9, 0.25e-12)
+    early = lane.periodic_part(time, kick_wave(time, 3e-3, at=20e-12), KICK_PERIOD, KICK_WINDOW)
+    late = lane.periodic_part(time, kick_wave(time, 3e-3, at=80e-12), KICK_PERIOD, KICK_WINDOW)
+    assert np.argmax(late) - np.argmax(early) == pytest.approx(60e-12 / (KICK_PERIOD / 125), abs=1)
+
+
+def test_kickback_of_a_quiet_node_is_zero():
+    time = np.arange(0, 3.2e-9, 0.25e-12)
+    assert lane.kickback_pp(time, np.full_like(time, 0.28), KICK_PERIOD, KICK_WINDOW) < 1e-12
+
+
+def test_kickback_refuses_a_short_window_or_a_broken_wave():
+    time = np.arange(0, 3.2e-9, 0.25e-12)
+    values = kick_wave(time, 3e-3)
+    with pytest.raises(BAD):
+        lane.kickback_pp(time, values, KICK_PERIOD, (1e-9, 1.4e-9))
+    with pytest.raises(BAD):
+        lane.kickback_pp(time, values, KICK_PERIOD, (1e-9, 4e-9))
+    with pytest.raises(BAD):
+        lane.kickback_pp(time, np.where(time > 2e-9, np.nan, values), KICK_PERIOD, KICK_WINDOW)
+    with pytest.raises(BAD):
+        lane.kickback_pp(time[:1], values[:1], KICK_PERIOD, KICK_WINDOW)
+
+
+def test_kickback_run_refuses_a_victim_level_before_simulating(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated with a bad victim level"))
+    for victim in (2, -1, 0.5):
+        with pytest.raises(ValueError):
+            lane.kickback_run(tmp_path, victim)

@@ -67,18 +67,118 @@ def test_each_input_swings_plus_and_minus_offset_at_its_own_conditions():
         assert differential == pytest.approx(expected, abs=1e-12)
 
 
-def test_control_sweeps_codes_in_table_order():
-    lines = tap_weight.control(["alter @n.xtap0.n1[delvtrand] = 1e-3"], "out.txt")
-    blocks = "\n".join(lines).split("reset\n")[1:]
-    assert len(blocks) == len(CODES)
-    for code, block in zip(CODES, blocks):
-        assert block.startswith("alter @n.xtap0.n1[delvtrand] = 1e-3\n")
+def code_blocks(lines):
+    return "\n".join(lines).split("reset\n")[1:]
+
+
+def levels_of(block, k):
+    levels = dict(re.findall(rf"alter vlevel{k}_(\w) dc = (\d)", block))
+    magnitude = sum(int(levels[str(b)]) << b for b in range(5))
+    return magnitude, 1 if levels["s"] == "1" else -1
+
+
+def test_reference_control_solves_every_slice_off_then_on():
+    blocks = code_blocks(tap_weight.reference_control())
+    assert len(blocks) == 2
+    for code, block in zip((0, 31), blocks):
         for k in range(TAPS):
-            levels = dict(re.findall(rf"alter vlevel{k}_(\w) dc = (\d)", block))
-            magnitude = sum(int(levels[str(b)]) << b for b in range(5))
-            sign = 1 if levels["s"] == "1" else -1
-            assert magnitude == abs(code) and (sign > 0) == (code >= 0)
-    assert tap_weight.index(CODES[0]) == 0 and tap_weight.index(1) == 32
+            assert levels_of(block, k) == (code, 1)
+        assert f"op\nwrite tap_weight_solution{tap_weight.index(code)}.raw\ndestroy all\n" in block
+    assert not any(line.startswith("dc ") for line in tap_weight.reference_control())
+
+
+@pytest.mark.parametrize("code", [-31, -1, 0, 17])
+def test_code_control_sets_the_code_then_each_run(code):
+    lines = tap_weight.code_control(code, [("a.txt", []), ("b.txt", ["alter @n.xtap0.n1[delvtrand] = 1e-3"]),
+                                           ("c.txt", ["alter @n.xtap0.n1[delvtrand] = -2e-3"])])
+    text = "\n".join(lines)
+    assert "reset" not in text
+    for k in range(TAPS):
+        magnitude, sign = levels_of(text, k)
+        assert magnitude == abs(code) and (sign > 0) == (code >= 0)
+    assert text.index("alter vlevel5_s") < text.index("wrdata a.txt") < text.index(
+        "alter @n.xtap0.n1[delvtrand] = 1e-3") < text.index("wrdata b.txt") < text.index(
+        "alter @n.xtap0.n1[delvtrand] = -2e-3") < text.index("wrdata c.txt")
+    assert text.count(f"dc Vcondition 0 {CONDITIONS - 1} 1") == 3
+
+
+def reference(on):
+    """Solutions with each slice node marked by its own state, shared nodes apart."""
+    nodes = {"sump": 0.27 + 0.01 * on, "foldp": 0.5, "c2_3": 0.7 * on, "level4_s": 1.0, "s3": 0.7, "sb0": 0.0}
+    for k in range(TAPS):
+        for b in range(5):
+            nodes[f"xtap{k}.sa{b}"] = 0.2 if on else 0.5
+            nodes[f"xtap{k}.codeb{b}"] = 0.0 if on else 0.7
+    return nodes
+
+
+@pytest.mark.parametrize("code", [0, 1, -1, 21, -21, 31])
+def test_start_takes_each_slice_from_the_reference_in_its_state(code):
+    found = dict(tap_weight.start(code, reference(False), reference(True)))
+    assert found["sump"] == 0.27 and found["foldp"] == 0.5
+    assert not {"c2_3", "level4_s", "s3", "sb0"} & set(found)
+    for k in range(TAPS):
+        for b in range(5):
+            on = (abs(code) >> b) & 1
+            assert found[f"xtap{k}.sa{b}"] == (0.2 if on else 0.5)
+            assert found[f"xtap{k}.codeb{b}"] == (0.0 if on else 0.7)
+
+
+def test_start_refuses_unlike_references():
+    on = reference(True)
+    del on["foldp"]
+    with pytest.raises(spice.SimulationError):
+        tap_weight.start(5, reference(False), on)
+
+
+def test_deck_starts_from_the_given_solution():
+    lines = tap_weight.circuit("h.spice", "c.spice", [("sump", 0.27), ("xtap0.sa0", 0.5066989632)])
+    assert lines[-3:] == ["* START", ".nodeset v(sump)=0.27", ".nodeset v(xtap0.sa0)=0.506698963"]
+    assert not any(line.startswith(".nodeset") for line in tap_weight.circuit("h.spice", "c.spice"))
+
+
+# SOLUTION FILES
+RAW = """Title: * tap weight testbench
+Date: Sun Dec 20 04:03:56  2026
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\ti(vsupply)\tcurrent
+\t2\tv(sump)\tvoltage
+\t3\tv(n.xtap0.npaira0#t)\tvoltage
+\t4\tv(xtap0.sa0)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t-1.2e-03
+\t2.731e-01
+\t2.5e+01
+\t5.066e-01
+ 1\t1.000000000000000e+00
+\t-1.2e-03
+\t2.741e-01
+\t2.5e+01
+\t5.067e-01
+"""
+
+
+def test_read_solution_keeps_the_first_point_of_each_node(tmp_path):
+    path = tmp_path / "solution.raw"
+    path.write_text(RAW)
+    assert tap_weight.read_solution(path) == [("sump", pytest.approx(0.2731)), ("xtap0.sa0", pytest.approx(0.5066))]
+
+
+@pytest.mark.parametrize("text", [None, "", RAW.replace("2.731e-01", "2.7x1e-01"), RAW.replace("\t5.066e-01\n", ""),
+                                  RAW.replace("2.731e-01", "nan"), RAW.replace(" 0\t0.0000", " 1\t0.0000"),
+                                  RAW.replace("v(sump)", "i(vsump)").replace("v(xtap0.sa0)", "v(n.x#t)")])
+def test_read_solution_refuses_a_bad_file(tmp_path, text):
+    path = tmp_path / "solution.raw"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        tap_weight.read_solution(path)
 
 
 # WEIGHTS, COMMON MODE AND THROUGH GAIN
@@ -173,28 +273,47 @@ def fake_spice(monkeypatch, write):
 
     def run(deck_text, folder, name, expect=()):
         decks.append(deck_text)
-        write(Path(folder) / f"{name}.txt")
+        for data in re.findall(r"^wrdata (\S+) ", deck_text, re.M):
+            write(Path(folder) / data)
+        for raw in re.findall(r"^write (\S+)$", deck_text, re.M):
+            (Path(folder) / raw).write_text(RAW.replace("5.066e-01", f"{0.5 + 0.001 * len(decks):.4f}"))
         return ""
     monkeypatch.setattr(tap_weight.spice, "run", run)
     return decks
 
 
-def test_simulate_reads_the_table_of_its_own_run(monkeypatch, tmp_path):
+def test_simulate_runs_every_code_from_the_references(monkeypatch, tmp_path):
     (tmp_path / "tap_weight_seed5.txt").write_text("stale\n")
-    decks = fake_spice(monkeypatch, lambda path: write_table(path, *sweep()))
-    weights, common, through = tap_weight.simulate(tmp_path, "tap_weight_seed5", "h.spice", "c.spice",
-                                                   ["alter @n.xbias.n1[delvtrand] = 0"])
-    assert "wrdata tap_weight_seed5.txt v(sump) v(sumn)" in decks[0]
-    assert decks[0].count("alter @n.xbias.n1[delvtrand] = 0") == len(CODES)
-    assert weights[5][tap_weight.index(31)] == pytest.approx(31 * positive_slope(5))
-    assert min(through) == pytest.approx(known_through(-31))
+    slopes = {"tap_weight_nominal.txt": 0.0150, "tap_weight_seed5.txt": 0.0130}
+    decks = fake_spice(monkeypatch, lambda path: None)
+    monkeypatch.setattr(tap_weight, "read_table", lambda path: sweep(
+        weight=lambda k, code: code * slopes[Path(path).name]))
+    results = tap_weight.simulate(tmp_path, "h.spice", "c.spice", {"seed5": ["alter @n.xbias.n1[delvtrand] = 0"]})
+    assert len(decks) == 1 + len(CODES)
+    assert "write tap_weight_solution31.raw" in decks[0] and "write tap_weight_solution62.raw" in decks[0]
+    assert ".nodeset" not in decks[0]
+    for deck in decks[1:]:
+        assert deck.count("alter @n.xbias.n1[delvtrand] = 0") == 1
+        assert deck.index("wrdata tap_weight_nominal.txt") < deck.index("alter @n.xbias.n1[delvtrand] = 0") < \
+            deck.index("wrdata tap_weight_seed5.txt")
+        assert ".nodeset v(sump)=0.2731" in deck
+    assert len(results) == 2
+    assert results[0][0][5][tap_weight.index(31)] == pytest.approx(31 * 0.0150)
+    assert results[1][0][5][tap_weight.index(31)] == pytest.approx(31 * 0.0130)
 
 
 def test_simulate_refuses_a_run_that_wrote_nothing(monkeypatch, tmp_path):
     (tmp_path / "tap_weight_nominal.txt").write_text("stale\n")
-    fake_spice(monkeypatch, lambda path: None)
+    fake_spice(monkeypatch, lambda path: None if path.name.endswith("nominal.txt") else write_table(path, *sweep()))
     with pytest.raises(spice.SimulationError, match="tap_weight_nominal"):
-        tap_weight.simulate(tmp_path, "tap_weight_nominal", "h.spice", "c.spice", [])
+        tap_weight.simulate(tmp_path, "h.spice", "c.spice", {"seed5": []})
+
+
+def test_simulate_refuses_a_missing_solution(monkeypatch, tmp_path):
+    (tmp_path / "tap_weight_solution31.raw").write_text(RAW)
+    monkeypatch.setattr(tap_weight.spice, "run", lambda deck_text, folder, name, expect=(): "")
+    with pytest.raises(spice.SimulationError, match="solution"):
+        tap_weight.simulate(tmp_path, "h.spice", "c.spice", {"seed5": []})
 
 
 # STEPS AND REACH

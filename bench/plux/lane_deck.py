@@ -26,6 +26,13 @@ NEIGHBOURS = {"a": 9, "b": 11}
 # every compared window holds enough neighbour edges.
 NEIGHBOUR_SKIP = 64
 
+# Operating point by supply ramp, used only where the DC operating point fails: step, length and ramp time.
+# The tap bias settles with a time constant of about 2.3 ns at ss_hot, so the ramp is followed by 20 ns of rest.
+# At 25 C the ramp does not start with a 5 ps step (singular matrix at zero bias), so it is no general start.
+RAMP_STEP = 5e-12
+RAMP_STOP = 20e-9
+RAMP_RISE = 200e-12
+
 # Code names in codes_tt.param
 TAP_NAMES = [f"tap{j}" for j in range(6)]
 TRIM_NAMES = {"de": "trim_data_even", "do": "trim_data_odd", "ee": "trim_error_even", "eo": "trim_error_odd"}
@@ -263,11 +270,15 @@ def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_w
     probes = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(clk2g)", *[f"v(d{b})" for b in range(8)],
               "v(tx_v)", "v(tx_a)", "v(tx_b)", "v(rx_a)", "v(rx_b)", "i(vtx)", "i(vrx)", *extra]
     text.append("\n* RUN\n* Gmin stepping never converges on this deck and costs over a minute, so the operating\n"
-                "* point goes straight to source stepping.\n")
+                "* point goes straight to source stepping.\n"
+                "* Above about 65 C the dividers' TSPC loops leak through their dynamic nodes with the clocks held,\n"
+                "* so no DC solution is found. The operating point then comes from a supply ramp with every source\n"
+                "* at its start value, followed by a rest long enough for the tap bias to settle.\n")
     text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
                 f".tran 0.5p {when['stop']:.4g} 0 {tmax:.3g}\n")
     saved = [probe[2:-1] + ("#branch" if probe.startswith("i(") else "") for probe in probes]
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+                f"optran 1 0 1 {RAMP_STEP:.3g} {RAMP_STOP:.3g} {RAMP_RISE:.3g}\n"
                 f"save {' '.join(saved)}\nrun\n"
                 f"wrdata lane.dat {' '.join(probes)}\n.endc\n.end\n")
     return "".join(text), {"leaves": leaves, "assemblies": assemblies, "standins": behavioural,

@@ -85,10 +85,14 @@ def environment():
     if "SPICE_USERINIT_DIR" not in env:
         folder = ROOT / "build" / "spiceinit"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-            f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
-        )
+        text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+        # Parallel runs share this file, so it is replaced whole and never left half written.
+        path = folder / ".spiceinit"
+        if not path.is_file() or path.read_text() != text:
+            scratch = folder / f".spiceinit.{os.getpid()}"
+            scratch.write_text(text)
+            os.replace(scratch, path)
         env["SPICE_USERINIT_DIR"] = str(folder)
     env["OMP_NUM_THREADS"] = "1"
     return env

@@ -1,0 +1,244 @@
+"""Canceller bench: crosstalk at the summing node with the victim held, at zero and at trained codes."""
+
+from pathlib import Path
+
+import numpy as np
+
+from plux import characterise, lane_deck, prbs, spice, txdrive, wave
+
+UI = 62.5e-12
+WORD = 8 * UI
+
+# RUN TIMING
+# The neighbours send PRBS from word 0. The victim sits low through the lead-in and the low window, steps high
+# at STEP, and the high window starts SETTLE later. Both runs of a pair carry the same victim step, so its own
+# response leaves the difference.
+LEAD = 1.5 * WORD
+WINDOW = 2.5 * WORD
+STEP = LEAD + WINDOW + 50e-12
+SETTLE = 300e-12
+WORDS = 7
+MAX_STEP = 2e-12
+KICKBACK_PERIOD = 2 * UI
+
+PROBES = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(tx_v)"]
+TOP = ["tx_lane", "tx_clkfwd", "tx_xor2", "tx_sst", "pad_esd", "rx_term", "rx_vref", "rx_input", "canceller",
+       "cml2cmos", "clk_delay", "rx_clkbuf", "rx_div", "slicer_sa", "trim_dac", "level_dac", "sr_latch"]
+
+
+class CancellerError(RuntimeError):
+    pass
+
+
+# FIGURES
+
+def peak(values):
+    """Largest magnitude of a stretch of crosstalk. An empty or non-finite stretch is refused."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise CancellerError("no crosstalk samples in the window")
+    if not np.all(np.isfinite(values)):
+        raise CancellerError("a crosstalk sample is not a number")
+    return float(np.max(np.abs(values)))
+
+
+def reduction_db(zero, trained):
+    """Peak crosstalk at zero codes over peak crosstalk at trained codes, in dB."""
+    before, after = peak(zero), peak(trained)
+    if not before > 0:
+        raise CancellerError("no crosstalk at zero codes")
+    if not after > 0:
+        raise CancellerError("crosstalk at trained codes is exactly zero, which no run gives")
+    return 20 * np.log10(before / after)
+
+
+def worse(reductions):
+    """The smaller of the reductions at the two victim levels."""
+    values = [float(value) for value in reductions]
+    if len(values) != 2 or not all(np.isfinite(values)):
+        raise CancellerError(f"reductions {values} are not two numbers")
+    return min(values)
+
+
+def difference(active, quiet, grid):
+    """Active minus quiet run on a common grid: (time, values) pairs in, values out."""
+    for time, values in (active, quiet):
+        if grid[0] < time[0] or grid[-1] > time[-1]:
+            raise CancellerError("the comparison grid lies outside a run")
+    return np.interp(grid, *active) - np.interp(grid, *quiet)
+
+
+def kickback(time, values, period=KICKBACK_PERIOD, bins=125):
+    """Peak-to-peak of the part of the quiet summing node that repeats every period, after a straight line is
+    taken out, so that slow settling does not fold into it."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) < 2 or not np.all(np.isfinite(values)):
+        raise CancellerError("no quiet stretch to fold")
+    cycles = int((time[-1] - time[0]) // period)
+    if cycles < 4:
+        raise CancellerError(f"only {cycles} whole periods in the quiet stretch")
+    grid = time[0] + (np.arange(cycles * bins) + 0.5) * period / bins
+    samples = np.interp(grid, time, values)
+    slope, offset = np.polyfit(grid, samples, 1)
+    profile = (samples - slope * grid - offset).reshape(cycles, bins).mean(axis=0)
+    return float(np.ptp(profile))
+
+
+# DECK
+
+def write_codes(path, codes, taps_on):
+    lines = [f"* canceller run, taps {'as trained' if taps_on else 'at zero'}\n"]
+    lines.append(".param " + " ".join(f"{name}={codes[name] if taps_on else 0}" for name in lane_deck.TAP_NAMES) + "\n")
+    for group in (lane_deck.TRIM_NAMES.values(), lane_deck.LEVEL_NAMES.values(), ["clock_delay"]):
+        lines.append(".param " + " ".join(f"{name}={codes[name]}" for name in group) + "\n")
+    Path(path).write_text("".join(lines))
+
+
+def neighbour_bits(active):
+    count = 8 * WORDS
+    sent = {}
+    for line, order in lane_deck.NEIGHBOURS.items():
+        sequence = prbs.prbs(order, lane_deck.NEIGHBOUR_SKIP + count)[lane_deck.NEIGHBOUR_SKIP:]
+        sent[line] = sequence if active else [0] * count
+    return sent
+
+
+def receiver():
+    text = ["\n* RECEIVER\n"]
+    for pad in ("v", "a", "b", "ck"):
+        text.append(f"Xpadr{pad} rx_{pad} 0 pad_esd\nXterm{pad} rx_{pad} tap_{pad} vdd_rx rx_term\n")
+    text.append("Xvref vref vdd_rx 0 rx_vref\n")
+    for pad, outputs in (("v", "vp vn"), ("a", "ap an"), ("b", "bp bn"), ("ck", "ckp_in ckn_in")):
+        text.append(f"Xin{pad} tap_{pad} vref {outputs} vdd_rx 0 rx_input\n")
+    text.append(characterise.wrap(["Xcan", *characterise.canceller_ports(), "sump sumn vdd_rx 0 canceller"]))
+    text.append("Xcml ckp_in ckn_in ck8 ck8b vdd_rx 0 cml2cmos\n"
+                "Xdelay ck8 delay0 delay1 delay2 delay3 delay4 delay5 ck8d vdd_rx 0 clk_delay\n"
+                "Xclkbuf ck8d ck_odd ck_even vdd_rx 0 rx_clkbuf\nXdiv ck_odd clk4g clk2g vdd_rx 0 rx_div\n")
+    for short, clock in (("de", "ck_even"), ("do", "ck_odd"), ("ee", "ck_even"), ("eo", "ck_odd")):
+        trims = " ".join(f"{short}_trim{b}" for b in range(6))
+        text.append(f"Xtrim{short} {trims} {short}_refp {short}_refn vdd_rx 0 trim_dac\n")
+        if short in lane_deck.LEVEL_NAMES:
+            levels = " ".join(f"{short}_level{b}" for b in range(7))
+            text.append(f"Xlevel{short} {levels} {short}_refp {short}_refn vdd_rx 0 level_dac\n")
+        text.append(f"Xsa{short} sump sumn {short}_refp {short}_refn {clock} {short}_q {short}_qb vdd_rx 0 slicer_sa\n"
+                    f"Xsr{short} {short}_q {short}_qb {short}_bit {short}_bitb vdd_rx 0 sr_latch\n")
+    return "".join(text)
+
+
+def deck(folder, codes_path, active, name):
+    """Neighbour tx_lane copies on PRBS (or quiet), the victim's tx_sst held low then high, the forwarded clock,
+    and the receiver up to the slicers and their latches."""
+    folder = Path(folder)
+    vdd = spice.corner_params()["vdd"]
+    text = [f"* canceller bench, neighbours {'on PRBS' if active else 'quiet'}\n",
+            characterise.includes(folder, TOP, trace=True), f".include {Path(codes_path).resolve()}\n"]
+    text.append("\n* SUPPLIES\nVtx vdd_tx 0 {vdd}\nVnb vdd_nb 0 {vdd}\nVrx vdd_rx 0 {vdd}\n\n")
+    clocks, _ = txdrive.clock_sources()
+    text.append(clocks)
+
+    text.append("\n* NEIGHBOURS\n")
+    sent = neighbour_bits(active)
+    for line in ("a", "b"):
+        words, _ = txdrive.word_sources(f"w{line}", sent[line])
+        controls, nodes = txdrive.code_sources(f"x{line}", lane_deck.tx_levels())
+        segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
+        data = " ".join(f"w{line}d{b}" for b in range(8))
+        text.append(words + controls)
+        text.append(f"Xtx{line} {data} ck0_in ck90_in ck180_in ck270_in {segments} {nodes['mid']} tx_{line} "
+                    f"clk2g_{line} vdd_nb 0 ck0_{line} ck90_{line} tx_lane\n")
+        text.append(txdrive.divider_start(f"xtx{line}", f"clk2g_{line}", vdd))
+    # Neighbour A's buffered clocks make the forwarded clock and B's drive an XOR, so both carry the same load.
+    text.append("Xfwd ck0_a ck90_a tx_ck vdd_tx 0 tx_clkfwd\nXxorb ck0_b ck90_b xor_b vdd_nb 0 tx_xor2\n")
+
+    text.append("\n* VICTIM\n")
+    slots = int(round((STEP - characterise.SLOT0) / UI))
+    text.append(characterise.line_source("dv", "din_v", [0] * slots + [1, 1], characterise.SLOT0))
+    controls, nodes = txdrive.code_sources("xv", lane_deck.tx_levels())
+    segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
+    text.append(controls + f"Xsstv din_v {segments} {nodes['mid']} tx_v vdd_tx 0 tx_sst\n")
+    for pad in ("v", "a", "b", "ck"):
+        text.append(f"Xpadt{pad} tx_{pad} 0 pad_esd\n")
+    text.append("\n* CHANNEL\nXtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\nXclockline tx_ck rx_ck 0 trace1\n")
+    text.append(receiver())
+    text.append("\n" + lane_deck.code_sources(True))
+    stop = WORDS * WORD + txdrive.CLOCK_DELAY
+    text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
+                f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.3g}\n")
+    text.append(characterise.save_lines(PROBES, f"{name}.dat"))
+    return "".join(text)
+
+
+# MEASUREMENT
+
+def windows():
+    """Low and high victim windows on the simulation's time axis."""
+    return {"low": (LEAD, STEP + 50e-12), "high": (STEP + SETTLE, WORDS * WORD + txdrive.CLOCK_DELAY - 20e-12)}
+
+
+def instants(data, vdd, window):
+    found = []
+    for clock in ("v(ck_even)", "v(ck_odd)"):
+        found.append(characterise.falling(data["time"], data[clock], vdd / 2, window[0]))
+    times = np.sort(np.concatenate(found))
+    times = times[times < window[1]]
+    if len(times) < 8:
+        raise CancellerError(f"only {len(times)} sampling instants in the window")
+    return times
+
+
+def figures(runs, vdd):
+    """Bench figures from the four runs: runs[(taps, active)] with taps 'zero' or 'trained'."""
+    def summing(data):
+        return data["time"], data["v(sump)"] - data["v(sumn)"]
+
+    result = {}
+    window_peaks, sample_peaks = [], []
+    kick = []
+    for level, (start, stop) in windows().items():
+        grid = np.arange(start, stop, 0.5e-12)
+        crosstalk = {taps: difference(summing(runs[(taps, True)]), summing(runs[(taps, False)]), grid)
+                     for taps in ("zero", "trained")}
+        when = instants(runs[("trained", True)], vdd, (start, stop))
+        sampled = {taps: np.interp(when, grid, values) for taps, values in crosstalk.items()}
+        window_peaks.append(reduction_db(crosstalk["zero"], crosstalk["trained"]))
+        sample_peaks.append(reduction_db(sampled["zero"], sampled["trained"]))
+        result[f"xtalk_reduction_{level}_db"] = window_peaks[-1]
+        result[f"xtalk_peak_zero_{level}_mv"] = 1e3 * peak(crosstalk["zero"])
+        result[f"xtalk_peak_trained_{level}_mv"] = 1e3 * peak(crosstalk["trained"])
+        quiet = summing(runs[("zero", False)])
+        inside = (quiet[0] >= start) & (quiet[0] <= stop)
+        kick.append(kickback(quiet[0][inside], quiet[1][inside]))
+    result["xtalk_reduction_db"] = worse(window_peaks)
+    result["sampled_reduction_db"] = worse(sample_peaks)
+    result["kickback_mv"] = 1e3 * max(kick)
+    return result
+
+
+def simulate(text, folder, name):
+    """Run a deck straight into source stepping, and once more with gmin stepping if its operating point fails.
+
+    Gmin stepping costs over a minute on a deck of this size and seldom helps, but source stepping alone failed on
+    the smaller characterisation decks at ss_cold.
+    """
+    try:
+        return spice.run(text, folder, name)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        return spice.run(text.replace(" gminsteps=0", ""), folder, name)
+
+
+def run(folder, codes, workers=1):
+    """The four canceller runs on the trained codes and their figures."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    for taps in ("zero", "trained"):
+        path = folder / f"codes_{taps}.param"
+        write_codes(path, codes, taps == "trained")
+        for active in (True, False):
+            name = f"{taps}_{'active' if active else 'quiet'}"
+            jobs.append(((taps, active), (deck(folder, path, active, name), folder, name)))
+    characterise.run_all([lambda job=job: simulate(*job[1]) for job in jobs], workers)
+    runs = {key: wave.read(folder / f"{job[2]}.dat", PROBES) for key, job in jobs}
+    return figures(runs, spice.corner_params()["vdd"])

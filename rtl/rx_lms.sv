@@ -1,0 +1,333 @@
+// Sign-sign LMS of the six tap codes over stepped clock phases.
+module rx_lms (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        clear,
+    input  logic        active,
+    input  logic        enable,
+    input  logic [5:0]  data_phase,
+    input  logic [4:0]  quarter,
+    input  logic [3:0]  phases,
+    input  logic [1:0]  step,
+    input  logic [7:0]  decimation,
+    input  logic [15:0] rounds,
+    input  logic [15:0] dwell,
+    input  logic [7:0]  settle,
+    input  logic [23:0] range_limit,
+    input  logic [4:0]  offset_a,
+    input  logic [4:0]  offset_b,
+    input  logic [1:0]  hold,         // neighbours whose taps stay put
+    input  logic [7:0]  err_sample,   // error word one cycle behind the newest history word
+    input  logic [95:0] history_a,
+    input  logic [95:0] history_b,
+    output logic [35:0] codes,        // two's complement, tap 0 in bits 5:0
+    output logic [5:0]  clock_code,
+    output logic        range_hit,
+    output logic        done
+);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, UPDATE, FINISHED} phase_t;
+
+  localparam logic signed [5:0] CODE_MAX = 6'sd31;
+  localparam logic signed [5:0] CODE_MIN = -6'sd31;
+
+  phase_t      phase;
+  logic [2:0]  phase_index;
+  logic [15:0] round_count;
+  logic [15:0] word_count;
+  logic [7:0]  settle_count;
+  logic [23:0] limit_count;
+
+  // LIMITED SETTINGS
+  logic [3:0]  phase_total;
+  logic [1:0]  step_total;
+  logic [4:0]  quarter_total;
+  logic [7:0]  decimation_total;
+  logic [15:0] round_total;
+  logic [15:0] dwell_total;
+
+  always_comb begin
+    phase_total      = (phases == 4'd0) ? 4'd1 : (phases > 4'd8) ? 4'd8 : phases;
+    step_total       = (step == 2'd0) ? 2'd1 : step;
+    quarter_total    = (quarter == 5'd0) ? 5'd1 : (quarter > 5'd16) ? 5'd16 : quarter;
+    decimation_total = (decimation == 8'd0) ? 8'd1 : decimation;
+    round_total      = (rounds == 16'd0) ? 16'd1 : rounds;
+    dwell_total      = (dwell == 16'd0) ? 16'd1 : dwell;
+  end
+
+  // PHASE AND TABLE
+  // A code beyond either end moves by one UI, and the neighbour bit moves with it.
+  logic signed [4:0]  position;          // quarter UIs from the data phase
+  logic signed [10:0] code_raw;
+  logic signed [10:0] code_wrapped;
+  logic signed [1:0]  bit_shift;
+  logic signed [4:0]  tap_position;
+  logic signed [4:0]  tap_edge;
+  logic [2:0]         tap_bit_next [3];  // bit index from the aligned bit, -3 to +3
+  logic [2:0]         tap_boundary_next;
+
+  always_comb begin
+    position = ($signed({2'b00, phase_index}) - $signed({1'b0, phase_total >> 1}))
+             * $signed({3'b000, step_total});
+    code_raw = $signed({5'd0, data_phase}) + position * $signed({6'd0, quarter_total});
+    bit_shift    = 2'sd0;
+    code_wrapped = code_raw;
+    if (code_raw > 11'sd63) begin
+      code_wrapped = code_raw - $signed({4'd0, quarter_total, 2'b00});
+      bit_shift    = -2'sd1;
+    end else if (code_raw < 11'sd0) begin
+      code_wrapped = code_raw + $signed({4'd0, quarter_total, 2'b00});
+      bit_shift    = 2'sd1;
+    end
+    if (code_wrapped > 11'sd63) code_wrapped = 11'sd63;
+    if (code_wrapped < 11'sd0) code_wrapped = 11'sd0;
+
+    // Tap j sees the neighbour 2 - 2j quarter UIs from the victim sample.
+    tap_position      = '0;
+    tap_edge          = '0;
+    tap_boundary_next = '0;
+    for (int j = 0; j < 3; j++) begin
+      tap_position         = position + 5'sd2 - 5'(2*j);
+      tap_edge             = tap_position + 5'sd2;
+      tap_bit_next[j]      = 3'(tap_edge >>> 2);
+      tap_boundary_next[j] = (tap_edge & 5'sd3) == 5'sd0;
+    end
+  end
+
+  logic [2:0]      tap_bit [3];
+  logic [2:0]      tap_boundary;
+  logic [1:0]      shift_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      clock_code   <= 6'd32;
+      for (int j = 0; j < 3; j++) tap_bit[j] <= '0;
+      tap_boundary <= '0;
+      shift_q      <= '0;
+    end else begin
+      clock_code   <= code_wrapped[5:0];
+      for (int j = 0; j < 3; j++) tap_bit[j] <= tap_bit_next[j];
+      tap_boundary <= tap_boundary_next;
+      shift_q      <= bit_shift;
+    end
+  end
+
+  // ALIGNED NEIGHBOUR BITS
+  // Bit x of an aligned window is neighbour bit 32 + x + offset + shift of the history.
+  logic [39:0] aligned [2];
+  logic [7:0]  err_q;
+  logic [6:0]  shift_a, shift_b;
+  logic [39:0] shifted_a, shifted_b;
+
+  assign shift_a   = 7'd32 + 7'($signed(offset_a)) + 7'($signed(shift_q));
+  assign shift_b   = 7'd32 + 7'($signed(offset_b)) + 7'($signed(shift_q));
+  assign shifted_a = 40'(history_a >> shift_a);
+  assign shifted_b = 40'(history_b >> shift_b);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      aligned[0] <= '0;
+      aligned[1] <= '0;
+      err_q      <= '0;
+    end else begin
+      aligned[0] <= shifted_a;
+      aligned[1] <= shifted_b;
+      err_q      <= err_sample;
+    end
+  end
+
+  // GRADIENT SIGNS
+  // Each tap sums sgn(e)*s over the eight error samples of a word.
+  logic [4:0]      word_sum [6];
+  logic [5:0]      late, early;
+  logic            bit_late, bit_early;
+
+  always_comb begin
+    for (int t = 0; t < 6; t++) word_sum[t] = '0;
+    late      = '0;
+    early     = '0;
+    bit_late  = 1'b0;
+    bit_early = 1'b0;
+    for (int n = 0; n < 2; n++) begin
+      for (int j = 0; j < 3; j++) begin
+        for (int i = 0; i < 8; i++) begin
+          late      = 6'(8*(i/2) + 6 + (i%2)) + 6'($signed(tap_bit[j]));
+          early     = late - {5'd0, tap_boundary[j]};
+          bit_late  = aligned[n][late];
+          bit_early = aligned[n][early];
+          if (bit_late == bit_early) begin
+            if (err_q[i] == bit_late) word_sum[3*n + j] = word_sum[3*n + j] + 5'd1;
+            else                      word_sum[3*n + j] = word_sum[3*n + j] - 5'd1;
+          end
+        end
+      end
+    end
+  end
+
+  logic [4:0]      word_sum_q [6];
+  logic            valid_q, valid_qq;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int t = 0; t < 6; t++) word_sum_q[t] <= '0;
+      valid_q    <= 1'b0;
+      valid_qq   <= 1'b0;
+    end else begin
+      for (int t = 0; t < 6; t++) word_sum_q[t] <= word_sum[t];
+      valid_q    <= active && enable && phase == UPDATE;
+      valid_qq   <= valid_q && active && enable;
+    end
+  end
+
+  // CODES
+  logic [5:0]           code [6];
+  logic [9:0]           sum [6];
+  logic [5:0]           recent [6][8];
+  logic [5:0]           code_next [6];
+  logic [9:0]           sum_next [6];
+  logic [5:0]           moved;
+  logic [8:0]           recent_total [6];
+  logic [5:0]           mean [6];
+  logic                 at_limit;
+  logic [5:0]           adapting;
+
+  assign adapting = {{3{!hold[1]}}, {3{!hold[0]}}};
+
+  always_comb begin
+    at_limit  = 1'b0;
+    moved     = '0;
+    for (int t = 0; t < 6; t++) begin
+      code_next[t] = code[t];
+      sum_next[t]  = sum[t];
+      if (adapting[t]) begin
+        sum_next[t] = sum[t] + 10'($signed(word_sum_q[t]));
+        if ($signed(sum_next[t]) >= $signed({2'b00, decimation_total})) begin
+          moved[t]    = 1'b1;
+          sum_next[t] = '0;
+          if ($signed(code[t]) > CODE_MIN) code_next[t] = code[t] - 6'd1;
+        end else if ($signed(sum_next[t]) <= -$signed({2'b00, decimation_total})) begin
+          moved[t]    = 1'b1;
+          sum_next[t] = '0;
+          if ($signed(code[t]) < CODE_MAX) code_next[t] = code[t] + 6'd1;
+        end
+        if ($signed(code[t]) == CODE_MAX || $signed(code[t]) == CODE_MIN) at_limit = 1'b1;
+      end
+    end
+
+    // Rounded mean of the last eight codes, half rounded up
+    for (int t = 0; t < 6; t++) begin
+      recent_total[t] = 9'd4;
+      for (int k = 0; k < 8; k++)
+        recent_total[t] = recent_total[t] + 9'($signed(recent[t][k]));
+      mean[t] = 6'($signed(recent_total[t]) >>> 3);
+    end
+  end
+
+  // SEQUENCE
+  logic last_word, last_phase, last_round, limit_reached;
+
+  always_comb begin
+    last_word     = word_count + 16'd1 >= dwell_total;
+    last_phase    = {1'b0, phase_index} + 4'd1 >= phase_total;
+    last_round    = round_count + 16'd1 >= round_total;
+    limit_reached = limit_count + 24'd1 >= range_limit;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= IDLE;
+      phase_index  <= '0;
+      round_count  <= '0;
+      word_count   <= '0;
+      settle_count <= '0;
+      limit_count  <= '0;
+      range_hit    <= 1'b0;
+      for (int t = 0; t < 6; t++) begin
+        code[t] <= '0;
+        sum[t]  <= '0;
+        for (int k = 0; k < 8; k++) recent[t][k] <= '0;
+      end
+    end else if (clear) begin
+      phase     <= IDLE;
+      range_hit <= 1'b0;
+      for (int t = 0; t < 6; t++) begin
+        code[t] <= '0;
+        sum[t]  <= '0;
+        for (int k = 0; k < 8; k++) recent[t][k] <= '0;
+      end
+    end else if (!active) begin
+      phase <= IDLE;
+    end else begin
+      case (phase)
+        IDLE: begin
+          phase_index  <= '0;
+          round_count  <= '0;
+          word_count   <= '0;
+          settle_count <= '0;
+          limit_count  <= '0;
+          range_hit    <= 1'b0;
+          for (int t = 0; t < 6; t++) begin
+            sum[t] <= '0;
+            for (int k = 0; k < 8; k++) recent[t][k] <= code[t];
+          end
+          phase <= SETTLE;
+        end
+
+        SETTLE: begin
+          settle_count <= settle_count + 8'd1;
+          word_count   <= '0;
+          if (settle_count >= settle) phase <= UPDATE;
+        end
+
+        UPDATE: begin
+          word_count <= word_count + 16'd1;
+          if (last_word) begin
+            settle_count <= '0;
+            phase        <= SETTLE;
+            if (last_phase) begin
+              phase_index <= '0;
+              round_count <= round_count + 16'd1;
+              if (last_round) phase <= FINISHED;
+            end else begin
+              phase_index <= phase_index + 3'd1;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+
+      // Updates trail the word count by the two pipeline stages
+      if (valid_qq && phase != FINISHED) begin
+        for (int t = 0; t < 6; t++) begin
+          code[t] <= code_next[t];
+          sum[t]  <= sum_next[t];
+          if (moved[t]) begin
+            for (int k = 7; k > 0; k--) recent[t][k] <= recent[t][k - 1];
+            recent[t][0] <= code_next[t];
+          end
+        end
+        limit_count <= at_limit ? limit_count + 24'd1 : 24'd0;
+        if (at_limit && limit_reached) begin
+          range_hit <= 1'b1;
+          phase     <= FINISHED;
+        end
+      end
+
+      if ((phase == UPDATE && last_word && last_phase && last_round)
+          || (valid_qq && phase != FINISHED && at_limit && limit_reached))
+        for (int t = 0; t < 6; t++) code[t] <= mean[t];
+
+      // A lost grant settles again at the same phase
+      if (!enable && (phase == SETTLE || phase == UPDATE)) begin
+        settle_count <= '0;
+        phase        <= SETTLE;
+      end
+    end
+  end
+
+  always_comb
+    for (int t = 0; t < 6; t++) codes[6*t +: 6] = code[t];
+  assign done  = phase == FINISHED;
+
+endmodule

@@ -1,0 +1,362 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benchload import load
+from plux import canceller, characterise, model_file
+
+CASES = Path(__file__).resolve().parent / "cases"
+link = load("link")
+study = load("canceller_study")
+
+
+# PARAMETER FILE
+
+def known_params(points=5):
+    grid = np.arange(points)
+    return {
+        "corner": "tt", "ui_ps": 62.5, "grid_ps": 2.0, "origin_ps": -4.0, "points": points,
+        "response": {name: list(0.001 * (k + 1) * np.sin(grid + k)) for k, name in enumerate(model_file.RESPONSES)},
+        "zero_level_mv": -46.5, "tap_zero_mv": [-46.8, -46.3, -46.2, -46.8, -46.3, -46.2],
+        **{f"tap_weight {t}": [0.0134 * c * (1 + 0.01 * t) for c in range(-31, 32)] for t in range(6)},
+        "sample_ps": [80.0 + 1.3 * c for c in range(64)], "odd_skew_ps": 0.3,
+        "trim_step_mv": 2.08, "level_step_mv": -2.7, "slicer_offset_mv": [-1.7, 13.0, -4.8, -5.8],
+        "noise_mv_rms": 1.0, "jitter_ui_rms": 0.02,
+    }
+
+
+def test_parameter_round_trip(tmp_path):
+    params = known_params()
+    path = tmp_path / "tt.params"
+    model_file.write(path, params)
+    back = model_file.read(path)
+    assert back["corner"] == "tt" and back["points"] == 5
+    for name in model_file.RESPONSES:
+        assert back["response"][name] == pytest.approx(params["response"][name], rel=1e-6, abs=1e-12)
+    for name in ("tap_zero_mv", "sample_ps", "slicer_offset_mv", "tap_weight 3"):
+        assert back[name] == pytest.approx(params[name], rel=1e-6)
+    assert back["level_step_mv"] == pytest.approx(-2.7)
+    assert model_file.weight(back, 3, -31) == pytest.approx(-0.0134 * 31 * 1.03, rel=1e-6)
+
+
+def test_parameter_file_order(tmp_path):
+    path = tmp_path / "tt.params"
+    model_file.write(path, known_params())
+    keys = [" ".join(line.split()[:2]) if line.startswith(("response", "tap_weight")) else line.split()[0]
+            for line in path.read_text().splitlines()]
+    assert keys[:6] == ["plux-model", "corner", "ui_ps", "grid_ps", "origin_ps", "points"]
+    assert keys[6] == "response victim" and keys[-1] == "jitter_ui_rms"
+
+
+def written(tmp_path, change):
+    path = tmp_path / "bad.params"
+    model_file.write(path, known_params())
+    lines = change(path.read_text().splitlines())
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [l for l in lines if not l.startswith("trim_step_mv")], "trim_step_mv"),
+    (lambda lines: lines + [lines[7]], "twice"),
+    (lambda lines: [l.replace("2.08", "2.o8") for l in lines], "number"),
+    (lambda lines: [l.replace("-46.5", "nan") for l in lines], "finite"),
+    (lambda lines: [l if not l.startswith("response fext_a") else " ".join(l.split()[:-1]) for l in lines],
+     "fext_a"),
+    (lambda lines: lines[1:], "plux-model"),
+    (lambda lines: lines + ["spare 1"], "unknown"),
+    (lambda lines: [], "plux-model"),
+])
+def test_parameter_file_refused(tmp_path, change, message):
+    with pytest.raises(model_file.ParameterError, match=message):
+        model_file.read(written(tmp_path, change))
+
+
+def test_parameter_file_missing(tmp_path):
+    with pytest.raises(model_file.ParameterError, match="no parameter file"):
+        model_file.read(tmp_path / "none.params")
+
+
+def test_parameter_writer_refuses_short_set(tmp_path):
+    params = known_params()
+    params["sample_ps"] = params["sample_ps"][:-1]
+    with pytest.raises(model_file.ParameterError, match="sample_ps"):
+        model_file.write(tmp_path / "short.params", params)
+    params = known_params()
+    del params["noise_mv_rms"]
+    with pytest.raises(model_file.ParameterError, match="noise_mv_rms"):
+        model_file.check(params)
+
+
+# CANCELLER FIGURES
+
+def test_reduction_of_a_factor_of_two():
+    zero = np.array([0.0, 2e-3, -8e-3, 1e-3])
+    trained = zero / 2
+    assert canceller.reduction_db(zero, trained) == pytest.approx(6.0206, abs=1e-4)
+    assert canceller.reduction_db(trained, zero) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_reduction_takes_the_peak_magnitude():
+    zero = np.array([1e-3, -10e-3, 2e-3])
+    trained = np.array([1e-3, 1e-3, -1e-3])
+    assert canceller.reduction_db(zero, trained) == pytest.approx(20.0)
+    assert canceller.reduction_db(-zero, trained) == pytest.approx(20.0)
+
+
+def test_worse_level_in_both_orders():
+    assert canceller.worse([13.0, 9.5]) == 9.5
+    assert canceller.worse([9.5, 13.0]) == 9.5
+
+
+@pytest.mark.parametrize("zero, trained", [([], [1.0]), ([1.0, np.nan], [1.0]), ([0.0, 0.0], [1.0]),
+                                           ([1.0], [0.0])])
+def test_reduction_refuses_bad_input(zero, trained):
+    with pytest.raises(canceller.CancellerError):
+        canceller.reduction_db(zero, trained)
+
+
+def test_worse_refuses_bad_input():
+    for values in ([1.0], [1.0, float("nan")], [1.0, 2.0, 3.0]):
+        with pytest.raises(canceller.CancellerError):
+            canceller.worse(values)
+
+
+def test_difference_on_a_common_grid():
+    time_a = np.linspace(0, 1e-9, 11)
+    time_b = np.linspace(0, 1e-9, 21)
+    grid = np.linspace(0.1e-9, 0.9e-9, 9)
+    result = canceller.difference((time_a, 3 * time_a), (time_b, time_b), grid)
+    assert result == pytest.approx(2 * grid)
+    with pytest.raises(canceller.CancellerError):
+        canceller.difference((time_a, time_a), (time_b, time_b), np.array([0.0, 2e-9]))
+
+
+def test_kickback_amplitude_on_a_ramp():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ripple = 3e-3 * np.sin(2 * np.pi * time / 125e-12)
+    found = canceller.kickback(time, -0.05 + 2e-3 * time / 1e-9 + ripple)
+    assert found == pytest.approx(6e-3, rel=0.01)
+    assert canceller.kickback(time, -0.05 + ripple / 2) == pytest.approx(3e-3, rel=0.01)
+    with pytest.raises(canceller.CancellerError):
+        canceller.kickback(time[:600], ripple[:600])
+    with pytest.raises(canceller.CancellerError):
+        canceller.kickback(time, ripple * np.nan)
+
+
+# CHARACTERISATION
+
+def test_superposition_of_known_pulses():
+    responses = {name: np.zeros(characterise.POINTS) for name in model_file.RESPONSES}
+    grid = characterise.ORIGIN + characterise.GRID * np.arange(characterise.POINTS)
+    responses["victim"] = np.where((grid >= 0) & (grid < 62.5e-12), 0.1, 0.0)
+    responses["fext_a"] = np.where((grid >= 0) & (grid < 10e-12), -0.01, 0.0)
+    responses["tap_a0"] = np.where((grid >= 0) & (grid < 10e-12), 0.1, 0.0)
+    weights = [[0.0125 * c for c in range(-31, 32)] for _ in range(6)]
+    time = np.array([5e-12, 67.5e-12, 130e-12, 192.5e-12])
+    bits = {"v": [1, 0, 1, 1], "a": [1, 1, 0, 0], "b": [0, 0, 0, 0]}
+    y = characterise.superpose(responses, -0.05, [-0.04] * 6, weights, {"tap0": 8}, bits, {line: 0.0 for line in "vab"},
+                               time)
+    base = -0.05 + 0.1 * -0.04
+    assert y == pytest.approx([base + 0.1 - 0.01 + 0.01, base - 0.01 + 0.01, base + 0.1, base + 0.1])
+
+
+def test_rising_crossing_and_window():
+    time = np.linspace(0, 1e-9, 1001)
+    values = np.where(time > 0.3e-9, 0.7, 0.35) + 0.0 * time
+    values = np.interp(time, [0, 0.3e-9, 0.32e-9, 1e-9], [0.35, 0.35, 0.7, 0.7])
+    assert characterise.rising_crossing(time, values, 0.525, 0.1e-9) == pytest.approx(0.31e-9, abs=1e-13)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.rising_crossing(time, values, 0.525, 0.5e-9)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.window(time, values, 0.9e-9)
+
+
+def test_phase_mean_across_the_wrap():
+    ui = characterise.UI
+    assert characterise.phase_mean([2 * ui - 1e-12, 1e-12]) == pytest.approx(0.0, abs=1e-15) or \
+        characterise.phase_mean([2 * ui - 1e-12, 1e-12]) == pytest.approx(2 * ui, abs=1e-15)
+    assert characterise.phase_mean([30e-12, 32e-12, 30e-12 + 2 * ui]) == pytest.approx(30.6667e-12, abs=1e-15)
+
+
+def test_sample_times_centre_the_range_on_the_peak():
+    ui = characterise.UI
+    delays = [c * 1.3e-12 for c in range(64)]
+    times = characterise.sample_times(20e-12, delays, 300e-12)
+    assert times[1] - times[0] == pytest.approx(1.3e-12)
+    middle = times[0] + delays[-1] / 2
+    assert abs(middle - 300e-12) <= ui
+    assert (times[0] - 20e-12) % (2 * ui) == pytest.approx(0.0, abs=1e-15) or \
+        (times[0] - 20e-12) % (2 * ui) == pytest.approx(2 * ui, abs=1e-15)
+
+
+def test_weight_table_from_known_gains():
+    groups = characterise.weight_groups()
+    step = characterise.WEIGHT_STEP
+    rows = []
+    for group in groups:
+        copies = len(group) * 2
+        block = np.zeros((4, copies + 1))
+        for point, (tap_input, through_input) in enumerate([(-step, -step), (step, -step), (-step, step),
+                                                            (step, step)]):
+            block[point, 0] = tap_input
+            for k, code in enumerate(group):
+                for c, scale in enumerate((1.0, 1.1)):
+                    through = 2.0
+                    block[point, 1 + 2 * k + c] = 0.01 * scale * code * through * tap_input + through * through_input
+        rows.append(block)
+    weights, through = characterise.weight_table(np.vstack(rows))
+    assert weights["front"][31 + 16] == pytest.approx(0.16)
+    assert weights["stage"][31 - 31] == pytest.approx(-0.31 * 1.1)
+    assert through == pytest.approx(2.0)
+
+
+def test_weight_rows_refuse_garbled_data(tmp_path):
+    path = tmp_path / "weights.dat"
+    path.write_text(" v-sweep of0\n 1.0 2.0\n")
+    with pytest.raises(characterise.CharacteriseError, match="rows"):
+        characterise.weight_rows(path)
+    path.write_text(" v-sweep of0\n 1.0 x2.0\n")
+    with pytest.raises(characterise.CharacteriseError, match="garbled"):
+        characterise.weight_rows(path)
+    with pytest.raises(characterise.CharacteriseError, match="no weight data"):
+        characterise.weight_rows(tmp_path / "none.dat")
+
+
+def test_slicer_figures_from_known_thresholds():
+    offsets, trim, level = characterise.slicer_figures([1.0, -2.0, 3.0, -4.0, 50.0, -46.0, 0.5, 65.3])
+    assert offsets == [1.0, -2.0, 3.0, -4.0]
+    assert trim == pytest.approx(96.0 / (2 * characterise.TRIM_PROBE))
+    assert level == pytest.approx(64.8 / characterise.LEVEL_PROBE)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.slicer_figures([1.0, 2.0])
+
+
+def test_lone_responses_from_a_known_run():
+    time = np.arange(0, characterise.lone_stop() + 1e-12, 1e-12)
+    data = {"time": time}
+    slots = characterise.lone_slots()
+    diff = np.full_like(time, -0.04)
+    for line in "vab":
+        start = characterise.slot_time(slots[line]) + 20e-12
+        data[f"v(tx_{line})"] = np.where((time >= start) & (time < start + characterise.UI), 0.7, 0.35)
+        height = {"v": 0.06, "a": -0.005, "b": -0.004}[line]
+        diff = diff + np.where((time >= start + 100e-12) & (time < start + 160e-12), height, 0.0)
+    data["v(sump)"], data["v(sumn)"] = diff / 2, -diff / 2
+    responses, level, delays = characterise.lone_responses(data, {line: (0.35, 0.7) for line in "vab"})
+    assert level == pytest.approx(-0.04)
+    assert delays["v"] == pytest.approx(20e-12, abs=1.5e-12)
+    grid = characterise.ORIGIN + characterise.GRID * np.arange(characterise.POINTS)
+    inside = (grid > 105e-12) & (grid < 155e-12)
+    assert responses["v"][inside] == pytest.approx(0.06)
+    assert responses["a"][inside] == pytest.approx(-0.005)
+    assert np.max(np.abs(responses["b"][grid < 90e-12])) == 0
+
+
+# LINK
+
+def test_eye_bits_text():
+    text = link.eye_bits_text({"v": [0, 1, 1, 0], "a": [1, 0, 0, 1, 1], "b": [1, 1, 1, 1]}, 1, 2)
+    assert text.splitlines() == ["v 0110", "a 1001", "b 1111", "compare 1 2"]
+    with pytest.raises(ValueError):
+        link.eye_bits_text({"v": [0, 1], "a": [0, 1], "b": [0, 1]}, 1, 2)
+
+
+def test_eye_error_in_both_directions():
+    assert link.error_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert link.error_pct(8.0, 10.0) == pytest.approx(20.0)
+    assert link.error_pct(20.0, 10.0) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        link.error_pct(5.0, -1.0)
+
+
+def test_model_figures_and_failures(tmp_path, monkeypatch):
+    figures = link.figures_of("corner = tt\nvertical_opening_mv = 15.8\nflags = none\ntap0 = -3\n")
+    assert figures == [("vertical_opening_mv", 15.8), ("tap0", -3.0)]
+    assert link.one(figures, "tap0") == -3.0
+    with pytest.raises(link.ModelError):
+        link.one(figures, "eye_height_mv")
+    with pytest.raises(link.ModelError):
+        link.figures_of("training stopped\n")
+    monkeypatch.setattr(link, "MODEL", tmp_path / "plux_model")
+    with pytest.raises(link.ModelError, match="no model binary"):
+        link.model("train")
+    script = tmp_path / "plux_model"
+    script.write_text("#!/bin/sh\necho 'bad params' >&2\nexit 2\n")
+    script.chmod(0o755)
+    with pytest.raises(link.ModelError, match="bad params"):
+        link.model("train")
+
+
+# DESIGN STUDY
+
+def test_minimax_recovers_known_weights():
+    rng = np.random.default_rng(3)
+    taps = rng.normal(size=(400, 3))
+    truth = np.array([0.1, -0.08, -0.02])
+    crosstalk = -taps @ truth
+    assert study.minimax(crosstalk, taps) == pytest.approx(truth, abs=1e-6)
+
+
+def test_minimax_lowers_the_peak_below_least_squares():
+    rng = np.random.default_rng(5)
+    taps = rng.normal(size=(300, 2))
+    crosstalk = rng.normal(size=300) + np.where(np.arange(300) == 7, 6.0, 0.0)
+    peak_fit = study.peak(crosstalk + taps @ study.minimax(crosstalk, taps))
+    squares = study.peak(crosstalk + taps @ study.least_squares(crosstalk, taps, np.arange(300)))
+    assert peak_fit < squares
+
+
+def test_codes_nearest_on_each_row():
+    table = [[0.013 * c for c in range(-31, 32)], [0.015 * c for c in range(-31, 32)]]
+    assert study.to_codes([0.104, -0.046], table) == [8, -3]
+    assert study.to_codes([-0.046, 0.104], table) == [-4, 7]
+
+
+def test_sampling_instants_of_both_clocks():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    even = np.where((time % 125e-12) < 62.5e-12, 0.7, 0.0)
+    odd = np.where(((time + 62.5e-12) % 125e-12) < 62.5e-12, 0.7, 0.0)
+    data = {"time": time, "v(ck_even)": even, "v(ck_odd)": odd}
+    found = canceller.instants(data, 0.7, (0.2e-9, 0.9e-9))
+    assert np.diff(found) == pytest.approx(np.full(len(found) - 1, 62.5e-12), abs=1e-12)
+    with pytest.raises(canceller.CancellerError):
+        canceller.instants(data, 0.7, (0.2e-9, 0.3e-9))
+
+
+def test_windows_lie_on_either_side_of_the_step():
+    low, high = canceller.windows()["low"], canceller.windows()["high"]
+    assert low[1] <= canceller.STEP + 60e-12 < high[0] < high[1]
+    assert high[1] - high[0] > 1e-9 and low[1] - low[0] > 1e-9
+
+
+def test_study_sample_rows_follow_the_phases():
+    time = np.arange(0, 1000.0, 1.0)
+    rows = study.sample_rows(time, 100.0, 4, 16.0, 64.0)
+    assert np.unique(time[rows] % 64) == pytest.approx([12, 28, 44, 60])
+    single = study.sample_rows(time, 100.0, 1, 0.0, 64.0)
+    assert np.unique(time[single] % 64) == pytest.approx([36])
+
+
+def test_canceller_retries_with_gmin_stepping_only_on_a_failed_step(monkeypatch):
+    from plux import spice
+    calls = []
+
+    def failing_once(text, folder, name):
+        calls.append(text)
+        if len(calls) == 1:
+            raise spice.SimulationError("deck: ngspice failed (1): Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", failing_once)
+    assert canceller.simulate(".option reltol=2e-3 gminsteps=0 klu\n", "folder", "run") == "log"
+    assert "gminsteps" in calls[0] and "gminsteps" not in calls[1]
+
+    def broken(text, folder, name):
+        raise spice.SimulationError("deck: ngspice failed (1): unknown subckt")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        canceller.simulate(".option gminsteps=0\n", "folder", "run")

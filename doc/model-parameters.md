@@ -32,6 +32,10 @@ Times share one axis. Its zero is the 50% crossing at the victim's TX pad of the
 alone, and the neighbours' bits of the same index start at the same instant. Neighbour A drives taps 0 to 2 and
 neighbour B taps 3 to 5, in the order -0.5, 0 and +0.5 UI.
 
+The even slicer decides every 2 UI, so `sample_ps` is known only to a whole multiple of 2 UI. The file places it
+where the middle of the code range lies nearest the peak of `victim`, and the codes above 0 add their delay
+without wrapping.
+
 Every response is the difference between a run with a lone one and the same run sending zeros, so the bit's own
 transitions are both in it. The responses are:
 
@@ -43,7 +47,9 @@ transitions are both in it. The responses are:
 | `victim_tap_a0` to `victim_tap_b2` | a victim bit, as it couples onto the neighbour's line, through that line's tap at unit weight, v(t) |
 
 A tap's response at unit weight is the change that the tap makes at a known code, divided by that code's weight in
-`tap_weight`.
+`tap_weight`. The characterisation deck is mirror-symmetric about the victim, so it sets tap i of both lines to
+the known code in one run and writes the victim bit's change, divided by the sum of the two taps' weights, as
+both `victim_tap_ai` and `victim_tap_bi`.
 
 ## Sample equation
 

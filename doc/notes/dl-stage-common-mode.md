@@ -41,3 +41,12 @@ The next stage and the tap inputs see the lower common mode only where the NMOS 
 (0.181 V at ss hot), so the tail nodes keep about 0.14 V at ss hot against 0.21 V at ss cold. A fix that keeps
 both the window and the gain needs a common-mode path that does not touch the differential load, such as
 PMOS bleed sources with their own temperature-tracking reference.
+
+## Effect on the through path
+
+With the through transconductor at twice the current, its pair sits close to triode at ss hot, because its
+drain is held near VDD less the lvt quad's Vgs. A higher input common mode lifts the pair's source and takes
+Vds from it. A hand deck of the summing side at ss_hot, with through_gm driven directly at a set common mode,
+gave a through gain of 1.44 at 0.416 V, 1.32 at 0.45 V and 1.16 at 0.48 V (schematic). Moving the stage's
+output into the 0.45 to 0.50 V window at ss hot would therefore cost through gain, and the low common mode
+is kept.

@@ -1,36 +1,32 @@
-# Crosstalk leads the tap positions
+# Crosstalk timing and the tap weights
 
 The canceller places its three taps per neighbour at -0.5, 0 and +0.5 UI around the aggressor's edge as the victim
-sees it through its one matching dl_stage. On the transistor lane at tt the crosstalk arrives earlier than that, so
-the three-tap fit leaves much of it in place.
+sees it through its one matching dl_stage. The codes procedure of the first lane fitted most weight to taps 0 and
+1, and its lone-bit peak fell by only 7 dB. An earlier version of this note read that as the crosstalk leading the
+tap positions and proposed moving the taps. Both the reading and the proposal were wrong.
 
-## Figures
+## Weight on taps 0 and 1 is expected
 
-From the pulse decks of `bench/lane_codes.py` at tt on the schematic (victim quiet low, a lone one on each neighbour,
-times from the neighbour's pad crossing):
+The far-end crosstalk at the summing node is close to the derivative of the aggressor's received signal S, passed
+through the victim's matching stage H. Taps 0 and 1 give w0·S + w1·H·S. For a single-pole stage with time constant
+τ, jωH = (1 − H)/τ, so the derivative through the stage is (S − H·S)/τ exactly. Equal and opposite weights on
+taps 0 and 1 therefore match the crosstalk, and tap 2 takes up the stage's higher poles. The fitted codes
+(+8, -5 or -6, -2 on each line) have this form.
 
-| response at the summing node | peak | time of peak |
-|---|---|---|
-| crosstalk, taps at zero | -9.6 mV | 65 ps |
-| tap 0 at code +16, per code | +1.02 mV | 86 ps |
-| tap 1 at code +16, per code | +0.95 mV | 118 ps |
-| crosstalk after the least-squares fit (+8, -5, -2) | 4.3 mV | |
+## Where the 7 dB came from
 
-The lone-bit response of a tap peaks at the bit centre, 31 ps after the edge, so tap 1 stands for an edge at about
-87 ps and tap 0 for one at about 55 ps. The negative crosstalk lobe of the rising edge peaks at 65 ps, about 0.35 UI
-ahead of tap 1 and close to tap 0. The fit then puts its largest weight on tap 0 and cuts the lone-bit peak by
-7 dB, short of the 10 dB that the specification asks of the canceller.
+The crosstalk that the codes procedure fitted was one run's summing node less its level before the bit. It held
+two things that no tap can cancel:
 
-## Cause
+- the slicers' clock kickback at the summing node, about 3 mV at a period of 2 UI;
+- for neighbour A, the tail of the run's start-up transient, which had not settled by A's lone bit.
 
-We think the lossy trace is the cause. The far-end crosstalk follows the steepest part of the aggressor's edge, and
-after skin loss that part leads the 50% point of the received edge, which is what the taps are timed to.
+The review of the first lane reran the four pulse decks at tt and took the kickback out. Neighbour B's lone-bit
+crosstalk (6.2 mV) then fell by 15 dB with the rounded least-squares codes +8, -6, -2.
 
-## Fix
+## Now
 
-Not fixed in the lane. Two changes would centre the taps on the crosstalk, and both change the canceller:
-
-- a second matching stage in the victim path, which moves the taps to -1, -0.5 and 0 UI;
-- a shorter delay in the neighbours' first stage only.
-
-The canceller bench, with its peak-over-window figure, is the place to choose between them.
+The canceller bench takes the crosstalk as the difference between a run with the neighbours on PRBS and a run
+with them quiet, on the same clocks, codes and victim level, so the kickback and every start-up transient leave
+the figure. The kickback is reported on its own (kickback_mv). Results and the remaining residue are in the note
+on the canceller bench.

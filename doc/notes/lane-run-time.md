@@ -37,3 +37,19 @@ deck kept all 9419 equations in memory.
 The lane deck now uses these settings. At about 3 CPU s a bit, the lane still misses the plan's one CPU second
 a bit. What remains is the device count (3167 BSIM-CMG devices, two thirds of the TX devices in the neighbours'
 copies), which the bench cannot remove without giving up the neighbours as real transmitters.
+
+## Corners
+
+The committed deck on the committed cells, one `signoff sim signoff/plux.toml lane --corner C` at a time on a
+shared machine (user CPU of the whole command):
+
+| corner | CPU time | operating point |
+|---|---|---|
+| tt (hand run of the same deck, wall time) | 9.8 min | DC, source stepping |
+| ss_cold | 10.0 min | DC, source stepping |
+| ff_cold | 10.9 min | DC, source stepping |
+| ss_hot | 14.0 min | supply ramp after source stepping fails |
+
+At ss_hot about 25 s go to the failed source stepping and about 4.6 min to the supply ramp and its 20 ns rest
+(the operating-point note at ss_hot gives the reason). The ramp runs at a 5 ps step, because its circuit is static
+once the supplies are up. No further saving was tried.

@@ -1,32 +1,109 @@
 # Lane operating point at ss_hot
 
-The whole-lane deck finds no operating point at ss_hot (0.665 V, 105 °C), so that corner of the lane gives no
+The whole-lane deck found no DC operating point at ss_hot (0.665 V, 105 °C), so that corner of the lane gave no
 figures. The same deck converges at tt, ss_cold and ff_cold, and every block bench converges at ss_hot on its own.
+The lane deck now falls back to an operating point found from a supply ramp whenever the DC solution fails, and
+the ss_hot lane runs to the end.
 
 ## What was seen
 
 `signoff sim signoff/plux.toml lane --corner ss_hot` on the schematic: source stepping fails, the transient
 operating point stops with "timestep too small", and ngspice names a tap code net (t0_code4 or t0_signb) or a
-bench mid-level net (xvmid) as the trouble node. The warnings before it point at singular matrices in the TX
-dividers, the error capture, the fold nodes of the canceller and a slicer input.
+bench mid-level net (xvmid) as the trouble node. These names are where the Newton iteration blew up, not where
+the fault is. The singular-matrix warnings before it name internal nodes of TSPC flops (node c of an err_capture
+flop, node x of a demux flop), the fold nodes of the canceller and a slicer input device.
 
-## Tried
+Solver settings do not help. These were tried on the ss_hot deck, operating point only, and each failed: default
+tolerances, gmin stepping with `rshunt=1e10`, `rshunt=1e9`, `gmin=1e-10`, `itl1=500 itl6=200`, the sparse solver
+in place of KLU, trapezoidal or gear, and the cml2cmos outputs held by `.ic`. Starting from every node voltage of
+the converged ss_cold solution (as `.nodeset`) failed as well.
 
-Each on the ss_hot lane deck, operating point only:
+## Where it fails
 
-| change | result |
+The deck was split at ss_hot with everything else kept (operating point only, build/lanedeck/split):
+
+| RX part left in | operating point |
 |---|---|
-| tolerances back to the defaults | fails |
-| gmin stepping allowed again (with `rshunt=1e10`) | fails, after a slower search |
-| `rshunt=1e9` | fails |
-| `gmin=1e-10` | fails |
-| `itl1=500 itl6=200` | fails |
-| the sparse solver in place of KLU, trapezoidal or gear | fails |
-| the cml2cmos outputs held by `.ic`, as the clock bench does at ss_hot | fails |
+| none (TX copies, channel and pads only) | converges |
+| front end and canceller | converges |
+| front end, canceller and clock path (cml2cmos, clk_delay, rx_clkbuf, rx_div) | converges |
+| front end, canceller and all four slicers with their DACs and latches, no clock path | converges |
+| clock path, data slicers and latches, no error slicers or word path | converges |
+| clock path and all four slicers, no latches or word path | fails |
+| clock path, slicers and latches, no word path | fails |
+| everything | fails |
 
-## Next
+No single block fails. The failure comes once the clock path and enough clocked logic are present, and it
+depends on temperature. The full deck converges at 60 °C and fails from about 70 °C up, with the ss models and
+0.665 V. Between 0 °C and 60 °C the nodes that move most are the dynamic nodes of the TSPC flops in rx_div and
+demux1to4, for example node y of the 4 GHz divider flop, which rises from 0.12 V to 0.30 V while its output falls
+from 0.665 V to 0.61 V.
 
-The failure is not in the solver settings. The next step is to split the deck (TX copies, front end and
-canceller, slicers and word path) at ss_hot and find the block whose high-temperature leakage leaves a node
-without a defined level, most likely one of the dynamic TSPC nodes or the summer's common-mode loop. The row stays
-open in `signoff/pending`.
+With the clocks held, a TSPC node that is neither precharged nor evaluated is set only by leakage. The divider
+flops in rx_div feed their own inverted output back to their input, so with the clock held a loop closes through
+two leakage-held nodes. In a supply-ramp transient with static clocks the RX divider output flipped by itself
+between 2 ns and 4 ns at ss_hot, so with clocks held the loop has no stable DC state and runs as a slow,
+leakage-driven oscillator. At high temperature the DC solver is left with the unstable mid-rail point of these
+loops, with near-singular leakage conductances around it, and does not converge.
+
+This is a property of dynamic logic with a stopped clock, not a fault of the running circuit. Every dynamic node
+is refreshed each cycle at 4 to 8 GHz, far faster than the leakage (nanoseconds). A circuit fix would mean static
+keepers on every TSPC storage node, which slows every flop in the TX and RX at the corner where speed is
+tightest, so we did not take it. Holding the rx_div feedback nets by `.ic`, as the TX dividers are held, was not
+enough on its own (the DC solution still failed at ss_hot), which fits the demux and err_capture flops keeping
+leakage-held nodes of their own.
+
+## Supply-ramp start
+
+When source stepping fails, the deck finds its operating point with ngspice's transient operating point
+(`optran`). Every source is held at its value at t = 0, the supplies ramp up in 200 ps from zero with every node
+at zero, and the circuit then rests until 20 ns with 5 ps steps. The state at the end is the operating point from
+which the main transient starts, as it would from a DC solution. The `.ic` lines that start the TX dividers with
+clk2g low still apply.
+
+- The rest is set by the slowest node. The tap bias (nbias) settles with a time constant of about 2.3 ns at
+  ss_hot (0.189 V after 2 ns, 0.289 V after 4 ns, 0.3610 V after 20 ns).
+- The TX dividers keep the phase that the `.ic` lines set (clk2g at 0.2 mV and qb at 0.652 V after the rest).
+- The RX divider may start in either phase. The lane's compare tries both pair orders and every shift.
+- Where the DC solution exists (tt, ss_cold and ff_cold), the deck still uses it, so those figures do not change.
+  The ramp costs about 4.6 CPU minutes at ss_hot, on top of the failed source stepping (about 25 s).
+
+We checked that the blocks power up into their working state by comparing the state after the ramp and rest
+(full deck, ss_hot, operating point only) with the DC solution of the split deck that still converges at ss_hot
+(front end, canceller and clock path, without the slicers and word path):
+
+| nodes compared | count | largest difference |
+|---|---|---|
+| front end (terminations, vref, rx_input) | 35 | 0.13 mV |
+| summing node (sump, sumn) | 2 | 0.22 mV |
+| canceller | 537 | 4.9 mV, on an internal node of the dummy tap, which carries no current |
+| TX copies and channel | 686 | 13 mV, on qb of the victim's divider flop, a dynamic node |
+| clock receiver (cml2cmos) | 8 | 216 mV |
+
+The analog blocks sit at their DC levels. The cml2cmos outputs are the one real difference: with no clock, the DC
+solution holds them at the unstable trip point of the weak cross-coupled pair (0.318 V on both sides), and the
+ramp lets the pair fall to one side. The first clock edges set them in either case.
+
+The same ramp does not start at tt. With every node at zero at 25 °C the first step meets a singular matrix on
+an internal node of a BSIM-CMG device and fails at 5 ps steps (a 1 ps step got through the first 0.5 ns). So the
+ramp is a fallback for the corner whose DC solution is missing, not a start for every corner, and a full tt lane
+started from the ramp was not run.
+
+## Lane at the slow and fast corners
+
+`signoff sim signoff/plux.toml lane --corner C`, one corner at a time, on the committed cells with the typical
+codes (codes_tt.param). Codes for each corner will come from the logic and the link model, so none were tuned
+here. Schematic figures:
+
+| figure | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|
+| PRBS errors / bits | 21 / 127 | 35 / 127 | 0 / 127 | 0 of at least 127 |
+| eye height | shut (-9.13 mV) | shut (-3.39 mV) | 29.33 mV | at least 50 mV |
+| energy | 0.8743 pJ/bit | 0.8145 pJ/bit | 1.4735 pJ/bit | at most 1.8 (stretch 1.2) |
+| neighbour edges | 59 to 67 | 58 to 67 | 58 to 68 | at least 50 |
+| neighbour offset | -0.0112 to +0.0005 UI | -0.0092 to -0.0013 UI | -0.0048 to -0.0035 UI | within 0.1 UI |
+| CPU time | 14.0 min | 10.0 min | 10.9 min | |
+
+The eye is shut at both slow corners and the lane makes errors there, as at ss_cold before. The cause is the
+through gain of about 1 and the missing equaliser, which the eye-height note covers. ss_hot is now a corner with
+figures, and its misses stand as misses.

@@ -43,12 +43,29 @@ as built with dl_stage and tap_cell as the load.
 - The total current fell to 0.35 mA at tt, below the 0.5 mA that was planned. A lower overdrive widens the
   window between the two limits. Higher current made the match worse in every sweep we ran.
 
-## Still missed
+## Load
 
-- The gain mismatch at ss_hot is 10.3% against 10%. The rvt threshold is 35 mV lower there than at ss_cold
-  while the common mode cannot go above 0.50 V. The best tail and pair sizes we tried gave 10.2%.
-- The bench prints compression as the large-signal gain out to each crosstalk peak against the small-signal
-  gain at mid level. By that measure the worst figure is 0.53 dB (ss_hot, high side). The incremental gain at
-  the peak above the high level is lower by 1.46 dB at tt, 2.05 dB at ss_hot and 1.77 dB at ff_cold. The
-  bench prints these figures as rx_incremental_compression_high_db. If the row is meant for the incremental
-  gain, it is missed at those three corners.
+With the 1130 ohm load of the first fix the mismatch at ss_hot was 10.26% against 10%. The rvt threshold is
+35 mV lower there than at ss_cold, so the line device is closest to triode at the top of the swing. A 1100 ohm
+load lifts the output common mode by a few millivolts and brings the high-level gain up. Figures from
+`signoff sim signoff/plux.toml rx_input --corner C` on the schematic, with the equaliser capacitor in place (it
+does not change these DC figures):
+
+| load | corner | gain low / high | mismatch (%) | output CM (V) |
+|---|---|---|---|---|
+| 1130 ohm | ss_hot | 0.615 / 0.555 | 10.26 | 0.497 |
+| 1100 ohm | tt | 0.624 / 0.590 | 5.50 | 0.529 |
+| 1100 ohm | ss_hot | 0.599 / 0.545 | 9.46 | 0.501 |
+| 1100 ohm | ss_cold | 0.644 / 0.603 | 6.47 | 0.497 |
+| 1100 ohm | ff_cold | 0.633 / 0.604 | 4.67 | 0.556 |
+
+A 1080 ohm load gave 8.99% at ss_hot but put the output common mode at 0.504 V there. Raising Rdegen to 3.6 kohm
+made the match worse (10.37%).
+
+## Compression
+
+The bench prints compression as the large-signal gain out to each crosstalk peak against the small-signal
+gain at mid level. By that measure the worst figure is 0.47 dB (ss_hot, high side). The incremental gain at
+the peak above the high level is lower by 1.25 dB at tt, 1.81 dB at ss_hot and 1.49 dB at ff_cold. The bench
+prints these figures as rx_incremental_compression_high_db. If the row is meant for the incremental gain, it is
+missed at those three corners.

@@ -58,7 +58,7 @@ The rows below come from `python3 bench/slicer.py` at tt (build/slicer/bench_tt.
 
 ## Mismatch and trim
 
-`python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw. The bench then measures the untrimmed offset (bisection, 1.25 mV resolution) and runs the successive approximation at zero input. Finally it bisects the offset at the chosen code (0.125 mV resolution) and prints its magnitude as trimmed_offset_mv. All 40 slicers sit in one deck for each step, with 1 ps steps, and the second decision of each transient is read.
+`python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw. The bench then measures the untrimmed offset (bisection, 1.25 mV resolution) and runs the successive approximation at zero input. Finally it bisects the offset at the chosen code (0.125 mV resolution, from ±4 mV, and from ±16 mV for a slicer outside that window) and prints its magnitude as trimmed_offset_mv. All 40 slicers sit in one deck for each step, with 1 ps steps, and the second decision of each transient is read. In decks of their own, nominal units at trim -32, -1, 0, +1 and +31 and at level 0 and 127 (and 127 with trim +31) give the trim and level step and span at the corner.
 
 | figure at tt (schematic, build/slicer/offset_tt.txt) | value | limit |
 |---|---|---|
@@ -67,7 +67,7 @@ The rows below come from `python3 bench/slicer.py` at tt (build/slicer/bench_tt.
 | trimmed offset, largest of 40 (data and error) | 2.19 mV | 10 mV |
 | seeds | 20 | 20 |
 
-The residuals lie between -2.2 and +0.6 mV, which is the one-step window that successive approximation leaves. The run took 722 CPU s at tt, which is more than the few minutes we aim at. The operating point of the 40-slicer deck needs gmin stepping (10 to 15 s of each 35 s deck), and 21 decks are run.
+The residuals lie between -2.2 and +0.6 mV, which is the one-step window that successive approximation leaves. Each deck now starts from a solution built from reference units, which spares the gmin stepping that took 10 to 15 s of each deck. The note on the run time of the seeded benches gives the figures.
 
 ## Not done
 

@@ -1,0 +1,127 @@
+# Canceller bench
+
+The canceller bench measures the crosstalk_reduction row: the peak crosstalk at the summing node with the victim
+quiet, at zero codes over that at the codes that the link model's training found at the same corner.
+
+## Deck
+
+The deck holds the two neighbour tx_lane copies on PRBS-9 and PRBS-11 (64 bits into their sequences, as in the
+lane) on a bench supply, the forwarded clock from neighbour A's buffered clocks through tx_clkfwd, the victim's
+tx_sst driven from a bench source, both traces, the four rx_input, the canceller, the whole clock path at the
+trained clock code, and the four slicers with their DACs and latches as the summing node's load. Neighbour B's
+buffered clocks drive a tx_xor2, so both copies carry the lane's clock load. The word stage after the latches is
+left out.
+
+The victim is held low for 1.5 words of lead-in and a 2.5-word window, steps high and is held high for a second
+2.5-word window after 300 ps. Four runs are made:
+
+| run | taps | neighbours |
+|---|---|---|
+| zero, active | 0 | PRBS |
+| zero, quiet | 0 | all zeros |
+| trained, active | trained | PRBS |
+| trained, quiet | trained | all zeros |
+
+Clock code, trims and levels are the trained ones in all four. The crosstalk is the active run less the quiet
+run with the same taps, so the victim's own step, the slicers' kickback and the start-up transients leave it.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| xtalk_reduction_low_db, xtalk_reduction_high_db | peak of the crosstalk over the window at zero codes over the peak at trained codes, victim low and high |
+| xtalk_reduction_db | the worse of the two, judged by the row (10 dB, stretch 16 dB) |
+| sampled_reduction_db | the same ratio taken only at the slicers' decision instants (falling edges of ck_even and ck_odd), the worse level |
+| kickback_mv | peak-to-peak of the part of the zero-code quiet run that repeats every 2 UI, after a straight line is taken out, the worse window |
+| xtalk_peak_zero_*_mv, xtalk_peak_trained_*_mv | the peaks behind each ratio |
+
+## Results at tt
+
+Two runs of `signoff sim signoff/plux.toml canceller --corner tt` on the schematic, each on the codes that the model
+trained on the same run's characterisation. The first ran on the cells before the through gain was raised (a
+through gain of 1.33 in the weight deck), the second on the cells with the raised gain and equaliser (2.80).
+
+| figure | through gain 1.33 | through gain 2.80 |
+|---|---|---|
+| trained tap codes, clock code | +9, -7, -1, +9, -6, -1; 43 | +8, -6, -3, +9, -6, -3; 40 |
+| xtalk_reduction_low_db | 8.4 (10.39 to 3.96 mV) | 10.5 (44.67 to 13.35 mV) |
+| xtalk_reduction_high_db | 7.8 (10.00 to 4.09 mV) | 8.7 (37.08 to 13.57 mV) |
+| xtalk_reduction_db | 7.8, a miss against 10 dB | 8.7, a miss against 10 dB |
+| sampled_reduction_db | 4.4 | -0.4 |
+| kickback_mv | 7.0 | 11.7 |
+| CPU time | 18.3 min, one worker | 11.7 min, two workers |
+
+Both runs printed kickback_mv under an earlier definition (largest departure from a 2-UI running mean, 4.7 and
+6.7 mV). The values above apply the present definition to the same quiet runs.
+
+On the present cells the study below puts the trained codes at 14.4 dB over 160 bits of PRBS crosstalk built from
+the characterised responses, and the peak fit at 15.9 dB, so the codes are not what fails the row. The transistor
+crosstalk departs from the superposed responses by up to 5.4 mV at zero codes and 11.3 mV at the trained codes,
+with a mean offset of -2.1 and -3.8 mV. The trained residual peaks at 13.3 mV where the responses predict 9.1 mV.
+The same departure shows as a superposition error of 9.6% in the characterisation, against 4.5% at the lower
+gain. The crosstalk path from the neighbours to the summing node is no longer linear enough for a linear
+canceller at this gain, and the victim-high window, where the summing node sits at the other end of its swing,
+is the worse one.
+
+At the lower gain, two causes show when the bench's crosstalk is set beside the characterised responses
+superposed on the same neighbour bits (a hand analysis of the first run):
+
+- The trained codes pass part of each neighbour's average level into the summing node, because the codes on
+  each line do not sum to zero (+1 on A, +2 on B). The superposed responses put the mean of the residual at
+  +3.2 mV for these codes, and the study puts them at 6.2 dB over 160 bits of PRBS. Every fit of the study keeps
+  the net code of each line near zero.
+- The transistor crosstalk sits 1.0 to 1.5 mV below the superposed responses over the whole window, at zero
+  codes (-1.0 mV) as at any codes, and this offset follows the neighbours' activity. No linear tap can cancel
+  it. With the rounded peak fit of the study (+8, -6, -2, +7, -4, -4) in place of the trained codes (a hand run
+  of the trained pair on the first run's netlist, beside its zero-code pair) the bench gave 8.2 dB (low) and
+  7.9 dB (high), where the superposed responses predict a residual peak of
+  2.1 mV against the 4.0 mV simulated. About its own mean that residual peaks at 2.4 mV, which would be 12.3 dB.
+  We have not located the offset. It is the same size and sign as the 2 mV by which the characterisation's
+  PRBS check run departs from superposition while the lines switch, so an even-order term in the front end,
+  taps or fold is the likely source.
+
+The bench's windows hold 20 bits of each neighbour. On the first run's trained codes the study finds a 1.6 dB
+lower reduction over 160 bits than the bench does over its windows, so a longer window would make the row
+harder.
+
+## Study of the codes
+
+`bench/canceller_study.py` reads a characterised parameter file, builds 160 bits of each neighbour's PRBS
+crosstalk from the responses, and fits the six weights in three ways: to the peak over the whole window, by
+sign-sign LMS at the sampling instants of one to eight clock phases around the data phase, and with each result
+rounded to codes. On the tt file of the first run (through gain 1.33), with the phases about clock code 43
+(106 ps):
+
+| fit | window reduction | rounded to codes |
+|---|---|---|
+| peak over the window | 17.3 dB | 15.5 dB (+8, -6, -2, +7, -4, -4) |
+| LMS at the data phase only | 7.3 dB | 7.1 dB |
+| LMS, 2 phases 0.125 UI apart | 11.8 dB | 9.5 dB |
+| LMS, 2 phases 0.25 UI apart | 13.1 dB | 13.0 dB |
+| LMS, 2 phases 0.5 UI apart | 13.1 dB | 14.8 dB |
+| LMS, 4 phases 0.25 UI apart | 13.7 dB | 13.5 dB (+8, -6, -2, +7, -4, -3) |
+| LMS, 8 phases 0.125 UI apart | 13.8 dB | 13.5 dB |
+
+Adapting at the data phase alone leaves the row short, as expected. Once the phases spread over a quarter UI or
+more, LMS reaches 13 to 15 dB after rounding, and four phases a quarter UI apart (13.5 dB) meet the aim of 13 dB,
+so we keep the plan's choice. The spread between rounded results is as large as that between phase sets, so the
+final code step matters as much as the phase count.
+
+Where the residue lies, on the same file:
+
+- Rounding the peak fit to codes costs 1.8 dB.
+- Removing the crosstalk later than tap 2's reach (where tap 2's response has fallen below 5% of its peak) lifts
+  the peak fit from 17.3 to 18.3 dB, so the tail costs about 1 dB.
+- Tap a1's response peaks 2 ps after the victim's through response and differs from it in shape by 1.8% of the
+  peak, so unequal tap and victim paths cost little.
+- The codes that ADAPT ends on cost the most in the study: 6.2 dB against 13.5 dB for the same four phases.
+- On transistors, the activity-dependent offset above holds the bench near 8 dB even on the study's codes.
+
+On the file of the second run (through gain 2.80, clock code 40) the same study gives 15.9 dB for the peak fit,
+13.9 dB rounded, 0.9 dB for LMS at the data phase alone, and 13.1 to 13.3 dB rounded for every LMS set of four
+or eight phases. Four phases a quarter UI apart stay among the best choices.
+
+## Cost
+
+Each run holds about 2500 devices and costs about 55 CPU seconds a simulated nanosecond. The first signoff run at
+tt took 18.3 CPU minutes: 4.7 for the characterisation and training and about 13.6 for the four 3.6 ns runs.
