@@ -55,15 +55,18 @@ Findings on the plan
      - high
      - Adaptation runs with the victim at mid level and the neighbours on PRBS, takes the error sign at zero level,
        and steps the clock over four phases a quarter UI apart with a table of neighbour bits per phase.
-     - Later work: the canceller bench (window peak beside sampled reduction) and a model test on a narrow FEXT
-       pulse. The first lane takes its codes from a least-squares fit over the whole window.
+     - Logic bench case ``narrow_fext_phases`` (model, 6 ps front end): the stepped phases cut the peak crosstalk
+       over a PRBS-7 window by 11.5 dB, adaptation at the data phase alone by 1.8 dB. The ``canceller`` bench
+       prints the window peak (``xtalk_reduction_db``) beside the reduction at the sampling instants
+       (``sampled_reduction_db``).
    * - 5
      - Adaptation ran before the clock scan, at the reset clock code, so the taps were fitted off the eye centre
        and the scan then chose a phase for the wrong taps.
      - high
      - The sequence is scan (taps zero, neighbours quiet), adaptation, then rescan, with adaptation repeated when
        the data phase moves by more than one step.
-     - Later work: model bench and a logic case that starts half a UI from the centre.
+     - Logic bench case ``half_ui_start``: a run started half a UI from the eye centre ends within one step of
+       every code of a run started at the centre (model, Verilated controllers).
    * - 6
      - With the through path built as a tap at a fixed code, a tap step is at least 3 % of through, and a tail DAC
        under one fixed pair makes the weight follow gm(I), so code 1 is already 0.06 to 0.11 of through.
@@ -94,14 +97,15 @@ Findings on the plan
        summer as peaking on lone bits, and so enlarged the eye by 9 to 11 %.
      - medium
      - The model carries the victim-to-neighbour FEXT through each tap.
-     - Later work: the model's unit test on coupled pulses, then ``model_agreement`` on the lane.
+     - ``make model-test``: the victim's FEXT through a neighbour's tap at ±10 codes gives eyes of 105 and 95 mV
+       on a hand-built channel. ``model_agreement`` on the lane stays open in ``signoff/pending``.
 
 Cases on the training sequence
 ------------------------------
 
-A second reading of the plan found three cases in the logic, which is not built yet. Each holds for the plan as
-written. The rule below is what the logic must do, and each case stands in ``signoff/pending`` until the logic and
-its bench exist.
+A second reading of the plan found three cases in the logic. Each holds for the plan as written. The rule below
+is what the logic does, and the logic bench (``make logic``, the ``logic`` bench of ``signoff/plux.toml``)
+covers each.
 
 .. list-table::
    :header-rows: 1
@@ -117,17 +121,99 @@ its bench exist.
        bit offset between an error sample and a neighbour word changes at every power-up and the codes wander.
      - The RX controller takes each neighbour's word from the adjacent slice. Before adaptation it finds each
        neighbour's bit offset by correlation with the error sign, and flags a failure when no offset stands out.
-     - Later work: logic bench run at every divider start phase.
+     - Logic bench cases ``alignment_equal_phases`` and ``alignment_distinct_phases``: at each of the eight
+       divider start phases both offsets found equal the model's own, with no flag.
    * - R2
      - At ff cold the clock delay spans about one UI. An eye centre near the end of the range leaves two of the
        four adaptation phases outside it, and an open region across the end of the range appears as two pieces in
        the eye scan.
      - The delay code is treated as circular. A phase beyond either end moves by one UI in codes and shifts the
        neighbour-bit table by one bit. The eye scan joins the two ends of the range.
-     - Later work: logic and model cases with the data phase near each end of the range.
+     - Logic bench cases ``circular_phase_low`` and ``circular_phase_high``: the eye crosses an end of the range
+       and the first commit lands within 2 codes of the model's own centre.
    * - R3
      - The rescan's first clock-delay write restarts adaptation, which sets the victim to mid level, so the rest of
        the scan sees no data. After calibration the sequencer has no state that holds the scan's patterns.
      - A SCAN state follows calibration and adaptation, holds the patterns the scan needs and accepts clock-delay
        writes. Adaptation restarts only on an explicit commit of a changed data phase.
-     - Later work: logic bench through the register block, as a user would train.
+     - Logic bench cases ``scan_writes_keep_adapt`` (rescan writes and an unchanged commit, no restart) and
+       ``moved_commit_restarts_adapt`` (a commit moved by 3 codes restarts adaptation once).
+
+Findings on the first lane
+--------------------------
+
+The first transistor lane was reviewed by reading its netlists, notes and figures, rerunning CI on a clean clone
+and fitting the codes procedure's pulse responses again. The revised plan was then read against the
+specification. Figures below come from the schematic unless they name the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The eye at the slicer input is 30.2 mV at tt and shut at ss_cold. The through path has a gain of 1.07
+       where the plan has about 2, and nothing equalises the 5 dB channel (a 1010 pattern reaches 46 % of the
+       settled swing).
+     - high
+     - ``through_gm`` and every tap slice carry twice the current at the same density, ``sum_fold``'s fold
+       sources are wider and degenerated, and ``rx_input`` holds 22 fF across its degeneration, a zero near
+       2 GHz with about 9 dB of peaking. All three data lines use the same ``rx_input``.
+     - ``rx_input`` bench at every corner (gain match at most 9.46 %, compression at most 0.47 dB). ``lane`` at
+       every corner on the model's codes (``eye_height``). A hand lane run at tt on the first-cut codes gave
+       154.6 mV and 1.198 pJ/bit.
+   * - 11
+     - The crosstalk that the codes procedure fitted held the slicers' clock kickback (about 3 mV at a period of
+       2 UI) and a start-up transient, so the fit showed 7 dB and the canceller's limit was misread.
+     - high
+     - The ``canceller`` bench takes the crosstalk as the difference between runs with the neighbours switching
+       and quiet after a lead-in, and prints the kickback as its own figure. ``slicer_sa`` carries input dummies
+       that cancel the kickback charge (7.7 to 2.3 mV peak to peak at tt in a quiet lane).
+     - ``canceller`` bench at every corner (``xtalk_reduction_db``, ``sampled_reduction_db``, ``kickback_mv``).
+       The row is not met yet and stands in ``signoff/pending``.
+   * - 12
+     - The lane deck finds no operating point at ss_hot. The TSPC dividers and demuxes have no stable DC state
+       with the clocks held, because their storage nodes are set by leakage, which grows with temperature.
+     - high
+     - When the DC point and source stepping fail, the lane deck starts from a 200 ps supply ramp and 20 ns of
+       rest, after which the front end and summing node sit within 0.22 mV of the DC solution of a split deck.
+       Keepers on every TSPC node were not taken, because they slow every flop at the corner where speed is
+       tightest.
+     - ``lane`` at ss_hot runs to the end and prints every figure.
+   * - 13
+     - The seeded ``tap_weight`` and ``slicer_offset`` benches took 20 to 30 minutes a corner, and a clean-clone
+       CI run timed out on a busy machine.
+     - high
+     - Both benches rebuilt to a few minutes a corner with the same seeds and rows.
+     - CI wall time printed by ``.ci/run``.
+   * - 14
+     - Correlating the error sign with a neighbour's bits ties two offsets, because the crosstalk is close to a
+       derivative, so the tap sign table can fall one bit late and adaptation stalls with no flag.
+     - high
+     - ALIGN correlates the error sign with the neighbour's transitions, a quarter UI after the data phase, and
+       raises ``nbr_align_fail`` when no offset stands out.
+     - Logic bench cases ``alignment_equal_phases`` and ``alignment_distinct_phases`` (every divider start
+       phase, offset checked against the true one).
+   * - 15
+     - In an array two adjacent slices ask opposite states of one transmitter during their scans and adaptation.
+     - high
+     - Training runs in two parity groups under a link-level schedule, with a ``grant`` input and
+       pattern-request outputs on ``rx_ctrl``.
+     - Logic bench case ``two_slices_parity_schedule``.
+   * - 16
+     - At a through gain of 2 the fold sources' mismatch would reach about 28 mV sigma at the slicer input,
+       against a trim range of ±40 mV.
+     - medium
+     - Fold sources of 448 fins with 22 Ω source resistors, and signal current doubled faster than the
+       sources' mismatch current. A hand seeded run gave 5.89 mV sigma at ss_cold.
+     - ``sum_offset`` bench (summing-node offset against the trim range, seeds brought within it by the CAL
+       search).
+   * - 17
+     - The CI budget left out the canceller bench, about 18 CPU minutes a corner as four whole-lane runs.
+     - medium
+     - A reduced canceller deck without the victim's serialiser, word path or forwarded-clock receiver copies.
+     - CI wall time printed by ``.ci/run``.

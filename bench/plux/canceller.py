@@ -164,7 +164,11 @@ def deck(folder, codes_path, active, name):
     stop = WORDS * WORD + txdrive.CLOCK_DELAY
     text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
                 f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.3g}\n")
-    text.append(characterise.save_lines(PROBES, f"{name}.dat"))
+
+    # Like the lane deck, this deck has no DC solution at ss_hot, where the dividers' TSPC loops leak with the
+    # clocks held. optran then finds the operating point from a supply ramp and a rest.
+    ramp = f"optran 1 0 1 {lane_deck.RAMP_STEP:.3g} {lane_deck.RAMP_STOP:.3g} {lane_deck.RAMP_RISE:.3g}\n"
+    text.append(characterise.save_lines(PROBES, f"{name}.dat").replace("save ", ramp + "save ", 1))
     return "".join(text)
 
 

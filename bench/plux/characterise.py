@@ -524,7 +524,8 @@ def transient_weight_check(run0, runs, weights, delays):
         data = runs[i]
         diff = differential(data, "sump", "sumn")
         start = slot_time(lone_slots()["a"]) + delays["a"]
-        change = (window(time, diff, start) - np.mean(diff[quiet])) - (window(time, diff0, start) - np.mean(diff0[quiet]))
+        change = window(time, diff, start) - np.mean(diff[quiet])
+        change -= window(time, diff0, start) - np.mean(diff0[quiet])
         measured = (np.sum(change) * GRID / areas[f"a{i}"]) / through
         table = weights[i][KNOWN_CODE + 31]
         worst = max(worst, abs(measured / table - 1))
@@ -559,8 +560,8 @@ def timing_deck(folder):
     text.append(words + controls)
     segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
     data = " ".join(f"wvd{b}" for b in range(8))
-    text.append(f"\n* TRANSMITTERS\nXtxv {data} ck0_in ck90_in ck180_in ck270_in {segments} {nodes['mid']} tx_v clk2g_v "
-                f"vdd_tx 0 ck0_v ck90_v tx_lane\n")
+    text.append(f"\n* TRANSMITTERS\nXtxv {data} ck0_in ck90_in ck180_in ck270_in {segments} {nodes['mid']} "
+                "tx_v clk2g_v vdd_tx 0 ck0_v ck90_v tx_lane\n")
     text.append(txdrive.divider_start("xtxv", "clk2g_v", vdd))
     text.append("Xfwd ck0_v ck90_v tx_ck vdd_tx 0 tx_clkfwd\n")
     for line in ("a", "b"):
@@ -743,7 +744,8 @@ def slicer_deck(header, netlist, library, inputs_mv, vdd):
         suffix = f"_u{index}" if seeded else ""
         trim_bits = " ".join("hi" if (twos(trim, 6) >> b) & 1 else "0" for b in range(6))
         value = inputs_mv[index] * 5e-4
-        text.append(f"Vp{index} sp{index} 0 {SLICER_COMMON + value:.7f}\nVn{index} sn{index} 0 {SLICER_COMMON - value:.7f}\n"
+        text.append(f"Vp{index} sp{index} 0 {SLICER_COMMON + value:.7f}\n"
+                    f"Vn{index} sn{index} 0 {SLICER_COMMON - value:.7f}\n"
                     f"Rp{index} sp{index} inp{index} {SLICER_OHMS}\nRn{index} sn{index} inn{index} {SLICER_OHMS}\n"
                     f"Xtrim{index} {trim_bits} refp{index} refn{index} vdda 0 trim_dac{suffix}\n"
                     f"Xslicer{index} inp{index} inn{index} refp{index} refn{index} clk sq{index} sqb{index} vdd 0 "

@@ -67,8 +67,9 @@ handed to the tt runs at the start.
 
 Runs: before at tt, `signoff sim signoff/plux.toml tap_weight --corner tt` and the same for slicer_offset; before
 at ss_hot, the previous scripts by hand on the same netlist; after, the new scripts by hand on the same netlist,
-with signoff's header and environment. On the current cells (through gain 2.0), `signoff sim signoff/plux.toml
-tap_weight --corner tt` took 179 s of user and 21 s of system time.
+with signoff's header and environment. On the current cells (through gain 2.0 at tt), `signoff sim
+signoff/plux.toml tap_weight` took 179 s of user and 21 s of system time at tt and 156 s and 20 s at ss_hot,
+and slicer_offset took 381 s at tt and 376 s at ss_hot.
 
 The tap_weight weights of the warm starts agree with the cold starts to about 1e-6 of through, far below the four
 decimals that are printed. The system time of the new tap_weight comes from its 64 ngspice processes.

@@ -22,7 +22,9 @@ The victim is held low for 1.5 words of lead-in and a 2.5-word window, steps hig
 | trained, active | trained | PRBS |
 | trained, quiet | trained | all zeros |
 
-Clock code, trims and levels are the trained ones in all four. The crosstalk is the active run less the quiet
+Clock code, trims and levels are the trained ones in all four. At ss_hot the deck has no DC operating point, for
+the reason given in the note on the lane operating point at ss_hot (the dividers' TSPC loops leak with the clocks
+held), and ngspice then starts from a supply ramp and a rest as the lane deck does. The crosstalk is the active run less the quiet
 run with the same taps, so the victim's own step, the slicers' kickback and the start-up transients leave it.
 
 ## Figures
@@ -51,7 +53,12 @@ through gain of 1.33 in the weight deck), the second on the cells with the raise
 | kickback_mv | 7.0 | 11.7 |
 | CPU time | 18.3 min, one worker | 11.7 min, two workers |
 
-Both runs printed kickback_mv under an earlier definition (largest departure from a 2-UI running mean, 4.7 and
+At ss_hot, on the raised-gain cells (through gain 2.13, codes +6, -5, -2, +6, -5, -2), the same command gave
+10.0 dB with the victim low (21.07 to 6.67 mV) and 6.7 dB with it high (16.86 to 7.77 mV), so xtalk_reduction_db
+6.7, sampled_reduction_db 4.1 and kickback_mv 3.5, in 23.5 CPU minutes on two workers with the operating point
+from the supply ramp.
+
+The two tt runs printed kickback_mv under an earlier definition (largest departure from a 2-UI running mean, 4.7 and
 6.7 mV). The values above apply the present definition to the same quiet runs.
 
 On the present cells the study below puts the trained codes at 14.4 dB over 160 bits of PRBS crosstalk built from
