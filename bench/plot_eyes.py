@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import io
 import sys
 from pathlib import Path
@@ -33,13 +34,16 @@ def folded(folder, figures):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Eye plot of the lane with the taps off and on")
+    parser.add_argument("--codes", type=Path, default=lane.lane_deck.CODES, help="codes file of the lane deck")
+    options = parser.parse_args()
     folder = spice.run_folder()
     runs = {}
     try:
         for name, taps_on in (("taps off", False), ("taps on", True)):
             run_folder = folder / name.replace(" ", "_")
             run_folder.mkdir(parents=True, exist_ok=True)
-            figures, info = lane.run(run_folder, taps_on=taps_on)
+            figures, info = lane.run(run_folder, taps_on=taps_on, codes=options.codes)
             runs[name] = (figures, folded(run_folder, figures))
             simulated = 8 * info["timing"]["words"]
             print(f"{name}: {figures['prbs_errors']} errors, eye {figures['eye_height_mv']:.1f} mV", file=sys.stderr)
@@ -58,8 +62,8 @@ def main():
         axis.set_xlim(0, 2)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("summing node (mV, differential)")
-    figure.suptitle(f"Plux lane at {corner}, schematic: {simulated} bits simulated, {lane.COMPARED} compared, "
-                    "PRBS-7 with both neighbours switching", fontsize=9)
+    figure.suptitle(f"Plux lane at {corner}, schematic, codes {options.codes.name}: {simulated} bits simulated, "
+                    f"{lane.COMPARED} compared, PRBS-7 with both neighbours switching", fontsize=9)
     figure.tight_layout()
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
 

@@ -183,13 +183,17 @@ specification. Figures below come from the schematic unless they name the model.
        rest, after which the front end and summing node sit within 0.22 mV of the DC solution of a split deck.
        Keepers on every TSPC node were not taken, because they slow every flop at the corner where speed is
        tightest.
-     - ``lane`` at ss_hot runs to the end and prints every figure.
+     - ``lane`` at ss_hot runs to the end and prints every figure (``signoff run``: eye 67.7 mV, but 55 errors
+       of 127 bits, a fault after the summing node that stands open in ``signoff/pending``).
    * - 13
      - The seeded ``tap_weight`` and ``slicer_offset`` benches took 20 to 30 minutes a corner, and a clean-clone
        CI run timed out on a busy machine.
      - high
-     - Both benches rebuilt to a few minutes a corner with the same seeds and rows.
-     - CI wall time printed by ``.ci/run``.
+     - Both benches start every deck from operating points solved once (tap_weight from every slice off and
+       every slice on, slicer_offset from reference units), with the same seeds, codes and rows.
+     - ``tap_weight`` fell from 1066 to 264 CPU s at tt with identical figures, ``slicer_offset`` from 856 to
+       410 CPU s, whose thresholds repeat to 0.6 to 0.9 mV of the old deck's (``doc/notes/bench-run-time.md``).
+       CI wall time printed by ``.ci/run``.
    * - 14
      - Correlating the error sign with a neighbour's bits ties two offsets, because the crosstalk is close to a
        derivative, so the tap sign table can fall one bit late and adaptation stalls with no flag.
@@ -210,8 +214,9 @@ specification. Figures below come from the schematic unless they name the model.
      - medium
      - Fold sources of 448 fins with 22 Ω source resistors, and signal current doubled faster than the
        sources' mismatch current. A hand seeded run gave 5.89 mV sigma at ss_cold.
-     - ``sum_offset`` bench (summing-node offset against the trim range, seeds brought within it by the CAL
-       search).
+     - ``sum_offset`` bench: with the input stages, slicers and taps' idle tails added, the summing-node offset
+       is 16.2 mV sigma at tt and 14.8 mV at ss_cold over ten seeds, above the 10 mV aimed at, and the CAL search
+       brings every seed inside the trim range (57.1 mV at ss_cold). The aim stands open in ``signoff/pending``.
    * - 17
      - The CI budget left out the canceller bench, about 18 CPU minutes a corner as four whole-lane runs.
      - medium

@@ -47,7 +47,7 @@ def write_codes(path, codes):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--params", default="tests/cases/model_synthetic_tt.params")
+    parser.add_argument("--params", default="tests/cases/model_tt.params")
     parser.add_argument("--seed", default="1")
     parser.add_argument("--work", default="build/model/plots")
     parser.add_argument("--out", default="doc/img")

@@ -7,7 +7,9 @@ Cherry-Hooper delay stages of half a UI, Gilbert taps with binary-weighted slice
 clock is forwarded at half rate on its own trace, so the slice has no CDR.
 
 This is a pre-layout design. Every figure below comes from the schematic (hand-written ngspice netlists on the
-kit's BSIM-CMG cards, with estimated wire loads), and no layout exists yet.
+kit's BSIM-CMG cards, with estimated wire loads) or, where marked, from the bit-by-bit link model built on the
+schematic's responses. No layout exists yet. The slice's logic (`rtl/`) trains the receiver itself: offset
+calibration, an eye scan of the clock delay, and sign-sign LMS of the six taps.
 
 ## Block diagram
 
@@ -31,36 +33,40 @@ victim passes through one matching stage.
 
 ## Results
 
-Typical corner (tt, 0.70 V, 25 °C), schematic. The lane compares 127 bits after a lead-in, with both neighbours
-switching, and uses the codes in `bench/codes_tt.param`.
+Every lane and canceller figure comes from one run of each bench at each corner (`signoff run signoff/plux.toml`
+on the schematic). Each of those runs first characterises the blocks at its corner, trains the real controllers
+(`rx_ctrl`, `tx_ctrl`, Verilated) on the link model built from those responses, and then uses the codes that
+training found. The lane compares 127 bits after a lead-in, with both neighbours switching, which proves no low
+error rate.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| PRBS-7 errors, both neighbours switching | 0 of 127 bits | 0 of at least 127 | lane, tt |
-| eye height, differential at the slicer input | 30.2 mV (26.1 mV with taps at zero) | at least 50 mV | lane, tt |
-| energy (TX, whole RX, delay lines, clock buffers) | 1.10 pJ/bit | at most 1.8 (stretch 1.2) | lane, tt |
-| neighbour edges in the compared window, A / B | 67 / 59 | at least 50 | lane, tt |
-| neighbour-to-victim edge offset, A / B | -0.007 / -0.003 UI | within 0.1 UI | lane, tt |
-| victim trace loss at 8 GHz / clock trace loss | 4.98 / 5.00 dB | 4.75 to 5.25 dB | channel, tt |
-| FEXT peak, each neighbour | 0.1197 of the step | 0.115 to 0.125 | channel, tt |
-| delay stage, tt / worst over corners | 28.7 to 29.4 ps / 19.8 to 40.8 ps | 28 to 35 ps / 14 to 45 ps | delay_stage, all corners |
-| tap reach, worst over corners and ten seeds | ±0.450 of through | at least ±0.35 | tap_weight, all corners |
-| tap non-monotonic steps, nominal and ten seeds | 0 | 0 | tap_weight, all corners |
-| slicer offset after trim, 20 seeds | at most 3.3 mV | at most 10 mV | slicer_offset, all corners |
-| rx_input level-gain mismatch | 5.2 to 10.26% | at most 10% | rx_input, all corners |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
+|---|---|---|---|---|---|---|
+| PRBS-7 errors, 127 bits compared | 0 | 55 | 0 | 0 | 0 | lane, schematic |
+| eye height at the slicer input | 156.9 mV | 67.7 mV | 136.6 mV | 186.8 mV | at least 50 mV | lane, schematic |
+| model eye against the lane's | 12.9 % | 24.2 % | 8.1 % | 7.2 % | within 20 % | lane, model and schematic |
+| energy (TX, whole RX, delay lines, clock buffers) | 1.198 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
+| neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 | lane, schematic |
+| peak crosstalk reduction, worse victim level | 8.5 dB | 6.7 dB | 8.6 dB | 9.6 dB | at least 10 dB (stretch 16) | canceller, schematic |
+| vertical opening at 1e-12 | 144.0 mV | 61.2 mV | 111.7 mV | 166.3 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
+| delay stage | DELAY_TT | DELAY_SSH | DELAY_SSC | DELAY_FF | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
+| tap reach, nominal and ten seeds | at least ±0.45 of through at every corner | | | | at least ±0.35 | tap_weight, schematic |
+| trimmed slicer offset, 20 seeds | SLICER_ALL | | | | at most 10 mV | slicer_offset, schematic |
+| rx_input level-gain mismatch | 5.50 % | 9.46 % | 6.47 % | 4.67 % | at most 10 % | rx_input, schematic |
 
-Runs: `signoff sim signoff/plux.toml BENCH` at the corners named, on the schematic. The lane compares 127 bits,
-which proves no low error rate. The eye with taps at zero comes from `bench/plot_eyes.py` at tt. At the other
-corners the lane uses the typical codes: it is error-free at ff_cold (eye 29.3 mV), makes 35 errors at ss_cold
-with the eye shut, and its operating point does not converge at ss_hot.
+The channel meets its rows at tt (4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic
+bench passes its 16 cases, including the flagged calibration failure and the flagged range time-out, and the
+Icarus reset test finds no unknown output among 178 output bits.
 
-Open rows and parts not built yet are listed, each with its reason, in `signoff/pending`. The main gaps are the
-eye height (the through path gives a gain of about 1 where the plan has 2), the other corners of the lane, the
-logic, the link model and the controllers' flow.
+The lane at ss_hot makes 55 errors although its summing-node eye is 67.7 mV at the same instants, so the fault
+lies after the summing node and is not found yet. The canceller reaches 6.7 to 9.6 dB against 10 dB, and the
+model's eye is 24 % above the lane's at ss_hot. These rows, the flow, the doubled wire loads, the circuit faults
+and the other open items are listed with their reasons in `signoff/pending`. The blocks were also run once at
+crossed corners outside CI (`doc/notes/crossed-corners.md`).
 
 ## Getting started
 
-The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and
+The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Verilator (5.046 here), Icarus Verilog
+(13 here), g++ with C++17, Yosys with `read_slang` for the synthesis check, Python 3 with NumPy, pytest and
 Matplotlib, and the sign-off command `signoff`, which is installed on the machine and is not part of this
 repository. `signoff run signoff/plux.toml` ends with SIGNOFF PASS, OPEN or FAIL, and only SIGNOFF PASS is signed
 off. The slice currently ends SIGNOFF OPEN, because open rows stand in `signoff/pending`.
@@ -68,20 +74,33 @@ off. The slice currently ends SIGNOFF OPEN, because open rows stand in `signoff/
 On a fresh machine:
 
 ```
-make lane     # the whole lane at typical, on transistors (about 8 CPU minutes)
-make test     # unit tests, then signoff run on every bench and corner (what .ci/run calls)
+make lane     # characterise the blocks at tt, train the controllers on the link model, run the lane on their codes
+make test     # unit tests, model tests, RTL lint, then signoff run on every bench and corner (what .ci/run calls)
 ```
 
-Other targets: `make codes` reruns the procedure that finds the lane's codes at typical, `make plots` redraws the
-channel and eye plots, `make channel` runs the channel bench alone.
+`make lane` takes about 15 CPU minutes. Other targets:
+
+| target | does |
+|---|---|
+| `make model`, `make model-test` | build the link model around the Verilated controllers, run its unit tests |
+| `make logic` | the self-checking logic bench (controllers trained on the model) |
+| `make reset`, `make rtl-lint`, `make rtl-synth` | Icarus reset test, Verilator and Icarus lint, Yosys synthesis check |
+| `make params` | characterise all four corners and rewrite `tests/cases/model_<corner>.params`, which the logic bench reads |
+| `make plots`, `make channel` | channel and eye plots, the channel bench alone |
+| `make model-study` | ADAPT with the neighbour offset forced one bit either side |
+
+The OpenROAD flow of the controllers is not written yet. The flow's own `make lvs` fails as installed and is not
+called.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file: leaf cells (devices only) and assemblies (instances only) |
-| `bench/` | command benches (`channel.py`, `delay_stage.py`, `rx_input.py`, `tap_weight.py`, `slicer_offset.py`, `lane.py`), the channel models, bench drivers and measurement code (`bench/plux/`) |
-| `bench/behavioural/` | stand-ins with the leaf cells' ports, used only to bring the lane deck up; `bench/lane.py` refuses to run with any of them |
+| `bench/` | command benches (`channel.py`, `delay_stage.py`, `rx_input.py`, `tap_weight.py`, `slicer_offset.py`, `sum_offset.py`, and `link.py` for model, canceller and lane), the channel models, bench drivers and measurement code (`bench/plux/`), and the reset test (`bench/reset/`) |
+| `bench/behavioural/` | stand-ins with the leaf cells' ports, used only to bring the lane deck up; the lane refuses to run with any of them |
+| `rtl/` | the controllers `rx_ctrl` and `tx_ctrl` in SystemVerilog, one module a file |
+| `model/` | the C++ link model, its Verilator harness, unit tests and the logic bench |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | unit tests of the measurement code, with their cases |
+| `doc/` | datasheet, design review, logic and model notes, design notes and plots |
+| `tests/` | unit tests of the measurement code, with their cases and the planted logic fault |

@@ -132,3 +132,12 @@ or eight phases. Four phases a quarter UI apart stay among the best choices.
 
 Each run holds about 2500 devices and costs about 55 CPU seconds a simulated nanosecond. The first signoff run at
 tt took 18.3 CPU minutes: 4.7 for the characterisation and training and about 13.6 for the four 3.6 ns runs.
+
+## Attempts on the row
+
+| attempt | change | figure (worse level) | run |
+|---|---|---|---|
+| 1 | bench built, codes from the model's four-phase ADAPT, through gain 2 and the equaliser in place | 8.45 dB tt, 6.73 dB ss_hot, 8.59 dB ss_cold, 9.64 dB ff_cold | `signoff run`, schematic |
+
+The victim-high window is the worse one at three corners. The next attempt must find the activity-dependent
+offset in the residue before the codes or the phase schedule are changed.

@@ -107,3 +107,14 @@ here. Schematic figures:
 The eye is shut at both slow corners and the lane makes errors there, as at ss_cold before. The cause is the
 through gain of about 1 and the missing equaliser, which the eye-height note covers. ss_hot is now a corner with
 figures, and its misses stand as misses.
+
+## Errors at ss_hot with an open eye
+
+With the through gain of 2, the equaliser and the codes that the controllers trained at the corner, the lane at
+ss_hot (`signoff run`, schematic) has an eye of 67.7 mV at the summing node, taken at the slicers' own sampling
+instants, yet makes 55 errors in 127 bits. The other three corners are error-free on their own codes. The
+decisions are therefore lost between the summing node and the word: in the slicers, the SR latches, the demuxes
+or the word-clock divider, which at 105 °C start from the supply ramp. The next step is to probe the slicer and
+latch outputs of the same run against the summing node. The lane's slicers also carry trims trained on seeded
+offsets that the lane's own slicers do not have (up to about 19 mV of threshold), which cannot by itself explain
+errors on a 67.7 mV eye.
