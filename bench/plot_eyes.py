@@ -36,6 +36,7 @@ def folded(folder, figures):
 def main():
     parser = argparse.ArgumentParser(description="Eye plot of the lane with the taps off and on")
     parser.add_argument("--codes", type=Path, default=lane.lane_deck.CODES, help="codes file of the lane deck")
+    parser.add_argument("--replot", action="store_true", help="measure the runs already in the run folder")
     options = parser.parse_args()
     folder = spice.run_folder()
     runs = {}
@@ -43,7 +44,12 @@ def main():
         for name, taps_on in (("taps off", False), ("taps on", True)):
             run_folder = folder / name.replace(" ", "_")
             run_folder.mkdir(parents=True, exist_ok=True)
-            figures, info = lane.run(run_folder, taps_on=taps_on, codes=options.codes)
+            if options.replot:
+                _, info = lane.lane_deck.deck(run_folder, taps_on=taps_on, codes=options.codes,
+                                              leaf_cells=lane.LEAF_CELLS)
+                figures = lane.measure(run_folder, info, spice.corner_params()["vdd"])
+            else:
+                figures, info = lane.run(run_folder, taps_on=taps_on, codes=options.codes)
             runs[name] = (figures, folded(run_folder, figures))
             simulated = 8 * info["timing"]["words"]
             print(f"{name}: {figures['prbs_errors']} errors, eye {figures['eye_height_mv']:.1f} mV", file=sys.stderr)
@@ -52,7 +58,7 @@ def main():
         return 1
 
     corner = spice.corner_params()["corner"]
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
     for axis, (name, (figures, (phases, values, sample_phase, samples))) in zip(axes, runs.items()):
         for phase, value in zip(phases, values):
             axis.plot(phase, value, color="#5b84b1", linewidth=0.4)
@@ -62,7 +68,7 @@ def main():
         axis.set_xlim(0, 2)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("summing node (mV, differential)")
-    figure.suptitle(f"Plux lane at {corner}, schematic, codes {options.codes.name}: {simulated} bits simulated, "
+    figure.suptitle(f"Plux lane at {corner}, schematic, codes {options.codes.name}\n{simulated} bits simulated, "
                     f"{lane.COMPARED} compared, PRBS-7 with both neighbours switching", fontsize=9)
     figure.tight_layout()
     IMAGE.parent.mkdir(parents=True, exist_ok=True)

@@ -164,8 +164,8 @@ specification. Figures below come from the schematic unless they name the model.
        sources are wider and degenerated, and ``rx_input`` holds 22 fF across its degeneration, a zero near
        2 GHz with about 9 dB of peaking. All three data lines use the same ``rx_input``.
      - ``rx_input`` bench at every corner (gain match at most 9.46 %, compression at most 0.47 dB). ``lane`` at
-       every corner on the model's codes (``eye_height``). A hand lane run at tt on the first-cut codes gave
-       154.6 mV and 1.198 pJ/bit.
+       every corner on the codes trained on the model (``signoff run``, schematic): eyes of 156.9, 67.7, 136.6
+       and 186.8 mV at tt, ss_hot, ss_cold and ff_cold, and 1.198 pJ/bit at tt.
    * - 11
      - The crosstalk that the codes procedure fitted held the slicers' clock kickback (about 3 mV at a period of
        2 UI) and a start-up transient, so the fit showed 7 dB and the canceller's limit was misread.
@@ -173,8 +173,9 @@ specification. Figures below come from the schematic unless they name the model.
      - The ``canceller`` bench takes the crosstalk as the difference between runs with the neighbours switching
        and quiet after a lead-in, and prints the kickback as its own figure. ``slicer_sa`` carries input dummies
        that cancel the kickback charge (7.7 to 2.3 mV peak to peak at tt in a quiet lane).
-     - ``canceller`` bench at every corner (``xtalk_reduction_db``, ``sampled_reduction_db``, ``kickback_mv``).
-       The row is not met yet and stands in ``signoff/pending``.
+     - ``canceller`` bench at every corner (``signoff run``, schematic): 8.45, 6.73, 8.59 and 9.64 dB at tt,
+       ss_hot, ss_cold and ff_cold, with kickback of 3.5 to 6.9 mV. The row is not met and stands in
+       ``signoff/pending``.
    * - 12
      - The lane deck finds no operating point at ss_hot. The TSPC dividers and demuxes have no stable DC state
        with the clocks held, because their storage nodes are set by leakage, which grows with temperature.

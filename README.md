@@ -48,9 +48,9 @@ error rate.
 | neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 | lane, schematic |
 | peak crosstalk reduction, worse victim level | 8.5 dB | 6.7 dB | 8.6 dB | 9.6 dB | at least 10 dB (stretch 16) | canceller, schematic |
 | vertical opening at 1e-12 | 144.0 mV | 61.2 mV | 111.7 mV | 166.3 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
-| delay stage | DELAY_TT | DELAY_SSH | DELAY_SSC | DELAY_FF | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
+| delay stage | 29.6 to 29.9 ps | 40.9 to 41.5 ps | 40.4 to 41.1 ps | 20.6 to 20.7 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
 | tap reach, nominal and ten seeds | at least ±0.45 of through at every corner | | | | at least ±0.35 | tap_weight, schematic |
-| trimmed slicer offset, 20 seeds | SLICER_ALL | | | | at most 10 mV | slicer_offset, schematic |
+| trimmed slicer offset, 20 seeds | 2.31 mV | 2.06 mV | 2.19 mV | 3.06 mV | at most 10 mV | slicer_offset, schematic |
 | rx_input level-gain mismatch | 5.50 % | 9.46 % | 6.47 % | 4.67 % | at most 10 % | rx_input, schematic |
 
 The channel meets its rows at tt (4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic
