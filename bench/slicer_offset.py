@@ -37,7 +37,7 @@ LEVEL_CODES = ((0, 0), (0, 127), (31, 127))  # (trim, level)
 STEP_MAX_MV = 4.0  # widens the coarse bracket of a DAC unit, above any trim or level step
 
 SUBCKT = re.compile(r"^\.subckt\s+(\w+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
-DEVICE = re.compile(r"^(N\w+\s[^$\n]*?nfin=(\d+))", re.M | re.I)
+DEVICE = spice.DEVICE
 
 
 @dataclass
@@ -54,19 +54,7 @@ def subcircuits(netlist_text):
 
 def with_mismatch(body, name, rng):
     """A renamed copy of one subcircuit whose every device carries its own delvtrand draw."""
-    def draw(match):
-        sigma = SIGMA_SINGLE_FIN / math.sqrt(int(match.group(2)))
-        return f"{match.group(1)} delvtrand={rng.gauss(0.0, sigma):.6e}"
-
-    first, rest = body.split("\n", 1)
-    words = first.split()
-    words[1] = name
-    rest = re.sub(r"^\.ends\b.*$", f".ends {name}", rest, flags=re.M | re.I)
-    devices = len(re.findall(r"^N\w+\s", rest, re.M | re.I))
-    drawn, count = DEVICE.subn(draw, rest)
-    if count == 0 or count != devices:
-        raise ValueError(f"{name}: {count} of {devices} devices have an nfin to size their mismatch")
-    return " ".join(words) + "\n" + drawn
+    return spice.with_mismatch(body, name, rng, SIGMA_SINGLE_FIN)
 
 
 def mismatch_library(cells):

@@ -1,6 +1,5 @@
 """Characterisation of the slice's blocks at one corner, written as the link model's parameter file."""
 
-import math
 import random
 import re
 from pathlib import Path
@@ -690,7 +689,6 @@ SLICER_COMMON = 0.28
 SLICER_OHMS = 300
 SLICER_CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
 SUBCKT = re.compile(r"^\.subckt\s+(\w+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
-DEVICE = re.compile(r"^(N\w+\s[^$\n]*?nfin=(\d+))", re.M | re.I)
 
 # kind, trim code, level code, seeded
 SLICER_UNITS = [("data", 0, 0, True), ("data", 0, 0, True), ("error", 0, 0, True), ("error", 0, 0, True),
@@ -700,19 +698,10 @@ SLICER_UNITS = [("data", 0, 0, True), ("data", 0, 0, True), ("error", 0, 0, True
 
 def seeded_copy(body, name, draw):
     """A renamed copy of a subcircuit whose every device carries its own delvtrand."""
-    def shift(match):
-        sigma = SIGMA_FIN / math.sqrt(int(match.group(2)))
-        return f"{match.group(1)} delvtrand={draw.gauss(0.0, sigma):.6e}"
-
-    first, rest = body.split("\n", 1)
-    words = first.split()
-    words[1] = name
-    rest = re.sub(r"^\.ends\b.*$", f".ends {name}", rest, flags=re.M | re.I)
-    devices = len(re.findall(r"^N\w+\s", rest, re.M | re.I))
-    drawn, count = DEVICE.subn(shift, rest)
-    if count == 0 or count != devices:
-        raise CharacteriseError(f"{name}: {count} of {devices} devices carry a fin count")
-    return " ".join(words) + "\n" + drawn
+    try:
+        return spice.with_mismatch(body, name, draw, SIGMA_FIN)
+    except ValueError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def slicer_library(netlist_text):

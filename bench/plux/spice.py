@@ -1,5 +1,6 @@
 """ngspice runs for the Plux benches: header, cell netlist, batch run and log checks."""
 
+import math
 import os
 import re
 import subprocess
@@ -125,3 +126,27 @@ def measures(text):
     """Every 'name = number' of a log; a measure that ngspice reports as failed is left out."""
     failed = {name.lower() for name in FAILED.findall(text)}
     return {name.lower(): float(value) for name, value in MEASURE.findall(text) if name.lower() not in failed}
+
+
+# MISMATCH
+DEVICE = re.compile(r"^(N\w+\s[^$\n]*?nfin=(\d+))", re.M | re.I)
+
+
+def with_mismatch(body, name, draw, sigma_fin):
+    """A renamed copy of one subcircuit whose every device carries its own delvtrand draw of sigma_fin/sqrt(nfin).
+
+    A device without a fin count is refused with ValueError, because its mismatch could not be sized.
+    """
+    def shift(match):
+        sigma = sigma_fin / math.sqrt(int(match.group(2)))
+        return f"{match.group(1)} delvtrand={draw.gauss(0.0, sigma):.6e}"
+
+    first, rest = body.split("\n", 1)
+    words = first.split()
+    words[1] = name
+    rest = re.sub(r"^\.ends\b.*$", f".ends {name}", rest, flags=re.M | re.I)
+    devices = len(re.findall(r"^N\w+\s", rest, re.M | re.I))
+    drawn, count = DEVICE.subn(shift, rest)
+    if count == 0 or count != devices:
+        raise ValueError(f"{name}: {count} of {devices} devices have an nfin to size their mismatch")
+    return " ".join(words) + "\n" + drawn
