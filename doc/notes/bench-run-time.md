@@ -109,3 +109,22 @@ The trim and level figures at tt match the slicer note's bisection on one slicer
 - slicer_offset keeps the 300 ohm source resistor without res_scale and has no wire load on the slicer inputs,
   as before. Every bench resistor should scale with res_scale and the summing node carries 2 fF of wire, and
   both move the thresholds, so they will come as their own change with a before-and-after run.
+
+## Benches in a whole run
+
+Wall time of each bench and corner in one `signoff run` on 8 cores with eight jobs at once (from the run
+folders' file times, schematic, after the change to the through path):
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| canceller | 1265 s | 1818 s | 1234 s | 1301 s |
+| lane | 1179 s | 1342 s | 1145 s | 1170 s |
+| slicer_offset | 649 s | 659 s | 663 s | 620 s |
+| model | 380 s | 321 s | 353 s | 381 s |
+| tap_weight | 328 s | 312 s | 329 s | 343 s |
+| delay_stage | 78 s | 78 s | 72 s | 75 s |
+
+The canceller at ss_hot takes 30 minutes of wall time on a loaded machine, and the lane 22 minutes, so both
+would fail signoff's default 30-minute limit on a busier machine. Their limit is raised to 45 minutes in the
+configuration while their run time stays open. Both repeat the characterisation (about 6 minutes) that the model
+bench also makes, because benches share no results, and the canceller runs its four decks one after another.

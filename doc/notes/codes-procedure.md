@@ -64,3 +64,11 @@ on crosstalk timing). The lone-bit peak falls by 7 dB only.
   again (about 35 CPU minutes at tt).
 - The pulse decks use a 2 ps maximum step, since their responses are smooth. The scan's lane deck uses the lane's
   1 ps step.
+
+## Superseded
+
+The lane now takes its codes from the controllers trained on the link model at its own corner (`bench/link.py
+lane`). With the present sum_fold, `bench/lane_codes.py` fails on its first pulse deck (victim all zeros):
+source stepping fails and the supply-ramp fallback stops with "timestep too small", although a plain operating
+point of the same netlist converges. `bench/codes_tt.param` is kept for hand runs of `bench/lane.py`, and its
+codes still fit the cells because the tap-to-through ratio did not change.

@@ -118,3 +118,7 @@ or the word-clock divider, which at 105 °C start from the supply ramp. The next
 latch outputs of the same run against the summing node. The lane's slicers also carry trims trained on seeded
 offsets that the lane's own slicers do not have (up to about 19 mV of threshold), which cannot by itself explain
 errors on a 67.7 mV eye.
+
+| attempt | change | figure at ss_hot | run |
+|---|---|---|---|
+| 1 | through gain 2, equaliser, supply-ramp start, codes trained at the corner | 55 errors of 127, eye 67.7 mV | `signoff run`, schematic |
