@@ -64,14 +64,12 @@ def edges(time, values, level, rising):
     return times[(after > level) == rising]
 
 
-def word_stream(wave_data, vdd, start, order):
+def word_stream(wave_data, vdd, start):
     """Received bits from the 8-bit words, sampled halfway between clk2g rising edges after start.
 
-    Word bit d(2i) comes from the even demux and d(2i+1) from the odd one. order 0 puts the even bit of
-    each pair first in time, order 1 the odd bit.
+    The bits come in port order d0..d7, which rx_ctrl takes as time order. Its bit slip moves the whole stream
+    and cannot reorder bits inside a word, so no other order is tried here.
     """
-    if order not in (0, 1):
-        raise ValueError(f"pair order {order} is neither 0 nor 1")
     time = column(wave_data, "time")
     rises = edges(time, column(wave_data, "v(clk2g)"), vdd / 2, True)
     rises = rises[rises > start]
@@ -81,26 +79,18 @@ def word_stream(wave_data, vdd, start, order):
     stream = []
     columns = [column(wave_data, f"v(d{b})") for b in range(8)]
     for instant in instants:
-        word = [bits.sample(time, values, [instant], vdd / 2)[0] for values in columns]
-        for i in range(4):
-            pair = (word[2 * i], word[2 * i + 1])
-            stream += pair if order == 0 else pair[::-1]
+        stream += [bits.sample(time, values, [instant], vdd / 2)[0] for values in columns]
     return stream
 
 
 def compare(sent, wave_data, vdd, start):
-    """Fewest errors of the first COMPARED received bits over both pair orders and every shift."""
+    """Fewest errors of the first COMPARED received bits after start, over every shift."""
     if len(sent) < COMPARED:
         raise ValueError(f"{len(sent)} sent bits, fewer than the {COMPARED} compared")
-    best = None
-    for order in (0, 1):
-        received = word_stream(wave_data, vdd, start, order)[:COMPARED]
-        if len(received) < COMPARED:
-            raise MeasureError(f"only {len(received)} received bits after {start:g} s")
-        result = bits.align(sent, received, len(sent) - COMPARED)
-        if best is None or result.errors < best.errors:
-            best = result
-    return best
+    received = word_stream(wave_data, vdd, start)[:COMPARED]
+    if len(received) < COMPARED:
+        raise MeasureError(f"only {len(received)} received bits after {start:g} s")
+    return bits.align(sent, received, len(sent) - COMPARED)
 
 
 def sampling_instants(wave_data, vdd, start):
@@ -205,7 +195,7 @@ def measure(folder, info, vdd):
     figures = {}
 
     # PRBS COMPARE
-    best = compare(sent["v"], data, vdd, start)
+    best = compare(sent["v"], data, vdd, info["timing"]["word_start"])
     figures["prbs_errors"] = best.errors
     figures["prbs_bits"] = best.bits
 

@@ -98,21 +98,19 @@ def word_waves(stream, order, time=None):
     return data
 
 
-def test_word_stream_even_bit_first_or_odd_bit_first():
+def test_word_stream_reads_the_ports_in_order():
     stream = [(7 * n) % 5 % 2 for n in range(144)]
-    data = word_waves(stream, 0)
-    assert lane.word_stream(data, VDD, START, 0) == stream
-    swapped = lane.word_stream(data, VDD, START, 1)
+    assert lane.word_stream(word_waves(stream, 0), VDD, START) == stream
+    swapped = lane.word_stream(word_waves(stream, 1), VDD, START)
     assert swapped[0::2] == stream[1::2] and swapped[1::2] == stream[0::2]
-    assert lane.word_stream(word_waves(stream, 1), VDD, START, 1) == stream
 
 
 def test_word_stream_takes_one_word_between_each_pair_of_rises():
     stream = [1, 0, 0, 0, 0, 0, 0, 0] * 18
     data = word_waves(stream, 0)
-    assert len(lane.word_stream(data, VDD, START, 0)) == 8 * 18
+    assert len(lane.word_stream(data, VDD, START)) == 8 * 18
     # one rise fewer after the start
-    later = lane.word_stream(data, VDD, FIRST_RISE + WORD + 1e-12, 0)
+    later = lane.word_stream(data, VDD, FIRST_RISE + WORD + 1e-12)
     assert len(later) == 8 * 17 and later[:8] == [1, 0, 0, 0, 0, 0, 0, 0]
 
 
@@ -123,26 +121,29 @@ def test_word_stream_refuses_missing_clock_or_data():
         broken = dict(data)
         del broken[name]
         with pytest.raises(BAD):
-            lane.word_stream(broken, VDD, START, 0)
+            lane.word_stream(broken, VDD, START)
     with pytest.raises(lane.MeasureError):
-        lane.word_stream(data, VDD, data["time"][-1] - WORD, 0)
+        lane.word_stream(data, VDD, data["time"][-1] - WORD)
     broken = dict(data, **{"v(d2)": data["v(d2)"].copy()})
     broken["v(d2)"][5000] = np.nan
     with pytest.raises(lane.MeasureError):
-        lane.word_stream(broken, VDD, START, 0)
-    with pytest.raises(ValueError):
-        lane.word_stream(data, VDD, START, 2)
+        lane.word_stream(broken, VDD, START)
 
 
 # PRBS COMPARE
 SENT = prbs.prbs(7, 200)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_compare_finds_pair_order_and_shift(order):
-    data = word_waves(SENT[9:9 + 144], order)
+def test_compare_finds_the_shift():
+    data = word_waves(SENT[9:9 + 144], 0)
     found = lane.compare(SENT, data, VDD, START)
     assert (found.errors, found.bits, found.shift) == (0, 127, 9)
+
+
+def test_compare_counts_a_pair_swapped_word_as_errors():
+    # rx_ctrl cannot undo a swap inside the word, so neither may the compare
+    found = lane.compare(SENT, word_waves(SENT[9:9 + 144], 1), VDD, START)
+    assert found.errors >= 25
 
 
 def test_compare_counts_errors_in_the_compared_bits_only():
@@ -151,6 +152,15 @@ def test_compare_counts_errors_in_the_compared_bits_only():
         stream[n] ^= 1
     found = lane.compare(SENT, word_waves(stream, 0), VDD, START)
     assert (found.errors, found.bits, found.shift) == (3, 127, 30)
+
+
+def test_compare_after_the_word_lag_skips_bits_from_before_the_first_sent_bit():
+    # the received words start three bits ahead of the sent bits, as at ss_hot
+    stream = [1, 1, 0] + list(SENT[:141])
+    early = lane.compare(SENT, word_waves(stream, 0), VDD, START)
+    assert early.errors > 20
+    found = lane.compare(SENT, word_waves(stream, 0), VDD, START + WORD)
+    assert (found.errors, found.bits, found.shift) == (0, 127, 5)
 
 
 def test_compare_refuses_too_few_words_or_sent_bits():
@@ -365,7 +375,7 @@ def write_wave(path, names, rows=3):
 
 
 def test_measure_refuses_a_missing_file_or_column(tmp_path):
-    info = {"sent": {"v": SENT}, "timing": {"start": 0.0}}
+    info = {"sent": {"v": SENT}, "timing": {"start": 0.0, "word_start": 0.0}}
     with pytest.raises(wave.WaveError):
         lane.measure(tmp_path, info, VDD)
     write_wave(tmp_path / "lane.dat", [name for name in lane.PROBES if name != "i(vrx)"])
@@ -376,7 +386,7 @@ def test_measure_refuses_a_missing_file_or_column(tmp_path):
 def test_measure_refuses_a_run_without_words(tmp_path):
     write_wave(tmp_path / "lane.dat", lane.PROBES, rows=50)
     with pytest.raises(lane.MeasureError):
-        lane.measure(tmp_path, {"sent": {"v": SENT}, "timing": {"start": 0.0}}, VDD)
+        lane.measure(tmp_path, {"sent": {"v": SENT}, "timing": {"start": 0.0, "word_start": 0.0}}, VDD)
 
 
 # STAND-INS
@@ -451,6 +461,15 @@ def test_deck_tries_the_dc_point_before_the_supply_ramp(tmp_path):
     assert step <= 5e-12 and rise >= 100e-12
     assert stop >= 8 * 2.3e-9  # eight time constants of the tap bias at ss_hot
     assert control.index("optran") < control.index("\nrun")
+
+
+@pytest.mark.parametrize("lead", [1, 2, 3])
+def test_word_compare_starts_a_word_late_and_still_fills(lead):
+    when = lane_deck.timing(lead_words=lead)
+    assert when["start"] == pytest.approx(lead * WORD)
+    assert when["word_start"] == pytest.approx(when["start"] + WORD)
+    # with the first clk2g rise up to a word after word_start, 17 rises must still fit before the stop
+    assert when["stop"] >= when["word_start"] + 17 * WORD
 
 
 def test_listed_leaves_are_the_lanes_leaves():

@@ -26,6 +26,11 @@ NEIGHBOURS = {"a": 9, "b": 11}
 # every compared window holds enough neighbour edges.
 NEIGHBOUR_SKIP = 64
 
+# The word compare starts one word after the eye window. At ss_hot a clk2g rise fell 19 ps inside the eye window,
+# and the word that followed it still held three bits from before the first sent bit. The run is one word longer
+# to keep 127 compared bits in either phase of rx_div.
+WORD_LAG_WORDS = 1
+
 # Operating point by supply ramp, used only where the DC operating point fails: step, length and ramp time.
 # The tap bias settles with a time constant of about 2.3 ns at ss_hot, so the ramp is followed by 20 ns of rest.
 # At 25 C the ramp does not start with a 5 ps step (singular matrix at zero bias), so it is no general start.
@@ -193,9 +198,11 @@ def tx_levels():
 # DECK
 
 def timing(lead_words=2, tail_words=1):
-    """Word count, stop time and the start of the compared window at the receiver."""
-    words = lead_words + (COMPARED + 7) // 8 + tail_words
-    return {"words": words, "stop": words * WORD + txdrive.CLOCK_DELAY, "start": lead_words * WORD}
+    """Word count, stop time, and the starts of the eye window and of the word compare at the receiver."""
+    words = lead_words + (COMPARED + 7) // 8 + WORD_LAG_WORDS + tail_words
+    start = lead_words * WORD
+    return {"words": words, "stop": words * WORD + txdrive.CLOCK_DELAY, "start": start,
+            "word_start": start + WORD_LAG_WORDS * WORD}
 
 
 def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_words=1, tmax=2e-12, extra=(),
@@ -216,7 +223,8 @@ def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_w
     if patterns:
         sent = {lane: list(bits) for lane, bits in patterns.items()}
         words = min(len(bits) for bits in sent.values()) // 8
-        when = {"words": words, "stop": words * WORD + txdrive.CLOCK_DELAY, "start": 0.0}
+        when = {"words": words, "stop": words * WORD + txdrive.CLOCK_DELAY, "start": 0.0,
+                "word_start": WORD_LAG_WORDS * WORD}
 
     if leaf_cells is not None and sorted(leaf_cells) != sorted(leaves):
         raise MissingBlock(f"the lane's leaves are {', '.join(sorted(leaves))}, not the listed cells")

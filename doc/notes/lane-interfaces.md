@@ -15,7 +15,8 @@ what we saw there on the first all-transistor run at tt.
   the 8 GHz clock), the odd slicers and rx_div take ckp.
 - err_capture is `d_even d_odd clk4g clk2g err_even err_odd vdd vss`.
 - demux1to4 gives the earliest bit on q0. Word bit d(2i) comes from the even demux and d(2i+1) from the odd one.
-  rx_div has no reset, so the bench finds the word phase and the even/odd order by search.
+  rx_div has no reset, so the bench finds the word phase by a bit shift, as the bit slip of rx_ctrl does.
+  The order of the bits inside a word is fixed by the demux timing and is not searched.
 - Static codes reach the cells as register outputs, DC levels behind 1 kOhm, with their values taken from
   `bench/codes_tt.param`.
 

@@ -18,7 +18,8 @@ From ngspice's own accounting on the lane deck at tt:
 ## Fix so far
 
 - The deck sets `gminsteps=0`, so the operating point goes straight to source stepping (11 s).
-- The lead-in is two words and the tail one word.
+- The lead-in is two words and the tail one word. One more word lets the word compare start after the demux
+  latency (see the note on the lane operating point at ss_hot).
 - The pulse decks of the codes procedure use a 2 ps step, since their responses are smooth.
 
 ## Solver settings

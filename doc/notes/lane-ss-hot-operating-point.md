@@ -64,7 +64,7 @@ clk2g low still apply.
 - The rest is set by the slowest node. The tap bias (nbias) settles with a time constant of about 2.3 ns at
   ss_hot (0.189 V after 2 ns, 0.289 V after 4 ns, 0.3610 V after 20 ns).
 - The TX dividers keep the phase that the `.ic` lines set (clk2g at 0.2 mV and qb at 0.652 V after the rest).
-- The RX divider may start in either phase. The lane's compare tries both pair orders and every shift.
+- The RX divider may start in either phase. The lane's compare tries every shift, as the bit slip of rx_ctrl does.
 - Where the DC solution exists (tt, ss_cold and ff_cold), the deck still uses it, so those figures do not change.
   The ramp costs about 4.6 CPU minutes at ss_hot, on top of the failed source stepping (about 25 s).
 
@@ -111,14 +111,50 @@ figures, and its misses stand as misses.
 ## Errors at ss_hot with an open eye
 
 With the through gain of 2, the equaliser and the codes that the controllers trained at the corner, the lane at
-ss_hot (`signoff run`, schematic) has an eye of 67.7 mV at the summing node, taken at the slicers' own sampling
-instants, yet makes 55 errors in 127 bits. The other three corners are error-free on their own codes. The
-decisions are therefore lost between the summing node and the word: in the slicers, the SR latches, the demuxes
-or the word-clock divider, which at 105 °C start from the supply ramp. The next step is to probe the slicer and
-latch outputs of the same run against the summing node. The lane's slicers also carry trims trained on seeded
-offsets that the lane's own slicers do not have (up to about 19 mV of threshold), which cannot by itself explain
-errors on a 67.7 mV eye.
+ss_hot (`signoff run`, schematic) had an eye of 67.7 mV at the summing node, taken at the slicers' own sampling
+instants, yet made 55 errors in 127 bits. The other three corners were error-free on their own codes.
+
+The decisions were never lost. We repeated the run with `signoff sim signoff/plux.toml lane --corner ss_hot`
+(schematic, same trained codes, again 55 errors) and read its recorded waveforms again:
+
+| check on that run | errors | shift in sent bits |
+|---|---|---|
+| summing-node sign at the slicer instants | 0 of 127 | 8 |
+| words from 1 ns in port order, shifts below zero allowed | 0 of 124 sent bits | -3 |
+| even and odd bits of those words, each alone | 0 of 60 each | |
+| words from 1.5 ns in port order | 0 of 127 | 5 |
+
+The word path alone at ss_hot (`PLUX_CORNER=ss_hot python3 bench/rx_clock.py clock words`, schematic, latched bits
+from PWL sources behind 2 kohm) also took 132 even and 132 odd bits without error. The slicer clock edge to the
+latch output was 31.5 ps there, and the words settled 11.9 ps after the rising edge of clk2g.
+
+### Cause
+
+The word compare began at the first rising edge of clk2g after 1 ns, the start of the eye window, and searched
+shifts from zero up. At ss_hot clk2g rises about 50 ps later than at tt (1.019 ns against 0.969 ns), so one rise
+fell just inside the window instead of just before it. The first compared word therefore held three bits from
+before the first sent bit, which no shift from zero up lines up, and the best wrong shift gave 55 errors.
+
+The compare also tried each pair with the odd bit first. rx_ctrl reads d0 to d7 in time order and its bit slip
+moves the whole stream, so a swap inside the word would reach the controller as errors. Trying the swapped order
+could hide such a fault, and it is the order that gave 55 here (61 in port order).
+
+### Fix
+
+- The word compare starts one word after the eye window (1.5 ns). Its first word then begins at sent bit 5 at
+  ss_hot and at sent bit 13 at tt.
+- The run is one word longer (20 words, 160 bits), so 127 bits remain after 1.5 ns in either phase of rx_div.
+- The compare reads d0 to d7 in port order only.
+
+The eye window, the energy window and the neighbour edges do not move. The deck still has no DC operating point
+at ss_hot, so it still starts from the supply ramp (source stepping fails, then the transient operating point
+succeeds).
 
 | attempt | change | figure at ss_hot | run |
 |---|---|---|---|
 | 1 | through gain 2, equaliser, supply-ramp start, codes trained at the corner | 55 errors of 127, eye 67.7 mV | `signoff run`, schematic |
+| 2 | word compare one word after the eye window, in port order, run one word longer | 0 errors of 127, eye 67.74 mV, model 24.22 % above, 0.9436 pJ/bit | `signoff sim signoff/plux.toml lane --corner ss_hot`, schematic |
+
+The same bench at tt after the fix (`signoff sim signoff/plux.toml lane --corner tt`, schematic) gave 0 errors of
+127, an eye of 156.93 mV, 12.91 % between model and lane and 1.1981 pJ/bit, as before. ss_cold and ff_cold were
+not run again. The ss_hot bench took 19.1 min of wall time on one worker (13.6 min for the lane deck).
