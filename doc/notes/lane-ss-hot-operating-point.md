@@ -124,9 +124,16 @@ The decisions were never lost. We repeated the run with `signoff sim signoff/plu
 | even and odd bits of those words, each alone | 0 of 60 each | |
 | words from 1.5 ns in port order | 0 of 127 | 5 |
 
-The word path alone at ss_hot (`PLUX_CORNER=ss_hot python3 bench/rx_clock.py clock words`, schematic, latched bits
-from PWL sources behind 2 kohm) also took 132 even and 132 odd bits without error. The slicer clock edge to the
-latch output was 31.5 ps there, and the words settled 11.9 ps after the rising edge of clk2g.
+The word path alone at ss_hot (`PLUX_CORNER=ss_hot python3 bench/rx_clock.py clock words margin`, schematic,
+latched bits from PWL sources behind 2 kohm) also took 132 even and 132 odd bits without error. The slicer clock
+edge to the latch output was 31.5 ps there, and the words settled 11.9 ps after the rising edge of clk2g.
+
+| margin at ss_hot (tt) | setup | hold |
+|---|---|---|
+| even demux | more than 70 ps | 28 ps (34 ps) |
+| odd demux | 34 ps (28 ps) | more than 70 ps |
+| err_even | more than 70 ps | 34 ps (48 ps) |
+| err_odd | 38 ps (32 ps) | more than 70 ps |
 
 ### Cause
 
@@ -142,7 +149,7 @@ could hide such a fault, and it is the order that gave 55 here (61 in port order
 ### Fix
 
 - The word compare starts one word after the eye window (1.5 ns). Its first word then begins at sent bit 5 at
-  ss_hot and at sent bit 13 at tt.
+  ss_hot and at sent bit 13 at the other three corners.
 - The run is one word longer (20 words, 160 bits), so 127 bits remain after 1.5 ns in either phase of rx_div.
 - The compare reads d0 to d7 in port order only.
 
@@ -155,6 +162,14 @@ succeeds).
 | 1 | through gain 2, equaliser, supply-ramp start, codes trained at the corner | 55 errors of 127, eye 67.7 mV | `signoff run`, schematic |
 | 2 | word compare one word after the eye window, in port order, run one word longer | 0 errors of 127, eye 67.74 mV, model 24.22 % above, 0.9436 pJ/bit | `signoff sim signoff/plux.toml lane --corner ss_hot`, schematic |
 
-The same bench at tt after the fix (`signoff sim signoff/plux.toml lane --corner tt`, schematic) gave 0 errors of
-127, an eye of 156.93 mV, 12.91 % between model and lane and 1.1981 pJ/bit, as before. ss_cold and ff_cold were
-not run again. The ss_hot bench took 19.1 min of wall time on one worker (13.6 min for the lane deck).
+The same bench at the other corners after the fix (`signoff sim signoff/plux.toml lane --corner C`, schematic)
+gave the figures of attempt 1 again:
+
+| figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| PRBS errors of 127 | 0 | 0 | 0 |
+| eye height | 156.93 mV | 136.63 mV | 186.75 mV |
+| model against lane | 12.91 % | 8.14 % | 7.22 % |
+| energy | 1.1981 pJ/bit | 0.8799 pJ/bit | 1.6118 pJ/bit |
+
+The ss_hot bench took 19.1 min of wall time on one worker, 13.6 min of it in the lane deck.

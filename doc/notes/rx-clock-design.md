@@ -74,30 +74,30 @@ The delay figures come from one transient that steps the code every four clock p
 two periods after each change (`bench/rx_clock.py delay`). Clock path power is the supply of cml2cmos, clk_delay
 and rx_clkbuf, including the charge of the slicer clock inputs.
 
-The word path was run at tt only (`bench/rx_clock.py clock words margin`).
+The word path was run at tt and ss hot (`bench/rx_clock.py clock words margin`).
 
-| figure | tt |
-|---|---|
-| words checked, after three lead-in words | 33 |
-| bit errors, even and odd demux (132 bits each) | 0, 0 |
-| bit errors, err_even and err_odd (33 bits each) | 0, 0 |
-| odd q0 after even q0 (ps) | 60.8 |
-| last output change after the rising edge of clk2g (ps) | 8.9 |
-| slicer clock edge to sr_latch output (ps) | 27.7 |
-| even demux setup and hold margin (ps) | more than 70, 34 |
-| odd demux setup and hold margin (ps) | 28, more than 70 |
-| err_even setup and hold margin (ps) | more than 70, 48 |
-| err_odd setup and hold margin (ps) | 32, more than 70 |
-| rx_div, two demux1to4 and err_capture power (µW) | 99 |
+| figure | tt | ss hot |
+|---|---|---|
+| words checked, after three lead-in words | 33 | 33 |
+| bit errors, even and odd demux (132 bits each) | 0, 0 | 0, 0 |
+| bit errors, err_even and err_odd (33 bits each) | 0, 0 | 0, 0 |
+| odd q0 after even q0 (ps) | 60.8 | 60.8 |
+| last output change after the rising edge of clk2g (ps) | 8.9 | 11.9 |
+| slicer clock edge to sr_latch output (ps) | 27.7 | 31.5 |
+| even demux setup and hold margin (ps) | more than 70, 34 | more than 70, 28 |
+| odd demux setup and hold margin (ps) | 28, more than 70 | 34, more than 70 |
+| err_even setup and hold margin (ps) | more than 70, 48 | more than 70, 34 |
+| err_odd setup and hold margin (ps) | 32, more than 70 | 38, more than 70 |
+| rx_div, two demux1to4 and err_capture power (µW) | 99 | 88 |
 
-A margin is how far the latch edge can move, later (setup) or earlier (hold), from its nominal place 27.7 ps after
-the slicer clock edge before a captured bit changes. It comes from one run whose data edges sweep from -70 to
+A margin is how far the latch edge can move, later (setup) or earlier (hold), from its nominal place after the
+slicer clock edge (the row above) before a captured bit changes. It comes from one run whose data edges sweep from -70 to
 +70 ps around the nominal in 2 ps steps on alternating data, so the resolution is 2 ps and 70 ps means no
 failure inside the sweep.
 
 ## Not done
 
-- The word path and its margins were run at tt only.
+- The word path and its margins were run at tt and ss hot only.
 - The demuxes were not fed by the real slicers, and the lane deck was not run here.
 - Mismatch and doubled wire loads were not run.
 - The even and odd decisions are 60.8 ps apart at tt instead of 62.5 ps, mostly from the duty-cycle error that
