@@ -163,7 +163,7 @@ succeeds).
 | 2 | word compare one word after the eye window, in port order, run one word longer | 0 errors of 127, eye 67.74 mV, model 24.22 % above, 0.9436 pJ/bit | `signoff sim signoff/plux.toml lane --corner ss_hot`, schematic |
 
 The same bench at the other corners after the fix (`signoff sim signoff/plux.toml lane --corner C`, schematic)
-gave the figures of attempt 1 again:
+gave the same figures as the whole run before the fix:
 
 | figure | tt | ss_cold | ff_cold |
 |---|---|---|---|
