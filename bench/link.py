@@ -89,10 +89,12 @@ def error_pct(model_value, transistor_value):
 
 def run(mode, folder, workers):
     folder = Path(folder)
-    params, checks = characterise.characterise(folder, workers)
+    with spice.timed_step(folder, "characterisation"):
+        params, checks = characterise.characterise(folder, workers)
     for name, value in checks.items():
         print(f"{name} = {value:.4g}")
-    params_path, codes_path, trained = train(folder, params)
+    with spice.timed_step(folder, "training"):
+        params_path, codes_path, trained = train(folder, params)
     codes = lane_deck.read_codes(codes_path)
 
     if mode == "model":
@@ -106,14 +108,16 @@ def run(mode, folder, workers):
     for name in lane_deck.TAP_NAMES:
         print(f"trained_{name} = {codes[name]}")
     if mode == "canceller":
-        figures = canceller.run(folder / "canceller", codes, workers)
+        with spice.timed_step(folder, "canceller_decks"):
+            figures = canceller.run(folder / "canceller", codes, workers)
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")
         return
 
     lane_folder = folder / "lane"
     lane_folder.mkdir(exist_ok=True)
-    figures, info = lane.run(lane_folder, codes=codes_path)
+    with spice.timed_step(folder, "lane_deck"):
+        figures, info = lane.run(lane_folder, codes=codes_path)
     for name in ("prbs_errors", "prbs_bits"):
         print(f"{name} = {figures[name]}")
     for edges in figures["neighbour_edges"]:

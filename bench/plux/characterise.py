@@ -585,7 +585,8 @@ def timing_deck(folder):
     for k, clock in enumerate(("ck_even", "ck_odd", "ck_even", "ck_odd")):
         text.append(f"Xslicer{k} sum sum sref sref {clock} sq{k} sqb{k} vdd_rx 0 slicer_sa\n")
     stop = txdrive.first_capture(TIMING_BIT[0]) + txdrive.LATENCY + (TIMING_BIT[1] + 4) * UI
-    text.append(f"\n* RUN\n.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap klu\n"
+    # Both kinds of gmin stepping fail here at every corner before source stepping succeeds, so the deck skips them.
+    text.append(f"\n* RUN\n.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
                 f".tran 0.5p {stop:.4g} 0 {TIMING_STEP:.3g}\n")
     text.append(save_lines(TIMING_PROBES, "timing.dat"))
     return "".join(text)
@@ -794,16 +795,25 @@ def characterise(folder, workers=1):
     vdd = spice.corner_params()["vdd"]
     levels = pad_levels(folder)
     jobs = pulse_jobs(folder)
-    tasks = [lambda job=job: spice.run(*job) for job in jobs]
-    tasks.append(lambda: spice.run(timing_deck(folder), folder, "timing"))
-    tasks.append(lambda: delay_table(folder))
-    tasks.append(lambda: slicer_thresholds(folder))
-    results = run_all(tasks, workers)
-    delays_by_code, delay_error = results[-2]
-    thresholds = results[-1]
+
+    def first_pulse_and_weights():
+        spice.run(*jobs[0])
+        return tap_weights(folder, input_common(read_run(folder, jobs[0][2])))
+
+    # Longest first, so that parallel workers end together
+    tasks = {
+        "delay": lambda: delay_table(folder),
+        "timing": lambda: spice.run_source_first(timing_deck(folder), folder, "timing"),
+        "weights": first_pulse_and_weights,
+        **{name: lambda job=(text, job_folder, name): spice.run(*job) for text, job_folder, name in jobs[1:]},
+        "slicers": lambda: slicer_thresholds(folder),
+    }
+    results = dict(zip(tasks, run_all(list(tasks.values()), workers)))
+    delays_by_code, delay_error = results["delay"]
+    thresholds = results["slicers"]
+    weights, through = results["weights"]
 
     runs = [read_run(folder, name) for _, _, name in jobs]
-    weights, through = tap_weights(folder, input_common(runs[0]))
     responses, zero_level, tap_zero, pad_delays = assemble(runs[:-1], levels, weights)
     superposition, _ = superposition_error(runs[-1], responses, zero_level, tap_zero, weights, pad_delays)
     weight_check = transient_weight_check(runs[0], runs[1:4], weights, pad_delays)

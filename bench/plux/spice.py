@@ -1,9 +1,13 @@
 """ngspice runs for the Plux benches: header, cell netlist, batch run and log checks."""
 
+import contextlib
 import math
 import os
 import re
+import resource
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -99,23 +103,102 @@ def environment():
     return env
 
 
+# RUN TIMES
+# Every deck and bench step adds a line "name wall_s cpu_s" to this file in its folder. It is never printed,
+# because signoff judges every "name = number" line of a bench's output.
+TIMES = "run_times.txt"
+_TIMES_LOCK = threading.Lock()
+
+
+def record_time(folder, name, wall, cpu):
+    if not (math.isfinite(wall) and math.isfinite(cpu) and wall >= 0 and cpu >= 0):
+        raise ValueError(f"{name}: run time {wall} s wall, {cpu} s CPU")
+    with _TIMES_LOCK, open(Path(folder) / TIMES, "a") as stream:
+        stream.write(f"{name} {wall:.2f} {cpu:.2f}\n")
+
+
+def cpu_seconds():
+    """User and system time of this process and of its children that have ended."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+@contextlib.contextmanager
+def timed_step(folder, name):
+    """Record the wall and CPU time of a bench step. Steps must not overlap, because the CPU time is the
+    process's own."""
+    wall, cpu = time.monotonic(), cpu_seconds()
+    yield
+    record_time(folder, name, time.monotonic() - wall, cpu_seconds() - cpu)
+
+
+def read_times(folder):
+    """{name: (wall_s, cpu_s)} from a folder's run-time file; a garbled line raises ValueError."""
+    times = {}
+    for line in (Path(folder) / TIMES).read_text().splitlines():
+        words = line.split()
+        if len(words) != 3:
+            raise ValueError(f"run-time line {line!r}")
+        times[words[0]] = (float(words[1]), float(words[2]))
+    return times
+
+
+def timed(argv, folder, env=None):
+    """Run a command in a folder and return its exit code, output, stderr, wall time and CPU time (user and
+    system, the command's own children included)."""
+    folder = Path(folder)
+    paths = [folder / f".{stream}.{threading.get_ident()}" for stream in ("out", "err")]
+    try:
+        with open(paths[0], "w+") as out, open(paths[1], "w+") as err:
+            start = time.monotonic()
+            process = subprocess.Popen(argv, cwd=folder, env=env, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+            wall = time.monotonic() - start
+            process.returncode = os.waitstatus_to_exitcode(status)
+            out.seek(0)
+            err.seek(0)
+            stdout, stderr = out.read(), err.read()
+    finally:
+        for path in paths:
+            path.unlink(missing_ok=True)
+    return process.returncode, stdout, stderr, wall, usage.ru_utime + usage.ru_stime
+
+
 def run(deck_text, folder, name, expect=()):
     """Run one deck in batch mode and return its log. Errors, an aborted run or a missing measure raise."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(), capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    code, stdout, stderr, wall, cpu = timed(["ngspice", "-b", deck.name], folder, environment())
+    record_time(folder, name, wall, cpu)
+    text = stdout + stderr
     log.write_text(text)
     bad = [m.group(0).strip() for m in ERROR.finditer(text)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{deck}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    if code != 0 or bad:
+        raise SimulationError(f"{deck}: ngspice failed ({code}): {'; '.join(bad[:3])}; see {log}")
     values = measures(text)
     missing = [key for key in expect if key not in values]
     if missing:
         raise SimulationError(f"{deck}: no value for {', '.join(missing)}; see {log}")
     return text
+
+
+OP_FAILED = re.compile(r"source stepping failed|operating point could not be simulated", re.I)
+
+
+def run_source_first(deck_text, folder, name, expect=()):
+    """Run a deck that skips gmin stepping (gminsteps=0), and once more with gmin stepping if its operating point
+    fails. Other failures raise at once."""
+    if " gminsteps=0" not in deck_text:
+        raise ValueError(f"{name}: the deck does not skip gmin stepping")
+    try:
+        return run(deck_text, folder, name, expect)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not (log.is_file() and OP_FAILED.search(log.read_text())):
+            raise
+    return run(deck_text.replace(" gminsteps=0", ""), folder, name, expect)
 
 
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)

@@ -1,0 +1,122 @@
+import sys
+import time
+
+import pytest
+
+from plux import spice
+
+
+def python(code):
+    return [sys.executable, "-c", code]
+
+
+# TIMED COMMANDS
+
+def test_sleeping_child_takes_wall_time_but_little_cpu(tmp_path):
+    code, out, err, wall, cpu = spice.timed(python("import time; time.sleep(0.4); print('x = 1')"), tmp_path)
+    assert code == 0 and out == "x = 1\n" and err == ""
+    assert 0.4 <= wall < 2.0
+    assert cpu < 0.3
+
+
+def test_busy_child_takes_cpu_time(tmp_path):
+    burn = "import time\nend = time.process_time() + 0.5\nwhile time.process_time() < end: pass\n"
+    code, _, _, wall, cpu = spice.timed(python(burn), tmp_path)
+    assert code == 0
+    assert 0.45 <= cpu <= wall + 0.05
+
+
+def test_exit_code_and_stderr_pass_through(tmp_path):
+    code, out, err, _, _ = spice.timed(python("import sys; print('late', file=sys.stderr); sys.exit(3)"), tmp_path)
+    assert (code, out, err) == (3, "", "late\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_command_fails_and_leaves_no_scratch_files(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.timed([str(tmp_path / "no_such_simulator")], tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+# RUN-TIME FILE
+
+def test_times_round_trip_in_order_of_writing(tmp_path):
+    spice.record_time(tmp_path, "pulse0", 42.5, 40.25)
+    spice.record_time(tmp_path, "timing", 3.0, 12.0)
+    assert spice.read_times(tmp_path) == {"pulse0": (42.5, 40.25), "timing": (3.0, 12.0)}
+    assert list(spice.read_times(tmp_path)) == ["pulse0", "timing"]
+
+
+@pytest.mark.parametrize("wall, cpu", [(-1.0, 2.0), (1.0, float("nan")), (float("inf"), 1.0)])
+def test_impossible_time_is_refused(tmp_path, wall, cpu):
+    with pytest.raises(ValueError):
+        spice.record_time(tmp_path, "deck", wall, cpu)
+
+
+def test_garbled_and_missing_time_files_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.read_times(tmp_path)
+    (tmp_path / spice.TIMES).write_text("pulse0 42.5\n")
+    with pytest.raises(ValueError):
+        spice.read_times(tmp_path)
+    (tmp_path / spice.TIMES).write_text("pulse0 fast 1.0\n")
+    with pytest.raises(ValueError):
+        spice.read_times(tmp_path)
+
+
+def test_step_records_its_wall_time(tmp_path):
+    with spice.timed_step(tmp_path, "training"):
+        time.sleep(0.3)
+    wall, cpu = spice.read_times(tmp_path)["training"]
+    assert 0.3 <= wall < 2.0 and cpu < 0.25
+
+
+# DECK RUNS
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints what its deck's first line asks for."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!{sys.executable}\nimport sys\nline = open(sys.argv[-1]).readline()[1:].strip()\n"
+                      "message, code = line.split('|')\nprint(message.replace(';', chr(10)))\nsys.exit(int(code))\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    work = tmp_path / "run"
+    work.mkdir()
+    return work
+
+
+def test_deck_run_records_its_time_and_log(fake_ngspice):
+    text = spice.run("*gain = 2.5|0\n", fake_ngspice, "deck", expect=["gain"])
+    assert "gain = 2.5" in text
+    assert (fake_ngspice / "deck.log").read_text() == text
+    assert list(spice.read_times(fake_ngspice)) == ["deck"]
+
+
+def test_source_stepping_first_falls_back_to_gmin_on_a_failed_operating_point(fake_ngspice, monkeypatch):
+    # The deck fails while it skips gmin stepping and passes once gmin stepping is allowed.
+    failing = "*Warning: source stepping failed;Error: The operating point could not be simulated successfully.|1\n"
+    calls = []
+    original = spice.run
+
+    def counted(text, folder, name, expect=()):
+        calls.append(text)
+        return original(failing if "gminsteps=0" in text else "*x = 1|0\n", folder, name, expect)
+
+    monkeypatch.setattr(spice, "run", counted)
+    assert "x = 1" in spice.run_source_first(".option gminsteps=0 klu\n", fake_ngspice, "timing")
+    assert len(calls) == 2 and "gminsteps" not in calls[1]
+
+
+def test_source_stepping_first_raises_other_failures(fake_ngspice):
+    with pytest.raises(spice.SimulationError, match="Error"):
+        spice.run_source_first("*Error: unknown subckt xyz|1\n.option gminsteps=0\n", fake_ngspice, "timing")
+    assert len(spice.read_times(fake_ngspice)) == 1
+
+
+def test_source_stepping_first_refuses_a_deck_with_gmin_stepping(fake_ngspice):
+    with pytest.raises(ValueError, match="gmin"):
+        spice.run_source_first("*x = 1|0\n.option klu\n", fake_ngspice, "timing")

@@ -1,11 +1,13 @@
-# Run time of the seeded benches
+# Bench run time
+
+## Seeded benches
 
 The seeded tap_weight and slicer_offset benches took 14 to 21 CPU minutes a corner, and on a busy machine a
 clean-clone CI run timed out on every corner of tap_weight and on one of slicer_offset. Both benches are rebuilt
 so that they check exactly what they checked before, with the same seeds, codes and resolutions, in less time.
 Every figure below comes from the schematic.
 
-## Where the time went
+### Where the time went
 
 Both benches spent most of their time finding operating points from a cold start. ngspice needs dynamic gmin
 stepping for these decks, which costs 300 to 450 Newton steps, against about four for a point that starts next
@@ -20,7 +22,7 @@ to its solution.
   of each 35 s deck, for 21 decks. A data slicer alone converges directly, while an error slicer's DACs alone
   already need gmin stepping.
 
-## What changed
+### What changed
 
 tap_weight:
 
@@ -51,7 +53,7 @@ slicer_offset:
 - The time step limit stays at 1 ps. With a 2 ps limit one reference deck stopped with "timestep too small" on
   the clock node.
 
-## Figures
+### Figures
 
 CPU time is the user time of the bench and its ngspice runs, from `time` or from the rusage of a wrapper that
 ran the bench with signoff's environment. The machine was shared (load average 6 to 7 on 8 cores) for every
@@ -98,7 +100,7 @@ are a step apart, and trimmed offsets at the same code differ by at most 0.88 mV
 The trim and level figures at tt match the slicer note's bisection on one slicer (2.078 mV, -66.7 to +64.2 mV,
 2.631 mV, 388 mV) within its resolution.
 
-## Not done
+### Not done
 
 - tap_weight is near four CPU minutes a corner on this machine, just above it under load. Its floor is the 14
   input steps of every code of every run (9700 points at about four Newton steps each).
@@ -126,5 +128,125 @@ folders' file times, schematic, after the change to the through path):
 
 The canceller at ss_hot takes 30 minutes of wall time on a loaded machine, and the lane 22 minutes, so both
 would fail signoff's default 30-minute limit on a busier machine. Their limit is raised to 45 minutes in the
-configuration while their run time stays open. Both repeat the characterisation (about 6 minutes) that the model
-bench also makes, because benches share no results, and the canceller runs its four decks one after another.
+configuration. Both repeat the characterisation (about 6 minutes) that the model bench also makes, because
+benches share no results. The next section covers what was done about it.
+
+
+## Canceller and lane
+
+The canceller and lane benches both run `bench/link.py`, which characterises the blocks at the corner, trains the
+controllers on the link model, and then runs the bench's own decks: the four canceller decks or the lane deck.
+The model bench makes the same characterisation and stops after training. Nothing is shared between the three.
+
+### Where the time went
+
+Runs of `signoff sim signoff/plux.toml BENCH --corner C` on the previous commit, with one worker, so every deck
+ran after the one before. A step's time is the wall time between its netlist and its log in the run folder. The
+machine was shared (load average 6 to 8 on 8 cores), so every figure carries some spread.
+
+| step | canceller, tt | lane, tt | canceller, ss_hot | lane, ss_hot |
+|---|---|---|---|---|
+| pad levels | 3 s | 3 s | 3 s | 3 s |
+| lone-bit decks, four | 161 s | 162 s | 137 s | 134 s |
+| superposition check | 45 s | 41 s | 57 s | 51 s |
+| timing | 66 s | 53 s | 62 s | 47 s |
+| clock delay | 65 s | 76 s | 24 s | 34 s |
+| slicers, seven decks | 36 s | 39 s | 29 s | 35 s |
+| tap weight | 12 s | 11 s | 8 s | 13 s |
+| characterisation in all | 390 s | 386 s | 320 s | 317 s |
+| training | 1 s | 1 s | 1 s | 3 s |
+| canceller decks (zero active, zero quiet, trained active, trained quiet) | 193, 170, 149, 163 s | | 335, 459, 356, 173 s | |
+| lane deck | | 583 s | | 890 s |
+| whole command, wall / CPU | 1067 / 1043 s | 970 / 949 s | 1645 / 1532 s | 1211 / 1103 s |
+
+Three things stand out besides the decks' own transients:
+
+- The timing deck spends 7 to 20 s (16 s at tt) in dynamic and then true gmin stepping, which fail at every
+  corner, before source stepping finds its operating point in 1 to 12 s.
+- The clock-delay deck spends about 40 s of its 65 s at tt on its operating point in gmin stepping. Source
+  stepping finds it in 3 s at tt and ss_hot but fails at ss_cold and ff_cold, and KLU changes the deck's results
+  (see below), so the deck is left as it is.
+- At ss_hot, the lane deck and three of the four canceller decks have no DC operating point. Source stepping
+  fails, and the supply ramp with its 20 ns rest at 5 ps steps adds 2.5 to 5 minutes to each of them. The fourth
+  canceller deck (trained, quiet) converged by source stepping in this run.
+
+### What changed
+
+- The model, canceller and lane benches run with two workers (`PLUX_WORKERS=2` in the configuration). The
+  characterisation runs two decks at a time and the canceller runs its four decks two at a time.
+- The characterisation starts its longest decks first, and the tap-weight deck follows the first lone-bit deck
+  directly, because it needs only that run's common modes. The two workers then end within a few seconds of
+  each other.
+- The timing deck skips gmin stepping (`gminsteps=0`). If its operating point still fails, it is run again with
+  gmin stepping, so a netlist on which source stepping fails costs one failed attempt and is not lost.
+- Every deck and every bench step writes its wall and CPU time to `run_times.txt` in its folder. The file is
+  never printed, because signoff would judge its lines as figures.
+
+The decks, their step limits and tolerances are unchanged, and every printed figure of the four runs below is
+the same, to the last digit, as in the run before the change.
+
+### Figures
+
+Before: the runs above. After: the same commands on this commit, two workers. The machine was shared for all of
+them, with a load average of 7 to 9 during the runs after the change.
+
+| bench, corner | before, wall / CPU | after, wall / CPU | characterisation, wall after | figures |
+|---|---|---|---|---|
+| canceller, tt | 1067 / 1043 s | 508 / 980 s | 166 s | identical |
+| lane, tt | 970 / 949 s | 883 / 922 s | 275 s | identical |
+| canceller, ss_hot | 1645 / 1532 s | 984 / 1533 s | 246 s | identical |
+| lane, ss_hot | 1211 / 1103 s | 960 / 1047 s | 148 s | identical |
+
+The wall time of the canceller falls by 40 to 52 %. That of the lane falls by 9 % at tt and 21 % at ss_hot,
+all of it in the characterisation, because the lane deck runs alone. The CPU time falls by 3 to 6 %, and not at
+all for the canceller at ss_hot. Of that, the timing deck saves about 17 CPU s at tt, and the rest lies within the
+spread of a shared machine. The model bench, which is the characterisation and the training alone, took 214 s
+of wall time and 341 CPU s at tt after the change.
+
+### Tried and not taken
+
+We accept no run-time change that moves a figure by more than 0.2 dB, 0.5 mV or 1 %.
+
+- KLU on the clock-delay deck cut it from 58 to 17 CPU s at tt with the delays equal to 1 fs. The last printed
+  digit of the code-32 delay moved (336.990 to 336.991 ps), and with it the sample time of clock codes 32 to 63
+  by 1 fs. Training on that file ended on tap5 = -2 instead of -3, the model's vertical opening moved from
+  143.97 to 146.33 mV and the canceller's xtalk_reduction_db from 8.45 to 10.62 dB at tt (`signoff sim
+  signoff/plux.toml canceller --corner tt` with KLU in the clock-delay deck). The trained codes, and with them
+  the crosstalk_reduction row, are not stable against a femtosecond of numerical noise in the characterisation.
+  A run-time change to a characterisation deck must therefore leave its results equal to the last digit, which
+  rules out every solver or step change there.
+- A 3 ps step limit in place of 2 ps on the four canceller decks at tt (hand runs of the decks of the tt run
+  above) gave 26 % fewer time points and about 17 % less time, and moved the figures:
+
+  | figure | 2 ps | 3 ps |
+  |---|---|---|
+  | xtalk_reduction_db | 8.453 | 8.605 |
+  | xtalk_peak_trained_high_mv | 13.841 | 13.596 |
+  | sampled_reduction_db | 0.369 | 0.774 |
+  | kickback_mv | 5.093 | 4.938 |
+
+  The lane deck at 3 ps was not run to the end.
+- A 4 ps limit on a lone-bit deck moved the summing node by up to 1.6 mV of its 205 mV pulse.
+- A supply ramp with 10, 20 or 50 ps steps in place of 5 ps stops with "timestep too small" at its start on the
+  canceller deck at ss_hot.
+- A shorter rest after the ramp was not run. With the tap bias settling at a time constant of about 2.3 ns
+  (note on the lane operating point at ss_hot), a 10 ns rest would leave nbias about 5 mV low.
+- KLU on the slicer decks saves about 1 s a deck and flipped one decision at its threshold, so slicer_offset,
+  whose decisions near threshold move with any change of deck, was left as it is.
+
+### In a whole run
+
+signoff hands each bench command one core of its pool, and the pool is as large as the machine (eight cores),
+so eight benches run at once. The specification's rows put the four lane and four canceller runs first, so they
+start together. With two workers they hold up to 16 processes on 8 cores while they characterise, and 12 after
+that, so while the machine is full each process runs at one half to two thirds of a core. The canceller's second
+worker then takes its share from the lanes, whose deck is single-threaded. The workers pay off once the shorter
+benches leave cores idle near the end of a run, and in every run of a single bench. More workers would only
+deepen the oversubscription at the start.
+
+A whole run is bound by its total CPU time. The wall times in the whole-run table above add up to about 4.5
+core-hours (34 minutes on eight cores) before the smaller benches, and this change cuts little of it, so CI stays
+above its 30-minute aim. In the last whole run the canceller at ss_hot took 1818 s and the lane 1342 s with one
+process each. With the shares above, the canceller should now take 19 to 26 minutes there, and the lane, which
+gives up part of its core to the canceller's second worker, 23 to 30 minutes. Neither is far inside signoff's 30
+minutes, so both keep their 45-minute limit. No whole run was made.

@@ -132,6 +132,8 @@ or eight phases. Four phases a quarter UI apart stay among the best choices.
 
 Each run holds about 2500 devices and costs about 55 CPU seconds a simulated nanosecond. The first signoff run at
 tt took 18.3 CPU minutes: 4.7 for the characterisation and training and about 13.6 for the four 3.6 ns runs.
+The bench now runs two decks at a time, and `signoff sim signoff/plux.toml canceller --corner tt` takes 8.5
+minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run time).
 
 ## Attempts on the row
 
