@@ -96,7 +96,7 @@ module rx_ctrl (
   logic [5:0]   scan_code, data_phase_reg;
   logic         scan_write, commit;
   logic [4:0]   quarter;
-  logic [15:0]  scan_words, cal_words, rounds, dwell;
+  logic [15:0]  scan_words, cal_words, rounds, dwell, average;
   logic [7:0]   settle, decimation;
   logic [3:0]   phases;
   logic [1:0]   step;
@@ -161,6 +161,7 @@ module rx_ctrl (
       .decimation      (decimation),
       .rounds          (rounds),
       .dwell           (dwell),
+      .average         (average),
       .range_limit     (range_limit),
       .align_words     (align_words),
       .align_position  (align_position),
@@ -327,6 +328,7 @@ module rx_ctrl (
       .decimation (decimation),
       .rounds     (rounds),
       .dwell      (dwell),
+      .average    (average),
       .settle     (settle),
       .range_limit(range_limit),
       .offset_a   (offsets[4:0]),

@@ -12,6 +12,7 @@ module rx_lms (
     input  logic [7:0]  decimation,
     input  logic [15:0] rounds,
     input  logic [15:0] dwell,
+    input  logic [15:0] average,      // final rounds whose codes are averaged
     input  logic [7:0]  settle,
     input  logic [23:0] range_limit,
     input  logic [4:0]  offset_a,
@@ -45,6 +46,7 @@ module rx_lms (
   logic [7:0]  decimation_total;
   logic [15:0] round_total;
   logic [15:0] dwell_total;
+  logic [15:0] average_start;
 
   always_comb begin
     phase_total      = (phases == 4'd0) ? 4'd1 : (phases > 4'd8) ? 4'd8 : phases;
@@ -53,6 +55,8 @@ module rx_lms (
     decimation_total = (decimation == 8'd0) ? 8'd1 : decimation;
     round_total      = (rounds == 16'd0) ? 16'd1 : rounds;
     dwell_total      = (dwell == 16'd0) ? 16'd1 : dwell;
+    average_start    = (average == 16'd0) ? round_total - 16'd1
+                     : (average >= round_total) ? 16'd0 : round_total - average;
   end
 
   // PHASE AND TABLE
@@ -182,12 +186,8 @@ module rx_lms (
   // CODES
   logic [5:0]           code [6];
   logic [9:0]           sum [6];
-  logic [5:0]           recent [6][8];
   logic [5:0]           code_next [6];
   logic [9:0]           sum_next [6];
-  logic [5:0]           moved;
-  logic [8:0]           recent_total [6];
-  logic [5:0]           mean [6];
   logic                 at_limit;
   logic [5:0]           adapting;
 
@@ -195,31 +195,54 @@ module rx_lms (
 
   always_comb begin
     at_limit  = 1'b0;
-    moved     = '0;
     for (int t = 0; t < 6; t++) begin
       code_next[t] = code[t];
       sum_next[t]  = sum[t];
       if (adapting[t]) begin
         sum_next[t] = sum[t] + 10'($signed(word_sum_q[t]));
         if ($signed(sum_next[t]) >= $signed({2'b00, decimation_total})) begin
-          moved[t]    = 1'b1;
           sum_next[t] = '0;
           if ($signed(code[t]) > CODE_MIN) code_next[t] = code[t] - 6'd1;
         end else if ($signed(sum_next[t]) <= -$signed({2'b00, decimation_total})) begin
-          moved[t]    = 1'b1;
           sum_next[t] = '0;
           if ($signed(code[t]) < CODE_MAX) code_next[t] = code[t] + 6'd1;
         end
         if ($signed(code[t]) == CODE_MAX || $signed(code[t]) == CODE_MIN) at_limit = 1'b1;
       end
     end
+  end
 
-    // Rounded mean of the last eight codes, half rounded up
+  // RUNNING MEAN
+  // Each tap's code is averaged over the update words of the final rounds and kept as the nearest code plus a
+  // remainder (-count <= 2 * remainder < count). The code dithers by an LSB or two, so it is this mean, not the
+  // code where the dither happens to stop, that ADAPT ends on.
+  localparam logic [23:0] COUNT_MAX = 24'hffffff;
+
+  logic [5:0]         mean [6];
+  logic signed [25:0] remainder [6];
+  logic [23:0]        mean_count;
+  logic [5:0]         mean_next [6];
+  logic signed [25:0] remainder_next [6];
+  logic signed [25:0] code_wide, mean_wide, count_next;
+  logic               averaging;
+
+  always_comb begin
+    averaging  = round_count >= average_start && mean_count != COUNT_MAX;
+    count_next = $signed({2'b00, mean_count + 24'd1});
+    code_wide  = '0;
+    mean_wide  = '0;
     for (int t = 0; t < 6; t++) begin
-      recent_total[t] = 9'd4;
-      for (int k = 0; k < 8; k++)
-        recent_total[t] = recent_total[t] + 9'($signed(recent[t][k]));
-      mean[t] = 6'($signed(recent_total[t]) >>> 3);
+      code_wide         = 26'($signed(code[t]));
+      mean_wide         = 26'($signed(mean[t]));
+      remainder_next[t] = remainder[t] + code_wide - mean_wide;
+      mean_next[t]      = mean[t];
+      if (remainder_next[t] <<< 1 >= count_next) begin
+        mean_next[t]      = mean[t] + 6'd1;
+        remainder_next[t] = remainder_next[t] - count_next;
+      end else if (remainder_next[t] <<< 1 < -count_next) begin
+        mean_next[t]      = mean[t] - 6'd1;
+        remainder_next[t] = remainder_next[t] + count_next;
+      end
     end
   end
 
@@ -242,18 +265,22 @@ module rx_lms (
       settle_count <= '0;
       limit_count  <= '0;
       range_hit    <= 1'b0;
+      mean_count   <= '0;
       for (int t = 0; t < 6; t++) begin
-        code[t] <= '0;
-        sum[t]  <= '0;
-        for (int k = 0; k < 8; k++) recent[t][k] <= '0;
+        code[t]      <= '0;
+        sum[t]       <= '0;
+        mean[t]      <= '0;
+        remainder[t] <= '0;
       end
     end else if (clear) begin
-      phase     <= IDLE;
-      range_hit <= 1'b0;
+      phase        <= IDLE;
+      range_hit    <= 1'b0;
+      mean_count   <= '0;
       for (int t = 0; t < 6; t++) begin
-        code[t] <= '0;
-        sum[t]  <= '0;
-        for (int k = 0; k < 8; k++) recent[t][k] <= '0;
+        code[t]      <= '0;
+        sum[t]       <= '0;
+        mean[t]      <= '0;
+        remainder[t] <= '0;
       end
     end else if (!active) begin
       phase <= IDLE;
@@ -266,9 +293,11 @@ module rx_lms (
           settle_count <= '0;
           limit_count  <= '0;
           range_hit    <= 1'b0;
+          mean_count   <= '0;
           for (int t = 0; t < 6; t++) begin
-            sum[t] <= '0;
-            for (int k = 0; k < 8; k++) recent[t][k] <= code[t];
+            sum[t]       <= '0;
+            mean[t]      <= code[t];
+            remainder[t] <= '0;
           end
           phase <= SETTLE;
         end
@@ -302,11 +331,14 @@ module rx_lms (
         for (int t = 0; t < 6; t++) begin
           code[t] <= code_next[t];
           sum[t]  <= sum_next[t];
-          if (moved[t]) begin
-            for (int k = 7; k > 0; k--) recent[t][k] <= recent[t][k - 1];
-            recent[t][0] <= code_next[t];
+          if (averaging) begin
+            mean[t]      <= mean_next[t];
+            remainder[t] <= remainder_next[t];
+          end else begin
+            mean[t]      <= code_next[t];
           end
         end
+        if (averaging) mean_count <= mean_count + 24'd1;
         limit_count <= at_limit ? limit_count + 24'd1 : 24'd0;
         if (at_limit && limit_reached) begin
           range_hit <= 1'b1;

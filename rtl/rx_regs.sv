@@ -56,6 +56,7 @@ module rx_regs (
     output logic [7:0]   decimation,
     output logic [15:0]  rounds,
     output logic [15:0]  dwell,
+    output logic [15:0]  average,
     output logic [23:0]  range_limit,
     output logic [11:0]  align_words,
     output logic [2:0]   align_position,
@@ -123,6 +124,7 @@ module rx_regs (
       decimation      <= 8'd32;
       rounds          <= 16'd64;
       dwell           <= 16'd64;
+      average         <= 16'd32;
       range_limit     <= 24'h001000;
       align_words     <= 12'h400;
       align_position  <= 3'd1;
@@ -161,7 +163,10 @@ module rx_regs (
             decimation <= reg_wdata[15:8];
             rounds     <= reg_wdata[31:16];
           end
-          ADAPT_DWELL: dwell <= reg_wdata[15:0];
+          ADAPT_DWELL: begin
+            dwell   <= reg_wdata[15:0];
+            average <= reg_wdata[31:16];
+          end
           RANGE_LIMIT: range_limit <= reg_wdata[23:0];
           ALIGN_CFG: begin
             align_words    <= reg_wdata[11:0];
@@ -257,7 +262,7 @@ module rx_regs (
       SCAN_CFG:    reg_rdata = {8'd0, settle, scan_words};
       CAL_CFG:     reg_rdata = {16'd0, cal_words};
       ADAPT_CFG:   reg_rdata = {rounds, decimation, 2'd0, step, phases};
-      ADAPT_DWELL: reg_rdata = {16'd0, dwell};
+      ADAPT_DWELL: reg_rdata = {average, dwell};
       RANGE_LIMIT: reg_rdata = {8'd0, range_limit};
       ALIGN_CFG:   reg_rdata = {17'd0, align_position, align_words};
       NBR_OFFSET:  reg_rdata = {19'd0, offset_b_read, 3'd0, offset_a_read};

@@ -125,9 +125,20 @@ input sign s is +1 for a one and −1 for a zero, or the mean of the two bits wh
 boundary (0 for a transition). For each tap the logic sums sgn(e)·s over the samples, and when the sum reaches
 `decimation` in magnitude the code moves one step against its sign and the sum is cleared. A positive code is
 taken to add the neighbour with the polarity of the victim's through path. Codes are held within −31 to +31.
-After `rounds` rounds each code is set to the rounded mean of its last eight values (half rounded up). If any tap
-stays at ±31 for `range_limit` consecutive words of updates, `lms_range`, `lms_timeout`, `timeout` and the ADAPT
-time-out bit are raised and ADAPT ends at once, holding the rounded mean.
+
+Over the last `average` rounds each tap also keeps the mean of its code over every update word, as the nearest
+code and a remainder r with −n ≤ 2r < n after n words. When the rounds are done each code is set to that mean,
+rounded to the nearest code with a half rounded up. If any tap stays at ±31 for `range_limit` consecutive words
+of updates, `lms_range`, `lms_timeout`, `timeout` and the ADAPT time-out bit are raised and ADAPT ends at once,
+holding the mean so far (or the code itself, if the last `average` rounds have not begun).
+
+Sign-sign LMS never settles on one code. The code wanders over two to four codes about the loop's optimum, so
+the code that the last update leaves can be one LSB off in any tap. We end on the mean over a long window,
+because that mean is set by the loop's optimum and not by the last few updates. With the reset values
+(64 rounds, the last 32 averaged) it covers 8192 update words. The earlier end, the mean of the last eight code
+moves, covered 600 to 1000 words on the tt parameter file and weighted each code by its moves rather than by
+its time. In some taps at some corners the centre of the dither lies within a few hundredths of a code of a half
+code, and there the result can still fall either way by one LSB.
 
 **MISSION.** Both error slicers sit at `LEVELS`. A sample of a one at data bit 8i+6 (even) or 8i+7 (odd) whose
 error decision is low is a margin event. Both error slicers of the lane only raise the threshold, so zeros are
@@ -158,7 +169,7 @@ which drives the output while the matching `CTRL` override bit is set.
 | 0x2C | SCAN_CFG | rw | 15:0 `scan_words` per point, 23:16 `settle` words | 0x0008_0080 |
 | 0x30 | CAL_CFG | rw | 15:0 `cal_words` per SAR step | 0x40 |
 | 0x34 | ADAPT_CFG | rw | 3:0 `phases` (1 to 8), 5:4 `step` in quarter UIs (1 to 3), 15:8 `decimation` (1 to 255), 31:16 `rounds` | 0x0040_2014 |
-| 0x38 | ADAPT_DWELL | rw | 15:0 `dwell` words per phase | 0x40 |
+| 0x38 | ADAPT_DWELL | rw | 15:0 `dwell` words per phase, 31:16 `average`, the final rounds over which the codes are averaged | 0x0020_0040 |
 | 0x3C | RANGE_LIMIT | rw | 23:0 `range_limit` words | 0x1000 |
 | 0x40 | ALIGN_CFG | rw | 11:0 `align_words`, 14:12 `align_position` in quarter UIs (two's complement, −4 to +3) | 0x1400 |
 | 0x44 | NBR_OFFSET | rw | 4:0 offset A, 12:8 offset B, two's complement (read: offsets in use) | 0 |
@@ -179,7 +190,8 @@ which drives the output while the matching `CTRL` override bit is set.
 A write of any value to one of the four margin registers clears all four. FLAGS is cleared when the sequencer
 leaves RESET. `ovr_align` makes ALIGN take the offsets written to NBR_OFFSET instead of correlating. A field
 outside its range is used at the nearest end of its range (`phases` 0 is 1, `decimation` 0 is 1,
-`quarter` 0 is 1). `rx_word` bit i is bit i + `slip` of the last two words in time order.
+`quarter` 0 is 1, `average` 0 is 1, and an `average` of `rounds` or more averages every round). `rx_word` bit i
+is bit i + `slip` of the last two words in time order.
 
 ## Host sequence
 
@@ -226,15 +238,15 @@ count bits, not ports. The script exits non-zero when the build or the run fails
 | check | command | result |
 |---|---|---|
 | lint, Verilator 5.046 `-Wall` and Icarus 13 `-g2012` | `make rtl-lint` | no warnings |
-| synthesis, Yosys with `read_slang` | `make rtl-synth` | no errors, no latches, 37355 generic cells in `rx_ctrl` (3192 flip-flops), 284 in `tx_ctrl` |
-| reset | `signoff sim signoff/plux.toml reset --corner tt` | `unknown_outputs = 0`, `checked_outputs = 178` |
+| synthesis, Yosys with `read_slang` | `make rtl-synth` | no errors, no latches, 40418 generic cells in `rx_ctrl` (3130 flip-flops), 284 in `tx_ctrl` |
+| reset | `sh bench/reset/run.sh` | `unknown_outputs = 0`, `checked_outputs = 178` |
 | reset test of the count | `pytest tests/test_reset_bench.py` | 5 passed |
 
-The loops were also run in a scratch Icarus testbench against a behavioural channel, and the logic bench around
-the link model was run on a copy of the project with this RTL (15 cases, no failures), as the note on neighbour
-alignment records. The same bench with the logic fault patch applied (`tests/faults/lms_update_sign.patch`, the
-LMS step taken with sgn(e)·s instead of against it) ended 7 of its 15 cases in failure. The OpenROAD flow was not
-run.
+The loops were also run in a scratch Icarus testbench against a behavioural channel, as the note on neighbour
+alignment records. With the averaged end of ADAPT, `make logic` passes all 16 of its cases. On a scratch copy of
+the project with the logic fault patch applied (`tests/faults/lms_update_sign.patch`, the LMS step taken with
+sgn(e)·s instead of against it) the same bench ended 8 of its 16 cases in failure, the four nominal corners among
+them. The OpenROAD flow was not run.
 
 ## Link schedule
 

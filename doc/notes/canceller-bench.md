@@ -128,6 +128,75 @@ On the file of the second run (through gain 2.80, clock code 40) the same study 
 13.9 dB rounded, 0.9 dB for LMS at the data phase alone, and 13.1 to 13.3 dB rounded for every LMS set of four
 or eight phases. Four phases a quarter UI apart stay among the best choices.
 
+## Robustness of the trained codes
+
+A 1 fs change in one entry of the characterised clock-delay table moves the sample times of clock codes 32 to 63,
+and on the tt run it moved tap 5 from -3 to -2 and the row from 8.45 to 10.62 dB. We measured how far such
+changes move the codes on the link model alone. `bench/training_spread.py` trains the model on a parameter file
+with seeds 1 to 8, on the file itself and on six copies changed by far less than the characterisation resolves:
+the sample times of codes 32 to 63 moved by +1 fs, -1 fs, +0.1 ps and -0.1 ps, the largest sample of fext_a
+scaled by 1 + 1e-4 and that of tap_b2 by 1 - 1e-4. Each of the 56 code sets is scored by the study's superposed
+window reduction over 160 bits. The seed sets the model's noise and jitter draws, so it stands for the noise
+that a real training sees.
+
+Run: `python bench/training_spread.py tests/cases/model_<corner>.params`, model only, on the parameter files
+made by `make params` on the schematic.
+
+| corner | end of ADAPT | worst | median | code sets | largest move of a tap | changed copies |
+|---|---|---|---|---|---|---|
+| tt | mean of the last eight moves | 10.95 dB | 14.04 dB | 11 | 2 LSB | 19 |
+| tt | mean of the last 32 rounds | 15.09 dB | 15.09 dB | 1 | 0 | 0 |
+| ss_hot | mean of the last eight moves | 9.49 dB | 12.31 dB | 8 | 1 LSB | 10 |
+| ss_hot | mean of the last 32 rounds | 12.14 dB | 12.14 dB | 2 | 1 LSB | 4 |
+| ss_cold | mean of the last eight moves | 8.35 dB | 10.36 dB | 7 | 1 LSB | 16 |
+| ss_cold | mean of the last 32 rounds | 8.52 dB | 9.66 dB | 6 | 1 LSB | 14 |
+| ff_cold | mean of the last eight moves | 9.65 dB | 9.65 dB | 4 | 1 LSB | 5 |
+| ff_cold | mean of the last 32 rounds | 10.98 dB | 11.99 dB | 7 | 1 LSB | 11 |
+
+The last column counts the trainings on the 48 changed copies whose codes differ from those on the file itself
+at the same seed.
+
+- Before the change, the +1 fs copy at seed 1 repeated the event at tt: +8, -6, -3, +9, -6, -2 at clock code
+  41 in place of +8, -6, -3, +9, -6, -3. The sample-time changes moved the codes far more often than the
+  response changes, which did so in one of their 64 trainings before the change (together with the clock code)
+  and in none after it.
+- The earlier end took the mean of the last eight code moves, which covered 600 to 1000 words (two to four rounds)
+  and weighted each code by its moves rather than its time. ADAPT now ends on the rounded mean of every update
+  word of the last 32 of its 64 rounds (Slice logic, Loops). At tt every training ends on
+  +8, -6, -3, +8, -6, -3.
+- At the other corners the codes still differ by one LSB in some taps. A per-word trace of the same trainings
+  (seed 1 to 4, a scratch build of the model that records every word) puts the centre of the dither within a
+  few hundredths of a half code in those taps, for example 5.51, -4.55, -2.60, 5.58, -4.57, -2.48 at ss_cold.
+  Both neighbours are then equally the loop's optimum. Averaging 96 of 128 rounds gave the same spread at
+  ss_cold and ff_cold, so a longer window does not help.
+- The clock code that SCAN commits differs by one between seeds (40 or 41 at tt, 28 or 29 at ss_cold), and at
+  ss_cold and ff_cold the two clock codes end on different codes.
+
+The study's LMS optimum depends on which phases it adapts at. ADAPT steps through -2, -1, 0 and +1 quarter UIs
+about the data phase, while the study's four phases are centred (-1.5 to +1.5 quarters). With the study's LMS
+at ADAPT's own phases, rounded, the superposed reduction is 13.51 dB at tt, 11.58 dB at ss_hot, 8.96 dB at
+ss_cold and 10.26 dB at ff_cold. With centred phases it is 13.07, 13.11, 11.91 and 12.02 dB. The median of the
+trained codes now lies above the first set at every corner (9.66 against 8.96 dB at ss_cold), and above the
+second at tt only. Centring ADAPT's phases is a change to the plan's schedule and was not tried.
+
+On transistors the stable code does not help the row. One run of
+`signoff sim signoff/plux.toml canceller --corner tt` (PLUX_WORKERS=2, schematic, 10 minutes of wall time)
+trained +8, -6, -3, +8, -6, -3 at clock code 41 on its own characterisation, which matched the tt parameter
+file, and gave:
+
+| figure | value |
+|---|---|
+| xtalk_reduction_low_db | 9.52 (44.18 to 14.77 mV) |
+| xtalk_reduction_high_db | 7.74 (36.63 to 15.02 mV) |
+| xtalk_reduction_db | 7.74, a miss against 10 dB |
+| sampled_reduction_db | -0.58 |
+| kickback_mv | 5.09 |
+
+The superposed responses rank these codes first (15.1 dB), ahead of the +9 in tap 3 of attempt 1 (14.5 dB, 8.45
+dB on transistors) and the -2 in tap 5 of the 1 fs run (12.1 dB, 10.62 dB on transistors). The transistor
+ranking is the other way round, so the transistor residue and not the end of ADAPT decides the row, as the
+results above already suggest.
+
 ## Cost
 
 Each run holds about 2500 devices and costs about 55 CPU seconds a simulated nanosecond. The first signoff run at
@@ -140,6 +209,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | attempt | change | figure (worse level) | run |
 |---|---|---|---|
 | 1 | bench built, codes from the model's four-phase ADAPT, through gain 2 and the equaliser in place | 8.45 dB tt, 6.73 dB ss_hot, 8.59 dB ss_cold, 9.64 dB ff_cold | `signoff run`, schematic |
+| 2 | ADAPT ends on the rounded mean of the last 32 rounds, so the model trains the same codes at tt under every seed and small parameter change | 7.74 dB tt | `signoff sim signoff/plux.toml canceller --corner tt`, schematic |
 
 The victim-high window is the worse one at three corners. The next attempt must find the activity-dependent
 offset in the residue before the codes or the phase schedule are changed.
