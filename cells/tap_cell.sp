@@ -2,6 +2,9 @@
 
 * While a bit is low its dummy tail draws the slice current from both fold nodes,
 * so the fold current and the output common mode do not move with the code.
+* The pairs are lvt and the quads slvt so that a pair fed by rx_input, whose output sits near 0.53 V,
+* keeps about 0.2 V of Vds. With less the pair runs near triode, its gain follows the input CM, and the
+* CM swing of a neighbour's edges turns into an even-order error that no tap can cancel.
 
 * SLICE 0
 Ninvp0 codeb0 code0 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, no speed needed
@@ -12,21 +15,21 @@ Ntaila0 sa0 gate0 ra0 vss nmos_rvt l=20n nfin=8 $ unit of 16 fins over both halv
 Ntailb0 sb0 gate0 rb0 vss nmos_rvt l=20n nfin=8 $ unit of 16 fins over both halves
 Rtaila0 ra0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 60 mV drop
 Rtailb0 rb0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 60 mV drop
-Npaira0 da0 inp sa0 vss nmos_slvt l=20n nfin=2 $ 4 uA/fin, linear over +-75 mV with degeneration
-Npairb0 db0 inn sb0 vss nmos_slvt l=20n nfin=2 $ 4 uA/fin, linear over +-75 mV with degeneration
+Npaira0 da0 inp sa0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the front end's CM
+Npairb0 db0 inn sb0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the front end's CM
 Rdegen0 sa0 sb0 {25000*res_scale} $ bit 0, 1 unit, linear over +-75 mV
-Nquadap0 foldn sign da0 vss nmos_lvt l=20n nfin=2 $ lvt lowers the pair drain, both saturate
-Nquadan0 foldp signb da0 vss nmos_lvt l=20n nfin=2 $ lvt lowers the pair drain, both saturate
-Nquadbp0 foldp sign db0 vss nmos_lvt l=20n nfin=2 $ lvt lowers the pair drain, both saturate
-Nquadbn0 foldn signb db0 vss nmos_lvt l=20n nfin=2 $ lvt lowers the pair drain, both saturate
+Nquadap0 foldn sign da0 vss nmos_slvt l=20n nfin=2 $ slvt lifts the pair drain
+Nquadan0 foldp signb da0 vss nmos_slvt l=20n nfin=2 $ slvt lifts the pair drain
+Nquadbp0 foldp sign db0 vss nmos_slvt l=20n nfin=2 $ slvt lifts the pair drain
+Nquadbn0 foldn signb db0 vss nmos_slvt l=20n nfin=2 $ slvt lifts the pair drain
 Nbiasd0 gated0 codeb0 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noffd0 gated0 code0 vss vss nmos_rvt l=20n nfin=1 $ holds the dummy off
 Ndummya0 dca0 gated0 dra0 vss nmos_rvt l=20n nfin=8 $ copy of the slice tail
 Ndummyb0 dcb0 gated0 drb0 vss nmos_rvt l=20n nfin=8 $ copy of the slice tail
 Rdummya0 dra0 vss {7500*res_scale} $ copy of the slice tail resistor
 Rdummyb0 drb0 vss {7500*res_scale} $ copy of the slice tail resistor
-Ncasca0 foldp vdd dca0 vss nmos_lvt l=20n nfin=2 $ matches the quad drain load
-Ncascb0 foldn vdd dcb0 vss nmos_lvt l=20n nfin=2 $ matches the quad drain load
+Ncasca0 foldp vdd dca0 vss nmos_slvt l=20n nfin=2 $ matches the quad drain load
+Ncascb0 foldn vdd dcb0 vss nmos_slvt l=20n nfin=2 $ matches the quad drain load
 Cwcodeb0 codeb0 vss {0.15f*wire_scale} $ local wire estimate
 Cwgate0 gate0 vss {0.15f*wire_scale} $ local wire estimate
 Cwsa0 sa0 vss {0.15f*wire_scale} $ local wire estimate
@@ -50,21 +53,21 @@ Ntaila1 sa1 gate1 ra1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 1 uA/fin
 Ntailb1 sb1 gate1 rb1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 1 uA/fin
 Rtaila1 ra1 vss {3750*res_scale} $ bit 1, 2 units, replica's 60 mV drop
 Rtailb1 rb1 vss {3750*res_scale} $ bit 1, 2 units, replica's 60 mV drop
-Npaira1 da1 inp sa1 vss nmos_slvt l=20n nfin=4 $ 4 uA/fin, linear over +-75 mV with degeneration
-Npairb1 db1 inn sb1 vss nmos_slvt l=20n nfin=4 $ 4 uA/fin, linear over +-75 mV with degeneration
+Npaira1 da1 inp sa1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the front end's CM
+Npairb1 db1 inn sb1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the front end's CM
 Rdegen1 sa1 sb1 {12500*res_scale} $ bit 1, 2 units, linear over +-75 mV
-Nquadap1 foldn sign da1 vss nmos_lvt l=20n nfin=4 $ lvt lowers the pair drain, both saturate
-Nquadan1 foldp signb da1 vss nmos_lvt l=20n nfin=4 $ lvt lowers the pair drain, both saturate
-Nquadbp1 foldp sign db1 vss nmos_lvt l=20n nfin=4 $ lvt lowers the pair drain, both saturate
-Nquadbn1 foldn signb db1 vss nmos_lvt l=20n nfin=4 $ lvt lowers the pair drain, both saturate
+Nquadap1 foldn sign da1 vss nmos_slvt l=20n nfin=4 $ slvt lifts the pair drain
+Nquadan1 foldp signb da1 vss nmos_slvt l=20n nfin=4 $ slvt lifts the pair drain
+Nquadbp1 foldp sign db1 vss nmos_slvt l=20n nfin=4 $ slvt lifts the pair drain
+Nquadbn1 foldn signb db1 vss nmos_slvt l=20n nfin=4 $ slvt lifts the pair drain
 Nbiasd1 gated1 codeb1 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noffd1 gated1 code1 vss vss nmos_rvt l=20n nfin=1 $ holds the dummy off
 Ndummya1 dca1 gated1 dra1 vss nmos_rvt l=20n nfin=16 $ copy of the slice tail
 Ndummyb1 dcb1 gated1 drb1 vss nmos_rvt l=20n nfin=16 $ copy of the slice tail
 Rdummya1 dra1 vss {3750*res_scale} $ copy of the slice tail resistor
 Rdummyb1 drb1 vss {3750*res_scale} $ copy of the slice tail resistor
-Ncasca1 foldp vdd dca1 vss nmos_lvt l=20n nfin=4 $ matches the quad drain load
-Ncascb1 foldn vdd dcb1 vss nmos_lvt l=20n nfin=4 $ matches the quad drain load
+Ncasca1 foldp vdd dca1 vss nmos_slvt l=20n nfin=4 $ matches the quad drain load
+Ncascb1 foldn vdd dcb1 vss nmos_slvt l=20n nfin=4 $ matches the quad drain load
 Cwcodeb1 codeb1 vss {0.15f*wire_scale} $ local wire estimate
 Cwgate1 gate1 vss {0.15f*wire_scale} $ local wire estimate
 Cwsa1 sa1 vss {0.15f*wire_scale} $ local wire estimate
@@ -88,21 +91,21 @@ Ntaila2 sa2 gate2 ra2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 1 uA/fin
 Ntailb2 sb2 gate2 rb2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 1 uA/fin
 Rtaila2 ra2 vss {1875*res_scale} $ bit 2, 4 units, replica's 60 mV drop
 Rtailb2 rb2 vss {1875*res_scale} $ bit 2, 4 units, replica's 60 mV drop
-Npaira2 da2 inp sa2 vss nmos_slvt l=20n nfin=8 $ 4 uA/fin, linear over +-75 mV with degeneration
-Npairb2 db2 inn sb2 vss nmos_slvt l=20n nfin=8 $ 4 uA/fin, linear over +-75 mV with degeneration
+Npaira2 da2 inp sa2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the front end's CM
+Npairb2 db2 inn sb2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the front end's CM
 Rdegen2 sa2 sb2 {6250*res_scale} $ bit 2, 4 units, linear over +-75 mV
-Nquadap2 foldn sign da2 vss nmos_lvt l=20n nfin=8 $ lvt lowers the pair drain, both saturate
-Nquadan2 foldp signb da2 vss nmos_lvt l=20n nfin=8 $ lvt lowers the pair drain, both saturate
-Nquadbp2 foldp sign db2 vss nmos_lvt l=20n nfin=8 $ lvt lowers the pair drain, both saturate
-Nquadbn2 foldn signb db2 vss nmos_lvt l=20n nfin=8 $ lvt lowers the pair drain, both saturate
+Nquadap2 foldn sign da2 vss nmos_slvt l=20n nfin=8 $ slvt lifts the pair drain
+Nquadan2 foldp signb da2 vss nmos_slvt l=20n nfin=8 $ slvt lifts the pair drain
+Nquadbp2 foldp sign db2 vss nmos_slvt l=20n nfin=8 $ slvt lifts the pair drain
+Nquadbn2 foldn signb db2 vss nmos_slvt l=20n nfin=8 $ slvt lifts the pair drain
 Nbiasd2 gated2 codeb2 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noffd2 gated2 code2 vss vss nmos_rvt l=20n nfin=1 $ holds the dummy off
 Ndummya2 dca2 gated2 dra2 vss nmos_rvt l=20n nfin=32 $ copy of the slice tail
 Ndummyb2 dcb2 gated2 drb2 vss nmos_rvt l=20n nfin=32 $ copy of the slice tail
 Rdummya2 dra2 vss {1875*res_scale} $ copy of the slice tail resistor
 Rdummyb2 drb2 vss {1875*res_scale} $ copy of the slice tail resistor
-Ncasca2 foldp vdd dca2 vss nmos_lvt l=20n nfin=8 $ matches the quad drain load
-Ncascb2 foldn vdd dcb2 vss nmos_lvt l=20n nfin=8 $ matches the quad drain load
+Ncasca2 foldp vdd dca2 vss nmos_slvt l=20n nfin=8 $ matches the quad drain load
+Ncascb2 foldn vdd dcb2 vss nmos_slvt l=20n nfin=8 $ matches the quad drain load
 Cwcodeb2 codeb2 vss {0.15f*wire_scale} $ local wire estimate
 Cwgate2 gate2 vss {0.15f*wire_scale} $ local wire estimate
 Cwsa2 sa2 vss {0.15f*wire_scale} $ local wire estimate
@@ -126,21 +129,21 @@ Ntaila3 sa3 gate3 ra3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 1 uA/fin
 Ntailb3 sb3 gate3 rb3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 1 uA/fin
 Rtaila3 ra3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 60 mV drop
 Rtailb3 rb3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 60 mV drop
-Npaira3 da3 inp sa3 vss nmos_slvt l=20n nfin=16 $ 4 uA/fin, linear over +-75 mV with degeneration
-Npairb3 db3 inn sb3 vss nmos_slvt l=20n nfin=16 $ 4 uA/fin, linear over +-75 mV with degeneration
+Npaira3 da3 inp sa3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the front end's CM
+Npairb3 db3 inn sb3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the front end's CM
 Rdegen3 sa3 sb3 {3125*res_scale} $ bit 3, 8 units, linear over +-75 mV
-Nquadap3 foldn sign da3 vss nmos_lvt l=20n nfin=16 $ lvt lowers the pair drain, both saturate
-Nquadan3 foldp signb da3 vss nmos_lvt l=20n nfin=16 $ lvt lowers the pair drain, both saturate
-Nquadbp3 foldp sign db3 vss nmos_lvt l=20n nfin=16 $ lvt lowers the pair drain, both saturate
-Nquadbn3 foldn signb db3 vss nmos_lvt l=20n nfin=16 $ lvt lowers the pair drain, both saturate
+Nquadap3 foldn sign da3 vss nmos_slvt l=20n nfin=16 $ slvt lifts the pair drain
+Nquadan3 foldp signb da3 vss nmos_slvt l=20n nfin=16 $ slvt lifts the pair drain
+Nquadbp3 foldp sign db3 vss nmos_slvt l=20n nfin=16 $ slvt lifts the pair drain
+Nquadbn3 foldn signb db3 vss nmos_slvt l=20n nfin=16 $ slvt lifts the pair drain
 Nbiasd3 gated3 codeb3 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noffd3 gated3 code3 vss vss nmos_rvt l=20n nfin=1 $ holds the dummy off
 Ndummya3 dca3 gated3 dra3 vss nmos_rvt l=20n nfin=64 $ copy of the slice tail
 Ndummyb3 dcb3 gated3 drb3 vss nmos_rvt l=20n nfin=64 $ copy of the slice tail
 Rdummya3 dra3 vss {937.5*res_scale} $ copy of the slice tail resistor
 Rdummyb3 drb3 vss {937.5*res_scale} $ copy of the slice tail resistor
-Ncasca3 foldp vdd dca3 vss nmos_lvt l=20n nfin=16 $ matches the quad drain load
-Ncascb3 foldn vdd dcb3 vss nmos_lvt l=20n nfin=16 $ matches the quad drain load
+Ncasca3 foldp vdd dca3 vss nmos_slvt l=20n nfin=16 $ matches the quad drain load
+Ncascb3 foldn vdd dcb3 vss nmos_slvt l=20n nfin=16 $ matches the quad drain load
 Cwcodeb3 codeb3 vss {0.15f*wire_scale} $ local wire estimate
 Cwgate3 gate3 vss {0.15f*wire_scale} $ local wire estimate
 Cwsa3 sa3 vss {0.15f*wire_scale} $ local wire estimate
@@ -164,21 +167,21 @@ Ntaila4 sa4 gate4 ra4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 1 uA/fin
 Ntailb4 sb4 gate4 rb4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 1 uA/fin
 Rtaila4 ra4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 60 mV drop
 Rtailb4 rb4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 60 mV drop
-Npaira4 da4 inp sa4 vss nmos_slvt l=20n nfin=32 $ 4 uA/fin, linear over +-75 mV with degeneration
-Npairb4 db4 inn sb4 vss nmos_slvt l=20n nfin=32 $ 4 uA/fin, linear over +-75 mV with degeneration
+Npaira4 da4 inp sa4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the front end's CM
+Npairb4 db4 inn sb4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the front end's CM
 Rdegen4 sa4 sb4 {1562.5*res_scale} $ bit 4, 16 units, linear over +-75 mV
-Nquadap4 foldn sign da4 vss nmos_lvt l=20n nfin=32 $ lvt lowers the pair drain, both saturate
-Nquadan4 foldp signb da4 vss nmos_lvt l=20n nfin=32 $ lvt lowers the pair drain, both saturate
-Nquadbp4 foldp sign db4 vss nmos_lvt l=20n nfin=32 $ lvt lowers the pair drain, both saturate
-Nquadbn4 foldn signb db4 vss nmos_lvt l=20n nfin=32 $ lvt lowers the pair drain, both saturate
+Nquadap4 foldn sign da4 vss nmos_slvt l=20n nfin=32 $ slvt lifts the pair drain
+Nquadan4 foldp signb da4 vss nmos_slvt l=20n nfin=32 $ slvt lifts the pair drain
+Nquadbp4 foldp sign db4 vss nmos_slvt l=20n nfin=32 $ slvt lifts the pair drain
+Nquadbn4 foldn signb db4 vss nmos_slvt l=20n nfin=32 $ slvt lifts the pair drain
 Nbiasd4 gated4 codeb4 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noffd4 gated4 code4 vss vss nmos_rvt l=20n nfin=1 $ holds the dummy off
 Ndummya4 dca4 gated4 dra4 vss nmos_rvt l=20n nfin=128 $ copy of the slice tail
 Ndummyb4 dcb4 gated4 drb4 vss nmos_rvt l=20n nfin=128 $ copy of the slice tail
 Rdummya4 dra4 vss {468.75*res_scale} $ copy of the slice tail resistor
 Rdummyb4 drb4 vss {468.75*res_scale} $ copy of the slice tail resistor
-Ncasca4 foldp vdd dca4 vss nmos_lvt l=20n nfin=32 $ matches the quad drain load
-Ncascb4 foldn vdd dcb4 vss nmos_lvt l=20n nfin=32 $ matches the quad drain load
+Ncasca4 foldp vdd dca4 vss nmos_slvt l=20n nfin=32 $ matches the quad drain load
+Ncascb4 foldn vdd dcb4 vss nmos_slvt l=20n nfin=32 $ matches the quad drain load
 Cwcodeb4 codeb4 vss {0.15f*wire_scale} $ local wire estimate
 Cwgate4 gate4 vss {0.15f*wire_scale} $ local wire estimate
 Cwsa4 sa4 vss {0.15f*wire_scale} $ local wire estimate

@@ -5,11 +5,11 @@ Ntaila sa nbias ra vss nmos_rvt l=20n nfin=544 $ 68 tap units of 8 fins, 2.2 tim
 Ntailb sb nbias rb vss nmos_rvt l=20n nfin=544 $ 68 tap units of 8 fins, 2.2 times a tap's full scale
 Rtaila ra vss {110.3*res_scale} $ 68 units, replica's 60 mV drop
 Rtailb rb vss {110.3*res_scale} $ 68 units, replica's 60 mV drop
-Npaira da inp sa vss nmos_slvt l=20n nfin=136 $ 4 uA/fin, linear over +-75 mV with degeneration
-Npairb db inn sb vss nmos_slvt l=20n nfin=136 $ 4 uA/fin, linear over +-75 mV with degeneration
+Npaira da inp sa vss nmos_lvt l=20n nfin=136 $ lvt like the tap pairs
+Npairb db inn sb vss nmos_lvt l=20n nfin=136 $ lvt like the tap pairs
 Rdegen sa sb {367.6*res_scale} $ 68 units, linear over +-75 mV
-Nquadap foldn vdd da vss nmos_lvt l=20n nfin=136 $ lvt lowers the pair drain, both saturate
-Nquadbp foldp vdd db vss nmos_lvt l=20n nfin=136 $ lvt lowers the pair drain, both saturate
+Nquadap foldn vdd da vss nmos_slvt l=20n nfin=136 $ slvt like the tap quads
+Nquadbp foldp vdd db vss nmos_slvt l=20n nfin=136 $ slvt like the tap quads
 Cwsa sa vss {0.15f*wire_scale} $ local wire estimate
 Cwsb sb vss {0.15f*wire_scale} $ local wire estimate
 Cwra ra vss {0.15f*wire_scale} $ local wire estimate

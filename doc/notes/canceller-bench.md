@@ -70,6 +70,10 @@ gain. The crosstalk path from the neighbours to the summing node is no longer li
 canceller at this gain, and the victim-high window, where the summing node sits at the other end of its swing,
 is the worse one.
 
+The departure came from taps 0 and 3, which take the neighbours' rx_input outputs directly. Their pairs ran near
+triode at that input's common mode, so their gain followed the 50 mV common-mode swing of each neighbour edge.
+The cause, the hand decks that found it and the fix are in the note on tap gain against input common mode.
+
 At the lower gain, two causes show when the bench's crosstalk is set beside the characterised responses
 superposed on the same neighbour bits (a hand analysis of the first run):
 
@@ -83,9 +87,9 @@ superposed on the same neighbour bits (a hand analysis of the first run):
   of the trained pair on the first run's netlist, beside its zero-code pair) the bench gave 8.2 dB (low) and
   7.9 dB (high), where the superposed responses predict a residual peak of
   2.1 mV against the 4.0 mV simulated. About its own mean that residual peaks at 2.4 mV, which would be 12.3 dB.
-  We have not located the offset. It is the same size and sign as the 2 mV by which the characterisation's
-  PRBS check run departs from superposition while the lines switch, so an even-order term in the front end,
-  taps or fold is the likely source.
+  It is the same size and sign as the 2 mV by which the characterisation's PRBS check run departs from
+  superposition while the lines switch. It was later traced to the common-mode dependence of taps 0 and 3
+  described above.
 
 The bench's windows hold 20 bits of each neighbour. On the first run's trained codes the study finds a 1.6 dB
 lower reduction over 160 bits than the bench does over its windows, so a longer window would make the row
@@ -138,6 +142,7 @@ tt took 18.3 CPU minutes: 4.7 for the characterisation and training and about 13
 | attempt | change | figure (worse level) | run |
 |---|---|---|---|
 | 1 | bench built, codes from the model's four-phase ADAPT, through gain 2 and the equaliser in place | 8.45 dB tt, 6.73 dB ss_hot, 8.59 dB ss_cold, 9.64 dB ff_cold | `signoff run`, schematic |
+| 2 | lvt pairs and slvt quads in tap_cell and through_gm, so the front taps' gain no longer follows the input common mode | 15.02 dB tt (16.17 low), 8.56 dB ss_hot (11.50 low) | `signoff sim signoff/plux.toml canceller --corner tt` and `--corner ss_hot`, schematic |
 
 The victim-high window is the worse one at three corners. The next attempt must find the activity-dependent
 offset in the residue before the codes or the phase schedule are changed.
