@@ -12,6 +12,12 @@ Rsrcd vdd srcd {1643*res_scale} $ 75 times Rsrcp, so the mirror tracks
 Nctl pgate sensed vss vss nmos_slvt l=20n nfin=16 $ 8 times the sense diode
 Cpgate pgate vdd {400f*cap_scale} $ CM loop pole, value an estimate
 
+* START-UP HOLD
+* The fold nodes have no DC path while every device is off, and the canceller deck's operating point
+* at ss_cold failed there during source stepping. The bleed is 0.5 uA against 2.2 mA.
+Rholdp foldp vss {1meg*res_scale} $ start-up bleed, equal on both sides
+Rholdn foldn vss {1meg*res_scale} $ start-up bleed, equal on both sides
+
 * COMMON GATE
 Ncgp outp cgate foldp vdd pmos_slvt l=20n nfin=128 $ 230 uA at 1.8 uA/fin, low Vsg gives the sources Vsd
 Ncgn outn cgate foldn vdd pmos_slvt l=20n nfin=128 $ 230 uA at 1.8 uA/fin, low Vsg gives the sources Vsd

@@ -95,6 +95,35 @@ The bench's windows hold 20 bits of each neighbour. On the first run's trained c
 lower reduction over 160 bits than the bench does over its windows, so a longer window would make the row
 harder.
 
+## Results on the present cells
+
+The taps and through_gm now have lvt pairs and slvt quads (see the note on tap gain against input common mode).
+One run of `signoff sim signoff/plux.toml canceller` at each corner below, on the schematic, each on the codes
+that the model trained on the same run's characterisation:
+
+| figure | tt | ss_hot |
+|---|---|---|
+| trained tap codes, clock code | +8, -8, 0, +9, -8, 0; 42 | +5, -5, -1, +5, -5, -1; 25 |
+| through gain (characterisation) | 3.05 | 2.42 |
+| superposition error (characterisation) | 7.1% | 9.3% |
+| xtalk_reduction_low_db | 16.2 (43.94 to 6.83 mV) | 11.5 (21.37 to 5.69 mV) |
+| xtalk_reduction_high_db | 15.0 (38.32 to 6.80 mV) | 8.6 (18.60 to 6.94 mV) |
+| xtalk_reduction_db | 15.0, met | 8.6, a miss against 10 dB |
+| sampled_reduction_db | 8.3 | 7.2 |
+| kickback_mv | 5.4 | 4.0 |
+
+At ss_hot the residue is now close to linear. In a hand deck at ss_hot (the pulse deck with 40 bits of PRBS and
+these codes), the transistor run departs from the superposed lone-bit responses by 2.4 mV (victim low) and
+1.7 mV (victim high), against a trained residual of 5.6 and 6.8 mV. The superposed responses alone already leave
+6.4 and 7.0 mV. The lone-bit responses taken with the victim high differ from those taken with it low by 0.7 mV
+at the trained codes, so the victim level costs little.
+
+What holds ss_hot is the codes. The weights there are near 0.07 of through, so one step of code is about a fifth
+of a weight. On the ss_hot parameter file the study puts the trained codes at 11.7 dB over 160 bits, the rounded
+peak fit (+5, -4, -2, +6, -6, 0) at 13.2 dB, and four-phase LMS rounded to +5, -4, -2, +5, -4, -2 at 12.6 dB.
+The bench's high window also holds a quieter stretch of the neighbours (18.6 mV at zero codes against 21.4 mV in
+the low window), so the same residual gives a lower ratio there.
+
 ## Study of the codes
 
 `bench/canceller_study.py` reads a characterised parameter file, builds 160 bits of each neighbour's PRBS
@@ -144,5 +173,6 @@ tt took 18.3 CPU minutes: 4.7 for the characterisation and training and about 13
 | 1 | bench built, codes from the model's four-phase ADAPT, through gain 2 and the equaliser in place | 8.45 dB tt, 6.73 dB ss_hot, 8.59 dB ss_cold, 9.64 dB ff_cold | `signoff run`, schematic |
 | 2 | lvt pairs and slvt quads in tap_cell and through_gm, so the front taps' gain no longer follows the input common mode | 15.02 dB tt (16.17 low), 8.56 dB ss_hot (11.50 low) | `signoff sim signoff/plux.toml canceller --corner tt` and `--corner ss_hot`, schematic |
 
-The victim-high window is the worse one at three corners. The next attempt must find the activity-dependent
-offset in the residue before the codes or the phase schedule are changed.
+The victim-high window is the worse one at three corners. The activity-dependent offset came from the front taps'
+gain against their input common mode, and attempt 2 removed most of it. At ss_hot the row is now limited by the
+code step and by the codes that training settles on, not by the circuit's linearity.

@@ -50,3 +50,6 @@ Vds from it. A hand deck of the summing side at ss_hot, with through_gm driven d
 gave a through gain of 1.44 at 0.416 V, 1.32 at 0.45 V and 1.16 at 0.48 V (schematic). Moving the stage's
 output into the 0.45 to 0.50 V window at ss hot would therefore cost through gain, and the low common mode
 is kept.
+
+These figures predate the change of through_gm to an lvt pair and slvt quads (see the note on tap gain against
+input common mode), which moves its pair further from triode. They have not been rerun since.

@@ -13,7 +13,7 @@ tap can cancel it.
 
 ## Finding the term
 
-Every figure below comes from hand decks on the schematic at tt. The pulse deck of the characterisation was used
+Every figure below comes from hand decks on the schematic, at tt unless marked. The pulse deck of the characterisation was used
 with 40 bits of PRBS on both neighbours, the victim held low or high, and the taps at zero or at the codes
 +8, -6, -3, +9, -6, -3. The even-order part of a node is taken as y(x) + y(not x) - y(all ones) - y(all zeros),
 which is zero for a linear path.
@@ -30,7 +30,7 @@ which is zero for a linear path.
 - The same tap fed with the first dl_stage output at code -6 gave 1.1 mV, unchanged with the common mode held.
 
 The DC gain of one tap at code 8 (summing node over input, at +-50 mV) against its input common mode confirms
-the cause:
+the cause. The tap has its own tap_bias and sum_fold, and through_gm is held at its DC inputs.
 
 | design | corner | gain at 0.48 V | gain at 0.53 V | slope at the rx_input CM (/V) | pair Vds at 0.53 V |
 |---|---|---|---|---|---|
@@ -58,3 +58,19 @@ In the hand deck the fix brought the departure from superposition at the same co
 2.4 mV (victim high), with a mean below 0.5 mV. The summing node's rms crosstalk at zero codes rose by 2%, and its
 DC gain from the victim's dl_stage by 8%. The characterisation's superposition error fell from 9.6% to 7.1%, and
 its through gain rose from 2.80 to 3.05. Bench figures are in the note on the canceller bench.
+
+## Other rows
+
+The benches that the cells reach were run once each with `signoff sim signoff/plux.toml BENCH --corner C` on
+the schematic after the change.
+
+| bench | corner | result |
+|---|---|---|
+| tap_weight | tt | no step falls, reach 0.4543 to 0.4567 of through over ten seeds, through gain 2.18 |
+| tap_weight | ss_hot | no step falls, reach 0.454 to 0.4569, smallest step 0.84 LSB, through gain 1.59 |
+| delay_stage | tt | 29.67 to 29.96 ps |
+| rx_input | tt | gain mismatch 5.50%, output CM 0.529 V (unchanged) |
+
+The characterisation's tap weight check, which compares the DC weight of tap a0 with its pulse area, fell from
+14.0% to 5.4% at tt (4.6% at ss_hot). Its earlier error came from the same common-mode dependence, which the DC
+weight deck does not apply.
