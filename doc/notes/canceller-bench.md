@@ -99,29 +99,34 @@ harder.
 
 The taps and through_gm now have lvt pairs and slvt quads (see the note on tap gain against input common mode).
 One run of `signoff sim signoff/plux.toml canceller` at each corner, on the schematic, each on the codes that
-the model trained on the same run's characterisation. The tt and ss_hot runs were made before the fold-node bleed
-was added to sum_fold (note on the operating point of the summing side), and the ss_cold and ff_cold runs after.
+the model trained on the same run's characterisation. The fold-node bleed in sum_fold (note on the operating point
+of the summing side) was added after the first tt and ss_hot runs, and the table holds the runs made with it.
+The tt run gave the same figures as before to within 0.01 mV. At ss_hot the training moved tap 0 from +5 to +6,
+and the worse level went from 8.56 to 8.25 dB.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trained tap codes, clock code | +8, -8, 0, +9, -8, 0; 42 | +5, -5, -1, +5, -5, -1; 25 | +6, -5, -1, +6, -5, -1; 30 | +13, -12, 0, +14, -12, 0; 57 |
+| trained tap codes, clock code | +8, -8, 0, +9, -8, 0; 42 | +6, -5, -1, +5, -5, -1; 25 | +6, -5, -1, +6, -5, -1; 30 | +13, -12, 0, +14, -12, 0; 57 |
 | through gain (characterisation) | 3.05 | 2.42 | 3.08 | 3.20 |
 | superposition error (characterisation) | 7.1% | 9.3% | 6.4% | 5.9% |
-| xtalk_reduction_low_db | 16.2 (43.94 to 6.83 mV) | 11.5 (21.37 to 5.69 mV) | 12.0 (39.22 to 9.82 mV) | 16.4 (56.07 to 8.45 mV) |
-| xtalk_reduction_high_db | 15.0 (38.32 to 6.80 mV) | 8.6 (18.60 to 6.94 mV) | 10.9 (34.61 to 9.84 mV) | 13.8 (48.85 to 10.02 mV) |
-| xtalk_reduction_db | 15.0, met | 8.6, a miss against 10 dB | 10.9, met | 13.8, met |
-| sampled_reduction_db | 8.3 | 7.2 | 7.5 | -4.3 |
+| xtalk_reduction_low_db | 16.2 (43.93 to 6.83 mV) | 11.7 (21.39 to 5.55 mV) | 12.0 (39.22 to 9.82 mV) | 16.4 (56.07 to 8.45 mV) |
+| xtalk_reduction_high_db | 15.0 (38.32 to 6.80 mV) | 8.3 (18.61 to 7.20 mV) | 10.9 (34.61 to 9.84 mV) | 13.8 (48.85 to 10.02 mV) |
+| xtalk_reduction_db | 15.0, met | 8.3, a miss against 10 dB | 10.9, met | 13.8, met |
+| sampled_reduction_db | 8.3 | 6.6 | 7.5 | -4.3 |
 | kickback_mv | 5.4 | 4.0 | 5.3 | 8.0 |
 
 At ss_hot the residue is now close to linear. In a hand deck at ss_hot (the pulse deck with 40 bits of PRBS and
-these codes), the transistor run departs from the superposed lone-bit responses by 2.4 mV (victim low) and
-1.7 mV (victim high), against a trained residual of 5.6 and 6.8 mV. The superposed responses alone already leave
-6.4 and 7.0 mV. The lone-bit responses taken with the victim high differ from those taken with it low by 0.7 mV
-at the trained codes, so the victim level costs little.
+the codes of the first run, +5, -5, -1, +5, -5, -1), the transistor run departs from the superposed lone-bit
+responses by 2.4 mV (victim low) and 1.7 mV (victim high), against a trained residual of 5.6 and 6.8 mV. The
+superposed responses alone already leave 6.4 and 7.0 mV. The lone-bit responses taken with the victim high differ
+from those taken with it low by 0.7 mV at the trained codes, so the victim level costs little.
 
-What holds ss_hot is the codes. The weights there are near 0.07 of through, so one step of code is about a fifth
-of a weight. On the ss_hot parameter file the study puts the trained codes at 11.7 dB over 160 bits, the rounded
-peak fit (+5, -4, -2, +6, -6, 0) at 13.2 dB, and four-phase LMS rounded to +5, -4, -2, +5, -4, -2 at 12.6 dB.
+What holds ss_hot is therefore the codes and the bench's short windows. The weights there are near 0.07 of
+through, so one step of code is about a fifth of a weight. On the ss_hot parameter file the study puts the
+trained codes at 12.1 dB over 160 bits (11.7 dB for those of the first run), the rounded peak fit
+(+5, -4, -2, +6, -6, 0) at 13.2 dB, and four-phase LMS rounded to +5, -4, -2, +5, -4, -2 at 12.6 dB. The bench's
+high window reaches only 8.3 dB on the trained codes, because its 20 bits hold a quieter stretch of the
+neighbours (see below).
 
 ## Study of the codes
 
@@ -171,13 +176,13 @@ tt took 18.3 CPU minutes: 4.7 for the characterisation and training and about 13
 |---|---|---|---|
 | 1 | bench built, codes from the model's four-phase ADAPT, through gain 2 and the equaliser in place | 8.45 dB tt, 6.73 dB ss_hot, 8.59 dB ss_cold, 9.64 dB ff_cold | `signoff run`, schematic |
 | 2 | lvt pairs and slvt quads in tap_cell and through_gm, so the front taps' gain no longer follows the input common mode | 15.02 dB tt (16.17 low), 8.56 dB ss_hot (11.50 low) | `signoff sim signoff/plux.toml canceller --corner tt` and `--corner ss_hot`, schematic |
-| 3 | 1 Mohm bleed on each fold node in sum_fold, for the operating point at ss_cold | 10.93 dB ss_cold (12.02 low), 13.76 dB ff_cold (16.43 low) | `signoff sim signoff/plux.toml canceller --corner ss_cold` and `--corner ff_cold`, schematic |
+| 3 | 1 Mohm bleed on each fold node in sum_fold, for the operating point at ss_cold | 15.02 dB tt, 8.25 dB ss_hot (11.71 low), 10.93 dB ss_cold (12.02 low), 13.76 dB ff_cold (16.43 low) | `signoff sim signoff/plux.toml canceller --corner C` at each corner, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the row is now limited by the code step and by the codes that training settles on,
 not by the circuit's linearity.
 
 The victim-high window is the worse one at every corner. In attempts 2 and 3 its zero-code peak is 12 to 13%
-below the low window's while the trained residuals of the two windows are within 1.6 mV, so the difference lies
+below the low window's while the trained residuals of the two windows are within 1.7 mV, so the difference lies
 mostly in the stretch of neighbour bits each window holds. In the hand deck, where both victim levels see the
 same bits, the zero-code peaks differ by 3% at tt and 7% at ss_hot.
