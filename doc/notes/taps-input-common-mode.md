@@ -62,7 +62,8 @@ its through gain rose from 2.80 to 3.05. Bench figures are in the note on the ca
 ## Other rows
 
 The benches that the cells reach were run once each with `signoff sim signoff/plux.toml BENCH --corner C` on
-the schematic after the change.
+the schematic after the change, before the fold-node bleed was added to sum_fold. The lane bench at tt on the
+same cells gave no errors in 127 bits, an eye height of 180.8 mV (156.9 mV before) and 1.198 pJ/bit.
 
 | bench | corner | result |
 |---|---|---|
