@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/plux.toml
 
-.PHONY: lane lane-taps-off test unit signoff codes params plots channel clean
+.PHONY: lane lane-taps-off test unit signoff codes params plots channel crossed clean
 
 # MAIN JOB
 # Characterises the blocks at tt, trains the controllers on the link model and runs the lane on their codes.
@@ -44,6 +44,19 @@ plots:
 
 channel:
 	PLUX_CORNER=tt $(PYTHON) bench/channel.py
+
+# CROSSED CORNERS
+# The slicer and clock benches at the crossings where their decks once found no operating point. Outside CI.
+CROSSED := x1 x3c
+crossed:
+	@mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+	  PLUX_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/crossed/$$corner/slicer $(PYTHON) bench/slicer.py \
+	    > build/crossed/$$corner-slicer.log 2>&1 || { cat build/crossed/$$corner-slicer.log; exit 1; }; \
+	  PLUX_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/crossed/$$corner/clock $(PYTHON) bench/rx_clock.py clock delay \
+	    > build/crossed/$$corner-clock.log 2>&1 || { cat build/crossed/$$corner-clock.log; exit 1; }; \
+	  cat build/crossed/$$corner-slicer.log build/crossed/$$corner-clock.log; \
+	done
 
 clean:
 	rm -rf build

@@ -4,18 +4,18 @@
 * The core current is Vgs(Nref)/Rbias rather than a supply-over-resistor current, so the load drop
 * follows Vth. That lifts the output common mode at typical and fast corners, where the line device
 * would otherwise leave saturation at the top of the swing.
-Rbias vgsref vss {20k*res_scale} $ 12 uA from Vgs near 0.24 V
-Nref sense vgsref vss vss nmos_slvt l=20n nfin=5 $ Vgs near 0.24 V at 12 uA
+Rbias vgsref vss {22k*res_scale} $ 11 uA from Vgs near 0.24 V, lifts the output CM for the gain match
+Nref sense vgsref vss vss nmos_slvt l=20n nfin=5 $ Vgs near 0.24 V at 11 uA
 Nfollow mirror sense vgsref vss nmos_slvt l=20n nfin=8 $ drives Rbias, low Vgs leaves Vds for the mirror
-Nmirror mirror mirror vdd vdd pmos_slvt l=20n nfin=4 $ 12 uA, Vsd near 0.27 V
+Nmirror mirror mirror vdd vdd pmos_slvt l=20n nfin=4 $ 11 uA, Vsd near 0.27 V
 Nfeed sense mirror vdd vdd pmos_slvt l=20n nfin=4 $ matches Nmirror
-* Start-up leak of about 0.5 uA, small against the 12 uA core
-Rstart vdd sense {500k*res_scale} $ start-up leak, small against the 12 uA core
+* Start-up leak of about 0.5 uA, small against the 11 uA core
+Rstart vdd sense {500k*res_scale} $ start-up leak, small against the 11 uA core
 
 * TAIL MIRROR
 Nsource nbias mirror vdd vdd pmos_slvt l=20n nfin=4 $ copies the core current
 Nbias nbias nbias vss vss nmos_rvt l=20n nfin=20 $ rvt like the tails, ratio 1:12.8
-Ntailn sn nbias vss vss nmos_rvt l=20n nfin=256 $ 165 uA, wide so its current holds down to 0.15 V
+Ntailn sn nbias vss vss nmos_rvt l=20n nfin=256 $ 150 uA, wide so its current holds down to 0.15 V
 Ntailp sp nbias vss vss nmos_rvt l=20n nfin=256 $ matches Ntailn
 
 * DEGENERATED PAIR

@@ -16,10 +16,12 @@ Nrefn xa refn tailr vdd pmos_slvt l=20n nfin=6 $ copy of main pair, threshold eq
 Nrefp xb refp tailr vdd pmos_slvt l=20n nfin=6 $ matched to Nrefn
 
 * NEUTRALISATION
-* Each input carries a dummy whose drain and source sit on the opposite drain node, so that the charge the
-* drain nodes throw back at evaluation and reset reaches both inputs alike.
-Nntp xb inp xb vdd pmos_slvt l=20n nfin=3 $ half the input pair, least kickback of 2, 3, 4 and 6 fins
-Nntn xa inn xa vdd pmos_slvt l=20n nfin=3 $ matched to Nntp
+* Each input is coupled to the opposite drain node, so that the charge the drain nodes throw back at
+* evaluation and reset reaches both inputs alike. These are metal caps, not transistors with drain and
+* source tied, because such a device leaves its internal nodes without a DC path and the operating point
+* fails at ss with a cold die.
+Cntp inp xb {0.16f*cap_scale} $ least quiet-lane kickback of 0.08, 0.12 and 0.16 fF at tt
+Cntn inn xa {0.16f*cap_scale} $ matched to Cntp
 
 * LATCH
 Nlpa qb q xa vdd pmos_slvt l=20n nfin=4 $ regeneration, kept below pair size

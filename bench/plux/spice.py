@@ -4,18 +4,25 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
 
 # CORNERS
-# Hand runs use the same corners as signoff/plux.limits.toml.
+# Hand runs use the corners of the locked limits, and the crossed corners of the design notes.
 CORNERS = {
     "tt": ("tt", 0.70, 25, 1.0, 1.0, 1.0),
     "ss_hot": ("ss", 0.665, 105, 1.2, 1.2, 1.0),
     "ss_cold": ("ss", 0.665, 0, 1.2, 1.2, 1.0),
     "ff_cold": ("ff", 0.735, 0, 0.8, 0.8, 1.0),
+    # crossings of process, supply, temperature and passives that no locked corner pairs
+    "x1": ("ss", 0.735, 0, 1.2, 1.2, 1.0),
+    "x2": ("ff", 0.665, 105, 0.8, 0.8, 1.0),
+    "x3h": ("ss", 0.665, 105, 0.8, 0.8, 1.0),
+    "x3c": ("ss", 0.665, 0, 0.8, 0.8, 1.0),
+    "x4": ("ff", 0.735, 0, 1.2, 1.2, 1.0),
 }
 
 ERROR = re.compile(
@@ -99,18 +106,56 @@ def environment():
     return env
 
 
-def run(deck_text, folder, name, expect=()):
-    """Run one deck in batch mode and return its log. Errors, an aborted run or a missing measure raise."""
+# SUPPLY-RAMP START
+# ngspice's transient operating point, with no DC iteration, gmin or source stepping: supplies ramp from zero in
+# 500 ps, then the circuit rests. Benches choose the rest from their slowest bias node.
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
+
+
+def ramp_command(rest, step=1e-12, rise=500e-12):
+    if not (0 < step < rise < rest):
+        raise ValueError(f"ramp step {step:g}, rise {rise:g} and rest {rest:g} s are not in rising order")
+    return f"optran 0 0 0 {step:.3g} {rest:.3g} {rise:.3g}"
+
+
+def with_ramp(deck_text, command):
+    """The deck with a control block that sets the supply-ramp start, placed before its closing .end."""
+    if re.search(r"^\.control\b", deck_text, re.M | re.I):
+        raise ValueError("deck already has a control block")
+    body, count = re.subn(r"^\.end\s*\Z", f".control\n{command}\n.endc\n.end\n", deck_text, flags=re.M | re.I)
+    if count != 1:
+        raise ValueError("deck does not close with .end")
+    return body
+
+
+def batch(deck_text, folder, name):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(), capture_output=True, text=True)
     text = done.stdout + done.stderr
-    log.write_text(text)
+    (folder / f"{name}.log").write_text(text)
+    return done.returncode, text
+
+
+def run(deck_text, folder, name, expect=(), ramp=None):
+    """Run one deck in batch mode and return its log. Errors, an aborted run or a missing measure raise.
+
+    With ramp (an optran command), a deck whose DC operating point is not found runs once more from a supply
+    ramp. The failed attempt keeps its deck and log as NAME_dc.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    code, text = batch(deck_text, folder, name)
+    if ramp and code != 0 and OPERATING_POINT_FAILED.search(text):
+        deck.replace(folder / f"{name}_dc.sp")
+        log.replace(folder / f"{name}_dc.log")
+        code, text = batch(with_ramp(deck_text, ramp), folder, name)
+        print(f"note: {name} started from a supply ramp, the DC operating point was not found", file=sys.stderr)
     bad = [m.group(0).strip() for m in ERROR.finditer(text)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{deck}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    if code != 0 or bad:
+        raise SimulationError(f"{deck}: ngspice failed ({code}): {'; '.join(bad[:3])}; see {log}")
     values = measures(text)
     missing = [key for key in expect if key not in values]
     if missing:

@@ -14,7 +14,8 @@ working or misses a row that holds at the locked corners.
 | X3c, slow transistors, fast passives, cold | ss | 0.665 V | 0 °C | 0.8 |
 | X4, fast transistors, slow passives | ff | 0.735 V | 0 °C | 1.2 |
 
-wire_scale stays at 1 and every run uses seed 1. Every figure below comes from the schematic.
+wire_scale stays at 1 and every run uses seed 1. Every figure below comes from the schematic. Hand runs reach
+the crossings with PLUX_CORNER set to x1, x2, x3h, x3c or x4.
 
 ## How the runs were made
 
@@ -31,6 +32,9 @@ wire_scale stays at 1 and every run uses seed 1. Every figure below comes from t
   each and were not run.
 - `--corner` applies every row at the chosen corner, so the typical-only row stage_delay_typical is printed
   as missed in these runs. It does not apply and is left out below.
+- After the fixes below, the slicer and clock benches and rx_input were run again on the changed cells, by hand
+  with PLUX_CORNER set (build/cross/hand, build/cross/rx) and by `make crossed` (build/crossed). The delay stage,
+  transmitter and tap tables are from the first runs, since none of their cells changed.
 
 ## Delay stage
 
@@ -52,20 +56,22 @@ The delay follows the passives almost alone (about 40 ps at 1.2, 21 ps at 0.8), 
 
 ## Receiver input stage
 
-Run: `signoff sim ... rx_input`, loaded by dl_stage and tap_cell.
+Run: `python3 bench/rx_input.py` by hand with PLUX_CORNER set, loaded by dl_stage and tap_cell, with Rbias at
+22 kΩ (below). X3h was also run as the row rx_gain_match_fast_passives (`signoff sim signoff/plux.toml rx_input
+--corner ss_hot`), with the same figures.
 
 | crossing | gain low / high | mismatch (limit 10%) | compression low / high (limit 1 dB) | bandwidth | output CM | verdict |
 |---|---|---|---|---|---|---|
-| X1 | 0.633 / 0.602 | 5.03% | 0.12 / 0.26 dB | 74 GHz | 0.553 V | met |
-| X2 | 0.591 / 0.536 | 9.92% | 0.13 / 0.57 dB | 98 GHz | 0.505 V | met, 0.08 points to spare |
-| X3h | 0.606 / 0.537 | 12.09% | 0.34 / 0.50 dB | 98 GHz | 0.494 V | rx_gain_match missed by 2.09 points |
-| X3c | 0.650 / 0.590 | 9.68% | 0.42 / 0.26 dB | 109 GHz | 0.492 V | met, 0.32 points to spare |
-| X4 | 0.639 / 0.615 | 3.90% | 0.03 / 0.30 dB | 74 GHz | 0.560 V | met |
+| X1 | 0.619 / 0.597 | 3.59% | 0.08 / 0.18 dB | 71 GHz | 0.570 V | met |
+| X2 | 0.575 / 0.537 | 6.92% | 0.09 / 0.41 dB | 93 GHz | 0.521 V | met |
+| X3h | 0.586 / 0.536 | 8.91% | 0.25 / 0.37 dB | 95 GHz | 0.510 V | met, 1.09 points to spare |
+| X3c | 0.628 / 0.583 | 7.44% | 0.32 / 0.20 dB | 106 GHz | 0.509 V | met |
+| X4 | 0.625 / 0.610 | 2.44% | 0.01 / 0.19 dB | 70 GHz | 0.576 V | met |
 
-The incremental compression at the upper crosstalk peak (not a row) reaches 2.32 dB at X2 and 1.75 dB at X3h.
-For comparison, the same bench at the locked corners on the same cells gives a mismatch of 5.50% at tt,
-9.46% at ss_hot, 6.47% at ss_cold and 4.67% at ff_cold (`signoff sim ... rx_input --corner C`). At ss hot,
-fast passives therefore add 2.6 points to the mismatch and take it over the limit.
+The first runs, with Rbias at 20 kΩ, gave a mismatch of 5.03, 9.92, 12.09, 9.68 and 3.90% at X1 to X4 in that
+order, and the locked corners gave 5.50% at tt, 9.46% at ss_hot, 6.47% at ss_cold and 4.67% at ff_cold. With
+22 kΩ the locked corners give 3.86, 6.78, 4.89 and 3.09%. The incremental compression at the upper crosstalk peak
+(not a row) is 1.26 dB at X3h, against 1.75 dB before.
 
 ## Transmitter
 
@@ -97,32 +103,34 @@ range is held to at least 62.5 ps and its largest step to at most 3 ps at every 
 
 | crossing | cml2cmos duty error (within 2 ps) | clk_delay at code 0 | range | step min / mean / max | verdict |
 |---|---|---|---|---|---|
-| X1 | -0.49 ps | no result | no result | no result | fails: the delay deck's operating point does not converge |
+| X1 | -0.49 ps | 52.2 ps | 97.5 ps | 1.36 / 1.55 / 2.00 ps | met, range 35.0 ps and step 1.00 ps to spare |
 | X2 | -0.42 ps | 46.9 ps | 79.5 ps | 1.09 / 1.26 / 1.70 ps | met, range 17.0 ps and step 1.30 ps to spare |
 | X3h | -0.21 ps | 62.1 ps | 106.4 ps | 1.40 / 1.69 / 2.45 ps | met, range 43.9 ps and step 0.55 ps to spare |
-| X3c | -0.35 ps | 56.4 ps | 96.4 ps | 1.34 / 1.53 / 2.00 ps | met, range 33.9 ps and step 1.00 ps to spare |
+| X3c | -0.35 ps | 56.4 ps | 96.4 ps | 1.34 / 1.53 / 1.95 ps | met, range 33.9 ps and step 1.05 ps to spare |
 | X4 | -0.67 ps | 40.0 ps | 72.8 ps | 1.00 / 1.16 / 1.40 ps | met, range 10.3 ps and step 1.60 ps to spare |
 
-At X1 the clock deck (code 32) converges and gives the duty error, but the delay deck, which starts at code 0,
-stops at its operating point. Dynamic gmin stepping, true gmin stepping and source stepping all fail, with a
-singular matrix reported at an internal node of Nntp in the odd slicer (`xsa_odd`). The transient ends
-with "timestep too small" on the cml2cmos input node (`inp`). The bench exits non-zero. The narrowest range (X4, 72.8 ps) and the largest
-step (X3h, 2.45 ps) stay inside the locked corners' figures (68.0 ps at ff_cold, 2.55 ps at ss_hot).
+X1 and X3c are from `make crossed` on the changed cells, the other rows from the first runs (the slicers are only
+a clock load here). At both crossings the clock deck now starts from the supply ramp. The delay deck finds its DC
+solution at X1 and starts from the ramp at X3c. The narrowest range (X4, 72.8 ps) and the largest step (X3h, 2.45
+ps) stay inside the locked corners' figures (68.0 ps at ff_cold, 2.55 ps at ss_hot).
 
 ## Slicers
 
-Run: `python3 bench/slicer.py` by hand, one nominal slicer with its DACs and latch.
+Run: `python3 bench/slicer.py`, one nominal slicer with its DACs and latch, with the neutralisation capacitors
+(below). X1 and X3c come from `make crossed`, the other crossings from hand runs with PLUX_CORNER set.
 
 | crossing | resolves ±5 mV | slicer / latch clock to q | trim step (at most 3 mV) | trim span (at least ±40 mV) | level step (2.0 to 3.0 mV) | verdict |
 |---|---|---|---|---|---|---|
-| X1 | yes | 13.51 ps / 32.68, 25.95 ps | no result | no result | no result | fails: operating point at trim -32 does not converge |
-| X2 | yes | 13.53 ps / 32.10, 25.77 ps | 2.188 mV | -70.14 / +67.72 mV | 2.449 mV | met, trim step 0.81 mV, span 27.7 mV and level step 0.45 mV to spare |
-| X3h | yes | 17.69 ps / 42.32, 34.02 ps | 2.113 mV | -67.38 / +65.75 mV | 2.414 mV | met, trim step 0.89 mV, span 25.8 mV and level step 0.41 mV to spare |
-| X3c | yes | 15.43 ps / 37.61, 30.10 ps | 1.863 mV | -59.59 / +57.78 mV | no result | fails: operating point at level 127 does not converge |
-| X4 | yes | 10.57 ps / 25.25, 19.97 ps | 2.083 mV | -66.53 / +64.67 mV | 2.288 mV | met, trim step 0.92 mV, span 24.7 mV and level step 0.29 mV to spare |
+| X1 | yes | 14.09 ps / 33.25, 26.51 ps | 2.089 mV | -66.91 / +64.72 mV | 2.594 mV | met, one deck from the supply ramp |
+| X2 | yes | 13.68 ps / 32.25, 25.92 ps | 2.272 mV | -73.05 / +70.11 mV | 2.877 mV | met, level step 0.12 mV to spare |
+| X3h | yes | 18.00 ps / 42.63, 34.32 ps | 2.192 mV | -70.05 / +68.05 mV | 2.732 mV | met |
+| X3c | yes | 15.80 ps / 37.98, 30.47 ps | 1.916 mV | -61.28 / +59.42 mV | 2.503 mV | met |
 
-The latch clock to q is given for a rising and a falling output. The level step is the mean over codes 0 to
-127. The first level step alone is 3.25 mV at X2, above the 3.0 mV that the mean is held to.
+The latch clock to q is given for a rising and a falling output. The level step is the mean over codes 0 to 127.
+The first level step alone is 3.30 mV at X2 and 3.06 mV at X3h (2.97 mV at ss_hot), and the mean over the
+lower half is 3.04 mV at X2, above the 3.0 mV that the mean is held to. Without the dummies' kick through the bench's 300 Ω source the
+level step is larger than in the first runs (2.449 mV at X2 then), as at the locked corners (Slicer kickback at
+the summing node). The capacitors slow the slicer by up to 0.7 ps.
 
 ## Taps
 
@@ -140,35 +148,86 @@ The reach is a ratio of tap to through current and holds everywhere. The through
 dl_stage output to the summing node, spreads by a factor of 3.2 and follows the passives (2.2 to 2.8 at 1.2,
 0.87 to 1.29 at 0.8). The seeded part of the bench was not run at any crossing.
 
-## Failures
+## Operating point of the slicer and clock decks
 
-- rx_input misses rx_gain_match at X3h: 12.09% against at most 10%, where ss_hot itself gives 9.46%. The gain
-  on the settled high level falls to 0.537 while the low level keeps 0.606. The likely cause is the line
-  device, which is nearest to triode at the top of the tap swing at ss hot. With the passives at 0.8 the
-  mismatch grows, and the cause has not been traced further. X2 (9.92%) and X3c (9.68%) pass with almost
-  nothing to spare.
-- rx_clock's delay deck does not reach an operating point at X1, so clk_delay has no range or step there. The
-  clock deck at the same crossing converges.
-- slicer.py stops at X1 in the first trim deck (trim code -32): gmin and source stepping fail with a singular
-  matrix at an internal node of Nntp in slicer_sa, and the transient ends with "timestep too small".
-  Resolution and clock-to-q were measured before it. The same deck converges at X4.
-- slicer.py stops at X3c in the level search, in its first deck at level code 127, with the same singular
-  matrix (at Nntn) and "timestep too small". Resolution, timing and the trim figures were measured before it
-  and meet their rows.
-- Both X1 decks converge at ss_cold, which differs from X1 only in its supply (0.665 V). We ran the delay deck
-  again up to 10 ps and the failed slicer deck whole with the ss_cold header. Both find the operating point
-  after dynamic gmin stepping (the slicer deck on the way reports a singular matrix at Nntn), while the delay
-  deck with the X1 header fails again in the same way.
-- The three failures point at the same device. Nntp and Nntn in slicer_sa are PMOS devices with drain and source
-  on one net (kickback neutralisation), so their internal nodes are held only through the device itself.
-  This is the likely cause and has not been confirmed by a change to the cell.
+In the first runs three decks stopped at the operating point: the slicer's first trim deck (trim -32) and
+rx_clock's delay deck (code 0) at X1, and the slicer's first level deck (level 127) at X3c. Dynamic gmin, true
+gmin and source stepping failed, the transient operating point ended with "timestep too small", and every node
+voltage read NaN. The singular-matrix warnings before that named the internal drain node (#di) and the thermal
+node (#t) of Nntp and Nntn in slicer_sa.
+
+Nntp and Nntn were the kickback dummies, PMOS devices with drain and source on the opposite drain node. Their
+Vds is zero by construction and they carry no channel current, so those internal nodes are held only by the
+model's near-zero terms. We checked it on the failing decks themselves, operating point only (build/cross/exp):
+
+| deck | dummies as drawn | dummies removed | 0.08 fF capacitors |
+|---|---|---|---|
+| X1 slicer deck, trim -32, input -65.5 mV | fails, singular at Nntp#di | converges | converges |
+| X1 delay deck, code 0 | fails, singular at Nntp#t in xsa_odd | converges | converges in the full run |
+
+In a loop of 401 DC solutions of the X1 slicer deck (trim -32, input -100 to +100 mV in 0.5 mV steps), ngspice
+gave 218 singular-matrix warnings, every one at a dummy node. Without the dummies it gave one, at a trim DAC
+switch. The dummies are now metal capacitors from each input to the opposite drain node, 0.16 fF times
+cap_scale, the value with the least kickback in the quiet lane (Slicer kickback at the summing node). The table's
+checks were made with 0.08 fF, the first value tried, and every figure above with 0.16 fF.
+
+Two decks at X1 still failed after that, the slicer's level deck at code 127 (input +329.5 mV) and rx_clock's
+clock deck at code 32, now with no singular-matrix warning. The failure is tied to no block and no supply.
+Removing any one of the latch, its loads, the level DAC, the trim DAC or the slicer from the failing level deck
+lets it converge. The clock deck's DC solution, swept over the supply from 0.665 to 0.735 V in 5 mV steps with
+the X1 models, temperature and passives, fails at 0.665, 0.680 and 0.735 V and converges at the other 12 points.
+Both decks hold nodes with no stable or no well-held DC state while the clock stands still:
+
+- the SR latch in hold settles at its metastable point, q and qb both at 0.368 V with 40 µA through it at X1,
+- the slicer's tail nodes sit at about 0.26 V, below both input gates, held only by leakage,
+- in the clock deck, the weak cross-coupled pair of cml2cmos at its trip point and the TSPC loops of rx_div
+  (Lane operating point at ss_hot).
+
+Newton steps from such points are not limited inside the kit's BSIM-CMG, and once one evaluation returns NaN
+every later one does. Solver settings help by chance only. rshunt=1e12 let the failing level deck converge but
+left one of the 15 supply points of the clock deck failing.
+
+slicer.py and rx_clock.py now fall back to a supply-ramp start when the DC solution is not found, as the lane deck
+does. The deck runs again from ngspice's transient operating point with every node at zero, the supplies ramp up
+in 500 ps with 1 ps steps, and the circuit rests before the clock starts. The slicer rests 15 ns, ten times the
+1.44 ns of refp and refn with passives at 1.2, and the clock path 30 ns, ten times the 2.9 ns of the cml2cmos gate
+bias. The failed attempt stays in the run folder as NAME_dc.sp and NAME_dc.log, and the bench says on stderr which
+deck used the ramp. In the runs above the ramp was used by one slicer deck at X1 and by the clock deck at X1, and
+by the clock and delay decks at X3c. The clock decks' duty errors from the ramp (-0.485 ps at X1, -0.35 ps at X3c)
+match those from the DC solutions of the first runs (-0.49 and -0.35 ps), and the X3c delay figures match theirs
+within 0.05 ps. The slicer bench at ss_hot and ff_cold found every DC solution, so the fallback leaves its figures
+there alone. rx_clock was not run at the locked corners.
+
+The slicer and clock benches have no row in the configuration, so `make crossed` holds these two crossings. It
+runs both benches at X1 and X3c, writes build/crossed/CORNER-slicer.log and CORNER-clock.log, and stops at the
+first failure. It takes about 36 minutes on one core.
+
+## Gain match with fast passives
+
+rx_input missed rx_gain_match at X3h (12.09%). Its core current is Vgs/Rbias, so it follows 1/res_scale while
+the load drop and the gain ratio do not. With passives at 0.8 the line device and the tails run at about half as
+much current again as at ss_hot, and the low-level gain rises while the high-level gain falls. Rbias went from
+20 to 22 kΩ, which lifts the output common mode by about 17 mV and gives the line device more Vds at the top of
+the swing. The sweep behind the choice, and the costs in gain (2%), bandwidth (4%) and common mode, are in
+rx_input linearity at the top of the line swing. The configuration now holds the crossing as the row
+rx_gain_match_fast_passives (ss_hot with res_scale and cap_scale at 0.8), 8.91% against 10%.
+
+## Still open
+
 - dl_stage meets its delay everywhere, but its output common mode lies outside the plan's 0.45 to 0.50 V at
   four of five crossings (0.402 V at X2, 0.530 V at X1), and its gain falls to 0.86 at X3c.
 - The through gain of the canceller falls to 0.87 at X3h (2.78 at X4). Tap reach holds as a ratio, but the
   absolute signal at the summing node follows the passives.
+- rx_input's output common mode now lies 9 to 18 mV above the plan's window at ss, and the tap cells on the
+  neighbours' rx_input see it. The lane and canceller were not run with the new bias.
+- The first level step of the slicer is 3.30 mV at X2 and 3.06 mV at X3h, against the 3.0 mV that the mean is
+  held to.
 
 ## Not run
 
-- rx_clock's word and setup-and-hold parts, at every crossing.
+- rx_clock's word and setup-and-hold parts, at every crossing, and its clock and delay parts at X2, X3h and X4
+  on the changed cells.
 - The seeded part of tap_weight at every crossing.
-- The seeded slicer_offset, sum_offset, canceller, model and lane benches, which were not part of this set.
+- The slicer bench at X4 with the final 0.16 fF capacitors.
+- The seeded slicer_offset at any crossing, and sum_offset, canceller, model and lane, which were not part of
+  this set.

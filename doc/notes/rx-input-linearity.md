@@ -62,6 +62,37 @@ does not change these DC figures):
 A 1080 ohm load gave 8.99% at ss_hot but put the output common mode at 0.504 V there. Raising Rdegen to 3.6 kohm
 made the match worse (10.37%).
 
+## Bias for the passives' spread
+
+The match was then missed with slow transistors at 105 °C and passives at 0.8 (12.09%, Blocks at crossed corners).
+The core current is Vgs(Nref)/Rbias, so it follows 1/res_scale while the load and degeneration follow res_scale.
+The load drop and the gain ratio hold, but the current at 0.8 is about half as large again as at 1.2, which raises
+the overdrive of the line device and of the tails. The low-level gain then rose to 5.1% above the mid-level gain
+(2.9% at ss_hot) and the high-level gain fell to 6.9% below it (6.4% at ss_hot).
+
+We swept one value at a time at that crossing. Tails of 320 fins, a pair of 160 or 96 fins, 3.0 or 3.8
+kohm of degeneration and a 1060 ohm load left the mismatch between 11.2 and 13.1%. A lower current with the load
+drop held (Rbias, loads and degeneration all 10% up) gave 11.4%. Only a smaller drop helped, because the output
+common mode then rises and the line device keeps more Vds at the top of the swing. Rbias went from 20 to 22 kohm,
+which takes the core and tail currents down by about 9%, and nothing else changed.
+
+Figures from `signoff sim signoff/plux.toml rx_input --corner C` (tt, ss_hot, with the crossing row) and hand
+runs of `bench/rx_input.py` with PLUX_CORNER set (the others), on the schematic:
+
+| corner | mismatch 20 / 22 kohm (%) | gain at mid level | output CM (V) | bandwidth (GHz) | load margin |
+|---|---|---|---|---|---|
+| tt | 5.50 / 3.86 | 0.613 / 0.601 | 0.529 / 0.545 | 85.9 / 82.4 | 3.66 / 3.42 |
+| ss_hot | 9.46 / 6.78 | 0.582 / 0.570 | 0.501 / 0.518 | 62.4 / 59.8 | 3.84 / 3.60 |
+| ss_cold | 6.47 / 4.89 | 0.622 / 0.609 | 0.497 / 0.513 | 70.0 / 67.5 | 3.61 / 3.40 |
+| ff_cold | 4.67 / 3.09 | 0.626 / 0.615 | 0.556 / 0.573 | 115.5 / 110.7 | 3.58 / 3.34 |
+| ss, 105 °C, 0.665 V, passives 0.8 | 12.09 / 8.91 | 0.577 / 0.565 | 0.494 / 0.510 | 98.2 / 95.0 | 3.89 / 3.69 |
+
+Compression falls at every corner, to at most 0.34 dB at the locked corners (ss_hot, high side) and 0.37 dB at the
+crossing. The output common mode now lies above the plan's 0.45 to 0.50 V at ss by up to 18 mV. The first dl_stage
+sets its own output common mode, which moved by less than 1 mV in the same bench (0.416 V at ss_hot, 0.481 V at
+tt). The tap cells on the neighbours' rx_input outputs see the higher common mode, and the lane and canceller were
+not rerun with it.
+
 ## Compression
 
 The bench prints compression as the large-signal gain out to each crosstalk peak against the small-signal

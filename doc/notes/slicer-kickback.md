@@ -25,6 +25,9 @@ own device and a matching one from the dummy on the other side, so the different
 dummies carry no current, so their mismatch adds no static offset, and the ratio of the reference pair to the
 input pair, which sets the trim and level steps, stays as it was.
 
+The dummies were later replaced by metal capacitors, because they stopped the DC solution at ss with a cold die
+(last section).
+
 Smaller input pairs were also tried. 4-fin pairs cut the kick by 18% at tt and 30 mV, at the cost of a 22% larger
 offset sigma and less gm. The dummies alone did better. Dummies of 2, 3, 4 and 6 fins gave 2.24, 1.80, 2.17 and
 3.32 mV at tt and 30 mV (3.45 mV without), so 3 fins (half the input device) was taken. 4-fin pairs with 2-fin
@@ -80,9 +83,75 @@ In the whole lane at tt (hand run on the committed cells with the new slicer_sa,
 else moved: no error in 127 bits, eye height 30.53 mV against 30.19 mV, energy 1.1027 against 1.1025 pJ/bit,
 and the same neighbour edges and offsets.
 
+## Metal capacitors in place of the dummies
+
+A dummy with drain and source on one net carries no current, so ngspice holds its internal drain and thermal
+nodes through nothing but the device's own near-zero terms. At ss with a cold die the DC solution of the slicer
+and clock decks failed with a singular matrix at those nodes (Blocks at crossed corners). Each dummy is now a
+metal capacitor of 0.16 fF (times cap_scale) from the input to the opposite drain node. It has no internal node
+and, unlike the transistor, its charge does not depend on bias.
+
+The value comes from the quiet lane at tt (`bench/lane.py --kickback` by hand, build/cross/hand/kick_*), with
+rx_input at its new bias (rx_input linearity at the top of the line swing) in every run:
+
+| neutralisation | victim low | victim high |
+|---|---|---|
+| 3-fin dummies | 4.29 mV | 5.63 mV |
+| 0.08 fF | 5.43 mV | 6.90 mV |
+| 0.12 fF | 3.44 mV | 5.31 mV |
+| 0.16 fF | 3.04 mV | 3.90 mV |
+
+These quiet-lane figures are higher than those in the results above, which were made with earlier cells
+elsewhere in the lane. Larger capacitors were not tried. With the dummies and the old rx_input bias the lane was
+not run again. With 0.08 fF the old bias gave 5.47 and 6.62 mV, so the bias hardly moves the kick.
+
+A hand deck of the slicer bench (one slicer with its trim DAC and latch, clock through 100 Ω with 15 ps edges,
+inputs from 0.2745 V behind 1220 Ω times res_scale with 2 fF of wire, build/cross/kick) was tried first. Its
+figure is the peak-to-peak of v(inp)-v(inn) over cycles 7 to 11 at a fixed input difference:
+
+| neutralisation | tt, 0 / 30 / 100 mV | ss_hot, 0 / 30 / 100 mV |
+|---|---|---|
+| none | 3.70 / 3.24 / 8.06 mV | |
+| 3-fin dummies | 0.22 / 3.24 / 10.52 mV | 0.13 / 2.44 / 7.96 mV |
+| 0.05 fF | 2.56 / 2.12 / 6.28 mV | |
+| 0.08 fF | 1.89 / 1.98 / 6.65 mV | 0.82 / 1.69 / 5.30 mV |
+| 0.10 fF | 1.45 / 2.21 / 6.90 mV | 0.71 / 2.00 / 5.99 mV |
+| 0.12 fF | 1.02 / 2.58 / 7.59 mV | |
+| 0.15 fF | 1.45 / 3.11 / 8.78 mV | |
+| 0.20 fF | 2.02 / 3.88 / 10.69 mV | |
+
+It pointed at 0.08 fF, which the lane then showed to be worse than the dummies, so this one-slicer deck does not
+stand for the summing node with four slicers and rx_clkbuf.
+
+`signoff sim signoff/plux.toml slicer_offset --corner C` with 0.16 fF gives a largest trimmed offset of 1.94 mV
+at tt and 2.19 mV at ff_cold over 20 seeds (untrimmed 23.1 and 21.9 mV), a trim step of 2.09 and 2.11 mV and a
+level step of 2.67 and 2.71 mV. The capacitors take no mismatch draw, so every later device of a seed draws
+differently and the seeds are not the same slicers as before.
+
+The slicer bench (`bench/slicer.py`, hand runs with PLUX_CORNER set, build/cross/hand/slicer2_*) with 0.16 fF,
+beside the dummies' figures from the table above:
+
+| figure | ss_hot, dummies | ss_hot, 0.16 fF | ff_cold, dummies | ff_cold, 0.16 fF | limit |
+|---|---|---|---|---|---|
+| clock to slicer output, rise / fall | 17.69 / 17.70 ps | 18.37 / 18.37 ps | 10.56 / 10.57 ps | 10.69 / 10.70 ps | |
+| clock to latch output, rise / fall | 42.33 / 34.02 ps | 42.99 / 34.68 ps | 25.25 / 19.97 ps | 25.38 / 20.11 ps | |
+| offset at trim code 0, no mismatch | +0.12 mV | -0.02 mV | -0.21 mV | -0.21 mV | |
+| trim step, mean | 2.175 mV | 2.261 mV | 2.044 mV | 2.115 mV | at most 3 mV |
+| trim span | -69.4 to +67.6 mV | -72.1 to +70.4 mV | -65.4 to +63.4 mV | -67.7 to +65.6 mV | at least ±40 mV |
+| level step, mean | 2.474 mV | 2.820 mV | 2.256 mV | 2.675 mV | 2.0 to 3.0 mV |
+| level 127 with trim +31 | 347 mV | 409 mV | 316 mV | 399 mV | at least 190 mV |
+| slicer and latch current | 21.76 uA | 22.67 uA | 28.04 uA | 28.16 uA | |
+
+The capacitors load the drain nodes, so the slicer is 0.1 to 0.7 ps slower. The level step returns close to its
+value without neutralisation (2.785 mV at ss_hot), which fits the reading above that part of the dummies' effect
+on the step was kickback through the bench's 300 Ω source. The first level step is 2.97 mV at ss_hot.
+
 ## Not done
 
 - The quiet lane was run at tt and ss_hot only (hand runs of `kickback_run` on the committed cells with each
-  slicer_sa, build/lanedeck/kick_lane_*), and the slicer deck at tt and ss_hot.
+  slicer_sa, build/lanedeck/kick_lane_*), and the slicer deck at tt and ss_hot. With the capacitors the quiet
+  lane was run at tt only.
 - The slicer bench was run at ss_hot and ff_cold, not at tt or ss_cold, and the offset bench at ss_hot only.
 - The lane figures at ss_hot, ss_cold and ff_cold in the operating-point note were made with the old slicer_sa.
+- With the capacitors, the offset bench ran at tt and ff_cold only, the slicer bench at ss_hot, ff_cold and the
+  crossings, and the canceller and full lane were not run.
