@@ -18,7 +18,6 @@ SEEDS = range(1, 9)
 UPPER_CODES = range(32, 64)  # codes whose sample time follows the coarse delay entry
 WORKERS = 2
 PHASES = 4
-QUARTER = 12  # reset value of quarter, in codes
 
 
 # PERTURBATIONS
@@ -81,14 +80,27 @@ class Scorer:
         return float(study.db(self.before, study.peak(residue)))
 
 
-def adapt_phases(params, clock_code, quarter, phases=PHASES, step=1):
+def quarter_codes(params):
+    """The quarter UI in clock codes that the host writes, from the mean step of the delay table."""
+    sample = params["sample_ps"]
+    step = (sample[-1] - sample[0]) / (len(sample) - 1)
+    if not step > 0:
+        raise ValueError("the clock delay does not rise with its code")
+    return min(max(int(np.floor(params["ui_ps"] / 4 / step + 0.5)), 1), 16)
+
+
+def adapt_phases(params, clock_code, quarter, phases=PHASES, step=1, centred=False):
     """Sample times in ps of the phases that ADAPT steps through about clock_code.
 
-    A code beyond either end of the table moves by four quarters and samples one UI away, as in rx_lms.
+    Phases start at -phases // 2 steps, or lie symmetric about clock_code when centred, half a step off it for an
+    even count. A code beyond either end of the table moves by four quarters and samples one UI away, as in rx_lms.
     """
     times = []
     for index in range(phases):
-        code = clock_code + (index - phases // 2) * step * quarter
+        if centred:
+            code = clock_code + (2 * index - (phases - 1)) * step * quarter // 2
+        else:
+            code = clock_code + (index - phases // 2) * step * quarter
         if code > 63:
             times.append(params["sample_ps"][code - 4 * quarter] + params["ui_ps"])
         elif code < 0:
@@ -96,6 +108,18 @@ def adapt_phases(params, clock_code, quarter, phases=PHASES, step=1):
         else:
             times.append(params["sample_ps"][code])
     return times
+
+
+def phase_sets():
+    """(phases, step, centred) of ADAPT_CFG settings that span at most two UI, each layout of an even count once."""
+    sets = []
+    for phases in (2, 3, 4, 6, 8):
+        for step in (1, 2, 3):
+            if phases * step > 8:
+                continue
+            layouts = (False,) if phases % 2 else (False, True)
+            sets.extend((phases, step, centred) for centred in layouts)
+    return sets
 
 
 def lms_optimum(params, instants, scorer):
@@ -141,26 +165,51 @@ def changed(rows):
     return sum(1 for row in rows if row[0] != "nominal" and row[2] != nominal[row[1]])
 
 
+def phase_report(params, seeds):
+    """LMS optimum, rounded, of every phase setting at each clock code that nominal training commits."""
+    scorer = Scorer.of(params)
+
+    def clock_of(seed):
+        with tempfile.TemporaryDirectory(prefix="spread_") as folder:
+            return trained(folder, params, seed)[1]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        clocks = sorted(set(pool.map(clock_of, seeds)))
+    lines = [f"corner {params['corner']}: clock codes {clocks}, quarter {quarter_codes(params)} codes",
+             "phases  step  layout   clock  rounded_db  codes"]
+    for phases, step, centred in phase_sets():
+        for clock in clocks:
+            instants = adapt_phases(params, clock, quarter_codes(params), phases, step, centred)
+            codes, score = lms_optimum(params, instants, scorer)
+            layout = "centred" if centred else "present"
+            lines.append(f"{phases:6d}  {step:4d}  {layout:7s}  {clock:5d}  {score:10.2f}  {codes}")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Trained tap codes over seeds and small parameter changes")
     parser.add_argument("params", nargs="+", help="characterised parameter files")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1 to N")
     parser.add_argument("--verbose", action="store_true", help="print every training")
+    parser.add_argument("--phase-sets", action="store_true",
+                        help="score the LMS optimum of each ADAPT phase setting at the trained clock codes")
     options = parser.parse_args()
     try:
         for path in options.params:
             params = model_file.read(path)
+            if options.phase_sets:
+                print(phase_report(params, range(1, options.seeds + 1)))
+                continue
             scorer, rows = spread(params, range(1, options.seeds + 1))
             worst, median = summary([row[4] for row in rows])
             clocks = sorted({row[3] for row in rows})
             clock = statistics.mode(row[3] for row in rows)
-            ui = params["ui_ps"]
-            centred = params["sample_ps"][clock] + 0.25 * ui * (np.arange(PHASES) - (PHASES - 1) / 2)
             distinct = sorted({tuple(row[2]) for row in rows})
             print(f"corner {params['corner']}: {len(rows)} trainings, worst {worst:.2f} dB, median {median:.2f} dB, "
                   f"code span {code_span(rows)}, changed copies {changed(rows)}, clock codes {clocks}")
-            for name, instants in (("ADAPT's phases", adapt_phases(params, clock, QUARTER)),
-                                   ("phases centred", centred)):
+            quarter = quarter_codes(params)
+            for name, centred in (("ADAPT's phases", False), ("phases centred", True)):
+                instants = adapt_phases(params, clock, quarter, centred=centred)
                 optimum, optimum_db = lms_optimum(params, instants, scorer)
                 print(f"  LMS optimum at clock code {clock}, {name}, rounded {optimum}: {optimum_db:.2f} dB")
             for codes in distinct:

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benchload import load
+from plux import model_file
 from test_link import CASES, known_params
 
 spread = load("training_spread")
@@ -44,6 +45,49 @@ def test_adapt_phases_wrap_by_one_ui_at_either_end():
     assert spread.adapt_phases(params, 60, 12)[3] == pytest.approx(80.0 + 1.3 * 24 + 62.5)
     assert spread.adapt_phases(params, 10, 12)[:2] == pytest.approx([80.0 + 1.3 * 34 - 62.5, 80.0 + 1.3 * 46 - 62.5])
     assert spread.adapt_phases(params, 10, 12)[2] == pytest.approx(80.0 + 1.3 * 10)
+
+
+def test_quarter_follows_the_delay_step():
+    params = known_params()
+    assert spread.quarter_codes(params) == 12
+    params["sample_ps"] = [80.0 + 1.7 * c for c in range(64)]
+    assert spread.quarter_codes(params) == 9
+    params["sample_ps"] = [80.0 + 0.1 * c for c in range(64)]
+    assert spread.quarter_codes(params) == 16
+
+
+def test_falling_delay_table_fails():
+    params = known_params()
+    params["sample_ps"] = list(reversed(params["sample_ps"]))
+    with pytest.raises(ValueError):
+        spread.quarter_codes(params)
+
+
+def test_centred_phases_are_symmetric_about_the_clock_code():
+    params = known_params()
+    assert spread.adapt_phases(params, 41, 12, centred=True) == pytest.approx([109.9, 125.5, 141.1, 156.7])
+    assert spread.adapt_phases(params, 41, 12, phases=2, step=2, centred=True) == pytest.approx([117.7, 148.9])
+    assert spread.adapt_phases(params, 41, 12, phases=3, centred=True) == spread.adapt_phases(params, 41, 12, phases=3)
+
+
+def test_centred_phases_round_an_odd_quarter_down():
+    params = known_params()
+    assert spread.adapt_phases(params, 41, 5, phases=2, centred=True) == pytest.approx([80.0 + 1.3 * 38,
+                                                                                        80.0 + 1.3 * 43])
+
+
+def test_centred_phases_wrap_by_one_ui():
+    params = known_params()
+    assert spread.adapt_phases(params, 60, 12, centred=True)[3] == pytest.approx(80.0 + 1.3 * 30 + 62.5)
+    assert spread.adapt_phases(params, 10, 12, centred=True)[0] == pytest.approx(80.0 + 1.3 * 40 - 62.5)
+
+
+def test_phase_sets_fit_the_register_and_list_odd_counts_once():
+    sets = spread.phase_sets()
+    assert (4, 1, True) in sets and (4, 1, False) in sets
+    assert (3, 1, False) in sets and (3, 1, True) not in sets
+    assert all(phases * step <= 8 for phases, step, _ in sets)
+    assert len(set(sets)) == len(sets)
 
 
 # SCORE
@@ -101,3 +145,13 @@ def test_garbled_parameter_file_fails(monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["training_spread.py", str(CASES / "model_bad_garbled_number.params")])
     assert spread.main() == 1
     assert "training_spread" in capsys.readouterr().err
+
+
+def test_phase_report_scores_every_set_at_each_clock_code(monkeypatch):
+    params = model_file.read(CASES / "model_tt.params")
+    monkeypatch.setattr(spread, "trained", lambda folder, moved, seed: ([0] * 6, 41 + seed % 2))
+    lines = spread.phase_report(params, [1, 2]).splitlines()
+    assert "clock codes [41, 42], quarter 12 codes" in lines[0]
+    rows = [line.split() for line in lines[2:]]
+    assert len(rows) == 2 * len(spread.phase_sets())
+    assert {row[3] for row in rows} == {"41", "42"}

@@ -204,13 +204,6 @@ at the same seed.
 - The clock code that SCAN commits differs by one between seeds (40 or 41 at tt, 28 or 29 at ss_cold), and at
   ss_cold and ff_cold the two clock codes end on different codes.
 
-The study's LMS optimum depends on which phases it adapts at. ADAPT steps through -2, -1, 0 and +1 quarter UIs
-about the data phase, while the study's four phases are centred (-1.5 to +1.5 quarters). With the study's LMS
-at ADAPT's own phases, rounded, the superposed reduction is 13.51 dB at tt, 11.58 dB at ss_hot, 8.96 dB at
-ss_cold and 10.26 dB at ff_cold. With centred phases it is 13.07, 13.11, 11.91 and 12.02 dB. The median of the
-trained codes now lies above the first set at every corner (9.66 against 8.96 dB at ss_cold), and above the
-second at tt only. Centring ADAPT's phases is a change to the plan's schedule and was not tried.
-
 On transistors the stable code does not help the row. One run of
 `signoff sim signoff/plux.toml canceller --corner tt` (PLUX_WORKERS=2, schematic, 10 minutes of wall time)
 trained +8, -6, -3, +8, -6, -3 at clock code 41 on its own characterisation, which matched the tt parameter
@@ -229,6 +222,50 @@ dB on transistors) and the -2 in tap 5 of the 1 fs run (12.1 dB, 10.62 dB on tra
 ranking is the other way round, so the transistor residue and not the end of ADAPT decides the row, as the
 results above already suggest.
 
+## ADAPT's phase positions
+
+ADAPT steps through -2, -1, 0 and +1 quarter UIs about the data phase, while the study's four phases are centred
+(-1.5 to +1.5 quarters). The figures that first compared the two sets took a quarter UI as 12 codes at every
+corner. The host writes the quarter that the delay table gives, which on the present parameter files is 12 codes
+at tt, 9 at ss_hot, 10 at ss_cold and 15 at ff_cold, so those figures placed ADAPT's phases wrongly away from tt.
+`bench/training_spread.py` now takes the quarter as the host does, and with `--phase-sets` it scores the study's
+LMS optimum, rounded, for the phase counts and steps of ADAPT_CFG that span at most two UI, at the clock codes
+that training commits.
+
+On the parameter files of the present cells (`make params`, schematic, with the fold-node bleed), at ADAPT's
+four phases and the centred four phases (clock code 42, 25, 30 and 57):
+
+| corner | rounded LMS optimum, ADAPT's phases | rounded LMS optimum, centred |
+|---|---|---|
+| tt | 11.96 dB | 11.33 dB |
+| ss_hot | 9.75 dB | 12.62 dB |
+| ss_cold | 9.97 dB | 9.36 dB |
+| ff_cold | 11.41 dB | 11.32 dB |
+
+To see whether training follows, we built the model with centred phases. The positions were counted in half
+quarters, the clock code was data phase + ⌊u·`quarter`⌋, and each tap's neighbour bit and boundary test were
+taken from the half-quarter position. It passed the logic bench (16 of 16, on the previous parameter files),
+the reset test, lint and synthesis without latches, and the LMS sign fault was still caught. We then ran
+`python bench/training_spread.py` on the four files with each model (seeds 1 to 8 and the six changed copies,
+56 trainings a corner, model only):
+
+| corner | ADAPT's phases, worst | median | centred, worst | median |
+|---|---|---|---|---|
+| tt | 13.93 dB | 13.93 dB | 10.79 dB | 13.93 dB |
+| ss_hot | 11.46 dB | 11.73 dB | 9.82 dB | 11.72 dB |
+| ss_cold | 11.48 dB | 11.48 dB | 11.60 dB | 11.60 dB |
+| ff_cold | 11.67 dB | 12.78 dB | 10.44 dB | 11.94 dB |
+
+The trained codes do not follow the study's optimum. Training ends on -1 in taps 2 and 5 at tt, ss_hot and
+ss_cold, where the study's LMS puts -2 to -4, and at every corner it scores above the study's rounded optimum at
+ADAPT's own phases.
+Centred phases leave the median unchanged at tt and ss_hot, lower the worst by 1.2 to 3.1 dB at tt, ss_hot and
+ff_cold and the median by 0.8 dB at ff_cold, and gain 0.12 dB at ss_cold. We kept ADAPT's phases as they are.
+
+Other settings were scored by the study only and not trained. Three phases a quarter UI apart give 12.87 dB at
+tt, 11.59 dB at ss_hot and 10.71 or 9.97 dB at ss_cold (clock code 30 or 31). No phase set leads at every corner,
+and most differences come from one LSB in one or two taps.
+
 ## Cost
 
 Each run holds about 2500 devices and costs about 55 CPU seconds a simulated nanosecond. The first signoff run at
@@ -244,10 +281,17 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 2 | lvt pairs and slvt quads in tap_cell and through_gm, so the front taps' gain no longer follows the input common mode | 15.02 dB tt (16.17 low), 8.56 dB ss_hot (11.50 low) | `signoff sim signoff/plux.toml canceller --corner tt` and `--corner ss_hot`, schematic |
 | 3 | 1 Mohm bleed on each fold node in sum_fold, for the operating point at ss_cold | 10.93 dB ss_cold (12.02 low), 13.76 dB ff_cold (16.43 low) | `signoff sim signoff/plux.toml canceller --corner ss_cold` and `--corner ff_cold`, schematic |
 | 4 | ADAPT ends on the rounded mean of the last 32 rounds, so the model trains the same codes at tt under every seed and small parameter change | 7.74 dB tt, on the cells of attempt 1 | `signoff sim signoff/plux.toml canceller --corner tt`, schematic |
+| 5 | the cells of attempts 2 and 3 with the ADAPT of attempt 4, and ADAPT's phases kept (centred phases trained worse on the model) | 8.47 dB ss_hot (11.61 low), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the row is now limited by the code step and by the codes that training settles on,
 not by the circuit's linearity.
+
+Attempt 5 trained the same codes as attempt 2 at ss_hot, on a characterisation identical to the ss_hot parameter
+file, and the figure moved by 0.09 dB. The victim-high window went from 18.60 to 18.61 mV at zero codes and from
+6.94 to 7.02 mV at the trained codes. The superposed responses put these codes at 11.73 dB, above the row, so
+better codes alone would not close the gap at ss_hot, where the victim-high window on transistors reaches 3.3 dB
+less. The run took 13 minutes of wall time (1.9 for the characterisation and training, 10.8 for the four decks).
 
 The victim-high window is the worse one at every corner. In attempts 2 and 3 its zero-code peak is 12 to 13%
 below the low window's while the trained residuals of the two windows are within 1.6 mV, so the difference lies
