@@ -121,7 +121,7 @@ responses by 2.4 mV (victim low) and 1.7 mV (victim high), against a trained res
 superposed responses alone already leave 6.4 and 7.0 mV. The lone-bit responses taken with the victim high differ
 from those taken with it low by 0.7 mV at the trained codes, so the victim level costs little.
 
-What holds ss_hot is therefore the codes and the bench's short windows. The weights there are near 0.07 of
+At ss_hot the codes and the bench's short windows both cost margin. The weights there are near 0.07 of
 through, so one step of code is about a fifth of a weight. On the ss_hot parameter file the study puts the
 trained codes at 12.1 dB over 160 bits (11.7 dB for those of the first run), the rounded peak fit
 (+5, -4, -2, +6, -6, 0) at 13.2 dB, and four-phase LMS rounded to +5, -4, -2, +5, -4, -2 at 12.6 dB. The bench's
@@ -289,8 +289,9 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 5 | the cells of attempts 2 and 3 with the ADAPT of attempt 4, and ADAPT's phases kept (centred phases trained worse on the model) | 8.47 dB ss_hot (11.61 low), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
-removed most of it. At ss_hot the row is now limited by the code step and by the codes that training settles on,
-not by the circuit's linearity.
+removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 shows
+that the victim-high window on transistors still loses about 3 dB against them, so the remaining cause lies in that
+window's residue and not in the codes alone.
 
 Attempt 5 trained the same codes as attempt 2 at ss_hot, on a characterisation identical to the ss_hot parameter
 file, and the figure moved by 0.09 dB. The victim-high window went from 18.60 to 18.61 mV at zero codes and from
