@@ -463,6 +463,12 @@ def test_deck_tries_the_dc_point_before_the_supply_ramp(tmp_path):
     assert control.index("optran") < control.index("\nrun")
 
 
+def test_deck_shunt_is_too_large_to_load_any_node(tmp_path):
+    text, _ = lane_deck.deck(tmp_path)
+    shunt = float(re.search(r"^\.option .*\brshunt=(\S+)", text, re.M).group(1))
+    assert 1e12 <= shunt <= 1e13  # under 1 pA at the supply, yet present
+
+
 @pytest.mark.parametrize("lead", [1, 2, 3])
 def test_word_compare_starts_a_word_late_and_still_fills(lead):
     when = lane_deck.timing(lead_words=lead)
@@ -738,3 +744,51 @@ def test_kickback_run_refuses_a_victim_level_before_simulating(tmp_path, monkeyp
     for victim in (2, -1, 0.5):
         with pytest.raises(ValueError):
             lane.kickback_run(tmp_path, victim)
+
+
+# SEEDED LANE SLICERS
+def seeded_deck(folder):
+    folder.mkdir()
+    lane_deck.deck(folder)
+    return (folder / "slicers_seeded.spice").read_text(), (folder / "rx_lane_seeded.sp").read_text()
+
+
+def test_lane_slicers_are_the_characterised_copies(tmp_path):
+    from plux import characterise
+    library, _ = seeded_deck(tmp_path / "lane")
+    characterise.shared_files(tmp_path)
+    assert library == characterise.slicer_library((tmp_path / "cells.spice").read_text())
+    assert library.count("delvtrand=") > 100
+
+
+def test_each_lane_slicer_calls_its_own_unit(tmp_path):
+    library, receiver = seeded_deck(tmp_path / "lane")
+    calls = {line.split()[0]: line.split()[-1] for line in receiver.splitlines() if line.startswith("X")}
+    for short, unit in (("de", 0), ("do", 1), ("ee", 2), ("eo", 3)):
+        assert calls[f"Xsa{short}"] == f"slicer_sa_u{unit}"
+        assert calls[f"Xtrim{short}"] == f"trim_dac_u{unit}"
+        assert calls[f"Xsr{short}"] == f"sr_latch_u{unit}"
+    assert calls["Xlevelee"] == "level_dac_u2" and calls["Xleveleo"] == "level_dac_u3"
+    assert not {"slicer_sa", "trim_dac", "level_dac", "sr_latch"} & set(calls.values())
+
+    bodies = dict(re.findall(r"^\.subckt (slicer_sa_u\d) .*?\n(.*?)^\.ends", library, re.M | re.S))
+    assert bodies["slicer_sa_u0"] != bodies["slicer_sa_u1"]
+
+
+def test_lane_deck_includes_the_seeded_receiver(tmp_path):
+    text, _ = lane_deck.deck(tmp_path)
+    included = re.findall(r"^\.include (\S+)$", text, re.M)
+    assert str(tmp_path.resolve() / "slicers_seeded.spice") in included
+    assert str(tmp_path.resolve() / "rx_lane_seeded.sp") in included
+    assert str(lane_deck.CELLS / "rx_lane.sp") not in included
+
+
+def test_seeded_slicers_refuse_a_receiver_without_the_instance(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    text = (lane_deck.CELLS / "rx_lane.sp").read_text()
+    netlist = "".join((lane_deck.CELLS / f"{cell}.sp").read_text() + "\n"
+                      for cell in ("slicer_sa", "trim_dac", "level_dac", "sr_latch"))
+    (tmp_path / "cells" / "rx_lane.sp").write_text(re.sub(r"^Xsaeo .*\n", "", text, flags=re.M))
+    monkeypatch.setattr(lane_deck, "CELLS", tmp_path / "cells")
+    with pytest.raises(lane_deck.MissingBlock):
+        lane_deck.seeded_slicers(netlist)

@@ -163,6 +163,44 @@ def test_superposition_of_known_pulses():
     assert y == pytest.approx([base + 0.1 - 0.01 + 0.01, base - 0.01 + 0.01, base + 0.1, base + 0.1])
 
 
+def check_case(gain, offset=0.003):
+    """Responses and a check run whose through path has the given gain against the responses."""
+    grid = characterise.ORIGIN + characterise.GRID * np.arange(characterise.POINTS)
+    responses = {name: np.zeros(characterise.POINTS) for name in model_file.RESPONSES}
+    responses["victim"] = 0.1 * np.exp(-((grid - 100e-12) / 40e-12) ** 2)
+    responses["fext_a"] = -0.01 * np.exp(-((grid - 60e-12) / 20e-12) ** 2)
+    responses["fext_b"] = 0.5 * responses["fext_a"]
+    for i in range(3):
+        responses[f"tap_a{i}"] = 0.05 * np.exp(-((grid - 60e-12 - 31.25e-12 * i) / 20e-12) ** 2)
+        responses[f"tap_b{i}"] = responses[f"tap_a{i}"].copy()
+    weights = [[0.0125 * c for c in range(-31, 32)] for _ in range(6)]
+    delays = {"v": 20e-12, "a": 21e-12, "b": 19e-12}
+    time = np.arange(0.0, characterise.check_stop(), 1e-12)
+    starts = {line: characterise.SLOT0 + delays[line] for line in "vab"}
+    scaled = dict(responses, **{name: gain * responses[name] for name in ("victim", "fext_a", "fext_b")})
+    diff = characterise.superpose(scaled, -0.05 + offset, [-0.004] * 6, weights, characterise.CHECK_CODES,
+                                  characterise.check_levels(), starts, time)
+    check = {"time": time, "v(sump)": diff / 2, "v(sumn)": -diff / 2}
+    return check, responses, -0.05, [-0.004] * 6, weights, delays
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.2])
+def test_prbs_through_gain_of_a_known_run(gain):
+    assert characterise.prbs_through_gain(*check_case(gain)) == pytest.approx(gain, rel=1e-3)
+
+
+def test_prbs_through_gain_refuses_a_broken_run():
+    check, *rest = check_case(0.9)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.prbs_through_gain(dict(check, **{"v(sump)": check["v(sump)"] * np.nan}), *rest)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.prbs_through_gain(dict(check, **{"v(sump)": 0 * check["time"], "v(sumn)": 0 * check["time"]}),
+                                       *rest)
+    responses = {name: np.zeros(characterise.POINTS) for name in model_file.RESPONSES}
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.prbs_through_gain(check, responses, *rest[1:])
+
+
 def test_rising_crossing_and_window():
     time = np.linspace(0, 1e-9, 1001)
     values = np.where(time > 0.3e-9, 0.7, 0.35) + 0.0 * time

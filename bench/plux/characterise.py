@@ -497,6 +497,30 @@ def superpose(responses, zero_level, tap_zero, weights, codes, bits, starts, tim
     return y
 
 
+# A lone bit from rest never reaches the swing of a run of ones, where rx_input, dl_stage and through_gm compress,
+# so the through path has about 7 % less gain under PRBS than on lone bits at ss_hot (4 % at tt). The victim and
+# FEXT responses are scaled by the gain fitted on the first half of the check run to carry this.
+def prbs_through_gain(check, responses, zero_level, tap_zero, weights, delays):
+    """Gain of the through path (victim and FEXT responses) that best fits the first half of the check run."""
+    time = check["time"]
+    diff = differential(check, "sump", "sumn")
+    starts = {line: SLOT0 + delays[line] for line in LINES}
+    levels = check_levels()
+    through = {name: responses[name] if name in ("victim", "fext_a", "fext_b") else np.zeros_like(responses[name])
+               for name in responses}
+    full = superpose(responses, zero_level, tap_zero, weights, CHECK_CODES, levels, starts, time)
+    part = superpose(through, 0.0, [0.0] * 6, weights, CHECK_CODES, levels, starts, time)
+    span = (time > slot_time(FIRST_SLOT)) & (time < slot_time(FIRST_SLOT + CHECK_BITS // 2))
+    rest = (full - part)[span]
+    basis = np.column_stack([np.ones(np.count_nonzero(span)), part[span]])
+    if not np.all(np.isfinite(diff[span])) or np.ptp(part[span]) <= 0:
+        raise CharacteriseError("the check run gives no through-path signal to fit")
+    (_, gain), *_ = np.linalg.lstsq(basis, diff[span] - rest, rcond=None)
+    if not 0.5 < gain < 1.5:
+        raise CharacteriseError(f"through gain under PRBS is {gain:.3f} of the lone-bit gain")
+    return float(gain)
+
+
 def superposition_error(check, responses, zero_level, tap_zero, weights, delays):
     """Largest difference between the check run and the superposed responses, in % of the run's largest excursion."""
     time = check["time"]
@@ -815,6 +839,9 @@ def characterise(folder, workers=1):
 
     runs = [read_run(folder, name) for _, _, name in jobs]
     responses, zero_level, tap_zero, pad_delays = assemble(runs[:-1], levels, weights)
+    prbs_gain = prbs_through_gain(runs[-1], responses, zero_level, tap_zero, weights, pad_delays)
+    for name in ("victim", "fext_a", "fext_b"):
+        responses[name] = prbs_gain * responses[name]
     superposition, _ = superposition_error(runs[-1], responses, zero_level, tap_zero, weights, pad_delays)
     weight_check = transient_weight_check(runs[0], runs[1:4], weights, pad_delays)
 
@@ -835,6 +862,6 @@ def characterise(folder, workers=1):
         "noise_mv_rms": NOISE_MV_RMS, "jitter_ui_rms": JITTER_UI_RMS,
     }
     checks = {"superposition_error_pct": superposition, "tap_weight_check_pct": weight_check,
-              "delay_sum_error_ps": 1e12 * delay_error, "through_gain": through,
+              "delay_sum_error_ps": 1e12 * delay_error, "through_gain": through, "prbs_through_gain": prbs_gain,
               "mismatch_sigma_mv": 1e3 * SIGMA_FIN, "slicer_seed": SLICER_SEED}
     return model_file.check(params), checks

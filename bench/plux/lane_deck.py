@@ -37,6 +37,7 @@ WORD_LAG_WORDS = 1
 RAMP_STEP = 5e-12
 RAMP_STOP = 20e-9
 RAMP_RISE = 200e-12
+SHUNT_OHMS = 1e12
 
 # Code names in codes_tt.param
 TAP_NAMES = [f"tap{j}" for j in range(6)]
@@ -44,6 +45,11 @@ TRIM_NAMES = {"de": "trim_data_even", "do": "trim_data_odd", "ee": "trim_error_e
 LEVEL_NAMES = {"ee": "level_even", "eo": "level_odd"}
 CODE_RANGES = {**{name: (-31, 31) for name in TAP_NAMES}, **{name: (-32, 31) for name in TRIM_NAMES.values()},
                **{name: (0, 127) for name in LEVEL_NAMES.values()}, "clock_delay": (0, 63)}
+
+
+# Lane slicers and the units of the characterisation's slicer deck that they copy
+SEEDED_UNITS = {"de": 0, "do": 1, "ee": 2, "eo": 3}
+SEEDED_CELLS = {"Xtrim": "trim_dac", "Xlevel": "level_dac", "Xsa": "slicer_sa", "Xsr": "sr_latch"}
 
 
 class MissingBlock(RuntimeError):
@@ -118,6 +124,28 @@ def check_leaves(netlist_text, leaves):
     bad = BEHAVIOURAL.findall(netlist_text)
     if bad:
         raise MissingBlock(f"leaf netlist holds behavioural elements ({bad[0].strip()} ...)")
+
+
+# SEEDED SLICERS
+
+def seeded_slicers(netlist_text):
+    """The characterisation's seeded slicer library, and an rx_lane whose slicers, DACs and latches call it.
+
+    CAL trims the offsets that the characterisation measured on its seeded copies, so the lane must carry those
+    copies (same seed, same draws) for the trims to cancel real offsets.
+    """
+    from plux import characterise  # imported here because characterise imports this module
+    library = characterise.slicer_library(netlist_text)
+    text = (CELLS / "rx_lane.sp").read_text()
+    for short, unit in SEEDED_UNITS.items():
+        for prefix, cell in SEEDED_CELLS.items():
+            if cell == "level_dac" and short.startswith("d"):
+                continue
+            pattern = re.compile(rf"^({prefix}{short}\s[^\n]*\s){cell}[ \t]*$", re.M)
+            text, count = pattern.subn(rf"\g<1>{cell}_u{unit}", text)
+            if count != 1:
+                raise MissingBlock(f"rx_lane has {count} instances {prefix}{short} of {cell}, expected one")
+    return library, text
 
 
 # CODES
@@ -230,9 +258,12 @@ def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_w
         raise MissingBlock(f"the lane's leaves are {', '.join(sorted(leaves))}, not the listed cells")
     netlist = spice.netlist(folder, leaves)
     check_leaves(Path(netlist).read_text(), leaves)
-    includes = [spice.header(folder), netlist]
+    library, receiver = seeded_slicers(Path(netlist).read_text())
+    (folder / "slicers_seeded.spice").write_text(library)
+    (folder / "rx_lane_seeded.sp").write_text(receiver)
+    includes = [spice.header(folder), netlist, folder / "slicers_seeded.spice"]
     includes += [STANDINS / f"{name}.sp" for name in behavioural]
-    includes += [CELLS / f"{name}.sp" for name in assemblies]
+    includes += [folder / "rx_lane_seeded.sp" if name == "rx_lane" else CELLS / f"{name}.sp" for name in assemblies]
     includes += [TRACE, Path(codes).resolve()]
 
     text = [f"* Plux lane, PRBS-7 victim, PRBS-9 and PRBS-11 neighbours, taps {'on' if taps_on else 'off'}\n"]
@@ -281,8 +312,10 @@ def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_w
                 "* point goes straight to source stepping.\n"
                 "* Above about 65 C the dividers' TSPC loops leak through their dynamic nodes with the clocks held,\n"
                 "* so no DC solution is found. The operating point then comes from a supply ramp with every source\n"
-                "* at its start value, followed by a rest long enough for the tap bias to settle.\n")
-    text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
+                "* at its start value, followed by a rest long enough for the tap bias to settle.\n"
+                "* With the seeded slicers, source stepping met a singular matrix in clk_delay at ff_cold. A shunt\n"
+                f"* of {SHUNT_OHMS:.0e} ohm on every node keeps the matrix regular and adds under 1 pA a node.\n")
+    text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu rshunt={SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {when['stop']:.4g} 0 {tmax:.3g}\n")
     saved = [probe[2:-1] + ("#branch" if probe.startswith("i(") else "") for probe in probes]
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"

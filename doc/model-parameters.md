@@ -51,6 +51,10 @@ A tap's response at unit weight is the change that the tap makes at a known code
 the known code in one run and writes the victim bit's change, divided by the sum of the two taps' weights, as
 both `victim_tap_ai` and `victim_tap_bi`.
 
+The victim path compresses more under PRBS than on a lone bit from rest, so `victim`, `fext_a` and `fext_b` are
+written scaled by the through path's gain under PRBS, which the characterisation fits on its PRBS check run. The
+tap responses are written as measured.
+
 ## Sample equation
 
 The model samples bit n of the victim at t = n·UI + sample_ps(c), and one UI later on the odd slicer with

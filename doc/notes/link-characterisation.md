@@ -13,7 +13,7 @@ over.
 |---|---|---|
 | pad levels | three tx_sst, pads, trace, terminations, rx_input; DC sweep of the data input | settled low and high pad levels, whose midpoint times every edge |
 | lone bits, four runs | three tx_sst driven from bench sources (100 Ω, 12 ps edges), pads, coupled trace, rx_input, canceller, four slicers held in reset | victim, FEXT, tap and victim-through-tap responses, zero level, tap DC |
-| check | the same deck, PRBS-7, -9 and -11 on the lines, taps at +8, -6, -2 | superposition_error_pct |
+| check | the same deck, PRBS-7, -9 and -11 on the lines, taps at +8, -6, -2 | prbs_through_gain, superposition_error_pct |
 | tap weight | copies of tap_cell, through_gm, sum_fold and tap_bias, one code each, inputs at the pulse run's common modes | tap_weight for codes -31 to +31 |
 | timing | the victim's tx_lane and tx_clkfwd on the bench's quadrature clocks, both traces, the clock receiver, cml2cmos, clk_delay at code 0, rx_clkbuf, rx_div and slicer clock loads | even decision time against the victim's pad, odd skew |
 | clock delay | clk_delay at codes 0, 1, 2, 4, 8, 16, 32 and 63, each into rx_clkbuf and two slicers | delay of every code as the sum of its bits |
@@ -34,12 +34,19 @@ eye. The XOR of I and Q leaves consecutive 8 GHz periods about 1.2 ps apart at t
 the edges in the run.
 
 The slicer offsets come from one fixed seed (7) with a delvtrand of 10 mV/√nfin on every device of each slicer and
-its DACs. The steps come from nominal copies.
+its DACs. The steps come from nominal copies. The lane deck builds the same four seeded copies from the same
+seed and places them as its data even, data odd, error even and error odd slicers, so the trims that CAL finds
+on the model correct the offsets that the lane carries.
+
+A lone bit from rest never reaches the swing that runs of ones reach in PRBS, and the front end compresses
+there. The victim and FEXT responses are therefore scaled by the through path's gain under PRBS, fitted on the
+first half of the check run (0.933 at ss_hot and 0.960 at tt on the runs in the note on model agreement).
 
 ## Checks
 
-- superposition_error_pct: the check run's summing node against the superposed responses, as the largest
-  difference in percent of the run's largest excursion.
+- prbs_through_gain: the factor applied to the victim and FEXT responses, refused outside 0.5 to 1.5.
+- superposition_error_pct: the check run's summing node against the superposed responses (after the factor), as
+  the largest difference in percent of the run's largest excursion.
 - tap_weight_check_pct: the weight of taps a0 to a2 at code 16 from the pulse areas (tap change over tap input,
   against the victim's through response over the through input), against the weight table.
 - delay_sum_error_ps: the sum of the bit delays at code 63 less the delay measured at code 63.
@@ -81,9 +88,10 @@ codes, and hands the lane's sent bits and compared window to `plux_model eye`. T
 | energy_pj_per_bit | 1.103 | 1.198 |
 | CPU time | 15.9 min, one worker | 9.5 min, two workers |
 
-The lane's slicers carry no mismatch, while the trims come from CAL on the seeded offsets, so in the lane each
-slicer sits off by its trim times the trim step (up to 10 mV in these runs, and 19 mV on the trims of the second
-canceller run). The eye height is taken at the summing node and does not see this.
+In these runs the lane's slicers carried no mismatch while the trims came from CAL on the seeded offsets, so in
+the lane each slicer sat off by its trim times the trim step (up to 10 mV in these runs, and 19 mV on the trims
+of the second canceller run). The lane now carries the seeded copies. The eye height is taken at the summing
+node and sees neither.
 
 The script is ready to serve the lane bench in place of `bench/lane.py`, which runs on the fixed typical codes.
 

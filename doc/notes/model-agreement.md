@@ -6,7 +6,7 @@ the decision times of the characterisation.
 
 ## Figures
 
-`signoff run`, lane bench, schematic against model, 127 compared bits:
+`signoff run`, lane bench, schematic against model, 127 compared bits, before the change below:
 
 | corner | lane eye | model eye | error | limit |
 |---|---|---|---|---|
@@ -15,16 +15,88 @@ the decision times of the characterisation.
 | ss_cold | 136.63 mV | 147.75 mV | 8.14 % | 20 % |
 | ff_cold | 186.75 mV | 200.23 mV | 7.22 % | 20 % |
 
-## Cause
+## Where the two part at ss_hot
 
-The model is optimistic at every corner. Its superposition check against a transistor PRBS run of the
-characterisation deck is 9.6 % at tt and 12.4 % at ss_hot, the worst of the four, and at ss_hot the lane starts
-from a supply ramp rather than from the DC point that the characterisation decks find. The tap weights come from
-a DC table that differs from the pulse areas by 14 to 16 % for tap a0, whose input carries rx_input's
-common-mode swing. Which of these dominates at ss_hot has not been separated.
+We took the ss_hot lane run above (`signoff sim signoff/plux.toml lane --corner ss_hot`, schematic) and set the
+model's summing node beside the transistor summing node at every compared bit. The model was evaluated twice,
+at its own decision times and at the lane's falling clock edges referred to the victim's TX pad crossings.
+
+| figure | lane | model, own times | model, lane's times |
+|---|---|---|---|
+| eye height | 67.74 mV | 84.15 mV | 86.48 mV |
+| mean of the ones | 63.29 mV | 71.86 mV | 72.24 mV |
+| mean of the zeros | -45.45 mV | -47.01 mV | -47.05 mV |
+
+The lane decides 113.1 ps (even) and 115.0 ps (odd) after the start of each bit, against 112.0 and 114.6 ps in
+the model, so timing accounts for none of the difference. A least-squares fit of the difference (lane less
+model at the lane's times) to each line's bits at cursors -3 to +5 leaves 2.9 mV rms of 6.9 mV. The victim's
+main cursor is 10.0 mV smaller in the lane, its first four post-cursors 0.8 to 1.8 mV smaller, and the first
+post-cursor of each neighbour 3.4 mV (A) and 2.8 mV (B) more negative. Every other neighbour cursor lies within
+2.2 mV. Slicer kickback and the supply-ramp start do not enter, because the same deficit shows in the
+characterisation's own PRBS check run, which has neither.
+
+The check run gives the same picture on its own deck. Its ones sit 10.7 mV below the superposed lone-bit
+responses while its zeros agree within 1.1 mV, and the fit puts the victim's main cursor 8.1 mV low. The victim
+path has less gain under PRBS than on a lone bit from rest. Fitting the check run's differential at each stage
+to the same stage's superposed lone-bit response gives the gain under PRBS:
+
+| node | ss_hot | tt |
+|---|---|---|
+| rx_input output (vp, vn) | 0.968 | 0.976 |
+| first dl_stage output (xcan.v1p, xcan.v1n) | 0.955 | 0.979 |
+| summing node (sump, sumn) | 0.928 | 0.959 |
+
+The common modes move by less than 7 mV on average between rest and PRBS, so the loss is compression at the
+signal level, spread over rx_input, dl_stage and through_gm with the fold. A lone bit from rest peaks at
+131 mV at the rx_input output and 118 mV at the summing node, while runs of ones in PRBS reach 148 and 138 mV,
+where every stage compresses more. The model superposes lone-bit responses, so it carried the small-signal gain
+of the lone bit into every eye.
+
+## Change
+
+The characterisation now measures the through path's gain under PRBS on the first half of its check run (PRBS-7,
+-9 and -11 on the three lines at full swing, taps at +8, -6, -2) and scales the victim and FEXT responses by it.
+The tap responses are left as measured, because the check run does not resolve their gain. The gain is printed
+as prbs_through_gain. The lane's bits and eye play no part in it. The superposition check is then taken over the
+whole check run as before, so it includes the half the gain came from.
+
+On the stored runs of each corner, the gain and the superposition error before and after are:
+
+| corner | prbs_through_gain | superposition_error_pct before | after |
+|---|---|---|---|
+| tt | 0.960 | 8.0 | 5.4 |
+| ss_hot | 0.933 | 12.1 | 7.8 |
+| ss_cold | 0.961 | 7.2 | 4.6 |
+| ff_cold | 0.971 | 7.5 | 5.9 |
+
+## Result
+
+`signoff sim signoff/plux.toml lane --corner C` on the schematic, with the change and with the seeded slicers of
+the note on seeded slicers in the lane, 127 compared bits:
+
+| corner | prbs_through_gain | lane eye | model eye | error | limit |
+|---|---|---|---|---|---|
+| tt | 0.958 | 159.59 mV | 171.28 mV | 7.32 % | 20 % |
+| ss_hot | 0.932 | 67.91 mV | 77.78 mV | 14.54 % | 20 % |
+| ss_cold | 0.959 | 138.52 mV | 142.83 mV | 3.11 % | 20 % |
+
+The ff_cold lane deck found no operating point in this set (see the note on seeded slicers in the lane) and was
+run again after the fix.
+
+At ss_hot the means of the ones and zeros now agree within 0.3 and 1.9 mV (63.53 and -45.20 mV in the lane,
+63.75 and -47.05 mV in the model). What is left is spread, 9.5 and 10.1 mV rms about each level in the lane
+against 8.3 and 8.2 mV in the model, and most of it sits in the neighbours' first post-cursors (2.4 mV on A and
+2.6 mV on B more negative in the lane).
 
 ## Attempts
 
 | attempt | change | worst figure | run |
 |---|---|---|---|
 | 1 | characterisation on the reduced deck, codes trained on the model | 24.22 % at ss_hot | `signoff run`, schematic |
+| 2 | victim and FEXT responses scaled by the through gain under PRBS from the check run | 14.54 % at ss_hot | `signoff sim signoff/plux.toml lane`, tt, ss_hot and ss_cold, schematic |
+
+## Open points
+
+- The lane's larger spread through the neighbours' first post-cursors is the same residual crosstalk that the
+  canceller bench finds above the superposed responses.
+- The tap responses still carry the lone-bit gain of the neighbours' rx_input and of the taps.
