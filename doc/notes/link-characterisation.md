@@ -40,7 +40,7 @@ on the model correct the offsets that the lane carries.
 
 A lone bit from rest never reaches the swing that runs of ones reach in PRBS, and the front end compresses
 there. The victim and FEXT responses are therefore scaled by the through path's gain under PRBS, fitted on the
-first half of the check run (0.933 at ss_hot and 0.960 at tt on the runs in the note on model agreement).
+first half of the check run (0.932 at ss_hot and 0.958 at tt in the runs of the note on model agreement).
 
 ## Checks
 

@@ -46,7 +46,7 @@ to the same stage's superposed lone-bit response gives the gain under PRBS:
 | first dl_stage output (xcan.v1p, xcan.v1n) | 0.955 | 0.979 |
 | summing node (sump, sumn) | 0.928 | 0.959 |
 
-The common modes move by less than 7 mV on average between rest and PRBS, so the loss is compression at the
+The common modes move by 7 mV or less on average between rest and PRBS, so the loss is compression at the
 signal level, spread over rx_input, dl_stage and through_gm with the fold. A lone bit from rest peaks at
 131 mV at the rx_input output and 118 mV at the summing node, while runs of ones in PRBS reach 148 and 138 mV,
 where every stage compresses more. The model superposes lone-bit responses, so it carried the small-signal gain
@@ -60,14 +60,14 @@ The tap responses are left as measured, because the check run does not resolve t
 as prbs_through_gain. The lane's bits and eye play no part in it. The superposition check is then taken over the
 whole check run as before, so it includes the half the gain came from.
 
-On the stored runs of each corner, the gain and the superposition error before and after are:
+The characterisation prints these figures before (the runs of the first table) and after the change:
 
 | corner | prbs_through_gain | superposition_error_pct before | after |
 |---|---|---|---|
-| tt | 0.960 | 8.0 | 5.4 |
-| ss_hot | 0.933 | 12.1 | 7.8 |
-| ss_cold | 0.961 | 7.2 | 4.6 |
-| ff_cold | 0.971 | 7.5 | 5.9 |
+| tt | 0.958 | 9.63 | 7.13 |
+| ss_hot | 0.932 | 12.41 | 8.07 |
+| ss_cold | 0.959 | 7.13 | 5.07 |
+| ff_cold | 0.969 | 8.31 | 6.07 |
 
 ## Result
 
