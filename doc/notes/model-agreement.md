@@ -79,9 +79,10 @@ the note on seeded slicers in the lane, 127 compared bits:
 | tt | 0.958 | 159.59 mV | 171.28 mV | 7.32 % | 20 % |
 | ss_hot | 0.932 | 67.91 mV | 77.78 mV | 14.54 % | 20 % |
 | ss_cold | 0.959 | 138.52 mV | 142.83 mV | 3.11 % | 20 % |
+| ff_cold | 0.969 | 186.72 mV | 194.07 mV | 3.94 % | 20 % |
 
-The ff_cold lane deck found no operating point in this set (see the note on seeded slicers in the lane) and was
-run again after the fix.
+The ff_cold lane deck first found no operating point with the seeded slicers, and the row above comes from the
+run after the fix in the note on seeded slicers in the lane.
 
 At ss_hot the means of the ones and zeros now agree within 0.3 and 1.9 mV (63.53 and -45.20 mV in the lane,
 63.75 and -47.05 mV in the model). What is left is spread, 9.5 and 10.1 mV rms about each level in the lane
@@ -93,7 +94,7 @@ against 8.3 and 8.2 mV in the model, and most of it sits in the neighbours' firs
 | attempt | change | worst figure | run |
 |---|---|---|---|
 | 1 | characterisation on the reduced deck, codes trained on the model | 24.22 % at ss_hot | `signoff run`, schematic |
-| 2 | victim and FEXT responses scaled by the through gain under PRBS from the check run | 14.54 % at ss_hot | `signoff sim signoff/plux.toml lane`, tt, ss_hot and ss_cold, schematic |
+| 2 | victim and FEXT responses scaled by the through gain under PRBS from the check run | 14.54 % at ss_hot | `signoff sim signoff/plux.toml lane`, every corner, schematic |
 
 ## Open points
 
