@@ -37,8 +37,7 @@ note on model agreement:
 | ss_cold | 2, -1, -1, -3 | 0.6, 5.6, 5.6, 9.4 mV | 0 | 138.52 mV | 142.83 mV | 3.11 % |
 | ff_cold | 4, 3, 3, 2 | 3.1, 5.6, 5.6, 8.1 mV | 0 | 186.72 mV | 194.07 mV | 3.94 % |
 
-The tt, ss_hot and ss_cold runs were made before the shunt was added, the ff_cold run with it. A second ss_hot run with the shunt gave
-the same figures to the last digit. The eye height is read at the summing node,
-so it does not show the thresholds. The trims do not follow the seeded offsets alone, because CAL runs with the
-transmitters at their mid level and trims the summing node's own level there together with each slicer's
-offset.
+The tt, ss_hot and ss_cold runs were made before the shunt was added, the ff_cold run with it. Second tt and ss_hot
+runs with the shunt gave the same figures to the last digit. The eye height is read at the summing node, so it does
+not show the thresholds. The trims do not follow the seeded offsets alone, because CAL runs with the transmitters
+at their mid level and trims the summing node's own level there together with each slicer's offset.
