@@ -44,7 +44,8 @@ def circuit(header, netlist, nodesets=()):
         "* tap weight testbench",
         f".include {header}",
         f".include {netlist}",
-        ".options reltol=1e-4",
+        # A seeded deck at ss_cold met a singular matrix at nbias without the shunt, which draws under 1 pA a node.
+        ".options reltol=1e-4 rshunt=1e12",
         "",
         "* SUPPLY AND INPUT COMMON MODE",
         "Vsupply vdd 0 {vdd}",

@@ -162,7 +162,8 @@ def deck(folder, codes_path, active, name):
     text.append(receiver())
     text.append("\n" + lane_deck.code_sources(True))
     stop = WORDS * WORD + txdrive.CLOCK_DELAY
-    text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
+    text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu "
+                f"rshunt={lane_deck.SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.3g}\n")
 
     # Like the lane deck, this deck has no DC solution at ss_hot, where the dividers' TSPC loops leak with the

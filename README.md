@@ -41,27 +41,30 @@ error rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| PRBS-7 errors, 127 bits compared | 0 | 55 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input | 156.9 mV | 67.7 mV | 136.6 mV | 186.8 mV | at least 50 mV | lane, schematic |
-| model eye against the lane's | 12.9 % | 24.2 % | 8.1 % | 7.2 % | within 20 % | lane, model and schematic |
-| energy (TX, whole RX, delay lines, clock buffers) | 1.198 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
+| PRBS-7 errors, 127 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
+| eye height at the slicer input | 170.9 mV | 62.3 mV | 141.0 mV | 198.4 mV | at least 50 mV | lane, schematic |
+| model eye against the lane's | 5.7 % | 21.5 % | 7.7 % | 4.8 % | within 20 % | lane, model and schematic |
+| energy (TX, whole RX, delay lines, clock buffers) | 1.192 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
 | neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 | lane, schematic |
-| peak crosstalk reduction, worse victim level | 8.5 dB | 6.7 dB | 8.6 dB | 9.6 dB | at least 10 dB (stretch 16) | canceller, schematic |
-| vertical opening at 1e-12 | 144.0 mV | 61.2 mV | 111.7 mV | 166.3 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
-| delay stage | 29.6 to 29.9 ps | 40.9 to 41.5 ps | 40.4 to 41.1 ps | 20.6 to 20.7 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
-| tap reach, nominal and ten seeds | at least ±0.45 of through at every corner | | | | at least ±0.35 | tap_weight, schematic |
-| trimmed slicer offset, 20 seeds | 2.31 mV | 2.06 mV | 2.19 mV | 3.06 mV | at most 10 mV | slicer_offset, schematic |
-| rx_input level-gain mismatch | 5.50 % | 9.46 % | 6.47 % | 4.67 % | at most 10 % | rx_input, schematic |
+| peak crosstalk reduction, worse victim level | 14.9 dB | 8.5 dB | 8.1 dB | 17.4 dB | at least 10 dB (stretch 16) | canceller, schematic |
+| vertical opening at 1e-12 | 153.0 mV | 56.1 mV | 114.2 mV | 177.1 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
+| delay stage | 29.7 to 30.0 ps | 41.0 to 41.7 ps | 40.5 to 41.1 ps | 20.6 to 20.7 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
+| tap reach, nominal and ten seeds | ±0.457 | ±0.457 | ±0.453 | ±0.457 | at least ±0.35 | tap_weight, schematic |
+| trimmed slicer offset, 20 seeds | 1.94 mV | 2.31 mV | 2.06 mV | 2.19 mV | at most 10 mV | slicer_offset, schematic |
+| rx_input level-gain mismatch | 3.86 % | 6.78 % | 4.89 % | 3.09 % | at most 10 % | rx_input, schematic |
 
+The figures come from one `signoff run` of the whole configuration (`.ci/run` on a clean clone of commit 55f7fd1,
+schematic). rx_input also holds 8.91 % with slow transistors hot and passives at 0.8. In that run the canceller
+deck at ss_cold and one seeded tap_weight deck at ss_cold found no operating point. Both decks now carry the lane
+deck's 1e12 ohm node shunt, and their ss_cold figures come from `signoff sim` runs with it (see the datasheet).
 The channel meets its rows at tt (4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic
-bench passes its 16 cases, including the flagged calibration failure and the flagged range time-out, and the
-Icarus reset test finds no unknown output among 178 output bits.
+bench passes its 16 cases, including the flagged calibration failure and the flagged range time-out, the planted
+LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 178 output bits.
 
-The lane at ss_hot makes 55 errors although its summing-node eye is 67.7 mV at the same instants, so the fault
-lies after the summing node and is not found yet. The canceller reaches 6.7 to 9.6 dB against 10 dB, and the
-model's eye is 24 % above the lane's at ss_hot. These rows, the flow, the doubled wire loads, the circuit faults
-and the other open items are listed with their reasons in `signoff/pending`. The blocks were also run once at
-crossed corners outside CI (`doc/notes/crossed-corners.md`).
+The lane is error-free at every corner. The canceller reaches 8.5 dB at ss_hot and 8.1 dB at ss_cold against 10 dB, and the model's eye
+is 21.5 % above the lane's there against 20 %. These rows, the flow, the doubled wire loads, the circuit faults
+and the other open items are listed with their reasons in `signoff/pending`. The blocks were also run at crossed
+corners outside CI (`make crossed`, `doc/notes/crossed-corners.md`).
 
 ## Getting started
 
@@ -88,6 +91,8 @@ make test     # unit tests, model tests, RTL lint, then signoff run on every ben
 | `make params` | characterise all four corners and rewrite `tests/cases/model_<corner>.params`, which the logic bench reads |
 | `make plots`, `make channel` | channel and eye plots, the channel bench alone |
 | `make model-study` | ADAPT with the neighbour offset forced one bit either side |
+| `make crossed` | slicer and clock-path benches at the crossed corners that once found no operating point (outside CI, about 36 minutes) |
+| `python3 bench/training_spread.py FILE` | trained codes over seeds and small changes of a parameter file, scored by the superposed responses |
 
 The OpenROAD flow of the controllers is not written yet. The flow's own `make lvs` fails as installed and is not
 called.

@@ -287,6 +287,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 3 | 1 Mohm bleed on each fold node in sum_fold, for the operating point at ss_cold | 15.02 dB tt, 8.25 dB ss_hot (11.71 low), 10.93 dB ss_cold (12.02 low), 13.76 dB ff_cold (16.43 low) | `signoff sim signoff/plux.toml canceller --corner C` at each corner, schematic |
 | 4 | ADAPT ends on the rounded mean of the last 32 rounds, so the model trains the same codes at tt under every seed and small parameter change | 7.74 dB tt, on the cells of attempt 1 | `signoff sim signoff/plux.toml canceller --corner tt`, schematic |
 | 5 | the cells of attempts 2 and 3 with the ADAPT of attempt 4, and ADAPT's phases kept (centred phases trained worse on the model) | 8.47 dB ss_hot (11.61 low), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
+| 6 | attempt 5 with the slicers' 0.16 fF neutralisation capacitors, rx_input's 22 kohm bias, the seeded lane slicers, the PRBS-gain characterisation and a 1e12 ohm node shunt in the deck | 14.92 dB tt, 8.46 dB ss_hot, 8.12 dB ss_cold (codes +5, -5, -2 on each line, kickback 8.7 mV), 17.42 dB ff_cold | `signoff run` on a clean clone of commit 55f7fd1 (tt, ss_hot, ff_cold; its ss_cold deck found no operating point) and `signoff sim signoff/plux.toml canceller --corner ss_cold` with the shunt, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 shows

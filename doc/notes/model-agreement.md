@@ -95,6 +95,12 @@ against 8.3 and 8.2 mV in the model, and most of it sits in the neighbours' firs
 |---|---|---|---|
 | 1 | characterisation on the reduced deck, codes trained on the model | 24.22 % at ss_hot | `signoff run`, schematic |
 | 2 | victim and FEXT responses scaled by the through gain under PRBS from the check run | 14.54 % at ss_hot | `signoff sim signoff/plux.toml lane`, every corner, schematic |
+| 3 | attempt 2 on the taps and through slice with lvt pairs and slvt quads (through gain 2.41 at ss_hot, was about 2.1) | 21.48 % at ss_hot (lane 62.29 mV, model 75.67 mV); tt 5.71, ss_cold 7.65, ff_cold 4.80 % | `signoff run`, schematic, clean clone of the merged cells |
+
+With the higher through gain of attempt 3, the lane's eye at ss_hot fell from 67.9 to 62.3 mV while the model's
+fell less, so the model is again optimistic there by more than the row allows. The PRBS gain of the check run
+(0.937) corrects the victim's compression but not the larger post-cursor spread of the neighbours' crosstalk, and
+the tap responses still carry their lone-bit gain. This stays open.
 
 ## Open points
 
