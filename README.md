@@ -56,7 +56,8 @@ error rate.
 The figures come from one `signoff run` of the whole configuration (`.ci/run` on a clean clone of commit 55f7fd1,
 schematic). rx_input also holds 8.91 % with slow transistors hot and passives at 0.8. In that run the canceller
 deck at ss_cold and one seeded tap_weight deck at ss_cold found no operating point. Both decks now carry the lane
-deck's 1e12 ohm node shunt, and their ss_cold figures come from `signoff sim` runs with it (see the datasheet).
+deck's 1e12 ohm node shunt. A second whole run with it (clean clone of commit 8c3e9e9) met every row but those in
+`signoff/pending` and gave the same figures, except 8.4 dB for the canceller at ss_hot.
 The channel meets its rows at tt (4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic
 bench passes its 16 cases, including the flagged calibration failure and the flagged range time-out, the planted
 LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 178 output bits.

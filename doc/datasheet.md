@@ -77,6 +77,8 @@ and takes the crosstalk as the difference from the same deck with the neighbours
 (`doc/notes/canceller-bench.md`). Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 55f7fd1, on the codes trained in the same run, except ss_cold, whose
 deck found no operating point in that run. The ss_cold column comes from `signoff sim ... canceller --corner ss_cold`
 with the node shunt that the deck now carries.
+A second whole run with the shunt in place (`.ci/run` on a clean clone of commit 8c3e9e9) gave the same figures at
+tt, ss_cold and ff_cold and 8.42 dB at ss_hot (12.21 dB with the victim low).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
