@@ -128,6 +128,111 @@ trained codes at 12.1 dB over 160 bits (11.7 dB for those of the first run), the
 high window reaches only 8.3 dB on the trained codes, because its 20 bits hold a quieter stretch of the
 neighbours (see below).
 
+## Residue at ss_hot
+
+The victim-high window at ss_hot misses the row because of the mean of its residual, not its shape. The trained
+codes (+5, -5, -1 on each line) leave a net weight of -0.023 of through on each line, mostly from tap 2's -1 and
+from the front taps' lower weight per code (0.0130 of through against 0.0147 for the taps behind a dl_stage). The
+taps then pass -2.0 to -2.7 mV of the neighbours' average level to the summing node, which the crosstalk itself
+does not hold. On the same transistor runs, codes with 0 in taps 2 and 5 meet the row with 3 dB to spare.
+
+We took the ss_hot run of attempt 7 (`signoff sim signoff/plux.toml canceller --corner ss_hot`, schematic) and
+set its crosstalk beside the lone-bit responses of the same run's characterisation (FEXT without the PRBS gain),
+superposed on the same neighbour bits. The neighbours' first bit was placed at the pads by a fit to the zero-code
+run (1.3 mV rms left over the low window).
+
+| figure | victim low | victim high |
+|---|---|---|
+| zero-code peak, bench | 19.90 mV | 18.28 mV |
+| trained peak, bench | 4.88 mV | 6.93 mV |
+| trained peak, superposed responses | 3.85 mV | 4.38 mV |
+| FEXT gain of the bench over the responses, A / B | 1.01 / 0.98 | 1.03 / 1.03 |
+| tap gain of the bench over the responses, A / B | 1.06 / 1.08 | 1.04 / 1.03 |
+| mean of the zero-code crosstalk, bench / superposed | 1.39 / 2.52 mV | 0.23 / 2.23 mV |
+| mean of the trained residual, bench | -1.34 mV | -1.85 mV |
+| trained reduction taken about the residual's own mean | 15.0 dB | 11.1 dB |
+
+The bench's crosstalk follows the responses within 3% (FEXT) and 8% (taps) in gain, and what is left after the
+gains and means are fitted (0.6 mV rms at zero codes, 1.2 to 1.4 mV rms for the taps) does not lock to the
+slicers' clock edges. The paths themselves are close to linear at ss_hot:
+
+- A DC sweep of the victim's line through rx_input, dl_stage, through_gm and sum_fold (hand deck, zero codes)
+  gives a gain to the summing node of 0.757 at the low level and 0.732 at the high level. The fold's share does
+  not move between the levels (0.626 of the dl_stage output at both), and the fold nodes sit at 0.430 V.
+- In the pulse deck with the victim held from the start and 40 bits of PRBS on both neighbours (hand decks), the
+  even-order part y(x) + y(not x) - y(ones) - y(zeros) of the summing node peaks at 1.4 mV (victim high) and
+  2.9 mV (victim low) at zero codes, and at 2.4 and 4.3 mV at the trained codes.
+
+The pulse deck reproduces the bench with the same neighbour bits at both victim levels, so the victim level does
+enter, but through the mean:
+
+| pulse deck, 40 bits | victim low | victim high |
+|---|---|---|
+| zero-code peak and mean | 19.79 mV, +0.97 mV | 18.68 mV, +0.23 mV |
+| trained peak and mean | 4.99 mV, -1.16 mV | 6.64 mV, -1.78 mV |
+| reduction, and about the residual's mean | 12.0 dB, 14.3 dB | 9.0 dB, 11.7 dB |
+| even-order mean at zero codes, summing node | +1.03 mV | -0.43 mV |
+
+The tap contribution to the mean is the same at both levels (-2.1 and -2.0 mV). The crosstalk's own mean is
+set by a small rectification in dl_stage and through_gm whose sign follows the victim level (at the fold nodes
++0.38 mV with the victim low and -0.15 mV with it high). With the victim low it offsets part of the taps' mean,
+and with the victim high it does not.
+
+### Why the model rates these codes at 11.7 dB
+
+The characterised FEXT responses hold a mean that the transistors do not. The study on them puts the superposed
+zero-code crosstalk at +2.2 to +2.5 mV of mean against 0.2 to 1.4 mV on the bench, so a net negative tap weight
+looks right to the model.
+
+- The victim's lone bit leaves a slow tail (0.7 mV 500 ps after its bit, 0.2 mV after 850 ps), and neighbour A's
+  lone bit follows it 14 UI later in the same run. fext_a therefore starts at +0.19 mV and carries 1.4 of its
+  2.2 mV UI of area from the victim. A run with A's lone bit alone gives 0.93 mV UI (hand deck, ss_hot).
+- A step of A moves the summing node by only 0.075 mV 6 ns later (hand pulse deck, zero codes, 0.09 mV in the
+  DC sweep), so a linear response would have 0.05 mV UI of area. The rest of the lone bit's area is the
+  rectification above. Superposition counts it once a bit, where the transistors give it once an edge pair.
+- With A's response taken from a step, s(t) - s(t - 1 UI), for both neighbours (hand run, B from A mirrored),
+  the study rates the trained codes at 7.5 dB against 8.4 dB on the bench, and rounds the peak fit to +5, -5, 0
+  on each line (13.5 dB).
+
+ADAPT does not follow. On that parameter file the model still trains +5, -5, -1, +5, -5, -1 on 7 of 8 seeds (0 in
+tap 2 on the eighth), and on the file with only the victim's tail removed it ends on -1 in taps 2 and 5 on all 8.
+One code there is about a fifth of the line's weight, so this single step decides the row.
+
+### Codes on transistors
+
+The trained pair of attempt 7's decks was run again by hand at other codes, and the bench's figures were taken
+against attempt 7's zero-code pair (same netlist, corner and trained clock code, trims and levels, schematic).
+
+| codes on each line | net weight a line | xtalk_reduction_low_db | xtalk_reduction_high_db | sampled_reduction_db |
+|---|---|---|---|---|
+| +5, -5, -1 (trained) | -0.023 | 12.21 (4.88 mV) | 8.42 (6.93 mV) | 6.98 |
+| +5, -5, 0 | -0.008 | 14.27 (3.85 mV) | 13.22 (3.99 mV) | 14.22 |
+| +6, -6, 0 | -0.010 | 13.12 (4.40 mV) | 14.08 (3.61 mV) | 12.28 |
+
+The pulse deck above gives the same order over 40 bits of each neighbour's PRBS and over its complement, with the
+victim held low or high from the start (hand decks, schematic):
+
+| codes on each line | victim low, PRBS / complement | victim high, PRBS / complement |
+|---|---|---|
+| +5, -5, -1 | 11.97 / 11.42 dB | 8.98 / 10.33 dB |
+| +5, -5, 0 | 13.55 / 13.53 dB | 13.72 / 14.23 dB |
+
+At the two corners that miss, the net weight is three to six times that at the two that meet. The weights below
+are read from the parameter files of `make params` (schematic) at the codes of line A in the results on the
+present cells (tt, ff_cold, attempt 3) and in attempts 6 and 7 (ss_cold, ss_hot).
+
+| corner | codes on line A | net weight a line | weight of one code, front / stage taps | row |
+|---|---|---|---|---|
+| tt | +8, -8, 0 | -0.005 | 0.0141 / 0.0147 | 15.02 dB, met |
+| ff_cold | +13, -12, 0 | +0.009 | 0.0143 / 0.0148 | 13.76 dB, met |
+| ss_hot | +5, -5, -1 | -0.023 | 0.0130 / 0.0147 | 8.42 dB, missed |
+| ss_cold | +5, -5, -2 | -0.031 | 0.0144 / 0.0147 | 8.12 dB, missed |
+
+The cells support the row at ss_hot. What has to change is the code that training ends on in taps 2 and 5, and
+the characterised FEXT responses that tell the model a net negative weight is right. Both lie outside the cells.
+The dl_stage output common mode was measured on the way (0.416 V, note on the dl_stage output common mode) and
+is not the cause.
+
 ## Study of the codes
 
 `bench/canceller_study.py` reads a characterised parameter file, builds 160 bits of each neighbour's PRBS
@@ -288,17 +393,20 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 4 | ADAPT ends on the rounded mean of the last 32 rounds, so the model trains the same codes at tt under every seed and small parameter change | 7.74 dB tt, on the cells of attempt 1 | `signoff sim signoff/plux.toml canceller --corner tt`, schematic |
 | 5 | the cells of attempts 2 and 3 with the ADAPT of attempt 4, and ADAPT's phases kept (centred phases trained worse on the model) | 8.47 dB ss_hot (11.61 low), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
 | 6 | attempt 5 with the slicers' 0.16 fF neutralisation capacitors, rx_input's 22 kohm bias, the seeded lane slicers, the PRBS-gain characterisation and a 1e12 ohm node shunt in the deck | 14.92 dB tt, 8.46 dB ss_hot, 8.12 dB ss_cold (codes +5, -5, -2 on each line, kickback 8.7 mV), 17.42 dB ff_cold | `signoff run` on a clean clone of commit 55f7fd1 (tt, ss_hot, ff_cold; its ss_cold deck found no operating point) and `signoff sim signoff/plux.toml canceller --corner ss_cold` with the shunt, schematic |
+| 7 | none, attempt 6's cells and flow run again to get the decks for the analysis in the section on the residue at ss_hot | 8.42 dB ss_hot (12.21 low, 18.28 to 6.93 mV high), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
+| 8 | attempt 7's trained decks at codes not from training, against its zero-code pair | 13.22 dB ss_hot with +5, -5, 0 on each line, 13.12 dB with +6, -6, 0 | hand runs of attempt 7's decks, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
-removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 shows
-that the victim-high window on transistors still loses about 3 dB against them, so the remaining cause lies in that
-window's residue and not in the codes alone.
+removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 showed
+that the victim-high window on transistors loses about 3 dB against them. Attempts 7 and 8 trace that loss to the
+mean of the residual and to the code in taps 2 and 5, which the superposed responses misjudge (section on the
+residue at ss_hot).
 
 Attempt 5 trained the same codes as attempt 2 at ss_hot, on a characterisation identical to the ss_hot parameter
 file, and the figure moved by 0.09 dB. The victim-high window went from 18.60 to 18.61 mV at zero codes and from
-6.94 to 7.02 mV at the trained codes. The superposed responses put these codes at 11.73 dB, above the row, so
-better codes alone would not close the gap at ss_hot, where the victim-high window on transistors reaches 3.3 dB
-less. The run took 13 minutes of wall time (1.9 for the characterisation and training, 10.8 for the four decks).
+6.94 to 7.02 mV at the trained codes. The superposed responses put these codes at 11.73 dB, above the row, and we
+first read this as a transistor loss that better codes would not recover. Attempt 8 shows the opposite, because
+the responses overstate the FEXT's mean. The run took 13 minutes of wall time (1.9 for the characterisation and training, 10.8 for the four decks).
 
 The victim-high window is the worse one at every corner. In attempts 2 and 3 its zero-code peak is 12 to 13%
 below the low window's while the trained residuals of the two windows are within 1.7 mV, so the difference lies

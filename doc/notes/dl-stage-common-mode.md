@@ -53,3 +53,22 @@ is kept.
 
 These figures predate the change of through_gm to an lvt pair and slvt quads (see the note on tap gain against
 input common mode), which moves its pair further from triode. They have not been rerun since.
+
+## On the present taps
+
+We measured the common modes again on the taps and through_gm with lvt pairs and slvt quads. The figures come
+from the operating point of a hand DC deck of the receiver (three lines behind 50 ohm into pad_esd and rx_term,
+three rx_input, the canceller and four slicers, zero codes, schematic). The lines are held by DC sources, with
+the victim and neighbour B near their low level and neighbour A at 0.875 VDD at its tap.
+
+| node | tt | ss_hot |
+|---|---|---|
+| dl_stage outputs (victim's stage, both stages of a neighbour) | 0.481 to 0.482 V | 0.416 V |
+| rx_input outputs | 0.545 V | 0.518 V |
+| fold nodes | 0.469 V | 0.430 V |
+| summing node | 0.283 V | 0.283 V |
+
+The stage still sits 34 mV below the window at ss_hot, as on the earlier taps. At ss_hot the trained codes
+(+5, -5, -1 on each line) move none of these nodes by more than 1 mV. This common mode does not cause the canceller's miss at
+ss_hot (note on the canceller bench, residue at ss_hot). A rectification of the crosstalk in dl_stage and
+through_gm, whose sign follows the victim level, is seen there, and it was not traced to the tail Vds.

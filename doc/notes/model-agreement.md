@@ -104,6 +104,11 @@ the tap responses still carry their lone-bit gain. This stays open.
 
 ## Open points
 
-- The lane's larger spread through the neighbours' first post-cursors is the same residual crosstalk that the
-  canceller bench finds above the superposed responses.
+- The lane's larger spread through the neighbours' first post-cursors was taken to be the residual crosstalk that
+  the canceller bench finds above the superposed responses. The canceller's loss at ss_hot has since been traced
+  to the residual's mean and to the trained code in taps 2 and 5 (note on the canceller bench), so the two are
+  not tied yet.
+- The FEXT responses hold a mean that the transistors do not. At ss_hot fext_a starts on the tail of the victim's
+  lone bit (+0.19 mV, 1.4 of its 2.2 mV UI of area), and a lone bit's rectified area is counted once a bit where
+  the transistors give it once an edge pair. Whether this moves the model's eye was not checked.
 - The tap responses still carry the lone-bit gain of the neighbours' rx_input and of the taps.
