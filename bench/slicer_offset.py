@@ -20,7 +20,10 @@ PERIOD = 125e-12
 FIRST_EDGE = 30e-12
 EDGE = 15e-12
 COMMON_MODE = 0.28
-SOURCE_OHMS = 300
+# The summing node is driven by sum_fold, whose 1220 ohm load resistors set its impedance, and carries 2 fF of
+# canceller-crossing wire.
+SOURCE_OHMS = 1220
+WIRE_FEMTOFARADS = 2
 TRIM_BITS = 6
 LEVEL_BITS = 7
 UNTRIMMED_SPAN_MV = 80.0
@@ -154,13 +157,15 @@ def successive_approximation(decide, count):
 
 
 def unit_lines(index, unit, input_mv, trim, vdd):
-    """One slicer fed through the summing node's source resistance, with its DACs, latch and flop load."""
+    """One slicer fed as from the summing node, with its DACs, latch and flop load."""
     bits = " ".join("hi" if (trim >> i) & 1 else "0" for i in range(TRIM_BITS))
     lines = [
         f"Vp{index} sp{index} 0 {COMMON_MODE + input_mv * 5e-4:.7f}",
         f"Vn{index} sn{index} 0 {COMMON_MODE - input_mv * 5e-4:.7f}",
-        f"Rp{index} sp{index} inp{index} {SOURCE_OHMS}",
-        f"Rn{index} sn{index} inn{index} {SOURCE_OHMS}",
+        f"Rp{index} sp{index} inp{index} {{{SOURCE_OHMS}*res_scale}}",
+        f"Rn{index} sn{index} inn{index} {{{SOURCE_OHMS}*res_scale}}",
+        f"Cwp{index} inp{index} 0 {{{WIRE_FEMTOFARADS}f*wire_scale}}",
+        f"Cwn{index} inn{index} 0 {{{WIRE_FEMTOFARADS}f*wire_scale}}",
         f"Xtrim{index} {bits} refp{index} refn{index} vdda 0 trim_dac{unit.suffix}",
     ]
     if unit.level is not None:

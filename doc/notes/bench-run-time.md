@@ -108,9 +108,49 @@ The trim and level figures at tt match the slicer note's bisection on one slicer
   of 4000 devices at a 1 ps step. Reading the first decision would halve that, but the first decision after the
   operating point starts from a balanced latch and its threshold moves with the time step (note "Threshold
   memory on refp and refn").
-- slicer_offset keeps the 300 ohm source resistor without res_scale and has no wire load on the slicer inputs,
-  as before. Every bench resistor should scale with res_scale and the summing node carries 2 fF of wire, and
-  both move the thresholds, so they will come as their own change with a before-and-after run.
+
+The slicer_offset source came later as its own change (next section).
+
+## Slicer offset bench
+
+### Source
+
+In the slice the four slicers sit on the summing node. sum_fold drives it through its 1220 Ω load resistors, and
+each side carries 2 fF of canceller-crossing wire. The bench drove every slicer from 300 Ω, not scaled by
+res_scale, with no wire. Each input is now driven from the node's common mode (0.28 V), plus or minus half the
+input, through 1220 Ω × res_scale, with 2 fF × wire_scale to ground. The node's 30 kΩ common-mode sense resistors
+and the common-gate drains lower its differential impedance by about 4 %, which is left out.
+
+The other three slicers on the node are not in the deck. As a check, three nominal slicers held in reset were
+placed on the inputs of eight seeded units (seeds 1 to 4, data and error) in a hand deck at tt, and the
+thresholds moved by at most 0.125 mV, the resolution of that search, with a mean of +0.016 mV. Their clocked
+kickback is a lane impairment, which the canceller bench reports as kickback_mv.
+
+Before and after the source change, same read and searches, `signoff sim signoff/plux.toml slicer_offset
+--corner C` on the schematic. CPU time is the user time of the command. The machine was shared (load average
+about 9 on 8 cores for every run but the first, which started on an idle machine), so the times carry a large
+spread.
+
+| figure | tt, 300 Ω | tt, 1220 Ω | ss_hot, 300 Ω | ss_hot, 1220 Ω |
+|---|---|---|---|---|
+| CPU time | 621 s | 753 s | 559 s | 654 s |
+| trimmed_offset_max_mv | 1.938 | 2.188 | 2.312 | 3.062 |
+| untrimmed_offset_max_mv | 23.125 | 23.125 | 24.375 | 24.375 |
+| seeds | 20 | 20 | 20 | 20 |
+| offset_code0_mv | -0.303 | 0.186 | -0.342 | -0.342 |
+| trim_step_mv | 2.085 | 2.156 | 2.258 | 2.337 |
+| trim_step_near_zero_mv | 1.970 | 2.390 | 2.240 | 2.631 |
+| trim_span_negative_mv / positive | -66.70 / +64.64 | -69.34 / +66.48 | -71.59 / +70.68 | -74.15 / +73.11 |
+| level_step_mv | 2.668 | 2.916 | 2.833 | 3.071 |
+| level_span_mv | 338.82 | 370.31 | 359.74 | 390.07 |
+| level_with_trim_mv | 394.95 | 434.59 | 409.49 | 447.20 |
+
+At tt the untrimmed offsets of 8 of the 40 slicers moved by one 1.25 mV step (mean -0.06 mV) and 4 calibration
+codes by one, which lies within the spread of a decision near its threshold (Seeded benches, Figures). The DAC
+figures move because the decision's kickback now reaches the inputs through 1220 Ω in place of 300 Ω, and the
+note "Slicer kickback at the summing node" found part of the level step to be kickback through the source. The
+trim step rises by 3 % and the level step by 9 % at tt. The level step is 3.071 mV at ss_hot, above the 3.0 mV
+that the level DAC is held to at every corner, so its unit current would have to come down by 3 to 5 %.
 
 ## Benches in a whole run
 
