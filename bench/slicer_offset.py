@@ -17,7 +17,7 @@ SEEDS = range(1, 1 + int(os.environ.get("PLUX_SLICER_SEEDS", "20")))
 KINDS = ("data", "error")
 SIGMA_SINGLE_FIN = 0.010
 PERIOD = 125e-12
-FIRST_EDGE = 30e-12
+FIRST_EDGE = 10e-12
 EDGE = 15e-12
 COMMON_MODE = 0.28
 # The summing node is driven by sum_fold, whose 1220 ohm load resistors set its impedance, and carries 2 fF of
@@ -27,17 +27,22 @@ WIRE_FEMTOFARADS = 2
 TRIM_BITS = 6
 LEVEL_BITS = 7
 UNTRIMMED_SPAN_MV = 80.0
-UNTRIMMED_STEPS = 7
-TRIMMED_SPAN_MV = 4.0  # two trim steps each side of the one-step window that calibration leaves
-TRIMMED_STEPS = 6
+UNTRIMMED_STEPS = 7  # 1.25 mV over the whole span
+UNTRIMMED_NARROW_STEPS = 3  # 10 mV bracket around the offset that the calibration code implies
+TRIMMED_LOW_MV = -3.0  # calibration leaves the threshold one trim step below zero, plus decision spread
+TRIMMED_HIGH_MV = 1.0
+TRIMMED_STEPS = 5  # 0.125 mV
 WIDE_SPAN_MV = 16.0  # for a trimmed slicer outside that window
 WIDE_STEPS = 8
 MAX_STEP = 1e-12  # a 2 ps limit stalls on the clock edge in some decks
+LOW, HIGH = 0, 1  # latch state before the decision
 
 # NOMINAL DAC UNITS
 TRIM_CODES = (-32, -1, 0, 1, 31)
 LEVEL_CODES = ((0, 0), (0, 127), (31, 127))  # (trim, level)
 STEP_MAX_MV = 4.0  # widens the coarse bracket of a DAC unit, above any trim or level step
+DAC_COARSE_STEPS = 7
+DAC_FINE_STEPS = 6
 
 SUBCKT = re.compile(r"^\.subckt\s+(\w+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
 DEVICE = spice.DEVICE
@@ -137,6 +142,43 @@ def bisect_offsets(decide, count, span_mv, steps):
     return [(a + b) / 2 for a, b in zip(low, high)]
 
 
+def narrow_search(decide, low, high, steps, wide_span_mv, wide_steps):
+    """Flip point of every unit inside its own bracket, searched again over +-wide_span_mv where it did not flip.
+
+    decide(indices, inputs_mv, name) returns the decisions of the units listed, True for high.
+    """
+    count = len(low)
+    low, high, stuck = bisect(lambda middle, step: decide(list(range(count)), middle, str(step)), low, high, steps,
+                              allow_stuck=True)
+    found = [(a + b) / 2 for a, b in zip(low, high)]
+
+    # A unit outside its bracket is printed from the wide search, never from the bracket's edge.
+    if stuck:
+        wide = bisect_offsets(lambda middle, step: decide(stuck, middle, f"_wide{step}"), len(stuck), wide_span_mv,
+                              wide_steps)
+        for i, value in zip(stuck, wide):
+            found[i] = value
+    return found
+
+
+def untrimmed_brackets(codes, step_mv):
+    """Bracket of each untrimmed flip point around the offset that its calibration code implies.
+
+    Calibration leaves the threshold within one trim step below zero, so the untrimmed offset lies near
+    -(code + 1/2) steps. Brackets sit on the grid of the search over the whole span, so the resolution is the same.
+    """
+    if not (math.isfinite(step_mv) and step_mv > 0):
+        raise ValueError(f"trim step {step_mv} mV")
+    cell = 2 * UNTRIMMED_SPAN_MV / 2**UNTRIMMED_STEPS
+    width = cell * 2**UNTRIMMED_NARROW_STEPS
+    low = []
+    for code in codes:
+        centre = -(signed(code) + 0.5) * step_mv
+        edge = -UNTRIMMED_SPAN_MV + round((centre - width / 2 + UNTRIMMED_SPAN_MV) / cell) * cell
+        low.append(min(max(edge, -UNTRIMMED_SPAN_MV), UNTRIMMED_SPAN_MV - width))
+    return low, [value + width for value in low]
+
+
 def successive_approximation(decide, count):
     """Two's complement trim code of every unit, found with the input at zero.
 
@@ -182,8 +224,18 @@ def unit_lines(index, unit, input_mv, trim, vdd):
 
 
 def read_time():
-    """The second decision is read, because the first follows an operating point rather than a decision."""
-    return FIRST_EDGE + PERIOD + EDGE / 2 + 60e-12
+    """The first decision is read. Its latch starts from a set state, because a balanced latch resolves with the
+    time step and moved the threshold by up to 2.4 mV."""
+    return FIRST_EDGE + EDGE / 2 + 60e-12
+
+
+def latch_states(solution, count, vdd):
+    """State of every unit's latch in an initial solution, True for high."""
+    try:
+        return decision.states({f"q{i}": solution[f"q{i}"] for i in range(count)}, [f"q{i}" for i in range(count)],
+                               vdd)
+    except KeyError as error:
+        raise spice.SimulationError(f"no latch level {error} in the initial solution") from None
 
 
 def initial_solution(log):
@@ -257,16 +309,28 @@ def composed(template, references, trims):
 def nodeset_lines(solution):
     """Start every node near a known solution.
 
-    A cold start of this deck needs gmin stepping, which costs a third of each deck. The latches are bistable,
-    and the start keeps them where a cold start leaves them, balanced, because a latch pushed to one side with
-    the rest of the unit balanced does not converge.
+    A cold start of this deck needs gmin stepping, which costs a third of each deck. The latches are bistable, so
+    the solution must come from units whose latches hold the same state, never from a balanced latch.
     """
     return [f".nodeset v({node})={value:.7g}" for node, value in sorted(solution.items())]
 
 
-def deck_text(header, library, netlist, units, inputs_mv, trims, vdd, solution=None):
+def latch_lines(count, state, vdd):
+    """Every latch holds the given last decision at the operating point of a cold start."""
+    if state not in (LOW, HIGH):
+        raise ValueError(f"latch state {state}")
+    return [f".ic v(q{i})={vdd * state:g} v(qb{i})={vdd * (1 - state):g}" for i in range(count)]
+
+
+def deck_text(header, library, netlist, units, inputs_mv, trims, vdd, state, solution=None):
+    """A deck that reads one decision of every unit.
+
+    A warm start carries the latch state in its node set, because an operating point held by .ic takes about
+    three times as long.
+    """
     blocks = "\n\n".join(unit_lines(i, unit, inputs_mv[i], trims[i], vdd) for i, unit in enumerate(units))
-    blocks += "\n\n" + "\n".join(nodeset_lines(solution or {}))
+    lines = nodeset_lines(solution) if solution else latch_lines(len(units), state, vdd)
+    blocks += "\n\n" + "\n".join(lines)
     checks = "\n".join(f".meas tran q{i} find v(q{i}) at={read_time():.4e}" for i in range(len(units)))
     return f"""slicer offset and trim, seeded mismatch
 .include {header}
@@ -300,34 +364,39 @@ class Slicers:
         cells = subcircuits(Path(self.netlist).read_text())
         self.seeded = seeded_units()
         self.nominal = nominal_units()
-        self.template = {}
+        self.templates = {}
         self.library = folder / "mismatch.spice"
         self.library.write_text("\n\n".join(mismatch_library(cells)) + "\n")
 
-    def start(self, units, trims):
-        """A near solution for every unit, composed from nominal units solved once from a cold start."""
-        if not self.template:
+    def start(self, units, trims, state):
+        """A near solution for every unit, composed from nominal units solved once a state from a cold start."""
+        if state not in self.templates:
             references = [Unit(name, level=level) for name, _, level in REFERENCES] + self.nominal
             codes = [encoded(trim) for _, trim, _ in REFERENCES] + nominal_trims()
             text = deck_text(self.header, self.library, self.netlist, references, [0.0] * len(references), codes,
-                             self.vdd)
+                             self.vdd, state)
             names = [f"q{i}" for i in range(len(references))]
-            self.template = initial_solution(spice.run(text, self.folder, "template", expect=names))
-        return composed(self.template, [unit_reference(unit, self.nominal) for unit in units], trims)
+            self.templates[state] = initial_solution(spice.run(text, self.folder, f"template{state}", expect=names))
+        return composed(self.templates[state], [unit_reference(unit, self.nominal) for unit in units], trims)
 
-    def decide(self, units, inputs_mv, trims, name):
-        """Latch state of every unit after its second decision."""
-        text = deck_text(self.header, self.library, self.netlist, units, inputs_mv, trims, self.vdd,
-                         self.start(units, trims))
+    def decide(self, units, inputs_mv, trims, name, state=LOW):
+        """Latch state of every unit after one decision, every latch starting from state."""
+        text = deck_text(self.header, self.library, self.netlist, units, inputs_mv, trims, self.vdd, state,
+                         self.start(units, trims, state))
         names = [f"q{i}" for i in range(len(units))]
         log = spice.run(text, self.folder, name, expect=names)
+
+        # A latch that left its state at the operating point would make the decision read a different threshold.
+        if latch_states(initial_solution(log), len(units), self.vdd) != [state == HIGH] * len(units):
+            raise spice.SimulationError(f"{name}: a latch did not start {'high' if state else 'low'}")
         return decision.states(spice.measures(log), names, self.vdd)
 
-    def untrimmed(self):
-        """Seeded flip points at trim code 0."""
-        count = len(self.seeded)
-        return bisect_offsets(lambda middle, step: self.decide(self.seeded, middle, [0] * count, f"untrimmed{step}"),
-                              count, UNTRIMMED_SPAN_MV, UNTRIMMED_STEPS)
+    def untrimmed(self, codes, step_mv):
+        """Seeded flip points at trim code 0, from brackets set by the calibration codes."""
+        low, high = untrimmed_brackets(codes, step_mv)
+        return narrow_search(lambda indices, middle, name: self.decide(
+            [self.seeded[i] for i in indices], middle, [0] * len(indices), f"untrimmed{name}"),
+            low, high, UNTRIMMED_NARROW_STEPS, UNTRIMMED_SPAN_MV, UNTRIMMED_STEPS)
 
     def dac_units(self):
         """Flip points of the nominal DAC units, coarse then fine.
@@ -336,13 +405,18 @@ class Slicers:
         decks the seeded thresholds moved by up to 0.6 mV.
         """
         trims = nominal_trims()
-        low, high = nominal_brackets()
-        low, high = bisect(lambda middle, step: self.decide(self.nominal, middle, trims, f"dac_coarse{step}"),
-                           low, high, UNTRIMMED_STEPS)
-        low, high = [a - (b - a) for a, b in zip(low, high)], [b + (b - a) for a, b in zip(low, high)]
-        low, high = bisect(lambda middle, step: self.decide(self.nominal, middle, trims, f"dac_fine{step}"),
-                           low, high, TRIMMED_STEPS)
-        return [(a + b) / 2 for a, b in zip(low, high)]
+        found = []
+        for state, label in ((HIGH, "high"), (LOW, "low")):
+            low, high = nominal_brackets()
+            low, high = bisect(lambda middle, step: self.decide(self.nominal, middle, trims,
+                                                                f"dac_coarse_{label}{step}", state),
+                               low, high, DAC_COARSE_STEPS)
+            low, high = [a - (b - a) for a, b in zip(low, high)], [b + (b - a) for a, b in zip(low, high)]
+            low, high = bisect(lambda middle, step: self.decide(self.nominal, middle, trims,
+                                                                f"dac_fine_{label}{step}", state),
+                               low, high, DAC_FINE_STEPS)
+            found.append([(a + b) / 2 for a, b in zip(low, high)])
+        return [(a + b) / 2 for a, b in zip(*found)]
 
     def calibrate(self):
         """Successive approximation on the two's complement trim code with the input at zero."""
@@ -351,21 +425,15 @@ class Slicers:
             lambda codes, bit: self.decide(self.seeded, [0.0] * count, codes, f"sar{bit}"), count)
 
     def trimmed(self, codes):
-        """Seeded flip points at their trim codes."""
+        """Seeded flip points at their trim codes, after a high and after a low decision."""
         count = len(self.seeded)
-        low, high, stuck = bisect(lambda middle, step: self.decide(self.seeded, middle, codes, f"trimmed{step}"),
-                                  [-TRIMMED_SPAN_MV] * count, [TRIMMED_SPAN_MV] * count, TRIMMED_STEPS,
-                                  allow_stuck=True)
-
-        # A seed outside the narrow window is searched again over the old wide span, so it is printed, not lost.
-        if stuck:
-            wide = [self.seeded[i] for i in stuck]
-            wide_trims = [codes[i] for i in stuck]
-            found = bisect_offsets(lambda middle, step: self.decide(wide, middle, wide_trims, f"wide{step}"),
-                                   len(wide), WIDE_SPAN_MV, WIDE_STEPS)
-            for i, value in zip(stuck, found):
-                low[i] = high[i] = value
-        return [(a + b) / 2 for a, b in zip(low, high)]
+        found = {}
+        for state, label in ((HIGH, "high"), (LOW, "low")):
+            found[state] = narrow_search(lambda indices, middle, name: self.decide(
+                [self.seeded[i] for i in indices], middle, [codes[i] for i in indices], f"trimmed_{label}{name}",
+                state), [TRIMMED_LOW_MV] * count, [TRIMMED_HIGH_MV] * count, TRIMMED_STEPS, WIDE_SPAN_MV,
+                WIDE_STEPS)
+        return found[HIGH], found[LOW]
 
 
 def encoded(code):
@@ -403,14 +471,16 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
     slicers = Slicers(folder)
 
-    untrimmed = slicers.untrimmed()
     codes = slicers.calibrate()
-    trimmed = slicers.trimmed(codes)
-    nominal = slicers.dac_units()
+    figures = dac_figures(slicers.dac_units())
+    untrimmed = slicers.untrimmed(codes, figures["trim_step_mv"])
+    after_high, after_low = slicers.trimmed(codes)
+    trimmed = [(a + b) / 2 for a, b in zip(after_high, after_low)]
 
     print(f"mismatch_sigma_single_fin_mv = {SIGMA_SINGLE_FIN * 1e3:g}")
-    for unit, before, code, after in zip(slicers.seeded, untrimmed, codes, trimmed):
-        print(f"# {unit.label}: untrimmed {before:+.2f} mV, code {signed(code):+d}, trimmed {after:+.2f} mV")
+    for unit, before, code, high, low in zip(slicers.seeded, untrimmed, codes, after_high, after_low):
+        print(f"# {unit.label}: untrimmed {before:+.2f} mV, code {signed(code):+d}, trimmed {(high + low) / 2:+.2f} mV "
+              f"({high:+.3f} after a high decision, {low:+.3f} after a low one)")
     for after in trimmed:
         print(f"trimmed_offset_mv = {abs(after):.3f}")
     print(f"untrimmed_offset_max_mv = {max(abs(v) for v in untrimmed):.3f}")
@@ -418,7 +488,6 @@ def main():
     print(f"seeds = {len(SEEDS)}")
 
     # TRIM AND LEVEL
-    figures = dac_figures(nominal)
     for name in ("offset_code0_mv", "trim_step_mv", "trim_step_near_zero_mv", "level_step_mv"):
         print(f"{name} = {figures[name]:.3f}")
     for name in ("trim_span_negative_mv", "trim_span_positive_mv", "level_span_mv", "level_with_trim_mv"):

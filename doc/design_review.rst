@@ -194,7 +194,8 @@ specification. Figures below come from the schematic unless they name the model.
        every slice on, slicer_offset from reference units), with the same seeds, codes and rows.
      - ``tap_weight`` fell from 1066 to 264 CPU s at tt with identical figures, ``slicer_offset`` from 856 to
        410 CPU s, whose thresholds repeat to 0.6 to 0.9 mV of the old deck's (``doc/notes/bench-run-time.md``).
-       CI wall time printed by ``.ci/run``.
+       ``slicer_offset`` later fell from 753 to 363 CPU s at tt on a loaded machine by reading the first decision
+       from a latch set to each state. CI wall time printed by ``.ci/run``.
    * - 14
      - Correlating the error sign with a neighbour's bits ties two offsets, because the crosstalk is close to a
        derivative, so the tap sign table can fall one bit late and adaptation stalls with no flag.

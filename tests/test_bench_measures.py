@@ -429,15 +429,65 @@ def test_offset_unit_polarity_trim_bits_and_source():
     assert "Xslicer2 inp2 inn2 refp2 refn2 clk sq2 sqb2 vdd 0 slicer_sa\n" in nominal
 
 
-def test_offset_deck_reads_the_second_decision_of_every_unit():
+def test_offset_deck_reads_the_first_decision_of_every_unit():
     units = [slicer_offset.Unit("a", "_1_data"), slicer_offset.Unit("b", level=3)]
-    text = slicer_offset.deck_text("h.spice", "lib.spice", "c.spice", units, [1.0, -2.0], [0, 63], 0.7)
-    assert slicer_offset.read_time() == pytest.approx(30e-12 + 125e-12 + 7.5e-12 + 60e-12)
+    text = slicer_offset.deck_text("h.spice", "lib.spice", "c.spice", units, [1.0, -2.0], [0, 63], 0.7,
+                                   slicer_offset.LOW)
+    assert slicer_offset.read_time() == pytest.approx(10e-12 + 7.5e-12 + 60e-12)
+    assert "PULSE({vdd} 0 1.0000e-11 1.5000e-11 1.5000e-11 4.7500e-11 1.2500e-10)" in text
     checks = re.findall(r"^\.meas tran q(\d) find v\(q(\d)\) at=(\S+)$", text, re.M)
     assert [(a, b) for a, b, _ in checks] == [("0", "0"), ("1", "1")]
     assert all(float(at) == pytest.approx(slicer_offset.read_time(), rel=1e-4) for _, _, at in checks)
     assert re.search(r"^\.tran 1p (\S+) 0 1\.0e-12$", text, re.M)
     assert "Rck ck clk 10" in text
+
+
+def test_cold_deck_sets_every_latch_and_warm_deck_carries_it_in_its_node_set():
+    units = [slicer_offset.Unit("a", "_1_data"), slicer_offset.Unit("b", level=3)]
+    cold = slicer_offset.deck_text("h", "l", "c", units, [0.0, 0.0], [0, 0], 0.7, slicer_offset.HIGH)
+    assert re.findall(r"^\.ic .*$", cold, re.M) == [".ic v(q0)=0.7 v(qb0)=0", ".ic v(q1)=0.7 v(qb1)=0"]
+    assert ".nodeset" not in cold
+    warm = slicer_offset.deck_text("h", "l", "c", units, [0.0, 0.0], [0, 0], 0.7, slicer_offset.HIGH,
+                                   {"q0": 0.7, "qb0": 0.0})
+    assert ".ic " not in warm
+    assert re.findall(r"^\.nodeset .*$", warm, re.M) == [".nodeset v(q0)=0.7", ".nodeset v(qb0)=0"]
+
+
+def test_latch_lines():
+    assert slicer_offset.latch_lines(1, slicer_offset.LOW, 0.665) == [".ic v(q0)=0 v(qb0)=0.665"]
+    assert slicer_offset.latch_lines(2, slicer_offset.HIGH, 0.7)[1] == ".ic v(q1)=0.7 v(qb1)=0"
+    for state in (2, -1, None):
+        with pytest.raises(ValueError):
+            slicer_offset.latch_lines(1, state, 0.7)
+
+
+def test_latch_states_read_from_the_initial_solution():
+    solution = {"q0": 0.69, "q1": 0.01, "qb0": 0.01, "q2": 0.36}
+    assert slicer_offset.latch_states(solution, 3, 0.7) == [True, False, True]
+    with pytest.raises(spice.SimulationError):
+        slicer_offset.latch_states(solution, 4, 0.7)
+
+
+def decks_with_start(monkeypatch, latch_level, state):
+    """A Slicers whose ngspice run returns one unit with the given initial latch level and a low decision."""
+    slicers = object.__new__(slicer_offset.Slicers)
+    slicers.header, slicers.library, slicers.netlist, slicers.vdd = "h", "l", "c", 0.7
+    slicers.start = lambda units, trims, start_state: {}
+    log = f"Initial Transient Solution\n----   -------\nq0    {latch_level}\n\nq0 = 1.0e-05\n"
+    monkeypatch.setattr(slicer_offset.spice, "run", lambda text, folder, name, expect: log)
+    slicers.folder = None
+    return slicers.decide([slicer_offset.Unit("a")], [0.0], [0], "d", state)
+
+
+def test_decision_from_a_latch_in_its_set_state(monkeypatch):
+    assert decks_with_start(monkeypatch, 0.7, slicer_offset.HIGH) == [False]
+    assert decks_with_start(monkeypatch, 0.0, slicer_offset.LOW) == [False]
+
+
+@pytest.mark.parametrize("level,state", [(0.0, 1), (0.7, 0), (0.35, 1)])
+def test_decision_refused_when_a_latch_left_its_set_state(monkeypatch, level, state):
+    with pytest.raises(spice.SimulationError):
+        decks_with_start(monkeypatch, level, state)
 
 
 LOG = """Circuit: slicer offset and trim, seeded mismatch
@@ -658,16 +708,16 @@ def test_level_figures():
         slicer.level_figures(level, 385.0, 1.5)
 
 
-def fake_slicers(thresholds, nominal):
+def fake_slicers(thresholds, nominal, memory_mv=0.0):
     slicers = object.__new__(slicer_offset.Slicers)
     slicers.seeded = [slicer_offset.Unit(label, f"_{n}_data") for n, label in enumerate(thresholds)]
     slicers.nominal = slicer_offset.nominal_units()
     calls = []
 
-    def decide(units, inputs_mv, trims, name):
+    def decide(units, inputs_mv, trims, name, state=slicer_offset.LOW):
         calls.append((name, len(units)))
-        limits = [thresholds[unit.label] if unit.label in thresholds else nominal[slicers.nominal.index(unit)]
-                  for unit in units]
+        limits = [memory_mv * state + (thresholds[unit.label] if unit.label in thresholds
+                                       else nominal[slicers.nominal.index(unit)]) for unit in units]
         return [value > limit for value, limit in zip(inputs_mv, limits)]
     slicers.decide = decide
     return slicers, calls
@@ -677,11 +727,72 @@ def fake_slicers(thresholds, nominal):
 def test_trimmed_search_widens_only_for_a_slicer_outside_the_window(order):
     thresholds = dict(list({"seed 0": -1.3, "seed 1": 9.7, "seed 2": 0.4}.items())[::order])
     slicers, calls = fake_slicers(thresholds, [])
-    found = slicers.trimmed([0, 0, 0])
-    assert found == pytest.approx(list(thresholds.values()),
-                                  abs=slicer_offset.WIDE_SPAN_MV / 2**slicer_offset.WIDE_STEPS)
-    assert calls[:slicer_offset.TRIMMED_STEPS] == [(f"trimmed{n}", 3) for n in range(slicer_offset.TRIMMED_STEPS)]
-    assert calls[slicer_offset.TRIMMED_STEPS:] == [(f"wide{n}", 1) for n in range(slicer_offset.WIDE_STEPS)]
+    after_high, after_low = slicers.trimmed([0, 0, 0])
+    for found in (after_high, after_low):
+        assert found == pytest.approx(list(thresholds.values()),
+                                      abs=slicer_offset.WIDE_SPAN_MV / 2**slicer_offset.WIDE_STEPS)
+    steps, wide = slicer_offset.TRIMMED_STEPS, slicer_offset.WIDE_STEPS
+    for label, part in (("high", calls[:steps + wide]), ("low", calls[steps + wide:])):
+        assert part == [(f"trimmed_{label}{n}", 3) for n in range(steps)] + [
+            (f"trimmed_{label}_wide{n}", 1) for n in range(wide)]
+
+
+def test_trimmed_search_keeps_the_resolution_between_its_ends():
+    assert (slicer_offset.TRIMMED_HIGH_MV - slicer_offset.TRIMMED_LOW_MV) / 2**slicer_offset.TRIMMED_STEPS == 0.125
+    assert slicer_offset.TRIMMED_LOW_MV < -2.5 and slicer_offset.TRIMMED_HIGH_MV > 0.5
+
+
+def test_untrimmed_brackets_follow_the_calibration_code():
+    codes = [slicer_offset.encoded(code) for code in (11, -6, 0, 31, -32)]
+    low, high = slicer_offset.untrimmed_brackets(codes, 2.0)
+    assert low == pytest.approx([-27.5, 6.25, -6.25, -67.5, 57.5])
+    assert high == pytest.approx([-17.5, 16.25, 3.75, -57.5, 67.5])
+    for a, code in zip(low, (11, -6, 0, 31, -32)):
+        assert a < -(code + 0.5) * 2.0 < a + 10.0
+        assert ((a + 80.0) / 1.25) == pytest.approx(round((a + 80.0) / 1.25))
+
+
+def test_untrimmed_brackets_stay_inside_the_span():
+    low, high = slicer_offset.untrimmed_brackets([slicer_offset.encoded(-32), slicer_offset.encoded(31)], 2.6)
+    assert low == pytest.approx([70.0, -80.0]) and high == pytest.approx([80.0, -70.0])
+
+
+@pytest.mark.parametrize("step", [0.0, -2.0, float("nan"), float("inf")])
+def test_untrimmed_brackets_refuse_a_bad_step(step):
+    with pytest.raises(ValueError):
+        slicer_offset.untrimmed_brackets([0], step)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_untrimmed_search_widens_only_for_a_slicer_outside_its_bracket(order):
+    items = [("seed 0", -23.3, 11), ("seed 1", 11.1, -6), ("seed 2", 40.0, 0)][::order]
+    slicers, calls = fake_slicers({label: value for label, value, _ in items}, [])
+    found = slicers.untrimmed([slicer_offset.encoded(code) for _, _, code in items], 2.0)
+    assert found == pytest.approx([value for _, value, _ in items], abs=0.625)
+    steps = slicer_offset.UNTRIMMED_NARROW_STEPS
+    assert calls[:steps] == [(f"untrimmed{n}", 3) for n in range(steps)]
+    assert calls[steps:] == [(f"untrimmed_wide{n}", 1) for n in range(slicer_offset.UNTRIMMED_STEPS)]
+
+
+def test_untrimmed_search_refuses_an_offset_outside_the_span():
+    slicers, _ = fake_slicers({"seed 0": -2.0, "seed 1": 95.0}, [])
+    with pytest.raises(ValueError):
+        slicers.untrimmed([0, 0], 2.0)
+
+
+def test_trimmed_search_keeps_the_threshold_after_each_latch_state_apart():
+    slicers, calls = fake_slicers({"seed 0": -1.3, "seed 1": -0.2}, [], memory_mv=0.5)
+    after_high, after_low = slicers.trimmed([0, 0])
+    assert after_high == pytest.approx([-0.8, 0.3], abs=0.0625)
+    assert after_low == pytest.approx([-1.3, -0.2], abs=0.0625)
+
+
+def test_dac_units_take_the_mean_of_both_latch_states():
+    nominal = [2.0 * code for code in slicer_offset.TRIM_CODES] + [2.0 * trim + 2.5 * level
+                                                                    for trim, level in slicer_offset.LEVEL_CODES]
+    slicers, _ = fake_slicers({}, nominal, memory_mv=0.6)
+    assert slicers.dac_units() == pytest.approx([value + 0.3 for value in nominal], abs=0.3)
+    assert slicers.dac_units()[2] == pytest.approx(0.3, abs=0.06)
 
 
 def test_dac_units_are_searched_in_decks_of_their_own():
@@ -690,5 +801,6 @@ def test_dac_units_are_searched_in_decks_of_their_own():
     slicers, calls = fake_slicers({"seed 0": 1.0}, nominal)
     assert slicers.dac_units() == pytest.approx(nominal, abs=0.3)
     assert {count for _, count in calls} == {len(slicers.nominal)}
-    assert [name for name, _ in calls] == [f"dac_coarse{n}" for n in range(slicer_offset.UNTRIMMED_STEPS)] + [
-        f"dac_fine{n}" for n in range(slicer_offset.TRIMMED_STEPS)]
+    names = [name for name, _ in calls]
+    assert names == [f"dac_{search}_{label}{n}" for label in ("high", "low") for search, steps in (
+        ("coarse", slicer_offset.DAC_COARSE_STEPS), ("fine", slicer_offset.DAC_FINE_STEPS)) for n in range(steps)]

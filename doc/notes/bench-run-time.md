@@ -104,12 +104,11 @@ The trim and level figures at tt match the slicer note's bisection on one slicer
 
 - tap_weight is near four CPU minutes a corner on this machine, just above it under load. Its floor is the 14
   input steps of every code of every run (9700 points at about four Newton steps each).
-- slicer_offset stays at six to seven CPU minutes a corner, because every one of its 19 seeded decks runs 220 ps
-  of 4000 devices at a 1 ps step. Reading the first decision would halve that, but the first decision after the
-  operating point starts from a balanced latch and its threshold moves with the time step (note "Threshold
-  memory on refp and refn").
+- slicer_offset stayed at six to seven CPU minutes a corner, because every one of its 19 seeded decks runs 220 ps
+  of 4000 devices at a 1 ps step. The first decision after the operating point started from a balanced latch,
+  and its threshold moved with the time step (note "Threshold memory on refp and refn").
 
-The slicer_offset source came later as its own change (next section).
+The slicer_offset source and a first-decision read from a set latch came later (next section).
 
 ## Slicer offset bench
 
@@ -151,6 +150,144 @@ figures move because the decision's kickback now reaches the inputs through 1220
 note "Slicer kickback at the summing node" found part of the level step to be kickback through the source. The
 trim step rises by 3 % and the level step by 9 % at tt. The level step is 3.071 mV at ss_hot, above the 3.0 mV
 that the level DAC is held to at every corner, so its unit current would have to come down by 3 to 5 %.
+
+### Run time
+
+With the source above, `signoff sim signoff/plux.toml slicer_offset --corner tt` took 753 CPU s on a loaded
+machine. Nine tenths of it went into the 19 seeded decks (7 untrimmed, 6 calibration and 6 trimmed), each with 40
+slicers and their DACs (about 3400 devices, three quarters of them in the DACs). With ngspice's accounting, one
+untrimmed deck at tt took 28 s on an idle machine, 4.5 s of it for the operating point and 23.5 s for 251 time
+points at the 1 ps limit (about 2.9 Newton iterations each). The transient ran to the second decision, 224 ps,
+because the first decision started from a balanced latch.
+
+#### Decision memory
+
+A hand deck of eight seeded units (seeds 1 to 4, data and error, trim code 0, tt, the 1220 Ω source, schematic,
+built with the bench's own functions in build/slb/exp) was searched to 0.125 mV over ±32 mV in each of six ways. The first decision can be read when the latch starts from a set
+state (an `.ic` on q and qb at the operating point) instead of from a balanced one.
+
+| unit | second decision | second, units reversed | second, first edge at 10 ps | first, latch low | first, latch high | first, latch high, 0.5 ps |
+|---|---|---|---|---|---|---|
+| seed 1 data | -1.438 | -1.438 | -1.438 | -1.812 | -1.312 | -1.312 |
+| seed 1 error | +5.812 | +6.062 | +6.062 | +5.188 | +5.812 | +5.812 |
+| seed 2 data | +12.688 | +12.688 | +13.188 | +12.562 | +13.062 | +12.938 |
+| seed 2 error | +5.188 | +4.938 | +5.438 | +5.062 | +5.562 | +5.562 |
+| seed 3 data | -2.812 | -2.812 | -2.312 | -2.438 | -1.938 | -2.062 |
+| seed 3 error | +20.688 | +21.062 | +21.188 | +20.812 | +21.312 | +21.312 |
+| seed 4 data | +6.562 | +6.438 | +6.812 | +6.312 | +6.938 | +6.688 |
+| seed 4 error | -8.812 | -8.812 | -8.312 | -8.812 | -8.312 | -8.188 |
+
+Thresholds in mV. What the table shows:
+
+- A decision remembers the one before it. After a high decision the threshold is 0.50 to 0.63 mV higher than
+  after a low one, on every unit. The state of sr_latch (and the gate load on q) sets it, because nothing else
+  differs between the two columns.
+- The first decision from a set latch hardly moves with the time step, by at most 0.25 mV (two search steps)
+  at 0.5 ps.
+- The second decision is not a clean figure. Near its threshold the first decision goes either way and sets the
+  second one's threshold, so the second decision need not be monotonic in the input, and a bisection can land on
+  either side of the memory. Reversing the units in the deck moved it by up to 0.37 mV, and moving the first clock edge
+  from 30 to 10 ps by +0.34 mV on average. The mean of the two set-latch thresholds lies 0.14 mV above it on
+  average.
+
+In the lane a slicer's last decision is random data, so its threshold averages to the mean of the two set-latch
+thresholds, with ±0.25 mV of memory around it. The note "Threshold memory on refp and refn" covers the
+memory.
+
+#### What changed
+
+- Every deck reads the first decision, 77.5 ps after the start (first clock edge at 10 ps), in place of the second
+  at 223.5 ps. At the operating point the slicers are in reset and every latch holds a set state.
+- The start is composed as before from reference units, which are now solved once for each latch state, from a
+  cold start with the latches held by `.ic`. A warm start carries the latch in its `.nodeset` lines, because an
+  operating point held by `.ic` took 11.7 s in place of 4.6 s (one calibration deck at tt). Every deck checks
+  that each latch of its initial solution is in the set state and stops if one is not.
+- The trimmed offset is the mean of two searches, one with every latch set high and one with every latch set low.
+  The nominal DAC units are searched the same way (both decks of 8 units). Calibration and the untrimmed search run
+  with the latches set low.
+- Calibration runs first. The untrimmed search starts from a 10 mV bracket around -(code + 1/2) trim steps, with
+  the trim step of the nominal units at the corner, on the 1.25 mV grid of the search over ±80 mV, so it takes
+  three steps instead of seven at the same resolution. A unit outside its bracket is searched again over ±80 mV.
+  On the tt run before this change, the untrimmed offsets lay within -2.5 to +2.1 mV of that estimate.
+- The trimmed search starts from -3 to +1 mV in five steps, in place of ±4 mV in six, at the same 0.125 mV. A unit
+  outside is searched again over ±16 mV as before.
+
+The seeded decks go from 19 of 224 ps to 18 of 77.5 ps (6 calibration, 3 untrimmed, 5 and 5 trimmed), and the DAC
+decks from 13 to 26, with two reference decks in place of one. The seeds, slicers, nominal DAC codes,
+resolutions and the 1 ps limit are unchanged. The read is the one change to what a threshold means. The trimmed
+offset is now the mean over the latch state, where the old second decision fell anywhere inside the memory.
+
+#### Figures
+
+Before is the source change above (second decision), after is this change, both from `signoff sim
+signoff/plux.toml slicer_offset --corner C` on the schematic with the machine loaded (load average 7 to 9 on 8
+cores). Unit time points are the transient points of every deck times the slicer units in it, which does not
+depend on the load.
+
+| figure | tt, before | tt, after | ss_hot, before | ss_hot, after |
+|---|---|---|---|---|
+| CPU time (user) | 753 s | 363 s | 654 s | 385 s |
+| decks | 33 | 47 | 33 | 47 |
+| unit time points | 219876 | 94240 | 219876 | 94240 |
+| trimmed_offset_max_mv | 2.188 | 2.438 | 3.062 | 2.125 |
+| untrimmed_offset_max_mv | 23.125 | 24.375 | 24.375 | 24.375 |
+| seeds | 20 | 20 | 20 | 20 |
+| offset_code0_mv | 0.186 | -0.029 | -0.342 | -0.029 |
+| trim_step_mv | 2.156 | 2.166 | 2.337 | 2.338 |
+| trim_step_near_zero_mv | 2.390 | 2.150 | 2.631 | 2.320 |
+| trim_span_negative_mv / positive | -69.34 / +66.48 | -69.33 / +67.11 | -74.15 / +73.11 | -74.83 / +72.43 |
+| level_step_mv | 2.916 | 2.924 | 3.071 | 3.048 |
+| level_span_mv | 370.31 | 371.33 | 390.07 | 387.11 |
+| level_with_trim_mv | 434.59 | 435.19 | 447.20 | 442.87 |
+| memory, after a high less after a low decision | | 0.37 to 0.63 mV | | 0.62 to 0.75 mV |
+
+The CPU time falls by 52 % at tt and 41 % at ss_hot, and the unit time points by 57 %. A hand run of this
+change with signoff's header and netlist, made at tt while the run before it was running, took 373 s against
+its 753 s. No slicer left its bracket at either corner, so no wide search ran.
+
+The seeded figures agree to the memory and the spread of a decision near its threshold. At tt, 10 untrimmed
+offsets are one 1.25 mV step apart and 4 calibration codes differ by one. At the same code the trimmed offsets
+differ by -0.50 to +0.75 mV (mean +0.04 mV). At ss_hot, 15 untrimmed offsets are a step apart, 10 codes differ by
+one (calibration now decides after a low decision), and trimmed offsets at the same code differ by -0.44 to
++0.44 mV (mean -0.12 mV). The trim and level steps agree within 0.03 mV and the spans within 1 %. The step near
+zero moves most, because it came from single second-decision thresholds at codes -1 and +1, and it now lies
+within 0.02 mV of the mean step.
+
+Every corner after this change, `signoff sim signoff/plux.toml slicer_offset --corner C` on the schematic, one
+after another on the loaded machine:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| CPU time (user) | 363 s | 385 s | 343 s | 343 s | |
+| trimmed_offset_max_mv | 2.438 | 2.125 | 1.812 | 2.062 | at most 10 |
+| untrimmed_offset_max_mv | 24.375 | 24.375 | 25.625 | 23.125 | |
+| trim code, range over 40 | -10 to +11 | -9 to +10 | -11 to +12 | -9 to +11 | -32 to +31 |
+| seeds | 20 | 20 | 20 | 20 | at least 20 |
+| offset_code0_mv | -0.029 | -0.029 | -0.029 | -0.029 | |
+| trim_step_mv | 2.166 | 2.338 | 2.069 | 2.181 | at most 3 |
+| trim_step_near_zero_mv | 2.150 | 2.320 | 2.060 | 2.185 | |
+| trim_span_negative_mv / positive | -69.33 / +67.11 | -74.83 / +72.43 | -66.22 / +64.14 | -69.81 / +67.58 | at least ±40 |
+| level_step_mv | 2.924 | 3.048 | 2.891 | 2.892 | 2.0 to 3.0 |
+| level_span_mv | 371.33 | 387.11 | 367.21 | 367.25 | |
+| level_with_trim_mv | 435.19 | 442.87 | 429.48 | 433.74 | at least 190 |
+| memory, after a high less after a low decision | 0.37 to 0.63 mV | 0.62 to 0.75 mV | 0.37 to 0.50 mV | 0.37 to 0.50 mV | |
+
+No slicer left its bracket at any corner. The nominal unit at trim code 0 lands in the same 0.06 mV cell of its
+fine search at every corner, because with no mismatch its two latch states sit almost symmetrically about zero.
+The level step is above 3.0 mV at ss_hot and within 0.11 mV of it elsewhere, which the source change brought
+(Source, above).
+
+#### Tried and not taken
+
+- A staircase of input levels in one deck, one decision a clock cycle. A deck costs about 4.5 s of operating point
+  and 0.1 s for each picosecond of transient, and k probes in one deck give log2(k + 1) bits for 125 ps each, so
+  two or three probes a deck cost as much per bit as a bisection. With the memory above, each probe's threshold
+  would also depend on the decision before it.
+- The second decision with the first clock edge at 10 ps, which moved the thresholds (table above).
+- Three other slicers on the node in every deck, which would add about 30 % to each deck for at most one search
+  step (Source, above).
+- The first decision with both latch states in one deck of 80 units. Every unit loads the one clock net through
+  its 10 Ω source, and the nominal units once moved the seeded thresholds by 0.6 mV that way.
 
 ## Benches in a whole run
 

@@ -58,19 +58,22 @@ The rows below come from `python3 bench/slicer.py` at tt (build/slicer/bench_tt.
 
 ## Mismatch and trim
 
-`python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw. The bench then measures the untrimmed offset (bisection, 1.25 mV resolution) and runs the successive approximation at zero input. Finally it bisects the offset at the chosen code (0.125 mV resolution, from ±4 mV, and from ±16 mV for a slicer outside that window) and prints its magnitude as trimmed_offset_mv. All 40 slicers sit in one deck for each step, with 1 ps steps, and the second decision of each transient is read. In decks of their own, nominal units at trim -32, -1, 0, +1 and +31 and at level 0 and 127 (and 127 with trim +31) give the trim and level step and span at the corner.
+`python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Each input is driven as from the summing node, at 0.28 V plus or minus half the input behind 1220 Ω × res_scale, with 2 fF × wire_scale of wire. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw.
 
-| figure at tt (schematic, build/slicer/offset_tt.txt) | value | limit |
+The bench first runs the successive approximation at zero input. It then measures the untrimmed offset by bisection to 1.25 mV, from a 10 mV bracket around the offset that the code and the trim step imply. Finally it bisects the offset at the chosen code to 0.125 mV from -3 to +1 mV, once with every latch set high and once set low, and prints the magnitude of the mean as trimmed_offset_mv. A slicer outside a bracket is searched again over ±80 mV (untrimmed) or ±16 mV (trimmed). All 40 slicers sit in one deck for each step, with 1 ps steps. Each deck reads the first decision, with every latch set to a known state at the operating point, because the threshold remembers the last decision by about 0.5 mV (note "Threshold memory on refp and refn"). Calibration and the untrimmed search run with the latches set low. In decks of their own, nominal units at trim -32, -1, 0, +1 and +31 and at level 0 and 127 (and 127 with trim +31) give the trim and level step and span at the corner, as the mean of both latch states.
+
+| figure at tt (schematic, `signoff sim signoff/plux.toml slicer_offset --corner tt`) | value | limit |
 |---|---|---|
-| untrimmed offset, largest of 40 | 23.1 mV | |
-| trim code chosen, range over 40 | -11 to +11 | -32 to +31 |
-| trimmed offset, largest of 40 (data and error) | 2.19 mV | 10 mV |
+| untrimmed offset, largest of 40 | 24.4 mV | |
+| trim code chosen, range over 40 | -10 to +11 | -32 to +31 |
+| trimmed offset, largest of 40 (data and error) | 2.44 mV | 10 mV |
 | seeds | 20 | 20 |
 
-The residuals lie between -2.2 and +0.6 mV, which is the one-step window that successive approximation leaves. Each deck now starts from a solution built from reference units, which spares the gmin stepping that took 10 to 15 s of each deck. The note on the run time of the seeded benches gives the figures.
+The residuals lie between -2.44 and +0.25 mV, which is about the one-step window that successive approximation leaves. Calibration runs with the latches set low, and the mean of the two states lies about 0.25 mV above that threshold. The note on bench run time gives the run times and the figures at every corner.
 
 ## Not done
 
-- Corners were not run for this note, neither for the hand bench nor for the offset bench. The trim step must stay at or below 3 mV and the level step within 2.0 to 3.0 mV at every corner. Only the tt figures above exist.
+- The hand bench was not run at the corners for this note. The trim step must stay at or below 3 mV and the level step within 2.0 to 3.0 mV at every corner. The offset bench gives both at the four corners (note on bench run time), where the level step is 3.05 mV at ss_hot with the summing-node source.
+- The hand bench still drives the slicer from 300 Ω, not scaled by res_scale, so its level step is lower than the offset bench's.
 - No noise was simulated. The ngspice transient devices are silent, so the 5 mV resolution is a noiseless figure.
 - The slicer's clock load and the clock driver's power are not in the supply current figure.
