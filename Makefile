@@ -62,7 +62,7 @@ clean:
 	rm -rf build
 
 # LOGIC
-RTL_RX := rtl/rx_ctrl.sv rtl/rx_edge.sv rtl/rx_regs.sv rtl/rx_seq.sv rtl/rx_cal.sv rtl/rx_align.sv rtl/rx_lms.sv rtl/prbs7_check.sv
+RTL_RX := rtl/rx_ctrl.sv rtl/rx_edge.sv rtl/rx_regs.sv rtl/rx_seq.sv rtl/rx_cal.sv rtl/rx_align.sv rtl/rx_lms.sv rtl/rx_margin.sv rtl/prbs7_check.sv
 RTL_TX := rtl/tx_ctrl.sv rtl/prbs7_gen.sv
 
 .PHONY: reset rtl-lint rtl-synth

@@ -56,7 +56,8 @@ def deck(folder, levels, trim, level=None, common_mode=COMMON_MODE, measures="")
     stop = sample_time(cycles - 1) + 110e-12
     level_dac = ""
     if level is not None:
-        level_dac = code_sources("l", level, 7) + "\nXlevel l0 l1 l2 l3 l4 l5 l6 refp refn vdda 0 level_dac\n"
+        level_dac = (code_sources("l", abs(level), 7) + f"\nVl7 l7 0 {{vdd*{int(level < 0)}}}"
+                     "\nXlevel l0 l1 l2 l3 l4 l5 l6 l7 refp refn vdda 0 level_dac\n")
     return f"""slicer hand bench
 .include {spice.header(folder)}
 .include {spice.netlist(folder, CELLS)}
@@ -202,6 +203,17 @@ def level_figures(level, level_top, offset_mv):
     }
 
 
+def negative_level_figures(level, level_bottom, offset_mv):
+    """Level DAC step and span with the sign set, from thresholds keyed by level code (0, -1, -64, -127)."""
+    return {
+        "level_step_negative_mv": (level[0] - level[-127]) / 127,
+        "level_step_negative_first_mv": level[0] - level[-1],
+        "level_step_negative_lower_half_mv": (level[0] - level[-64]) / 64,
+        "level_span_negative_mv": level[-127] - level[0],
+        "level_with_trim_negative_mv": level_bottom - offset_mv,
+    }
+
+
 def main():
     if "SIGNOFF_DIR" in os.environ:
         folder = spice.run_folder()
@@ -236,6 +248,16 @@ def main():
     for name in ("level_step_mv", "level_step_first_mv", "level_step_lower_half_mv"):
         print(f"{name} = {figures[name]:.3f}")
     for name in ("level_span_mv", "level_with_trim_mv"):
+        print(f"{name} = {figures[name]:.2f}")
+
+    # LEVEL WITH THE SIGN SET
+    level[-1], level[-64], level[-127] = (threshold(folder, trim=0, level=code, guess_mv=2.5 * code)
+                                          for code in (-1, -64, -127))
+    level_bottom = threshold(folder, trim=-32, level=-127, guess_mv=level[-127] + trim[-32] - trim[0])
+    figures = negative_level_figures(level, level_bottom, trim[0])
+    for name in ("level_step_negative_mv", "level_step_negative_first_mv", "level_step_negative_lower_half_mv"):
+        print(f"{name} = {figures[name]:.3f}")
+    for name in ("level_span_negative_mv", "level_with_trim_negative_mv"):
         print(f"{name} = {figures[name]:.2f}")
 
 

@@ -33,7 +33,7 @@ MAX_STEP = 1e-12  # a 2 ps limit stalls on the clock edge in some decks
 
 # NOMINAL DAC UNITS
 TRIM_CODES = (-32, -1, 0, 1, 31)
-LEVEL_CODES = ((0, 0), (0, 127), (31, 127))  # (trim, level)
+LEVEL_CODES = ((0, 0), (0, 127), (31, 127), (0, -127), (-32, -127))  # (trim, level), a negative level at -dLev
 STEP_MAX_MV = 4.0  # widens the coarse bracket of a DAC unit, above any trim or level step
 
 SUBCKT = re.compile(r"^\.subckt\s+(\w+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
@@ -92,8 +92,8 @@ def nominal_brackets():
     low = [-UNTRIMMED_SPAN_MV + STEP_MAX_MV * min(code, 0) for code in TRIM_CODES]
     high = [UNTRIMMED_SPAN_MV + STEP_MAX_MV * max(code, 0) for code in TRIM_CODES]
     for trim, level in LEVEL_CODES:
-        low.append(-UNTRIMMED_SPAN_MV)
-        high.append(UNTRIMMED_SPAN_MV + STEP_MAX_MV * (level + trim))
+        low.append(-UNTRIMMED_SPAN_MV + STEP_MAX_MV * min(level + trim, 0))
+        high.append(UNTRIMMED_SPAN_MV + STEP_MAX_MV * max(level + trim, 0))
     return low, high
 
 
@@ -164,7 +164,8 @@ def unit_lines(index, unit, input_mv, trim, vdd):
         f"Xtrim{index} {bits} refp{index} refn{index} vdda 0 trim_dac{unit.suffix}",
     ]
     if unit.level is not None:
-        levels = " ".join("hi" if (unit.level >> i) & 1 else "0" for i in range(LEVEL_BITS))
+        levels = " ".join(["hi" if (abs(unit.level) >> i) & 1 else "0" for i in range(LEVEL_BITS)]
+                          + ["hi" if unit.level < 0 else "0"])
         lines.append(f"Xlevel{index} {levels} refp{index} refn{index} vdda 0 level_dac{unit.suffix}")
     lines += [
         f"Xslicer{index} inp{index} inn{index} refp{index} refn{index} clk sq{index} sqb{index} vdd 0 "
@@ -386,6 +387,9 @@ def dac_figures(thresholds):
         "level_step_mv": (level[(0, 127)] - level[(0, 0)]) / 127,
         "level_span_mv": level[(0, 127)] - level[(0, 0)],
         "level_with_trim_mv": level[(31, 127)] - trim[0],
+        "level_step_negative_mv": (level[(0, 0)] - level[(0, -127)]) / 127,
+        "level_span_negative_mv": level[(0, -127)] - level[(0, 0)],
+        "level_with_trim_negative_mv": level[(-32, -127)] - trim[0],
     })
     return figures
 
@@ -414,9 +418,11 @@ def main():
 
     # TRIM AND LEVEL
     figures = dac_figures(nominal)
-    for name in ("offset_code0_mv", "trim_step_mv", "trim_step_near_zero_mv", "level_step_mv"):
+    for name in ("offset_code0_mv", "trim_step_mv", "trim_step_near_zero_mv", "level_step_mv",
+                 "level_step_negative_mv"):
         print(f"{name} = {figures[name]:.3f}")
-    for name in ("trim_span_negative_mv", "trim_span_positive_mv", "level_span_mv", "level_with_trim_mv"):
+    for name in ("trim_span_negative_mv", "trim_span_positive_mv", "level_span_mv", "level_with_trim_mv",
+                 "level_span_negative_mv", "level_with_trim_negative_mv"):
         print(f"{name} = {figures[name]:.2f}")
 
 

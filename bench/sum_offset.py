@@ -132,7 +132,7 @@ def circuit(seed, top, trims, vdd):
         bits = " ".join(f"t{name}{b}" for b in range(TRIM_BITS))
         lines.append(f"xtrim{name} {bits} {name}_refp {name}_refn vdd 0 {top['xtrim' + name]}")
         if level:
-            lines.append(f"xlevel{name} {' '.join(['0'] * LEVEL_BITS)} {name}_refp {name}_refn vdd 0 "
+            lines.append(f"xlevel{name} {' '.join(['0'] * (LEVEL_BITS + 1))} {name}_refp {name}_refn vdd 0 "
                          f"{top['xlevel' + name]}")
         lines += [
             f"xsa{name} sump sumn {name}_refp {name}_refn {clock} {name}_q {name}_qb vdd 0 {top['xsa' + name]}",

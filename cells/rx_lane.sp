@@ -9,8 +9,8 @@
 + do_trim0 do_trim1 do_trim2 do_trim3 do_trim4 do_trim5
 + ee_trim0 ee_trim1 ee_trim2 ee_trim3 ee_trim4 ee_trim5
 + eo_trim0 eo_trim1 eo_trim2 eo_trim3 eo_trim4 eo_trim5
-+ ee_level0 ee_level1 ee_level2 ee_level3 ee_level4 ee_level5 ee_level6
-+ eo_level0 eo_level1 eo_level2 eo_level3 eo_level4 eo_level5 eo_level6
++ ee_level0 ee_level1 ee_level2 ee_level3 ee_level4 ee_level5 ee_level6 ee_level_sign
++ eo_level0 eo_level1 eo_level2 eo_level3 eo_level4 eo_level5 eo_level6 eo_level_sign
 + delay0 delay1 delay2 delay3 delay4 delay5
 + d0 d1 d2 d3 d4 d5 d6 d7 err_even err_odd clk2g sump sumn ck_even ck_odd vdd vss
 
@@ -58,11 +58,11 @@ Xsrdo do_q do_qb do_bit do_bitb vdd vss sr_latch
 
 * ERROR SLICERS
 Xtrimee ee_trim0 ee_trim1 ee_trim2 ee_trim3 ee_trim4 ee_trim5 ee_refp ee_refn vdd vss trim_dac
-Xlevelee ee_level0 ee_level1 ee_level2 ee_level3 ee_level4 ee_level5 ee_level6 ee_refp ee_refn vdd vss level_dac
+Xlevelee ee_level0 ee_level1 ee_level2 ee_level3 ee_level4 ee_level5 ee_level6 ee_level_sign ee_refp ee_refn vdd vss level_dac
 Xsaee sump sumn ee_refp ee_refn ck_even ee_q ee_qb vdd vss slicer_sa
 Xsree ee_q ee_qb ee_bit ee_bitb vdd vss sr_latch
 Xtrimeo eo_trim0 eo_trim1 eo_trim2 eo_trim3 eo_trim4 eo_trim5 eo_refp eo_refn vdd vss trim_dac
-Xleveleo eo_level0 eo_level1 eo_level2 eo_level3 eo_level4 eo_level5 eo_level6 eo_refp eo_refn vdd vss level_dac
+Xleveleo eo_level0 eo_level1 eo_level2 eo_level3 eo_level4 eo_level5 eo_level6 eo_level_sign eo_refp eo_refn vdd vss level_dac
 Xsaeo sump sumn eo_refp eo_refn ck_odd eo_q eo_qb vdd vss slicer_sa
 Xsreo eo_q eo_qb eo_bit eo_bitb vdd vss sr_latch
 

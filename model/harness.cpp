@@ -30,6 +30,7 @@ struct Transmitter {
     virtual void eval() = 0;
     virtual void final() = 0;
     virtual void drive(int clk, int clk2g, int reset_n, int pattern) = 0;
+    virtual void set_payload(uint32_t word) = 0;
     virtual uint8_t data() const = 0;
     virtual bool mid() const = 0;
 };
@@ -43,6 +44,7 @@ struct VerilatedTransmitter : Transmitter {
     void drive(int clk, int clk2g, int reset_n, int pattern) override {
         model.clk = clk, model.clk2g = clk2g, model.rst_n = reset_n, model.pattern = pattern;
     }
+    void set_payload(uint32_t word) override { model.payload = word; }
     uint8_t data() const override { return model.tx_data; }
     bool mid() const override { return model.mid; }
 };
@@ -274,6 +276,8 @@ bool Harness::writes_pending(int receiver) const { return !receivers_.at(receive
 
 void Harness::set_grant(int receiver, bool grant) { receivers_.at(receiver)->grant = grant; }
 
+void Harness::set_payload(int lane, uint32_t word) { lanes_.at(lane)->tx->set_payload(word); }
+
 int Harness::state(int receiver) { return receivers_.at(receiver)->rx->state; }
 
 int Harness::requested_pattern(int receiver, int line) {
@@ -297,8 +301,10 @@ Codes Harness::codes(int receiver) {
         codes.trim[slicer] = field >= 32 ? field - 64 : field;
     }
     uint32_t levels = rx.level_code;
-    codes.level[0] = static_cast<int>(levels & 0x7f);
-    codes.level[1] = static_cast<int>((levels >> 7) & 0x7f);
+    for (int parity = 0; parity < 2; ++parity) {
+        int field = static_cast<int>((levels >> (8 * parity)) & 0xff);
+        codes.level[parity] = (field & 0x80) ? -(field & 0x7f) : (field & 0x7f);
+    }
     codes.clock_delay = rx.clock_delay;
     return codes;
 }

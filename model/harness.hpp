@@ -18,7 +18,9 @@ namespace reg {
 constexpr uint8_t ctrl = 0x00, status = 0x04, flags = 0x08, taps_a = 0x0c, taps_b = 0x10, trims = 0x14,
                   levels = 0x18, clock_delay = 0x1c, data_phase = 0x20, commit = 0x24, err_count = 0x28,
                   scan_cfg = 0x2c, cal_cfg = 0x30, adapt_cfg = 0x34, adapt_dwell = 0x38, range_limit = 0x3c,
-                  align_cfg = 0x40, nbr_offset = 0x44, align_a = 0x48, align_b = 0x4c;
+                  align_cfg = 0x40, nbr_offset = 0x44, align_a = 0x48, align_b = 0x4c, margin_even = 0x50,
+                  margin_odd = 0x54, ones_even = 0x58, ones_odd = 0x5c, margin_cfg = 0x7c, zero_margin_even = 0x80,
+                  zero_margin_odd = 0x84, zeros_even = 0x88, zeros_odd = 0x8c;
 }
 
 enum State { reset_state = 0, cal_state, scan_state, align_state, adapt_state, rescan_state, mission_state };
@@ -67,6 +69,7 @@ public:
     bool writes_pending(int receiver) const;
 
     void set_grant(int receiver, bool grant);
+    void set_payload(int lane, uint32_t word);  // the word a lane's transmitter sends in MISSION
     int state(int receiver);
     int requested_pattern(int receiver, int line);  // 0 own transmitter, 1 neighbour A, 2 neighbour B
     Codes codes(int receiver);

@@ -33,7 +33,7 @@ const std::vector<CodeField>& code_fields() {
         {"tap4", -31, 31, nullptr, 4, 't'}, {"tap5", -31, 31, nullptr, 5, 't'},
         {"trim_data_even", -32, 31, nullptr, 0, 'r'}, {"trim_data_odd", -32, 31, nullptr, 1, 'r'},
         {"trim_error_even", -32, 31, nullptr, 2, 'r'}, {"trim_error_odd", -32, 31, nullptr, 3, 'r'},
-        {"level_even", 0, 127, nullptr, 0, 'l'}, {"level_odd", 0, 127, nullptr, 1, 'l'},
+        {"level_even", -127, 127, nullptr, 0, 'l'}, {"level_odd", -127, 127, nullptr, 1, 'l'},
         {"clock_delay", 0, 63, &Codes::clock_delay, 0, 'c'},
     };
     return fields;
@@ -238,8 +238,10 @@ double Link::data_threshold_mv(int parity) const {
 }
 
 double Link::error_threshold_mv(int parity) const {
+    int level = codes_.level[parity];
+    double step = level < 0 ? parameters_.level_step_negative_mv : parameters_.level_step_mv;
     return parameters_.slicer_offset_mv[2 + parity] + parameters_.trim_step_mv * codes_.trim[2 + parity] +
-           parameters_.level_step_mv * codes_.level[parity];
+           step * level;
 }
 
 Link::Decision Link::decide(long sample, const BitHistory& victim, const BitHistory& a, const BitHistory& b) {

@@ -13,7 +13,7 @@ namespace plux {
 struct Codes {
     std::array<int, taps> tap{};   // sign and magnitude, -31..31
     std::array<int, 4> trim{};     // data even, data odd, error even, error odd, -32..31
-    std::array<int, 2> level{};    // even, odd, 0..127
+    std::array<int, 2> level{};    // even, odd, -127..127, negative for -dLev
     int clock_delay = 0;           // 0..63
 
     bool operator==(const Codes& other) const;

@@ -360,6 +360,99 @@ Outcome two_slices() {
     return outcome;
 }
 
+// MISSION margin counts on constant lines, so every sample of a window is a one or a zero and the count is known.
+// The even level starts at +dLev and the odd one at -dLev, and three windows give each slicer one window of its
+// first sign fewer than of the other, so counts taken at the wrong sign cannot match.
+struct MarginCounts {
+    uint32_t margin[2], ones[2], zero_margin[2], zeros[2];
+};
+
+Outcome margin_windows() {
+    bool synthetic = false;
+    Parameters parameters = read_parameters(corner_file("tt", synthetic));
+    HarnessSetup setup;
+    setup.lane_phase = {0, 0, 0};
+    ReceiverSetup receiver;
+    receiver.parameters = parameters;
+    setup.receivers = {receiver};
+    Harness harness(setup);
+    Host host(harness, 0);
+    while (harness.words() < 30000000 && !host.done()) {
+        harness.run_word();
+        host.step();
+    }
+    if (harness.state(0) != mission_state) throw std::runtime_error("training did not reach MISSION");
+
+    const uint32_t window = 64, settle = (harness.read(0, reg::scan_cfg) >> 16) & 0xff;
+    harness.write(0, reg::margin_cfg, window);
+
+    // settled summing node of a constant victim with quiet neighbours, and the error threshold at a level
+    const Codes trained = harness.codes(0);
+    auto settled = [&](int bit, int parity) {
+        Link link(parameters, 1);
+        link.set_codes(trained);
+        BitHistory victim(4096), quiet(4096);
+        for (int m = 0; m < 2048; ++m) victim.push(bit), quiet.push(0);
+        return link.summing_node(1000 + parity, victim, quiet, quiet);
+    };
+    auto threshold = [&](int level, int parity) {
+        Link link(parameters, 1);
+        Codes codes = trained;
+        codes.level[parity] = level;
+        link.set_codes(codes);
+        return link.error_threshold_mv(parity);
+    };
+
+    // a level that puts every sample of the line inside the margin, and one that puts none there
+    auto level_for = [&](int bit, bool inside) {
+        for (int code = inside ? 0 : 127; inside ? code <= 127 : code >= 0; code += inside ? 1 : -1) {
+            bool clear = true;
+            for (int parity = 0; parity < 2; ++parity) {
+                double value = settled(bit, parity);
+                double edge = threshold(bit ? code : -code, parity);
+                double gap = bit ? edge - value : value - edge;
+                clear = clear && (inside ? gap >= 15 : gap <= -15);
+            }
+            if (clear) return code;
+        }
+        throw std::runtime_error("no level code clears the settled line by 15 mV");
+    };
+
+    Outcome outcome{true, ""};
+    for (int bit = 0; bit < 2; ++bit) {
+        harness.set_payload(1, bit ? 0xffffffffu : 0u);
+        for (bool inside : {true, false}) {
+            int code = level_for(bit, inside);
+            harness.write(0, reg::levels, static_cast<uint32_t>(code) | (static_cast<uint32_t>(code) << 8) | 0x8000u);
+            harness.write(0, reg::margin_even, 0);
+            while (harness.writes_pending(0)) harness.run_word();
+            for (uint32_t word = 0; word < 3 * (settle + 1 + window) + settle / 2; ++word) harness.run_word();
+
+            MarginCounts found{{harness.read(0, reg::margin_even), harness.read(0, reg::margin_odd)},
+                               {harness.read(0, reg::ones_even), harness.read(0, reg::ones_odd)},
+                               {harness.read(0, reg::zero_margin_even), harness.read(0, reg::zero_margin_odd)},
+                               {harness.read(0, reg::zeros_even), harness.read(0, reg::zeros_odd)}};
+            // even: +, -, +; odd: -, +, -; four samples a slicer a word
+            const uint32_t positive[2] = {8 * window, 4 * window}, negative[2] = {4 * window, 8 * window};
+            bool match = true;
+            for (int parity = 0; parity < 2; ++parity) {
+                uint32_t ones = bit ? positive[parity] : 0, zeros = bit ? 0 : negative[parity];
+                match = match && found.ones[parity] == ones && found.zeros[parity] == zeros &&
+                        found.margin[parity] == (inside && bit ? ones : 0) &&
+                        found.zero_margin[parity] == (inside && !bit ? zeros : 0);
+            }
+            outcome.pass = outcome.pass && match;
+            outcome.detail += format("%s%s at dLev code %d: events on ones %u %u of %u %u, on zeros %u %u of %u %u%s",
+                                     outcome.detail.empty() ? "" : "; ", bit ? "ones" : "zeros", code,
+                                     found.margin[0], found.margin[1], found.ones[0], found.ones[1],
+                                     found.zero_margin[0], found.zero_margin[1], found.zeros[0], found.zeros[1],
+                                     match ? "" : " (wrong)");
+        }
+    }
+    outcome.detail += format("; window %u words after %u settling", window, settle + 1);
+    return outcome;
+}
+
 void run_case(Tally& tally, const std::string& name, const std::function<Outcome()>& action) {
     Outcome outcome;
     try {
@@ -428,6 +521,7 @@ int main(int argc, char** argv) {
     run_case(tally, "half_ui_start", half_ui_start);
     run_case(tally, "neighbour_skew_half_ui", neighbour_skew);
     run_case(tally, "narrow_fext_phases", narrow_fext);
+    run_case(tally, "margin_windows_both_signs", margin_windows);
 
     std::printf("failed:%s\n", tally.failed.empty() ? " none" : "");
     for (const auto& name : tally.failed) std::printf("  %s\n", name.c_str());

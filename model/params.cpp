@@ -64,7 +64,8 @@ std::map<std::string, int> record_sizes() {
     std::map<std::string, int> sizes = {
         {"plux-model", 1}, {"corner", -1}, {"ui_ps", 1}, {"grid_ps", 1}, {"origin_ps", 1},
         {"points", 1}, {"zero_level_mv", 1}, {"tap_zero_mv", taps}, {"sample_ps", delay_codes},
-        {"odd_skew_ps", 1}, {"trim_step_mv", 1}, {"level_step_mv", 1}, {"slicer_offset_mv", 4},
+        {"odd_skew_ps", 1}, {"trim_step_mv", 1}, {"level_step_mv", 1}, {"level_step_negative_mv", 1},
+        {"slicer_offset_mv", 4},
         {"noise_mv_rms", 1}, {"jitter_ui_rms", 1},
     };
     for (int tap = 0; tap < taps; ++tap) sizes["tap_weight " + std::to_string(tap)] = 2 * max_tap_code + 1;
@@ -171,6 +172,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source) 
     parameters.odd_skew_ps = scalar("odd_skew_ps");
     parameters.trim_step_mv = positive("trim_step_mv");
     parameters.level_step_mv = positive("level_step_mv");
+    parameters.level_step_negative_mv = positive("level_step_negative_mv");
     const auto& offsets = records.at("slicer_offset_mv").values;
     std::copy(offsets.begin(), offsets.end(), parameters.slicer_offset_mv.begin());
     parameters.noise_mv_rms = non_negative("noise_mv_rms");

@@ -49,6 +49,7 @@ struct Parameters {
     double odd_skew_ps = 0;
     double trim_step_mv = 0;
     double level_step_mv = 0;
+    double level_step_negative_mv = 0;  // magnitude of a step with the sign set
     std::array<double, 4> slicer_offset_mv{};  // data even, data odd, error even, error odd
     double noise_mv_rms = 0;
     double jitter_ui_rms = 0;

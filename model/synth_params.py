@@ -81,7 +81,7 @@ def build(corner, coupling, flight_ps, offsets, phase_shift_ps, noise, jitter, s
     return dict(
         corner=corner, grid=grid, points=points, responses=responses, zero_level=-shape["swing_mv"] / 2.0 + 1.5,
         tap_zero=[0.4, -0.3, 0.2, 0.5, -0.2, 0.1], weights=weights, sample=sample, skew=skew_ps,
-        trim_step=1.25, level_step=2.5, offsets=offsets, noise=noise, jitter=jitter,
+        trim_step=1.25, level_step=2.5, level_step_negative=2.5, offsets=offsets, noise=noise, jitter=jitter,
     )
 
 
@@ -107,6 +107,7 @@ def write(path, model, header, edit=None):
     lines.append(f"odd_skew_ps {number(model['skew'])}")
     lines.append(f"trim_step_mv {number(model['trim_step'])}")
     lines.append(f"level_step_mv {number(model['level_step'])}")
+    lines.append(f"level_step_negative_mv {number(model['level_step_negative'])}")
     lines.append("slicer_offset_mv " + " ".join(number(v) for v in model["offsets"]))
     lines.append(f"noise_mv_rms {number(model['noise'])}")
     lines.append(f"jitter_ui_rms {number(model['jitter'])}")

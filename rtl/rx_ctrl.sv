@@ -14,7 +14,7 @@ module rx_ctrl (
     output logic [31:0] reg_rdata,
     output logic [35:0] tap_code,
     output logic [23:0] trim_code,
-    output logic [13:0] level_code,
+    output logic [15:0] level_code,
     output logic [5:0]  clock_delay,
     output logic [1:0]  tx_pattern,
     output logic [1:0]  nbr_a_pattern,
@@ -92,7 +92,8 @@ module rx_ctrl (
   logic [17:0]  flag_bits, flag_set;
   logic [35:0]  tap_override;
   logic [23:0]  trim_override;
-  logic [13:0]  levels;
+  logic [15:0]  levels, margin_words;
+  logic         level_write;
   logic [5:0]   scan_code, data_phase_reg;
   logic         scan_write, commit;
   logic [4:0]   quarter;
@@ -109,6 +110,8 @@ module rx_ctrl (
   logic         scan_ready, point_done, restarted, train_start;
   logic         err_count_enable, err_count_clear;
   logic [2:0]   margin_even, margin_odd, ones_even, ones_odd;
+  logic [2:0]   zero_margin_even, zero_margin_odd, zeros_even, zeros_odd;
+  logic         margin_counting;
 
   rx_regs registers (
       .clk             (clk),
@@ -127,11 +130,15 @@ module rx_ctrl (
       .prbs_fails      (prbs_fails),
       .err_count_enable(err_count_enable),
       .err_count_clear (err_count_clear),
-      .margin_enable   (state == MISSION),
+      .margin_enable   (margin_counting),
       .margin_even     (margin_even),
       .margin_odd      (margin_odd),
       .ones_even       (ones_even),
       .ones_odd        (ones_odd),
+      .zero_margin_even(zero_margin_even),
+      .zero_margin_odd (zero_margin_odd),
+      .zeros_even      (zeros_even),
+      .zeros_odd       (zeros_odd),
       .tap_code        (tap_code),
       .trim_code       (trim_code),
       .level_code      (level_code),
@@ -148,6 +155,8 @@ module rx_ctrl (
       .tap_override    (tap_override),
       .trim_override   (trim_override),
       .levels          (levels),
+      .level_write     (level_write),
+      .margin_words    (margin_words),
       .scan_code       (scan_code),
       .scan_write      (scan_write),
       .data_phase      (data_phase_reg),
@@ -360,18 +369,30 @@ module rx_ctrl (
   assign flag_set[17:16] = align_finish ? align_fail : 2'd0;
 
   // MARGIN EVENTS
-  always_comb begin
-    margin_even = '0;
-    margin_odd  = '0;
-    ones_even   = '0;
-    ones_odd    = '0;
-    for (int i = 0; i < 4; i++) begin
-      ones_even   = ones_even + {2'd0, data_word[8*i + 6]};
-      ones_odd    = ones_odd + {2'd0, data_word[8*i + 7]};
-      margin_even = margin_even + {2'd0, data_word[8*i + 6] && !err_word[2*i]};
-      margin_odd  = margin_odd + {2'd0, data_word[8*i + 7] && !err_word[2*i + 1]};
-    end
-  end
+  logic level_flip;
+
+  rx_margin margins (
+      .clk             (clk),
+      .rst_n           (rst_n),
+      .active          (state == MISSION),
+      .restart         (level_write),
+      .window          (margin_words),
+      .settle          (settle),
+      .negative_even   (level_code[7]),
+      .negative_odd    (level_code[15]),
+      .data_word       (data_word),
+      .err_word        (err_word),
+      .flip            (level_flip),
+      .counting        (margin_counting),
+      .margin_even     (margin_even),
+      .margin_odd      (margin_odd),
+      .ones_even       (ones_even),
+      .ones_odd        (ones_odd),
+      .zero_margin_even(zero_margin_even),
+      .zero_margin_odd (zero_margin_odd),
+      .zeros_even      (zeros_even),
+      .zeros_odd       (zeros_odd)
+  );
 
   // OUTPUT CODES
   logic [35:0] loop_taps;
@@ -396,8 +417,9 @@ module rx_ctrl (
 
       trim_code <= ovr_trim ? trim_override : cal_trims;
 
-      if (ovr_level || state == MISSION) level_code <= levels;
-      else                               level_code <= '0;
+      if (ovr_level)             level_code <= levels;
+      else if (state == MISSION) level_code <= levels ^ {level_flip, 7'd0, level_flip, 7'd0};
+      else                       level_code <= '0;
 
       if (ovr_clock)                                             clock_delay <= scan_code;
       else if ((state == SCAN || state == RESCAN) && scan_used)  clock_delay <= scan_code;

@@ -23,11 +23,15 @@ module rx_regs (
     input  logic [2:0]   margin_odd,
     input  logic [2:0]   ones_even,
     input  logic [2:0]   ones_odd,
+    input  logic [2:0]   zero_margin_even,
+    input  logic [2:0]   zero_margin_odd,
+    input  logic [2:0]   zeros_even,
+    input  logic [2:0]   zeros_odd,
 
     // CODES IN USE
     input  logic [35:0]  tap_code,
     input  logic [23:0]  trim_code,
-    input  logic [13:0]  level_code,
+    input  logic [15:0]  level_code,
     input  logic [5:0]   clock_delay,
     input  logic [9:0]   offsets,
     input  logic [63:0]  align_peaks,
@@ -42,7 +46,9 @@ module rx_regs (
     output logic [17:0]  flags,
     output logic [35:0]  tap_override,
     output logic [23:0]  trim_override,
-    output logic [13:0]  levels,
+    output logic [15:0]  levels,
+    output logic         level_write,
+    output logic [15:0]  margin_words,
     output logic [5:0]   scan_code,
     output logic         scan_write,
     output logic [5:0]   data_phase,
@@ -66,37 +72,42 @@ module rx_regs (
 );
 
   // ADDRESSES
-  localparam logic [7:0] CTRL           = 8'h00;
-  localparam logic [7:0] STATUS         = 8'h04;
-  localparam logic [7:0] FLAGS          = 8'h08;
-  localparam logic [7:0] TAPS_A         = 8'h0c;
-  localparam logic [7:0] TAPS_B         = 8'h10;
-  localparam logic [7:0] TRIMS          = 8'h14;
-  localparam logic [7:0] LEVELS         = 8'h18;
-  localparam logic [7:0] CLOCK_DELAY    = 8'h1c;
-  localparam logic [7:0] DATA_PHASE     = 8'h20;
-  localparam logic [7:0] COMMIT         = 8'h24;
-  localparam logic [7:0] ERR_COUNT      = 8'h28;
-  localparam logic [7:0] SCAN_CFG       = 8'h2c;
-  localparam logic [7:0] CAL_CFG        = 8'h30;
-  localparam logic [7:0] ADAPT_CFG      = 8'h34;
-  localparam logic [7:0] ADAPT_DWELL    = 8'h38;
-  localparam logic [7:0] RANGE_LIMIT    = 8'h3c;
-  localparam logic [7:0] ALIGN_CFG      = 8'h40;
-  localparam logic [7:0] NBR_OFFSET     = 8'h44;
-  localparam logic [7:0] ALIGN_A        = 8'h48;
-  localparam logic [7:0] ALIGN_B        = 8'h4c;
-  localparam logic [7:0] MARGIN_EVEN    = 8'h50;
-  localparam logic [7:0] MARGIN_ODD     = 8'h54;
-  localparam logic [7:0] ONES_EVEN      = 8'h58;
-  localparam logic [7:0] ONES_ODD       = 8'h5c;
-  localparam logic [7:0] SLIP           = 8'h60;
-  localparam logic [7:0] TIMEOUT_FIRST  = 8'h64;
-  localparam logic [7:0] TIMEOUT_LAST   = 8'h78;
+  localparam logic [7:0] CTRL             = 8'h00;
+  localparam logic [7:0] STATUS           = 8'h04;
+  localparam logic [7:0] FLAGS            = 8'h08;
+  localparam logic [7:0] TAPS_A           = 8'h0c;
+  localparam logic [7:0] TAPS_B           = 8'h10;
+  localparam logic [7:0] TRIMS            = 8'h14;
+  localparam logic [7:0] LEVELS           = 8'h18;
+  localparam logic [7:0] CLOCK_DELAY      = 8'h1c;
+  localparam logic [7:0] DATA_PHASE       = 8'h20;
+  localparam logic [7:0] COMMIT           = 8'h24;
+  localparam logic [7:0] ERR_COUNT        = 8'h28;
+  localparam logic [7:0] SCAN_CFG         = 8'h2c;
+  localparam logic [7:0] CAL_CFG          = 8'h30;
+  localparam logic [7:0] ADAPT_CFG        = 8'h34;
+  localparam logic [7:0] ADAPT_DWELL      = 8'h38;
+  localparam logic [7:0] RANGE_LIMIT      = 8'h3c;
+  localparam logic [7:0] ALIGN_CFG        = 8'h40;
+  localparam logic [7:0] NBR_OFFSET       = 8'h44;
+  localparam logic [7:0] ALIGN_A          = 8'h48;
+  localparam logic [7:0] ALIGN_B          = 8'h4c;
+  localparam logic [7:0] MARGIN_EVEN      = 8'h50;
+  localparam logic [7:0] MARGIN_ODD       = 8'h54;
+  localparam logic [7:0] ONES_EVEN        = 8'h58;
+  localparam logic [7:0] ONES_ODD         = 8'h5c;
+  localparam logic [7:0] SLIP             = 8'h60;
+  localparam logic [7:0] TIMEOUT_FIRST    = 8'h64;
+  localparam logic [7:0] TIMEOUT_LAST     = 8'h78;
+  localparam logic [7:0] MARGIN_CFG       = 8'h7c;
+  localparam logic [7:0] ZERO_MARGIN_EVEN = 8'h80;
+  localparam logic [7:0] ZERO_MARGIN_ODD  = 8'h84;
+  localparam logic [7:0] ZEROS_EVEN       = 8'h88;
+  localparam logic [7:0] ZEROS_ODD        = 8'h8c;
 
   logic [5:0]  control;
   logic [31:0] err_count;
-  logic [31:0] margin [4];
+  logic [31:0] margin [8];
   logic        margin_write;
   logic        timeout_address;
   logic [2:0]  timeout_slot;
@@ -104,7 +115,9 @@ module rx_regs (
   assign {ovr_align, ovr_clock, ovr_level, ovr_trim, ovr_tap, run} = control;
   assign timeout_address = reg_addr >= TIMEOUT_FIRST && reg_addr <= TIMEOUT_LAST && reg_addr[1:0] == 2'd0;
   assign timeout_slot    = 3'((reg_addr - TIMEOUT_FIRST) >> 2);
-  assign margin_write    = reg_we && reg_addr >= MARGIN_EVEN && reg_addr <= ONES_ODD && reg_addr[1:0] == 2'd0;
+  assign margin_write    = reg_we && reg_addr[1:0] == 2'd0 && ((reg_addr >= MARGIN_EVEN && reg_addr <= ONES_ODD)
+                                                              || (reg_addr >= ZERO_MARGIN_EVEN && reg_addr <= ZEROS_ODD));
+  assign level_write     = reg_we && reg_addr == LEVELS;
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
@@ -113,6 +126,7 @@ module rx_regs (
       tap_override    <= '0;
       trim_override   <= '0;
       levels          <= '0;
+      margin_words    <= 16'd256;
       scan_code       <= 6'd32;
       data_phase      <= 6'd32;
       quarter         <= 5'd12;
@@ -142,7 +156,7 @@ module rx_regs (
           TAPS_A:      tap_override[17:0] <= reg_wdata[17:0];
           TAPS_B:      tap_override[35:18] <= reg_wdata[17:0];
           TRIMS:       trim_override <= reg_wdata[23:0];
-          LEVELS:      levels <= {reg_wdata[14:8], reg_wdata[6:0]};
+          LEVELS:      levels <= reg_wdata[15:0];
           CLOCK_DELAY: begin
             scan_code  <= reg_wdata[5:0];
             scan_write <= 1'b1;
@@ -174,6 +188,7 @@ module rx_regs (
           end
           NBR_OFFSET:  offset_override <= {reg_wdata[12:8], reg_wdata[4:0]};
           SLIP:        slip <= reg_wdata[4:0];
+          MARGIN_CFG:  margin_words <= reg_wdata[15:0];
           default:     if (timeout_address) timeouts[24*timeout_slot +: 24] <= reg_wdata[23:0];
         endcase
       end
@@ -194,17 +209,21 @@ module rx_regs (
   end
 
   // COUNTERS
-  logic [2:0] margin_step [4];
+  logic [2:0] margin_step [8];
 
   assign margin_step[0] = margin_even;
   assign margin_step[1] = margin_odd;
   assign margin_step[2] = ones_even;
   assign margin_step[3] = ones_odd;
+  assign margin_step[4] = zero_margin_even;
+  assign margin_step[5] = zero_margin_odd;
+  assign margin_step[6] = zeros_even;
+  assign margin_step[7] = zeros_odd;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       err_count <= '0;
-      for (int k = 0; k < 4; k++) margin[k] <= '0;
+      for (int k = 0; k < 8; k++) margin[k] <= '0;
     end else begin
       if (err_count_clear || (reg_we && reg_addr == ERR_COUNT))
         err_count <= err_count_enable ? {26'd0, prbs_fails} : 32'd0;
@@ -213,7 +232,7 @@ module rx_regs (
       else if (err_count_enable)
         err_count <= 32'hffffffff;
 
-      for (int k = 0; k < 4; k++) begin
+      for (int k = 0; k < 8; k++) begin
         if (margin_write)
           margin[k] <= '0;
         else if (margin_enable && margin[k] <= 32'hffffffff - {29'd0, margin_step[k]})
@@ -227,7 +246,7 @@ module rx_regs (
   // READS
   logic [23:0] timeout_read;
   logic [17:0] taps_a_read, taps_b_read;
-  logic [6:0]  level_even_read, level_odd_read;
+  logic [7:0]  level_even_read, level_odd_read;
   logic [4:0]  offset_a_read, offset_b_read;
   logic [31:0] align_a_read, align_b_read;
   logic [31:0] margin_even_read, margin_odd_read, ones_even_read, ones_odd_read;
@@ -235,8 +254,8 @@ module rx_regs (
   assign timeout_read     = timeouts[24*timeout_slot +: 24];
   assign taps_a_read      = tap_code[17:0];
   assign taps_b_read      = tap_code[35:18];
-  assign level_even_read  = level_code[6:0];
-  assign level_odd_read   = level_code[13:7];
+  assign level_even_read  = level_code[7:0];
+  assign level_odd_read   = level_code[15:8];
   assign offset_a_read    = offsets[4:0];
   assign offset_b_read    = offsets[9:5];
   assign align_a_read     = align_peaks[31:0];
@@ -255,7 +274,7 @@ module rx_regs (
       TAPS_A:      reg_rdata = {14'd0, taps_a_read};
       TAPS_B:      reg_rdata = {14'd0, taps_b_read};
       TRIMS:       reg_rdata = {8'd0, trim_code};
-      LEVELS:      reg_rdata = {17'd0, level_odd_read, 1'b0, level_even_read};
+      LEVELS:      reg_rdata = {16'd0, level_odd_read, level_even_read};
       CLOCK_DELAY: reg_rdata = {26'd0, clock_delay};
       DATA_PHASE:  reg_rdata = {19'd0, quarter, 2'd0, data_phase};
       ERR_COUNT:   reg_rdata = err_count;
@@ -273,6 +292,11 @@ module rx_regs (
       ONES_EVEN:   reg_rdata = ones_even_read;
       ONES_ODD:    reg_rdata = ones_odd_read;
       SLIP:        reg_rdata = {27'd0, slip};
+      MARGIN_CFG:  reg_rdata = {16'd0, margin_words};
+      ZERO_MARGIN_EVEN: reg_rdata = margin[4];
+      ZERO_MARGIN_ODD:  reg_rdata = margin[5];
+      ZEROS_EVEN:       reg_rdata = margin[6];
+      ZEROS_ODD:        reg_rdata = margin[7];
       default:     if (timeout_address) reg_rdata = {8'd0, timeout_read};
     endcase
   end

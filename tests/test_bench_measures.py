@@ -421,11 +421,13 @@ def test_offset_unit_polarity_trim_bits_and_source():
     assert data[-1] == "Nlnq0 lq0 q0 0 0 nmos_slvt l=20n nfin=2"
     error = slicer_offset.unit_lines(1, slicer_offset.Unit("seed 1 error", "_1_error", 0), -4.0, 32, 0.7)
     assert "Xtrim1 0 0 0 0 0 hi refp1 refn1 vdda 0 trim_dac_1_error" in error
-    assert "Xlevel1 0 0 0 0 0 0 0 refp1 refn1 vdda 0 level_dac_1_error" in error
+    assert "Xlevel1 0 0 0 0 0 0 0 0 refp1 refn1 vdda 0 level_dac_1_error" in error
     nominal = slicer_offset.unit_lines(2, slicer_offset.Unit("trim +31 level 127", level=127), 0.0, 31, 0.7)
     assert "Xtrim2 hi hi hi hi hi 0 refp2 refn2 vdda 0 trim_dac\n" in nominal
-    assert "Xlevel2 hi hi hi hi hi hi hi refp2 refn2 vdda 0 level_dac\n" in nominal
+    assert "Xlevel2 hi hi hi hi hi hi hi 0 refp2 refn2 vdda 0 level_dac\n" in nominal
     assert "Xslicer2 inp2 inn2 refp2 refn2 clk sq2 sqb2 vdd 0 slicer_sa\n" in nominal
+    negative = slicer_offset.unit_lines(3, slicer_offset.Unit("trim -32 level -100", level=-100), 0.0, 32, 0.7)
+    assert "Xlevel3 0 0 hi 0 0 hi hi hi refp3 refn3 vdda 0 level_dac\n" in negative
 
 
 def test_offset_deck_reads_the_second_decision_of_every_unit():
@@ -521,14 +523,18 @@ def test_composed_start_takes_each_trim_bit_from_its_state(order):
 
 def test_nominal_units_and_their_codes():
     units = slicer_offset.nominal_units()
-    assert [unit.level for unit in units] == [None] * 5 + [0, 127, 127]
+    assert [unit.level for unit in units] == [None] * 5 + [0, 127, 127, -127, -127]
     assert all(unit.suffix == "" for unit in units)
-    assert [slicer_offset.signed(code) for code in slicer_offset.nominal_trims()] == [-32, -1, 0, 1, 31, 0, 0, 31]
+    assert [slicer_offset.signed(code) for code in slicer_offset.nominal_trims()] == [-32, -1, 0, 1, 31, 0, 0, 31,
+                                                                                      0, -32]
     low, high = slicer_offset.nominal_brackets()
     assert low[0] == pytest.approx(-80 - 4 * 32) and high[0] == pytest.approx(80)
     assert low[4] == pytest.approx(-80) and high[4] == pytest.approx(80 + 4 * 31)
-    assert high[-1] == pytest.approx(80 + 4 * 158) and high[-2] == pytest.approx(80 + 4 * 127)
-    assert low[-3] == pytest.approx(-80) and high[-3] == pytest.approx(80)
+    assert high[-3] == pytest.approx(80 + 4 * 158) and high[-4] == pytest.approx(80 + 4 * 127)
+    assert low[-3] == pytest.approx(-80) and low[-4] == pytest.approx(-80)
+    assert low[-5] == pytest.approx(-80) and high[-5] == pytest.approx(80)
+    assert low[-2] == pytest.approx(-80 - 4 * 127) and high[-2] == pytest.approx(80)
+    assert low[-1] == pytest.approx(-80 - 4 * 159) and high[-1] == pytest.approx(80)
 
 
 def test_encoded_trim_code():
@@ -555,9 +561,9 @@ def test_bisect_refuses_a_bad_bracket(low, high):
         slicer_offset.bisect(decide, low, high, 4)
 
 
-def nominal_thresholds(offset=0.4, trim_step=2.1, level_step=2.6):
+def nominal_thresholds(offset=0.4, trim_step=2.1, level_step=2.6, negative_step=2.4):
     trim = [offset + trim_step * code for code in slicer_offset.TRIM_CODES]
-    level = [offset + trim_step * trim_code + level_step * level_code
+    level = [offset + trim_step * trim_code + (level_step if level_code >= 0 else negative_step) * level_code
              for trim_code, level_code in slicer_offset.LEVEL_CODES]
     return trim + level
 
@@ -567,13 +573,16 @@ def test_dac_figures_of_linear_dacs():
     assert found == pytest.approx({
         "offset_code0_mv": 0.4, "trim_step_mv": 2.1, "trim_step_near_zero_mv": 2.1,
         "trim_span_negative_mv": -67.2, "trim_span_positive_mv": 65.1,
-        "level_step_mv": 2.6, "level_span_mv": 330.2, "level_with_trim_mv": 395.3})
+        "level_step_mv": 2.6, "level_span_mv": 330.2, "level_with_trim_mv": 395.3,
+        "level_step_negative_mv": 2.4, "level_span_negative_mv": -304.8, "level_with_trim_negative_mv": -372.0})
 
 
 def test_dac_figures_tell_trim_from_level():
-    found = slicer_offset.dac_figures(nominal_thresholds(trim_step=1.5, level_step=2.9))
+    found = slicer_offset.dac_figures(nominal_thresholds(trim_step=1.5, level_step=2.9, negative_step=2.2))
     assert found["trim_step_mv"] == pytest.approx(1.5) and found["level_step_mv"] == pytest.approx(2.9)
     assert found["level_with_trim_mv"] == pytest.approx(31 * 1.5 + 127 * 2.9)
+    assert found["level_step_negative_mv"] == pytest.approx(2.2)
+    assert found["level_with_trim_negative_mv"] == pytest.approx(-32 * 1.5 - 127 * 2.2)
     with pytest.raises(ValueError):
         slicer_offset.dac_figures(nominal_thresholds()[:-1])
 
@@ -655,6 +664,25 @@ def test_level_figures():
     del level[64]
     with pytest.raises(KeyError):
         slicer.level_figures(level, 385.0, 1.5)
+
+
+def test_negative_level_figures():
+    level = {0: 1.0, -1: -1.4, -64: -151.0, -127: -303.8}
+    assert slicer.negative_level_figures(level, -372.0, 1.5) == pytest.approx({
+        "level_step_negative_mv": 304.8 / 127, "level_step_negative_first_mv": 2.4,
+        "level_step_negative_lower_half_mv": 2.375, "level_span_negative_mv": -304.8,
+        "level_with_trim_negative_mv": -373.5})
+    del level[-1]
+    with pytest.raises(KeyError):
+        slicer.negative_level_figures(level, -372.0, 1.5)
+
+
+@pytest.mark.parametrize("level,bits", [(-100, "0 0 1 0 0 1 1 1"), (100, "0 0 1 0 0 1 1 0"), (0, "0 0 0 0 0 0 0 0")])
+def test_slicer_deck_drives_level_magnitude_and_sign(tmp_path, level, bits):
+    text = slicer.deck(tmp_path, [0.0] * 3, 0, level=level)
+    found = re.findall(r"^Vl(\d) l\d 0 \{vdd\*(\d)\}$", text, re.M)
+    assert " ".join(value for _, value in sorted(found, key=lambda item: int(item[0]))) == bits
+    assert "Xlevel l0 l1 l2 l3 l4 l5 l6 l7 refp refn vdda 0 level_dac" in text
 
 
 def fake_slicers(thresholds, nominal):

@@ -547,25 +547,34 @@ def test_trim_codes_in_twos_complement(trim, expected):
 def test_clock_and_level_codes_lsb_first():
     found = source_levels(lane_deck.code_sources(), code_set(clock_delay=42, level_even=13, level_odd=100))
     assert word(found, [f"delay{b}" for b in range(6)]) == [0, 1, 0, 1, 0, 1]
-    assert word(found, [f"ee_level{b}" for b in range(7)]) == [1, 0, 1, 1, 0, 0, 0]
-    assert word(found, [f"eo_level{b}" for b in range(7)]) == [0, 0, 1, 0, 0, 1, 1]
+    assert word(found, [f"ee_level{b}" for b in range(7)] + ["ee_level_sign"]) == [1, 0, 1, 1, 0, 0, 0, 0]
+    assert word(found, [f"eo_level{b}" for b in range(7)] + ["eo_level_sign"]) == [0, 0, 1, 0, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("even,odd", [(-13, 100), (13, -100), (-127, -1)])
+def test_negative_level_as_magnitude_and_sign(even, odd):
+    found = source_levels(lane_deck.code_sources(), code_set(level_even=even, level_odd=odd))
+    for short, code in (("ee", even), ("eo", odd)):
+        bits = word(found, [f"{short}_level{b}" for b in range(7)])
+        assert sum(bit * 2**b for b, bit in enumerate(bits)) == abs(code)
+        assert found[f"{short}_level_sign"] == int(code < 0)
 
 
 def test_every_code_port_has_its_source():
     found = source_levels(lane_deck.code_sources(), code_set())
     ports = lane_deck.rx_code_ports()
-    assert len(ports) == len(set(ports)) == 6 * 7 + 4 * 6 + 2 * 7 + 6
+    assert len(ports) == len(set(ports)) == 6 * 7 + 4 * 6 + 2 * 8 + 6
     assert sorted(ports) == sorted(found)
 
 
 def test_read_codes_of_a_written_file(tmp_path):
-    codes = code_set(tap0=-31, tap5=31, trim_data_odd=-32, level_odd=127, clock_delay=63)
+    codes = code_set(tap0=-31, tap5=31, trim_data_odd=-32, level_even=-127, level_odd=127, clock_delay=63)
     lane_codes.write_codes(tmp_path / "codes.param", codes, "test")
     assert lane_deck.read_codes(tmp_path / "codes.param") == codes
 
 
 @pytest.mark.parametrize("name,value", [("tap3", 32), ("tap0", -32), ("trim_error_even", -33),
-                                        ("trim_data_even", 32), ("level_even", 128), ("level_odd", -1),
+                                        ("trim_data_even", 32), ("level_even", 128), ("level_odd", -128),
                                         ("clock_delay", 64), ("tap2", 2.5), ("clock_delay", None)])
 def test_read_codes_refuses_a_bad_code(tmp_path, name, value):
     path = tmp_path / "codes.param"
@@ -792,3 +801,12 @@ def test_seeded_slicers_refuse_a_receiver_without_the_instance(tmp_path, monkeyp
     monkeypatch.setattr(lane_deck, "CELLS", tmp_path / "cells")
     with pytest.raises(lane_deck.MissingBlock):
         lane_deck.seeded_slicers(netlist)
+
+
+def test_rx_lane_takes_the_code_ports_in_deck_order():
+    text = (lane_deck.CELLS / "rx_lane.sp").read_text()
+    header = re.search(r"^\.subckt rx_lane (.*?)\n(?!\+)", text, re.M | re.S).group(1)
+    ports = header.replace("\n+", " ").split()
+    codes = lane_deck.rx_code_ports()
+    assert ports[4:4 + len(codes)] == codes
+    assert ports.index("ee_level_sign") == ports.index("ee_level6") + 1

@@ -22,7 +22,8 @@ def known_params(points=5):
         "zero_level_mv": -46.5, "tap_zero_mv": [-46.8, -46.3, -46.2, -46.8, -46.3, -46.2],
         **{f"tap_weight {t}": [0.0134 * c * (1 + 0.01 * t) for c in range(-31, 32)] for t in range(6)},
         "sample_ps": [80.0 + 1.3 * c for c in range(64)], "odd_skew_ps": 0.3,
-        "trim_step_mv": 2.08, "level_step_mv": -2.7, "slicer_offset_mv": [-1.7, 13.0, -4.8, -5.8],
+        "trim_step_mv": 2.08, "level_step_mv": -2.7, "level_step_negative_mv": 2.4,
+        "slicer_offset_mv": [-1.7, 13.0, -4.8, -5.8],
         "noise_mv_rms": 1.0, "jitter_ui_rms": 0.02,
     }
 
@@ -38,6 +39,7 @@ def test_parameter_round_trip(tmp_path):
     for name in ("tap_zero_mv", "sample_ps", "slicer_offset_mv", "tap_weight 3"):
         assert back[name] == pytest.approx(params[name], rel=1e-6)
     assert back["level_step_mv"] == pytest.approx(-2.7)
+    assert back["level_step_negative_mv"] == pytest.approx(2.4)
     assert model_file.weight(back, 3, -31) == pytest.approx(-0.0134 * 31 * 1.03, rel=1e-6)
 
 
@@ -264,12 +266,23 @@ def test_weight_rows_refuse_garbled_data(tmp_path):
 
 
 def test_slicer_figures_from_known_thresholds():
-    offsets, trim, level = characterise.slicer_figures([1.0, -2.0, 3.0, -4.0, 50.0, -46.0, 0.5, 65.3])
+    thresholds = [1.0, -2.0, 3.0, -4.0, 50.0, -46.0, 0.5, 65.3, -31.9]
+    offsets, trim, level, level_negative = characterise.slicer_figures(thresholds)
     assert offsets == [1.0, -2.0, 3.0, -4.0]
     assert trim == pytest.approx(96.0 / (2 * characterise.TRIM_PROBE))
     assert level == pytest.approx(64.8 / characterise.LEVEL_PROBE)
+    assert level_negative == pytest.approx(32.4 / characterise.LEVEL_PROBE)
     with pytest.raises(characterise.CharacteriseError):
         characterise.slicer_figures([1.0, 2.0])
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.slicer_figures(thresholds[:-1])
+
+
+def test_slicer_deck_sets_the_level_sign():
+    text = characterise.slicer_deck("h.spice", "n.spice", "l.spice", [0.0] * len(characterise.SLICER_UNITS), 0.7)
+    assert "Xlevel7 0 0 0 hi hi 0 0 0 refp7 refn7 vdda 0 level_dac\n" in text
+    assert "Xlevel8 0 0 0 hi hi 0 0 hi refp8 refn8 vdda 0 level_dac\n" in text
+    assert "Xlevel6 0 0 0 0 0 0 0 0 refp6 refn6 vdda 0 level_dac\n" in text
 
 
 def test_lone_responses_from_a_known_run():
@@ -398,3 +411,24 @@ def test_canceller_retries_with_gmin_stepping_only_on_a_failed_step(monkeypatch)
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
         canceller.simulate(".option gminsteps=0\n", "folder", "run")
+
+
+def level_dac_port_count():
+    header = (characterise.spice.CELLS / "level_dac.sp").read_text().splitlines()[0].split()
+    assert header[:2] == [".subckt", "level_dac"]
+    return len(header) - 2
+
+
+def test_canceller_level_dacs_take_every_port():
+    lines = [line.split() for line in canceller.receiver().splitlines() if line.startswith("Xlevel")]
+    assert [words[0] for words in lines] == ["Xlevelee", "Xleveleo"]
+    for words in lines:
+        assert words[-1] == "level_dac" and len(words) - 2 == level_dac_port_count()
+        assert words[8] == f"{words[0][-2:]}_level_sign"
+
+
+def test_characterisation_level_dacs_take_every_port():
+    text = characterise.slicer_deck("h.spice", "n.spice", "l.spice", [0.0] * len(characterise.SLICER_UNITS), 0.7)
+    lines = [line.split() for line in text.splitlines() if line.startswith("Xlevel")]
+    assert len(lines) == sum(kind == "error" for kind, *_ in characterise.SLICER_UNITS)
+    assert all(len(words) - 2 == level_dac_port_count() for words in lines)

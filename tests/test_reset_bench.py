@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "bench" / "reset" / "run.sh"
 CASES = Path(__file__).resolve().parent / "cases"
-OUTPUT_BITS = 178
+OUTPUT_BITS = 180
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 

@@ -30,7 +30,7 @@ CELLS = {
     "slicer_sa": ".subckt slicer_sa inp inn refp refn clk q qb vdd vss\nN1 q inp vdd vdd pmos_slvt l=20n nfin=6\n.ends",
     "sr_latch": ".subckt sr_latch s r q qb vdd vss\nN1 q s vss vss nmos_rvt l=20n nfin=2\n.ends",
     "trim_dac": ".subckt trim_dac c0 c1 c2 c3 c4 c5 refp refn vdd vss\nN1 refp c0 vdd vdd pmos_lvt l=20n nfin=1\n.ends",
-    "level_dac": ".subckt level_dac c0 c1 c2 c3 c4 c5 c6 refp refn vdd vss\nN1 refp c0 vss vss nmos_lvt l=20n nfin=1\n"
+    "level_dac": ".subckt level_dac c0 c1 c2 c3 c4 c5 c6 sign refp refn vdd vss\nN1 refp c0 vss vss nmos_lvt l=20n nfin=1\n"
                  ".ends",
 }
 

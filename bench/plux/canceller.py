@@ -118,7 +118,7 @@ def receiver():
         trims = " ".join(f"{short}_trim{b}" for b in range(6))
         text.append(f"Xtrim{short} {trims} {short}_refp {short}_refn vdd_rx 0 trim_dac\n")
         if short in lane_deck.LEVEL_NAMES:
-            levels = " ".join(f"{short}_level{b}" for b in range(7))
+            levels = " ".join([f"{short}_level{b}" for b in range(7)] + [f"{short}_level_sign"])
             text.append(f"Xlevel{short} {levels} {short}_refp {short}_refn vdd_rx 0 level_dac\n")
         text.append(f"Xsa{short} sump sumn {short}_refp {short}_refn {clock} {short}_q {short}_qb vdd_rx 0 slicer_sa\n"
                     f"Xsr{short} {short}_q {short}_qb {short}_bit {short}_bitb vdd_rx 0 sr_latch\n")

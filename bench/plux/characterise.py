@@ -699,7 +699,7 @@ def delay_table(folder):
 # SLICERS
 
 # Four seeded slicers (data even and odd, error even and odd, each with its own DACs) give the offsets. Nominal
-# copies at trim +-TRIM_PROBE and at error levels 0 and LEVEL_PROBE give the steps. Every unit's flip point is
+# copies at trim +-TRIM_PROBE and at error levels 0 and +-LEVEL_PROBE give the steps. Every unit's flip point is
 # found by bisection, all units in one deck for each step.
 SLICER_SEED = 7
 SIGMA_FIN = 0.010
@@ -718,7 +718,7 @@ SUBCKT = re.compile(r"^\.subckt\s+(\w+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
 # kind, trim code, level code, seeded
 SLICER_UNITS = [("data", 0, 0, True), ("data", 0, 0, True), ("error", 0, 0, True), ("error", 0, 0, True),
                 ("data", TRIM_PROBE, 0, False), ("data", -TRIM_PROBE, 0, False),
-                ("error", 0, 0, False), ("error", 0, LEVEL_PROBE, False)]
+                ("error", 0, 0, False), ("error", 0, LEVEL_PROBE, False), ("error", 0, -LEVEL_PROBE, False)]
 
 
 def seeded_copy(body, name, draw):
@@ -766,7 +766,8 @@ def slicer_deck(header, netlist, library, inputs_mv, vdd):
                     f"slicer_sa{suffix}\n"
                     f"Xlatch{index} sq{index} sqb{index} q{index} qb{index} vdd 0 sr_latch{suffix}\n")
         if kind == "error":
-            level_bits = " ".join("hi" if (level >> b) & 1 else "0" for b in range(7))
+            level_bits = " ".join(["hi" if (abs(level) >> b) & 1 else "0" for b in range(7)]
+                                  + ["hi" if level < 0 else "0"])
             text.append(f"Xlevel{index} {level_bits} refp{index} refn{index} vdda 0 level_dac{suffix}\n")
     text.append(f".tran 1p {read_at + 1e-12:.4e}\n.option method=gear\n")
     text += [f".meas tran q{i} find v(q{i}) at={read_at:.4e}\n" for i in range(len(SLICER_UNITS))]
@@ -798,13 +799,14 @@ def slicer_thresholds(folder):
 
 
 def slicer_figures(thresholds):
-    """Offsets of the four seeded slicers, the trim step and the level step, all in mV."""
+    """Offsets of the four seeded slicers, the trim step and the level step either way, all in mV."""
     if len(thresholds) != len(SLICER_UNITS):
         raise CharacteriseError(f"{len(thresholds)} slicer thresholds, expected {len(SLICER_UNITS)}")
     offsets = list(thresholds[:4])
     trim_step = (thresholds[4] - thresholds[5]) / (2 * TRIM_PROBE)
     level_step = (thresholds[7] - thresholds[6]) / LEVEL_PROBE
-    return offsets, trim_step, level_step
+    level_step_negative = (thresholds[6] - thresholds[8]) / LEVEL_PROBE
+    return offsets, trim_step, level_step, level_step_negative
 
 
 # PARAMETER FILE
@@ -849,7 +851,7 @@ def characterise(folder, workers=1):
     phase, skew = clock_phase(timing, sum(levels["v"]) / 2, vdd)
     peak = ORIGIN + GRID * int(np.argmax(responses["victim"]))
     samples = sample_times(phase, delays_by_code, peak)
-    offsets, trim_step, level_step = slicer_figures(thresholds)
+    offsets, trim_step, level_step, level_step_negative = slicer_figures(thresholds)
 
     corner = spice.corner_params()["corner"] or "unnamed"
     params = {
@@ -858,7 +860,8 @@ def characterise(folder, workers=1):
         "zero_level_mv": 1e3 * zero_level, "tap_zero_mv": [1e3 * value for value in tap_zero],
         **{f"tap_weight {tap}": list(weights[tap]) for tap in range(6)},
         "sample_ps": [1e12 * value for value in samples], "odd_skew_ps": 1e12 * skew,
-        "trim_step_mv": trim_step, "level_step_mv": level_step, "slicer_offset_mv": offsets,
+        "trim_step_mv": trim_step, "level_step_mv": level_step,
+        "level_step_negative_mv": level_step_negative, "slicer_offset_mv": offsets,
         "noise_mv_rms": NOISE_MV_RMS, "jitter_ui_rms": JITTER_UI_RMS,
     }
     checks = {"superposition_error_pct": superposition, "tap_weight_check_pct": weight_check,

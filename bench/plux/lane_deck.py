@@ -44,7 +44,7 @@ TAP_NAMES = [f"tap{j}" for j in range(6)]
 TRIM_NAMES = {"de": "trim_data_even", "do": "trim_data_odd", "ee": "trim_error_even", "eo": "trim_error_odd"}
 LEVEL_NAMES = {"ee": "level_even", "eo": "level_odd"}
 CODE_RANGES = {**{name: (-31, 31) for name in TAP_NAMES}, **{name: (-32, 31) for name in TRIM_NAMES.values()},
-               **{name: (0, 127) for name in LEVEL_NAMES.values()}, "clock_delay": (0, 63)}
+               **{name: (-127, 127) for name in LEVEL_NAMES.values()}, "clock_delay": (0, 63)}
 
 
 # Lane slicers and the units of the characterisation's slicer deck that they copy
@@ -197,7 +197,8 @@ def code_sources(taps_on=True):
             text.append(_bit_source(f"{short}_trim{b}", f"bitof(twos({name}), {b})"))
     for short, name in LEVEL_NAMES.items():
         for b in range(7):
-            text.append(_bit_source(f"{short}_level{b}", f"bitof({name}, {b})"))
+            text.append(_bit_source(f"{short}_level{b}", f"bitof(abs({name}), {b})"))
+        text.append(_bit_source(f"{short}_level_sign", f"{name} < 0 ? 1 : 0"))
     for b in range(6):
         text.append(_bit_source(f"delay{b}", f"bitof(clock_delay, {b})"))
     return "".join(text)
@@ -210,7 +211,7 @@ def rx_code_ports():
     for short in TRIM_NAMES:
         ports += [f"{short}_trim{b}" for b in range(6)]
     for short in LEVEL_NAMES:
-        ports += [f"{short}_level{b}" for b in range(7)]
+        ports += [f"{short}_level{b}" for b in range(7)] + [f"{short}_level_sign"]
     return ports + [f"delay{b}" for b in range(6)]
 
 

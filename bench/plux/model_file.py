@@ -17,7 +17,7 @@ RESPONSES = ["victim", "fext_a", "fext_b", *TAP_NAMES, *[f"victim_{name}" for na
 HEAD = [("corner", None), ("ui_ps", 1), ("grid_ps", 1), ("origin_ps", 1), ("points", 1)]
 TAIL = [("zero_level_mv", 1), ("tap_zero_mv", TAPS)] + [(f"tap_weight {t}", TAP_CODES) for t in range(TAPS)] + [
     ("sample_ps", DELAY_CODES), ("odd_skew_ps", 1), ("trim_step_mv", 1), ("level_step_mv", 1),
-    ("slicer_offset_mv", SLICERS), ("noise_mv_rms", 1), ("jitter_ui_rms", 1)]
+    ("level_step_negative_mv", 1), ("slicer_offset_mv", SLICERS), ("noise_mv_rms", 1), ("jitter_ui_rms", 1)]
 
 
 class ParameterError(ValueError):

@@ -40,7 +40,7 @@ module reset_tb;
   logic [31:0] reg_rdata, rx_word;
   logic [35:0] tap_code;
   logic [23:0] trim_code;
-  logic [13:0] level_code;
+  logic [15:0] level_code;
   logic [5:0]  clock_delay;
   logic [1:0]  tx_pattern, nbr_a_pattern, nbr_b_pattern;
   logic [2:0]  state;
@@ -84,7 +84,7 @@ module reset_tb;
   );
 
   // OUTPUT BITS
-  localparam int OUTPUT_BITS = 32 + 36 + 24 + 14 + 6 + 2 + 2 + 2 + 3 + 8 + 32 + 8 + 8 + 1;
+  localparam int OUTPUT_BITS = 32 + 36 + 24 + 16 + 6 + 2 + 2 + 2 + 3 + 8 + 32 + 8 + 8 + 1;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown;

@@ -11,7 +11,7 @@ rm -f "$work/reset.vvp" "$work/reset.log"
 # BUILD
 iverilog -g2012 -o "$work/reset.vvp" -s reset_tb "$root/bench/reset/reset_tb.sv" \
     "$rtl"/rx_ctrl.sv "$rtl"/rx_edge.sv "$rtl"/rx_regs.sv "$rtl"/rx_seq.sv "$rtl"/rx_cal.sv \
-    "$rtl"/rx_align.sv "$rtl"/rx_lms.sv "$rtl"/prbs7_check.sv "$rtl"/prbs7_gen.sv "$rtl"/tx_ctrl.sv
+    "$rtl"/rx_align.sv "$rtl"/rx_lms.sv "$rtl"/rx_margin.sv "$rtl"/prbs7_check.sv "$rtl"/prbs7_gen.sv "$rtl"/tx_ctrl.sv
 
 # RUN
 vvp -n "$work/reset.vvp" "$@" > "$work/reset.log"

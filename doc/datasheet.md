@@ -66,7 +66,7 @@ codes of a tap pair on each line are close to equal and opposite, as a derivativ
 |---|---|---|
 | tap code, each of 6 | sign + 5 bits | sign on `sign`/`signb`, magnitude on code0..code4 |
 | slicer trim, each of 4 | 6 bits | two's complement, a positive code raises the threshold |
-| error level, even and odd | 7 bits | unsigned |
+| error level, even and odd | sign + 7 bits | magnitude on code0..code6, a set `sign` puts the threshold at −dLev |
 | clock delay | 6 bits | unsigned, delay rises with code |
 | TX segments and mid | 8 + 1 bits | all segments on, mid low in mission |
 
@@ -128,6 +128,11 @@ reset test checks every output after reset in Icarus. Run: `signoff run`.
 | unknown outputs after reset, of 178 output bits | 0 | 0 |
 
 The planted logic fault (the LMS step taken with the error sign) fails 8 of the 16 cases.
+
+Since that run the error levels carry a sign and MISSION counts margin events on zeros at −dLev as well. The
+bench has a 17th case for it (`margin_windows_both_signs`), and `level_code` has two more output bits. On the
+present RTL, `signoff sim signoff/plux.toml logic` passes 17 of 17 cases, the planted fault fails 8 of them on a
+scratch copy, and the reset test finds no unknown output among 180 output bits (hand runs).
 
 ## Blocks
 
@@ -256,6 +261,19 @@ schematic.
 
 The bench's 300 Ω source does not scale with res_scale and its inputs carry no 2 fF wire load, which stands open
 in `signoff/pending`.
+
+level_dac now takes a sign, which sends its currents into the opposite reference nodes, so the error slicers can
+sit at −dLev (`doc/notes/level-dac-sign.md`). The rows for that direction were run at tt only, with
+`signoff sim ... slicer_offset --corner tt` on the cells with the sign (schematic).
+
+| figure | tt | limit |
+|---|---|---|
+| level step with the sign set, mean over 0 to −127 | 2.69 mV | 2.0 to 3.0 mV |
+| level with the sign set and the trim at its bottom | −400 mV | at most −190 mV |
+| level step, mean over 0 to +127 / level with the trim at its top | 2.68 mV / 396 mV | as above |
+| largest untrimmed / trimmed offset, 20 seeds | 23.1 / 2.19 mV | trimmed at most 10 mV |
+
+The seeded error slicers draw differently since the sign was added, so their offsets differ from the table above.
 
 ### Receive clock and word
 

@@ -22,7 +22,7 @@ them through Yosys and OpenROAD.
 | `reg_rdata` | out | 32 | `clk` | register read data, combinational from `reg_addr` |
 | `tap_code` | out | 6 × 6 | `clk` | tap codes, tap 0 in bits 5:0, each sign and magnitude with bit 5 set for a negative weight |
 | `trim_code` | out | 4 × 6 | `clk` | slicer trims, data even, data odd, error even, error odd, two's complement |
-| `level_code` | out | 2 × 7 | `clk` | error levels, even and odd |
+| `level_code` | out | 2 × 8 | `clk` | error levels, even in bits 7:0, each magnitude in bits 6:0 and bit 7 set for −dLev |
 | `clock_delay` | out | 6 | `clk` | clock delay code |
 | `tx_pattern` | out | 2 | `clk` | pattern asked of this lane's own transmitter |
 | `nbr_a_pattern`, `nbr_b_pattern` | out | 2 | `clk` | patterns asked of the neighbours' transmitters |
@@ -73,7 +73,7 @@ within that many words.
 | ALIGN | 3 | mid | PRBS | zero | result | zero | data phase + `align_position` | yes | the correlation count is done |
 | ADAPT | 4 | mid | PRBS | loop | result | zero | stepped phases | yes | every round is done |
 | RESCAN | 5 | PRBS | PRBS | held | result | zero | scan code | yes | the host commits |
-| MISSION | 6 | mission | mission | held | result | `LEVELS` | data phase | no | never |
+| MISSION | 6 | mission | mission | held | result | `LEVELS`, sign alternated | data phase | no | never |
 
 Patterns are driven on `tx_pattern`, `nbr_a_pattern` and `nbr_b_pattern` as soon as a state is entered. In the
 states that need `grant` nothing is measured or updated while `grant` is low, and after `grant` rises the logic
@@ -140,9 +140,19 @@ moves, covered 600 to 1000 words on the tt parameter file and weighted each code
 its time. In some taps at some corners the centre of the dither lies within a few hundredths of a code of a half
 code, and there the result can still fall either way by one LSB.
 
-**MISSION.** Both error slicers sit at `LEVELS`. A sample of a one at data bit 8i+6 (even) or 8i+7 (odd) whose
-error decision is low is a margin event. Both error slicers of the lane only raise the threshold, so zeros are
-not checked.
+**MISSION.** Each error slicer takes its magnitude from `LEVELS` and starts at the sign written there. The sign
+of both flips together at the end of every window. A window is `settle` words that are not counted, then
+`margin_words` counted words (`MARGIN_CFG`). The uncounted words hold back the decisions still in flight from the
+other sign and the settling of the slicer's reference nodes. A `margin_words` of 0 holds the written signs, and
+so does `ovr_level`, which drives `LEVELS` as written in every state. A write to `LEVELS` starts a new window at
+the written signs.
+
+While a slicer sits at +dLev, a sample of a one at data bit 8i+6 (even) or 8i+7 (odd) whose error decision is low
+is a margin event (`MARGIN_EVEN`, `MARGIN_ODD`), and the ones sampled are counted beside it (`ONES_EVEN`,
+`ONES_ODD`). While it sits at −dLev, a sample of a zero whose error decision is high is a margin event
+(`ZERO_MARGIN_EVEN`, `ZERO_MARGIN_ODD`), and the zeros sampled are counted beside it (`ZEROS_EVEN`,
+`ZEROS_ODD`). Writing opposite signs for the two slicers keeps one of them on each polarity at all times. The
+margin of each polarity is then the event count over its sample count, taken over whole windows.
 
 **PRBS checker.** Each received bit is compared with b[n−6] ⊕ b[n−7] of the bits before it, so the checker needs
 no lock and a single wrong bit counts as three failures.
@@ -161,7 +171,7 @@ which drives the output while the matching `CTRL` override bit is set.
 | 0x0C | TAPS_A | rw | 5:0 tap 0, 11:6 tap 1, 17:12 tap 2, sign and magnitude | 0 |
 | 0x10 | TAPS_B | rw | 5:0 tap 3, 11:6 tap 4, 17:12 tap 5 | 0 |
 | 0x14 | TRIMS | rw | 5:0 data even, 11:6 data odd, 17:12 error even, 23:18 error odd, two's complement | 0 |
-| 0x18 | LEVELS | rw | 6:0 even, 14:8 odd, used in MISSION | 0 |
+| 0x18 | LEVELS | rw | 6:0 even, 7 even sign, 14:8 odd, 15 odd sign, used in MISSION; a set sign puts the slicer at −dLev (read: `level_code`) | 0 |
 | 0x1C | CLOCK_DELAY | rw | 5:0 scan code (read: `clock_delay`) | 0x20 |
 | 0x20 | DATA_PHASE | rw | 5:0 data phase, 12:8 `quarter` (a quarter UI in codes, 1 to 16) | 0x0C20 |
 | 0x24 | COMMIT | wo | 0 commit the data phase | |
@@ -175,10 +185,10 @@ which drives the output while the matching `CTRL` override bit is set.
 | 0x44 | NBR_OFFSET | rw | 4:0 offset A, 12:8 offset B, two's complement (read: offsets in use) | 0 |
 | 0x48 | ALIGN_A | ro | 15:0 largest magnitude, 31:16 next largest, for neighbour A | 0 |
 | 0x4C | ALIGN_B | ro | as ALIGN_A, for neighbour B | 0 |
-| 0x50 | MARGIN_EVEN | ro, write clears | margin events, even error slicer | 0 |
-| 0x54 | MARGIN_ODD | ro, write clears | margin events, odd error slicer | 0 |
-| 0x58 | ONES_EVEN | ro, write clears | ones sampled at data bits 8i+6 in MISSION | 0 |
-| 0x5C | ONES_ODD | ro, write clears | ones sampled at data bits 8i+7 in MISSION | 0 |
+| 0x50 | MARGIN_EVEN | ro, write clears | margin events on ones at +dLev, even error slicer | 0 |
+| 0x54 | MARGIN_ODD | ro, write clears | margin events on ones at +dLev, odd error slicer | 0 |
+| 0x58 | ONES_EVEN | ro, write clears | ones sampled at data bits 8i+6 in MISSION while the even slicer is at +dLev | 0 |
+| 0x5C | ONES_ODD | ro, write clears | ones sampled at data bits 8i+7 in MISSION while the odd slicer is at +dLev | 0 |
 | 0x60 | SLIP | rw | 4:0 bit slip of `rx_word` | 0 |
 | 0x64 | TIMEOUT_RESET | rw | 23:0 cycles | 0x1000 |
 | 0x68 | TIMEOUT_CAL | rw | 23:0 cycles | 0x10_0000 |
@@ -186,8 +196,13 @@ which drives the output while the matching `CTRL` override bit is set.
 | 0x70 | TIMEOUT_ALIGN | rw | 23:0 cycles | 0x4_0000 |
 | 0x74 | TIMEOUT_ADAPT | rw | 23:0 cycles | 0x40_0000 |
 | 0x78 | TIMEOUT_RESCAN | rw | 23:0 cycles | 0x40_0000 |
+| 0x7C | MARGIN_CFG | rw | 15:0 `margin_words` counted in each window before the signs flip, 0 holds them | 0x100 |
+| 0x80 | ZERO_MARGIN_EVEN | ro, write clears | margin events on zeros at −dLev, even error slicer | 0 |
+| 0x84 | ZERO_MARGIN_ODD | ro, write clears | margin events on zeros at −dLev, odd error slicer | 0 |
+| 0x88 | ZEROS_EVEN | ro, write clears | zeros sampled at data bits 8i+6 in MISSION while the even slicer is at −dLev | 0 |
+| 0x8C | ZEROS_ODD | ro, write clears | zeros sampled at data bits 8i+7 in MISSION while the odd slicer is at −dLev | 0 |
 
-A write of any value to one of the four margin registers clears all four. FLAGS is cleared when the sequencer
+A write of any value to one of the eight margin registers (0x50 to 0x5C and 0x80 to 0x8C) clears all eight. FLAGS is cleared when the sequencer
 leaves RESET. `ovr_align` makes ALIGN take the offsets written to NBR_OFFSET instead of correlating. A field
 outside its range is used at the nearest end of its range (`phases` 0 is 1, `decimation` 0 is 1,
 `quarter` 0 is 1, `average` 0 is 1, and an `average` of `rounds` or more averages every round). `rx_word` bit i
@@ -228,7 +243,7 @@ crosstalk into the other's correlation in ALIGN, and neither offset stands out.
 held at each of three fixed sets in turn (all zeros, all ones, and 0x5a5aa5a5 spread over the ports). For each set
 the controllers are reset with both clocks running, and every output bit is checked four words into reset and on
 each of the 64 words after release. The testbench prints `unknown_outputs`, the number of output bits that were
-ever X or Z, and `checked_outputs`, the number of output bits checked (178 over both controllers). Both figures
+ever X or Z, and `checked_outputs`, the number of output bits checked (180 over both controllers). Both figures
 count bits, not ports. The script exits non-zero when the build or the run fails or a figure is missing.
 `+force_unknown=N` marks the lowest N output bits unknown so that the count itself can be tested, which
 `tests/test_reset_bench.py` does along with a missing and a garbled module.
@@ -238,15 +253,15 @@ count bits, not ports. The script exits non-zero when the build or the run fails
 | check | command | result |
 |---|---|---|
 | lint, Verilator 5.046 `-Wall` and Icarus 13 `-g2012` | `make rtl-lint` | no warnings |
-| synthesis, Yosys with `read_slang` | `make rtl-synth` | no errors, no latches, 40418 generic cells in `rx_ctrl` (3130 flip-flops), 284 in `tx_ctrl` |
-| reset | `sh bench/reset/run.sh` | `unknown_outputs = 0`, `checked_outputs = 178` |
+| synthesis, Yosys with `read_slang` | `make rtl-synth` | no errors, no latches, 41979 generic cells in `rx_ctrl` (3296 flip-flops), 284 in `tx_ctrl` |
+| reset | `sh bench/reset/run.sh` | `unknown_outputs = 0`, `checked_outputs = 180` |
 | reset test of the count | `pytest tests/test_reset_bench.py` | 5 passed |
 
 The loops were also run in a scratch Icarus testbench against a behavioural channel, as the note on neighbour
-alignment records. With the averaged end of ADAPT, `make logic` passes all 16 of its cases. On a scratch copy of
-the project with the logic fault patch applied (`tests/faults/lms_update_sign.patch`, the LMS step taken with
-sgn(e)·s instead of against it) the same bench ended 8 of its 16 cases in failure, the four nominal corners among
-them. The OpenROAD flow was not run.
+alignment records. With the averaged end of ADAPT and the signed error level, `make logic` passes all 17 of its
+cases. On a scratch copy of the project with the logic fault patch applied (`tests/faults/lms_update_sign.patch`,
+the LMS step taken with sgn(e)·s instead of against it) the same bench ended 8 of its 17 cases in failure, the
+four nominal corners among them. The OpenROAD flow was not run.
 
 ## Link schedule
 

@@ -23,7 +23,8 @@ wrong length is an error, and the model stops.
 | `sample_ps` | 64 values | decision time of the even data slicer for codes 0 to 63 of the clock delay |
 | `odd_skew_ps` | value | odd decision time, less the even one and one UI |
 | `trim_step_mv` | value | input-referred threshold step of one trim code, positive raises the threshold |
-| `level_step_mv` | value | input-referred step of one error-level code |
+| `level_step_mv` | value | input-referred step of one error-level code, sign clear |
+| `level_step_negative_mv` | value | magnitude of the input-referred step of one error-level code with the sign set |
 | `slicer_offset_mv` | four values | input-referred offsets of the data even, data odd, error even and error odd slicers |
 | `noise_mv_rms` | value | input-referred noise assumed at the slicer |
 | `jitter_ui_rms` | value | sampling jitter assumed |
@@ -63,4 +64,5 @@ odd_skew_ps added:
 y[n] = zero_level + Σj Σi wji·tap_zero_ji + Σk d[n−k]·(p(kT+τ) + Σj Σi wji·vji(kT+τ)) + Σj Σk aj[n−k]·(xj(kT+τ) + Σi wji·qji(kT+τ)),
 
 with d and aj the victim's and neighbours' bits (0 or 1) and wji the weight of tap i of neighbour j at its code.
-The slicer decides y − offset − trim_step·trim − level_step·level against zero.
+The slicer decides y − offset − trim_step·trim − level_step·level against zero, with level_step_negative_mv in
+place of level_step for a negative level.

@@ -30,7 +30,8 @@ changes.
 
 Each decision adds a Gaussian jitter draw through the cursors' slopes and its own Gaussian noise draw, both at
 the file's `noise_mv_rms` and `jitter_ui_rms`, from a generator seeded by `--seed`. A data slicer decides
-y − offset − trim_step·trim > 0, and an error slicer adds level_step·level to its threshold.
+y − offset − trim_step·trim > 0, and an error slicer adds level_step·level to its threshold (a negative level,
+the sign set in `level_code`, takes the file's negative step).
 
 ## Eye height and opening
 
@@ -130,6 +131,7 @@ read `tests/cases/model_<corner>.params` when the characterisation has written i
 | `half_ui_start` | a run started half a UI from the eye centre ends within one step of every code of a run started at the centre |
 | `neighbour_skew_half_ui` | with the neighbours half a UI late, training reaches MISSION; the outcome is printed |
 | `narrow_fext_phases` | on a 6 ps front end, whose crosstalk is narrow and peaks at the edges, the stepped phases cut the peak crosstalk over a PRBS-7 window by at least 10 dB and adaptation at the data phase alone by less |
+| `margin_windows_both_signs` | in MISSION after training at tt, with the victim's payload all zeros and then all ones and the even level starting at +dLev and the odd one at −dLev, three windows of 64 words give exactly the counts of samples and of margin events of the known answer, at a level that puts every sample inside the margin and at one that puts none there |
 
 `make model-study` trains each corner with NBR_OFFSET forced to the offset found and to one bit either side, to
 show how much ADAPT depends on ALIGN (see the note on controller faults found on the link model).
@@ -188,7 +190,7 @@ The openings are estimates with 1 mV rms noise and 0.02 UI rms jitter. The peak 
 `doc/img/model_training_trace.png` and `doc/img/model_opening_scan.png` are drawn by
 `model/plot_model.py` from the tt run.
 
-The logic bench (`make logic`) passes all 16 cases on the present RTL. Its first runs failed the four nominal
+The logic bench (`make logic`) passes all 17 cases on the present RTL. Its first runs failed the four nominal
 cases on a fault of the sign table in ADAPT, kept with its figures in the note on controller faults found on the
 link model.
 

@@ -17,7 +17,7 @@ over.
 | tap weight | copies of tap_cell, through_gm, sum_fold and tap_bias, one code each, inputs at the pulse run's common modes | tap_weight for codes -31 to +31 |
 | timing | the victim's tx_lane and tx_clkfwd on the bench's quadrature clocks, both traces, the clock receiver, cml2cmos, clk_delay at code 0, rx_clkbuf, rx_div and slicer clock loads | even decision time against the victim's pad, odd skew |
 | clock delay | clk_delay at codes 0, 1, 2, 4, 8, 16, 32 and 63, each into rx_clkbuf and two slicers | delay of every code as the sum of its bits |
-| slicers | four seeded slicers with their DACs and latches, and nominal copies at trim ±24 and error level 0 and 24 | slicer_offset_mv, trim_step_mv, level_step_mv |
+| slicers | four seeded slicers with their DACs and latches, and nominal copies at trim ±24 and error level 0 and ±24 | slicer_offset_mv, trim_step_mv, level_step_mv, level_step_negative_mv |
 
 The lone-bit runs start with every line low at the operating point, so the summing node is flat until the first
 bit. The victim, neighbour A and neighbour B each send a lone one 14 UI apart, and each response is read from

@@ -8,7 +8,7 @@ Each decision is made by a PMOS-input StrongARM (slicer_sa) with a second input 
 - While clk is high, the internal nodes and both outputs are pulled to vss. q is high when v(inp)-v(inn) > v(refp)-v(refn).
 - sr_latch is a cross-coupled NOR pair. Both inputs low (slicer reset) hold the state, so each decision is held until the next one, a full 125 ps later. Its set and reset pull-downs are rvt. During evaluation both slicer outputs first rise together by up to 0.28 V, and the rvt devices stay off over that rise.
 - trim_dac loads refp and refn with its own dividers (Thevenin 10 kohm, centred at 0.28 V, inside the 0.25 to 0.32 V range of the summing node). It steers binary-weighted PMOS currents between the two. The unit is 0.1 uA, set by a resistor-referenced bias, so the step follows (VDD - Vsg) and not res_scale. Every current source carries 150 mV of source degeneration so that a 10 mV threshold offset moves a unit by about 5%. The steering switches scale with the bit so that every unit sees the same drain voltage.
-- level_dac has no load. For each set bit it sources a current into refp and sinks the same current from refn, so the level adds to the trim and the common mode of refp and refn does not move. A clear bit dumps both currents to the rails.
+- level_dac has no load. For each set bit it sources a current into refp and sinks the same current from refn, so the level adds to the trim and the common mode of refp and refn does not move. A clear bit dumps both currents to the rails. With the sign set, a crossbar after the bit switches sends the sourced current into refn and sinks it from refp, so the same code puts the threshold at −dLev (the note on the error level sign).
 - refp and refn carry 100 fF each. A decision kicks the reference nodes through the reference pair, and with 20 fF the kick was still 0.3 to 0.5 mV at the next sample (about 200 ps RC). That made the threshold depend on the last decision. The 1 ns settling after a code change is still far inside one calibration count.
 
 Data slicers use trim_dac alone. Error slicers put trim_dac and level_dac on the same refp and refn nets.
@@ -19,7 +19,7 @@ Data slicers use trim_dac alone. Error slicers put trim_dac and level_dac on the
 |---|---|
 | slicer_sa | inp inn refp refn clk q qb vdd vss |
 | trim_dac | code0 code1 code2 code3 code4 code5 refp refn vdd vss |
-| level_dac | code0 code1 code2 code3 code4 code5 code6 refp refn vdd vss |
+| level_dac | code0 code1 code2 code3 code4 code5 code6 sign refp refn vdd vss |
 | sr_latch | s r q qb vdd vss |
 
 The slicer's q and qb go straight to s and r of the latch. Code bits are rail-to-rail static levels.
@@ -29,9 +29,7 @@ The slicer's q and qb go straight to s and r of the latch. Code bits are rail-to
 | control | format | threshold added on v(inp)-v(inn) |
 |---|---|---|
 | trim code5..code0 | two's complement, code5 is the sign, -32 to +31 | about +2.06 mV a step (positive code raises the threshold) |
-| level code6..code0 | unsigned, 0 to 127 | about +2.5 mV a step, never negative |
-
-The level only raises the threshold. A slicer that must sit at -dLev is wired with inp and inn swapped, together with q and qb.
+| level code6..code0, sign | sign and magnitude, -127 to +127 | about +2.5 mV a step, and the same step downwards with the sign set |
 
 For calibration, a high decision at zero input means the threshold is still below zero. The successive approximation therefore works on the offset-binary code (code5 inverted), keeping a trial bit when the decision is high. That is the loop that bench/slicer_offset.py runs.
 
@@ -58,7 +56,7 @@ The rows below come from `python3 bench/slicer.py` at tt (build/slicer/bench_tt.
 
 ## Mismatch and trim
 
-`python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw. The bench then measures the untrimmed offset (bisection, 1.25 mV resolution) and runs the successive approximation at zero input. Finally it bisects the offset at the chosen code (0.125 mV resolution, from ±4 mV, and from ±16 mV for a slicer outside that window) and prints its magnitude as trimmed_offset_mv. All 40 slicers sit in one deck for each step, with 1 ps steps, and the second decision of each transient is read. In decks of their own, nominal units at trim -32, -1, 0, +1 and +31 and at level 0 and 127 (and 127 with trim +31) give the trim and level step and span at the corner.
+`python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw. The bench then measures the untrimmed offset (bisection, 1.25 mV resolution) and runs the successive approximation at zero input. Finally it bisects the offset at the chosen code (0.125 mV resolution, from ±4 mV, and from ±16 mV for a slicer outside that window) and prints its magnitude as trimmed_offset_mv. All 40 slicers sit in one deck for each step, with 1 ps steps, and the second decision of each transient is read. In decks of their own, nominal units at trim -32, -1, 0, +1 and +31 and at level 0, 127 and -127 (and 127 with trim +31, -127 with trim -32) give the trim and level step and span at the corner, in both directions of the level.
 
 | figure at tt (schematic, build/slicer/offset_tt.txt) | value | limit |
 |---|---|---|
