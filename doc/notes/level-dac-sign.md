@@ -40,19 +40,19 @@ slicer offsets.
 
 ## Results
 
-Schematic, tt. The offset bench is `signoff sim signoff/plux.toml slicer_offset --corner tt`, the slicer bench
-`python3 bench/slicer.py` with `PLUX_CORNER=tt` (build/lev/slicer), both on the cells with the sign.
+Schematic, on the cells with the sign. The offset bench is `signoff sim signoff/plux.toml slicer_offset --corner C`
+at tt and ss_hot, the slicer bench `python3 bench/slicer.py` with `PLUX_CORNER=tt` (build/lev/slicer).
 
-| figure | offset bench | slicer bench | limit |
-|---|---|---|---|
-| level step, mean over 0 to +127 | 2.677 mV | 2.661 mV | 2.0 to 3.0 mV |
-| level step with the sign set, mean over 0 to −127 | 2.690 mV | 2.679 mV | 2.0 to 3.0 mV |
-| first step with the sign set, 0 to −1 | | 2.734 mV | |
-| step with the sign set, mean over 0 to −64 | | 2.684 mV | |
-| level span with the sign set | −341.7 mV | −340.2 mV | |
-| level −127 with the trim at −32 | −400.1 mV | −397.0 mV | at most −190 mV |
-| level +127 with the trim at +31 | 395.8 mV | 396.6 mV | at least 190 mV |
-| largest trimmed offset, 20 seeds, data and error | 2.19 mV | | at most 10 mV |
+| figure | offset bench, tt | offset bench, ss_hot | slicer bench, tt | limit |
+|---|---|---|---|---|
+| level step, mean over 0 to +127 | 2.677 mV | 2.822 mV | 2.661 mV | 2.0 to 3.0 mV |
+| level step with the sign set, mean over 0 to −127 | 2.690 mV | 2.794 mV | 2.679 mV | 2.0 to 3.0 mV |
+| first step with the sign set, 0 to −1 | | | 2.734 mV | |
+| step with the sign set, mean over 0 to −64 | | | 2.684 mV | |
+| level span with the sign set | −341.7 mV | −354.9 mV | −340.2 mV | |
+| level −127 with the trim at −32 | −400.1 mV | −408.9 mV | −397.0 mV | at most −190 mV |
+| level +127 with the trim at +31 | 395.8 mV | 408.0 mV | 396.6 mV | at least 190 mV |
+| largest trimmed offset, 20 seeds, data and error | 2.19 mV | 2.69 mV | | at most 10 mV |
 
 The characterisation (`make params`, schematic) now also probes the error slicer at level −24 and writes
 `level_step_negative_mv` to the model's parameter file. It gives 2.708, 2.969, 2.500 and 2.760 mV at tt, ss_hot,
@@ -65,15 +65,24 @@ settled zero, 256 and 512 events on them. At a level 15 mV short of it there wer
 256 in the same way. On a scratch copy whose counters took the even slicer's sign inverted the case failed and the
 other 16 passed. The planted LMS sign fault fails 8 of the 17 cases, as it failed 8 of 16 before.
 
+The lane at tt on these cells (`signoff sim signoff/plux.toml lane --corner tt`, schematic) trained the same taps,
+clock code and levels (+21 on both error slicers) and gave no error in 127 bits, an eye of 170.94 mV against the
+model's 180.69 mV (5.7 %) and 1.192 pJ/bit, as in the last whole run.
+
 One seeded deck of the offset bench (untrimmed step 3, tt, 40 slicers) took 24.95 s of matrix load in ngspice
 against 24.38 s with the first level_dac and the same inputs, with 786 and 778 Newton iterations. The whole
-bench took 616 CPU s on a shared machine, 88 s of it in the DAC decks, which now hold two more units.
+bench took 616 CPU s at tt on a shared machine, 88 s of it in the DAC decks, which now hold two more units, and
+766 CPU s at tt and at ss_hot when the two ran side by side.
 
 ## Not done
 
-- The slicer bench was run at tt only, and the crossbar's DC operating point at tt, ss_hot and ff_cold.
+- The offset bench was run at tt and ss_hot, not at ss_cold or ff_cold. The slicer bench was run at tt only, and
+  the crossbar's DC operating point at tt, ss_hot and ff_cold.
 - Adding devices to level_dac changes the mismatch draws of every later device of a seeded slicer deck. The
   characterisation's odd error slicer (seed 7) moved from −4.4 to +15.6 mV at tt, and the lane's seeded copies
-  follow it, so the trained trims and the lane figures of the last whole run were made on other draws.
+  follow it, so the trained trims and the lane figures of the last whole run were made on other draws. With
+  `make params` on the present cells the trained odd error trim is −3, −4, −6 and 0 at tt, ss_hot, ss_cold and
+  ff_cold (7, 6, 3 and 8 before), and the ss_cold error levels are 26 / 24 (27 / 24 before). The taps, clock codes
+  and model openings did not change.
 - The lane and canceller decks take the sign from the codes file, and the trained codes carry a positive level.
-  The lane was not run with a negative level.
+  The lane was run at tt only and never with a negative level, and the canceller was not run.
