@@ -263,16 +263,16 @@ The bench's 300 Ω source does not scale with res_scale and its inputs carry no 
 in `signoff/pending`.
 
 level_dac now takes a sign, which sends its currents into the opposite reference nodes, so the error slicers can
-sit at −dLev (`doc/notes/level-dac-sign.md`). The rows for that direction were run at tt and ss_hot, with
-`signoff sim ... slicer_offset --corner tt` and `--corner ss_hot` on the cells with the sign (schematic).
+sit at −dLev (`doc/notes/level-dac-sign.md`). Run: `signoff sim ... slicer_offset --corner X` at each corner on the
+cells with the sign (schematic).
 
-| figure | tt | ss_hot | limit |
-|---|---|---|---|
-| level step with the sign set, mean over 0 to −127 | 2.69 mV | 2.79 mV | 2.0 to 3.0 mV |
-| level with the sign set and the trim at its bottom | −400 mV | −409 mV | at most −190 mV |
-| level step, mean over 0 to +127 | 2.68 mV | 2.82 mV | 2.0 to 3.0 mV |
-| level with the trim at its top | 396 mV | 408 mV | at least 190 mV |
-| largest untrimmed / trimmed offset, 20 seeds | 23.1 / 2.19 mV | 24.4 / 2.69 mV | trimmed at most 10 mV |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| level step with the sign set, mean over 0 to −127 | 2.69 mV | 2.79 mV | 2.58 mV | 2.69 mV | 2.0 to 3.0 mV |
+| level with the sign set and the trim at its bottom | −400 mV | −409 mV | −385 mV | −403 mV | at most −190 mV |
+| level step, mean over 0 to +127 | 2.68 mV | 2.82 mV | 2.59 mV | 2.70 mV | 2.0 to 3.0 mV |
+| level with the trim at its top | 396 mV | 408 mV | 385 mV | 404 mV | at least 190 mV |
+| largest untrimmed / trimmed offset, 20 seeds | 23.1 / 2.19 mV | 24.4 / 2.69 mV | 24.4 / 2.06 mV | 21.9 / 2.19 mV | trimmed at most 10 mV |
 
 The seeded error slicers draw differently since the sign was added, so their offsets differ from the table above.
 On these cells the lane at tt (`signoff sim ... lane --corner tt`, schematic) trained the same taps, clock code and

@@ -41,18 +41,21 @@ slicer offsets.
 ## Results
 
 Schematic, on the cells with the sign. The offset bench is `signoff sim signoff/plux.toml slicer_offset --corner C`
-at tt and ss_hot, the slicer bench `python3 bench/slicer.py` with `PLUX_CORNER=tt` (build/lev/slicer).
+at every corner, the slicer bench `python3 bench/slicer.py` with `PLUX_CORNER=tt` (build/lev/slicer).
 
-| figure | offset bench, tt | offset bench, ss_hot | slicer bench, tt | limit |
-|---|---|---|---|---|
-| level step, mean over 0 to +127 | 2.677 mV | 2.822 mV | 2.661 mV | 2.0 to 3.0 mV |
-| level step with the sign set, mean over 0 to −127 | 2.690 mV | 2.794 mV | 2.679 mV | 2.0 to 3.0 mV |
-| first step with the sign set, 0 to −1 | | | 2.734 mV | |
-| step with the sign set, mean over 0 to −64 | | | 2.684 mV | |
-| level span with the sign set | −341.7 mV | −354.9 mV | −340.2 mV | |
-| level −127 with the trim at −32 | −400.1 mV | −408.9 mV | −397.0 mV | at most −190 mV |
-| level +127 with the trim at +31 | 395.8 mV | 408.0 mV | 396.6 mV | at least 190 mV |
-| largest trimmed offset, 20 seeds, data and error | 2.19 mV | 2.69 mV | | at most 10 mV |
+| figure | offset bench, tt | ss_hot | ss_cold | ff_cold | slicer bench, tt | limit |
+|---|---|---|---|---|---|---|
+| level step, mean over 0 to +127 | 2.677 mV | 2.822 mV | 2.588 mV | 2.704 mV | 2.661 mV | 2.0 to 3.0 mV |
+| level step with the sign set, mean over 0 to −127 | 2.690 mV | 2.794 mV | 2.575 mV | 2.688 mV | 2.679 mV | 2.0 to 3.0 mV |
+| first step with the sign set, 0 to −1 | | | | | 2.734 mV | |
+| step with the sign set, mean over 0 to −64 | | | | | 2.684 mV | |
+| level span with the sign set | −341.7 mV | −354.9 mV | −327.0 mV | −341.3 mV | −340.2 mV | |
+| level −127 with the trim at −32 | −400.1 mV | −408.9 mV | −384.8 mV | −402.9 mV | −397.0 mV | at most −190 mV |
+| level +127 with the trim at +31 | 395.8 mV | 408.0 mV | 385.4 mV | 404.2 mV | 396.6 mV | at least 190 mV |
+| largest trimmed offset, 20 seeds, data and error | 2.19 mV | 2.69 mV | 2.06 mV | 2.19 mV | | at most 10 mV |
+
+The two directions agree within 0.03 mV a step at every corner, so the crossbar adds no asymmetry that the
+bisection can resolve.
 
 The characterisation (`make params`, schematic) now also probes the error slicer at level −24 and writes
 `level_step_negative_mv` to the model's parameter file. It gives 2.708, 2.969, 2.500 and 2.760 mV at tt, ss_hot,
@@ -76,8 +79,8 @@ bench took 616 CPU s at tt on a shared machine, 88 s of it in the DAC decks, whi
 
 ## Not done
 
-- The offset bench was run at tt and ss_hot, not at ss_cold or ff_cold. The slicer bench was run at tt only, and
-  the crossbar's DC operating point at tt, ss_hot and ff_cold.
+- The slicer bench was run at tt only, and the crossbar's DC operating point at tt, ss_hot and ff_cold. No
+  crossed corner was run.
 - Adding devices to level_dac changes the mismatch draws of every later device of a seeded slicer deck. The
   characterisation's odd error slicer (seed 7) moved from −4.4 to +15.6 mV at tt, and the lane's seeded copies
   follow it, so the trained trims and the lane figures of the last whole run were made on other draws. With
