@@ -8,7 +8,7 @@ Each decision is made by a PMOS-input StrongARM (slicer_sa) with a second input 
 - While clk is high, the internal nodes and both outputs are pulled to vss. q is high when v(inp)-v(inn) > v(refp)-v(refn).
 - sr_latch is a cross-coupled NOR pair. Both inputs low (slicer reset) hold the state, so each decision is held until the next one, a full 125 ps later. Its set and reset pull-downs are rvt. During evaluation both slicer outputs first rise together by up to 0.28 V, and the rvt devices stay off over that rise.
 - trim_dac loads refp and refn with its own dividers (Thevenin 10 kohm, centred at 0.28 V, inside the 0.25 to 0.32 V range of the summing node). It steers binary-weighted PMOS currents between the two. The unit is 0.1 uA, set by a resistor-referenced bias, so the step follows (VDD - Vsg) and not res_scale. Every current source carries 150 mV of source degeneration so that a 10 mV threshold offset moves a unit by about 5%. The steering switches scale with the bit so that every unit sees the same drain voltage.
-- level_dac has no load. For each set bit it sources a current into refp and sinks the same current from refn, so the level adds to the trim and the common mode of refp and refn does not move. A clear bit dumps both currents to the rails.
+- level_dac has no load. For each set bit it sources a current into refp and sinks the same current from refn, so the level adds to the trim and the common mode of refp and refn does not move. A clear bit dumps both currents to the rails. With the sign set, a crossbar after the bit switches sends the sourced current into refn and sinks it from refp, so the same code puts the threshold at −dLev (the note on the error level sign).
 - refp and refn carry 100 fF each. A decision kicks the reference nodes through the reference pair, and with 20 fF the kick was still 0.3 to 0.5 mV at the next sample (about 200 ps RC). That made the threshold depend on the last decision. The 1 ns settling after a code change is still far inside one calibration count.
 
 Data slicers use trim_dac alone. Error slicers put trim_dac and level_dac on the same refp and refn nets.
@@ -19,7 +19,7 @@ Data slicers use trim_dac alone. Error slicers put trim_dac and level_dac on the
 |---|---|
 | slicer_sa | inp inn refp refn clk q qb vdd vss |
 | trim_dac | code0 code1 code2 code3 code4 code5 refp refn vdd vss |
-| level_dac | code0 code1 code2 code3 code4 code5 code6 refp refn vdd vss |
+| level_dac | code0 code1 code2 code3 code4 code5 code6 sign refp refn vdd vss |
 | sr_latch | s r q qb vdd vss |
 
 The slicer's q and qb go straight to s and r of the latch. Code bits are rail-to-rail static levels.
@@ -29,9 +29,7 @@ The slicer's q and qb go straight to s and r of the latch. Code bits are rail-to
 | control | format | threshold added on v(inp)-v(inn) |
 |---|---|---|
 | trim code5..code0 | two's complement, code5 is the sign, -32 to +31 | about +2.06 mV a step (positive code raises the threshold) |
-| level code6..code0 | unsigned, 0 to 127 | about +2.5 mV a step, never negative |
-
-The level only raises the threshold. A slicer that must sit at -dLev is wired with inp and inn swapped, together with q and qb.
+| level code6..code0, sign | sign and magnitude, -127 to +127 | about +2.5 mV a step, and the same step downwards with the sign set |
 
 For calibration, a high decision at zero input means the threshold is still below zero. The successive approximation therefore works on the offset-binary code (code5 inverted), keeping a trial bit when the decision is high. That is the loop that bench/slicer_offset.py runs.
 
@@ -60,7 +58,7 @@ The rows below come from `python3 bench/slicer.py` at tt (build/slicer/bench_tt.
 
 `python3 bench/slicer_offset.py` runs 20 fixed seeds. For each seed it runs one data slicer (trim) and one error slicer (trim and level at code 0), each with its own latch and TSPC-sized load. Each input is driven as from the summing node, at 0.28 V plus or minus half the input behind 1220 Ω × res_scale, with 2 fF × wire_scale of wire. Every device gets its own delvtrand draw of sigma 10 mV/sqrt(nfin). The draws are made in Python from the seed, and each instance gets its own renamed copy of the cell, so no two instances share a draw.
 
-The bench first runs the successive approximation at zero input. It then measures the untrimmed offset by bisection to 1.25 mV, from a 10 mV bracket around the offset that the code and the trim step imply. Finally it bisects the offset at the chosen code to 0.125 mV from -3 to +1 mV, once with every latch set high and once set low, and prints the magnitude of the mean as trimmed_offset_mv. A slicer outside a bracket is searched again over ±80 mV (untrimmed) or ±16 mV (trimmed). All 40 slicers sit in one deck for each step, with 1 ps steps. Each deck reads the first decision, with every latch set to a known state at the operating point, because the threshold remembers the last decision by about 0.5 mV (note "Threshold memory on refp and refn"). Calibration and the untrimmed search run with the latches set low. In decks of their own, nominal units at trim -32, -1, 0, +1 and +31 and at level 0 and 127 (and 127 with trim +31) give the trim and level step and span at the corner, as the mean of both latch states.
+The bench first runs the successive approximation at zero input. It then measures the untrimmed offset by bisection to 1.25 mV, from a 10 mV bracket around the offset that the code and the trim step imply. Finally it bisects the offset at the chosen code to 0.125 mV from -3 to +1 mV, once with every latch set high and once set low, and prints the magnitude of the mean as trimmed_offset_mv. A slicer outside a bracket is searched again over ±80 mV (untrimmed) or ±16 mV (trimmed). All 40 slicers sit in one deck for each step, with 1 ps steps. Each deck reads the first decision, with every latch set to a known state at the operating point, because the threshold remembers the last decision by about 0.5 mV (note "Threshold memory on refp and refn"). Calibration and the untrimmed search run with the latches set low. In decks of their own, nominal units at trim -32, -1, 0, +1 and +31 and at level 0, 127 and -127 (and 127 with trim +31, -127 with trim -32) give the trim and level step and span at the corner in both directions of the level, as the mean of both latch states.
 
 | figure at tt (schematic, `signoff sim signoff/plux.toml slicer_offset --corner tt`) | value | limit |
 |---|---|---|
