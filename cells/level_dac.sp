@@ -7,7 +7,7 @@
 * BIAS
 Rdegp vdd sbp {50k*res_scale} $ 100 mV degeneration at 16 units
 Nbiasp vbp vbp sbp vdd pmos_slvt l=20n nfin=32 $ 16 units, 0.06 uA per fin
-Rset vbp vss {245k*res_scale} $ bias current, 0.12 uA a unit
+Rset vbp vss {280k*res_scale} $ bias current, 0.11 uA a unit, so the step stays under 3 mV at ss_hot with the summing node as source
 Rdegm vdd sm {50k*res_scale} $ matches Rdegp for a 1:1 copy
 Nmirror vbn vbp sm vdd pmos_slvt l=20n nfin=32 $ copy of Nbiasp into the sink diode
 Nbiasn vbn vbn sbn vss nmos_slvt l=20n nfin=32 $ 16 units of sink

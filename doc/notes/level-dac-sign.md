@@ -89,3 +89,19 @@ bench took 616 CPU s at tt on a shared machine, 88 s of it in the DAC decks, whi
   and model openings did not change.
 - The lane and canceller decks take the sign from the codes file, and the trained codes carry a positive level.
   The lane was run at tt only and never with a negative level, and the canceller was not run.
+
+## Step with the summing node as source
+
+With the slicer offset bench's source raised from 300 ohm to the summing node's 1220 ohm × res_scale and 2 fF of
+wire, more of the decision's kickback reaches the inputs, and the level step at ss_hot rose to 3.048 mV, above the
+3.0 mV that the plan allows at every corner. The bias resistor Rset went from 245k to 280k, which lowers the unit
+current by about 7 %. `signoff sim signoff/plux.toml slicer_offset --corner ss_hot` (schematic) then gave:
+
+| Rset | level_step_mv | level_step_negative_mv | level_with_trim_mv | level_with_trim_negative_mv |
+|---|---|---|---|---|
+| 245k | 3.048 | | | |
+| 260k | 2.949 | 2.951 | 433.3 | -435.4 |
+| 280k | 2.835 | 2.837 | 423.1 | -425.3 |
+
+At ss_cold, the corner with the smallest step, 245k gave 2.891 mV upwards, so 280k is expected near 2.7 mV,
+inside the 2.0 mV floor. The other corners were not rerun on 280k by hand; the whole run prints them.
