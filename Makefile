@@ -2,14 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/plux.toml
 
-.PHONY: lane lane-taps-off test unit signoff codes params plots channel crossed clean
+.PHONY: lane lane-taps-off test unit signoff params plots channel crossed clean
 
 # MAIN JOB
 # Characterises the blocks at tt, trains the controllers on the link model and runs the lane on their codes.
 lane: model
 	PLUX_CORNER=tt $(PYTHON) bench/link.py lane
 
-lane-taps-off:
+lane-taps-off: model
 	PLUX_CORNER=tt $(PYTHON) bench/lane.py --taps-off
 
 # TESTS
@@ -35,10 +35,7 @@ params: model
 	    cat build/params/$$corner/model.params; } > tests/cases/model_$$corner.params; \
 	done
 
-codes:
-	PLUX_CORNER=tt $(PYTHON) bench/lane_codes.py
-
-plots:
+plots: model
 	PLUX_CORNER=tt $(PYTHON) bench/plot_channel.py
 	PLUX_CORNER=tt $(PYTHON) bench/plot_eyes.py
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plux import bits, energy, eye, lane_deck, spice, wave  # noqa: E402
+from plux import bits, energy, eye, lane_deck, model_file, spice, wave  # noqa: E402
 
 UI = lane_deck.UI
 COMPARED = lane_deck.COMPARED
@@ -218,10 +218,10 @@ def measure(folder, info, vdd):
     return figures
 
 
-def run(folder, taps_on=True, codes=lane_deck.CODES, name="lane"):
+def run(folder, codes, taps_on=True, name="lane"):
     """Write and run one lane deck on the listed cells, and measure it. Stand-ins are refused."""
-    text, info = lane_deck.deck(folder, taps_on=taps_on, codes=codes, leaf_cells=LEAF_CELLS)
-    spice.run(text, folder, name)
+    text, info = lane_deck.deck(folder, codes, taps_on=taps_on, leaf_cells=LEAF_CELLS)
+    spice.run(text, folder, name, start=lane_deck.START)
     return measure(folder, info, spice.corner_params()["vdd"]), info
 
 
@@ -229,38 +229,60 @@ QUIET_BITS = 48
 QUIET_SETTLE = 1e-9
 
 
-def kickback_run(folder, victim=0, codes=lane_deck.CODES):
+def kickback_run(folder, codes, victim=0):
     """Summing-node kickback in volts, peak-to-peak over 2 UI, with every lane held and the slicers clocked."""
     if victim not in (0, 1):
         raise ValueError(f"victim level {victim} is neither 0 nor 1")
     folder = Path(folder) / f"quiet_{victim}"
     folder.mkdir(parents=True, exist_ok=True)
     patterns = {"v": [victim] * QUIET_BITS, "a": [0] * QUIET_BITS, "b": [0] * QUIET_BITS}
-    text, info = lane_deck.deck(folder, codes=codes, patterns=patterns, leaf_cells=LEAF_CELLS)
-    spice.run(text, folder, "lane_quiet")
+    text, info = lane_deck.deck(folder, codes, patterns=patterns, leaf_cells=LEAF_CELLS)
+    spice.run(text, folder, "lane_quiet", start=lane_deck.START)
     data = wave.read(folder / "lane.dat", PROBES)
     window = (QUIET_SETTLE, info["timing"]["stop"] - UI)
     return kickback_pp(data["time"], data["v(sump)"] - data["v(sumn)"], 2 * UI, window)
 
 
+# HAND RUNS
+PARAMS = spice.ROOT / "tests" / "cases" / "model_{corner}.params"
+
+
+def trained_codes(folder, params_path=None):
+    """Codes that the controllers train on a link-model parameter file, by default the characterised file of the
+    corner in force. A file of another corner is refused, because its codes would not fit the transistors."""
+    import link  # link imports this module, so it is loaded only when codes are trained
+
+    corner = spice.corner_params()["corner"]
+    params_path = Path(params_path or str(PARAMS).format(corner=corner))
+    params = model_file.read(params_path)
+    if params["corner"] != corner:
+        raise ValueError(f"{params_path}: parameters of {params['corner']}, but the lane runs at {corner}")
+    _, codes_path, _ = link.train(folder, params)
+    return codes_path
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plux lane at one corner on transistors")
+    parser.add_argument("--codes", type=Path, help="codes file to run, for example codes_trained.param of a link run")
+    parser.add_argument("--params", type=Path,
+                        help="link-model parameter file whose training gives the codes (default "
+                             "tests/cases/model_<corner>.params)")
     parser.add_argument("--taps-off", action="store_true", help="all tap codes zero")
     parser.add_argument("--kickback", action="store_true",
                         help="only the summing-node kickback, every lane held, victim low and high")
     options = parser.parse_args()
+    if options.codes and options.params:
+        parser.error("give either --codes or --params")
     folder = spice.run_folder()
-    if options.kickback:
-        try:
-            for victim in (0, 1):
-                print(f"kickback_mv = {1e3 * kickback_run(folder, victim):.3f}")
-        except (lane_deck.MissingBlock, spice.SimulationError, wave.WaveError, MeasureError, ValueError) as error:
-            print(f"lane: {error}", file=sys.stderr)
-            return 1
-        return 0
     try:
-        figures, info = run(folder, taps_on=not options.taps_off)
-    except (lane_deck.MissingBlock, spice.SimulationError, wave.WaveError, MeasureError, ValueError) as error:
+        codes = options.codes or trained_codes(folder, options.params)
+        if options.kickback:
+            for victim in (0, 1):
+                print(f"kickback_mv = {1e3 * kickback_run(folder, codes, victim):.3f}")
+            return 0
+        figures, info = run(folder, codes, taps_on=not options.taps_off)
+    except (lane_deck.MissingBlock, spice.SimulationError, wave.WaveError, MeasureError, ValueError,
+            model_file.ParameterError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     for name in ("prbs_errors", "prbs_bits"):

@@ -117,7 +117,7 @@ def run(mode, folder, workers):
     lane_folder = folder / "lane"
     lane_folder.mkdir(exist_ok=True)
     with spice.timed_step(folder, "lane_deck"):
-        figures, info = lane.run(lane_folder, codes=codes_path)
+        figures, info = lane.run(lane_folder, codes_path)
     for name in ("prbs_errors", "prbs_bits"):
         print(f"{name} = {figures[name]}")
     for edges in figures["neighbour_edges"]:

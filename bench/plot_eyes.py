@@ -35,21 +35,23 @@ def folded(folder, figures):
 
 def main():
     parser = argparse.ArgumentParser(description="Eye plot of the lane with the taps off and on")
-    parser.add_argument("--codes", type=Path, default=lane.lane_deck.CODES, help="codes file of the lane deck")
+    parser.add_argument("--codes", type=Path,
+                        help="codes file of the lane deck (default: trained on tests/cases/model_<corner>.params)")
     parser.add_argument("--replot", action="store_true", help="measure the runs already in the run folder")
     options = parser.parse_args()
     folder = spice.run_folder()
     runs = {}
     try:
+        codes = options.codes or lane.trained_codes(folder)
         for name, taps_on in (("taps off", False), ("taps on", True)):
             run_folder = folder / name.replace(" ", "_")
             run_folder.mkdir(parents=True, exist_ok=True)
             if options.replot:
-                _, info = lane.lane_deck.deck(run_folder, taps_on=taps_on, codes=options.codes,
+                _, info = lane.lane_deck.deck(run_folder, codes, taps_on=taps_on,
                                               leaf_cells=lane.LEAF_CELLS)
                 figures = lane.measure(run_folder, info, spice.corner_params()["vdd"])
             else:
-                figures, info = lane.run(run_folder, taps_on=taps_on, codes=options.codes)
+                figures, info = lane.run(run_folder, codes, taps_on=taps_on)
             runs[name] = (figures, folded(run_folder, figures))
             simulated = 8 * info["timing"]["words"]
             print(f"{name}: {figures['prbs_errors']} errors, eye {figures['eye_height_mv']:.1f} mV", file=sys.stderr)
@@ -68,7 +70,7 @@ def main():
         axis.set_xlim(0, 2)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("summing node (mV, differential)")
-    figure.suptitle(f"Plux lane at {corner}, schematic, codes {options.codes.name}\n{simulated} bits simulated, "
+    figure.suptitle(f"Plux lane at {corner}, schematic, codes {codes.name}\n{simulated} bits simulated, "
                     f"{lane.COMPARED} compared, PRBS-7 with both neighbours switching", fontsize=9)
     figure.tight_layout()
     IMAGE.parent.mkdir(parents=True, exist_ok=True)

@@ -21,7 +21,7 @@ CODES = 64
 
 # cml2cmos biases its gates through 100 kohm with 20 fF, 2.9 ns at the slow passives, so a ramp start rests ten
 # of those before the clock starts.
-RAMP = spice.ramp_command(30e-9)
+START = spice.Start(rest=30e-9)
 
 
 def divider_start(path="xdiv", clk4g=0, clk2g=0):
@@ -115,7 +115,7 @@ def run_clock(folder, code):
         measures += crossing_measures(net, "rise", 14, 2, half) + crossing_measures(net, "fall", 14, 2, half)
     measures += [".meas tran clk_current avg i(vclk) from=1n to=2n"]
     deck = clock_path_deck(folder, code, 2.2e-9, "Vse sin_even 0 0.31\nVso sin_odd 0 0.31\nVsr sref 0 0.3", measures)
-    m = spice.measures(spice.run(deck, folder, "clock", expect=[x.split()[2] for x in measures], ramp=RAMP))
+    m = spice.measures(spice.run(deck, folder, "clock", expect=[x.split()[2] for x in measures], start=START))
     return clock_figures(m, vdd)
 
 
@@ -182,7 +182,7 @@ def run_words(folder, code, phases, words, offsets, data, name, settle=False):
     if settle:
         measures += [f".meas tran {net}_settle when v({net})={half} cross=LAST" for net in OUTPUTS["de"] + OUTPUTS["do"]]
     deck = clock_path_deck(folder, code, stop, word_body(phases, data, offsets, vdd), measures)
-    m = spice.measures(spice.run(deck, folder, name, expect=["clk_current", "dig_current"], ramp=RAMP))
+    m = spice.measures(spice.run(deck, folder, name, expect=["clk_current", "dig_current"], start=START))
     return sample_words(m, words, half), m
 
 
@@ -206,7 +206,7 @@ def run_delay(folder):
     measures += crossing_measures("cko", "rise", 1, cycles, half) + crossing_measures("cko", "fall", 1, cycles, half)
     body = "Vse sin_even 0 0.31\nVso sin_odd 0 0.31\nVsr sref 0 0.3"
     deck = clock_path_deck(folder, "\n".join(sources), (cycles + 3) * PERIOD, body, measures)
-    m = spice.measures(spice.run(deck, folder, "delay", expect=[f"ck_rise{lead + 2}"], ramp=RAMP))
+    m = spice.measures(spice.run(deck, folder, "delay", expect=[f"ck_rise{lead + 2}"], start=START))
     return code_delays(m, lead, slot)
 
 

@@ -17,7 +17,7 @@ TRIM_CODES = 63  # trim code -32 to +31
 WIDENINGS = 16  # threshold search gives up beyond about 400 mV from its guess
 
 # refp and refn sit behind 10 kohm with 100 fF, 1.44 ns at the slow passives, so a ramp start rests 10 of those.
-RAMP = spice.ramp_command(15e-9)
+START = spice.Start(rest=15e-9)
 
 
 def sample_time(k):
@@ -97,7 +97,7 @@ def decisions(folder, levels, trim=0, level=None, name="decide", common_mode=COM
     """Latch state after each decision, read 100 ps after its clock edge."""
     checks = "\n".join(f".meas tran q{k} find v(q) at={sample_time(k) + 100e-12:.4e}" for k in range(len(levels)))
     text = spice.run(deck(folder, levels, trim, level, common_mode, measures=checks), folder, name,
-                     expect=[f"q{k}" for k in range(len(levels))], ramp=RAMP)
+                     expect=[f"q{k}" for k in range(len(levels))], start=START)
     return decision.states(spice.measures(text), [f"q{k}" for k in range(len(levels))], spice.corner_params()["vdd"])
 
 
@@ -155,7 +155,7 @@ def timing_and_current(folder):
     lines.append(f".meas tran dac_current avg i(vdda) from={begin:.4e} to={end:.4e}")
     names = [f"q{k}" for k in range(len(levels))] + ["slicer2", "latch2", "slicer3", "latch3",
                                                       "slicer_current", "dac_current"]
-    text = spice.run(deck(folder, levels, 0, measures="\n".join(lines)), folder, "timing", expect=names, ramp=RAMP)
+    text = spice.run(deck(folder, levels, 0, measures="\n".join(lines)), folder, "timing", expect=names, start=START)
     values = spice.measures(text)
     got = decision.states(values, [f"q{k}" for k in range(len(levels))], spice.corner_params()["vdd"])
     wanted = [v > 0 for v in pattern_mv]

@@ -45,7 +45,7 @@ def circuit(header, netlist, nodesets=()):
         f".include {header}",
         f".include {netlist}",
         # A seeded deck at ss_cold met a singular matrix at nbias without the shunt, which draws under 1 pA a node.
-        ".options reltol=1e-4 rshunt=1e12",
+        f".options reltol=1e-4 rshunt={spice.SHUNT_OHMS:.0e}",
         "",
         "* SUPPLY AND INPUT COMMON MODE",
         "Vsupply vdd 0 {vdd}",

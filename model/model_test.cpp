@@ -134,7 +134,6 @@ void test_codes() {
         check("codes: taps", codes.tap[0] == 8 && codes.tap[1] == -6 && codes.tap[2] == -2 && codes.tap[5] == -2);
         check("codes: clock and levels", codes.clock_delay == 42 && codes.level[0] == 13 && codes.level[1] == 13);
     }
-    check("codes: the lane's own codes file reads", !throws([] { read_codes("bench/codes_tt.param"); }));
 
     Codes written;
     written.tap = {-31, 31, 0, 5, -5, 1};

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,8 +11,8 @@ from plux import lane_deck, prbs, spice, wave
 
 
 
-lane_codes = load("lane_codes")
-lane = lane_codes.lane  # one module, so that both raise the same MeasureError
+lane = load("lane")
+CODES = Path(__file__).resolve().parent / "cases" / "model_codes_good.param"
 
 VDD = 0.7
 UI = lane_deck.UI
@@ -434,37 +435,40 @@ def test_check_leaves_passes_devices_and_finds_a_missing_cell():
 
 def test_lane_run_refuses_stand_ins_before_simulating(tmp_path, monkeypatch):
     codes = tmp_path / "codes.param"
-    lane_codes.write_codes(codes, lane_codes.zero_codes(), "test")
+    write_codes(codes, code_set())
     block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF}, {"rest": STANDIN})
     monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"], False))
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated with a stand-in"))
     with pytest.raises(lane_deck.MissingBlock):
-        lane.run(tmp_path, codes=codes)
+        lane.run(tmp_path, codes)
 
 
 def test_deck_refuses_leaves_other_than_the_listed_ones(tmp_path, monkeypatch):
     codes = tmp_path / "codes.param"
-    lane_codes.write_codes(codes, lane_codes.zero_codes(), "test")
+    write_codes(codes, code_set())
     block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST}, {})
     monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"], False))
     monkeypatch.setattr(spice, "netlist", lambda *args: pytest.fail("netlist written for the wrong leaves"))
     with pytest.raises(lane_deck.MissingBlock):
-        lane_deck.deck(tmp_path, codes=codes, leaf_cells=["leaf"])
+        lane_deck.deck(tmp_path, codes, leaf_cells=["leaf"])
 
 
 def test_deck_tries_the_dc_point_before_the_supply_ramp(tmp_path):
-    text, _ = lane_deck.deck(tmp_path)
-    control = text[text.index(".control"):]
-    words = re.search(r"^optran (.*)$", control, re.M).group(1).split()
-    assert words[:3] == ["1", "0", "1"]  # DC iteration and source stepping first, no gmin stepping
+    text, _ = lane_deck.deck(tmp_path, CODES)
+    assert not re.search(r"^\s*optran|gminsteps", text, re.M)
+    first, command = lane_deck.START.attempts()[0]
+    words = command.split()[1:]
+    assert first == "dc" and words[:3] == ["1", "0", "1"]  # DC iteration and source stepping first, no gmin stepping
     step, stop, rise = (float(word) for word in words[3:])
     assert step <= 5e-12 and rise >= 100e-12
     assert stop >= 8 * 2.3e-9  # eight time constants of the tap bias at ss_hot
+    control = spice.with_start(text, command)
+    control = control[control.index(".control"):]
     assert control.index("optran") < control.index("\nrun")
 
 
 def test_deck_shunt_is_too_large_to_load_any_node(tmp_path):
-    text, _ = lane_deck.deck(tmp_path)
+    text, _ = lane_deck.deck(tmp_path, CODES)
     shunt = float(re.search(r"^\.option .*\brshunt=(\S+)", text, re.M).group(1))
     assert 1e12 <= shunt <= 1e13  # under 1 pA at the supply, yet present
 
@@ -507,9 +511,16 @@ def source_levels(text, codes):
 
 
 def code_set(**changes):
-    codes = lane_codes.zero_codes()
+    codes = {name: 0 for name in lane_deck.CODE_RANGES}
     codes.update(changes)
     return codes
+
+
+def write_codes(path, codes):
+    lines = ["* codes for a test\n"]
+    for group in (lane_deck.TAP_NAMES, lane_deck.TRIM_NAMES.values(), lane_deck.LEVEL_NAMES.values(), ["clock_delay"]):
+        lines.append(".param " + " ".join(f"{name}={codes[name]}" for name in group) + "\n")
+    Path(path).write_text("".join(lines))
 
 
 def word(found, names):
@@ -560,7 +571,7 @@ def test_every_code_port_has_its_source():
 
 def test_read_codes_of_a_written_file(tmp_path):
     codes = code_set(tap0=-31, tap5=31, trim_data_odd=-32, level_odd=127, clock_delay=63)
-    lane_codes.write_codes(tmp_path / "codes.param", codes, "test")
+    write_codes(tmp_path / "codes.param", codes)
     assert lane_deck.read_codes(tmp_path / "codes.param") == codes
 
 
@@ -569,124 +580,18 @@ def test_read_codes_of_a_written_file(tmp_path):
                                         ("clock_delay", 64), ("tap2", 2.5), ("clock_delay", None)])
 def test_read_codes_refuses_a_bad_code(tmp_path, name, value):
     path = tmp_path / "codes.param"
-    lane_codes.write_codes(path, code_set(**{name: value}), "test")
+    write_codes(path, code_set(**{name: value}))
     if value is None:
         path.write_text(path.read_text().replace(f"{name}=None", ""))
     with pytest.raises(ValueError):
         lane_deck.read_codes(path)
     with pytest.raises(ValueError):
-        lane_deck.deck(tmp_path, codes=path)
+        lane_deck.deck(tmp_path, path)
 
 
 def test_read_codes_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
         lane_deck.read_codes(tmp_path / "codes.param")
-
-
-# TAP FIT
-def pulse_responses(targets, time=None, offsets=(0.0, 1e-3, -2e-3, 0.5e-3)):
-    """Responses of the four pulse runs when each neighbour's crosstalk is cancelled exactly by targets."""
-    time = np.arange(0, 4.1e-9, 1e-12) if time is None else time
-    per_code = {}
-    for name, first in (("a", 0), ("b", 3)):
-        centre = lane_codes.pulse_time(name)
-        for i in range(3):
-            bump = np.exp(-(((time - centre - (80 + 60 * i) * 1e-12) / 30e-12) ** 2))
-            per_code[first + i] = (1e-4 * (1 + i)) * bump * (-1) ** i
-    crosstalk = -sum(targets[f"tap{j}"] * per_code[j] for j in range(6))
-    responses = [(time, crosstalk + offsets[0])]
-    for run in (1, 2, 3):
-        response = crosstalk + lane_codes.KNOWN_CODE * (per_code[run - 1] + per_code[run + 2]) + offsets[run]
-        responses.append((time, response))
-    return responses
-
-
-def test_fit_taps_rounds_and_clips():
-    targets = {"tap0": 7.3, "tap1": -5.4, "tap2": -2.2, "tap3": 40.0, "tap4": -33.6, "tap5": 0.4}
-    codes = lane_codes.fit_taps(pulse_responses(targets))
-    assert codes == {"tap0": 7, "tap1": -5, "tap2": -2, "tap3": 31, "tap4": -31, "tap5": 0}
-
-
-def test_fit_taps_keeps_each_neighbour_on_its_own_taps():
-    targets = {"tap0": 0, "tap1": 0, "tap2": 0, "tap3": 12, "tap4": -9, "tap5": 3}
-    assert lane_codes.fit_taps(pulse_responses(targets)) == targets
-    swapped = {"tap0": 12, "tap1": -9, "tap2": 3, "tap3": 0, "tap4": 0, "tap5": 0}
-    assert lane_codes.fit_taps(pulse_responses(swapped)) == swapped
-
-
-def test_fit_taps_refuses_broken_responses():
-    targets = {f"tap{j}": 4 for j in range(6)}
-    responses = pulse_responses(targets)
-    with pytest.raises(ValueError):
-        lane_codes.fit_taps(responses[:3])
-    time, values = responses[2]
-    nan = values.copy()
-    nan[1500] = np.nan
-    with pytest.raises(lane.MeasureError):
-        lane_codes.fit_taps([*responses[:2], (time, nan), responses[3]])
-    short = [(time[:3000], values[:3000]) for time, values in responses]  # ends before neighbour b's window
-    with pytest.raises(ValueError):
-        lane_codes.fit_taps(short)
-    dead = [responses[0], responses[1], responses[0], responses[3]]  # the middle tap does nothing
-    with pytest.raises(ValueError):
-        lane_codes.fit_taps(dead)
-
-
-# CLOCK CODE
-@pytest.mark.parametrize("heights,code", [
-    ([1, 2, 6, 9, 10, 9, 8, 7, 4], 5),
-    ([4, 7, 8, 9, 10, 9, 6, 2, 1], 4),
-    ([9, 9, 1, 4, 10, 6, 1], 5),
-    ([1, 6, 10, 4, 1, 9, 9], 2),
-    ([0, 5, 10, 5, 0], 2),
-    ([0, 4.99, 10, 5, 5, 0], 3),
-    ([-3, -1, 2, -1], 2),
-])
-def test_clock_code_is_the_middle_of_the_open_run(heights, code):
-    assert lane_codes.clock_code(np.array(heights) * 1e-3) == code
-
-
-@pytest.mark.parametrize("heights", [[], [1e-3, np.nan, 2e-3], [-1e-3, -2e-3, -0.5e-3], [0.0, 0.0]])
-def test_clock_code_refuses_a_broken_or_shut_table(heights):
-    with pytest.raises(ValueError):
-        lane_codes.clock_code(heights)
-
-
-def test_eye_against_code_moves_the_instants():
-    instants, labels, samples = eye_case()
-    time, diff = held_samples(instants + 20e-12, samples, hold=8e-12)
-    heights = lane_codes.eye_against_code(time, diff, instants, SENT, np.array([0.0, 10e-12, 20e-12, 35e-12]))
-    assert heights[2] == pytest.approx(samples[labels == 1].min() - samples[labels == 0].max(), abs=1e-12)
-    assert np.argmax(heights) == 2 and heights[2] - max(heights[0], heights[1], heights[3]) > 0.002
-
-
-# ERROR SLICER LEVEL
-def test_error_level_is_half_the_spread_of_the_means():
-    instants, labels, samples = eye_case()
-    samples = np.where(labels == 1, 0.040, -0.025)
-    samples[3] += 0.010 if labels[3] else -0.010
-    time, diff = held_samples(instants, samples)
-    ones, zeros = samples[labels == 1].mean(), samples[labels == 0].mean()
-    assert lane_codes.error_level(time, diff, instants, SENT) == pytest.approx(0.5 * (ones - zeros), abs=1e-12)
-
-
-def test_error_level_refuses_one_sided_bits():
-    instants = 1e-9 + UI * np.arange(20)
-    time, diff = held_samples(instants, np.full(20, 0.03))
-    with pytest.raises(ValueError):
-        lane_codes.error_level(time, diff, instants, [1] * 40)
-
-
-@pytest.mark.parametrize("level,code", [(0.0325, 13), (0.0024, 1), (0.0, 0), (0.3175, 127), (0.5, 127),
-                                        (0.0063, 3)])
-def test_level_code(level, code):
-    assert lane_codes.level_code(level) == code
-
-
-@pytest.mark.parametrize("level", [np.nan, -0.001, np.inf])
-def test_level_code_refuses_a_bad_level(level):
-    with pytest.raises(ValueError):
-        lane_codes.level_code(level)
 
 
 # KICKBACK
@@ -743,13 +648,13 @@ def test_kickback_run_refuses_a_victim_level_before_simulating(tmp_path, monkeyp
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated with a bad victim level"))
     for victim in (2, -1, 0.5):
         with pytest.raises(ValueError):
-            lane.kickback_run(tmp_path, victim)
+            lane.kickback_run(tmp_path, CODES, victim)
 
 
 # SEEDED LANE SLICERS
 def seeded_deck(folder):
     folder.mkdir()
-    lane_deck.deck(folder)
+    lane_deck.deck(folder, CODES)
     return (folder / "slicers_seeded.spice").read_text(), (folder / "rx_lane_seeded.sp").read_text()
 
 
@@ -776,7 +681,7 @@ def test_each_lane_slicer_calls_its_own_unit(tmp_path):
 
 
 def test_lane_deck_includes_the_seeded_receiver(tmp_path):
-    text, _ = lane_deck.deck(tmp_path)
+    text, _ = lane_deck.deck(tmp_path, CODES)
     included = re.findall(r"^\.include (\S+)$", text, re.M)
     assert str(tmp_path.resolve() / "slicers_seeded.spice") in included
     assert str(tmp_path.resolve() / "rx_lane_seeded.sp") in included
@@ -792,3 +697,28 @@ def test_seeded_slicers_refuse_a_receiver_without_the_instance(tmp_path, monkeyp
     monkeypatch.setattr(lane_deck, "CELLS", tmp_path / "cells")
     with pytest.raises(lane_deck.MissingBlock):
         lane_deck.seeded_slicers(netlist)
+
+
+# HAND-RUN CODES
+def test_hand_run_trains_on_the_parameter_file_of_its_corner(tmp_path, monkeypatch):
+    import link
+    trained = []
+    monkeypatch.setattr(link, "train", lambda folder, params: trained.append(params["corner"]) or (
+        None, tmp_path / "codes_trained.param", []))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    for corner in ("ss_hot", "tt"):
+        monkeypatch.setenv("PLUX_CORNER", corner)
+        assert lane.trained_codes(tmp_path) == tmp_path / "codes_trained.param"
+    assert trained == ["ss_hot", "tt"]
+
+
+def test_hand_run_refuses_parameters_of_another_corner_or_none(tmp_path, monkeypatch):
+    import link
+    monkeypatch.setattr(link, "train", lambda *args: pytest.fail("trained on the wrong parameters"))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PLUX_CORNER", "ss_hot")
+    with pytest.raises(ValueError, match="parameters of tt"):
+        lane.trained_codes(tmp_path, CODES.parent / "model_tt.params")
+    monkeypatch.setenv("PLUX_CORNER", "x1")
+    with pytest.raises(ValueError, match="no parameter file"):
+        lane.trained_codes(tmp_path)

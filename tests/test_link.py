@@ -1,11 +1,12 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benchload import load
-from plux import canceller, characterise, model_file
+from plux import canceller, characterise, lane_deck, model_file, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 link = load("link")
@@ -378,23 +379,14 @@ def test_study_sample_rows_follow_the_phases():
     assert np.unique(time[single] % 64) == pytest.approx([36])
 
 
-def test_canceller_retries_with_gmin_stepping_only_on_a_failed_step(monkeypatch):
-    from plux import spice
+def test_canceller_starts_as_the_lane_does(monkeypatch):
     calls = []
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, start: calls.append(start) or "log")
+    assert canceller.simulate(".end\n", "folder", "run") == "log"
+    assert calls == [lane_deck.START] and not lane_deck.START.gmin
 
-    def failing_once(text, folder, name):
-        calls.append(text)
-        if len(calls) == 1:
-            raise spice.SimulationError("deck: ngspice failed (1): Timestep too small")
-        return "log"
 
-    monkeypatch.setattr(spice, "run", failing_once)
-    assert canceller.simulate(".option reltol=2e-3 gminsteps=0 klu\n", "folder", "run") == "log"
-    assert "gminsteps" in calls[0] and "gminsteps" not in calls[1]
-
-    def broken(text, folder, name):
-        raise spice.SimulationError("deck: ngspice failed (1): unknown subckt")
-
-    monkeypatch.setattr(spice, "run", broken)
-    with pytest.raises(spice.SimulationError, match="unknown subckt"):
-        canceller.simulate(".option gminsteps=0\n", "folder", "run")
+def test_canceller_deck_leaves_its_start_to_the_helper(tmp_path):
+    text = canceller.deck(tmp_path, tmp_path / "codes.param", True, "zero_active")
+    assert not re.search(r"^\s*optran|gminsteps", text, re.M)
+    assert spice.with_start(text, "optran 1 0 1 5e-12 2e-08 2e-10").count("optran") == 1

@@ -90,33 +90,7 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 
 def test_deck_run_records_its_time_and_log(fake_ngspice):
-    text = spice.run("*gain = 2.5|0\n", fake_ngspice, "deck", expect=["gain"])
+    text = spice.run("*gain = 2.5|0\n.end\n", fake_ngspice, "deck", expect=["gain"])
     assert "gain = 2.5" in text
     assert (fake_ngspice / "deck.log").read_text() == text
     assert list(spice.read_times(fake_ngspice)) == ["deck"]
-
-
-def test_source_stepping_first_falls_back_to_gmin_on_a_failed_operating_point(fake_ngspice, monkeypatch):
-    # The deck fails while it skips gmin stepping and passes once gmin stepping is allowed.
-    failing = "*Warning: source stepping failed;Error: The operating point could not be simulated successfully.|1\n"
-    calls = []
-    original = spice.run
-
-    def counted(text, folder, name, expect=()):
-        calls.append(text)
-        return original(failing if "gminsteps=0" in text else "*x = 1|0\n", folder, name, expect)
-
-    monkeypatch.setattr(spice, "run", counted)
-    assert "x = 1" in spice.run_source_first(".option gminsteps=0 klu\n", fake_ngspice, "timing")
-    assert len(calls) == 2 and "gminsteps" not in calls[1]
-
-
-def test_source_stepping_first_raises_other_failures(fake_ngspice):
-    with pytest.raises(spice.SimulationError, match="Error"):
-        spice.run_source_first("*Error: unknown subckt xyz|1\n.option gminsteps=0\n", fake_ngspice, "timing")
-    assert len(spice.read_times(fake_ngspice)) == 1
-
-
-def test_source_stepping_first_refuses_a_deck_with_gmin_stepping(fake_ngspice):
-    with pytest.raises(ValueError, match="gmin"):
-        spice.run_source_first("*x = 1|0\n.option klu\n", fake_ngspice, "timing")

@@ -162,14 +162,9 @@ def deck(folder, codes_path, active, name):
     text.append(receiver())
     text.append("\n" + lane_deck.code_sources(True))
     stop = WORDS * WORD + txdrive.CLOCK_DELAY
-    text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu "
-                f"rshunt={lane_deck.SHUNT_OHMS:.0e}\n"
+    text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={spice.SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.3g}\n")
-
-    # Like the lane deck, this deck has no DC solution at ss_hot, where the dividers' TSPC loops leak with the
-    # clocks held. optran then finds the operating point from a supply ramp and a rest.
-    ramp = f"optran 1 0 1 {lane_deck.RAMP_STEP:.3g} {lane_deck.RAMP_STOP:.3g} {lane_deck.RAMP_RISE:.3g}\n"
-    text.append(characterise.save_lines(PROBES, f"{name}.dat").replace("save ", ramp + "save ", 1))
+    text.append(characterise.save_lines(PROBES, f"{name}.dat"))
     return "".join(text)
 
 
@@ -220,17 +215,9 @@ def figures(runs, vdd):
 
 
 def simulate(text, folder, name):
-    """Run a deck straight into source stepping, and once more with gmin stepping if its operating point fails.
-
-    Gmin stepping costs over a minute on a deck of this size and seldom helps, but source stepping alone failed on
-    the smaller characterisation decks at ss_cold.
-    """
-    try:
-        return spice.run(text, folder, name)
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        return spice.run(text.replace(" gminsteps=0", ""), folder, name)
+    """Like the lane deck, this deck has no DC solution at ss_hot, where the dividers' TSPC loops leak with the
+    clocks held, so it starts as the lane deck does."""
+    return spice.run(text, folder, name, start=lane_deck.START)
 
 
 def run(folder, codes, workers=1):

@@ -567,6 +567,10 @@ TIMING_STEP = 2e-12
 TIMING_PROBES = ["v(tx_v)", "v(ck_even)", "v(ck_odd)"]
 SLICER_INPUT = 0.28
 
+# Both kinds of gmin stepping fail on the timing deck at every corner before source stepping succeeds, so its DC
+# search skips them. The ramp rests ten times the 2.9 ns of the cml2cmos gate bias, as in the clock bench.
+TIMING_START = spice.Start(rest=30e-9, gmin=False)
+
 
 def timing_deck(folder):
     vdd = spice.corner_params()["vdd"]
@@ -609,8 +613,7 @@ def timing_deck(folder):
     for k, clock in enumerate(("ck_even", "ck_odd", "ck_even", "ck_odd")):
         text.append(f"Xslicer{k} sum sum sref sref {clock} sq{k} sqb{k} vdd_rx 0 slicer_sa\n")
     stop = txdrive.first_capture(TIMING_BIT[0]) + txdrive.LATENCY + (TIMING_BIT[1] + 4) * UI
-    # Both kinds of gmin stepping fail here at every corner before source stepping succeeds, so the deck skips them.
-    text.append(f"\n* RUN\n.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu\n"
+    text.append(f"\n* RUN\n.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap klu\n"
                 f".tran 0.5p {stop:.4g} 0 {TIMING_STEP:.3g}\n")
     text.append(save_lines(TIMING_PROBES, "timing.dat"))
     return "".join(text)
@@ -827,7 +830,7 @@ def characterise(folder, workers=1):
     # Longest first, so that parallel workers end together
     tasks = {
         "delay": lambda: delay_table(folder),
-        "timing": lambda: spice.run_source_first(timing_deck(folder), folder, "timing"),
+        "timing": lambda: spice.run(timing_deck(folder), folder, "timing", start=TIMING_START),
         "weights": first_pulse_and_weights,
         **{name: lambda job=(text, job_folder, name): spice.run(*job) for text, job_folder, name in jobs[1:]},
         "slicers": lambda: slicer_thresholds(folder),

@@ -9,7 +9,6 @@ ROOT = spice.ROOT
 CELLS = ROOT / "cells"
 STANDINS = ROOT / "bench" / "behavioural"
 TRACE = ROOT / "bench" / "channel" / "trace.sp"
-CODES = ROOT / "bench" / "codes_tt.param"
 
 UI = 62.5e-12
 WORD = 8 * UI
@@ -31,15 +30,16 @@ NEIGHBOUR_SKIP = 64
 # to keep 127 compared bits in either phase of rx_div.
 WORD_LAG_WORDS = 1
 
-# Operating point by supply ramp, used only where the DC operating point fails: step, length and ramp time.
-# The tap bias settles with a time constant of about 2.3 ns at ss_hot, so the ramp is followed by 20 ns of rest.
-# At 25 C the ramp does not start with a 5 ps step (singular matrix at zero bias), so it is no general start.
-RAMP_STEP = 5e-12
-RAMP_STOP = 20e-9
-RAMP_RISE = 200e-12
-SHUNT_OHMS = 1e12
+# The tap bias settles with a time constant of about 2.3 ns at ss_hot, so the supply ramp rests until 20 ns. Gmin
+# stepping never converges on this deck and costs over a minute, so the DC search goes straight to source stepping.
+# At 25 C a ramp with 5 ps steps does not start (singular matrix at zero bias), but the DC search succeeds there.
+START = spice.Start(rest=20e-9, step=5e-12, rise=200e-12, gmin=False)
 
-# Code names in codes_tt.param
+# Clocks of the TX buffer and divider and of the RX divider, kept to show that the blocks start up in their working
+# state after the supply ramp
+START_PROBES = ["v(ck0_v)", "v(ck90_v)", "v(clk2g_v)", "v(xrx.clk4g)"]
+
+# Code names in a codes file, as the model's training writes them
 TAP_NAMES = [f"tap{j}" for j in range(6)]
 TRIM_NAMES = {"de": "trim_data_even", "do": "trim_data_odd", "ee": "trim_error_even", "eo": "trim_error_odd"}
 LEVEL_NAMES = {"ee": "level_even", "eo": "level_odd"}
@@ -233,7 +233,7 @@ def timing(lead_words=2, tail_words=1):
             "word_start": start + WORD_LAG_WORDS * WORD}
 
 
-def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_words=1, tmax=2e-12, extra=(),
+def deck(folder, codes, taps_on=True, standins=False, lead_words=2, tail_words=1, tmax=2e-12, extra=(),
          patterns=None, leaf_cells=None):
     """Deck text, the blocks it uses and the sent bits of each lane (victim 'v', neighbours 'a' and 'b').
 
@@ -307,19 +307,16 @@ def deck(folder, taps_on=True, standins=False, codes=CODES, lead_words=2, tail_w
     text.append(line + "\n")
 
     probes = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(clk2g)", *[f"v(d{b})" for b in range(8)],
-              "v(tx_v)", "v(tx_a)", "v(tx_b)", "v(rx_a)", "v(rx_b)", "i(vtx)", "i(vrx)", *extra]
-    text.append("\n* RUN\n* Gmin stepping never converges on this deck and costs over a minute, so the operating\n"
-                "* point goes straight to source stepping.\n"
+              "v(tx_v)", "v(tx_a)", "v(tx_b)", "v(rx_a)", "v(rx_b)", "i(vtx)", "i(vrx)", *START_PROBES, *extra]
+    text.append("\n* RUN\n"
                 "* Above about 65 C the dividers' TSPC loops leak through their dynamic nodes with the clocks held,\n"
-                "* so no DC solution is found. The operating point then comes from a supply ramp with every source\n"
-                "* at its start value, followed by a rest long enough for the tap bias to settle.\n"
+                "* so no DC solution is found and the operating point comes from the supply ramp.\n"
                 "* With the seeded slicers, source stepping met a singular matrix in clk_delay at ff_cold. A shunt\n"
-                f"* of {SHUNT_OHMS:.0e} ohm on every node keeps the matrix regular and adds under 1 pA a node.\n")
-    text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu rshunt={SHUNT_OHMS:.0e}\n"
+                f"* of {spice.SHUNT_OHMS:.0e} ohm on every node keeps the matrix regular and adds under 1 pA a node.\n")
+    text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={spice.SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {when['stop']:.4g} 0 {tmax:.3g}\n")
     saved = [probe[2:-1] + ("#branch" if probe.startswith("i(") else "") for probe in probes]
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-                f"optran 1 0 1 {RAMP_STEP:.3g} {RAMP_STOP:.3g} {RAMP_RISE:.3g}\n"
                 f"save {' '.join(saved)}\nrun\n"
                 f"wrdata lane.dat {' '.join(probes)}\n.endc\n.end\n")
     return "".join(text), {"leaves": leaves, "assemblies": assemblies, "standins": behavioural,

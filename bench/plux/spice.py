@@ -1,6 +1,7 @@
 """ngspice runs for the Plux benches: header, cell netlist, batch run and log checks."""
 
 import contextlib
+import dataclasses
 import math
 import os
 import re
@@ -171,26 +172,65 @@ def timed(argv, folder, env=None):
     return process.returncode, stdout, stderr, wall, usage.ru_utime + usage.ru_stime
 
 
-# SUPPLY-RAMP START
-# ngspice's transient operating point, with no DC iteration, gmin or source stepping: supplies ramp from zero in
-# 500 ps, then the circuit rests. Benches choose the rest from their slowest bias node.
+# OPERATING POINT
+# Every deck starts the same way, and the deck itself never sets optran. Attempts in order:
+#   dc    one run: Newton from the deck's own start values, gmin stepping unless the deck's start skips it,
+#         source stepping, and last a supply ramp (ngspice's transient operating point) in the same run
+#   gmin  only for a start that skips gmin stepping: the same run again with gmin stepping
+#   ramp  a fresh run straight into the supply ramp, with every node at zero
+# The next attempt runs only when ngspice reports that the operating point could not be simulated. A failed DC
+# search can leave NaN node voltages behind it, and the ramp in the same run then starts from them, so the last
+# attempt starts afresh. Failed attempts keep their deck and log as NAME_dc and NAME_gmin. A deck with no
+# operating point after the ramp attempt raises SimulationError.
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
+RAMP_STARTED = re.compile(r"^Note: Transient op finished successfully", re.M)
+
+# A shunt this large on every node keeps the matrix regular where nothing holds a node while the clocks stand
+# still, and draws under 1 pA a node.
+SHUNT_OHMS = 1e12
 
 
-def ramp_command(rest, step=1e-12, rise=500e-12):
-    if not (0 < step < rise < rest):
-        raise ValueError(f"ramp step {step:g}, rise {rise:g} and rest {rest:g} s are not in rising order")
-    return f"optran 0 0 0 {step:.3g} {rest:.3g} {rise:.3g}"
+@dataclasses.dataclass(frozen=True)
+class Start:
+    """Supply ramp of a deck (time step, rest until, rise time) and whether its DC search tries gmin stepping.
+
+    The rest is set by the deck's slowest bias node.
+    """
+    rest: float = 30e-9
+    step: float = 1e-12
+    rise: float = 500e-12
+    gmin: bool = True
+
+    def __post_init__(self):
+        if not (0 < self.step < self.rise < self.rest):
+            raise ValueError(f"ramp step {self.step:g}, rise {self.rise:g} and rest {self.rest:g} s are not in "
+                             "rising order")
+
+    def attempts(self):
+        """(name, optran command) of every attempt, in order."""
+        ramp = f"{self.step:.3g} {self.rest:.3g} {self.rise:.3g}"
+        found = [("dc", f"optran 1 {int(self.gmin)} 1 {ramp}")]
+        if not self.gmin:
+            found.append(("gmin", f"optran 1 1 1 {ramp}"))
+        return found + [("ramp", f"optran 0 0 0 {ramp}")]
 
 
-def with_ramp(deck_text, command):
-    """The deck with a control block that sets the supply-ramp start, placed before its closing .end."""
-    if re.search(r"^\.control\b", deck_text, re.M | re.I):
-        raise ValueError("deck already has a control block")
-    body, count = re.subn(r"^\.end\s*\Z", f".control\n{command}\n.endc\n.end\n", deck_text, flags=re.M | re.I)
-    if count != 1:
+START = Start()
+
+
+def with_start(deck_text, command):
+    """The deck with an optran command at the head of its control block, or in a control block of its own placed
+    before the closing .end."""
+    if re.search(r"^\s*optran\b", deck_text, re.M | re.I):
+        raise ValueError("deck sets optran itself")
+    if not re.search(r"^\.end\s*\Z", deck_text, re.M | re.I):
         raise ValueError("deck does not close with .end")
-    return body
+    controls = len(re.findall(r"^\.control\b", deck_text, re.M | re.I))
+    if controls > 1:
+        raise ValueError("deck has more than one control block")
+    if controls == 1:
+        return re.sub(r"^(\.control\b.*\n)", rf"\g<1>{command}\n", deck_text, count=1, flags=re.M | re.I)
+    return re.sub(r"^\.end\s*\Z", f".control\n{command}\n.endc\n.end\n", deck_text, flags=re.M | re.I)
 
 
 def batch(deck_text, folder, name):
@@ -204,22 +244,30 @@ def batch(deck_text, folder, name):
     return code, text
 
 
-def run(deck_text, folder, name, expect=(), ramp=None):
-    """Run one deck in batch mode and return its log. Errors, an aborted run or a missing measure raise.
-
-    With ramp (an optran command), a deck whose DC operating point is not found runs once more from a supply
-    ramp. The failed attempt keeps its deck and log as NAME_dc.
-    """
+def run(deck_text, folder, name, expect=(), start=START):
+    """Run one deck in batch mode from its operating point and return its log. Errors, an aborted run, an
+    operating point not found or a missing measure raise."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    code, text = batch(deck_text, folder, name)
-    if ramp and code != 0 and OPERATING_POINT_FAILED.search(text):
-        deck.replace(folder / f"{name}_dc.sp")
-        log.replace(folder / f"{name}_dc.log")
-        code, text = batch(with_ramp(deck_text, ramp), folder, name)
-        print(f"note: {name} started from a supply ramp, the DC operating point was not found", file=sys.stderr)
+    attempts = start.attempts()
+    for attempt, _ in attempts[:-1]:
+        for suffix in (".sp", ".log"):
+            (folder / f"{name}_{attempt}{suffix}").unlink(missing_ok=True)
+    for attempt, command in attempts:
+        code, text = batch(with_start(deck_text, command), folder, name)
+        failed = code != 0 and OPERATING_POINT_FAILED.search(text)
+        if not failed or attempt == attempts[-1][0]:
+            break
+        deck.replace(folder / f"{name}_{attempt}.sp")
+        log.replace(folder / f"{name}_{attempt}.log")
     bad = [m.group(0).strip() for m in ERROR.finditer(text)]
+    if failed:
+        raise SimulationError(f"{deck}: no operating point after the {', '.join(a for a, _ in attempts)} attempts: "
+                              f"{'; '.join(bad[:3])}; see {log}")
+    if attempt != "dc" or RAMP_STARTED.search(text):
+        ramp = ", from the supply ramp" if RAMP_STARTED.search(text) else ""
+        print(f"note: {name} found its operating point at the {attempt} attempt{ramp}", file=sys.stderr)
     if code != 0 or bad:
         raise SimulationError(f"{deck}: ngspice failed ({code}): {'; '.join(bad[:3])}; see {log}")
     values = measures(text)
@@ -227,23 +275,6 @@ def run(deck_text, folder, name, expect=(), ramp=None):
     if missing:
         raise SimulationError(f"{deck}: no value for {', '.join(missing)}; see {log}")
     return text
-
-
-OP_FAILED = re.compile(r"source stepping failed|operating point could not be simulated", re.I)
-
-
-def run_source_first(deck_text, folder, name, expect=()):
-    """Run a deck that skips gmin stepping (gminsteps=0), and once more with gmin stepping if its operating point
-    fails. Other failures raise at once."""
-    if " gminsteps=0" not in deck_text:
-        raise ValueError(f"{name}: the deck does not skip gmin stepping")
-    try:
-        return run(deck_text, folder, name, expect)
-    except SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not (log.is_file() and OP_FAILED.search(log.read_text())):
-            raise
-    return run(deck_text.replace(" gminsteps=0", ""), folder, name, expect)
 
 
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)

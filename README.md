@@ -89,10 +89,12 @@ make test     # unit tests, model tests, RTL lint, then signoff run on every ben
 | `make model`, `make model-test` | build the link model around the Verilated controllers, run its unit tests |
 | `make logic` | the self-checking logic bench (controllers trained on the model) |
 | `make reset`, `make rtl-lint`, `make rtl-synth` | Icarus reset test, Verilator and Icarus lint, Yosys synthesis check |
-| `make params` | characterise all four corners and rewrite `tests/cases/model_<corner>.params`, which the logic bench reads |
+| `make params` | characterise all four corners and rewrite `tests/cases/model_<corner>.params`, which the logic bench and hand runs of the lane read |
 | `make plots`, `make channel` | channel and eye plots, the channel bench alone |
 | `make model-study` | ADAPT with the neighbour offset forced one bit either side |
 | `make crossed` | slicer and clock-path benches at the crossed corners that once found no operating point (outside CI, about 36 minutes) |
+| `python3 bench/lane.py [--params FILE or --codes FILE]` | the lane alone at the corner in force (`PLUX_CORNER`), on codes trained on `tests/cases/model_<corner>.params` unless told otherwise |
+| `python3 bench/power_up.py [--folder DIR]` | clocks, serialiser and demux words of a short lane deck started from the supply ramp, or of a lane run's waveforms |
 | `python3 bench/training_spread.py FILE` | trained codes over seeds and small changes of a parameter file, scored by the superposed responses |
 
 The OpenROAD flow of the controllers is not written yet. The flow's own `make lvs` fails as installed and is not

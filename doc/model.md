@@ -86,7 +86,7 @@ controller faults found on the link model for the two extra rules it needs).
 | `plux_model train --params FILE --codes-out FILE [--seed N] [--trace FILE]` | reset, CAL, SCAN, ALIGN, ADAPT and RESCAN through the RTL, then writes the codes |
 | `plux_model eye --params FILE --codes FILE --bits FILE` | eye height over given bits, and the statistical opening, at given codes |
 
-`train` writes the codes in the lane deck's `.param` format, with the names and ranges of `bench/codes_tt.param`
+`train` writes the codes in the lane deck's `.param` format, with the names and ranges that the lane deck reads,
 and a first comment line naming the parameter file, corner and seed. It prints `name = value` lines:
 
 | figure | meaning |

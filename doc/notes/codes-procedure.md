@@ -68,7 +68,20 @@ on crosstalk timing). The lone-bit peak falls by 7 dB only.
 ## Superseded
 
 The lane now takes its codes from the controllers trained on the link model at its own corner (`bench/link.py
-lane`). With the present sum_fold, `bench/lane_codes.py` fails on its first pulse deck (victim all zeros):
-source stepping fails and the supply-ramp fallback stops with "timestep too small", although a plain operating
-point of the same netlist converges. `bench/codes_tt.param` is kept for hand runs of `bench/lane.py`, and its
-codes still fit the cells because the tap-to-through ratio did not change.
+lane`). With the sum_fold of that time, `bench/lane_codes.py` failed on its first pulse deck (victim all zeros):
+source stepping failed and the supply-ramp fallback stopped with "timestep too small", although a plain operating
+point of the same netlist converged. The script, its `make codes` target and the codes file it wrote
+(`bench/codes_tt.param`) have been removed, and the steps above are kept as a record only.
+
+That codes file was no longer a fair set for hand runs. It held zero trims, while the lane carries the seeded
+slicers whose offsets the trims must cancel, and its taps were fitted on earlier cells. A hand run of
+`bench/lane.py` now trains the controllers on a link-model parameter file and runs on the codes they find:
+
+| option | codes |
+|---|---|
+| none | trained on `tests/cases/model_<corner>.params` for the corner in force (`make params` writes these files) |
+| `--params FILE` | trained on the given parameter file, which must be of the corner in force |
+| `--codes FILE` | taken as they are, for example `codes_trained.param` from the run folder of a link or signoff run |
+
+Training takes about a second with the model built (`make model`). At tt it gives taps +8, -7, -1 on each line,
+trims 6, -1, 6, 7, levels 21 and clock code 42. `bench/plot_eyes.py` takes the same codes.

@@ -198,6 +198,9 @@ match those from the DC solutions of the first runs (-0.49 and -0.35 ps), and th
 within 0.05 ps. The slicer bench at ss_hot and ff_cold found every DC solution, so the fallback leaves its figures
 there alone. rx_clock was not run at the locked corners.
 
+Both benches now start through the common start of every deck (note on the operating point of every deck),
+in which this fresh run from the supply ramp is the last attempt, after a ramp in the first run.
+
 The slicer and clock benches have no row in the configuration, so `make crossed` holds these two crossings. It
 runs both benches at X1 and X3c, writes build/crossed/CORNER-slicer.log and CORNER-clock.log, and stops at the
 first failure. It takes about 36 minutes on one core.

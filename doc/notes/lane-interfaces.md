@@ -18,7 +18,7 @@ what we saw there on the first all-transistor run at tt.
   rx_div has no reset, so the bench finds the word phase by a bit shift, as the bit slip of rx_ctrl does.
   The order of the bits inside a word is fixed by the demux timing and is not searched.
 - Static codes reach the cells as register outputs, DC levels behind 1 kOhm, with their values taken from
-  `bench/codes_tt.param`.
+  the codes file of the run, which the controllers' training on the link model writes.
 
 ## Levels at tt
 

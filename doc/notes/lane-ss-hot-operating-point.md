@@ -84,10 +84,47 @@ The analog blocks sit at their DC levels. The cml2cmos outputs are the one real 
 solution holds them at the unstable trip point of the weak cross-coupled pair (0.318 V on both sides), and the
 ramp lets the pair fall to one side. The first clock edges set them in either case.
 
-The same ramp does not start at tt. With every node at zero at 25 °C the first step meets a singular matrix on
-an internal node of a BSIM-CMG device and fails at 5 ps steps (a 1 ps step got through the first 0.5 ns). So the
-ramp is a fallback for the corner whose DC solution is missing, not a start for every corner, and a full tt lane
-started from the ramp was not run.
+Without the node shunt the same ramp did not start at tt. With every node at zero at 25 °C the first step met a
+singular matrix on an internal node of a BSIM-CMG device and failed at 5 ps steps. With the shunt it starts at tt
+(short deck below), but at 0 °C (ss_cold and ff_cold) the first 5 ps step still meets a singular matrix, at a tap
+code node, and the ramp ends with "timestep too small". A 1 ps step gets through there. So the ramp stays a
+fallback for the corner whose DC solution is missing, and the deck uses its DC solution wherever one is found.
+
+## Clocked blocks after the ramp
+
+The lane deck at ss_hot starts from the ramp with its clocks held still, so every clocked block begins from
+whatever state the ramp and the leakage left it in. We checked that each of them runs in its working state
+before the end of the lead-in, that is before the eye window opens at 1 ns (two words). The check is
+`bench/power_up.py`, which reads the victim's pad, the TX clock buffer and divider, the RX clock buffers, rx_div
+and the demux words from a lane run's waveforms:
+
+- a clock is settled from the rising edge after which every period lies within 5 % of its nominal one,
+- ck90 of the TX clock buffer must follow ck0 by a quarter of the 4 GHz period (three quarters would mean the
+  quadrature order is swapped),
+- the first 16 bits at the victim's pad must match the first sent bits,
+- the words from the first rise of clk2g after 0.5 ns are read in port order and must match the sent bits at one
+  shift of the whole stream, which is what the bit slip of rx_ctrl can correct.
+
+The ss_hot column comes from the lane bench itself (`signoff sim signoff/plux.toml lane --corner ss_hot`,
+schematic, DC attempt ending in the supply ramp, then `bench/power_up.py --folder` on its lane folder). The other
+columns come from short lane decks of six words that were started straight from the ramp although their DC
+solution exists (`PLUX_CORNER=C python3 bench/power_up.py`, schematic, codes trained on the corner's parameter
+file), with 5 ps ramp steps at tt and 1 ps at ss_cold and ff_cold.
+
+TABLE_HERE
+
+Every block is in its working state before the eye window opens. The TX clock buffer and divider run from their
+first edges, the quadrature order is right, the serialiser puts the first sent bit on the pad and the 16 bits of
+the lead-in without error, the RX clocks and rx_div hold their periods well before 1 ns, and the demux words are
+right in port order at one shift of the whole stream. The shift is negative because the first words still hold
+bits from before the first sent bit.
+
+The one slow item is the phase of ck_odd against ck_even. It starts about 10 ps short of its final value and
+comes within 2 ps of it between 0.8 and 1.8 ns. The same drift is there when the lane starts from its DC
+solution. In the whole run on commit 977cb9b (schematic, DC start) it came within 2 ps at 1.27 ns at tt, 1.78 ns
+at ss_cold and 0.75 ns at ff_cold, against 1.80 ns at ss_hot from the ramp. It belongs to the clock path
+settling once the forwarded clock starts, not to the ramp. The eye window opens while it is still up to 4 ps
+short at the slow corners, in both kinds of start.
 
 ## Lane at the slow and fast corners
 

@@ -93,7 +93,8 @@ the lane each slicer sat off by its trim times the trim step (up to 10 mV in the
 of the second canceller run). The lane now carries the seeded copies. The eye height is taken at the summing
 node and sees neither.
 
-The script is ready to serve the lane bench in place of `bench/lane.py`, which runs on the fixed typical codes.
+The script now serves the lane bench, and `bench/lane.py` by hand trains its codes on a characterised parameter
+file (see the note on codes for the first lane).
 
 ## Other corners
 

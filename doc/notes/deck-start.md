@@ -1,0 +1,73 @@
+# Operating point of every deck
+
+Every ngspice deck of the benches and the characterisation now reaches its operating point through one helper,
+the start that `spice.run` writes into the deck. A deck never sets `optran` or `gminsteps` itself, and the helper
+refuses a deck that does.
+
+## Order of attempts
+
+The helper writes one `optran` line at the head of the deck's control block (or in a control block of its own)
+and runs the deck. The next attempt runs only when ngspice reports that the operating point could not be
+simulated, or that the transient stopped at its initial time point.
+
+| attempt | optran flags | what ngspice does |
+|---|---|---|
+| dc | 1 G 1 | Newton from the deck's own start values (`.ic`, `.nodeset`), gmin stepping where G is 1, source stepping, and then the supply ramp in the same run |
+| gmin | 1 1 1 | the same with gmin stepping, only for a start that skips it in the dc attempt |
+| ramp | 0 0 0 | a fresh run straight into the supply ramp |
+
+The supply ramp is ngspice's transient operating point. Every source is held at its value at t = 0, the supplies
+ramp up from zero over the rise time, and the circuit then rests until the rest time. The state at the end is
+the operating point from which the analysis starts. The fresh ramp comes last because a failed DC search can
+leave NaN node voltages behind it, and a ramp in the same run then starts from them (crossed corners, operating
+point of the slicer and clock decks). A failed attempt keeps its deck and log as NAME_dc or NAME_gmin, and the
+bench says on stderr which attempt found the operating point. A deck with no operating point after the ramp
+attempt raises, so its bench fails.
+
+## Starts of the decks
+
+| deck | gmin stepping in the dc attempt | ramp step, rise, rest | rest set by |
+|---|---|---|---|
+| lane and canceller | no | 5 ps, 200 ps, 20 ns | tap bias, 2.3 ns at ss_hot |
+| characterisation timing deck | no | 1 ps, 500 ps, 30 ns | cml2cmos gate bias, 2.9 ns |
+| slicer bench | yes | 1 ps, 500 ps, 15 ns | refp and refn, 1.44 ns |
+| clock bench | yes | 1 ps, 500 ps, 30 ns | cml2cmos gate bias |
+| every other deck | yes | 1 ps, 500 ps, 30 ns | |
+
+Gmin stepping never converges on the lane deck and costs over a minute there, and on the timing deck both kinds
+fail at every corner before source stepping succeeds, so those decks leave it to the gmin attempt. The 1e12 Ω
+node shunt of the lane, canceller and tap_weight decks is the same constant in all three.
+
+## Fault found on the way
+
+Before the helper, the start was made four ways: an `optran 1 0 1` line in the lane and canceller decks, a
+rerun from the supply ramp in the slicer and clock benches, a rerun with gmin stepping for the timing deck, and a
+retry of its own in the canceller bench. That retry removed `gminsteps=0` from the `.option` line, but the
+deck's `optran` line sets the gmin step count as well and overrides the option. The retry therefore ran the
+same solver again and added no gmin stepping. It was never reached in the whole runs, since every canceller
+deck found its operating point in its first run once the node shunt was in place. In the helper the gmin attempt
+sets the flag in `optran` itself, and a unit test checks the flags of every attempt.
+
+## Effect on the figures
+
+Where the DC search succeeds in the first run, the deck runs as before, because `optran` only changes what
+happens after a failed DC search. The first attempt of the lane and canceller decks is the run they made before,
+and the timing, slicer and clock decks keep the DC search they had. Decks without a start of their own now end
+their first run with the supply ramp in place of ngspice's default transient operating point.
+
+With the helper in place we ran these benches one at a time and compared every printed figure with the last
+whole run (`signoff run` on a clean clone of commit 977cb9b, schematic):
+
+| run | figures | against the whole run | start |
+|---|---|---|---|
+| `signoff sim signoff/plux.toml canceller --corner tt` | 23 | all equal, 14.923 dB | every deck from its DC solution |
+| `signoff sim signoff/plux.toml lane --corner ss_hot` | 24 | all equal, eye 62.29 mV, 0 errors, model 21.48 % above | lane deck from the ramp at the dc attempt, as before |
+| `signoff sim signoff/plux.toml tap_weight --corner tt` | 69 | all equal | DC |
+| `signoff sim signoff/plux.toml slicer_offset --corner tt` | 52 | all equal | DC |
+
+`PLUX_CORNER=tt python3 bench/rx_clock.py` (clock, words, margin and delay parts) ran to the end with every deck
+started from its DC solution (gmin or source stepping), so its optran line never acted. The clock bench has no
+whole-run figures, and the same bench without the helper was not run for a side-by-side comparison. The canceller
+at ss_hot and ss_cold, the lane at the other corners and `make crossed` were not run with the helper. At X1 and
+X3c the slicer and clock decks whose DC search fails now try the ramp in the same run before the fresh one, so
+their start there may differ from the runs in the note on crossed corners.
