@@ -38,6 +38,11 @@ Gmin stepping never converges on the lane deck and costs over a minute there, an
 fail at every corner before source stepping succeeds, so those decks leave it to the gmin attempt. The 1e12 Ω
 node shunt of the lane, canceller and tap_weight decks is the same constant in all three.
 
+At 0 °C the lane deck's 5 ps ramp does not start (a singular matrix at a tap code node on the first step), while
+a 1 ps step does (note on the lane operating point at ss_hot). The lane and canceller decks find their DC
+solution at both cold corners, so the ramp is not needed there, and a deck that did need it would fail rather
+than pass.
+
 ## Fault found on the way
 
 Before the helper, the start was made four ways: an `optran 1 0 1` line in the lane and canceller decks, a

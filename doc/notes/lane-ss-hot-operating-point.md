@@ -92,13 +92,19 @@ fallback for the corner whose DC solution is missing, and the deck uses its DC s
 
 ## Clocked blocks after the ramp
 
-The lane deck at ss_hot starts from the ramp with its clocks held still, so every clocked block begins from
+At ss_hot the lane and canceller decks start through the common start of every deck (note on the operating
+point of every deck). Their first attempt skips gmin stepping, its source stepping fails, and the supply ramp in
+the same run gives the operating point, so the bench reports "found its operating point at the dc attempt, from
+the supply ramp". At tt, ss_cold and ff_cold the same attempt ends with the DC solution.
+
+The lane deck at ss_hot thus starts with its clocks held still, so every clocked block begins from
 whatever state the ramp and the leakage left it in. We checked that each of them runs in its working state
 before the end of the lead-in, that is before the eye window opens at 1 ns (two words). The check is
 `bench/power_up.py`, which reads the victim's pad, the TX clock buffer and divider, the RX clock buffers, rx_div
 and the demux words from a lane run's waveforms:
 
-- a clock is settled from the rising edge after which every period lies within 5 % of its nominal one,
+- a clock is settled from the rising edge after which every period lies within 5 % of its nominal one (edges
+  are read at half the supply, and the clock sources start at 100 ps),
 - ck90 of the TX clock buffer must follow ck0 by a quarter of the 4 GHz period (three quarters would mean the
   quadrature order is swapped),
 - the first 16 bits at the victim's pad must match the first sent bits,
@@ -111,7 +117,18 @@ columns come from short lane decks of six words that were started straight from 
 solution exists (`PLUX_CORNER=C python3 bench/power_up.py`, schematic, codes trained on the corner's parameter
 file), with 5 ps ramp steps at tt and 1 ps at ss_cold and ff_cold.
 
-TABLE_HERE
+| figure | working state | ss_hot (lane bench) | tt (short deck) | ss_cold (short deck) | ff_cold (short deck) |
+|---|---|---|---|---|---|
+| TX ck0 and ck90 at 250 ps, from | before 1 ns | 121 / 184 ps | 119 / 181 ps | 120 / 183 ps | 117 / 180 ps |
+| ck90 after ck0, mean (spread) | 0.25 period | 0.2504 (0.0021) | 0.2505 (0.0011) | 0.2504 (0.0013) | 0.2504 (0.0010) |
+| TX divider clk2g at 500 ps, from | before 1 ns | 132 ps | 127 ps | 129 ps | 124 ps |
+| first sent bit at the pad | before 1 ns | 428 ps | 414 ps | 422 ps | 405 ps |
+| errors in the first 16 pad bits | 0 | 0 | 0 | 0 | 0 |
+| ck_even and ck_odd at 125 ps, from | before 1 ns | 429 / 478 ps | 396 / 450 ps | 415 / 468 ps | 376 / 302 ps |
+| rx_div clk4g at 250 ps and clk2g at 500 ps, from | before 1 ns | 498 / 529 ps | 450 / 722 ps | 479 / 754 ps | 423 / 690 ps |
+| ck_odd after ck_even, first and final | 62.5 ps | 49.4 / 65.5 ps | 54.4 / 65.2 ps | 52.8 / 64.8 ps | 56.6 / 65.0 ps |
+| ck_odd lag within 2 ps of final, from | | 1796 ps | 1265 ps | 1284 ps | 747 ps |
+| words from 0.5 ns: errors, bits, shift | 0 errors | 0, 141, -11 | 0, 25, -7 | 0, 25, -7 | 0, 25, -7 |
 
 Every block is in its working state before the eye window opens. The TX clock buffer and divider run from their
 first edges, the quadrature order is right, the serialiser puts the first sent bit on the pad and the 16 bits of
@@ -119,8 +136,8 @@ the lead-in without error, the RX clocks and rx_div hold their periods well befo
 right in port order at one shift of the whole stream. The shift is negative because the first words still hold
 bits from before the first sent bit.
 
-The one slow item is the phase of ck_odd against ck_even. It starts about 10 ps short of its final value and
-comes within 2 ps of it between 0.8 and 1.8 ns. The same drift is there when the lane starts from its DC
+The one slow item is the phase of ck_odd against ck_even. It starts 8 to 16 ps short of its final value and
+comes within 2 ps of it between 0.75 and 1.8 ns. The same drift is there when the lane starts from its DC
 solution. In the whole run on commit 977cb9b (schematic, DC start) it came within 2 ps at 1.27 ns at tt, 1.78 ns
 at ss_cold and 0.75 ns at ff_cold, against 1.80 ns at ss_hot from the ramp. It belongs to the clock path
 settling once the forwarded clock starts, not to the ramp. The eye window opens while it is still up to 4 ps
