@@ -52,6 +52,8 @@ def test_start_leaves_subcircuit_ends_alone():
 
 
 @pytest.mark.parametrize("deck", [DECK.replace(".end\n", ""), "", DECK.replace(".tran", "optran 1 0 1 1p 2n 1n\n.tran"),
+                                  DECK.replace(".tran", ".option reltol=1e-3 gminsteps=0 klu\n.tran"),
+                                  DECK.replace(".tran", ".options srcsteps=0\n.tran"),
                                   ".control\nrun\n.endc\n" + DECK.replace(".end\n", ".control\nrun\n.endc\n.end\n")])
 def test_open_decks_and_decks_with_their_own_start_are_refused(deck):
     with pytest.raises(ValueError):

@@ -223,6 +223,9 @@ def with_start(deck_text, command):
     before the closing .end."""
     if re.search(r"^\s*optran\b", deck_text, re.M | re.I):
         raise ValueError("deck sets optran itself")
+    # optran overrides these options, so a deck that sets them would only mislead its reader
+    if re.search(r"^\s*\.?options?\b.*\b(gminsteps|srcsteps|noopiter)\b", deck_text, re.M | re.I):
+        raise ValueError("deck sets gmin stepping, source stepping or opiter itself")
     if not re.search(r"^\.end\s*\Z", deck_text, re.M | re.I):
         raise ValueError("deck does not close with .end")
     controls = len(re.findall(r"^\.control\b", deck_text, re.M | re.I))
