@@ -70,9 +70,9 @@ whole run (`signoff run` on a clean clone of commit 977cb9b, schematic):
 | `signoff sim signoff/plux.toml tap_weight --corner tt` | 69 | all equal | DC |
 | `signoff sim signoff/plux.toml slicer_offset --corner tt` | 52 | all equal | DC |
 
-`PLUX_CORNER=tt python3 bench/rx_clock.py` (clock, words, margin and delay parts) ran to the end with every deck
-started from its DC solution (gmin or source stepping), so its optran line never acted. The clock bench has no
-whole-run figures, and the same bench without the helper was not run for a side-by-side comparison. The canceller
+The clock bench has no whole-run figures, so `PLUX_CORNER=tt python3 bench/rx_clock.py` (clock, words, margin
+and delay parts) ran once with the helper and once from a copy of commit 977cb9b. Its 36 figures are equal, and
+every deck found its DC solution (gmin or source stepping), so the optran line never acted. The canceller
 at ss_hot and ss_cold, the lane at the other corners and `make crossed` were not run with the helper. At X1 and
 X3c the slicer and clock decks whose DC search fails now try the ramp in the same run before the fresh one, so
 their start there may differ from the runs in the note on crossed corners.
