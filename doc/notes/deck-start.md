@@ -49,8 +49,9 @@ Before the helper, the start was made four ways: an `optran 1 0 1` line in the l
 rerun from the supply ramp in the slicer and clock benches, a rerun with gmin stepping for the timing deck, and a
 retry of its own in the canceller bench. That retry removed `gminsteps=0` from the `.option` line, but the
 deck's `optran` line sets the gmin step count as well and overrides the option. The retry therefore ran the
-same solver again and added no gmin stepping. It was never reached in the whole runs, since every canceller
-deck found its operating point in its first run once the node shunt was in place. In the helper the gmin attempt
+same solver again and added no gmin stepping. It could have been reached on the canceller's zero-code active
+deck at ss_cold in the whole run before the node shunt, which still found no operating point (note on the
+operating point at ss_cold). With the shunt every canceller deck has found its operating point in its first run. In the helper the gmin attempt
 sets the flag in `optran` itself, and a unit test checks the flags of every attempt.
 
 ## Effect on the figures
