@@ -68,12 +68,13 @@ whole run (`signoff run` on a clean clone of commit 977cb9b, schematic):
 |---|---|---|---|
 | `signoff sim signoff/plux.toml canceller --corner tt` | 23 | all equal, 14.923 dB | every deck from its DC solution |
 | `signoff sim signoff/plux.toml lane --corner ss_hot` | 24 | all equal, eye 62.29 mV, 0 errors, model 21.48 % above | lane deck from the ramp at the dc attempt, as before |
+| `signoff sim signoff/plux.toml canceller --corner ss_hot` | 23 | all equal, 8.424 dB | trained decks from the ramp at the dc attempt, zero-code decks from DC |
 | `signoff sim signoff/plux.toml tap_weight --corner tt` | 69 | all equal | DC |
 | `signoff sim signoff/plux.toml slicer_offset --corner tt` | 52 | all equal | DC |
 
 The clock bench has no whole-run figures, so `PLUX_CORNER=tt python3 bench/rx_clock.py` (clock, words, margin
 and delay parts) ran once with the helper and once from a copy of commit 977cb9b. Its 36 figures are equal, and
 every deck found its DC solution (gmin or source stepping), so the optran line never acted. The canceller
-at ss_hot and ss_cold, the lane at the other corners and `make crossed` were not run with the helper. At X1 and
+at ss_cold and ff_cold, the lane at the other corners and `make crossed` were not run with the helper. At X1 and
 X3c the slicer and clock decks whose DC search fails now try the ramp in the same run before the fresh one, so
 their start there may differ from the runs in the note on crossed corners.
