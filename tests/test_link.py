@@ -1,11 +1,12 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benchload import load
-from plux import canceller, characterise, model_file
+from plux import canceller, characterise, lane_deck, model_file
 
 CASES = Path(__file__).resolve().parent / "cases"
 link = load("link")
@@ -122,6 +123,15 @@ def test_worse_refuses_bad_input():
     for values in ([1.0], [1.0, float("nan")], [1.0, 2.0, 3.0]):
         with pytest.raises(canceller.CancellerError):
             canceller.worse(values)
+
+
+def test_canceller_deck_shunt_holds_the_nodes_without_loading_them(tmp_path):
+    codes = {name: 0 for name in lane_deck.CODE_RANGES}
+    path = tmp_path / "codes_zero.param"
+    canceller.write_codes(path, codes, False)
+    text = canceller.deck(tmp_path, path, True, "zero_active")
+    shunt = float(re.search(r"^\.option .*\brshunt=(\S+)", text, re.M).group(1))
+    assert 1e10 <= shunt <= 1e11  # under 0.1 nA at the supply, yet large enough to hold idle switch nodes
 
 
 def test_difference_on_a_common_grid():

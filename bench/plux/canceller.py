@@ -21,6 +21,11 @@ WORDS = 7
 MAX_STEP = 2e-12
 KICKBACK_PERIOD = 2 * UI
 
+# The lane's 1e12 ohm shunt did not hold this deck at ss_cold. Switches that carry no current at the chosen codes
+# (tap_cell quads, level_dac dumps) left their thermal nodes singular, and which switch failed moved with the tap
+# codes. 1e10 ohm converged there and draws under 0.1 nA a node.
+SHUNT_OHMS = 1e10
+
 PROBES = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(tx_v)"]
 TOP = ["tx_lane", "tx_clkfwd", "tx_xor2", "tx_sst", "pad_esd", "rx_term", "rx_vref", "rx_input", "canceller",
        "cml2cmos", "clk_delay", "rx_clkbuf", "rx_div", "slicer_sa", "trim_dac", "level_dac", "sr_latch"]
@@ -163,7 +168,7 @@ def deck(folder, codes_path, active, name):
     text.append("\n" + lane_deck.code_sources(True))
     stop = WORDS * WORD + txdrive.CLOCK_DELAY
     text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap gminsteps=0 klu "
-                f"rshunt={lane_deck.SHUNT_OHMS:.0e}\n"
+                f"rshunt={SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.3g}\n")
 
     # Like the lane deck, this deck has no DC solution at ss_hot, where the dividers' TSPC loops leak with the

@@ -288,6 +288,10 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 4 | ADAPT ends on the rounded mean of the last 32 rounds, so the model trains the same codes at tt under every seed and small parameter change | 7.74 dB tt, on the cells of attempt 1 | `signoff sim signoff/plux.toml canceller --corner tt`, schematic |
 | 5 | the cells of attempts 2 and 3 with the ADAPT of attempt 4, and ADAPT's phases kept (centred phases trained worse on the model) | 8.47 dB ss_hot (11.61 low), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
 | 6 | attempt 5 with the slicers' 0.16 fF neutralisation capacitors, rx_input's 22 kohm bias, the seeded lane slicers, the PRBS-gain characterisation and a 1e12 ohm node shunt in the deck | 14.92 dB tt, 8.46 dB ss_hot, 8.12 dB ss_cold (codes +5, -5, -2 on each line, kickback 8.7 mV), 17.42 dB ff_cold | `signoff run` on a clean clone of commit 55f7fd1 (tt, ss_hot, ff_cold; its ss_cold deck found no operating point) and `signoff sim signoff/plux.toml canceller --corner ss_cold` with the shunt, schematic |
+| 7 | none, the tree of attempt 3 (commit d9faaf4) run again at ss_cold | 10.93 dB ss_cold (12.02 low), +6, -5, -1 on each line at clock code 30, kickback 5.28 mV, as in attempt 3 | `PLUX_CORNER=ss_cold PLUX_WORKERS=2 python3 bench/link.py canceller` in an export of that commit, schematic |
+| 8 | the cells of attempt 6 with attempt 6's trims, levels and clock code, and attempt 3's taps (+6, -5, -1 on each line) | 11.04 dB ss_cold (12.08 low) | hand run of the two trained decks beside attempt 6's zero-code decks (build/xcold/e1b_taps3), schematic |
+| 9 | as 8 with +6, -5, -2 on A and +6, -5, -1 on B | 10.04 dB ss_cold (10.39 high) | hand run (build/xcold/e3_seed3codes), schematic |
+| 10 | neutralisation capacitors of 0.12 fF in place of 0.16 fF, and a 1e10 ohm node shunt in the deck (the trained active deck at ss_cold found no operating point with 1e12 ohm) | 11.38 dB ss_cold (12.11 low), codes +6, -5, -1 on each line at clock code 30, kickback 5.02 mV; 14.99 dB tt (15.29 low), codes +8, -7, -1 on each line at clock code 42 as in attempt 6, kickback 5.62 mV; 17.41 dB ff_cold, codes +13, -12, 0 on each line as in attempt 6, kickback 9.23 mV; 8.33 dB ss_hot (12.19 low), codes +5, -5, -1 on each line at clock code 25 as in attempt 6, kickback 3.72 mV | `signoff sim signoff/plux.toml canceller --corner C` at each corner, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 shows
@@ -304,3 +308,71 @@ The victim-high window is the worse one at every corner. In attempts 2 and 3 its
 below the low window's while the trained residuals of the two windows are within 1.7 mV, so the difference lies
 mostly in the stretch of neighbour bits each window holds. In the hand deck, where both victim levels see the
 same bits, the zero-code peaks differ by 3% at tt and 7% at ss_hot.
+
+## Regression at ss_cold
+
+Attempt 6 gave 8.12 dB at ss_cold where attempt 3 gave 10.93 dB. We split the loss with hand runs of the
+bench's decks at ss_cold (build/xcold, schematic), each changing one thing against attempt 6. Attempts 7 to 9
+hold the figures of the row, and the kickback figures below come from the zero-code quiet deck alone.
+
+| run | cells | codes | worse level | kickback (low / high) |
+|---|---|---|---|---|
+| attempt 3, run again (attempt 7) | attempt 3 | +6, -5, -1 each line, clock 30, trims 5, 2, 2, 0 | 10.93 dB | 4.91 / 5.28 mV |
+| attempt 6 | present | +5, -5, -2 each line, clock 31, trims 5, -4, 4, 3 | 8.12 dB | 8.73 / 5.34 mV |
+| attempt 3's taps (attempt 8) | present | attempt 6's with +6, -5, -1 each line | 11.04 dB | 8.73 / 5.34 mV |
+| attempt 3's codes, quiet deck | present | attempt 3's taps, trims, levels and clock code | | 8.91 / 5.46 mV |
+| 3-fin dummies in slicer_sa, quiet deck | attempt 6, dummies back | attempt 6 | | 4.60 / 5.64 mV |
+| rx_input Rbias at 20 kohm, quiet deck | attempt 6, old bias | attempt 6 | | 8.63 / 5.25 mV |
+
+The whole loss lies in the tap codes. With attempt 3's taps the present cells give 11.04 dB, slightly more than
+attempt 3, with the larger kickback in place. The kickback leaves the row because the row takes the active run
+less the quiet run at the same codes. The trained active deck of attempt 8 found no operating point with the
+1e12 ohm shunt (a singular matrix at an internal node of a level_dac dump switch), and that deck was run with a
+1e10 ohm shunt.
+
+Attempt 6's codes sum to -2 on each line (+5 - 5 - 2), where attempt 3's sum to zero. A tap passes its
+neighbour's level as well as its edges, so a net code lets each neighbour's bits into the summing node. The tap
+responses carry about 200 mV a bit per unit weight and one code is 0.0144 of through, so each LSB of net code
+adds 2.9 mV while its neighbour is high. The trained residual of attempt 6 has a mean of -5.5 and -5.7 mV (victim
+low and high) against +0.7 and +0.8 mV in attempt 3, while about its own mean it peaks at 7.4 and 7.7 mV against
+9.6 and 9.5 mV. The switching part is cancelled better than in attempt 3, and the neighbours' levels cost the row.
+
+The model rates the codes as the bench does. On the parameter file of attempt 6 the superposed responses give
+9.03 dB for attempt 6's codes and 11.84 dB for attempt 3's. Training on that file with seeds 1 to 8 ends on
+attempt 6's codes or a near copy (9.03 to 9.77 dB) at seeds 1, 2, 6 and 8, and on sets of 11.84 to 11.95 dB at
+the others, so ADAPT at ss_cold sat on a half-LSB boundary and the bench's seed fell on the poor side. On the
+parameter file of attempt 3 the present ADAPT ends on +6, -5, -1 at seven seeds of eight (the eighth gives
+13.11 dB), so the codes moved with the characterisation and not with ADAPT's end.
+
+Characterisations at ss_cold with one change undone at a time (`PLUX_CORNER=ss_cold python3 bench/link.py model`
+on a netlist with the old cell, build/xcold/ch_*, schematic), trained with seeds 1 to 8 and each training scored
+by the superposed responses of its own file:
+
+| characterisation | seed 1 codes | seeds below 10 dB | worst | best |
+|---|---|---|---|---|
+| present cells (attempt 6) | +5, -5, -2, +5, -5, -2 | 4 | 9.03 dB | 11.95 dB |
+| attempt 6's file, FEXT responses divided by its PRBS gain (0.958) | +6, -6, -1, +6, -6, -1 | 0 | 11.26 dB | 13.07 dB |
+| rx_input Rbias at 20 kohm | +6, -5, -1, +6, -5, -1 | 0 | 10.76 dB | 12.52 dB |
+| 3-fin dummies in slicer_sa | +6, -5, -1, +6, -5, -1 | 0 | 11.83 dB | 11.83 dB |
+| 0.12 fF neutralisation capacitors | +6, -5, -1, +6, -5, -1 | 0 | 11.84 dB | 11.90 dB |
+
+The changes of attempt 6 lowered the ratio of the FEXT responses to the tap responses by 7.5% in all (peaks of
+fext_a and tap_a0). The PRBS gain accounts for 4.2%, rx_input's bias for about 3% and the capacitors for 0.5%, and
+together they tipped ADAPT over the boundary. With 0.12 fF the ratio is within 0.2% of attempt 6's, yet the
+training moves back, so the boundary is closer than any one of these changes. Leaving the FEXT responses unscaled
+is not a fix, because on the ff_cold parameter file, unscaled the same way, training at seed 1 ends with line A at
+zero codes and a flag raised.
+
+Of the cell changes, only the neutralisation capacitors also raised an impairment of their own, the kickback at
+ss_cold (note on slicer kickback at the summing node), and with 0.12 fF every seed trains above 11.8 dB on the
+model. Attempt 10 takes that value. Its signoff run at ss_cold trained +6, -5, -1 on each line, as in attempt 3,
+and met the row with 11.38 dB. The trained residual has a mean of +0.6 and +0.8 mV and peaks at 9.4 and 9.2 mV,
+and the kickback fell to 5.02 mV.
+
+At the other corners attempt 10 trained the codes of attempt 6. tt and ff_cold moved by less than 0.1 dB, and
+ss_hot went from 8.46 dB (attempt 6) and 8.42 dB (the same cells with the 1e12 ohm shunt) to 8.33 dB in its
+victim-high window (7.00 mV trained against 18.27 mV at zero codes).
+
+The row at ss_cold still rests on where ADAPT ends. The superposed responses rate the best code sets of the
+present file at about 12 dB. One LSB in the same tap of both lines costs 0.9 to 1.5 dB on the model at this
+corner, where the weights are only five or six codes, and attempt 6's two such steps cost 2.8 dB.

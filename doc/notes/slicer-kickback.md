@@ -88,8 +88,8 @@ and the same neighbour edges and offsets.
 A dummy with drain and source on one net carries no current, so ngspice holds its internal drain and thermal
 nodes through nothing but the device's own near-zero terms. At ss with a cold die the DC solution of the slicer
 and clock decks failed with a singular matrix at those nodes (Blocks at crossed corners). Each dummy is now a
-metal capacitor of 0.16 fF (times cap_scale) from the input to the opposite drain node. It has no internal node
-and, unlike the transistor, its charge does not depend on bias.
+metal capacitor (times cap_scale) from the input to the opposite drain node, first of 0.16 fF and now of 0.12 fF
+(last section). It has no internal node and, unlike the transistor, its charge does not depend on bias.
 
 The value comes from the quiet lane at tt (`bench/lane.py --kickback` by hand, build/cross/hand/kick_*), with
 rx_input at its new bias (rx_input linearity at the top of the line swing) in every run:
@@ -146,6 +146,48 @@ The capacitors load the drain nodes, so the slicer is 0.1 to 0.7 ps slower. The 
 value without neutralisation (2.785 mV at ss_hot), which fits the reading above that part of the dummies' effect
 on the step was kickback through the bench's 300 Ω source. The first level step is 2.97 mV at ss_hot.
 
+## Capacitor value over the corners
+
+The 0.16 fF value was chosen at tt. The capacitor follows cap_scale (1.2 at both ss corners, 0.8 at ff_cold)
+while the input devices' own charge follows the transistors, so one value cannot neutralise every corner alike.
+At ss_cold, 0.16 fF over-neutralised the slicers. The canceller's zero-code quiet run there gave a kickback of
+8.73 mV with the victim low against 4.60 mV with the dummies. The capacitors also changed the characterised
+responses at ss_cold slightly, and ADAPT's codes there sat close enough to a boundary to move with them (Canceller
+bench, regression at ss_cold).
+
+Kickback of the canceller's zero-code quiet deck (victim low / high), each corner on the codes of its own
+trained run, schematic. The 0.16 fF figures at tt, ss_hot and ff_cold come from the whole run on a clean clone of
+commit 55f7fd1, the others from hand runs of the same deck with the node shunt (build/xcold/k*):
+
+| neutralisation | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 3-fin dummies | | | 4.60 / 5.64 mV | |
+| 0.10 fF | | | 4.25 / 4.18 mV | |
+| 0.12 fF | 3.95 / 5.61 mV | 2.10 / 3.72 mV | 5.19 / 4.55 mV | 8.08 / 9.22 mV |
+| 0.16 fF | 4.01 / 4.52 mV | 1.75 / 3.34 mV | 8.73 / 5.34 mV | 6.12 / 8.23 mV |
+| 0.20 fF | | | | 4.33 / 7.29 mV |
+| 0.24 fF | | | 16.41 / 8.39 mV | |
+
+ss_cold wants less capacitance and ff_cold more. We took 0.12 fF. The worse window's kick falls by 3.5 mV at
+ss_cold and rises by 0.4 to 1.1 mV at the other corners. Set against each corner's eye height in the lane (tt
+170.9, ss_hot 62.3, ss_cold 141.0, ff_cold 198.4 mV, the whole run on commit 55f7fd1), the largest kick goes
+from 6.2% of the eye (ss_cold) to 6.0% (ss_hot), and the largest in absolute terms moves to ff_cold, where the
+eye is widest. A neutraliser that tracks the transistors would serve every corner, but a MOS device across the
+two nodes carries no current and brings back the operating-point failure above. The capacitors have no DC path,
+so their value leaves every operating point as it was.
+
+On the codes trained with 0.12 fF, `signoff sim signoff/plux.toml canceller` gave a kickback of 5.02 mV at
+ss_cold (5.02 / 4.77), 5.62 mV at tt (3.92 / 5.62), 3.72 mV at ss_hot and 9.23 mV at ff_cold, schematic.
+
+`signoff sim signoff/plux.toml slicer_offset --corner C` with 0.12 fF, schematic, 20 seeds:
+
+| figure | ss_cold | tt | limit |
+|---|---|---|---|
+| largest trimmed offset | 1.94 mV | 2.31 mV | at most 10 mV |
+| largest untrimmed offset | 24.4 mV | 23.1 mV | |
+| trim step | 1.95 mV | 2.09 mV | at most 3 mV |
+| level step | 2.58 mV | 2.65 mV | |
+
 ## Not done
 
 - The quiet lane was run at tt and ss_hot only (hand runs of `kickback_run` on the committed cells with each
@@ -153,5 +195,7 @@ on the step was kickback through the bench's 300 Ω source. The first level step
   lane was run at tt only.
 - The slicer bench was run at ss_hot and ff_cold, not at tt or ss_cold, and the offset bench at ss_hot only.
 - The lane figures at ss_hot, ss_cold and ff_cold in the operating-point note were made with the old slicer_sa.
-- With the capacitors, the offset bench ran at tt and ff_cold only, the slicer bench at ss_hot, ff_cold and the
-  crossings, and the canceller and full lane were not run.
+- With 0.16 fF capacitors, the offset bench ran at tt and ff_cold only, the slicer bench at ss_hot, ff_cold and
+  the crossings, and the full lane was not run.
+- With 0.12 fF capacitors, the slicer bench, the crossings, the quiet lane and the full lane were not run, so the
+  level step at X2 (2.877 mV with 0.16 fF, against 3.0 mV) is not known for the new value.

@@ -15,3 +15,15 @@ and the tap_weight and canceller decks now carry it too. It draws under 1 pA a n
 With the shunt, `signoff sim signoff/plux.toml tap_weight --corner ss_cold` met its rows (reach ±0.4532 or more,
 no non-monotonic step) and `signoff sim signoff/plux.toml canceller --corner ss_cold` ran to the end, with
 8.12 dB of crosstalk reduction, a miss recorded in the note on the canceller bench.
+
+The shunt does not hold every code set. A hand run of the trained active deck at ss_cold with +6, -5, -1 on each
+line and attempt 6's other codes (build/xcold/e1_taps3, note on the canceller bench, attempt 8) failed in the same
+way, source stepping and then the supply-ramp start stopping on a singular matrix at the thermal node of the dump
+switch Ndmn5 in the odd error slicer's level_dac. With rshunt at 1e10 ohm the same deck converged. The signoff
+run of attempt 10 (0.12 fF neutralisation capacitors, codes +6, -5, -1 on each line, trims 4, -4, 4, 4, levels
+24 and 22) then failed on its trained active deck at the thermal node of a quad switch in tap 0
+(xcan.xtap0.nquadbp4). Which switch fails moves with the codes, and each is a device that carries no current at
+those codes.
+
+The canceller deck now carries a shunt of 1e10 ohm, which draws under 0.1 nA a node, against microamps in every
+branch of the slice. The lane and tap_weight decks keep 1e12 ohm.
