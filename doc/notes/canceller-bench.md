@@ -291,7 +291,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 7 | none, the tree of attempt 3 (commit d9faaf4) run again at ss_cold | 10.93 dB ss_cold (12.02 low), +6, -5, -1 on each line at clock code 30, kickback 5.28 mV, as in attempt 3 | `PLUX_CORNER=ss_cold PLUX_WORKERS=2 python3 bench/link.py canceller` in an export of that commit, schematic |
 | 8 | the cells of attempt 6 with attempt 6's trims, levels and clock code, and attempt 3's taps (+6, -5, -1 on each line) | 11.04 dB ss_cold (12.08 low) | hand run of the two trained decks beside attempt 6's zero-code decks (build/xcold/e1b_taps3), schematic |
 | 9 | as 8 with +6, -5, -2 on A and +6, -5, -1 on B | 10.04 dB ss_cold (10.39 high) | hand run (build/xcold/e3_seed3codes), schematic |
-| 10 | neutralisation capacitors of 0.12 fF in place of 0.16 fF, and a 1e10 ohm node shunt in the deck (the trained active deck at ss_cold found no operating point with 1e12 ohm) | 11.38 dB ss_cold (12.11 low), codes +6, -5, -1 on each line at clock code 30, kickback 5.02 mV; 14.99 dB tt (15.29 low), codes +8, -7, -1 on each line at clock code 42 as in attempt 6, kickback 5.62 mV; 17.41 dB ff_cold, codes +13, -12, 0 on each line as in attempt 6, kickback 9.23 mV; 8.33 dB ss_hot (12.19 low), codes +5, -5, -1 on each line at clock code 25 as in attempt 6, kickback 3.72 mV | `signoff sim signoff/plux.toml canceller --corner C` at each corner, schematic |
+| 10 | neutralisation capacitors of 0.12 fF in place of 0.16 fF, and a 1e10 ohm node shunt in the deck (the trained active deck at ss_cold found no operating point with 1e12 ohm); the capacitors were not kept, because the lane deck at ss_cold found no operating point on the new codes | 11.38 dB ss_cold (12.11 low), codes +6, -5, -1 on each line at clock code 30, kickback 5.02 mV; 14.99 dB tt (15.29 low), codes +8, -7, -1 on each line at clock code 42 as in attempt 6, kickback 5.62 mV; 17.41 dB ff_cold, codes +13, -12, 0 on each line as in attempt 6, kickback 9.23 mV; 8.33 dB ss_hot (12.19 low), codes +5, -5, -1 on each line at clock code 25 as in attempt 6, kickback 3.72 mV | `signoff sim signoff/plux.toml canceller --corner C` at each corner, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 shows
@@ -365,7 +365,7 @@ zero codes and a flag raised.
 
 Of the cell changes, only the neutralisation capacitors also raised an impairment of their own, the kickback at
 ss_cold (note on slicer kickback at the summing node), and with 0.12 fF every seed trains above 11.8 dB on the
-model. Attempt 10 takes that value. Its signoff run at ss_cold trained +6, -5, -1 on each line, as in attempt 3,
+model. Attempt 10 tried that value. Its signoff run at ss_cold trained +6, -5, -1 on each line, as in attempt 3,
 and met the row with 11.38 dB. The trained residual has a mean of +0.6 and +0.8 mV and peaks at 9.4 and 9.2 mV,
 and the kickback fell to 5.02 mV.
 
@@ -373,6 +373,12 @@ At the other corners attempt 10 trained the codes of attempt 6. tt and ff_cold m
 ss_hot went from 8.46 dB (attempt 6) and 8.42 dB (the same cells with the 1e12 ohm shunt) to 8.33 dB in its
 victim-high window (7.00 mV trained against 18.27 mV at zero codes).
 
-The row at ss_cold still rests on where ADAPT ends. The superposed responses rate the best code sets of the
+On the codes of attempt 10, `signoff sim signoff/plux.toml lane --corner ss_cold` found no operating point (note on
+the operating point at ss_cold after the tap and slicer changes), so the cells keep 0.16 fF and the row at ss_cold
+stays at attempt 6's 8.12 dB until the lane and canceller decks hold their operating point on any codes. The
+canceller deck keeps the 1e10 ohm shunt, which was not run with 0.16 fF at ss_cold in the signoff path (the hand
+run of attempt 8 used it on its trained active deck).
+
+The row at ss_cold rests on where ADAPT ends. The superposed responses rate the best code sets of the
 present file at about 12 dB. One LSB in the same tap of both lines costs 0.9 to 1.5 dB on the model at this
 corner, where the weights are only five or six codes, and attempt 6's two such steps cost 2.8 dB.

@@ -169,8 +169,7 @@ In a loop of 401 DC solutions of the X1 slicer deck (trim -32, input -100 to +10
 gave 218 singular-matrix warnings, every one at a dummy node. Without the dummies it gave one, at a trim DAC
 switch. The dummies are now metal capacitors from each input to the opposite drain node, 0.16 fF times
 cap_scale, the value with the least kickback in the quiet lane (Slicer kickback at the summing node). The table's
-checks were made with 0.08 fF, the first value tried, and every figure above with 0.16 fF. The value is now
-0.12 fF (Slicer kickback at the summing node), and the crossings were not run again with it.
+checks were made with 0.08 fF, the first value tried, and every figure above with 0.16 fF.
 
 Two decks at X1 still failed after that, the slicer's level deck at code 127 (input +329.5 mV) and rx_clock's
 clock deck at code 32, now with no singular-matrix warning. The failure is tied to no block and no supply.
@@ -229,6 +228,6 @@ rx_gain_match_fast_passives (ss_hot with res_scale and cap_scale at 0.8), 8.91% 
 - rx_clock's word and setup-and-hold parts, at every crossing, and its clock and delay parts at X2, X3h and X4
   on the changed cells.
 - The seeded part of tap_weight at every crossing.
-- The slicer bench at X4 with the 0.16 fF capacitors, and every slicer figure at the crossings with 0.12 fF.
+- The slicer bench at X4 with the final 0.16 fF capacitors.
 - The seeded slicer_offset at any crossing, and sum_offset, canceller, model and lane, which were not part of
   this set.

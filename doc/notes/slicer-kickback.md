@@ -88,8 +88,8 @@ and the same neighbour edges and offsets.
 A dummy with drain and source on one net carries no current, so ngspice holds its internal drain and thermal
 nodes through nothing but the device's own near-zero terms. At ss with a cold die the DC solution of the slicer
 and clock decks failed with a singular matrix at those nodes (Blocks at crossed corners). Each dummy is now a
-metal capacitor (times cap_scale) from the input to the opposite drain node, first of 0.16 fF and now of 0.12 fF
-(last section). It has no internal node and, unlike the transistor, its charge does not depend on bias.
+metal capacitor of 0.16 fF (times cap_scale) from the input to the opposite drain node. It has no internal node
+and, unlike the transistor, its charge does not depend on bias.
 
 The value comes from the quiet lane at tt (`bench/lane.py --kickback` by hand, build/cross/hand/kick_*), with
 rx_input at its new bias (rx_input linearity at the top of the line swing) in every run:
@@ -168,18 +168,17 @@ commit 55f7fd1, the others from hand runs of the same deck with the node shunt (
 | 0.20 fF | | | | 4.33 / 7.29 mV |
 | 0.24 fF | | | 16.41 / 8.39 mV | |
 
-ss_cold wants less capacitance and ff_cold more. We took 0.12 fF. The worse window's kick falls by 3.5 mV at
-ss_cold and rises by 0.4 to 1.1 mV at the other corners. Set against each corner's eye height in the lane (tt
+ss_cold wants less capacitance and ff_cold more. With 0.12 fF the worse window's kick falls by 3.5 mV at ss_cold
+and rises by 0.4 to 1.1 mV at the other corners. Set against each corner's eye height in the lane (tt
 170.9, ss_hot 62.3, ss_cold 141.0, ff_cold 198.4 mV, the whole run on commit 55f7fd1), the largest kick goes
 from 6.2% of the eye (ss_cold) to 6.0% (ss_hot), and the largest in absolute terms moves to ff_cold, where the
 eye is widest. A neutraliser that tracks the transistors would serve every corner, but a MOS device across the
-two nodes carries no current and brings back the operating-point failure above. The capacitors have no DC path,
-so their value leaves every operating point as it was.
+two nodes carries no current and brings back the operating-point failure above.
 
 On the codes trained with 0.12 fF, `signoff sim signoff/plux.toml canceller` gave a kickback of 5.02 mV at
 ss_cold (5.02 / 4.77), 5.62 mV at tt (3.92 / 5.62), 3.72 mV at ss_hot and 9.23 mV at ff_cold, schematic.
 
-`signoff sim signoff/plux.toml slicer_offset --corner C` with 0.12 fF, schematic, 20 seeds:
+`signoff sim signoff/plux.toml slicer_offset --corner C` with 0.12 fF, schematic, 20 seeds, met the row:
 
 | figure | ss_cold | tt | limit |
 |---|---|---|---|
@@ -187,6 +186,14 @@ ss_cold (5.02 / 4.77), 5.62 mV at tt (3.92 / 5.62), 3.72 mV at ss_hot and 9.23 m
 | largest untrimmed offset | 24.4 mV | 23.1 mV | |
 | trim step | 1.95 mV | 2.09 mV | at most 3 mV |
 | level step | 2.58 mV | 2.65 mV | |
+
+The cells keep 0.16 fF for now. With 0.12 fF the link model trained new codes at ss_cold (+6, -5, -1 on each
+line, trims 4, -4, 4, 4, levels 24 and 22), and on them `signoff sim signoff/plux.toml lane --corner ss_cold`
+found no operating point. Source stepping and the supply-ramp start stopped on singular matrices at internal
+nodes of devices that carry no current at those codes (a tap_cell quad switch, a level_dac dump switch, a TSPC
+device in the demux), and a 1e10 ohm shunt did not help. The capacitors do not enter the DC solution, so the
+failure of source stepping follows the new codes. 0.12 fF should be taken once the lane and canceller
+decks hold their operating point at ss_cold on any codes.
 
 ## Not done
 
@@ -197,5 +204,6 @@ ss_cold (5.02 / 4.77), 5.62 mV at tt (3.92 / 5.62), 3.72 mV at ss_hot and 9.23 m
 - The lane figures at ss_hot, ss_cold and ff_cold in the operating-point note were made with the old slicer_sa.
 - With 0.16 fF capacitors, the offset bench ran at tt and ff_cold only, the slicer bench at ss_hot, ff_cold and
   the crossings, and the full lane was not run.
-- With 0.12 fF capacitors, the slicer bench, the crossings, the quiet lane and the full lane were not run, so the
-  level step at X2 (2.877 mV with 0.16 fF, against 3.0 mV) is not known for the new value.
+- With 0.12 fF capacitors, the slicer bench, the crossings and the quiet lane were not run, and the full lane
+  found no operating point at ss_cold. The level step at X2 (2.877 mV with 0.16 fF, against 3.0 mV) is not known
+  for 0.12 fF.

@@ -27,3 +27,8 @@ those codes.
 
 The canceller deck now carries a shunt of 1e10 ohm, which draws under 0.1 nA a node, against microamps in every
 branch of the slice. The lane and tap_weight decks keep 1e12 ohm.
+
+On the same codes `signoff sim signoff/plux.toml lane --corner ss_cold` failed as well. Source stepping met
+singular matrices at a tap_cell quad switch, a level_dac dump switch and a TSPC device of the demux, and the
+supply-ramp start stopped with "timestep too small". The same deck by hand with a 1e10 ohm shunt failed in the
+same way (build/xcold/lane_try). The lane deck has no remedy yet, so the 0.12 fF capacitors were not kept.
