@@ -292,6 +292,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 8 | the cells of attempt 6 with attempt 6's trims, levels and clock code, and attempt 3's taps (+6, -5, -1 on each line) | 11.04 dB ss_cold (12.08 low) | hand run of the two trained decks beside attempt 6's zero-code decks (build/xcold/e1b_taps3), schematic |
 | 9 | as 8 with +6, -5, -2 on A and +6, -5, -1 on B | 10.04 dB ss_cold (10.39 high) | hand run (build/xcold/e3_seed3codes), schematic |
 | 10 | neutralisation capacitors of 0.12 fF in place of 0.16 fF, and a 1e10 ohm node shunt in the deck (the trained active deck at ss_cold found no operating point with 1e12 ohm); the capacitors were not kept, because the lane deck at ss_cold found no operating point on the new codes | 11.38 dB ss_cold (12.11 low), codes +6, -5, -1 on each line at clock code 30, kickback 5.02 mV; 14.99 dB tt (15.29 low), codes +8, -7, -1 on each line at clock code 42 as in attempt 6, kickback 5.62 mV; 17.41 dB ff_cold, codes +13, -12, 0 on each line as in attempt 6, kickback 9.23 mV; 8.33 dB ss_hot (12.19 low), codes +5, -5, -1 on each line at clock code 25 as in attempt 6, kickback 3.72 mV | `signoff sim signoff/plux.toml canceller --corner C` at each corner, schematic |
+| 11 | the cells of attempt 6 (0.16 fF) with the 1e10 ohm shunt of attempt 10 in the deck | 8.12 dB ss_cold (9.37 low), codes +5, -5, -2 on each line at clock code 31, kickback 8.73 mV, as in attempt 6 | `signoff sim signoff/plux.toml canceller --corner ss_cold`, PLUX_WORKERS=2, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 shows
@@ -376,8 +377,8 @@ victim-high window (7.00 mV trained against 18.27 mV at zero codes).
 On the codes of attempt 10, `signoff sim signoff/plux.toml lane --corner ss_cold` found no operating point (note on
 the operating point at ss_cold after the tap and slicer changes), so the cells keep 0.16 fF and the row at ss_cold
 stays at attempt 6's 8.12 dB until the lane and canceller decks hold their operating point on any codes. The
-canceller deck keeps the 1e10 ohm shunt, which was not run with 0.16 fF at ss_cold in the signoff path (the hand
-run of attempt 8 used it on its trained active deck).
+canceller deck keeps the 1e10 ohm shunt, and with it and 0.16 fF the bench at ss_cold repeats attempt 6 to
+0.01 dB (attempt 11).
 
 The row at ss_cold rests on where ADAPT ends. The superposed responses rate the best code sets of the
 present file at about 12 dB. One LSB in the same tap of both lines costs 0.9 to 1.5 dB on the model at this
