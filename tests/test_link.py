@@ -127,6 +127,15 @@ def test_worse_refuses_bad_input():
             canceller.worse(values)
 
 
+def test_canceller_deck_shunt_holds_the_nodes_without_loading_them(tmp_path):
+    codes = {name: 0 for name in lane_deck.CODE_RANGES}
+    path = tmp_path / "codes_zero.param"
+    canceller.write_codes(path, codes, False)
+    text = canceller.deck(tmp_path, path, True, "zero_active")
+    shunt = float(re.search(r"^\.option .*\brshunt=(\S+)", text, re.M).group(1))
+    assert 1e10 <= shunt <= 1e11  # under 0.1 nA at the supply, yet large enough to hold idle switch nodes
+
+
 def test_difference_on_a_common_grid():
     time_a = np.linspace(0, 1e-9, 11)
     time_b = np.linspace(0, 1e-9, 21)
