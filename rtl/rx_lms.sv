@@ -141,43 +141,53 @@ module rx_lms (
   end
 
   // GRADIENT SIGNS
-  // Each tap sums sgn(e)*s over the eight error samples of a word.
-  logic [4:0]      word_sum [6];
-  logic [5:0]      late, early;
-  logic            bit_late, bit_early;
+  // The crosstalk has no DC, so each line's three codes are held to a zero sum. Taps 0 and 2 move along the
+  // directions s0 - s1 and s2 - s1 of that constraint, and tap 1 follows as -(tap 0 + tap 2).
+  logic signed [1:0] sample_sign [2][3];  // +1 one, -1 zero, 0 on a bit boundary
+  logic signed [2:0] direction;
+  logic [4:0]        word_sum [4];        // line n, tap 0 in 2n and tap 2 in 2n + 1
+  logic [5:0]        late, early;
+  logic              bit_late, bit_early;
 
   always_comb begin
-    for (int t = 0; t < 6; t++) word_sum[t] = '0;
+    for (int d = 0; d < 4; d++) word_sum[d] = '0;
+    for (int n = 0; n < 2; n++)
+      for (int j = 0; j < 3; j++) sample_sign[n][j] = '0;
+    direction = '0;
     late      = '0;
     early     = '0;
     bit_late  = 1'b0;
     bit_early = 1'b0;
-    for (int n = 0; n < 2; n++) begin
-      for (int j = 0; j < 3; j++) begin
-        for (int i = 0; i < 8; i++) begin
+    for (int i = 0; i < 8; i++) begin
+      for (int n = 0; n < 2; n++) begin
+        for (int j = 0; j < 3; j++) begin
           late      = 6'(8*(i/2) + 6 + (i%2)) + 6'($signed(tap_bit[j]));
           early     = late - {5'd0, tap_boundary[j]};
           bit_late  = aligned[n][late];
           bit_early = aligned[n][early];
-          if (bit_late == bit_early) begin
-            if (err_q[i] == bit_late) word_sum[3*n + j] = word_sum[3*n + j] + 5'd1;
-            else                      word_sum[3*n + j] = word_sum[3*n + j] - 5'd1;
+          sample_sign[n][j] = (bit_late != bit_early) ? 2'sd0 : bit_late ? 2'sd1 : -2'sd1;
+        end
+        for (int k = 0; k < 2; k++) begin
+          direction = 3'(sample_sign[n][2*k]) - 3'(sample_sign[n][1]);
+          if (direction != 3'sd0) begin
+            if (err_q[i] == (direction > 3'sd0)) word_sum[2*n + k] = word_sum[2*n + k] + 5'd1;
+            else                                 word_sum[2*n + k] = word_sum[2*n + k] - 5'd1;
           end
         end
       end
     end
   end
 
-  logic [4:0]      word_sum_q [6];
+  logic [4:0]      word_sum_q [4];
   logic            valid_q, valid_qq;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int t = 0; t < 6; t++) word_sum_q[t] <= '0;
+      for (int d = 0; d < 4; d++) word_sum_q[d] <= '0;
       valid_q    <= 1'b0;
       valid_qq   <= 1'b0;
     end else begin
-      for (int t = 0; t < 6; t++) word_sum_q[t] <= word_sum[t];
+      for (int d = 0; d < 4; d++) word_sum_q[d] <= word_sum[d];
       valid_q    <= active && enable && phase == UPDATE;
       valid_qq   <= valid_q && active && enable;
     end
@@ -185,31 +195,44 @@ module rx_lms (
 
   // CODES
   logic [5:0]           code [6];
-  logic [9:0]           sum [6];
+  logic [9:0]           sum [4];
   logic [5:0]           code_next [6];
-  logic [9:0]           sum_next [6];
+  logic [9:0]           sum_next [4];
   logic                 at_limit;
   logic [5:0]           adapting;
 
   assign adapting = {{3{!hold[1]}}, {3{!hold[0]}}};
 
+  // Tap 1's code, -(tap 0 + tap 2) held within the code range
+  function automatic logic [5:0] balance(input logic [5:0] front, input logic [5:0] back);
+    logic signed [6:0] total;
+    total = -(7'($signed(front)) + 7'($signed(back)));
+    if (total > 7'(CODE_MAX))      return CODE_MAX;
+    else if (total < 7'(CODE_MIN)) return CODE_MIN;
+    else                           return 6'(total);
+  endfunction
+
   always_comb begin
     at_limit  = 1'b0;
-    for (int t = 0; t < 6; t++) begin
-      code_next[t] = code[t];
-      sum_next[t]  = sum[t];
-      if (adapting[t]) begin
-        sum_next[t] = sum[t] + 10'($signed(word_sum_q[t]));
-        if ($signed(sum_next[t]) >= $signed({2'b00, decimation_total})) begin
-          sum_next[t] = '0;
-          if ($signed(code[t]) > CODE_MIN) code_next[t] = code[t] - 6'd1;
-        end else if ($signed(sum_next[t]) <= -$signed({2'b00, decimation_total})) begin
-          sum_next[t] = '0;
-          if ($signed(code[t]) < CODE_MAX) code_next[t] = code[t] + 6'd1;
+    for (int t = 0; t < 6; t++) code_next[t] = code[t];
+    for (int n = 0; n < 2; n++) begin
+      for (int k = 0; k < 2; k++) begin
+        sum_next[2*n + k] = sum[2*n + k];
+        if (adapting[3*n]) begin
+          sum_next[2*n + k] = sum[2*n + k] + 10'($signed(word_sum_q[2*n + k]));
+          if ($signed(sum_next[2*n + k]) >= $signed({2'b00, decimation_total})) begin
+            sum_next[2*n + k] = '0;
+            if ($signed(code[3*n + 2*k]) > CODE_MIN) code_next[3*n + 2*k] = code[3*n + 2*k] - 6'd1;
+          end else if ($signed(sum_next[2*n + k]) <= -$signed({2'b00, decimation_total})) begin
+            sum_next[2*n + k] = '0;
+            if ($signed(code[3*n + 2*k]) < CODE_MAX) code_next[3*n + 2*k] = code[3*n + 2*k] + 6'd1;
+          end
         end
-        if ($signed(code[t]) == CODE_MAX || $signed(code[t]) == CODE_MIN) at_limit = 1'b1;
       end
+      if (adapting[3*n]) code_next[3*n + 1] = balance(code_next[3*n], code_next[3*n + 2]);
     end
+    for (int t = 0; t < 6; t++)
+      if (adapting[t] && ($signed(code[t]) == CODE_MAX || $signed(code[t]) == CODE_MIN)) at_limit = 1'b1;
   end
 
   // RUNNING MEAN
@@ -246,6 +269,15 @@ module rx_lms (
     end
   end
 
+  // Tap 1 ends on the balance of the other two means, so each line's codes still add to zero after rounding.
+  logic [5:0] mean_code [6];
+
+  always_comb begin
+    for (int t = 0; t < 6; t++) mean_code[t] = mean[t];
+    for (int n = 0; n < 2; n++)
+      if (adapting[3*n]) mean_code[3*n + 1] = balance(mean[3*n], mean[3*n + 2]);
+  end
+
   // SEQUENCE
   logic last_word, last_phase, last_round, limit_reached;
 
@@ -266,9 +298,9 @@ module rx_lms (
       limit_count  <= '0;
       range_hit    <= 1'b0;
       mean_count   <= '0;
+      for (int d = 0; d < 4; d++) sum[d] <= '0;
       for (int t = 0; t < 6; t++) begin
         code[t]      <= '0;
-        sum[t]       <= '0;
         mean[t]      <= '0;
         remainder[t] <= '0;
       end
@@ -276,9 +308,9 @@ module rx_lms (
       phase        <= IDLE;
       range_hit    <= 1'b0;
       mean_count   <= '0;
+      for (int d = 0; d < 4; d++) sum[d] <= '0;
       for (int t = 0; t < 6; t++) begin
         code[t]      <= '0;
-        sum[t]       <= '0;
         mean[t]      <= '0;
         remainder[t] <= '0;
       end
@@ -294,8 +326,8 @@ module rx_lms (
           limit_count  <= '0;
           range_hit    <= 1'b0;
           mean_count   <= '0;
+          for (int d = 0; d < 4; d++) sum[d] <= '0;
           for (int t = 0; t < 6; t++) begin
-            sum[t]       <= '0;
             mean[t]      <= code[t];
             remainder[t] <= '0;
           end
@@ -328,9 +360,9 @@ module rx_lms (
 
       // Updates trail the word count by the two pipeline stages
       if (valid_qq && phase != FINISHED) begin
+        for (int d = 0; d < 4; d++) sum[d] <= sum_next[d];
         for (int t = 0; t < 6; t++) begin
           code[t] <= code_next[t];
-          sum[t]  <= sum_next[t];
           if (averaging) begin
             mean[t]      <= mean_next[t];
             remainder[t] <= remainder_next[t];
@@ -348,7 +380,7 @@ module rx_lms (
 
       if ((phase == UPDATE && last_word && last_phase && last_round)
           || (valid_qq && phase != FINISHED && at_limit && limit_reached))
-        for (int t = 0; t < 6; t++) code[t] <= mean[t];
+        for (int t = 0; t < 6; t++) code[t] <= mean_code[t];
 
       // A lost grant settles again at the same phase
       if (!enable && (phase == SETTLE || phase == UPDATE)) begin

@@ -9,7 +9,8 @@ clock is forwarded at half rate on its own trace, so the slice has no CDR.
 This is a pre-layout design. Every figure below comes from the schematic (hand-written ngspice netlists on the
 kit's BSIM-CMG cards, with estimated wire loads) or, where marked, from the bit-by-bit link model built on the
 schematic's responses. No layout exists yet. The slice's logic (`rtl/`) trains the receiver itself: offset
-calibration, an eye scan of the clock delay, and sign-sign LMS of the six taps.
+calibration, an eye scan of the clock delay, and sign-sign LMS of the six taps with each neighbour's three codes
+held to a zero sum.
 
 ## Block diagram
 

@@ -57,6 +57,7 @@ Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of co
 | trims, data even / odd, error even / odd | 6, -1, 6, 7 | 5, -2, 6, 6 | 5, -4, 4, 3 | 7, 1, 9, 8 |
 | error levels, even / odd | 21 / 21 | 12 / 11 | 27 / 24 | 22 / 23 |
 
+Each neighbour's three codes are held to a zero sum while they adapt, because the crosstalk carries no DC.
 ADAPT ends on the mean of each code over its last 32 rounds, so the model trains the same codes at tt under every
 seed and small change of the parameter file (`bench/training_spread.py`, `doc/notes/canceller-bench.md`). The
 codes of a tap pair on each line are close to equal and opposite, as a derivative through the delay stage needs

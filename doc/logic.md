@@ -121,16 +121,24 @@ down by 4·`quarter` and the neighbour bit index m is taken one lower, and a cod
 4·`quarter` with m taken one higher (a one-UI shift relabels the victim's bits by one).
 
 Tap j of a neighbour (j = 0, 1, 2) sees that neighbour at u + 2 − 2j quarter UIs from the centre of bit m. Its
-input sign s is +1 for a one and −1 for a zero, or the mean of the two bits where that point falls on a bit
-boundary (0 for a transition). For each tap the logic sums sgn(e)·s over the samples, and when the sum reaches
-`decimation` in magnitude the code moves one step against its sign and the sum is cleared. A positive code is
-taken to add the neighbour with the polarity of the victim's through path. Codes are held within −31 to +31.
+input sign s_j is +1 for a one and −1 for a zero, or the mean of the two bits where that point falls on a bit
+boundary (0 for a transition). A positive code is taken to add the neighbour with the polarity of the victim's
+through path. Codes are held within −31 to +31.
+
+Far-end crosstalk is close to a derivative of the aggressor and has almost no DC gain, so the three codes of a
+line are held to a zero sum while they adapt. A net code would pass the neighbour's average level into the
+summing node, which the crosstalk does not carry. Taps 0 and 2 adapt along the two directions that keep the sum.
+For tap 0 the logic sums sgn(e)·sgn(s_0 − s_1) over the samples, and for tap 2 sgn(e)·sgn(s_2 − s_1). When a sum
+reaches `decimation` in magnitude the code moves one step against its sign and the sum is cleared. On every update
+word tap 1 is set to −(tap 0 + tap 2), held within the code range. A line whose taps are held keeps its codes.
 
 Over the last `average` rounds each tap also keeps the mean of its code over every update word, as the nearest
-code and a remainder r with −n ≤ 2r < n after n words. When the rounds are done each code is set to that mean,
-rounded to the nearest code with a half rounded up. If any tap stays at ±31 for `range_limit` consecutive words
-of updates, `lms_range`, `lms_timeout`, `timeout` and the ADAPT time-out bit are raised and ADAPT ends at once,
-holding the mean so far (or the code itself, if the last `average` rounds have not begun).
+code and a remainder r with −n ≤ 2r < n after n words. When the rounds are done taps 0 and 2 are set to that mean,
+rounded to the nearest code with a half rounded up, and tap 1 again to −(tap 0 + tap 2), so the line still adds
+to zero after rounding. If any tap stays at ±31 for `range_limit` consecutive words of updates, `lms_range`,
+`lms_timeout`, `timeout` and the ADAPT time-out bit are raised and ADAPT ends at once, holding the mean so far (or
+the code itself, if the last `average` rounds have not begun). Tap 1 reaches ±31 when taps 0 and 2 add to 31 or
+more in magnitude, and beyond 31 the line's codes no longer add to zero.
 
 Sign-sign LMS never settles on one code. The code wanders over two to four codes about the loop's optimum, so
 the code that the last update leaves can be one LSB off in any tap. We end on the mean over a long window,
@@ -243,7 +251,7 @@ count bits, not ports. The script exits non-zero when the build or the run fails
 | reset test of the count | `pytest tests/test_reset_bench.py` | 5 passed |
 
 The loops were also run in a scratch Icarus testbench against a behavioural channel, as the note on neighbour
-alignment records. With the averaged end of ADAPT, `make logic` passes all 16 of its cases. On a scratch copy of
+alignment records. With each line's codes held to a zero sum in ADAPT, `make logic` passes all 16 of its cases. On a scratch copy of
 the project with the logic fault patch applied (`tests/faults/lms_update_sign.patch`, the LMS step taken with
 sgn(e)·s instead of against it) the same bench ended 8 of its 16 cases in failure, the four nominal corners among
 them. The OpenROAD flow was not run.
