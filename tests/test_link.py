@@ -293,6 +293,68 @@ def test_lone_responses_from_a_known_run():
     assert np.max(np.abs(responses["b"][grid < 90e-12])) == 0
 
 
+
+def known_step(time, start, height, tau):
+    return np.where(time >= start, height * (1 - np.exp(-(time - start) / tau)), 0.0)
+
+
+def test_bit_from_a_known_step():
+    grid = characterise.ORIGIN + characterise.GRID * np.arange(characterise.POINTS)
+    ui, tau = characterise.UI, 40e-12
+    bit = characterise.bit_from_step(known_step(grid, 0.0, 0.002, tau))
+    expected = known_step(grid, 0.0, 0.002, tau) - known_step(grid, ui, 0.002, tau)
+    assert np.max(np.abs(bit - expected)) < 2e-5
+    assert np.sum(bit) * characterise.GRID == pytest.approx(0.002 * ui, rel=0.01)
+    assert bit[np.searchsorted(grid, ui)] > 0.0015
+    assert grid[np.argmax(bit)] == pytest.approx(ui, abs=characterise.GRID)
+
+
+def test_bit_from_step_refuses_bad_input():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.bit_from_step(np.zeros(characterise.POINTS - 1))
+    step = np.zeros(characterise.POINTS)
+    step[400] = np.nan
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.bit_from_step(step)
+
+
+def step_run(lines="ab"):
+    time = np.arange(0, characterise.lone_stop() + 1e-12, 1e-12)
+    data = {"time": time, "v(tx_v)": np.full_like(time, 0.35)}
+    slots = characterise.lone_slots()
+    diff = np.full_like(time, -0.04)
+    heights = {"a": 0.002, "b": -0.003}
+    for line, extra in (("a", 20e-12), ("b", 25e-12)):
+        start = characterise.slot_time(slots[line]) + extra
+        data[f"v(tx_{line})"] = np.where((time >= start) & (line in lines), 0.7, 0.35)
+        if line in lines:
+            diff = diff + known_step(time, start + 100e-12, heights[line], 40e-12)
+    data["v(sump)"], data["v(sumn)"] = diff / 2, -diff / 2
+    return data
+
+
+def test_step_windows_from_a_known_run():
+    steps = characterise.step_windows(step_run(), {line: (0.35, 0.7) for line in "vab"})
+    grid = characterise.ORIGIN + characterise.GRID * np.arange(characterise.POINTS)
+    assert steps["a"] == pytest.approx(known_step(grid, 100e-12, 0.002, 40e-12), abs=5e-5)
+    assert steps["b"] == pytest.approx(known_step(grid, 100e-12, -0.003, 40e-12), abs=5e-5)
+    bit = characterise.bit_from_step(steps["b"])
+    assert np.sum(bit) * characterise.GRID == pytest.approx(-0.003 * characterise.UI, rel=0.01)
+
+
+def test_step_windows_refuse_a_missing_step():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.step_windows(step_run("a"), {line: (0.35, 0.7) for line in "vab"})
+
+
+def test_step_levels_hold_the_victim_low():
+    levels = characterise.step_levels()
+    slots = characterise.lone_slots()
+    assert not any(levels["v"])
+    for line in "ab":
+        assert levels[line].index(1) == slots[line]
+        assert all(levels[line][slots[line]:])
+
 # LINK
 
 def test_eye_bits_text():

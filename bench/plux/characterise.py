@@ -190,6 +190,13 @@ def lone_stop():
     return slot_time(max(lone_slots().values())) + TAIL
 
 
+def step_levels():
+    """Levels of each line: the victim low, and each neighbour stepping high in its lone-bit slot."""
+    slots = lone_slots()
+    count = max(slots.values()) + 2
+    return {line: [int(line != "v" and k >= slots[line]) for k in range(count)] for line in LINES}
+
+
 # PAD LEVELS
 
 def pad_level_deck(folder):
@@ -274,6 +281,39 @@ def lone_responses(data, levels):
         result[line] = window(time, diff, crossings[line]) - level
     delays = {line: crossings[line] - slot_time(slots[line]) for line in LINES}
     return result, level, delays
+
+
+# NEIGHBOUR STEPS
+# In the lone-bit run neighbour A's bit sits on the victim's slow tail, and a lone bit carries the small
+# rectification of dl_stage and through_gm once a bit where PRBS gives it once an edge pair. Each neighbour's FEXT
+# is therefore taken from a step of its own with the victim held low, as s(t) - s(t - 1 UI), whose area is the
+# path's true DC gain.
+STEP_LINES = ("a", "b")
+
+
+def step_windows(data, levels):
+    """Per neighbour: the summing-node window from its own rising pad crossing, less the quiet level before it."""
+    time = data["time"]
+    diff = differential(data, "sump", "sumn")
+    slots = lone_slots()
+    result = {}
+    for line in STEP_LINES:
+        low, high = levels[line]
+        crossing = rising_crossing(time, data[f"v(tx_{line})"], (low + high) / 2, slot_time(slots[line]))
+        quiet = (time > crossing - slot_time(FIRST_SLOT)) & (time < crossing + ORIGIN)
+        if np.count_nonzero(quiet) < 3 or not np.all(np.isfinite(diff[quiet])):
+            raise CharacteriseError(f"no quiet stretch before the step of line {line}")
+        result[line] = window(time, diff, crossing) - float(np.mean(diff[quiet]))
+    return result
+
+
+def bit_from_step(step):
+    """Response to one bit, s(t) - s(t - 1 UI), from a step response on the response grid."""
+    step = np.asarray(step, dtype=float)
+    if step.shape != (POINTS,) or not np.all(np.isfinite(step)):
+        raise CharacteriseError("the step response is not a finite window of the response grid")
+    grid = ORIGIN + GRID * np.arange(POINTS)
+    return step - np.interp(grid - UI, grid, step, left=step[0])
 
 
 def input_areas(data, delays):
@@ -452,6 +492,8 @@ def pulse_jobs(folder):
         name = f"pulse{number}"
         title = f"{name}, lone bits, taps " + (", ".join(f"{k}={v}" for k, v in codes.items()) or "at zero")
         jobs.append((pulse_deck(folder, lone_bit_levels(), codes, lone_stop(), name, title), folder, name))
+    jobs.append((pulse_deck(folder, step_levels(), {}, lone_stop(), "step", "step, neighbour steps, taps at zero"),
+                 folder, "step"))
     jobs.append((pulse_deck(folder, check_levels(), CHECK_CODES, check_stop(), "check",
                             "check, PRBS on every line"), folder, "check"))
     return jobs
@@ -459,14 +501,16 @@ def pulse_jobs(folder):
 
 # ASSEMBLY
 
-def assemble(runs, levels, weights):
-    """Responses, zero level and tap DC of the parameter file from the lone-bit runs.
+def assemble(runs, step, levels, weights):
+    """Responses, zero level and tap DC of the parameter file from the lone-bit runs and the neighbour steps.
 
-    runs holds the waveforms of SETTINGS in order and weights the six tap weight rows for codes -31..31.
+    runs holds the waveforms of SETTINGS in order, step the run of step_levels, and weights the six tap weight
+    rows for codes -31..31.
     """
     measured = [lone_responses(data, levels) for data in runs]
     base, zero_level, delays = measured[0]
-    responses = {"victim": base["v"], "fext_a": base["a"], "fext_b": base["b"]}
+    steps = step_windows(step, levels)
+    responses = {"victim": base["v"], "fext_a": bit_from_step(steps["a"]), "fext_b": bit_from_step(steps["b"])}
     tap_zero = [0.0] * 6
     for i in range(3):
         windows, level, _ = measured[1 + i]
@@ -838,7 +882,8 @@ def characterise(folder, workers=1):
     weights, through = results["weights"]
 
     runs = [read_run(folder, name) for _, _, name in jobs]
-    responses, zero_level, tap_zero, pad_delays = assemble(runs[:-1], levels, weights)
+    count = len(SETTINGS)
+    responses, zero_level, tap_zero, pad_delays = assemble(runs[:count], runs[count], levels, weights)
     prbs_gain = prbs_through_gain(runs[-1], responses, zero_level, tap_zero, weights, pad_delays)
     for name in ("victim", "fext_a", "fext_b"):
         responses[name] = prbs_gain * responses[name]

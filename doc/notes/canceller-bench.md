@@ -233,6 +233,68 @@ the characterised FEXT responses that tell the model a net negative weight is ri
 The dl_stage output common mode was measured on the way (0.416 V, note on the dl_stage output common mode) and
 is not the cause.
 
+## Codes held to a zero sum
+
+The crosstalk carries almost no DC, so ADAPT now holds each line's three codes to a zero sum while they adapt
+(Slice logic, ADAPT). Taps 0 and 2 follow sign-sign LMS along s0 - s1 and s2 - s1, and tap 1 is set to
+-(tap 0 + tap 2). The code sum is zero, and the net weight is then set only by the front taps' lower weight per
+code.
+
+On the parameter files of `make params` (schematic) the logic bench trains:
+
+| corner | codes on each line, before | with the zero sum | model opening, before / with the zero sum |
+|---|---|---|---|
+| tt | +8, -7, -1 | +8, -7, -1 | 153.0 / 153.0 mV |
+| ss_hot | +5, -5, -1 | +5, -5, 0 | 56.1 / 57.2 mV |
+| ss_cold | +5, -5, -2 | +6, -6, 0 | 114.2 / 117.0 mV |
+| ff_cold | +13, -12, 0 | +12, -10, -2 | 177.1 / 172.7 mV |
+
+`python bench/training_spread.py` on the same four files (seeds 1 to 8 and the six changed copies, 56
+trainings a corner, model only):
+
+| corner | codes on each line, trainings | largest move of a tap | clock codes |
+|---|---|---|---|
+| tt | +8, -7, -1 in all 56 | 0 | 42 |
+| ss_hot | +5, -5, 0 in 48, one line at +5, -4, -1 in 6, both lines in 2 | 1 LSB | 25, 26 |
+| ss_cold | +6, -5, -1 in 49, +6, -6, 0 in 7 | 1 LSB | 30, 31 |
+| ff_cold | +12, -10, -2 in 45, line A at +11, -9, -2 in 4, line A at 0, 0, 0 in 7 | 12 LSB | 57 |
+
+The seven trainings at ff_cold with line A at zero all use seed 8. ALIGN raises `nbr_align_fail` for A there,
+because its two largest correlations (3071 and 2465) differ by a ratio of 1.246 against the 1.25 required, and
+A's taps are then held. The model built from the RTL before this change gives the same flag and peaks at that
+seed, so the zero sum does not cause it.
+
+The superposed responses still misjudge the codes, because the FEXT responses in these files carry the false mean
+described above. They rate +5, -5, 0 at ss_hot at 10.24 dB against 11.55 dB for +5, -5, -1, and +12, -10, -2 at
+ff_cold at 14.95 dB against 12.04 dB for +13, -12, 0.
+
+On transistors (`signoff sim signoff/plux.toml canceller --corner C`, PLUX_WORKERS=2, schematic, each on the
+codes that the model trained on the same run's characterisation, before the FEXT responses were taken from steps):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trained codes on each line, clock code | +8, -7, -1; 42 | +5, -5, 0; 25 | +6, -6, 0; 31 | +12, -10, -2; 57 |
+| xtalk_reduction_low_db | 15.19 (42.35 to 7.37 mV) | 14.27 (19.91 to 3.85 mV) | 14.97 (37.67 to 6.72 mV) | 13.50 (54.54 to 11.53 mV) |
+| xtalk_reduction_high_db | 14.92 (38.42 to 6.89 mV) | 13.22 (18.28 to 3.99 mV) | 14.73 (33.97 to 6.23 mV) | 13.01 (49.99 to 11.18 mV) |
+| xtalk_reduction_db | 14.92, met | 13.22, met | 14.73, met (hand run, below) | 13.01, met |
+| sampled_reduction_db | 7.77 | 14.22 | 12.41 | -5.94 |
+| kickback_mv | 4.52 | 3.34 | 8.81 | 8.23 |
+
+At ss_hot the bench repeats the hand run of attempt 8 on the same codes to 0.01 dB, and tt trains the codes of
+attempt 6 and gives the same 14.92 dB.
+
+At ss_cold the bench's trained active deck found no operating point. Source stepping failed and the supply-ramp
+start stopped with "timestep too small" after singular-matrix warnings at an internal node of the data-odd
+slicer (`n.xsado.ninn#t`), while the other three decks of the run started from their DC operating point. The
+same deck, with gmin stepping skipped and the supply-ramp start at a 1 ps step in place of 5 ps, ran to the end
+by hand (23 minutes). The figures above take that run against the bench's other three decks. With a 1 ns supply
+ramp in place of 0.2 ns the deck failed in the same way.
+
+At ff_cold the row holds, but it falls from 17.42 dB (attempt 6, +13, -12, 0) to 13.01 dB, and the stretch
+figure of 16 dB is no longer reached there. The superposed responses of the present files rate the new codes
+higher (14.95 against 12.04 dB), the opposite of the transistors, as they did at ss_hot before the change. The
+loss was not traced further.
+
 ## Study of the codes
 
 `bench/canceller_study.py` reads a characterised parameter file, builds 160 bits of each neighbour's PRBS
@@ -395,6 +457,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 6 | attempt 5 with the slicers' 0.16 fF neutralisation capacitors, rx_input's 22 kohm bias, the seeded lane slicers, the PRBS-gain characterisation and a 1e12 ohm node shunt in the deck | 14.92 dB tt, 8.46 dB ss_hot, 8.12 dB ss_cold (codes +5, -5, -2 on each line, kickback 8.7 mV), 17.42 dB ff_cold | `signoff run` on a clean clone of commit 55f7fd1 (tt, ss_hot, ff_cold; its ss_cold deck found no operating point) and `signoff sim signoff/plux.toml canceller --corner ss_cold` with the shunt, schematic |
 | 7 | none, attempt 6's cells and flow run again to get the decks for the analysis in the section on the residue at ss_hot | 8.42 dB ss_hot (12.21 low, 18.28 to 6.93 mV high), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
 | 8 | attempt 7's trained decks at codes not from training, against its zero-code pair | 13.22 dB ss_hot with +5, -5, 0 on each line, 13.12 dB with +6, -6, 0 | hand runs of attempt 7's decks, schematic |
+| 9 | ADAPT holds each line's three codes to a zero sum (section on codes held to a zero sum) | 13.22 dB ss_hot (+5, -5, 0), 14.73 dB ss_cold (+6, -6, 0, trained active deck by hand after the bench's found no operating point), 13.01 dB ff_cold (+12, -10, -2), 14.92 dB tt (+8, -7, -1) | `signoff sim signoff/plux.toml canceller --corner C`, PLUX_WORKERS=2, schematic, ss_hot and ss_cold at once; the ss_cold trained active deck run again by hand |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 showed

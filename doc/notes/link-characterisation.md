@@ -13,6 +13,7 @@ over.
 |---|---|---|
 | pad levels | three tx_sst, pads, trace, terminations, rx_input; DC sweep of the data input | settled low and high pad levels, whose midpoint times every edge |
 | lone bits, four runs | three tx_sst driven from bench sources (100 Ω, 12 ps edges), pads, coupled trace, rx_input, canceller, four slicers held in reset | victim, FEXT, tap and victim-through-tap responses, zero level, tap DC |
+| neighbour steps | the same deck, the victim low, each neighbour stepping high in its lone-bit slot, taps at zero | FEXT responses |
 | check | the same deck, PRBS-7, -9 and -11 on the lines, taps at +8, -6, -2 | prbs_through_gain, superposition_error_pct |
 | tap weight | copies of tap_cell, through_gm, sum_fold and tap_bias, one code each, inputs at the pulse run's common modes | tap_weight for codes -31 to +31 |
 | timing | the victim's tx_lane and tx_clkfwd on the bench's quadrature clocks, both traces, the clock receiver, cml2cmos, clk_delay at code 0, rx_clkbuf, rx_div and slicer clock loads | even decision time against the victim's pad, odd skew |
@@ -25,6 +26,13 @@ bit. The victim, neighbour A and neighbour B each send a lone one 14 UI apart, a
 three set tap i of both lines to code 16. The deck is mirror-symmetric about the victim, so the victim bit's
 change through that pair is split equally between `victim_tap_ai` and `victim_tap_bi`. A tap's response per unit
 weight is its change divided by the weight of code 16 in the weight table.
+
+The FEXT responses come from the neighbour-step run and not from the lone bits. Each neighbour's step s(t) is read
+on the same window from its own pad crossing, less the level just before it, and the response to one bit is
+s(t) - s(t - 1 UI). In the lone-bit run neighbour A's bit sits 14 UI after the victim's, on its slow tail, and a
+lone bit counts the small rectification in dl_stage and through_gm once a bit, where PRBS gives it once an edge
+pair. The step holds neither, and the area of its one-bit response is the path's true DC gain, which is close to
+zero for far-end crosstalk.
 
 The slicers in the pulse decks are held in reset, so their kickback never enters a response. The kickback is the
 canceller bench's own figure.
@@ -113,6 +121,49 @@ repeated the ss_cold row (7.1%, 13.7%, 111.7 mV) in 3.0 CPU minutes.
 
 The decks let ngspice use gmin stepping before source stepping. Source stepping alone did not find the
 operating point of the lone-bit deck at ss_cold, nor of the clock-delay and weight decks at ff_cold.
+
+## FEXT from neighbour steps
+
+The parameter files were regenerated as `make params` does (`bench/link.py model` at each corner, one worker,
+schematic, with ADAPT holding each line's codes to a zero sum) once the FEXT responses came from the step run. Each
+response keeps its shape. Its positive lobe falls by 0.7 to 2.0 mV, and its area drops to what a path with almost
+no DC gain gives:
+
+| corner | fext_a area, lone bit / step | fext_b area, lone bit / step | fext_a positive peak, lone bit / step |
+|---|---|---|---|
+| tt | 3.62 / -0.054 mV UI | 1.39 / -0.020 mV UI | 21.20 / 19.83 mV |
+| ss_hot | 2.20 / 0.051 mV UI | 1.18 / 0.062 mV UI | 9.21 / 8.54 mV |
+| ss_cold | 2.74 / -0.059 mV UI | 1.01 / -0.025 mV UI | 19.01 / 18.02 mV |
+| ff_cold | 5.15 / -0.129 mV UI | 1.77 / -0.043 mV UI | 26.86 / 24.91 mV |
+
+Model figures on the files before (lone-bit FEXT) and after (step FEXT). The openings come from the logic bench's
+nominal cases, the superposition errors from the characterisation of the canceller runs (before) and of
+`bench/link.py model` (after), all on the schematic.
+
+| corner | vertical opening, previous ADAPT, lone bit | zero-sum ADAPT, lone bit | zero-sum ADAPT, step | codes on each line after | superposition_error_pct, before / after |
+|---|---|---|---|---|---|
+| tt | 153.0 mV | 153.0 mV | 151.8 mV | +8, -7, -1 | 5.56 / 6.04 |
+| ss_hot | 56.1 mV | 57.2 mV | 57.6 mV | +5, -5, 0 | 6.86 / 7.97 |
+| ss_cold | 114.2 mV | 117.0 mV | 112.1 mV | +6, -5, -1 | 4.69 / 4.91 |
+| ff_cold | 177.1 mV | 172.7 mV | 175.8 mV | +11, -9, -2 | 4.93 / 5.73 |
+
+The superposition error grows by 0.2 to 1.1 points, because the check run's PRBS does carry a little of the
+rectification that the lone bits overstated. The superposed responses now rank the codes measured on transistors
+(note on the canceller bench) in the bench's order at ss_hot, ss_cold and ff_cold, which the lone-bit responses
+did not:
+
+| corner | codes on each line | canceller bench | superposed, lone bit | superposed, step |
+|---|---|---|---|---|
+| ss_hot | +5, -5, -1 | 8.42 dB | 11.55 dB | 7.34 dB |
+| ss_hot | +5, -5, 0 | 13.22 dB | 10.24 dB | 12.41 dB |
+| ss_cold | +5, -5, -2 | 8.12 dB | 9.03 dB | 6.97 dB |
+| ss_cold | +6, -6, 0 | 14.73 dB | 12.06 dB | 11.88 dB |
+| ff_cold | +13, -12, 0 | 17.42 dB | 12.04 dB | 15.04 dB |
+| ff_cold | +12, -10, -2 | 13.01 dB | 14.95 dB | 10.92 dB |
+
+Training does not follow everywhere. At ff_cold the model now trains +11, -9, -2 (12.13 dB superposed), and
++13, -12, 0 would score 15.04 dB, and at ss_cold it trains +6, -5, -1 (12.10 dB). These codes were not run on
+transistors.
 
 ## Open points
 

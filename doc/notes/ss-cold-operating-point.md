@@ -15,3 +15,16 @@ and the tap_weight and canceller decks now carry it too. It draws under 1 pA a n
 With the shunt, `signoff sim signoff/plux.toml tap_weight --corner ss_cold` met its rows (reach ±0.4532 or more,
 no non-monotonic step) and `signoff sim signoff/plux.toml canceller --corner ss_cold` ran to the end, with
 8.12 dB of crosstalk reduction, a miss recorded in the note on the canceller bench.
+
+## Trained active deck with codes at a zero sum
+
+With ADAPT holding each line's codes to a zero sum, the ss_cold canceller run trained +6, -6, 0 on each line,
+and its trained active deck found no operating point again, although it carries the shunt. Source stepping
+failed (first singular matrix at `n.xtxa.xdiv.nn8#di`), and the supply-ramp start stopped with "timestep too
+small" after singular-matrix warnings at `n.xsado.ninn#t`, an internal node of the data-odd slicer. The zero-code
+decks and the trained quiet deck of the same run started from their DC operating point.
+
+By hand, the same deck with gmin stepping skipped and the supply-ramp start stepped at 1 ps in place of 5 ps
+(`optran 1 0 1 1e-12 2e-08 2e-10`) ran to the end in 23 minutes of one core. A 1 ns supply ramp at the 5 ps step
+failed as before. The bench's start sequence is not changed yet, so `signoff sim signoff/plux.toml canceller
+--corner ss_cold` still fails on this deck.
