@@ -246,15 +246,16 @@ count bits, not ports. The script exits non-zero when the build or the run fails
 | check | command | result |
 |---|---|---|
 | lint, Verilator 5.046 `-Wall` and Icarus 13 `-g2012` | `make rtl-lint` | no warnings |
-| synthesis, Yosys with `read_slang` | `make rtl-synth` | no errors, no latches, 40418 generic cells in `rx_ctrl` (3130 flip-flops), 284 in `tx_ctrl` |
+| synthesis, Yosys with `read_slang` | `make rtl-synth` | no errors, no latches, 40292 generic cells in `rx_ctrl` (3102 flip-flops), 284 in `tx_ctrl` |
 | reset | `sh bench/reset/run.sh` | `unknown_outputs = 0`, `checked_outputs = 178` |
 | reset test of the count | `pytest tests/test_reset_bench.py` | 5 passed |
 
 The loops were also run in a scratch Icarus testbench against a behavioural channel, as the note on neighbour
-alignment records. With each line's codes held to a zero sum in ADAPT, `make logic` passes all 16 of its cases. On a scratch copy of
-the project with the logic fault patch applied (`tests/faults/lms_update_sign.patch`, the LMS step taken with
-sgn(e)·s instead of against it) the same bench ended 8 of its 16 cases in failure, the four nominal corners among
-them. The OpenROAD flow was not run.
+alignment records. With each line's codes held to a zero sum, `make logic` passes all 16 of its cases, and the
+case with twelve times the nominal coupling ends in the flagged range time-out (taps 31, 0, -31 on each line). On a
+scratch copy of the project with the logic fault patch applied (`tests/faults/lms_update_sign.patch`, the LMS step
+of taps 0 and 2 taken with the gradient's sign instead of against it) the same bench ended 8 of its 16 cases in
+failure, the four nominal corners among them. The OpenROAD flow was not run.
 
 ## Link schedule
 

@@ -36,8 +36,10 @@ The even slicer decides every 2 UI, so `sample_ps` is known only to a whole mult
 where the middle of the code range lies nearest the peak of `victim`, and the codes above 0 add their delay
 without wrapping.
 
-Every response is the difference between a run with a lone one and the same run sending zeros, so the bit's own
-transitions are both in it. The responses are:
+Every response but the FEXT is the difference between a run with a lone one and the same run sending zeros, so
+the bit's own transitions are both in it. `fext_a` and `fext_b` are taken from a step of the neighbour alone, as
+s(t) - s(t - 1 UI), so they hold no tail of the victim's bit and their area is the path's DC gain. The responses
+are:
 
 | name | response |
 |---|---|
