@@ -96,11 +96,16 @@ against 8.3 and 8.2 mV in the model, and most of it sits in the neighbours' firs
 | 1 | characterisation on the reduced deck, codes trained on the model | 24.22 % at ss_hot | `signoff run`, schematic |
 | 2 | victim and FEXT responses scaled by the through gain under PRBS from the check run | 14.54 % at ss_hot | `signoff sim signoff/plux.toml lane`, every corner, schematic |
 | 3 | attempt 2 on the taps and through slice with lvt pairs and slvt quads (through gain 2.41 at ss_hot, was about 2.1) | 21.48 % at ss_hot (lane 62.29 mV, model 75.67 mV); tt 5.71, ss_cold 7.65, ff_cold 4.80 % | `signoff run`, schematic, clean clone of the merged cells |
+| 4 | FEXT responses from a step of each neighbour alone, s(t) - s(t - 1 UI), and ADAPT holding each line's codes to a zero sum (codes +5, -5, 0 on each line) | 21.54 % at ss_hot (lane 62.72 mV, model 76.23 mV) | `signoff sim signoff/plux.toml lane --corner ss_hot`, PLUX_WORKERS=2, schematic |
 
 With the higher through gain of attempt 3, the lane's eye at ss_hot fell from 67.9 to 62.3 mV while the model's
 fell less, so the model is again optimistic there by more than the row allows. The PRBS gain of the check run
 (0.937) corrects the victim's compression but not the larger post-cursor spread of the neighbours' crosstalk, and
 the tap responses still carry their lone-bit gain. This stays open.
+
+Attempt 4 removed the false mean of the FEXT responses (note on characterisation for the link model) and left the
+figure where it was. Both eyes rose by about 0.5 mV with the new codes, and the model still sits 13.5 mV above the
+lane, so the FEXT mean was not what made the model optimistic at ss_hot.
 
 ## Open points
 
@@ -108,7 +113,6 @@ the tap responses still carry their lone-bit gain. This stays open.
   the canceller bench finds above the superposed responses. The canceller's loss at ss_hot has since been traced
   to the residual's mean and to the trained code in taps 2 and 5 (note on the canceller bench), so the two are
   not tied yet.
-- The FEXT responses hold a mean that the transistors do not. At ss_hot fext_a starts on the tail of the victim's
-  lone bit (+0.19 mV, 1.4 of its 2.2 mV UI of area), and a lone bit's rectified area is counted once a bit where
-  the transistors give it once an edge pair. Whether this moves the model's eye was not checked.
+- The FEXT responses held a mean that the transistors do not, from the victim's tail and from a lone bit's
+  rectified area. They are now taken from neighbour steps, and attempt 4 shows this does not move the figure.
 - The tap responses still carry the lone-bit gain of the neighbours' rx_input and of the taps.
