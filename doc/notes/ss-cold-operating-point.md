@@ -28,3 +28,9 @@ By hand, the same deck with gmin stepping skipped and the supply-ramp start step
 (`optran 1 0 1 1e-12 2e-08 2e-10`) ran to the end in 23 minutes of one core. A 1 ns supply ramp at the 5 ps step
 failed as before. The bench's start sequence is not changed yet, so `signoff sim signoff/plux.toml canceller
 --corner ss_cold` still fails on this deck.
+
+On the step FEXT responses the ss_cold run trained +6, -5, -1 at clock code 30, and its zero-code active deck
+failed in the same way (source stepping failed, then the supply-ramp start stopped with "timestep too small" at
+`ck0_in`), although its taps are at zero. The clock code, trims and levels differ from the run above, so the
+failure does not follow the tap codes alone. The trained quiet deck, built by hand from
+the zero-code quiet deck with the trained codes, also failed with the bench's start (at `xaseg_en0`).
