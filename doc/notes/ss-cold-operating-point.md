@@ -32,3 +32,22 @@ On the same codes `signoff sim signoff/plux.toml lane --corner ss_cold` failed a
 singular matrices at a tap_cell quad switch, a level_dac dump switch and a TSPC device of the demux, and the
 supply-ramp start stopped with "timestep too small". The same deck by hand with a 1e10 ohm shunt failed in the
 same way. The lane deck has no remedy yet, so the 0.12 fF capacitors were not kept.
+
+## Trained active deck with codes at a zero sum
+
+With ADAPT holding each line's codes to a zero sum, the ss_cold canceller run trained +6, -6, 0 on each line,
+and its trained active deck found no operating point again, although it carries the shunt. Source stepping
+failed (first singular matrix at `n.xtxa.xdiv.nn8#di`), and the supply-ramp start stopped with "timestep too
+small" after singular-matrix warnings at `n.xsado.ninn#t`, an internal node of the data-odd slicer. The zero-code
+decks and the trained quiet deck of the same run started from their DC operating point.
+
+By hand, the same deck with gmin stepping skipped and the supply-ramp start stepped at 1 ps in place of 5 ps
+(`optran 1 0 1 1e-12 2e-08 2e-10`) ran to the end in 23 minutes of one core. A 1 ns supply ramp at the 5 ps step
+failed as before. The bench's start sequence is not changed yet, so `signoff sim signoff/plux.toml canceller
+--corner ss_cold` still fails on this deck.
+
+On the step FEXT responses the ss_cold run trained +6, -5, -1 at clock code 30, and its zero-code active deck
+failed in the same way (source stepping failed, then the supply-ramp start stopped with "timestep too small" at
+`ck0_in`), although its taps are at zero. The clock code, trims and levels differ from the run above, so the
+failure does not follow the tap codes alone. The trained quiet deck, built by hand from
+the zero-code quiet deck with the trained codes, also failed with the bench's start (at `xaseg_en0`).
