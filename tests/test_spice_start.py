@@ -15,7 +15,8 @@ def test_attempts_without_gmin_stepping_add_a_gmin_run():
     start = spice.Start(rest=20e-9, step=5e-12, rise=200e-12, gmin=False)
     assert start.attempts() == [("dc", "optran 1 0 1 5e-12 2e-08 2e-10"),
                                 ("gmin", "optran 1 1 1 5e-12 2e-08 2e-10"),
-                                ("ramp", "optran 0 0 0 5e-12 2e-08 2e-10")]
+                                ("ramp", "optran 0 0 0 5e-12 2e-08 2e-10"),
+                                ("fine", "optran 0 0 0 1e-12 2e-08 2e-10")]
 
 
 def test_attempts_with_gmin_stepping_go_from_dc_to_ramp():
@@ -64,15 +65,16 @@ def test_open_decks_and_decks_with_their_own_start_are_refused(deck):
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice that finds an operating point only under the optran flags that its deck's title lists."""
+    """An ngspice that finds an operating point only under the optran flags (or flags and ramp step) that its
+    deck's title lists."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
     script.write_text(
         f"#!{sys.executable}\nimport re, sys\ntext = open(sys.argv[-1]).read()\ntitle = text.splitlines()[0]\n"
         "if 'broken' in title:\n    print('Error: unknown subckt x1 a b foo')\n    sys.exit(1)\n"
-        "flags = re.search(r'^optran (\\d \\d \\d) ', text, re.M).group(1)\n"
-        "if flags in title.split(':')[1].split(','):\n"
+        "flags, step = re.search(r'^optran (\\d \\d \\d) (\\S+) ', text, re.M).groups()\n"
+        "if {flags, f'{flags} {step}'} & set(title.split(':')[1].split(',')):\n"
         "    print('Note: Transient op finished successfully' if flags == '0 0 0' else 'Note: DC')\n"
         "    print('x = 1')\n    sys.exit(0)\n"
         f"print({FAILED!r})\nsys.exit(1)\n")
@@ -122,11 +124,20 @@ def test_start_with_gmin_stepping_has_no_gmin_attempt(fake_ngspice):
     assert not (fake_ngspice / "deck_gmin.sp").exists()
 
 
+def test_fine_ramp_follows_a_failed_coarse_ramp(fake_ngspice, capsys):
+    spice.run("* pass:0 0 0 1e-12\n.end\n", fake_ngspice, "deck", start=NO_GMIN)
+    assert [flags(fake_ngspice / f"deck{suffix}.sp") for suffix in ("_dc", "_gmin", "_ramp", "")] == [
+        "1 0 1", "1 1 1", "0 0 0", "0 0 0"]
+    assert "optran 0 0 0 5e-12 " in (fake_ngspice / "deck_ramp.sp").read_text()
+    assert "optran 0 0 0 1e-12 " in (fake_ngspice / "deck.sp").read_text()
+    assert "fine attempt, from the supply ramp" in capsys.readouterr().err
+
+
 def test_no_operating_point_after_the_last_attempt_fails(fake_ngspice):
-    with pytest.raises(spice.SimulationError, match="no operating point after the dc, gmin, ramp attempts"):
+    with pytest.raises(spice.SimulationError, match="no operating point after the dc, gmin, ramp, fine attempts"):
         spice.run("* pass:none\n.end\n", fake_ngspice, "deck", start=NO_GMIN)
-    assert len((fake_ngspice / spice.TIMES).read_text().splitlines()) == 3
-    assert all((fake_ngspice / f"deck{suffix}.log").is_file() for suffix in ("_dc", "_gmin", ""))
+    assert len((fake_ngspice / spice.TIMES).read_text().splitlines()) == 4
+    assert all((fake_ngspice / f"deck{suffix}.log").is_file() for suffix in ("_dc", "_gmin", "_ramp", ""))
 
 
 def test_other_failures_raise_at_once(fake_ngspice):

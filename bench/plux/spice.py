@@ -178,16 +178,19 @@ def timed(argv, folder, env=None):
 #         source stepping, and last a supply ramp (ngspice's transient operating point) in the same run
 #   gmin  only for a start that skips gmin stepping: the same run again with gmin stepping
 #   ramp  a fresh run straight into the supply ramp, with every node at zero
+#   fine  only for a start whose ramp steps above 1 ps: the fresh ramp again at 1 ps. At 0 C the first 5 ps step
+#         of a lane-sized deck can meet a singular matrix at the thermal node of a switch that carries no current.
 # The next attempt runs only when ngspice reports that the operating point could not be simulated. A failed DC
 # search can leave NaN node voltages behind it, and the ramp in the same run then starts from them, so the last
-# attempt starts afresh. Failed attempts keep their deck and log as NAME_dc and NAME_gmin. A deck with no
-# operating point after the ramp attempt raises SimulationError.
+# attempt starts afresh. Failed attempts keep their deck and log as NAME_dc, NAME_gmin and NAME_ramp. A deck with no
+# operating point after the last attempt raises SimulationError.
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
 RAMP_STARTED = re.compile(r"^Note: Transient op finished successfully", re.M)
 
 # A shunt this large on every node keeps the matrix regular where nothing holds a node while the clocks stand
 # still, and draws under 1 pA a node.
 SHUNT_OHMS = 1e12
+FINE_STEP = 1e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -212,7 +215,10 @@ class Start:
         found = [("dc", f"optran 1 {int(self.gmin)} 1 {ramp}")]
         if not self.gmin:
             found.append(("gmin", f"optran 1 1 1 {ramp}"))
-        return found + [("ramp", f"optran 0 0 0 {ramp}")]
+        found.append(("ramp", f"optran 0 0 0 {ramp}"))
+        if self.step > FINE_STEP:
+            found.append(("fine", f"optran 0 0 0 {FINE_STEP:.3g} {self.rest:.3g} {self.rise:.3g}"))
+        return found
 
 
 START = Start()
