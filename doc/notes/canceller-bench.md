@@ -301,9 +301,10 @@ Once the FEXT responses came from neighbour steps (note on characterisation for 
 command at ff_cold trained +11, -9, -2 on each line at clock code 57 and gave 14.96 dB with the victim low
 (54.54 to 9.75 mV) and 14.41 dB with it high (49.99 to 9.51 mV), so xtalk_reduction_db 14.41, sampled_reduction_db
 -5.15 and kickback_mv 8.17. At ss_cold it trained +6, -5, -1 at clock code 30, and this time the zero-code active
-deck found no operating point (note on the operating point at ss_cold). The hand start of attempt 9 was applied to
-the zero-code and trained decks, but those runs had not ended when this was recorded, so the ss_cold figure on the
-step responses is open.
+deck found no operating point (note on the operating point at ss_cold). With the hand start of attempt 9 on the
+zero-code active deck and on both trained decks (about 20 minutes each), against the bench's zero-code quiet deck,
+it gave 12.09 dB low (37.59 to 9.34 mV) and 11.28 dB high (34.12 to 9.31 mV), so 11.28 dB, sampled_reduction_db
+7.74 and kickback_mv 8.43. The row holds, but +6, -5, -1 gives 3.4 dB less than the +6, -6, 0 of attempt 9.
 
 On the step files `python bench/training_spread.py` (56 trainings a corner, model only) ends on one code set in
 all 56 trainings at ss_cold (+6, -5, -1) and ff_cold (+11, -9, -2). At tt 53 of 56 end on +8, -7, -1, and at
@@ -473,7 +474,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 7 | none, attempt 6's cells and flow run again to get the decks for the analysis in the section on the residue at ss_hot | 8.42 dB ss_hot (12.21 low, 18.28 to 6.93 mV high), codes +5, -5, -1, +5, -5, -1 at clock code 25 | `signoff sim signoff/plux.toml canceller --corner ss_hot`, PLUX_WORKERS=2, schematic |
 | 8 | attempt 7's trained decks at codes not from training, against its zero-code pair | 13.22 dB ss_hot with +5, -5, 0 on each line, 13.12 dB with +6, -6, 0 | hand runs of attempt 7's decks, schematic |
 | 9 | ADAPT holds each line's three codes to a zero sum (section on codes held to a zero sum) | 13.22 dB ss_hot (+5, -5, 0), 14.73 dB ss_cold (+6, -6, 0, trained active deck by hand after the bench's found no operating point), 13.01 dB ff_cold (+12, -10, -2), 14.92 dB tt (+8, -7, -1) | `signoff sim signoff/plux.toml canceller --corner C`, PLUX_WORKERS=2, schematic, ss_hot and ss_cold at once; the ss_cold trained active deck run again by hand |
-| 10 | FEXT responses from neighbour steps, with the ADAPT of attempt 9 | 14.41 dB ff_cold (+11, -9, -2); ss_cold not measured (+6, -5, -1, the zero-code active deck found no operating point) | `signoff sim signoff/plux.toml canceller --corner ff_cold` and `--corner ss_cold`, PLUX_WORKERS=2, schematic |
+| 10 | FEXT responses from neighbour steps, with the ADAPT of attempt 9 | 14.41 dB ff_cold (+11, -9, -2); 11.28 dB ss_cold (+6, -5, -1, three of the four decks by hand after the bench's found no operating point) | `signoff sim signoff/plux.toml canceller --corner ff_cold` and `--corner ss_cold`, PLUX_WORKERS=2, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 showed

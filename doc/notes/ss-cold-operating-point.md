@@ -33,4 +33,5 @@ On the step FEXT responses the ss_cold run trained +6, -5, -1 at clock code 30, 
 failed in the same way (source stepping failed, then the supply-ramp start stopped with "timestep too small" at
 `ck0_in`), although its taps are at zero. The clock code, trims and levels differ from the run above, so the
 failure does not follow the tap codes alone. The trained quiet deck, built by hand from
-the zero-code quiet deck with the trained codes, also failed with the bench's start (at `xaseg_en0`).
+the zero-code quiet deck with the trained codes, also failed with the bench's start (at `xaseg_en0`). All three
+ran to the end with the hand start above.
