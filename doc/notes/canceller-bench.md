@@ -301,9 +301,10 @@ Once the FEXT responses came from neighbour steps (note on characterisation for 
 command at ff_cold trained +11, -9, -2 on each line at clock code 57 and gave 14.96 dB with the victim low
 (54.54 to 9.75 mV) and 14.41 dB with it high (49.99 to 9.51 mV), so xtalk_reduction_db 14.41, sampled_reduction_db
 -5.15 and kickback_mv 8.17. At ss_cold it trained +6, -5, -1 at clock code 30, and this time the zero-code active
-deck found no operating point (note on the operating point at ss_cold). The hand start of attempt 14 was applied to
-the zero-code and trained decks, but those runs had not ended when this was recorded, so the ss_cold figure on the
-step responses is open.
+deck found no operating point (note on the operating point at ss_cold). With the hand start of attempt 14 on the
+zero-code active deck and on both trained decks (about 20 minutes each), against the bench's zero-code quiet deck,
+it gave 12.09 dB low (37.59 to 9.34 mV) and 11.28 dB high (34.12 to 9.31 mV), so 11.28 dB, sampled_reduction_db
+7.74 and kickback_mv 8.43. The row holds, but +6, -5, -1 gives 3.4 dB less than the +6, -6, 0 of attempt 14.
 
 On the step files `python bench/training_spread.py` (56 trainings a corner, model only) ends on one code set in
 all 56 trainings at ss_cold (+6, -5, -1) and ff_cold (+11, -9, -2). At tt 53 of 56 end on +8, -7, -1, and at
@@ -478,7 +479,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 12 | neutralisation capacitors of 0.12 fF in place of 0.16 fF, and a 1e10 ohm node shunt in the deck (the trained active deck at ss_cold found no operating point with 1e12 ohm); the capacitors were not kept, because the lane deck at ss_cold found no operating point on the new codes | 11.38 dB ss_cold (12.11 low), codes +6, -5, -1 on each line at clock code 30, kickback 5.02 mV; 14.99 dB tt (15.29 low), codes +8, -7, -1 on each line at clock code 42 as in attempt 6, kickback 5.62 mV; 17.41 dB ff_cold, codes +13, -12, 0 on each line as in attempt 6, kickback 9.23 mV; 8.33 dB ss_hot (12.19 low), codes +5, -5, -1 on each line at clock code 25 as in attempt 6, kickback 3.72 mV | `signoff sim signoff/plux.toml canceller --corner C` at each corner, schematic |
 | 13 | the cells of attempt 6 (0.16 fF) with the 1e10 ohm shunt of attempt 12 in the deck | 8.12 dB ss_cold (9.37 low), codes +5, -5, -2 on each line at clock code 31, kickback 8.73 mV, as in attempt 6 | `signoff sim signoff/plux.toml canceller --corner ss_cold`, PLUX_WORKERS=2, schematic |
 | 14 | ADAPT holds each line's three codes to a zero sum (section on codes held to a zero sum) | 13.22 dB ss_hot (+5, -5, 0), 14.73 dB ss_cold (+6, -6, 0, trained active deck by hand after the bench's found no operating point), 13.01 dB ff_cold (+12, -10, -2), 14.92 dB tt (+8, -7, -1) | `signoff sim signoff/plux.toml canceller --corner C`, PLUX_WORKERS=2, schematic, ss_hot and ss_cold at once; the ss_cold trained active deck run again by hand |
-| 15 | FEXT responses from neighbour steps, with the ADAPT of attempt 14 | 14.41 dB ff_cold (+11, -9, -2); ss_cold not measured (+6, -5, -1, the zero-code active deck found no operating point) | `signoff sim signoff/plux.toml canceller --corner ff_cold` and `--corner ss_cold`, PLUX_WORKERS=2, schematic |
+| 15 | FEXT responses from neighbour steps, with the ADAPT of attempt 14 | 14.41 dB ff_cold (+11, -9, -2); 11.28 dB ss_cold (+6, -5, -1, three of the four decks by hand after the bench's found no operating point) | `signoff sim signoff/plux.toml canceller --corner ff_cold` and `--corner ss_cold`, PLUX_WORKERS=2, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 showed
