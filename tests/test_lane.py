@@ -470,7 +470,7 @@ def test_deck_tries_the_dc_point_before_the_supply_ramp(tmp_path):
 def test_deck_shunt_is_too_large_to_load_any_node(tmp_path):
     text, _ = lane_deck.deck(tmp_path, CODES)
     shunt = float(re.search(r"^\.option .*\brshunt=(\S+)", text, re.M).group(1))
-    assert 1e12 <= shunt <= 1e13  # under 1 pA at the supply, yet present
+    assert 1e10 <= shunt <= 1e11  # under 0.1 nA at the supply, yet large enough to hold idle switch nodes
 
 
 @pytest.mark.parametrize("lead", [1, 2, 3])

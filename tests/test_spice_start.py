@@ -16,7 +16,7 @@ def test_attempts_without_gmin_stepping_add_a_gmin_run():
     assert start.attempts() == [("dc", "optran 1 0 1 5e-12 2e-08 2e-10"),
                                 ("gmin", "optran 1 1 1 5e-12 2e-08 2e-10"),
                                 ("ramp", "optran 0 0 0 5e-12 2e-08 2e-10"),
-                                ("fine", "optran 0 0 0 1e-12 2e-08 2e-10")]
+                                ("fine", "optran 0 0 0 2e-12 2e-08 2e-10")]
 
 
 def test_attempts_with_gmin_stepping_go_from_dc_to_ramp():
@@ -125,11 +125,11 @@ def test_start_with_gmin_stepping_has_no_gmin_attempt(fake_ngspice):
 
 
 def test_fine_ramp_follows_a_failed_coarse_ramp(fake_ngspice, capsys):
-    spice.run("* pass:0 0 0 1e-12\n.end\n", fake_ngspice, "deck", start=NO_GMIN)
+    spice.run("* pass:0 0 0 2e-12\n.end\n", fake_ngspice, "deck", start=NO_GMIN)
     assert [flags(fake_ngspice / f"deck{suffix}.sp") for suffix in ("_dc", "_gmin", "_ramp", "")] == [
         "1 0 1", "1 1 1", "0 0 0", "0 0 0"]
     assert "optran 0 0 0 5e-12 " in (fake_ngspice / "deck_ramp.sp").read_text()
-    assert "optran 0 0 0 1e-12 " in (fake_ngspice / "deck.sp").read_text()
+    assert "optran 0 0 0 2e-12 " in (fake_ngspice / "deck.sp").read_text()
     assert "fine attempt, from the supply ramp" in capsys.readouterr().err
 
 

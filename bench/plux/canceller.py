@@ -21,10 +21,9 @@ WORDS = 7
 MAX_STEP = 2e-12
 KICKBACK_PERIOD = 2 * UI
 
-# The lane's 1e12 ohm shunt did not hold this deck at ss_cold. Switches that carry no current at the chosen codes
-# (tap_cell quads, level_dac dumps) left their thermal nodes singular, and which switch failed moved with the tap
-# codes. 1e10 ohm converged there and draws under 0.1 nA a node.
-SHUNT_OHMS = 1e10
+# Switches that carry no current at the chosen codes (tap_cell quads, level_dac dumps) left their thermal nodes
+# singular at ss_cold with a 1e12 ohm shunt, and which switch failed moved with the codes.
+SHUNT_OHMS = lane_deck.SHUNT_OHMS
 
 PROBES = ["v(sump)", "v(sumn)", "v(ck_even)", "v(ck_odd)", "v(tx_v)"]
 TOP = ["tx_lane", "tx_clkfwd", "tx_xor2", "tx_sst", "pad_esd", "rx_term", "rx_vref", "rx_input", "canceller",

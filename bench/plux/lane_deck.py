@@ -33,6 +33,9 @@ WORD_LAG_WORDS = 1
 # The tap bias settles with a time constant of about 2.3 ns at ss_hot, so the supply ramp rests until 20 ns. Gmin
 # stepping never converges on this deck and costs over a minute, so the DC search goes straight to source stepping.
 # At 25 C a ramp with 5 ps steps does not start (singular matrix at zero bias), but the DC search succeeds there.
+# The bench-wide 1e12 ohm shunt did not hold this deck at ss_cold on every set of codes (note on the operating
+# point at ss_cold). The canceller deck uses the same value.
+SHUNT_OHMS = 1e10
 START = spice.Start(rest=20e-9, step=5e-12, rise=200e-12, gmin=False)
 
 # Clocks of the TX buffer and divider and of the RX divider, kept to show that the blocks start up in their working
@@ -312,9 +315,9 @@ def deck(folder, codes, taps_on=True, standins=False, lead_words=2, tail_words=1
     text.append("\n* RUN\n"
                 "* Above about 65 C the dividers' TSPC loops leak through their dynamic nodes with the clocks held,\n"
                 "* so no DC solution is found and the operating point comes from the supply ramp.\n"
-                "* With the seeded slicers, source stepping met a singular matrix in clk_delay at ff_cold. A shunt\n"
-                f"* of {spice.SHUNT_OHMS:.0e} ohm on every node keeps the matrix regular and adds under 1 pA a node.\n")
-    text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={spice.SHUNT_OHMS:.0e}\n"
+                "* Switches that carry no current at the deck's codes leave singular nodes at ff_cold and ss_cold.\n"
+                f"* A shunt of {SHUNT_OHMS:.0e} ohm on every node keeps the matrix regular and adds under 0.1 nA a node.\n")
+    text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {when['stop']:.4g} 0 {tmax:.3g}\n")
     saved = [probe[2:-1] + ("#branch" if probe.startswith("i(") else "") for probe in probes]
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"

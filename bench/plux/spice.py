@@ -178,7 +178,7 @@ def timed(argv, folder, env=None):
 #         source stepping, and last a supply ramp (ngspice's transient operating point) in the same run
 #   gmin  only for a start that skips gmin stepping: the same run again with gmin stepping
 #   ramp  a fresh run straight into the supply ramp, with every node at zero
-#   fine  only for a start whose ramp steps above 1 ps: the fresh ramp again at 1 ps. At 0 C the first 5 ps step
+#   fine  only for a start whose ramp steps above 2 ps: the fresh ramp again at 2 ps. At 0 C the first 5 ps step
 #         of a lane-sized deck can meet a singular matrix at the thermal node of a switch that carries no current.
 # The next attempt runs only when ngspice reports that the operating point could not be simulated. A failed DC
 # search can leave NaN node voltages behind it, and the ramp in the same run then starts from them, so the last
@@ -190,7 +190,7 @@ RAMP_STARTED = re.compile(r"^Note: Transient op finished successfully", re.M)
 # A shunt this large on every node keeps the matrix regular where nothing holds a node while the clocks stand
 # still, and draws under 1 pA a node.
 SHUNT_OHMS = 1e12
-FINE_STEP = 1e-12
+FINE_STEP = 2e-12
 
 
 @dataclasses.dataclass(frozen=True)

@@ -15,7 +15,7 @@ simulated, or that the transient stopped at its initial time point.
 | dc | 1 G 1 | Newton from the deck's own start values (`.ic`, `.nodeset`), gmin stepping where G is 1, source stepping, and then the supply ramp in the same run |
 | gmin | 1 1 1 | the same with gmin stepping, only for a start that skips it in the dc attempt |
 | ramp | 0 0 0 | a fresh run straight into the supply ramp |
-| fine | 0 0 0 | the fresh ramp again at a 1 ps step, only for a start whose ramp steps above 1 ps |
+| fine | 0 0 0 | the fresh ramp again at a 2 ps step, only for a start whose ramp steps above 2 ps |
 
 The supply ramp is ngspice's transient operating point. Every source is held at its value at t = 0, the supplies
 ramp up from zero over the rise time, and the circuit then rests until the rest time. The state at the end is
@@ -27,8 +27,8 @@ attempt raises, so its bench fails.
 
 The fine attempt was added for the lane and canceller decks at ss_cold, whose 5 ps ramp can stop with "timestep
 too small" after singular-matrix warnings at the thermal node of a switch that carries no current at the deck's
-codes. The same deck ran to the end by hand with a 1 ps ramp step (note on the operating point at ss_cold). It
-costs a fresh ramp at five times the steps, so it is tried last.
+codes. The same decks ran to the end with a 1 ps or a 2 ps ramp step (note on the operating point at ss_cold). The
+fine attempt costs a fresh ramp at two and a half times the steps, so it is tried last.
 
 ## Starts of the decks
 

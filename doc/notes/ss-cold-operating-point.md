@@ -52,3 +52,21 @@ failed in the same way (source stepping failed, then the supply-ramp start stopp
 failure does not follow the tap codes alone. The trained quiet deck, built by hand from
 the zero-code quiet deck with the trained codes, also failed with the bench's start (at `xaseg_en0`). All three
 ran to the end with the hand start above.
+
+## Lane deck shunt
+
+On the codes that the zero-sum ADAPT trained on the regenerated parameter files (taps +6, -5, -1 on each line,
+trims 4, -5, 3, -7, levels 27 and 25, clock code 30), `signoff sim signoff/plux.toml lane --corner ss_cold` found
+no operating point with the 1e12 ohm shunt: the DC search met singular matrices at the thermal node of a trim
+DAC switch (`n.xrx.xtrimde.nswn3#t`) and stopped at the code node `t0_code0`, and the fresh 5 ps ramp failed the
+same way. The same deck with a 1e10 ohm shunt and the same start found its operating point by source stepping
+(hand run of the failed deck, schematic). The lane deck therefore takes the canceller's 1e10 ohm, which draws
+under 0.1 nA a node. tap_weight keeps 1e12 ohm.
+
+On those codes the canceller's trained quiet deck at ss_cold still fails its DC search and its 5 ps ramp with
+1e10 ohm (and with 1e9 or 1e11 ohm, or with gmin stepping, in hand runs), and reaches its operating point only
+from a ramp at a finer step. In `signoff sim signoff/plux.toml canceller --corner ss_cold` (schematic) the fine
+attempt of the deck start, then at 1 ps, took 1145 s for that deck, and the bench gave 11.36 dB (codes +6, -5,
+-1 on each line). By hand the same deck started from a fresh 2 ps ramp with a 5 ns rest in 140 s, and from the
+2 ps ramp after the failed DC search with the full 20 ns rest in about 6 minutes, so the fine attempt now steps
+at 2 ps.
