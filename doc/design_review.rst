@@ -163,29 +163,40 @@ specification. Figures below come from the schematic unless they name the model.
      - ``through_gm`` and every tap slice carry twice the current at the same density, ``sum_fold``'s fold
        sources are wider and degenerated, and ``rx_input`` holds 22 fF across its degeneration, a zero near
        2 GHz with about 9 dB of peaking. All three data lines use the same ``rx_input``.
-     - ``rx_input`` bench at every corner (gain match at most 9.46 %, compression at most 0.47 dB). ``lane`` at
-       every corner on the codes trained on the model (``signoff run``, schematic): eyes of 156.9, 67.7, 136.6
-       and 186.8 mV at tt, ss_hot, ss_cold and ff_cold, and 1.198 pJ/bit at tt.
+     - ``rx_input`` bench at every corner (gain match at most 6.78 %, and 8.91 % at ss_hot with passives at
+       0.8, compression at most 0.34 dB). ``lane`` at every corner on the codes trained on the model: eyes of
+       171.0, 60.7, 138.6 and 199.1 mV at tt, ss_hot, ss_cold and ff_cold, and 1.192 pJ/bit at tt (``.ci/run``
+       on a clean clone of commit 6a84a30, schematic).
    * - 11
      - The crosstalk that the codes procedure fitted held the slicers' clock kickback (about 3 mV at a period of
        2 UI) and a start-up transient, so the fit showed 7 dB and the canceller's limit was misread.
      - high
      - The ``canceller`` bench takes the crosstalk as the difference between runs with the neighbours switching
-       and quiet after a lead-in, and prints the kickback as its own figure. ``slicer_sa`` carries input dummies
-       that cancel the kickback charge (7.7 to 2.3 mV peak to peak at tt in a quiet lane).
-     - ``canceller`` bench at every corner (``signoff run``, schematic): 8.45, 6.73, 8.59 and 9.64 dB at tt,
-       ss_hot, ss_cold and ff_cold, with kickback of 3.5 to 6.9 mV. The row is not met and stands in
-       ``signoff/pending``.
+       and quiet after a lead-in, and prints the kickback as its own figure. Each ``slicer_sa`` input carries a
+       0.16 fF neutralisation capacitor to the opposite drain node in place of the first 3-fin dummies, whose
+       floating nodes cost the operating point at crossed corners. ADAPT holds each neighbour's three codes to a
+       zero sum, so no net code passes the neighbours' levels into the summing node.
+     - ``canceller`` bench at every corner (``.ci/run`` on a clean clone of commit 6a84a30, schematic): 14.84,
+       8.71, 11.36 and 14.43 dB at tt, ss_hot, ss_cold and ff_cold, with kickback of 3.3 to 8.2 mV. The row is
+       missed at ss_hot, where this run trained +5, -4, -1 on each line, and stands in ``signoff/pending``. The
+       same cells give 13.22 dB there with +5, -5, 0 (hand runs of the bench's decks).
    * - 12
      - The lane deck finds no operating point at ss_hot. The TSPC dividers and demuxes have no stable DC state
        with the clocks held, because their storage nodes are set by leakage, which grows with temperature.
      - high
-     - When the DC point and source stepping fail, the lane deck starts from a 200 ps supply ramp and 20 ns of
-       rest, after which the front end and summing node sit within 0.22 mV of the DC solution of a split deck.
-       Keepers on every TSPC node were not taken, because they slow every flop at the corner where speed is
+     - Every deck starts through one sequence of attempts (DC search, gmin stepping, a fresh supply ramp, and a
+       fresh ramp at a 2 ps step). When the DC search fails, the lane deck starts from a 200 ps supply ramp and
+       20 ns of rest, after which the front end and summing node sit within 0.22 mV of the DC solution of a split
+       deck. Keepers on every TSPC node were not taken, because they slow every flop at the corner where speed is
        tightest.
-     - ``lane`` at ss_hot runs to the end and prints every figure (``signoff run``: eye 67.7 mV, but 55 errors
-       of 127 bits, a fault after the summing node that stands open in ``signoff/pending``).
+     - ``lane`` at ss_hot starts from the supply ramp and gives 0 errors in 127 bits with an eye of 60.7 mV
+       (``.ci/run`` on a clean clone of commit 6a84a30, schematic). The start-up check of the clocked blocks
+       (``bench/power_up.py --folder`` on that run's lane folder) finds the TX clocks running from 121 and
+       184 ps, the RX clocks and ``rx_div`` settled by 529 ps, and no error in the first 16 pad bits or in 141
+       demux bits, all before the eye window opens at 1 ns. The phase of ck_odd against ck_even comes within
+       2 ps of its final value only at 1.8 ns, as it does from a DC start. In the same run the four canceller
+       decks at ss_hot also started from the ramp, and the canceller's trained quiet deck at ss_cold only from
+       the fresh ramp at 2 ps.
    * - 13
      - The seeded ``tap_weight`` and ``slicer_offset`` benches took 20 to 30 minutes a corner, and a clean-clone
        CI run timed out on a busy machine.
@@ -193,9 +204,11 @@ specification. Figures below come from the schematic unless they name the model.
      - Both benches start every deck from operating points solved once (tap_weight from every slice off and
        every slice on, slicer_offset from reference units), with the same seeds, codes and rows.
      - ``tap_weight`` fell from 1066 to 264 CPU s at tt with identical figures, ``slicer_offset`` from 856 to
-       410 CPU s, whose thresholds repeat to 0.6 to 0.9 mV of the old deck's (``doc/notes/bench-run-time.md``).
-       ``slicer_offset`` later fell from 753 to 363 CPU s at tt on a loaded machine by reading the first decision
-       from a latch set to each state. CI wall time printed by ``.ci/run``.
+       410 CPU s, whose thresholds repeat to 0.6 to 0.9 mV of the old deck's. ``slicer_offset`` now reads the
+       first decision from a latch set to each state, and with the summing-node source it fell from 753 to
+       363 CPU s at tt and from 654 to 385 CPU s at ss_hot on a loaded machine (note on bench run time, section
+       Slicer offset bench). In the whole run on a clean clone of commit 6a84a30 the slicer_offset decks took 335
+       to 384 CPU s a corner and ``.ci/run`` took 2136 s of wall time on 8 cores.
    * - 14
      - Correlating the error sign with a neighbour's bits ties two offsets, because the crosstalk is close to a
        derivative, so the tap sign table can fall one bit late and adaptation stalls with no flag.
@@ -218,9 +231,14 @@ specification. Figures below come from the schematic unless they name the model.
        sources' mismatch current. A hand seeded run gave 5.89 mV sigma at ss_cold.
      - ``sum_offset`` bench: with the input stages, slicers and taps' idle tails added, the summing-node offset
        is 16.2 mV sigma at tt and 14.8 mV at ss_cold over ten seeds, above the 10 mV aimed at, and the CAL search
-       brings every seed inside the trim range (57.1 mV at ss_cold). The aim stands open in ``signoff/pending``.
+       brings every seed inside the trim range (57.1 mV at ss_cold). These figures come from ``signoff sim`` runs
+       of the bench at tt and ss_cold on earlier cells (schematic, through gain 2.0 at tt), because the bench
+       carries no row and the whole run leaves it out. The aim stands open in ``signoff/pending``.
    * - 17
      - The CI budget left out the canceller bench, about 18 CPU minutes a corner as four whole-lane runs.
      - medium
      - A reduced canceller deck without the victim's serialiser, word path or forwarded-clock receiver copies.
-     - CI wall time printed by ``.ci/run``.
+     - In the whole run on a clean clone of commit 6a84a30 the canceller bench took 1006 to 1504 s of wall
+       time a corner and the lane bench 1298 to 1544 s (from the run folders' file times), and ``.ci/run`` took
+       2136 s on 8 cores (signoff spec 1977 s), above the aim of 30 minutes. The run time stands open in
+       ``signoff/pending``.

@@ -34,39 +34,43 @@ victim passes through one matching stage.
 
 ## Results
 
-Every lane and canceller figure comes from one run of each bench at each corner (`signoff run signoff/plux.toml`
-on the schematic). Each of those runs first characterises the blocks at its corner, trains the real controllers
-(`rx_ctrl`, `tx_ctrl`, Verilated) on the link model built from those responses, and then uses the codes that
-training found. The lane compares 127 bits after a lead-in, with both neighbours switching, which proves no low
-error rate.
+Every figure in the table comes from one whole `signoff run signoff/plux.toml` on the schematic (`.ci/run` on a
+clean clone of commit 6a84a30), which ran each bench once at each corner. The lane, canceller and model runs each
+characterise the blocks at their corner, train the real controllers (`rx_ctrl`, `tx_ctrl`, Verilated) on the link
+model built from those responses, and then use the codes that training found. The lane compares 127 bits after a
+lead-in, with both neighbours switching, which proves no low error rate.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS-7 errors, 127 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input | 170.9 mV | 62.3 mV | 141.0 mV | 198.4 mV | at least 50 mV | lane, schematic |
-| model eye against the lane's | 5.7 % | 21.5 % | 7.7 % | 4.8 % | within 20 % | lane, model and schematic |
+| eye height at the slicer input | 171.0 mV | 60.7 mV | 138.6 mV | 199.1 mV | at least 50 mV | lane, schematic |
+| model eye against the lane's | 5.8 % | 25.3 % | 7.9 % | 2.8 % | within 20 % | lane, model and schematic |
 | energy (TX, whole RX, delay lines, clock buffers) | 1.192 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
 | neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 | lane, schematic |
-| peak crosstalk reduction, worse victim level | 14.9 dB | 8.5 dB | 8.1 dB | 17.4 dB | at least 10 dB (stretch 16) | canceller, schematic |
-| vertical opening at 1e-12 | 153.0 mV | 56.1 mV | 114.2 mV | 177.1 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
+| peak crosstalk reduction, worse victim level | 14.8 dB | 8.7 dB | 11.4 dB | 14.4 dB | at least 10 dB (stretch 16) | canceller, schematic |
+| vertical opening at 1e-12 | 151.8 mV | 58.3 mV | 112.1 mV | 175.8 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
 | delay stage | 29.7 to 30.0 ps | 41.0 to 41.7 ps | 40.5 to 41.1 ps | 20.6 to 20.7 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
-| tap reach, nominal and ten seeds | ±0.457 | ±0.457 | ±0.453 | ±0.457 | at least ±0.35 | tap_weight, schematic |
-| trimmed slicer offset, 20 seeds | 1.94 mV | 2.31 mV | 2.06 mV | 2.19 mV | at most 10 mV | slicer_offset, schematic |
+| tap reach, nominal and ten seeds | ±0.454 | ±0.454 | ±0.453 | ±0.455 | at least ±0.35 | tap_weight, schematic |
+| trimmed slicer offset, 20 seeds | 2.44 mV | 2.12 mV | 1.88 mV | 2.06 mV | at most 10 mV | slicer_offset, schematic |
+| error level step, up / with the sign set | 2.66 / 2.67 mV | 2.83 / 2.84 mV | 2.63 / 2.63 mV | 2.63 / 2.63 mV | 2.0 to 3.0 mV | slicer_offset, schematic |
 | rx_input level-gain mismatch | 3.86 % | 6.78 % | 4.89 % | 3.09 % | at most 10 % | rx_input, schematic |
 
-The figures come from one `signoff run` of the whole configuration (`.ci/run` on a clean clone of commit 55f7fd1,
-schematic). rx_input also holds 8.91 % with slow transistors hot and passives at 0.8. In that run the canceller
-deck at ss_cold and one seeded tap_weight deck at ss_cold found no operating point. Both decks now carry the lane
-deck's 1e12 ohm node shunt. A second whole run with it (clean clone of commit 8c3e9e9) met every row but those in
-`signoff/pending` and gave the same figures, except 8.4 dB for the canceller at ss_hot.
-The channel meets its rows at tt (4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic
-bench passes its 16 cases, including the flagged calibration failure and the flagged range time-out, the planted
-LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 178 output bits.
+rx_input also holds 8.91 % with slow transistors hot and passives at 0.8. The channel meets its rows at tt
+(4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic bench passes its 17 cases, including
+the flagged calibration failure, the flagged range time-out and the margin windows at +dLev and −dLev, the planted
+LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 180 output bits. The 586
+unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after 2136 s of wall time on 8 cores
+(1977 s in the signoff spec check), above the aim of 30 minutes.
 
-The lane is error-free at every corner. The canceller reaches 8.5 dB at ss_hot and 8.1 dB at ss_cold against 10 dB, and the model's eye
-is 21.5 % above the lane's there against 20 %. These rows, the flow, the doubled wire loads, the circuit faults
-and the other open items are listed with their reasons in `signoff/pending`. The blocks were also run at crossed
-corners outside CI (`make crossed`, `doc/notes/crossed-corners.md`).
+The lane is error-free at every corner. Two rows are missed at ss_hot. The canceller reaches 8.7 dB against 10 dB
+on the codes +5, -4, -1 that this run trained, and the model's eye is 25.3 % above the lane's against 20 %. The
+six timing and routing rows of the controllers' flow are not measured, because the flow is not written. Of the
+stretch figures, 1.192 pJ/bit meets 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. At
+ss_hot the lane deck and all four canceller decks started from the supply ramp, because the TSPC dividers have no
+DC operating point there with the clocks held, and at ss_cold the canceller's trained quiet deck needed the fine
+attempt, a fresh ramp at a 2 ps step. These rows, the doubled wire loads, the circuit faults and the other open
+items are listed with their reasons in `signoff/pending`. The blocks were also run at crossed corners outside CI
+(`make crossed`, note on blocks at crossed corners).
 
 ## Getting started
 

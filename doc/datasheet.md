@@ -17,27 +17,33 @@ the corner.
 
 The whole lane on transistors: three `tx_lane` copies (victim and both neighbours on a bench supply), the coupled
 channel with pads, and the receiver with the canceller, slicers, demuxes and clock path. The victim sends PRBS-7,
-the neighbours PRBS-9 and PRBS-11, and 127 bits are compared after a lead-in of three words (160 bits simulated). The eye window starts after two
-words.
-The lane bench (`bench/link.py lane`) first characterises the blocks at its corner, trains the controllers on the
-link model and runs the deck on the codes they found. At ss_hot the deck starts from a supply ramp, because the
-TSPC dividers have no DC operating point there with the clocks held.
+the neighbours PRBS-9 and PRBS-11, and 127 bits are compared after a lead-in of three words (160 bits simulated).
+The eye window starts after two words. The lane bench (`bench/link.py lane`) first characterises the blocks at its
+corner, trains the controllers on the link model and runs the deck on the codes they found. At ss_hot the deck
+starts from a supply ramp, because the TSPC dividers have no DC operating point there with the clocks held. In this
+run the lane deck at ss_hot found its operating point from the supply ramp of its first (dc) attempt, and the decks
+at tt, ss_cold and ff_cold found their DC solution. The start-up check of the clocked blocks
+(`bench/power_up.py --folder` on this run's ss_hot lane folder) finds the clocks, serialiser, dividers and demux
+words in their working state by 0.53 ns, before the eye window opens at 1 ns (note on the lane operating point at
+ss_hot).
 
-Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 55f7fd1.
+Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | PRBS-7 errors of 127 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input | 170.93 mV | 62.29 mV | 141.02 mV | 198.39 mV | at least 50 mV |
-| eye height from the model, same bits and codes | 180.69 mV | 75.67 mV | 151.81 mV | 207.91 mV | |
-| model against lane | 5.71 % | 21.48 % | 7.65 % | 4.80 % | within 20 % |
+| eye height at the slicer input | 170.96 mV | 60.69 mV | 138.57 mV | 199.13 mV | at least 50 mV |
+| eye height from the model, same bits and codes | 180.85 mV | 76.03 mV | 149.48 mV | 204.74 mV | |
+| model against lane | 5.79 % | 25.29 % | 7.88 % | 2.82 % | within 20 % |
 | energy | 1.192 pJ/bit | 0.937 pJ/bit | 0.876 pJ/bit | 1.603 pJ/bit | at most 1.8 pJ/bit at tt (stretch 1.2) |
 | neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 |
-| neighbour edge offset, A / B | -0.007 / -0.003 UI | -0.011 / +0.001 UI | -0.009 / -0.001 UI | -0.005 / -0.004 UI | within 0.1 UI |
+| neighbour edge offset, A / B | -0.0071 / -0.0027 UI | -0.0112 / +0.0005 UI | -0.0092 / -0.0013 UI | -0.0048 / -0.0035 UI | within 0.1 UI |
 
 The lane's slicers are the seeded copies that the characterisation measured (seed 7), so the trims that CAL found
-on the model correct real offsets in the lane (`doc/notes/lane-slicer-mismatch.md`). The model's eye is 21.5 %
-above the lane's at ss_hot, against 20 % (`doc/notes/model-agreement.md`).
+on the model correct real offsets in the lane (note on seeded slicers in the lane). The model's eye is 25.3 % above
+the lane's at ss_hot, against 20 %, so the model_agreement row is missed there. On the codes +5, -5, 0 that most
+trainings reach at ss_hot, a run on the same responses gave 21.5 % (note on the model against the lane on eye
+height, attempt 4), which misses the row as well.
 
 The eye with the taps at zero and on the trained codes at tt is plotted in `doc/img/lane_eyes.png`
 (`bench/plot_eyes.py --codes` with the codes that the tt lane run trained). The plot was drawn on the cells
@@ -47,21 +53,23 @@ before the taps' lvt pairs (eye 144 mV with the taps at zero and 157 mV on the c
 
 The controllers are trained on the link model at each corner, in the order CAL, SCAN, ALIGN, ADAPT and RESCAN
 (`doc/logic.md`). The slicers in the model carry the offsets of a seeded slicer run (seed 7), so CAL has real work.
-Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit 55f7fd1.
+Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30.
 
 | control | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| taps A (0, 1, 2) | +8, -7, -1 | +5, -5, -1 | +5, -5, -2 | +13, -12, 0 |
-| taps B (3, 4, 5) | +8, -7, -1 | +5, -5, -1 | +5, -5, -2 | +13, -12, 0 |
-| clock delay (data phase) | 42 | 25 | 31 | 57 |
-| trims, data even / odd, error even / odd | 6, -1, 6, 7 | 5, -2, 6, 6 | 5, -4, 4, 3 | 7, 1, 9, 8 |
-| error levels, even / odd | 21 / 21 | 12 / 11 | 27 / 24 | 22 / 23 |
+| taps A (0, 1, 2) | +8, -7, -1 | +5, -4, -1 | +6, -5, -1 | +11, -9, -2 |
+| taps B (3, 4, 5) | +8, -7, -1 | +5, -4, -1 | +6, -5, -1 | +11, -9, -2 |
+| clock delay (data phase) | 42 | 25 | 30 | 57 |
+| trims, data even / odd, error even / odd | 5, -2, 6, -4 | 4, -3, 5, -4 | 4, -5, 3, -7 | 5, -1, 7, -2 |
+| error levels, even / odd | 23 / 23 | 15 / 14 | 27 / 25 | 23 / 25 |
 
-Each neighbour's three codes are held to a zero sum while they adapt, because the crosstalk carries no DC.
-ADAPT ends on the mean of each code over its last 32 rounds, so the model trains the same codes at tt under every
-seed and small change of the parameter file (`bench/training_spread.py`, `doc/notes/canceller-bench.md`). The
-codes of a tap pair on each line are close to equal and opposite, as a derivative through the delay stage needs
-(`doc/notes/lane-crosstalk-timing.md`). A training trace at tt is plotted in `doc/img/model_training_trace.png`.
+Each neighbour's three codes are held to a zero sum while they adapt, because the crosstalk carries no DC. ADAPT
+ends on the mean of each code over its last 32 rounds. On the characterised parameter files, 53 of 56 trainings at
+tt (eight seeds on the file and on six slightly changed copies) end on the codes above, and every training at
+ss_cold and ff_cold ends on them. At ss_hot 36 end on +5, -5, 0 and 18 on the +5, -4, -1 that this run trained
+(`bench/training_spread.py`, note on the canceller bench, section Codes held to a zero sum). The codes of a tap
+pair on each line are close to equal and opposite, as a derivative through the delay stage needs (note on crosstalk
+timing and the tap weights). A training trace at tt is plotted in `doc/img/model_training_trace.png`.
 
 | control | width | format |
 |---|---|---|
@@ -73,42 +81,46 @@ codes of a tap pair on each line are close to equal and opposite, as a derivativ
 
 ## Canceller
 
-The canceller bench holds the victim quiet, low and then high, while both neighbour `tx_lane` copies send PRBS,
-and takes the crosstalk as the difference from the same deck with the neighbours quiet
-(`doc/notes/canceller-bench.md`). Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 55f7fd1, on the codes trained in the same run, except ss_cold, whose
-deck found no operating point in that run. The ss_cold column comes from `signoff sim ... canceller --corner ss_cold`
-with the node shunt that the deck now carries.
-A second whole run with the shunt in place (`.ci/run` on a clean clone of commit 8c3e9e9) gave the same figures at
-tt, ss_cold and ff_cold and 8.42 dB at ss_hot (12.21 dB with the victim low).
+The canceller bench holds the victim quiet, low and then high, while both neighbour `tx_lane` copies send PRBS, and
+takes the crosstalk as the difference from the same deck with the neighbours quiet (note on the canceller bench).
+Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30, on the codes trained in the same run
+(section Training and codes). At ss_hot all four decks found their operating point from the supply ramp of the
+first (dc) attempt. At ss_cold the trained quiet deck found it only at the fine attempt, a fresh supply ramp at a
+2 ps step, and the other three decks found their DC solution, as did every deck at tt and ff_cold (note on the
+operating point of every deck).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| peak reduction, victim low | 15.19 dB | 12.19 dB | 9.37 dB | 17.42 dB | |
-| peak reduction, victim high | 14.92 dB | 8.46 dB | 8.12 dB | 17.78 dB | |
-| peak reduction, worse level | 14.92 dB | 8.46 dB | 8.12 dB | 17.42 dB | at least 10 dB (stretch 16) |
-| reduction at the sampling instants, worse level | 7.77 dB | 7.01 dB | 4.77 dB | -1.34 dB | |
-| slicer kickback, 2-UI periodic part, peak to peak | 4.52 mV | 3.34 mV | 8.73 mV | 8.23 mV | |
+| peak reduction, victim low | 15.21 dB | 10.69 dB | 12.02 dB | 14.95 dB | |
+| peak reduction, victim high | 14.84 dB | 8.71 dB | 11.36 dB | 14.43 dB | |
+| peak reduction, worse level | 14.84 dB | 8.71 dB | 11.36 dB | 14.43 dB | at least 10 dB (stretch 16) |
+| reduction at the sampling instants, worse level | 7.75 dB | 7.43 dB | 7.79 dB | -5.17 dB | |
+| slicer kickback, 2-UI periodic part, peak to peak | 4.48 mV | 3.26 mV | 7.81 mV | 8.18 mV | |
 
-The row is met at tt and ff_cold and missed at ss_hot and ss_cold. At ss_cold an earlier run on the same taps, before
-the slicers' neutralisation capacitors, the seeded lane slicers and the ADAPT and characterisation changes, gave
-10.93 dB on codes +5, -5, -1 on each line; the present codes end on -2 in the third tap of each line, and the
-trained residual rose from 9.8 to 12.8 mV while the kickback rose from 5.3 to 8.7 mV. The activity-dependent residue of the first
-canceller came from the front taps, whose pairs ran near triode at rx_input's output common mode, so their gain
-followed the common-mode swing of each neighbour edge (`doc/notes/taps-input-common-mode.md`). Their pairs are now
-lvt and their quads slvt. At ss_hot the superposed responses rate the trained codes at 11.7 dB, and the transistor
-residue of the victim-high window costs about 3 dB more, a cause not found yet.
+The row is met at tt, ss_cold and ff_cold and missed at ss_hot, and the stretch figure of 16 dB is reached at no
+corner. At ss_hot this run trained +5, -4, -1 on each line. The same cells give 13.22 dB there with +5, -5, 0, the
+codes that 36 of 56 model trainings at ss_hot end on (hand runs of the bench's decks, note on the canceller bench,
+attempts 8 and 14), so one code in the +0.5 UI tap decides the row at that corner. Holding each line's codes to a
+zero sum removed the net code that let the neighbours' levels into the summing node at ss_cold, where the row went
+from 8.12 dB in the whole run on commit 55f7fd1 to 11.36 dB. At ff_cold the row fell from 17.42 dB on +13, -12, 0
+to 14.43 dB on the codes now trained, a loss not traced yet. The activity-dependent residue of the first canceller
+came from the front taps, whose pairs ran near triode at rx_input's output common mode, so their gain followed the
+common-mode swing of each neighbour edge (note on tap gain against input common mode). Their pairs are now lvt and
+their quads slvt.
 
 ## Link model
 
 The model (`doc/model.md`) takes each corner's characterised responses and runs the Verilated controllers bit by
 bit. The vertical opening is an estimate at 1e-12 from the ISI distribution with 1 mV rms noise and 0.02 UI rms
-jitter, not a simulated error rate. Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 55f7fd1, model on the run's own characterisation.
+jitter, not a simulated error rate. The FEXT responses come from neighbour steps (note on characterisation for
+the link model). Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30, model on the run's
+own characterisation.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| vertical opening at 1e-12, trained codes | 152.99 mV | 56.10 mV | 114.15 mV | 177.11 mV | at least 25 mV |
-| superposition check against a transistor PRBS run | 5.6 % | 6.9 % | 4.7 % | 4.9 % | |
-| through gain under PRBS over the lone-bit gain | 0.961 | 0.937 | 0.958 | 0.975 | |
+| vertical opening at 1e-12, trained codes | 151.83 mV | 58.33 mV | 112.11 mV | 175.82 mV | at least 25 mV |
+| superposition check against a transistor PRBS run | 6.0 % | 8.0 % | 4.9 % | 5.7 % | |
+| through gain under PRBS over the lone-bit gain | 0.962 | 0.941 | 0.958 | 0.976 | |
 
 The opening against the clock code at tt is plotted in `doc/img/model_opening_scan.png`. The superposition check
 is the largest difference between a transistor run of the characterisation deck on PRBS and the superposed
@@ -118,29 +130,28 @@ path's gain under PRBS, fitted on the same check run (`doc/model-parameters.md`)
 ## Logic
 
 `rx_ctrl` and `tx_ctrl` pass Verilator's lint with `-Wall`, Icarus, and Yosys synthesis with no latch
-(`make rtl-lint`, `make rtl-synth`). The logic bench trains them on the link model and checks 16 cases, and the
-reset test checks every output after reset in Icarus. Run: `signoff run`.
+(`make rtl-lint`, `make rtl-synth`). The logic bench trains them on the link model and checks 17 cases, and the
+reset test checks every output after reset in Icarus. In MISSION the error slicers alternate between +dLev and
+−dLev from one margin window to the next, and the case `margin_windows_both_signs` checks the event counts on ones
+and zeros. Run: `signoff run`, `.ci/run` on a clean clone of commit 6a84a30.
 
 | figure | value | limit |
 |---|---|---|
-| logic bench failures, of 16 cases | 0 | 0 |
+| logic bench failures, of 17 cases | 0 | 0 |
 | calibration failure flagged for an offset beyond the trim range | 1 case | at least 1 |
 | range time-out flagged for coupling beyond ±0.35 | 1 case | at least 1 |
-| unknown outputs after reset, of 178 output bits | 0 | 0 |
+| unknown outputs after reset, of 180 output bits | 0 | 0 |
 
-The planted logic fault (the LMS step taken with the error sign) fails 8 of the 16 cases.
-
-Since that run the error levels carry a sign and MISSION counts margin events on zeros at −dLev as well. The
-bench has a 17th case for it (`margin_windows_both_signs`), and `level_code` has two more output bits. On the
-present RTL, `signoff sim signoff/plux.toml logic` passes 17 of 17 cases, the planted fault fails 8 of them on a
-scratch copy, and the reset test finds no unknown output among 180 output bits (hand runs).
+The planted logic fault (the LMS step taken with the error sign) fails 8 of the 17 cases. The same run
+passed the 586 unit tests of the measurement code and the link model's 108 tests.
 
 ## Blocks
 
 ### Channel (bench model)
 
 Three coupled lines of 3 mm (15 RLGC sections each, skin and dielectric branches) and an uncoupled clock line of
-equal loss. The pads are not part of the figures. Run: `signoff sim ... channel --corner tt`.
+equal loss. The pads are not part of the figures. Run: `signoff run`, channel bench at tt, `.ci/run` on a clean
+clone of commit 6a84a30.
 
 | figure | value | limit |
 |---|---|---|
@@ -171,7 +182,8 @@ Run: `python3 bench/tx_lane.py` (PRBS-7 into 150 fF of pad and a 50 Ω line term
 `rx_vref` (0.875 VDD). `rx_input` is a degenerated rvt pair with a split tail, and 22 fF across its 3.4 kΩ
 degeneration places a zero near 2 GHz, about 9 dB of peaking that equalises the channel. All three data lines
 and the forwarded clock use the same cell, so each neighbour's taps see the filtering that its crosstalk saw.
-Run: `signoff run` (clean clone of commit 55f7fd1), rx_input bench, loaded by the real `dl_stage` and `tap_cell`, schematic.
+Run: `signoff run`, rx_input bench, loaded by the real `dl_stage` and `tap_cell`, schematic, `.ci/run` on a clean
+clone of commit 6a84a30.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -193,7 +205,7 @@ the peaking in place the bench's bandwidth figure no longer describes the stage.
 
 Cherry-Hooper stage: a degenerated gm pair into a shunt-feedback TIA, with explicit capacitors that set the delay
 and a constant-gm bias that holds the gain. Run: `signoff run`, delay_stage bench, five stages loaded as in the
-canceller, schematic, `signoff run` (clean clone of commit 55f7fd1).
+canceller, schematic, `.ci/run` on a clean clone of commit 6a84a30.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -201,24 +213,27 @@ canceller, schematic, `signoff run` (clean clone of commit 55f7fd1).
 | victim stage | 29.67 ps | 41.04 ps | 40.49 ps | 20.59 ps | |
 | small-signal gain | 1.003 | 1.015 | 0.961 | 1.044 | |
 
-The output common mode was 0.416 V at ss_hot on the earlier taps, below the plan's 0.45 to 0.50 V, because raising
-it there would cost through gain (`doc/notes/dl-stage-common-mode.md`).
+The output common mode is 0.416 V at ss_hot and 0.481 V at tt on the present taps (hand deck, schematic), so it
+sits below the plan's 0.45 to 0.50 V at ss_hot. Raising it there cost through gain on the earlier taps (note on
+the dl_stage output common mode at ss hot).
 
 ### Taps, through path and summer
 
 Each tap is five binary-weighted Gilbert slices (8 rvt fins of tail a unit), with a dummy tail that keeps the fold
 current constant as the code changes. The input pairs are lvt and the sign quads slvt, so a pair fed by rx_input
-keeps about 0.2 V of Vds and its gain does not follow the input common mode. `through_gm` is the same slice at 68 units, 2.2 times a tap's full scale, and
-both carry twice the first cut's current at the same density. `sum_fold`'s fold sources are 448 fins with 22 Ω
-source resistors, its common-gate devices 128 fins, and each fold node has a 1 MΩ bleed for the operating point
-at ss_cold. Run: `signoff run` (clean clone of commit 55f7fd1), tap_weight bench (nominal and ten seeds of 10 mV/√fin), schematic. One seeded deck at
-ss_cold found no operating point in that run, so the ss_cold column comes from `signoff sim ... tap_weight
---corner ss_cold` with the 1e12 Ω node shunt that the bench now carries.
+keeps about 0.2 V of Vds and its gain does not follow the input common mode. `through_gm` is the same slice at
+68 units, 2.2 times a tap's full scale, and both carry twice the first cut's current at the same density.
+`sum_fold`'s fold sources are 448 fins with 22 Ω source resistors, its common-gate devices 128 fins, and each fold
+node has a 1 MΩ bleed for the operating point at ss_cold. Run: `signoff run`, tap_weight bench (nominal and ten
+seeds of 10 mV/√fin), schematic, `.ci/run` on a clean clone of commit 6a84a30. Every deck found its DC solution.
+The bench carries a 1e12 Ω node shunt since a seeded deck at ss_cold found no operating point in the whole run on
+commit 55f7fd1.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | non-monotonic steps, all taps, nominal and seeds | 0 | 0 | 0 | 0 | 0 |
 | reach, nominal, of through | ±0.4567 | ±0.4569 | ±0.4565 | ±0.4565 | at least ±0.35 |
+| reach, smallest of ten seeds, of through | ±0.4543 | ±0.4540 | ±0.4532 | ±0.4547 | at least ±0.35 |
 | weight of code 1, tap 0 | 0.01476 | 0.01514 | 0.01474 | 0.01474 | |
 | smallest step over ten seeds, of the mean step | 0.89 | 0.84 | 0.83 | 0.93 | |
 | through gain, dl_stage output to summing node | 2.182 | 1.585 | 2.222 | 2.370 | |
@@ -230,7 +245,10 @@ characterisation's (3.04 at tt and 2.41 at ss_hot, at the delay stage's own comm
 ### Summing-node offset
 
 The sum_offset bench seeds every device from the input stages to the slicers (ten seeds, 10 mV/√fin) and runs the
-calibration search of CAL on each slicer (`doc/notes/sum-offset-bench.md`). Run: `signoff run`, schematic.
+calibration search of CAL on each slicer (note on the summing-node offset and calibration reach). Run:
+`signoff sim ... sum_offset --corner tt` and `--corner ss_cold`, schematic, on earlier cells (through gain 2.0 at
+tt in the tap bench). The bench carries no row, so the whole run on commit 6a84a30 did not run it, and these
+figures have not been repeated on the present cells.
 
 | figure | tt | ss_cold | aim |
 |---|---|---|---|
@@ -239,45 +257,37 @@ calibration search of CAL on each slicer (`doc/notes/sum-offset-bench.md`). Run:
 | trim range, input-referred | 63.2 mV | 57.1 mV | at least ±40 mV |
 | seeds that CAL brings within the trim range | 10 of 10 | 10 of 10 | every seed |
 
-Run: `signoff sim ... sum_offset --corner tt` and `--corner ss_cold`. The bench carries no row, so `signoff run`
-does not run it. The summing-node offset misses the 10 mV sigma aimed at, and the aim stands open in
-`signoff/pending`.
+The summing-node offset misses the 10 mV sigma aimed at, and the aim stands open in `signoff/pending`.
 
 ### Slicers and DACs
 
 PMOS-input StrongARM with a second pair for trim and threshold, evaluating on the falling edge of its clock, into a
 NOR SR latch. Each input has a 0.16 fF capacitor to the opposite drain node, which cancels most of the clock
-kickback at the summing node (3.0 and 3.9 mV peak to peak at tt in a quiet lane with the victim low and high,
-`doc/notes/slicer-kickback.md`). It replaced a 3-fin dummy device whose floating internal nodes cost the
-operating point at crossed corners. Run: `signoff run` (clean clone of commit 55f7fd1), slicer_offset bench (20 seeds, a data and an error slicer each),
-schematic.
+kickback at the summing node (3.0 and 3.9 mV peak to peak at tt in a quiet lane with the victim low and high, note
+on slicer kickback at the summing node). It replaced a 3-fin dummy device whose floating internal nodes cost the
+operating point at crossed corners. level_dac takes a sign, which sends its currents into the opposite reference
+nodes through a crossbar, so the error slicers can sit at −dLev (note on the error level sign). Its bias resistor
+is 280 kΩ, so the level step stays under 3.0 mV at ss_hot with the summing node as the slicers' source.
+
+The slicer_offset bench drives each slicer as from the summing node, through 1220 Ω × res_scale with 2 fF ×
+wire_scale of wire, and reads the first decision from a latch set to each state, because a threshold remembers the
+last decision by about 0.5 mV (note on bench run time, section Slicer offset bench). The trimmed offset is the
+mean of the two latch states. Run: `signoff run`, slicer_offset bench (20 seeds, a data and an error slicer each),
+schematic, `.ci/run` on a clean clone of commit 6a84a30.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| largest untrimmed / trimmed offset, 20 seeds | 23.1 / 1.94 mV | 24.4 / 2.31 mV | 24.4 / 2.06 mV | 21.9 / 2.19 mV | trimmed at most 10 mV |
-| trim step, mean | 2.09 mV | 2.26 mV | 1.95 mV | 2.11 mV | at most 3 mV |
-| trim span | -66.7 to +64.6 mV | -71.6 to +70.7 mV | -62.6 to +60.2 mV | -67.6 to +65.5 mV | at least ±40 mV |
-| level step, mean | 2.67 mV | 2.83 mV | 2.59 mV | 2.71 mV | 2.0 to 3.0 mV |
-| level with the trim at its top | 395 mV | 409 mV | 386 mV | 405 mV | at least 190 mV |
+| largest untrimmed / trimmed offset, 20 seeds | 24.4 / 2.44 mV | 24.4 / 2.12 mV | 25.6 / 1.88 mV | 23.1 / 2.06 mV | trimmed at most 10 mV |
+| trim step, mean | 2.17 mV | 2.34 mV | 2.07 mV | 2.18 mV | at most 3 mV |
+| trim span | -69.3 to +67.1 mV | -74.8 to +72.4 mV | -66.2 to +64.1 mV | -69.8 to +67.6 mV | at least ±40 mV |
+| level step, mean over 0 to +127 | 2.66 mV | 2.83 mV | 2.63 mV | 2.63 mV | 2.0 to 3.0 mV |
+| level step with the sign set, mean over 0 to −127 | 2.67 mV | 2.84 mV | 2.63 mV | 2.63 mV | 2.0 to 3.0 mV |
+| level +127 with the trim at +31 | 408 mV | 423 mV | 403 mV | 405 mV | at least 190 mV |
+| level −127 with the trim at −32 | −411 mV | −425 mV | −405 mV | −408 mV | at most −190 mV |
 
-The bench's 300 Ω source does not scale with res_scale and its inputs carry no 2 fF wire load, which stands open
-in `signoff/pending`.
-
-level_dac now takes a sign, which sends its currents into the opposite reference nodes, so the error slicers can
-sit at −dLev (`doc/notes/level-dac-sign.md`). Run: `signoff sim ... slicer_offset --corner X` at each corner on the
-cells with the sign (schematic).
-
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| level step with the sign set, mean over 0 to −127 | 2.69 mV | 2.79 mV | 2.58 mV | 2.69 mV | 2.0 to 3.0 mV |
-| level with the sign set and the trim at its bottom | −400 mV | −409 mV | −385 mV | −403 mV | at most −190 mV |
-| level step, mean over 0 to +127 | 2.68 mV | 2.82 mV | 2.59 mV | 2.70 mV | 2.0 to 3.0 mV |
-| level with the trim at its top | 396 mV | 408 mV | 385 mV | 404 mV | at least 190 mV |
-| largest untrimmed / trimmed offset, 20 seeds | 23.1 / 2.19 mV | 24.4 / 2.69 mV | 24.4 / 2.06 mV | 21.9 / 2.19 mV | trimmed at most 10 mV |
-
-The seeded error slicers draw differently since the sign was added, so their offsets differ from the table above.
-On these cells the lane at tt (`signoff sim ... lane --corner tt`, schematic) trained the same taps, clock code and
-levels and gave no error in 127 bits, an eye of 170.94 mV and 1.192 pJ/bit.
+The characterisation and the hand slicer bench (`bench/slicer.py`) still drive the slicers through an unscaled
+300 Ω with no wire load, so the model's trim and level steps come from the lighter source. This stands open in
+`signoff/pending`.
 
 ### Receive clock and word
 
@@ -304,12 +314,13 @@ gain follows the passives and falls to 0.87 with slow transistors hot and fast p
 
 ## Power at typical
 
-From the lane run at tt (`signoff run` (clean clone of commit 55f7fd1)), 1.192 pJ/bit over the compared window: the victim transmitter
-(`tx_lane` and `tx_clkfwd`) and the whole receiver, with the four line terminations, both delay lines and the
-clock path. The neighbours' transmitters and the bench clock sources are not counted. The through path's doubled
-current added about 0.1 pJ/bit to the first cut's 1.10 pJ/bit.
+From the lane run at tt (`signoff run`, `.ci/run` on a clean clone of commit 6a84a30, schematic), 1.192 pJ/bit over
+the compared window: the victim transmitter (`tx_lane` and `tx_clkfwd`) and the whole receiver, with the four line
+terminations, both delay lines and the clock path. The neighbours' transmitters and the bench clock sources are not
+counted. The through path's doubled current added about 0.1 pJ/bit to the first cut's 1.10 pJ/bit.
 
 ## Not characterised yet
 
 Noise in transient, doubled wire loads, the controllers' OpenROAD flow, the two circuit faults and the layout
-fault. Each stands in `signoff/pending` with its reason, beside the rows that are missed above.
+fault. Each stands in `signoff/pending` with its reason, beside the rows that are missed above. The summing-node
+offset has not been measured again on the present cells.
