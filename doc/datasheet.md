@@ -99,14 +99,14 @@ operating point of every deck).
 
 The row is met at tt, ss_cold and ff_cold and missed at ss_hot, and the stretch figure of 16 dB is reached at no
 corner. At ss_hot this run trained +5, -4, -1 on each line. The same cells give 13.22 dB there with +5, -5, 0, the
-codes that 36 of 56 model trainings at ss_hot end on (hand runs of the bench's decks, note on the canceller bench,
-attempts 8 and 14), so one code in the +0.5 UI tap decides the row at that corner. Holding each line's codes to a
-zero sum removed the net code that let the neighbours' levels into the summing node at ss_cold, where the row went
-from 8.12 dB in the whole run on commit 55f7fd1 to 11.36 dB. At ff_cold the row fell from 17.42 dB on +13, -12, 0
-to 14.43 dB on the codes now trained, a loss not traced yet. The activity-dependent residue of the first canceller
-came from the front taps, whose pairs ran near triode at rx_input's output common mode, so their gain followed the
-common-mode swing of each neighbour edge (note on tap gain against input common mode). Their pairs are now lvt and
-their quads slvt.
+codes that 36 of 56 model trainings at ss_hot end on (hand run of attempt 8 and bench run of attempt 14 in the note
+on the canceller bench), so one code in the +0.5 UI tap decides the row at that corner. Holding each line's codes
+to a zero sum removed the net code that let the neighbours' levels into the summing node at ss_cold, where the row
+went from 8.12 dB in the whole run on commit 55f7fd1 to 11.36 dB. At ff_cold the row fell from 17.42 dB on +13,
+-12, 0 to 14.43 dB on the codes now trained, a loss not traced yet. The activity-dependent residue of the first
+canceller came from the front taps, whose pairs ran near triode at rx_input's output common mode, so their gain
+followed the common-mode swing of each neighbour edge (note on tap gain against input common mode). Their pairs are
+now lvt and their quads slvt.
 
 ## Link model
 
