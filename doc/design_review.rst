@@ -56,7 +56,8 @@ Findings on the plan
      - Adaptation runs with the victim at mid level and the neighbours on PRBS, takes the error sign at zero level,
        and steps the clock over four phases a quarter UI apart with a table of neighbour bits per phase.
      - Logic bench case ``narrow_fext_phases`` (model, 6 ps front end): the stepped phases cut the peak crosstalk
-       over a PRBS-7 window by 11.5 dB, adaptation at the data phase alone by 1.8 dB. The ``canceller`` bench
+       over a PRBS-7 window by 11.4 dB, adaptation at the data phase alone by 5.0 dB (``make logic`` with each
+       line's codes held to a zero sum). The ``canceller`` bench
        prints the window peak (``xtalk_reduction_db``) beside the reduction at the sampling instants
        (``sampled_reduction_db``).
    * - 5

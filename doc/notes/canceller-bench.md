@@ -480,6 +480,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 13 | the cells of attempt 6 (0.16 fF) with the 1e10 ohm shunt of attempt 12 in the deck | 8.12 dB ss_cold (9.37 low), codes +5, -5, -2 on each line at clock code 31, kickback 8.73 mV, as in attempt 6 | `signoff sim signoff/plux.toml canceller --corner ss_cold`, PLUX_WORKERS=2, schematic |
 | 14 | ADAPT holds each line's three codes to a zero sum (section on codes held to a zero sum) | 13.22 dB ss_hot (+5, -5, 0), 14.73 dB ss_cold (+6, -6, 0, trained active deck by hand after the bench's found no operating point), 13.01 dB ff_cold (+12, -10, -2), 14.92 dB tt (+8, -7, -1) | `signoff sim signoff/plux.toml canceller --corner C`, PLUX_WORKERS=2, schematic, ss_hot and ss_cold at once; the ss_cold trained active deck run again by hand |
 | 15 | FEXT responses from neighbour steps, with the ADAPT of attempt 14 | 14.41 dB ff_cold (+11, -9, -2); 11.28 dB ss_cold (+6, -5, -1, three of the four decks by hand after the bench's found no operating point) | `signoff sim signoff/plux.toml canceller --corner ff_cold` and `--corner ss_cold`, PLUX_WORKERS=2, schematic |
+| 16 | none; attempt 15 with the lane deck's 1e10 ohm shunt, the fine start at 2 ps, level_dac's 280k bias and the parameter files regenerated, in a whole run | 14.84 dB tt (+8, -7, -1), 8.71 dB ss_hot (+5, -4, -1, a miss), 11.36 dB ss_cold (+6, -5, -1, trained quiet deck from the fine start), 14.43 dB ff_cold (+11, -9, -2) | `.ci/run` on a clean clone of commit 6a84a30, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 showed

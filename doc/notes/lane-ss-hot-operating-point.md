@@ -92,11 +92,13 @@ fallback for the corner whose DC solution is missing, and the deck uses its DC s
 
 ## Clocked blocks after the ramp
 
-At ss_hot the lane deck and the canceller's decks at trained codes start through the common start of every
-deck (note on the operating point of every deck). Their first attempt skips gmin stepping, its source stepping
+At ss_hot the lane deck and all four canceller decks (zero and trained codes, neighbours active and quiet, in the
+whole run of commit 6a84a30) start through the common start of every deck (note on the operating point of every
+deck). Their first attempt skips gmin stepping, its source stepping
 fails, and the supply ramp in the same run gives the operating point, so the bench reports "found its operating
 point at the dc attempt, from the supply ramp". At tt, ss_cold and ff_cold the same attempt ends with the DC
-solution.
+solution, except the canceller's trained quiet deck at ss_cold, which needs the fine attempt (note on the
+operating point at ss_cold).
 
 The lane deck at ss_hot thus starts with its clocks held still, so every clocked block begins from
 whatever state the ramp and the leakage left it in. We checked that each of them runs in its working state

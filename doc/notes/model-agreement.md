@@ -97,6 +97,7 @@ against 8.3 and 8.2 mV in the model, and most of it sits in the neighbours' firs
 | 2 | victim and FEXT responses scaled by the through gain under PRBS from the check run | 14.54 % at ss_hot | `signoff sim signoff/plux.toml lane`, every corner, schematic |
 | 3 | attempt 2 on the taps and through slice with lvt pairs and slvt quads (through gain 2.41 at ss_hot, was about 2.1) | 21.48 % at ss_hot (lane 62.29 mV, model 75.67 mV); tt 5.71, ss_cold 7.65, ff_cold 4.80 % | `signoff run`, schematic, clean clone of the merged cells |
 | 4 | FEXT responses from a step of each neighbour alone, s(t) - s(t - 1 UI), and ADAPT holding each line's codes to a zero sum (codes +5, -5, 0 on each line) | 21.54 % at ss_hot (lane 62.72 mV, model 76.23 mV) | `signoff sim signoff/plux.toml lane --corner ss_hot`, PLUX_WORKERS=2, schematic |
+| 5 | none; attempt 4 in a whole run, where ADAPT trained +5, -4, -1 on each line at ss_hot | 25.29 % at ss_hot (lane 60.69 mV, model 76.03 mV); tt 5.79, ss_cold 7.88, ff_cold 2.82 % | `.ci/run` on a clean clone of commit 6a84a30, schematic |
 
 With the higher through gain of attempt 3, the lane's eye at ss_hot fell from 67.9 to 62.3 mV while the model's
 fell less, so the model is again optimistic there by more than the row allows. The PRBS gain of the check run
