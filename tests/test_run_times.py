@@ -1,8 +1,8 @@
-import sys
 import time
 
 import pytest
 
+from conftest import install_ngspice
 from plux import spice
 
 
@@ -76,17 +76,9 @@ def test_step_records_its_wall_time(tmp_path):
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice on PATH that prints what its deck's first line asks for."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"#!{sys.executable}\nimport sys\nline = open(sys.argv[-1]).readline()[1:].strip()\n"
-                      "message, code = line.split('|')\nprint(message.replace(';', chr(10)))\nsys.exit(int(code))\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{__import__('os').environ['PATH']}")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    work = tmp_path / "run"
-    work.mkdir()
-    return work
+    return install_ngspice(tmp_path, monkeypatch,
+                           "import sys\nline = open(sys.argv[-1]).readline()[1:].strip()\n"
+                           "message, code = line.split('|')\nprint(message.replace(';', chr(10)))\nsys.exit(int(code))\n")
 
 
 def test_deck_run_records_its_time_and_log(fake_ngspice):

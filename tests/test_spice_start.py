@@ -1,8 +1,8 @@
 import re
-import sys
 
 import pytest
 
+from conftest import install_ngspice
 from plux import spice
 
 DECK = "title\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 1n\n.end\n"
@@ -67,23 +67,15 @@ def test_open_decks_and_decks_with_their_own_start_are_refused(deck):
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice that finds an operating point only under the optran flags (or flags and ramp step) that its
     deck's title lists."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(
-        f"#!{sys.executable}\nimport re, sys\ntext = open(sys.argv[-1]).read()\ntitle = text.splitlines()[0]\n"
+    return install_ngspice(
+        tmp_path, monkeypatch,
+        "import re, sys\ntext = open(sys.argv[-1]).read()\ntitle = text.splitlines()[0]\n"
         "if 'broken' in title:\n    print('Error: unknown subckt x1 a b foo')\n    sys.exit(1)\n"
         "flags, step = re.search(r'^optran (\\d \\d \\d) (\\S+) ', text, re.M).groups()\n"
         "if {flags, f'{flags} {step}'} & set(title.split(':')[1].split(',')):\n"
         "    print('Note: Transient op finished successfully' if flags == '0 0 0' else 'Note: DC')\n"
         "    print('x = 1')\n    sys.exit(0)\n"
         f"print({FAILED!r})\nsys.exit(1)\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{__import__('os').environ['PATH']}")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    work = tmp_path / "run"
-    work.mkdir()
-    return work
 
 
 NO_GMIN = spice.Start(rest=20e-9, step=5e-12, rise=200e-12, gmin=False)
