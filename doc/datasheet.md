@@ -46,8 +46,9 @@ trainings reach at ss_hot, a run on the same responses gave 21.5 % (note on the 
 height, attempt 4), which misses the row as well.
 
 The eye with the taps at zero and on the trained codes at tt is plotted in `doc/img/lane_eyes.png`
-(`bench/plot_eyes.py --codes` with the codes that the tt lane run trained). The plot was drawn on the cells
-before the taps' lvt pairs (eye 144 mV with the taps at zero and 157 mV on the codes) and is not redrawn yet.
+(`bench/plot_eyes.py --codes` with the codes that the tt lane run of commit 6a84a30 trained, +8, -7, -1 on each
+line, run by hand at tt on the schematic of that commit). The eye is 153.7 mV with the taps at zero and 171.0 mV on
+the codes, with no error in 127 compared bits either way.
 
 ## Training and codes
 
