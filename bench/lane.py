@@ -219,7 +219,7 @@ def measure(folder, info, vdd):
 
 
 def run(folder, codes, taps_on=True, name="lane"):
-    """Write and run one lane deck on the listed cells, and measure it. Stand-ins are refused."""
+    """Write and run one lane deck on the listed cells, and measure it."""
     text, info = lane_deck.deck(folder, codes, taps_on=taps_on, leaf_cells=LEAF_CELLS)
     spice.run(text, folder, name, start=lane_deck.START)
     return measure(folder, info, spice.corner_params()["vdd"]), info

@@ -390,32 +390,28 @@ def test_measure_refuses_a_run_without_words(tmp_path):
         lane.measure(tmp_path, {"sent": {"v": SENT}, "timing": {"start": 0.0, "word_start": 0.0}}, VDD)
 
 
-# STAND-INS
-def block_tree(tmp_path, monkeypatch, cells, standins):
-    for folder, texts in (("cells", cells), ("behavioural", standins)):
-        (tmp_path / folder).mkdir()
-        for name, text in texts.items():
-            (tmp_path / folder / f"{name}.sp").write_text(text)
+# BLOCK HIERARCHY
+def block_tree(tmp_path, monkeypatch, cells):
+    (tmp_path / "cells").mkdir()
+    for name, text in cells.items():
+        (tmp_path / "cells" / f"{name}.sp").write_text(text)
     monkeypatch.setattr(lane_deck, "CELLS", tmp_path / "cells")
-    monkeypatch.setattr(lane_deck, "STANDINS", tmp_path / "behavioural")
 
 
 TOP = ".subckt top a b vdd vss\nXl a m vdd vss leaf\nXr m b vdd vss rest\n.ends top\n"
 LEAF = ".subckt leaf a b vdd vss\nN1 b a vss vss nmos_slvt l=20n nfin=2 $ pull-down\n.ends leaf\n"
 REST = ".subckt rest a b vdd vss\nR1 a b {1k*res_scale}\n.ends rest\n"
-STANDIN = ".subckt rest a b vdd vss\nE1 b 0 a 0 1\n.ends rest\n"
 
 
-def test_resolve_refuses_a_stand_in_unless_asked(tmp_path, monkeypatch):
-    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF}, {"rest": STANDIN})
-    with pytest.raises(lane_deck.MissingBlock):
+def test_resolve_refuses_a_block_missing_from_the_cells(tmp_path, monkeypatch):
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF})
+    with pytest.raises(lane_deck.MissingBlock, match="rest"):
         lane_deck.resolve(["top"])
-    assert lane_deck.resolve(["top"], standins=True) == (["leaf"], ["top"], ["rest"])
 
 
-def test_resolve_takes_cells_before_stand_ins(tmp_path, monkeypatch):
-    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST}, {"rest": STANDIN})
-    assert lane_deck.resolve(["top"]) == (["leaf", "rest"], ["top"], [])
+def test_resolve_lists_leaves_before_their_assembly(tmp_path, monkeypatch):
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST})
+    assert lane_deck.resolve(["top"]) == (["leaf", "rest"], ["top"])
 
 
 @pytest.mark.parametrize("line", ["B1 b 0 v=v(a)", "e1 b 0 a 0 2", "G1 b 0 a 0 1m", "Vx a 0 0.7", "S1 a b c 0 sw",
@@ -433,12 +429,12 @@ def test_check_leaves_passes_devices_and_finds_a_missing_cell():
         lane_deck.check_leaves(LEAF, ["leaf", "rest"])
 
 
-def test_lane_run_refuses_stand_ins_before_simulating(tmp_path, monkeypatch):
+def test_lane_run_refuses_a_missing_block_before_simulating(tmp_path, monkeypatch):
     codes = tmp_path / "codes.param"
     write_codes(codes, code_set())
-    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF}, {"rest": STANDIN})
-    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"], False))
-    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated with a stand-in"))
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF})
+    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"],))
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated without every block"))
     with pytest.raises(lane_deck.MissingBlock):
         lane.run(tmp_path, codes)
 
@@ -446,8 +442,8 @@ def test_lane_run_refuses_stand_ins_before_simulating(tmp_path, monkeypatch):
 def test_deck_refuses_leaves_other_than_the_listed_ones(tmp_path, monkeypatch):
     codes = tmp_path / "codes.param"
     write_codes(codes, code_set())
-    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST}, {})
-    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"], False))
+    block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST})
+    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"],))
     monkeypatch.setattr(spice, "netlist", lambda *args: pytest.fail("netlist written for the wrong leaves"))
     with pytest.raises(lane_deck.MissingBlock):
         lane_deck.deck(tmp_path, codes, leaf_cells=["leaf"])
@@ -483,9 +479,8 @@ def test_word_compare_starts_a_word_late_and_still_fills(lead):
 
 
 def test_listed_leaves_are_the_lanes_leaves():
-    leaves, _, standins = lane_deck.resolve()
+    leaves, _ = lane_deck.resolve()
     assert sorted(leaves) == sorted(lane.LEAF_CELLS)
-    assert standins == []
 
 
 # STATIC CODE SOURCES

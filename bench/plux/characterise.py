@@ -109,14 +109,14 @@ def shared_files(folder):
     folder = Path(folder).resolve()
     key = str(folder)
     if key not in _SHARED:
-        leaves, _, _ = lane_deck.resolve()
+        leaves, _ = lane_deck.resolve()
         _SHARED[key] = (spice.header(folder), spice.netlist(folder, leaves))
     return _SHARED[key]
 
 
 def includes(folder, top, trace=False):
     """Header, leaf netlist and assemblies for the named top blocks, refused when a leaf is missing."""
-    leaves, assemblies, _ = lane_deck.resolve(top)
+    leaves, assemblies = lane_deck.resolve(top)
     header, netlist = shared_files(folder)
     lane_deck.check_leaves(Path(netlist).read_text(), leaves)
     paths = [header, netlist, *(CELLS / f"{name}.sp" for name in assemblies)]

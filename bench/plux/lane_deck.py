@@ -7,7 +7,6 @@ from plux import prbs, spice, txdrive
 
 ROOT = spice.ROOT
 CELLS = ROOT / "cells"
-STANDINS = ROOT / "bench" / "behavioural"
 TRACE = ROOT / "bench" / "channel" / "trace.sp"
 
 UI = 62.5e-12
@@ -87,35 +86,29 @@ def devices(text):
     return [line for line in _logical_lines(text) if line[0] not in "xX."]
 
 
-def resolve(top=TOP_BLOCKS, standins=False):
-    """Leaves, assemblies and stand-ins under the top blocks, children before parents.
-
-    A block is taken from cells/ when it is there. A missing one comes from bench/behavioural/ only
-    when stand-ins are allowed, else MissingBlock is raised.
-    """
-    leaves, assemblies, behavioural = [], [], []
+def resolve(top=TOP_BLOCKS):
+    """Leaves and assemblies under the top blocks, children before parents. A block missing from cells/ raises
+    MissingBlock."""
+    leaves, assemblies = [], []
 
     def visit(name):
-        if name in leaves or name in assemblies or name in behavioural:
+        if name in leaves or name in assemblies:
             return
         path = CELLS / f"{name}.sp"
-        if path.is_file():
-            text = path.read_text()
-            children = instances(text)
-            if children and not devices(text):
-                for child in children:
-                    visit(child)
-                assemblies.append(name)
-            else:
-                leaves.append(name)
-        elif standins and (STANDINS / f"{name}.sp").is_file():
-            behavioural.append(name)
+        if not path.is_file():
+            raise MissingBlock(f"no cells/{name}.sp")
+        text = path.read_text()
+        children = instances(text)
+        if children and not devices(text):
+            for child in children:
+                visit(child)
+            assemblies.append(name)
         else:
-            raise MissingBlock(f"no cells/{name}.sp" + ("" if standins else " (stand-ins are refused)"))
+            leaves.append(name)
 
     for name in top:
         visit(name)
-    return leaves, assemblies, behavioural
+    return leaves, assemblies
 
 
 def check_leaves(netlist_text, leaves):
@@ -237,8 +230,8 @@ def timing(lead_words=2, tail_words=1):
             "word_start": start + WORD_LAG_WORDS * WORD}
 
 
-def deck(folder, codes, taps_on=True, standins=False, lead_words=2, tail_words=1, tmax=2e-12, extra=(),
-         patterns=None, leaf_cells=None):
+def deck(folder, codes, taps_on=True, lead_words=2, tail_words=1, tmax=2e-12, extra=(), patterns=None,
+         leaf_cells=None):
     """Deck text, the blocks it uses and the sent bits of each lane (victim 'v', neighbours 'a' and 'b').
 
     patterns replaces the PRBS words of each lane with given bits, and then sets the run length. leaf_cells,
@@ -246,7 +239,7 @@ def deck(folder, codes, taps_on=True, standins=False, lead_words=2, tail_words=1
     """
     folder = Path(folder).resolve()
     read_codes(codes)
-    leaves, assemblies, behavioural = resolve(standins=standins)
+    leaves, assemblies = resolve()
     when = timing(lead_words, tail_words)
     count = 8 * when["words"]
     sent = {"v": prbs.prbs(7, count)}
@@ -266,7 +259,6 @@ def deck(folder, codes, taps_on=True, standins=False, lead_words=2, tail_words=1
     (folder / "slicers_seeded.spice").write_text(library)
     (folder / "rx_lane_seeded.sp").write_text(receiver)
     includes = [spice.header(folder), netlist, folder / "slicers_seeded.spice"]
-    includes += [STANDINS / f"{name}.sp" for name in behavioural]
     includes += [folder / "rx_lane_seeded.sp" if name == "rx_lane" else CELLS / f"{name}.sp" for name in assemblies]
     includes += [TRACE, Path(codes).resolve()]
 
@@ -323,5 +315,4 @@ def deck(folder, codes, taps_on=True, standins=False, lead_words=2, tail_words=1
     text.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
                 f"save {' '.join(saved)}\nrun\n"
                 f"wrdata lane.dat {' '.join(probes)}\n.endc\n.end\n")
-    return "".join(text), {"leaves": leaves, "assemblies": assemblies, "standins": behavioural,
-                           "sent": sent, "timing": when}
+    return "".join(text), {"leaves": leaves, "assemblies": assemblies, "sent": sent, "timing": when}

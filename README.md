@@ -111,7 +111,6 @@ called.
 |---|---|
 | `cells/` | one block a file: leaf cells (devices only) and assemblies (instances only) |
 | `bench/` | command benches (`channel.py`, `delay_stage.py`, `rx_input.py`, `tap_weight.py`, `slicer_offset.py`, `sum_offset.py`, and `link.py` for model, canceller and lane), the channel models, bench drivers and measurement code (`bench/plux/`), and the reset test (`bench/reset/`) |
-| `bench/behavioural/` | stand-ins with the leaf cells' ports, used only to bring the lane deck up; the lane refuses to run with any of them |
 | `rtl/` | the controllers `rx_ctrl` and `tx_ctrl` in SystemVerilog, one module a file |
 | `model/` | the C++ link model, its Verilator harness, unit tests and the logic bench |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
