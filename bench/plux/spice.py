@@ -12,23 +12,10 @@ import threading
 import time
 from pathlib import Path
 
+from plux import corners
+
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
-
-# CORNERS
-# Hand runs use the corners of the locked limits, and the crossed corners of the design notes.
-CORNERS = {
-    "tt": ("tt", 0.70, 25, 1.0, 1.0, 1.0),
-    "ss_hot": ("ss", 0.665, 105, 1.2, 1.2, 1.0),
-    "ss_cold": ("ss", 0.665, 0, 1.2, 1.2, 1.0),
-    "ff_cold": ("ff", 0.735, 0, 0.8, 0.8, 1.0),
-    # crossings of process, supply, temperature and passives that no locked corner pairs
-    "x1": ("ss", 0.735, 0, 1.2, 1.2, 1.0),
-    "x2": ("ff", 0.665, 105, 0.8, 0.8, 1.0),
-    "x3h": ("ss", 0.665, 105, 0.8, 0.8, 1.0),
-    "x3c": ("ss", 0.665, 0, 0.8, 0.8, 1.0),
-    "x4": ("ff", 0.735, 0, 1.2, 1.2, 1.0),
-}
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -62,7 +49,7 @@ def corner_params():
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
         }
     name = os.environ.get("PLUX_CORNER", "tt")
-    _, vdd, temp, res, cap, wire = CORNERS[name]
+    _, vdd, temp, res, cap, wire = corners.hand(name)
     return {"vdd": vdd, "temp": temp, "res_scale": res, "cap_scale": cap, "wire_scale": wire, "corner": name}
 
 
@@ -71,7 +58,7 @@ def header(folder):
     if "SIGNOFF_HEADER" in os.environ:
         return Path(os.environ["SIGNOFF_HEADER"])
     name = os.environ.get("PLUX_CORNER", "tt")
-    process, vdd, temp, res, cap, wire = CORNERS[name]
+    process, vdd, temp, res, cap, wire = corners.hand(name)
     pdk = os.environ["PDK_ROOT"]
     path = folder / "header.spice"
     path.write_text(
