@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import spice
+from plux.parts import TRACE
 
-TRACE = Path(__file__).resolve().parent / "channel" / "trace.sp"
 EDGE = 12.5e-12  # linear ramp with 10 ps from 10 to 90 %
 SETTLED = 2e-9
 

@@ -11,8 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 from plux import channel_check, spice
-
-TRACE = ROOT / "bench" / "channel" / "trace.sp"
+from plux.parts import TRACE
 IMAGE = ROOT / "doc" / "img" / "channel_loss.png"
 
 

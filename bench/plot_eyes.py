@@ -12,10 +12,9 @@ import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
-from plux import spice, wave  # noqa: E402
+from plux import lane_deck, lane_measure, parts, spice, training, wave  # noqa: E402
+from plux.txdrive import UI  # noqa: E402
 
-UI = lane.UI
 IMAGE = Path(__file__).resolve().parents[1] / "doc" / "img" / "lane_eyes.png"
 
 
@@ -42,16 +41,15 @@ def main():
     folder = spice.run_folder()
     runs = {}
     try:
-        codes = options.codes or lane.trained_codes(folder)
+        codes = options.codes or training.trained_codes(folder)
         for name, taps_on in (("taps off", False), ("taps on", True)):
             run_folder = folder / name.replace(" ", "_")
             run_folder.mkdir(parents=True, exist_ok=True)
             if options.replot:
-                _, info = lane.lane_deck.deck(run_folder, codes, taps_on=taps_on,
-                                              leaf_cells=lane.LEAF_CELLS)
-                figures = lane.measure(run_folder, info, spice.corner_params()["vdd"])
+                _, info = lane_deck.deck(run_folder, codes, taps_on=taps_on, leaf_cells=parts.LEAF_CELLS)
+                figures = lane_measure.measure(run_folder, info, spice.corner_params()["vdd"])
             else:
-                figures, info = lane.run(run_folder, codes, taps_on=taps_on)
+                figures, info = lane_deck.run(run_folder, codes, taps_on=taps_on)
             runs[name] = (figures, folded(run_folder, figures))
             simulated = 8 * info["timing"]["words"]
             print(f"{name}: {figures['prbs_errors']} errors, eye {figures['eye_height_mv']:.1f} mV", file=sys.stderr)
@@ -71,7 +69,7 @@ def main():
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("summing node (mV, differential)")
     figure.suptitle(f"Plux lane at {corner}, schematic, codes {codes.name}\n{simulated} bits simulated, "
-                    f"{lane.COMPARED} compared, PRBS-7 with both neighbours switching", fontsize=9)
+                    f"{lane_measure.COMPARED} compared, PRBS-7 with both neighbours switching", fontsize=9)
     figure.tight_layout()
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
 

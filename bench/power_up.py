@@ -6,17 +6,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
-from plux import lane_deck, model_file, power_up, prbs, spice, txdrive, wave  # noqa: E402
+from plux import (lane_deck, lane_measure, model_file, parts, power_up, prbs, spice, training, txdrive,  # noqa: E402
+                  wave)
+from plux.txdrive import UI  # noqa: E402
 
-UI = lane_deck.UI
 RX_CLOCK = 2 * UI
 TX_CLOCK = 4 * UI
 DIVIDED = 8 * UI
 SHORT_WORDS = 6
 PAD_BITS = 16  # the two words of the lead-in
 LAG_TOLERANCE = 2e-12
-PROBES = lane.PROBES + lane_deck.START_PROBES
+PROBES = lane_measure.PROBES + lane_deck.START_PROBES
 
 
 def figures(data, sent, vdd, lead_in, words_from):
@@ -45,7 +45,7 @@ def figures(data, sent, vdd, lead_in, words_from):
     result["pad_first_bit_ps"] = 1e12 * start
     result["pad_errors"] = power_up.pad_bits(time, pad, level, sent, start, PAD_BITS, UI)
 
-    received = lane.word_stream(data, vdd, words_from)
+    received = lane_measure.word_stream(data, vdd, words_from)
     found = power_up.word_alignment(sent, received, lead_bits=2 * power_up.WORD_BITS)
     result["word_errors"], result["word_bits"], result["word_shift"] = found.errors, found.bits, found.shift
     return result
@@ -55,9 +55,9 @@ def short_run(folder, codes, step):
     """A lane deck of SHORT_WORDS words started straight from the supply ramp, at the corner in force."""
     count = 8 * SHORT_WORDS
     patterns = {"v": prbs.prbs(7, count)}
-    for name, order in lane_deck.NEIGHBOURS.items():
-        patterns[name] = prbs.prbs(order, lane_deck.NEIGHBOUR_SKIP + count)[lane_deck.NEIGHBOUR_SKIP:]
-    text, info = lane_deck.deck(folder, codes, patterns=patterns, leaf_cells=lane.LEAF_CELLS)
+    for name, order in prbs.NEIGHBOURS.items():
+        patterns[name] = prbs.skipped(order, count)
+    text, info = lane_deck.deck(folder, codes, patterns=patterns, leaf_cells=parts.LEAF_CELLS)
     start = spice.Start(rest=lane_deck.START.rest, step=step or lane_deck.START.step, rise=lane_deck.START.rise,
                         gmin=False)
     code, log = spice.batch(spice.with_start(text, start.attempts()[-1][1]), folder, "power_up")
@@ -82,11 +82,11 @@ def main():
             lead_in = when["start"]
         else:
             folder = spice.run_folder()
-            sent = short_run(folder, options.codes or lane.trained_codes(folder), options.step)
+            sent = short_run(folder, options.codes or training.trained_codes(folder), options.step)
             lead_in = lane_deck.timing()["start"]
         data = wave.read(folder / "lane.dat", PROBES)
         result = figures(data, sent, vdd, lead_in, lead_in / 2)
-    except (power_up.PowerUpError, lane.MeasureError, wave.WaveError, spice.SimulationError, lane_deck.MissingBlock,
+    except (power_up.PowerUpError, lane_measure.MeasureError, wave.WaveError, spice.SimulationError, parts.MissingBlock,
             model_file.ParameterError, ValueError, RuntimeError) as error:
         print(f"power_up: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import decision, spice
+from plux.codes import TRIM_BITS, bits, level_bits, twos
+from plux.slicers import trim_figures, trim_step
 
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
 PERIOD = 125e-12
@@ -13,7 +15,6 @@ EDGE = 15e-12
 DATA_EDGE = 10e-12
 COMMON_MODE = 0.28
 SOURCE_OHMS = 300
-TRIM_CODES = 63  # trim code -32 to +31
 WIDENINGS = 16  # threshold search gives up beyond about 400 mV from its guess
 
 # refp and refn sit behind 10 kohm with 100 fF, 1.44 ns at the slow passives, so a ramp start rests 10 of those.
@@ -25,8 +26,8 @@ def sample_time(k):
     return FIRST_EDGE + k * PERIOD + EDGE / 2
 
 
-def code_sources(prefix, code, bits):
-    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {{vdd*{(code >> i) & 1}}}" for i in range(bits))
+def code_sources(prefix, levels):
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {{vdd*{level}}}" for i, level in enumerate(levels))
 
 
 def data_sources(levels, common_mode):
@@ -56,8 +57,7 @@ def deck(folder, levels, trim, level=None, common_mode=COMMON_MODE, measures="")
     stop = sample_time(cycles - 1) + 110e-12
     level_dac = ""
     if level is not None:
-        level_dac = (code_sources("l", abs(level), 7) + f"\nVl7 l7 0 {{vdd*{int(level < 0)}}}"
-                     "\nXlevel l0 l1 l2 l3 l4 l5 l6 l7 refp refn vdda 0 level_dac\n")
+        level_dac = code_sources("l", level_bits(level)) + "\nXlevel l0 l1 l2 l3 l4 l5 l6 l7 refp refn vdda 0 level_dac\n"
     return f"""slicer hand bench
 .include {spice.header(folder)}
 .include {spice.netlist(folder, CELLS)}
@@ -74,7 +74,7 @@ Rck ck clk 100
 * DATA
 {data_sources(levels, common_mode)}
 * CODES
-{code_sources("t", trim, 6)}
+{code_sources("t", bits(twos(trim, TRIM_BITS), TRIM_BITS))}
 Xtrim t0 t1 t2 t3 t4 t5 refp refn vdda 0 trim_dac
 {level_dac}
 * SLICER AND LATCH
@@ -173,22 +173,6 @@ def timing_figures(values, vdd):
         "slicer_latch_current_ua": -values["slicer_current"] * 1e6,
         "trim_dac_current_ua": -values["dac_current"] * 1e6,
         "slicer_latch_power_uw": -values["slicer_current"] * vdd * 1e6,
-    }
-
-
-def trim_step(bottom_mv, top_mv):
-    """Mean step from the thresholds at trim codes -32 and +31."""
-    return (top_mv - bottom_mv) / TRIM_CODES
-
-
-def trim_figures(trim):
-    """Offset, step and span from thresholds keyed by signed trim code (-32, -1, 0, 1, 31)."""
-    return {
-        "offset_code0_mv": trim[0],
-        "trim_step_mv": trim_step(trim[-32], trim[31]),
-        "trim_step_near_zero_mv": (trim[1] - trim[-1]) / 2,
-        "trim_span_negative_mv": trim[-32] - trim[0],
-        "trim_span_positive_mv": trim[31] - trim[0],
     }
 
 

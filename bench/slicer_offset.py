@@ -9,13 +9,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import decision, spice
-import slicer
+from plux.codes import TRIM_BITS, TRIM_HIGH, bits, level_bits, signed, tied, twos
+from plux.mismatch import SIGMA_FIN, subcircuits, with_mismatch
+from plux.slicers import trim_figures
+from plux.spice import initial_solution
 
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
 # PLUX_SLICER_SEEDS shortens a hand run. The bench prints the count, so a short run cannot pass signoff.
 SEEDS = range(1, 1 + int(os.environ.get("PLUX_SLICER_SEEDS", "20")))
 KINDS = ("data", "error")
-SIGMA_SINGLE_FIN = 0.010
 PERIOD = 125e-12
 FIRST_EDGE = 10e-12
 EDGE = 15e-12
@@ -24,8 +26,6 @@ COMMON_MODE = 0.28
 # canceller-crossing wire.
 SOURCE_OHMS = 1220
 WIRE_FEMTOFARADS = 2
-TRIM_BITS = 6
-LEVEL_BITS = 7
 UNTRIMMED_SPAN_MV = 80.0
 UNTRIMMED_STEPS = 7  # 1.25 mV over the whole span
 UNTRIMMED_NARROW_STEPS = 3  # 10 mV bracket around the offset that the calibration code implies
@@ -44,25 +44,12 @@ STEP_MAX_MV = 4.0  # widens the coarse bracket of a DAC unit, above any trim or 
 DAC_COARSE_STEPS = 7
 DAC_FINE_STEPS = 6
 
-SUBCKT = re.compile(r"^\.subckt\s+(\w+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
-DEVICE = spice.DEVICE
-
-
 @dataclass
 class Unit:
     """One slicer with its latch and DACs; cells carry a suffix when the unit has its own mismatch draws."""
     label: str
     suffix: str = ""
     level: int | None = None
-
-
-def subcircuits(netlist_text):
-    return {match.group(1).lower(): match.group(0) for match in SUBCKT.finditer(netlist_text)}
-
-
-def with_mismatch(body, name, rng):
-    """A renamed copy of one subcircuit whose every device carries its own delvtrand draw."""
-    return spice.with_mismatch(body, name, rng, SIGMA_SINGLE_FIN)
 
 
 def mismatch_library(cells):
@@ -92,7 +79,7 @@ def nominal_units():
 
 
 def nominal_trims():
-    return [encoded(code) for code in TRIM_CODES] + [encoded(trim) for trim, _ in LEVEL_CODES]
+    return [twos(code, TRIM_BITS) for code in TRIM_CODES] + [twos(trim, TRIM_BITS) for trim, _ in LEVEL_CODES]
 
 
 def nominal_brackets():
@@ -173,7 +160,7 @@ def untrimmed_brackets(codes, step_mv):
     width = cell * 2**UNTRIMMED_NARROW_STEPS
     low = []
     for code in codes:
-        centre = -(signed(code) + 0.5) * step_mv
+        centre = -(signed(code, TRIM_BITS) + 0.5) * step_mv
         edge = -UNTRIMMED_SPAN_MV + round((centre - width / 2 + UNTRIMMED_SPAN_MV) / cell) * cell
         low.append(min(max(edge, -UNTRIMMED_SPAN_MV), UNTRIMMED_SPAN_MV - width))
     return low, [value + width for value in low]
@@ -200,7 +187,7 @@ def successive_approximation(decide, count):
 
 def unit_lines(index, unit, input_mv, trim, vdd):
     """One slicer fed as from the summing node, with its DACs, latch and flop load."""
-    bits = " ".join("hi" if (trim >> i) & 1 else "0" for i in range(TRIM_BITS))
+    trims = tied(bits(trim, TRIM_BITS), "hi")
     lines = [
         f"Vp{index} sp{index} 0 {COMMON_MODE + input_mv * 5e-4:.7f}",
         f"Vn{index} sn{index} 0 {COMMON_MODE - input_mv * 5e-4:.7f}",
@@ -208,11 +195,10 @@ def unit_lines(index, unit, input_mv, trim, vdd):
         f"Rn{index} sn{index} inn{index} {{{SOURCE_OHMS}*res_scale}}",
         f"Cwp{index} inp{index} 0 {{{WIRE_FEMTOFARADS}f*wire_scale}}",
         f"Cwn{index} inn{index} 0 {{{WIRE_FEMTOFARADS}f*wire_scale}}",
-        f"Xtrim{index} {bits} refp{index} refn{index} vdda 0 trim_dac{unit.suffix}",
+        f"Xtrim{index} {trims} refp{index} refn{index} vdda 0 trim_dac{unit.suffix}",
     ]
     if unit.level is not None:
-        levels = " ".join(["hi" if (abs(unit.level) >> i) & 1 else "0" for i in range(LEVEL_BITS)]
-                          + ["hi" if unit.level < 0 else "0"])
+        levels = tied(level_bits(unit.level), "hi")
         lines.append(f"Xlevel{index} {levels} refp{index} refn{index} vdda 0 level_dac{unit.suffix}")
     lines += [
         f"Xslicer{index} inp{index} inn{index} refp{index} refn{index} clk sq{index} sqb{index} vdd 0 "
@@ -237,26 +223,6 @@ def latch_states(solution, count, vdd):
                                vdd)
     except KeyError as error:
         raise spice.SimulationError(f"no latch level {error} in the initial solution") from None
-
-
-def initial_solution(log):
-    """Node voltages of the transient's initial solution in an ngspice log, branch currents left out."""
-    lines = [line.strip() for line in log.splitlines()]
-    try:
-        start = lines.index("Initial Transient Solution")
-        table = next(n for n in range(start, len(lines)) if lines[n].split() == ["----", "-------"]) + 1
-    except (ValueError, StopIteration) as error:
-        raise spice.SimulationError("no initial transient solution in the log") from error
-    found = {}
-    for line in lines[table:]:
-        words = line.split()
-        if len(words) != 2:
-            break
-        if "#" not in words[0]:
-            found[words[0]] = float(words[1])
-    if not found or not all(math.isfinite(v) for v in found.values()):
-        raise spice.SimulationError("initial transient solution empty or not finite")
-    return found
 
 
 def renumbered(solution, template, index):
@@ -302,7 +268,7 @@ def composed(template, references, trims):
             top = renumbered(template, 2, i)
             bottom = renumbered(template, 0, i)
             for node in (f"refp{i}", f"refn{i}"):
-                unit[node] += signed(trim) / 31 * (top[node] - bottom[node])
+                unit[node] += signed(trim, TRIM_BITS) / TRIM_HIGH * (top[node] - bottom[node])
         solution.update(unit)
     return solution
 
@@ -373,7 +339,7 @@ class Slicers:
         """A near solution for every unit, composed from nominal units solved once a state from a cold start."""
         if state not in self.templates:
             references = [Unit(name, level=level) for name, _, level in REFERENCES] + self.nominal
-            codes = [encoded(trim) for _, trim, _ in REFERENCES] + nominal_trims()
+            codes = [twos(trim, TRIM_BITS) for _, trim, _ in REFERENCES] + nominal_trims()
             text = deck_text(self.header, self.library, self.netlist, references, [0.0] * len(references), codes,
                              self.vdd, state)
             names = [f"q{i}" for i in range(len(references))]
@@ -437,25 +403,13 @@ class Slicers:
         return found[HIGH], found[LOW]
 
 
-def encoded(code):
-    if not -(1 << (TRIM_BITS - 1)) <= code < 1 << (TRIM_BITS - 1):
-        raise ValueError(f"trim code {code} is outside {TRIM_BITS} bits")
-    return code & ((1 << TRIM_BITS) - 1)
-
-
-def signed(code):
-    if not 0 <= code < 1 << TRIM_BITS:
-        raise ValueError(f"trim code {code} is outside {TRIM_BITS} bits")
-    return code - (1 << TRIM_BITS) if code >> (TRIM_BITS - 1) else code
-
-
 def dac_figures(thresholds):
     """Trim and level figures from the nominal units' flip points, in nominal_units order."""
     if len(thresholds) != len(TRIM_CODES) + len(LEVEL_CODES):
         raise ValueError(f"{len(thresholds)} nominal thresholds")
     trim = dict(zip(TRIM_CODES, thresholds))
     level = dict(zip(LEVEL_CODES, thresholds[len(TRIM_CODES):]))
-    figures = slicer.trim_figures(trim)
+    figures = trim_figures(trim)
     figures.update({
         "level_step_mv": (level[(0, 127)] - level[(0, 0)]) / 127,
         "level_span_mv": level[(0, 127)] - level[(0, 0)],
@@ -481,9 +435,10 @@ def main():
     after_high, after_low = slicers.trimmed(codes)
     trimmed = [(a + b) / 2 for a, b in zip(after_high, after_low)]
 
-    print(f"mismatch_sigma_single_fin_mv = {SIGMA_SINGLE_FIN * 1e3:g}")
+    print(f"mismatch_sigma_single_fin_mv = {SIGMA_FIN * 1e3:g}")
     for unit, before, code, high, low in zip(slicers.seeded, untrimmed, codes, after_high, after_low):
-        print(f"# {unit.label}: untrimmed {before:+.2f} mV, code {signed(code):+d}, trimmed {(high + low) / 2:+.2f} mV "
+        print(f"# {unit.label}: untrimmed {before:+.2f} mV, code {signed(code, TRIM_BITS):+d}, "
+              f"trimmed {(high + low) / 2:+.2f} mV "
               f"({high:+.3f} after a high decision, {low:+.3f} after a low one)")
     for after in trimmed:
         print(f"trimmed_offset_mv = {abs(after):.3f}")

@@ -8,15 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import decision, spice
-from slicer_offset import DEVICE, initial_solution, subcircuits, with_mismatch
+from plux.codes import TRIM_BITS, TRIM_HIGH, TRIM_LOW, bits, level_bits, tap_word, tied, twos
+from plux.mismatch import DEVICE, SIGMA_FIN, subcircuits, with_mismatch
+from plux.spice import initial_solution
 
 CELLS = ["pad_esd", "rx_term", "rx_vref", "rx_input", "dl_stage", "tap_bias", "tap_cell", "through_gm", "sum_fold",
          "slicer_sa", "sr_latch", "trim_dac", "level_dac"]
 SEEDS = [11, 23, 37, 41, 53, 67, 79, 83, 97, 101]
-SIGMA_FIN = 0.010
-TRIM_BITS = 6
-LEVEL_BITS = 7
-TRIM_LOW, TRIM_HIGH = -32, 31
 # CAL counts ones over a fixed number of decisions at each step. The simulation is noiseless and every decision at
 # one input and code comes out the same, so one is counted, after one that is not read.
 DECISIONS = 1
@@ -39,7 +37,6 @@ FRONT_END = [
     ("xinv", "rx_input", "tapv vref vp vn vdd 0"), ("xina", "rx_input", "tapa vref ap an vdd 0"),
     ("xinb", "rx_input", "tapb vref bp bn vdd 0"),
 ]
-TAP_AT_ZERO = "0 0 0 0 0 hi 0"
 
 
 def assembly_instances(text, name):
@@ -93,13 +90,6 @@ def seed_library(seed, cells, canceller_text):
     return library, top
 
 
-def code_bits(code, bits):
-    """Two's complement code as its bits, least significant first."""
-    if not -(1 << (bits - 1)) <= code < 1 << (bits - 1):
-        raise ValueError(f"code {code} is outside {bits} bits")
-    return [(code >> b) & 1 for b in range(bits)]
-
-
 def read_time(k, clock):
     """Latch output 60 ps after the middle of the k-th falling edge of a slicer's clock."""
     late = PERIOD / 2 if clock == "ck_odd" else 0.0
@@ -118,7 +108,7 @@ def circuit(seed, top, trims, vdd):
     lines += ["", "* FRONT END"]
     lines += [f"{instance} {ports} {top[instance]}" for instance, _, ports in FRONT_END]
     lines += ["", "* CANCELLER, EVERY TAP AT CODE 0",
-              f"Xc vp vn ap an bp bn {' '.join([TAP_AT_ZERO] * 6)} sump sumn vdd 0 canceller_{seed}"]
+              f"Xc vp vn ap an bp bn {' '.join([tap_word(0, 'hi')] * 6)} sump sumn vdd 0 canceller_{seed}"]
 
     lines += ["", "* CLOCKS"]
     for clock, delay in (("ck_even", FIRST_EDGE), ("ck_odd", FIRST_EDGE + PERIOD / 2)):
@@ -128,11 +118,12 @@ def circuit(seed, top, trims, vdd):
 
     lines += ["", "* SLICERS"]
     for (name, clock, level), trim in zip(SLICERS, trims):
-        lines += [f"Vt{name}{b} t{name}{b} 0 {bit * vdd:g}" for b, bit in enumerate(code_bits(trim, TRIM_BITS))]
-        bits = " ".join(f"t{name}{b}" for b in range(TRIM_BITS))
-        lines.append(f"xtrim{name} {bits} {name}_refp {name}_refn vdd 0 {top['xtrim' + name]}")
+        trim_bits = bits(twos(trim, TRIM_BITS), TRIM_BITS)
+        lines += [f"Vt{name}{b} t{name}{b} 0 {bit * vdd:g}" for b, bit in enumerate(trim_bits)]
+        trim_nodes = " ".join(f"t{name}{b}" for b in range(TRIM_BITS))
+        lines.append(f"xtrim{name} {trim_nodes} {name}_refp {name}_refn vdd 0 {top['xtrim' + name]}")
         if level:
-            lines.append(f"xlevel{name} {' '.join(['0'] * (LEVEL_BITS + 1))} {name}_refp {name}_refn vdd 0 "
+            lines.append(f"xlevel{name} {tied(level_bits(0), 'hi')} {name}_refp {name}_refn vdd 0 "
                          f"{top['xlevel' + name]}")
         lines += [
             f"xsa{name} sump sumn {name}_refp {name}_refn {clock} {name}_q {name}_qb vdd 0 {top['xsa' + name]}",

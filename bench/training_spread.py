@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import canceller_study as study  # noqa: E402
-import link  # noqa: E402
-from plux import lane_deck, model_file  # noqa: E402
+from plux import crosstalk as study  # noqa: E402
+from plux import model_file, training  # noqa: E402
+from plux.codes import TAP_NAMES, read_codes  # noqa: E402
 
 SEEDS = range(1, 9)
 UPPER_CODES = range(32, 64)  # codes whose sample time follows the coarse delay entry
@@ -58,9 +58,9 @@ def trained(folder, params, seed):
     folder = Path(folder)
     params_path, codes_path = folder / "model.params", folder / "codes.param"
     model_file.write(params_path, params)
-    link.model("train", "--params", params_path, "--codes-out", codes_path, "--seed", seed)
-    codes = lane_deck.read_codes(codes_path)
-    return [codes[name] for name in lane_deck.TAP_NAMES], codes["clock_delay"]
+    training.model("train", "--params", params_path, "--codes-out", codes_path, "--seed", seed)
+    found = read_codes(codes_path)
+    return [found[name] for name in TAP_NAMES], found["clock_delay"]
 
 
 class Scorer:
@@ -218,7 +218,7 @@ def main():
             if options.verbose:
                 for name, seed, codes, clock, score in rows:
                     print(f"  {name:24s} seed {seed}: {codes} clock {clock} {score:.2f} dB")
-    except (model_file.ParameterError, link.ModelError, ValueError) as error:
+    except (model_file.ParameterError, training.ModelError, ValueError) as error:
         print(f"training_spread: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import energy, prbs, spice, txdrive, wave  # noqa: E402
+from plux.txdrive import UI  # noqa: E402
 
 LEAVES = ["tspc_dff", "tx_clkbuf", "tx_inv", "tx_buf", "tx_mux2", "tx_nand3", "tx_ser_out", "sst_segment",
           "tx_xor2", "pad_esd"]
@@ -17,7 +18,6 @@ ASSEMBLIES = ["tx_mux8to4", "tx_ser4to1", "tx_sst", "tx_lane", "tx_clkfwd"]
 WORDS = 14
 SKIPPED_WORDS = 1
 LINE_DELAY = 19e-12  # 3 mm of package trace at about 6.3 ps/mm
-UI = txdrive.UI
 
 
 def deck(folder, bits, vdd):

@@ -1,4 +1,5 @@
 import math
+import random
 import re
 from pathlib import Path
 
@@ -6,7 +7,8 @@ import numpy as np
 import pytest
 from benchload import load
 
-from plux import decision, spice
+from plux import decision, mismatch, spice
+from plux.codes import TRIM_BITS, bits, signed, twos
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 
@@ -300,14 +302,14 @@ class SigmaRandom:
 
 
 def test_subcircuits_by_lowercase_name():
-    cells = slicer_offset.subcircuits(NETLIST)
+    cells = mismatch.subcircuits(NETLIST)
     assert sorted(cells) == ["level_dac", "slicer_sa", "sr_latch", "trim_dac"]
     assert cells["trim_dac"].startswith(".SUBCKT trim_dac") and cells["trim_dac"].endswith(".ENDS")
     assert "N5" in cells["trim_dac"] and "N6" not in cells["trim_dac"]
 
 
 def test_mismatch_sigma_follows_fin_count():
-    text = slicer_offset.with_mismatch(slicer_offset.subcircuits(NETLIST)["slicer_sa"], "slicer_sa_3_data",
+    text = mismatch.with_mismatch(mismatch.subcircuits(NETLIST)["slicer_sa"], "slicer_sa_3_data",
                                        SigmaRandom())
     lines = text.splitlines()
     assert lines[0] == ".subckt slicer_sa_3_data inp inn clk q vdd vss"
@@ -320,8 +322,8 @@ def test_mismatch_sigma_follows_fin_count():
 def test_mismatch_draws_have_the_stated_spread():
     body = ".subckt unit a vss\n" + "".join(
         f"N{i} a a vss vss nmos_slvt l=20n nfin=4\n" for i in range(4000)) + ".ends unit"
-    draws = [float(v) for v in re.findall(r"delvtrand=(\S+)", slicer_offset.with_mismatch(
-        body, "unit_1", slicer_offset.random.Random(1)))]
+    draws = [float(v) for v in re.findall(r"delvtrand=(\S+)", mismatch.with_mismatch(
+        body, "unit_1", random.Random(1)))]
     assert len(draws) == 4000
     assert np.std(draws) == pytest.approx(0.005, rel=0.05)
     assert abs(np.mean(draws)) < 0.0005
@@ -334,11 +336,11 @@ def test_mismatch_draws_have_the_stated_spread():
 ])
 def test_mismatch_refuses_a_device_without_fins(body):
     with pytest.raises(ValueError):
-        slicer_offset.with_mismatch(body, "unit_1", SigmaRandom())
+        mismatch.with_mismatch(body, "unit_1", SigmaRandom())
 
 
 def test_mismatch_library_has_every_unit_and_repeats_per_seed():
-    cells = slicer_offset.subcircuits(NETLIST)
+    cells = mismatch.subcircuits(NETLIST)
     library = slicer_offset.mismatch_library(cells)
     names = [text.split()[1] for text in library]
     seeds = len(slicer_offset.SEEDS)
@@ -349,7 +351,7 @@ def test_mismatch_library_has_every_unit_and_repeats_per_seed():
 
 
 def test_mismatch_library_refuses_a_missing_cell():
-    cells = slicer_offset.subcircuits(NETLIST)
+    cells = mismatch.subcircuits(NETLIST)
     del cells["sr_latch"]
     with pytest.raises(ValueError):
         slicer_offset.mismatch_library(cells)
@@ -392,23 +394,16 @@ def test_successive_approximation_centres_each_threshold():
     offsets = [-7.3, 7.3, 0.5, -63.0, 70.0]
 
     def decide(codes, bit):
-        return [0.0 > offset + step_mv * slicer_offset.signed(code) for offset, code in zip(offsets, codes)]
+        return [0.0 > offset + step_mv * signed(code, TRIM_BITS) for offset, code in zip(offsets, codes)]
     codes = slicer_offset.successive_approximation(decide, len(offsets))
-    assert [slicer_offset.signed(code) for code in codes] == [3, -4, -1, 31, -32]
+    assert [signed(code, TRIM_BITS) for code in codes] == [3, -4, -1, 31, -32]
     for offset, code in zip(offsets[:3], codes):
-        assert -step_mv <= offset + step_mv * slicer_offset.signed(code) < 0
+        assert -step_mv <= offset + step_mv * signed(code, TRIM_BITS) < 0
 
 
 def test_successive_approximation_refuses_a_short_answer():
     with pytest.raises(ValueError):
         slicer_offset.successive_approximation(lambda codes, bit: [True], 2)
-
-
-def test_signed_trim_code():
-    assert [slicer_offset.signed(code) for code in (0, 1, 31, 32, 33, 63)] == [0, 1, 31, -32, -31, -1]
-    for code in (64, -1):
-        with pytest.raises(ValueError):
-            slicer_offset.signed(code)
 
 
 def test_offset_unit_polarity_trim_bits_and_source():
@@ -512,7 +507,7 @@ q0                  =  7.000278e-01
 
 
 def test_initial_solution_reads_node_voltages_only():
-    assert slicer_offset.initial_solution(LOG) == {"vdd": 0.7, "refp0": 0.281276, "xtrim0.sb": 0.550185,
+    assert spice.initial_solution(LOG) == {"vdd": 0.7, "refp0": 0.281276, "xtrim0.sb": 0.550185,
                                                    "q1": 0.351, "xlatch1.qbs": 0.69}
 
 
@@ -522,11 +517,11 @@ def test_initial_solution_reads_node_voltages_only():
                                      "xlatch1.qbs ", "x#b").replace("n.xslicer0.ninp#t", "n#t")])
 def test_initial_solution_refuses_a_bad_log(log):
     with pytest.raises(spice.SimulationError):
-        slicer_offset.initial_solution(log)
+        spice.initial_solution(log)
 
 
 def test_renumbered_copies_one_unit_to_another():
-    solution = slicer_offset.initial_solution(LOG)
+    solution = spice.initial_solution(LOG)
     assert slicer_offset.renumbered(solution, 0, 17) == {"refp17": 0.281276, "xtrim17.sb": 0.550185}
     assert slicer_offset.renumbered(solution, 1, 3) == {"q3": 0.351, "xlatch3.qbs": 0.69}
 
@@ -554,7 +549,7 @@ def test_composed_start_takes_each_trim_bit_from_its_state(order):
     seeded = [slicer_offset.Unit("a", "_1_data"), slicer_offset.Unit("b", "_1_error", 0)]
     nominal = [slicer_offset.Unit("trim +31"), slicer_offset.Unit("trim -32")]
     units = (seeded + nominal)[::order]
-    trims = ([slicer_offset.encoded(5), slicer_offset.encoded(-31), 0, 0])[::order]
+    trims = ([twos(5, TRIM_BITS), twos(-31, TRIM_BITS), 0, 0])[::order]
     references = [slicer_offset.unit_reference(unit, nominal) for unit in units]
     assert references == [0, 3, 4, 5][::order]
     found = slicer_offset.composed(reference_template(), references, trims)
@@ -576,7 +571,7 @@ def test_nominal_units_and_their_codes():
     units = slicer_offset.nominal_units()
     assert [unit.level for unit in units] == [None] * 5 + [0, 127, 127, -127, -127]
     assert all(unit.suffix == "" for unit in units)
-    assert [slicer_offset.signed(code) for code in slicer_offset.nominal_trims()] == [-32, -1, 0, 1, 31, 0, 0, 31,
+    assert [signed(code, TRIM_BITS) for code in slicer_offset.nominal_trims()] == [-32, -1, 0, 1, 31, 0, 0, 31,
                                                                                       0, -32]
     low, high = slicer_offset.nominal_brackets()
     assert low[0] == pytest.approx(-80 - 4 * 32) and high[0] == pytest.approx(80)
@@ -586,13 +581,6 @@ def test_nominal_units_and_their_codes():
     assert low[-5] == pytest.approx(-80) and high[-5] == pytest.approx(80)
     assert low[-2] == pytest.approx(-80 - 4 * 127) and high[-2] == pytest.approx(80)
     assert low[-1] == pytest.approx(-80 - 4 * 159) and high[-1] == pytest.approx(80)
-
-
-def test_encoded_trim_code():
-    assert [slicer_offset.encoded(code) for code in (-32, -1, 0, 1, 31)] == [32, 63, 0, 1, 31]
-    for code in (-33, 32):
-        with pytest.raises(ValueError):
-            slicer_offset.encoded(code)
 
 
 def test_bisect_brackets_each_unit_in_its_own_span():
@@ -668,7 +656,7 @@ def test_data_sources_refuse_no_level():
 
 
 def test_code_sources_lsb_first():
-    assert slicer.code_sources("t", 5, 3).splitlines() == [
+    assert slicer.code_sources("t", bits(5, 3)).splitlines() == [
         "Vt0 t0 0 {vdd*1}", "Vt1 t1 0 {vdd*0}", "Vt2 t2 0 {vdd*1}"]
 
 
@@ -771,7 +759,7 @@ def test_trimmed_search_keeps_the_resolution_between_its_ends():
 
 
 def test_untrimmed_brackets_follow_the_calibration_code():
-    codes = [slicer_offset.encoded(code) for code in (11, -6, 0, 31, -32)]
+    codes = [twos(code, TRIM_BITS) for code in (11, -6, 0, 31, -32)]
     low, high = slicer_offset.untrimmed_brackets(codes, 2.0)
     assert low == pytest.approx([-27.5, 6.25, -6.25, -67.5, 57.5])
     assert high == pytest.approx([-17.5, 16.25, 3.75, -57.5, 67.5])
@@ -781,7 +769,7 @@ def test_untrimmed_brackets_follow_the_calibration_code():
 
 
 def test_untrimmed_brackets_stay_inside_the_span():
-    low, high = slicer_offset.untrimmed_brackets([slicer_offset.encoded(-32), slicer_offset.encoded(31)], 2.6)
+    low, high = slicer_offset.untrimmed_brackets([twos(-32, TRIM_BITS), twos(31, TRIM_BITS)], 2.6)
     assert low == pytest.approx([70.0, -80.0]) and high == pytest.approx([80.0, -70.0])
 
 
@@ -795,7 +783,7 @@ def test_untrimmed_brackets_refuse_a_bad_step(step):
 def test_untrimmed_search_widens_only_for_a_slicer_outside_its_bracket(order):
     items = [("seed 0", -23.3, 11), ("seed 1", 11.1, -6), ("seed 2", 40.0, 0)][::order]
     slicers, calls = fake_slicers({label: value for label, value, _ in items}, [])
-    found = slicers.untrimmed([slicer_offset.encoded(code) for _, _, code in items], 2.0)
+    found = slicers.untrimmed([twos(code, TRIM_BITS) for _, _, code in items], 2.0)
     assert found == pytest.approx([value for _, value, _ in items], abs=0.625)
     steps = slicer_offset.UNTRIMMED_NARROW_STEPS
     assert calls[:steps] == [(f"untrimmed{n}", 3) for n in range(steps)]

@@ -4,21 +4,17 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from benchload import load
 
-from plux import lane_deck, prbs, spice, wave
+from plux import lane_deck, lane_measure, parts, prbs, slicers, spice, training, txdrive, wave
+from plux.codes import CODE_RANGES, LEVEL_NAMES, TAP_NAMES, TRIM_NAMES, code_sources, read_codes, rx_ports
 
-
-
-
-lane = load("lane")
 CODES = Path(__file__).resolve().parent / "cases" / "model_codes_good.param"
 
 VDD = 0.7
-UI = lane_deck.UI
-WORD = lane_deck.WORD
+UI = txdrive.UI
+WORD = txdrive.WORD_PERIOD
 EDGE = 10e-12
-BAD = (lane.MeasureError, ValueError)
+BAD = (lane_measure.MeasureError, ValueError)
 
 
 def levels(time, toggles, start_level, high=VDD, edge=EDGE):
@@ -44,16 +40,16 @@ def bit_wave(time, changes, bit_values, high=VDD, edge=EDGE):
 def test_edges_rising_and_falling_apart():
     time = np.arange(0, 1e-9, 1e-12)
     values = levels(time, [100e-12, 400e-12, 650e-12], 0)
-    assert lane.edges(time, values, VDD / 2, True) == pytest.approx([100e-12, 650e-12], abs=1e-15)
-    assert lane.edges(time, values, VDD / 2, False) == pytest.approx([400e-12], abs=1e-15)
+    assert lane_measure.edges(time, values, VDD / 2, True) == pytest.approx([100e-12, 650e-12], abs=1e-15)
+    assert lane_measure.edges(time, values, VDD / 2, False) == pytest.approx([400e-12], abs=1e-15)
     # a quarter of the edge off centre at 0.75 vdd
-    assert lane.edges(time, values, 0.75 * VDD, True) == pytest.approx([102.5e-12, 652.5e-12], abs=1e-15)
-    assert lane.edges(time, values, 0.75 * VDD, False) == pytest.approx([397.5e-12], abs=1e-15)
+    assert lane_measure.edges(time, values, 0.75 * VDD, True) == pytest.approx([102.5e-12, 652.5e-12], abs=1e-15)
+    assert lane_measure.edges(time, values, 0.75 * VDD, False) == pytest.approx([397.5e-12], abs=1e-15)
 
 
 def test_edges_of_a_quiet_wave_are_none():
     time = np.arange(0, 1e-9, 1e-12)
-    assert len(lane.edges(time, np.full_like(time, VDD), VDD / 2, True)) == 0
+    assert len(lane_measure.edges(time, np.full_like(time, VDD), VDD / 2, True)) == 0
 
 
 @pytest.mark.parametrize("case", ["empty", "nan", "unequal", "backwards", "one point"])
@@ -70,8 +66,8 @@ def test_edges_refuse_a_broken_wave(case):
         time[[200, 201]] = time[[201, 200]]
     else:
         time, values = time[:1], values[:1]
-    with pytest.raises(lane.MeasureError):
-        lane.edges(time, values, VDD / 2, True)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.edges(time, values, VDD / 2, True)
 
 
 # RECEIVED WORDS
@@ -101,17 +97,17 @@ def word_waves(stream, order, time=None):
 
 def test_word_stream_reads_the_ports_in_order():
     stream = [(7 * n) % 5 % 2 for n in range(144)]
-    assert lane.word_stream(word_waves(stream, 0), VDD, START) == stream
-    swapped = lane.word_stream(word_waves(stream, 1), VDD, START)
+    assert lane_measure.word_stream(word_waves(stream, 0), VDD, START) == stream
+    swapped = lane_measure.word_stream(word_waves(stream, 1), VDD, START)
     assert swapped[0::2] == stream[1::2] and swapped[1::2] == stream[0::2]
 
 
 def test_word_stream_takes_one_word_between_each_pair_of_rises():
     stream = [1, 0, 0, 0, 0, 0, 0, 0] * 18
     data = word_waves(stream, 0)
-    assert len(lane.word_stream(data, VDD, START)) == 8 * 18
+    assert len(lane_measure.word_stream(data, VDD, START)) == 8 * 18
     # one rise fewer after the start
-    later = lane.word_stream(data, VDD, FIRST_RISE + WORD + 1e-12)
+    later = lane_measure.word_stream(data, VDD, FIRST_RISE + WORD + 1e-12)
     assert len(later) == 8 * 17 and later[:8] == [1, 0, 0, 0, 0, 0, 0, 0]
 
 
@@ -122,13 +118,13 @@ def test_word_stream_refuses_missing_clock_or_data():
         broken = dict(data)
         del broken[name]
         with pytest.raises(BAD):
-            lane.word_stream(broken, VDD, START)
-    with pytest.raises(lane.MeasureError):
-        lane.word_stream(data, VDD, data["time"][-1] - WORD)
+            lane_measure.word_stream(broken, VDD, START)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.word_stream(data, VDD, data["time"][-1] - WORD)
     broken = dict(data, **{"v(d2)": data["v(d2)"].copy()})
     broken["v(d2)"][5000] = np.nan
-    with pytest.raises(lane.MeasureError):
-        lane.word_stream(broken, VDD, START)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.word_stream(broken, VDD, START)
 
 
 # PRBS COMPARE
@@ -137,13 +133,13 @@ SENT = prbs.prbs(7, 200)
 
 def test_compare_finds_the_shift():
     data = word_waves(SENT[9:9 + 144], 0)
-    found = lane.compare(SENT, data, VDD, START)
+    found = lane_measure.compare(SENT, data, VDD, START)
     assert (found.errors, found.bits, found.shift) == (0, 127, 9)
 
 
 def test_compare_counts_a_pair_swapped_word_as_errors():
     # rx_ctrl cannot undo a swap inside the word, so neither may the compare
-    found = lane.compare(SENT, word_waves(SENT[9:9 + 144], 1), VDD, START)
+    found = lane_measure.compare(SENT, word_waves(SENT[9:9 + 144], 1), VDD, START)
     assert found.errors >= 25
 
 
@@ -151,25 +147,25 @@ def test_compare_counts_errors_in_the_compared_bits_only():
     stream = list(SENT[30:30 + 144])
     for n in (4, 70, 126, 130):
         stream[n] ^= 1
-    found = lane.compare(SENT, word_waves(stream, 0), VDD, START)
+    found = lane_measure.compare(SENT, word_waves(stream, 0), VDD, START)
     assert (found.errors, found.bits, found.shift) == (3, 127, 30)
 
 
 def test_compare_after_the_word_lag_skips_bits_from_before_the_first_sent_bit():
     # the received words start three bits ahead of the sent bits, as at ss_hot
     stream = [1, 1, 0] + list(SENT[:141])
-    early = lane.compare(SENT, word_waves(stream, 0), VDD, START)
+    early = lane_measure.compare(SENT, word_waves(stream, 0), VDD, START)
     assert early.errors > 20
-    found = lane.compare(SENT, word_waves(stream, 0), VDD, START + WORD)
+    found = lane_measure.compare(SENT, word_waves(stream, 0), VDD, START + WORD)
     assert (found.errors, found.bits, found.shift) == (0, 127, 5)
 
 
 def test_compare_refuses_too_few_words_or_sent_bits():
     data = word_waves(SENT[:144], 0)
-    with pytest.raises(lane.MeasureError):
-        lane.compare(SENT, data, VDD, FIRST_RISE + 4 * WORD + 1e-12)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.compare(SENT, data, VDD, FIRST_RISE + 4 * WORD + 1e-12)
     with pytest.raises(ValueError):
-        lane.compare(SENT[:126], data, VDD, START)
+        lane_measure.compare(SENT[:126], data, VDD, START)
 
 
 # SAMPLING INSTANTS
@@ -186,31 +182,31 @@ def slicer_clocks(time, first_fall, high_time=40e-12, periods=70):
 def test_sampling_instants_are_falling_edges_of_both_clocks():
     time = np.arange(0, 10e-9, 1e-12)
     data = slicer_clocks(time, 0.2e-9)
-    instants = lane.sampling_instants(data, VDD, 0.3e-9)
+    instants = lane_measure.sampling_instants(data, VDD, 0.3e-9)
     first = 0.2e-9 + 2 * UI  # first falling edge after the start, on ck_even
-    assert len(instants) == lane.COMPARED
-    assert instants == pytest.approx(first + UI * np.arange(lane.COMPARED), abs=1e-15)
+    assert len(instants) == lane_measure.COMPARED
+    assert instants == pytest.approx(first + UI * np.arange(lane_measure.COMPARED), abs=1e-15)
 
 
 def test_sampling_instants_merge_both_clocks_in_time_order():
     time = np.arange(0, 10e-9, 1e-12)
     data = slicer_clocks(time, 0.2e-9)
     data["v(ck_even)"], data["v(ck_odd)"] = data["v(ck_odd)"], data["v(ck_even)"]
-    instants = lane.sampling_instants(data, VDD, 0.25e-9)
+    instants = lane_measure.sampling_instants(data, VDD, 0.25e-9)
     assert instants[0] == pytest.approx(0.2e-9 + UI, abs=1e-15)
-    assert np.diff(instants) == pytest.approx(np.full(lane.COMPARED - 1, UI), abs=1e-15)
+    assert np.diff(instants) == pytest.approx(np.full(lane_measure.COMPARED - 1, UI), abs=1e-15)
 
 
 def test_sampling_instants_refuse_too_few_or_missing_clocks():
     time = np.arange(0, 10e-9, 1e-12)
     data = slicer_clocks(time, 0.2e-9)
-    with pytest.raises(lane.MeasureError):
-        lane.sampling_instants(data, VDD, 2.5e-9)
-    with pytest.raises(lane.MeasureError):
-        lane.sampling_instants(dict(data, **{"v(ck_odd)": np.zeros_like(time)}), VDD, 0.3e-9)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.sampling_instants(data, VDD, 2.5e-9)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.sampling_instants(dict(data, **{"v(ck_odd)": np.zeros_like(time)}), VDD, 0.3e-9)
     del data["v(ck_even)"]
-    with pytest.raises(lane.MeasureError):
-        lane.sampling_instants(data, VDD, 0.3e-9)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.sampling_instants(data, VDD, 0.3e-9)
 
 
 # EYE AT THE SAMPLING INSTANTS
@@ -223,10 +219,10 @@ def held_samples(instants, samples, hold=20e-12):
 
 
 def eye_case(shift=11, reverse=False):
-    instants = 1e-9 + UI * np.arange(lane.COMPARED)
-    labels = np.array(SENT[shift:shift + lane.COMPARED])
-    ones = np.linspace(0.030, 0.060, lane.COMPARED)  # worst one 30 mV
-    zeros = np.linspace(-0.020, -0.050, lane.COMPARED)  # worst zero -20 mV
+    instants = 1e-9 + UI * np.arange(lane_measure.COMPARED)
+    labels = np.array(SENT[shift:shift + lane_measure.COMPARED])
+    ones = np.linspace(0.030, 0.060, lane_measure.COMPARED)  # worst one 30 mV
+    zeros = np.linspace(-0.020, -0.050, lane_measure.COMPARED)  # worst zero -20 mV
     if reverse:
         ones, zeros = ones[::-1], zeros[::-1]
     samples = np.where(labels == 1, ones, zeros)
@@ -237,7 +233,7 @@ def eye_case(shift=11, reverse=False):
 def test_eye_at_labels_each_sample_by_its_sent_bit(reverse):
     instants, labels, samples = eye_case(reverse=reverse)
     time, diff = held_samples(instants, samples)
-    height, found = lane.eye_at(time, diff, instants, SENT)
+    height, found = lane_measure.eye_at(time, diff, instants, SENT)
     assert found == list(labels)
     worst_one = samples[labels == 1].min()
     worst_zero = samples[labels == 0].max()
@@ -250,10 +246,10 @@ def test_eye_at_keeps_the_worst_one_and_the_worst_zero():
     one, zero = np.nonzero(labels == 1)[0][40], np.nonzero(labels == 0)[0][40]
     samples[one] = 0.004
     time, diff = held_samples(instants, samples)
-    assert lane.eye_at(time, diff, instants, SENT)[0] == pytest.approx(0.004 + 0.020, abs=1e-6)
+    assert lane_measure.eye_at(time, diff, instants, SENT)[0] == pytest.approx(0.004 + 0.020, abs=1e-6)
     samples[zero] = 0.003  # a wrong decision shuts the eye
     time, diff = held_samples(instants, samples)
-    assert lane.eye_at(time, diff, instants, SENT)[0] == pytest.approx(0.004 - 0.003, abs=1e-12)
+    assert lane_measure.eye_at(time, diff, instants, SENT)[0] == pytest.approx(0.004 - 0.003, abs=1e-12)
 
 
 def test_eye_at_refuses_bad_input():
@@ -262,15 +258,15 @@ def test_eye_at_refuses_bad_input():
     nan = diff.copy()
     nan[30] = np.nan
     with pytest.raises(BAD):
-        lane.eye_at(time, nan, instants, SENT)
+        lane_measure.eye_at(time, nan, instants, SENT)
     with pytest.raises(ValueError):
-        lane.eye_at(time, diff, instants + 1e-9, SENT)  # past the waveform
+        lane_measure.eye_at(time, diff, instants + 1e-9, SENT)  # past the waveform
     with pytest.raises(ValueError):
-        lane.eye_at(time, diff, instants[:0], SENT)
+        lane_measure.eye_at(time, diff, instants[:0], SENT)
     with pytest.raises(ValueError):
-        lane.eye_at(time, diff, instants, SENT[:100])
+        lane_measure.eye_at(time, diff, instants, SENT[:100])
     with pytest.raises(BAD):
-        lane.eye_at(time[:0], diff[:0], instants, SENT)
+        lane_measure.eye_at(time[:0], diff[:0], instants, SENT)
 
 
 # NEIGHBOURS
@@ -282,19 +278,19 @@ def test_edge_count_inside_the_window_only():
     # 0.75 vdd crossings at toggle + 2.5 ps rising, - 2.5 ps falling
     toggles = [0.5e-9, 1e-9 - 1.5e-12, 1.2e-9, 1.5e-9, 2.0e-9, 3e-9 + 3.5e-12, 3.5e-9]
     values = levels(time, toggles, 0)
-    assert lane.edge_count(time, values, 0.75 * VDD, WINDOW) == 3
-    assert lane.edge_count(time, values, 0.75 * VDD, (0.9e-9, 3.1e-9)) == 5
-    assert lane.edge_count(time, np.zeros_like(time), 0.75 * VDD, WINDOW) == 0
+    assert lane_measure.edge_count(time, values, 0.75 * VDD, WINDOW) == 3
+    assert lane_measure.edge_count(time, values, 0.75 * VDD, (0.9e-9, 3.1e-9)) == 5
+    assert lane_measure.edge_count(time, np.zeros_like(time), 0.75 * VDD, WINDOW) == 0
 
 
 def test_edge_count_refuses_a_broken_wave():
     time = np.arange(0, 4e-9, 1e-12)
     values = levels(time, [1.5e-9], 0)
     values[10] = np.nan
-    with pytest.raises(lane.MeasureError):
-        lane.edge_count(time, values, 0.75 * VDD, WINDOW)
-    with pytest.raises(lane.MeasureError):
-        lane.edge_count(time[:0], values[:0], 0.75 * VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.edge_count(time, values, 0.75 * VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.edge_count(time[:0], values[:0], 0.75 * VDD, WINDOW)
 
 
 @pytest.mark.parametrize("lag", [3e-12, -5e-12])
@@ -304,7 +300,7 @@ def test_neighbour_offset_sign_and_scale(lag):
     victim = levels(time, victim_toggles, 0)
     # two edges with the victim's, one 40 ps from a victim edge, one outside the window
     neighbour = levels(time, [1.2e-9 + lag, 1.5e-9 + lag, 2.04e-9, 3.4e-9], 0)
-    offset = lane.neighbour_offset(time, neighbour, victim, 0.75 * VDD, WINDOW)
+    offset = lane_measure.neighbour_offset(time, neighbour, victim, 0.75 * VDD, WINDOW)
     assert offset == pytest.approx(lag / UI, abs=1e-6)
 
 
@@ -312,7 +308,7 @@ def test_neighbour_offset_averages_unequal_offsets():
     time = np.arange(0, 4e-9, 1e-12)
     victim = levels(time, [1.2e-9, 1.5e-9], 0)
     neighbour = levels(time, [1.2e-9 + 2e-12, 1.5e-9 - 10e-12], 0)
-    offset = lane.neighbour_offset(time, neighbour, victim, 0.75 * VDD, WINDOW)
+    offset = lane_measure.neighbour_offset(time, neighbour, victim, 0.75 * VDD, WINDOW)
     assert offset == pytest.approx(-4e-12 / UI, abs=1e-6)
 
 
@@ -321,13 +317,13 @@ def test_neighbour_offset_refuses_no_edge_to_compare():
     victim = levels(time, [1.2e-9, 1.5e-9], 0)
     far = levels(time, [1.35e-9], 0)
     with pytest.raises(ValueError):
-        lane.neighbour_offset(time, far, victim, 0.75 * VDD, WINDOW)
+        lane_measure.neighbour_offset(time, far, victim, 0.75 * VDD, WINDOW)
     with pytest.raises(ValueError):
-        lane.neighbour_offset(time, victim, np.zeros_like(time), 0.75 * VDD, WINDOW)
+        lane_measure.neighbour_offset(time, victim, np.zeros_like(time), 0.75 * VDD, WINDOW)
     broken = victim.copy()
     broken[100] = np.nan
-    with pytest.raises(lane.MeasureError):
-        lane.neighbour_offset(time, victim, broken, 0.75 * VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.neighbour_offset(time, victim, broken, 0.75 * VDD, WINDOW)
 
 
 # ENERGY
@@ -341,31 +337,31 @@ def supply_currents():
 def test_energy_from_negative_source_currents():
     time, tx, rx = supply_currents()
     # (1 mA + 1 mA) at 0.7 V for 62.5 ps
-    assert lane.energy_pj_per_bit(time, [tx, rx], VDD, WINDOW) == pytest.approx(0.0875, rel=1e-3)
-    assert lane.energy_pj_per_bit(time, [tx], VDD, WINDOW) == pytest.approx(0.04375, rel=1e-3)
-    assert lane.energy_pj_per_bit(time, [rx], VDD, (0.5e-9, 1.5e-9)) == pytest.approx(0.021875, rel=1e-3)
+    assert lane_measure.energy_pj_per_bit(time, [tx, rx], VDD, WINDOW) == pytest.approx(0.0875, rel=1e-3)
+    assert lane_measure.energy_pj_per_bit(time, [tx], VDD, WINDOW) == pytest.approx(0.04375, rel=1e-3)
+    assert lane_measure.energy_pj_per_bit(time, [rx], VDD, (0.5e-9, 1.5e-9)) == pytest.approx(0.021875, rel=1e-3)
 
 
 def test_energy_refuses_a_supply_that_absorbs_power():
     time, tx, rx = supply_currents()
-    with pytest.raises(lane.MeasureError):
-        lane.energy_pj_per_bit(time, [-tx, -rx], VDD, WINDOW)
-    with pytest.raises(lane.MeasureError):
-        lane.energy_pj_per_bit(time, [tx, -rx], VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.energy_pj_per_bit(time, [-tx, -rx], VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.energy_pj_per_bit(time, [tx, -rx], VDD, WINDOW)
 
 
 def test_energy_refuses_broken_currents():
     time, tx, rx = supply_currents()
     nan = rx.copy()
     nan[2000] = np.nan
-    with pytest.raises(lane.MeasureError):
-        lane.energy_pj_per_bit(time, [tx, nan], VDD, WINDOW)
-    with pytest.raises(lane.MeasureError):
-        lane.energy_pj_per_bit(time, [], VDD, WINDOW)
-    with pytest.raises(lane.MeasureError):
-        lane.energy_pj_per_bit(time, [tx[:-1]], VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.energy_pj_per_bit(time, [tx, nan], VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.energy_pj_per_bit(time, [], VDD, WINDOW)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.energy_pj_per_bit(time, [tx[:-1]], VDD, WINDOW)
     with pytest.raises(ValueError):
-        lane.energy_pj_per_bit(time, [tx, rx], VDD, (3e-9, 5e-9))
+        lane_measure.energy_pj_per_bit(time, [tx, rx], VDD, (3e-9, 5e-9))
 
 
 # WAVEFORM FILE
@@ -378,16 +374,16 @@ def write_wave(path, names, rows=3):
 def test_measure_refuses_a_missing_file_or_column(tmp_path):
     info = {"sent": {"v": SENT}, "timing": {"start": 0.0, "word_start": 0.0}}
     with pytest.raises(wave.WaveError):
-        lane.measure(tmp_path, info, VDD)
-    write_wave(tmp_path / "lane.dat", [name for name in lane.PROBES if name != "i(vrx)"])
+        lane_measure.measure(tmp_path, info, VDD)
+    write_wave(tmp_path / "lane.dat", [name for name in lane_measure.PROBES if name != "i(vrx)"])
     with pytest.raises(wave.WaveError):
-        lane.measure(tmp_path, info, VDD)
+        lane_measure.measure(tmp_path, info, VDD)
 
 
 def test_measure_refuses_a_run_without_words(tmp_path):
-    write_wave(tmp_path / "lane.dat", lane.PROBES, rows=50)
-    with pytest.raises(lane.MeasureError):
-        lane.measure(tmp_path, {"sent": {"v": SENT}, "timing": {"start": 0.0, "word_start": 0.0}}, VDD)
+    write_wave(tmp_path / "lane.dat", lane_measure.PROBES, rows=50)
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.measure(tmp_path, {"sent": {"v": SENT}, "timing": {"start": 0.0, "word_start": 0.0}}, VDD)
 
 
 # BLOCK HIERARCHY
@@ -395,7 +391,7 @@ def block_tree(tmp_path, monkeypatch, cells):
     (tmp_path / "cells").mkdir()
     for name, text in cells.items():
         (tmp_path / "cells" / f"{name}.sp").write_text(text)
-    monkeypatch.setattr(lane_deck, "CELLS", tmp_path / "cells")
+    monkeypatch.setattr(spice, "CELLS", tmp_path / "cells")
 
 
 TOP = ".subckt top a b vdd vss\nXl a m vdd vss leaf\nXr m b vdd vss rest\n.ends top\n"
@@ -405,13 +401,13 @@ REST = ".subckt rest a b vdd vss\nR1 a b {1k*res_scale}\n.ends rest\n"
 
 def test_resolve_refuses_a_block_missing_from_the_cells(tmp_path, monkeypatch):
     block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF})
-    with pytest.raises(lane_deck.MissingBlock, match="rest"):
-        lane_deck.resolve(["top"])
+    with pytest.raises(parts.MissingBlock, match="rest"):
+        parts.resolve(["top"])
 
 
 def test_resolve_lists_leaves_before_their_assembly(tmp_path, monkeypatch):
     block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST})
-    assert lane_deck.resolve(["top"]) == (["leaf", "rest"], ["top"])
+    assert parts.resolve(["top"]) == (["leaf", "rest"], ["top"])
 
 
 @pytest.mark.parametrize("line", ["B1 b 0 v=v(a)", "e1 b 0 a 0 2", "G1 b 0 a 0 1m", "Vx a 0 0.7", "S1 a b c 0 sw",
@@ -419,33 +415,33 @@ def test_resolve_lists_leaves_before_their_assembly(tmp_path, monkeypatch):
                                   "U1 a b 0 line"])
 def test_check_leaves_refuses_behavioural_elements(line):
     netlist = LEAF + REST.replace("R1 a b {1k*res_scale}", line)
-    with pytest.raises(lane_deck.MissingBlock):
-        lane_deck.check_leaves(netlist, ["leaf", "rest"])
+    with pytest.raises(parts.MissingBlock):
+        parts.check_leaves(netlist, ["leaf", "rest"])
 
 
 def test_check_leaves_passes_devices_and_finds_a_missing_cell():
-    lane_deck.check_leaves(LEAF + REST + "* V1 in a comment\n", ["leaf", "rest"])
-    with pytest.raises(lane_deck.MissingBlock):
-        lane_deck.check_leaves(LEAF, ["leaf", "rest"])
+    parts.check_leaves(LEAF + REST + "* V1 in a comment\n", ["leaf", "rest"])
+    with pytest.raises(parts.MissingBlock):
+        parts.check_leaves(LEAF, ["leaf", "rest"])
 
 
 def test_lane_run_refuses_a_missing_block_before_simulating(tmp_path, monkeypatch):
     codes = tmp_path / "codes.param"
     write_codes(codes, code_set())
     block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF})
-    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"],))
+    monkeypatch.setattr(parts.resolve, "__defaults__", (["top"],))
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated without every block"))
-    with pytest.raises(lane_deck.MissingBlock):
-        lane.run(tmp_path, codes)
+    with pytest.raises(parts.MissingBlock):
+        lane_deck.run(tmp_path, codes)
 
 
 def test_deck_refuses_leaves_other_than_the_listed_ones(tmp_path, monkeypatch):
     codes = tmp_path / "codes.param"
     write_codes(codes, code_set())
     block_tree(tmp_path, monkeypatch, {"top": TOP, "leaf": LEAF, "rest": REST})
-    monkeypatch.setattr(lane_deck.resolve, "__defaults__", (["top"],))
+    monkeypatch.setattr(parts.resolve, "__defaults__", (["top"],))
     monkeypatch.setattr(spice, "netlist", lambda *args: pytest.fail("netlist written for the wrong leaves"))
-    with pytest.raises(lane_deck.MissingBlock):
+    with pytest.raises(parts.MissingBlock):
         lane_deck.deck(tmp_path, codes, leaf_cells=["leaf"])
 
 
@@ -479,8 +475,8 @@ def test_word_compare_starts_a_word_late_and_still_fills(lead):
 
 
 def test_listed_leaves_are_the_lanes_leaves():
-    leaves, _ = lane_deck.resolve()
-    assert sorted(leaves) == sorted(lane.LEAF_CELLS)
+    leaves, _ = parts.resolve()
+    assert sorted(leaves) == sorted(parts.LEAF_CELLS)
 
 
 # STATIC CODE SOURCES
@@ -506,14 +502,14 @@ def source_levels(text, codes):
 
 
 def code_set(**changes):
-    codes = {name: 0 for name in lane_deck.CODE_RANGES}
+    codes = {name: 0 for name in CODE_RANGES}
     codes.update(changes)
     return codes
 
 
 def write_codes(path, codes):
     lines = ["* codes for a test\n"]
-    for group in (lane_deck.TAP_NAMES, lane_deck.TRIM_NAMES.values(), lane_deck.LEVEL_NAMES.values(), ["clock_delay"]):
+    for group in (TAP_NAMES, TRIM_NAMES.values(), LEVEL_NAMES.values(), ["clock_delay"]):
         lines.append(".param " + " ".join(f"{name}={codes[name]}" for name in group) + "\n")
     Path(path).write_text("".join(lines))
 
@@ -526,7 +522,7 @@ def word(found, names):
                                                 (-31, [1, 1, 1, 1, 1], 0), (16, [0, 0, 0, 0, 1], 1),
                                                 (0, [0, 0, 0, 0, 0], 1), (-1, [1, 0, 0, 0, 0], 0)])
 def test_tap_codes_as_magnitude_and_sign(tap, magnitude, sign):
-    found = source_levels(lane_deck.code_sources(), code_set(tap4=tap, tap1=-7))
+    found = source_levels(code_sources(), code_set(tap4=tap, tap1=-7))
     assert word(found, [f"t4_code{b}" for b in range(5)]) == magnitude
     assert (found["t4_sign"], found["t4_signb"]) == (sign, 1 - sign)
     assert word(found, [f"t1_code{b}" for b in range(5)]) == [1, 1, 1, 0, 0]
@@ -535,7 +531,7 @@ def test_tap_codes_as_magnitude_and_sign(tap, magnitude, sign):
 
 
 def test_taps_off_clears_the_magnitude_only():
-    found = source_levels(lane_deck.code_sources(taps_on=False), code_set(tap2=-21))
+    found = source_levels(code_sources(taps_on=False), code_set(tap2=-21))
     assert word(found, [f"t2_code{b}" for b in range(5)]) == [0] * 5
     assert (found["t2_sign"], found["t2_signb"]) == (0, 1)
 
@@ -544,14 +540,14 @@ def test_taps_off_clears_the_magnitude_only():
                                            (31, [1, 1, 1, 1, 1, 0]), (-32, [0, 0, 0, 0, 0, 1]),
                                            (-1, [1, 1, 1, 1, 1, 1]), (0, [0] * 6)])
 def test_trim_codes_in_twos_complement(trim, expected):
-    found = source_levels(lane_deck.code_sources(), code_set(trim_error_odd=trim, trim_data_even=3))
+    found = source_levels(code_sources(), code_set(trim_error_odd=trim, trim_data_even=3))
     assert word(found, [f"eo_trim{b}" for b in range(6)]) == expected
     assert word(found, [f"de_trim{b}" for b in range(6)]) == [1, 1, 0, 0, 0, 0]
     assert word(found, [f"do_trim{b}" for b in range(6)]) == [0] * 6
 
 
 def test_clock_and_level_codes_lsb_first():
-    found = source_levels(lane_deck.code_sources(), code_set(clock_delay=42, level_even=13, level_odd=100))
+    found = source_levels(code_sources(), code_set(clock_delay=42, level_even=13, level_odd=100))
     assert word(found, [f"delay{b}" for b in range(6)]) == [0, 1, 0, 1, 0, 1]
     assert word(found, [f"ee_level{b}" for b in range(7)] + ["ee_level_sign"]) == [1, 0, 1, 1, 0, 0, 0, 0]
     assert word(found, [f"eo_level{b}" for b in range(7)] + ["eo_level_sign"]) == [0, 0, 1, 0, 0, 1, 1, 0]
@@ -559,7 +555,7 @@ def test_clock_and_level_codes_lsb_first():
 
 @pytest.mark.parametrize("even,odd", [(-13, 100), (13, -100), (-127, -1)])
 def test_negative_level_as_magnitude_and_sign(even, odd):
-    found = source_levels(lane_deck.code_sources(), code_set(level_even=even, level_odd=odd))
+    found = source_levels(code_sources(), code_set(level_even=even, level_odd=odd))
     for short, code in (("ee", even), ("eo", odd)):
         bits = word(found, [f"{short}_level{b}" for b in range(7)])
         assert sum(bit * 2**b for b, bit in enumerate(bits)) == abs(code)
@@ -567,8 +563,8 @@ def test_negative_level_as_magnitude_and_sign(even, odd):
 
 
 def test_every_code_port_has_its_source():
-    found = source_levels(lane_deck.code_sources(), code_set())
-    ports = lane_deck.rx_code_ports()
+    found = source_levels(code_sources(), code_set())
+    ports = rx_ports()
     assert len(ports) == len(set(ports)) == 6 * 7 + 4 * 6 + 2 * 8 + 6
     assert sorted(ports) == sorted(found)
 
@@ -576,7 +572,7 @@ def test_every_code_port_has_its_source():
 def test_read_codes_of_a_written_file(tmp_path):
     codes = code_set(tap0=-31, tap5=31, trim_data_odd=-32, level_even=-127, level_odd=127, clock_delay=63)
     write_codes(tmp_path / "codes.param", codes)
-    assert lane_deck.read_codes(tmp_path / "codes.param") == codes
+    assert read_codes(tmp_path / "codes.param") == codes
 
 
 @pytest.mark.parametrize("name,value", [("tap3", 32), ("tap0", -32), ("trim_error_even", -33),
@@ -588,14 +584,14 @@ def test_read_codes_refuses_a_bad_code(tmp_path, name, value):
     if value is None:
         path.write_text(path.read_text().replace(f"{name}=None", ""))
     with pytest.raises(ValueError):
-        lane_deck.read_codes(path)
+        read_codes(path)
     with pytest.raises(ValueError):
         lane_deck.deck(tmp_path, path)
 
 
 def test_read_codes_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
-        lane_deck.read_codes(tmp_path / "codes.param")
+        read_codes(tmp_path / "codes.param")
 
 
 # KICKBACK
@@ -611,48 +607,48 @@ def kick_wave(time, height, width=20e-12, at=20e-12):
 
 def test_kickback_finds_the_height_of_a_periodic_kick():
     time = np.arange(0, 3.2e-9, 0.25e-12)
-    assert lane.kickback_pp(time, kick_wave(time, 3e-3), KICK_PERIOD, KICK_WINDOW) == pytest.approx(3e-3, rel=0.03)
-    assert lane.kickback_pp(time, kick_wave(time, -1.5e-3), KICK_PERIOD, KICK_WINDOW) == pytest.approx(1.5e-3, rel=0.03)
+    assert lane_measure.kickback_pp(time, kick_wave(time, 3e-3), KICK_PERIOD, KICK_WINDOW) == pytest.approx(3e-3, rel=0.03)
+    assert lane_measure.kickback_pp(time, kick_wave(time, -1.5e-3), KICK_PERIOD, KICK_WINDOW) == pytest.approx(1.5e-3, rel=0.03)
 
 
 def test_kickback_ignores_drift_and_steps_that_do_not_repeat():
     time = np.arange(0, 3.2e-9, 0.25e-12)
     drift = 0.02 * time / 1e-9 + 0.1
     lone = np.where((time > 2.0e-9) & (time < 2.03e-9), 4e-3, 0.0)
-    found = lane.kickback_pp(time, kick_wave(time, 3e-3) + drift + lone, KICK_PERIOD, KICK_WINDOW)
+    found = lane_measure.kickback_pp(time, kick_wave(time, 3e-3) + drift + lone, KICK_PERIOD, KICK_WINDOW)
     assert found == pytest.approx(3e-3, abs=0.5e-3)
 
 
 def test_kickback_profile_keeps_the_kick_where_it_falls():
     time = np.arange(0, 3.2e-9, 0.25e-12)
-    early = lane.periodic_part(time, kick_wave(time, 3e-3, at=20e-12), KICK_PERIOD, KICK_WINDOW)
-    late = lane.periodic_part(time, kick_wave(time, 3e-3, at=80e-12), KICK_PERIOD, KICK_WINDOW)
+    early = lane_measure.periodic_part(time, kick_wave(time, 3e-3, at=20e-12), KICK_PERIOD, KICK_WINDOW)
+    late = lane_measure.periodic_part(time, kick_wave(time, 3e-3, at=80e-12), KICK_PERIOD, KICK_WINDOW)
     assert np.argmax(late) - np.argmax(early) == pytest.approx(60e-12 / (KICK_PERIOD / 125), abs=1)
 
 
 def test_kickback_of_a_quiet_node_is_zero():
     time = np.arange(0, 3.2e-9, 0.25e-12)
-    assert lane.kickback_pp(time, np.full_like(time, 0.28), KICK_PERIOD, KICK_WINDOW) < 1e-12
+    assert lane_measure.kickback_pp(time, np.full_like(time, 0.28), KICK_PERIOD, KICK_WINDOW) < 1e-12
 
 
 def test_kickback_refuses_a_short_window_or_a_broken_wave():
     time = np.arange(0, 3.2e-9, 0.25e-12)
     values = kick_wave(time, 3e-3)
     with pytest.raises(BAD):
-        lane.kickback_pp(time, values, KICK_PERIOD, (1e-9, 1.4e-9))
+        lane_measure.kickback_pp(time, values, KICK_PERIOD, (1e-9, 1.4e-9))
     with pytest.raises(BAD):
-        lane.kickback_pp(time, values, KICK_PERIOD, (1e-9, 4e-9))
+        lane_measure.kickback_pp(time, values, KICK_PERIOD, (1e-9, 4e-9))
     with pytest.raises(BAD):
-        lane.kickback_pp(time, np.where(time > 2e-9, np.nan, values), KICK_PERIOD, KICK_WINDOW)
+        lane_measure.kickback_pp(time, np.where(time > 2e-9, np.nan, values), KICK_PERIOD, KICK_WINDOW)
     with pytest.raises(BAD):
-        lane.kickback_pp(time[:1], values[:1], KICK_PERIOD, KICK_WINDOW)
+        lane_measure.kickback_pp(time[:1], values[:1], KICK_PERIOD, KICK_WINDOW)
 
 
 def test_kickback_run_refuses_a_victim_level_before_simulating(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("simulated with a bad victim level"))
     for victim in (2, -1, 0.5):
         with pytest.raises(ValueError):
-            lane.kickback_run(tmp_path, CODES, victim)
+            lane_deck.kickback_run(tmp_path, CODES, victim)
 
 
 # SEEDED LANE SLICERS
@@ -663,10 +659,9 @@ def seeded_deck(folder):
 
 
 def test_lane_slicers_are_the_characterised_copies(tmp_path):
-    from plux import characterise
     library, _ = seeded_deck(tmp_path / "lane")
-    characterise.shared_files(tmp_path)
-    assert library == characterise.slicer_library((tmp_path / "cells.spice").read_text())
+    parts.shared_files(tmp_path)
+    assert library == slicers.library((tmp_path / "cells.spice").read_text())
     assert library.count("delvtrand=") > 100
 
 
@@ -689,49 +684,47 @@ def test_lane_deck_includes_the_seeded_receiver(tmp_path):
     included = re.findall(r"^\.include (\S+)$", text, re.M)
     assert str(tmp_path.resolve() / "slicers_seeded.spice") in included
     assert str(tmp_path.resolve() / "rx_lane_seeded.sp") in included
-    assert str(lane_deck.CELLS / "rx_lane.sp") not in included
+    assert str(spice.CELLS / "rx_lane.sp") not in included
 
 
 def test_seeded_slicers_refuse_a_receiver_without_the_instance(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
-    text = (lane_deck.CELLS / "rx_lane.sp").read_text()
-    netlist = "".join((lane_deck.CELLS / f"{cell}.sp").read_text() + "\n"
+    text = (spice.CELLS / "rx_lane.sp").read_text()
+    netlist = "".join((spice.CELLS / f"{cell}.sp").read_text() + "\n"
                       for cell in ("slicer_sa", "trim_dac", "level_dac", "sr_latch"))
     (tmp_path / "cells" / "rx_lane.sp").write_text(re.sub(r"^Xsaeo .*\n", "", text, flags=re.M))
-    monkeypatch.setattr(lane_deck, "CELLS", tmp_path / "cells")
-    with pytest.raises(lane_deck.MissingBlock):
-        lane_deck.seeded_slicers(netlist)
+    monkeypatch.setattr(spice, "CELLS", tmp_path / "cells")
+    with pytest.raises(parts.MissingBlock):
+        slicers.seeded_lane(netlist)
 
 
 def test_rx_lane_takes_the_code_ports_in_deck_order():
-    text = (lane_deck.CELLS / "rx_lane.sp").read_text()
+    text = (spice.CELLS / "rx_lane.sp").read_text()
     header = re.search(r"^\.subckt rx_lane (.*?)\n(?!\+)", text, re.M | re.S).group(1)
     ports = header.replace("\n+", " ").split()
-    codes = lane_deck.rx_code_ports()
+    codes = rx_ports()
     assert ports[4:4 + len(codes)] == codes
     assert ports.index("ee_level_sign") == ports.index("ee_level6") + 1
 
 
 # HAND-RUN CODES
 def test_hand_run_trains_on_the_parameter_file_of_its_corner(tmp_path, monkeypatch):
-    import link
     trained = []
-    monkeypatch.setattr(link, "train", lambda folder, params: trained.append(params["corner"]) or (
+    monkeypatch.setattr(training, "train", lambda folder, params: trained.append(params["corner"]) or (
         None, tmp_path / "codes_trained.param", []))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     for corner in ("ss_hot", "tt"):
         monkeypatch.setenv("PLUX_CORNER", corner)
-        assert lane.trained_codes(tmp_path) == tmp_path / "codes_trained.param"
+        assert training.trained_codes(tmp_path) == tmp_path / "codes_trained.param"
     assert trained == ["ss_hot", "tt"]
 
 
 def test_hand_run_refuses_parameters_of_another_corner_or_none(tmp_path, monkeypatch):
-    import link
-    monkeypatch.setattr(link, "train", lambda *args: pytest.fail("trained on the wrong parameters"))
+    monkeypatch.setattr(training, "train", lambda *args: pytest.fail("trained on the wrong parameters"))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("PLUX_CORNER", "ss_hot")
     with pytest.raises(ValueError, match="parameters of tt"):
-        lane.trained_codes(tmp_path, CODES.parent / "model_tt.params")
+        training.trained_codes(tmp_path, CODES.parent / "model_tt.params")
     monkeypatch.setenv("PLUX_CORNER", "x1")
     with pytest.raises(ValueError, match="no parameter file"):
-        lane.trained_codes(tmp_path)
+        training.trained_codes(tmp_path)

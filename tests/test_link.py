@@ -5,12 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchload import load
-from plux import canceller, characterise, lane_deck, model_file, spice
+from plux import canceller, characterise, lane_deck, model_file, slicers, spice, training, txdrive
+from plux import crosstalk as study
+from plux.codes import CODE_RANGES
 
 CASES = Path(__file__).resolve().parent / "cases"
-link = load("link")
-study = load("canceller_study")
 
 
 # PARAMETER FILE
@@ -128,7 +127,7 @@ def test_worse_refuses_bad_input():
 
 
 def test_canceller_deck_shunt_holds_the_nodes_without_loading_them(tmp_path):
-    codes = {name: 0 for name in lane_deck.CODE_RANGES}
+    codes = {name: 0 for name in CODE_RANGES}
     path = tmp_path / "codes_zero.param"
     canceller.write_codes(path, codes, False)
     text = canceller.deck(tmp_path, path, True, "zero_active")
@@ -225,14 +224,14 @@ def test_rising_crossing_and_window():
 
 
 def test_phase_mean_across_the_wrap():
-    ui = characterise.UI
+    ui = txdrive.UI
     assert characterise.phase_mean([2 * ui - 1e-12, 1e-12]) == pytest.approx(0.0, abs=1e-15) or \
         characterise.phase_mean([2 * ui - 1e-12, 1e-12]) == pytest.approx(2 * ui, abs=1e-15)
     assert characterise.phase_mean([30e-12, 32e-12, 30e-12 + 2 * ui]) == pytest.approx(30.6667e-12, abs=1e-15)
 
 
 def test_sample_times_centre_the_range_on_the_peak():
-    ui = characterise.UI
+    ui = txdrive.UI
     delays = [c * 1.3e-12 for c in range(64)]
     times = characterise.sample_times(20e-12, delays, 300e-12)
     assert times[1] - times[0] == pytest.approx(1.3e-12)
@@ -279,9 +278,9 @@ def test_slicer_figures_from_known_thresholds():
     thresholds = [1.0, -2.0, 3.0, -4.0, 50.0, -46.0, 0.5, 65.3, -31.9]
     offsets, trim, level, level_negative = characterise.slicer_figures(thresholds)
     assert offsets == [1.0, -2.0, 3.0, -4.0]
-    assert trim == pytest.approx(96.0 / (2 * characterise.TRIM_PROBE))
-    assert level == pytest.approx(64.8 / characterise.LEVEL_PROBE)
-    assert level_negative == pytest.approx(32.4 / characterise.LEVEL_PROBE)
+    assert trim == pytest.approx(96.0 / (2 * slicers.TRIM_PROBE))
+    assert level == pytest.approx(64.8 / slicers.LEVEL_PROBE)
+    assert level_negative == pytest.approx(32.4 / slicers.LEVEL_PROBE)
     with pytest.raises(characterise.CharacteriseError):
         characterise.slicer_figures([1.0, 2.0])
     with pytest.raises(characterise.CharacteriseError):
@@ -289,7 +288,7 @@ def test_slicer_figures_from_known_thresholds():
 
 
 def test_slicer_deck_sets_the_level_sign():
-    text = characterise.slicer_deck("h.spice", "n.spice", "l.spice", [0.0] * len(characterise.SLICER_UNITS), 0.7)
+    text = characterise.slicer_deck("h.spice", "n.spice", "l.spice", [0.0] * len(slicers.UNITS), 0.7)
     assert "Xlevel7 0 0 0 hi hi 0 0 0 refp7 refn7 vdda 0 level_dac\n" in text
     assert "Xlevel8 0 0 0 hi hi 0 0 hi refp8 refn8 vdda 0 level_dac\n" in text
     assert "Xlevel6 0 0 0 0 0 0 0 0 refp6 refn6 vdda 0 level_dac\n" in text
@@ -302,7 +301,7 @@ def test_lone_responses_from_a_known_run():
     diff = np.full_like(time, -0.04)
     for line in "vab":
         start = characterise.slot_time(slots[line]) + 20e-12
-        data[f"v(tx_{line})"] = np.where((time >= start) & (time < start + characterise.UI), 0.7, 0.35)
+        data[f"v(tx_{line})"] = np.where((time >= start) & (time < start + txdrive.UI), 0.7, 0.35)
         height = {"v": 0.06, "a": -0.005, "b": -0.004}[line]
         diff = diff + np.where((time >= start + 100e-12) & (time < start + 160e-12), height, 0.0)
     data["v(sump)"], data["v(sumn)"] = diff / 2, -diff / 2
@@ -323,7 +322,7 @@ def known_step(time, start, height, tau):
 
 def test_bit_from_a_known_step():
     grid = characterise.ORIGIN + characterise.GRID * np.arange(characterise.POINTS)
-    ui, tau = characterise.UI, 40e-12
+    ui, tau = txdrive.UI, 40e-12
     bit = characterise.bit_from_step(known_step(grid, 0.0, 0.002, tau))
     expected = known_step(grid, 0.0, 0.002, tau) - known_step(grid, ui, 0.002, tau)
     assert np.max(np.abs(bit - expected)) < 2e-5
@@ -362,7 +361,7 @@ def test_step_windows_from_a_known_run():
     assert steps["a"] == pytest.approx(known_step(grid, 100e-12, 0.002, 40e-12), abs=5e-5)
     assert steps["b"] == pytest.approx(known_step(grid, 100e-12, -0.003, 40e-12), abs=5e-5)
     bit = characterise.bit_from_step(steps["b"])
-    assert np.sum(bit) * characterise.GRID == pytest.approx(-0.003 * characterise.UI, rel=0.01)
+    assert np.sum(bit) * characterise.GRID == pytest.approx(-0.003 * txdrive.UI, rel=0.01)
 
 
 def test_step_windows_refuse_a_missing_step():
@@ -381,36 +380,36 @@ def test_step_levels_hold_the_victim_low():
 # LINK
 
 def test_eye_bits_text():
-    text = link.eye_bits_text({"v": [0, 1, 1, 0], "a": [1, 0, 0, 1, 1], "b": [1, 1, 1, 1]}, 1, 2)
+    text = training.eye_bits_text({"v": [0, 1, 1, 0], "a": [1, 0, 0, 1, 1], "b": [1, 1, 1, 1]}, 1, 2)
     assert text.splitlines() == ["v 0110", "a 1001", "b 1111", "compare 1 2"]
     with pytest.raises(ValueError):
-        link.eye_bits_text({"v": [0, 1], "a": [0, 1], "b": [0, 1]}, 1, 2)
+        training.eye_bits_text({"v": [0, 1], "a": [0, 1], "b": [0, 1]}, 1, 2)
 
 
 def test_eye_error_in_both_directions():
-    assert link.error_pct(12.0, 10.0) == pytest.approx(20.0)
-    assert link.error_pct(8.0, 10.0) == pytest.approx(20.0)
-    assert link.error_pct(20.0, 10.0) == pytest.approx(100.0)
+    assert training.error_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert training.error_pct(8.0, 10.0) == pytest.approx(20.0)
+    assert training.error_pct(20.0, 10.0) == pytest.approx(100.0)
     with pytest.raises(ValueError):
-        link.error_pct(5.0, -1.0)
+        training.error_pct(5.0, -1.0)
 
 
 def test_model_figures_and_failures(tmp_path, monkeypatch):
-    figures = link.figures_of("corner = tt\nvertical_opening_mv = 15.8\nflags = none\ntap0 = -3\n")
+    figures = training.figures_of("corner = tt\nvertical_opening_mv = 15.8\nflags = none\ntap0 = -3\n")
     assert figures == [("vertical_opening_mv", 15.8), ("tap0", -3.0)]
-    assert link.one(figures, "tap0") == -3.0
-    with pytest.raises(link.ModelError):
-        link.one(figures, "eye_height_mv")
-    with pytest.raises(link.ModelError):
-        link.figures_of("training stopped\n")
-    monkeypatch.setattr(link, "MODEL", tmp_path / "plux_model")
-    with pytest.raises(link.ModelError, match="no model binary"):
-        link.model("train")
+    assert training.one(figures, "tap0") == -3.0
+    with pytest.raises(training.ModelError):
+        training.one(figures, "eye_height_mv")
+    with pytest.raises(training.ModelError):
+        training.figures_of("training stopped\n")
+    monkeypatch.setattr(training, "MODEL", tmp_path / "plux_model")
+    with pytest.raises(training.ModelError, match="no model binary"):
+        training.model("train")
     script = tmp_path / "plux_model"
     script.write_text("#!/bin/sh\necho 'bad params' >&2\nexit 2\n")
     script.chmod(0o755)
-    with pytest.raises(link.ModelError, match="bad params"):
-        link.model("train")
+    with pytest.raises(training.ModelError, match="bad params"):
+        training.model("train")
 
 
 # DESIGN STUDY
@@ -471,7 +470,7 @@ def test_canceller_starts_as_the_lane_does(monkeypatch):
 
 
 def level_dac_port_count():
-    header = (characterise.spice.CELLS / "level_dac.sp").read_text().splitlines()[0].split()
+    header = (spice.CELLS / "level_dac.sp").read_text().splitlines()[0].split()
     assert header[:2] == [".subckt", "level_dac"]
     return len(header) - 2
 
@@ -485,9 +484,9 @@ def test_canceller_level_dacs_take_every_port():
 
 
 def test_characterisation_level_dacs_take_every_port():
-    text = characterise.slicer_deck("h.spice", "n.spice", "l.spice", [0.0] * len(characterise.SLICER_UNITS), 0.7)
+    text = characterise.slicer_deck("h.spice", "n.spice", "l.spice", [0.0] * len(slicers.UNITS), 0.7)
     lines = [line.split() for line in text.splitlines() if line.startswith("Xlevel")]
-    assert len(lines) == sum(kind == "error" for kind, *_ in characterise.SLICER_UNITS)
+    assert len(lines) == sum(kind == "error" for kind, *_ in slicers.UNITS)
     assert all(len(words) - 2 == level_dac_port_count() for words in lines)
 
 

@@ -146,18 +146,6 @@ def test_trim_range_from_the_references():
     assert sum_offset.trim_range(values) == pytest.approx((-0.064, 0.062))
 
 
-@pytest.mark.parametrize("code,bits", [(0, [0] * 6), (-1, [1] * 6), (-32, [0] * 5 + [1]), (31, [1] * 5 + [0]),
-                                       (5, [1, 0, 1, 0, 0, 0])])
-def test_code_bits_twos_complement(code, bits):
-    assert sum_offset.code_bits(code, 6) == bits
-
-
-@pytest.mark.parametrize("code", [32, -33])
-def test_code_bits_refuse_a_code_out_of_range(code):
-    with pytest.raises(ValueError):
-        sum_offset.code_bits(code, 6)
-
-
 # CALIBRATION
 def slicers_with(offsets_mv, step_mv=2.0):
     """Noiseless slicers: high when the input-referred offset lies above the trimmed threshold."""

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benchload import load
-from plux import model_file
+from plux import model_file, training
 from test_link import CASES, known_params
 
 spread = load("training_spread")
@@ -136,8 +136,8 @@ def test_changed_copy_without_a_nominal_training_fails():
 # FAILURES
 
 def test_missing_model_binary_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spread.link, "MODEL", tmp_path / "no_model")
-    with pytest.raises(spread.link.ModelError):
+    monkeypatch.setattr(training, "MODEL", tmp_path / "no_model")
+    with pytest.raises(training.ModelError):
         spread.trained(tmp_path, known_params(), 1)
 
 

@@ -4,10 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from plux import characterise, lane_deck, prbs, spice, txdrive, wave
-
-UI = 62.5e-12
-WORD = 8 * UI
+from plux import characterise, codes, lane_deck, lane_measure, parts, prbs, spice, txdrive, wave
+from plux.txdrive import UI, WORD_PERIOD as WORD
 
 # RUN TIMING
 # The neighbours send PRBS from word 0. The victim sits low through the lead-in and the low window, steps high
@@ -73,56 +71,42 @@ def difference(active, quiet, grid):
 
 
 def kickback(time, values, period=KICKBACK_PERIOD, bins=125):
-    """Peak-to-peak of the part of the quiet summing node that repeats every period, after a straight line is
-    taken out, so that slow settling does not fold into it."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if len(time) < 2 or not np.all(np.isfinite(values)):
-        raise CancellerError("no quiet stretch to fold")
-    cycles = int((time[-1] - time[0]) // period)
-    if cycles < 4:
-        raise CancellerError(f"only {cycles} whole periods in the quiet stretch")
-    grid = time[0] + (np.arange(cycles * bins) + 0.5) * period / bins
-    samples = np.interp(grid, time, values)
-    slope, offset = np.polyfit(grid, samples, 1)
-    profile = (samples - slope * grid - offset).reshape(cycles, bins).mean(axis=0)
-    return float(np.ptp(profile))
+    """Peak-to-peak of the part of the quiet summing node that repeats every period, over the whole stretch."""
+    try:
+        return lane_measure.kickback_pp(time, values, period, (time[0], time[-1]), bins)
+    except (lane_measure.MeasureError, IndexError) as error:
+        raise CancellerError(f"quiet stretch: {error}") from None
 
 
 # DECK
 
-def write_codes(path, codes, taps_on):
-    lines = [f"* canceller run, taps {'as trained' if taps_on else 'at zero'}\n"]
-    lines.append(".param " + " ".join(f"{name}={codes[name] if taps_on else 0}" for name in lane_deck.TAP_NAMES) + "\n")
-    for group in (lane_deck.TRIM_NAMES.values(), lane_deck.LEVEL_NAMES.values(), ["clock_delay"]):
-        lines.append(".param " + " ".join(f"{name}={codes[name]}" for name in group) + "\n")
-    Path(path).write_text("".join(lines))
+def write_codes(path, trained, taps_on):
+    found = trained if taps_on else {**trained, **dict.fromkeys(codes.TAP_NAMES, 0)}
+    codes.write_codes(path, found, f"canceller run, taps {'as trained' if taps_on else 'at zero'}")
 
 
 def neighbour_bits(active):
     count = 8 * WORDS
     sent = {}
-    for line, order in lane_deck.NEIGHBOURS.items():
-        sequence = prbs.prbs(order, lane_deck.NEIGHBOUR_SKIP + count)[lane_deck.NEIGHBOUR_SKIP:]
-        sent[line] = sequence if active else [0] * count
+    for line, order in prbs.NEIGHBOURS.items():
+        sent[line] = prbs.skipped(order, count) if active else [0] * count
     return sent
 
 
 def receiver():
     text = ["\n* RECEIVER\n"]
     for pad in ("v", "a", "b", "ck"):
-        text.append(f"Xpadr{pad} rx_{pad} 0 pad_esd\nXterm{pad} rx_{pad} tap_{pad} vdd_rx rx_term\n")
+        text.append(parts.rx_pad(pad))
     text.append("Xvref vref vdd_rx 0 rx_vref\n")
     for pad, outputs in (("v", "vp vn"), ("a", "ap an"), ("b", "bp bn"), ("ck", "ckp_in ckn_in")):
         text.append(f"Xin{pad} tap_{pad} vref {outputs} vdd_rx 0 rx_input\n")
-    text.append(characterise.wrap(["Xcan", *characterise.canceller_ports(), "sump sumn vdd_rx 0 canceller"]))
-    text.append("Xcml ckp_in ckn_in ck8 ck8b vdd_rx 0 cml2cmos\n"
-                "Xdelay ck8 delay0 delay1 delay2 delay3 delay4 delay5 ck8d vdd_rx 0 clk_delay\n"
-                "Xclkbuf ck8d ck_odd ck_even vdd_rx 0 rx_clkbuf\nXdiv ck_odd clk4g clk2g vdd_rx 0 rx_div\n")
+    text.append(parts.canceller())
+    text.append(parts.clock_path("ckp_in", "ckn_in"))
     for short, clock in (("de", "ck_even"), ("do", "ck_odd"), ("ee", "ck_even"), ("eo", "ck_odd")):
-        trims = " ".join(f"{short}_trim{b}" for b in range(6))
+        trims = " ".join(codes.trim_nodes(short))
         text.append(f"Xtrim{short} {trims} {short}_refp {short}_refn vdd_rx 0 trim_dac\n")
-        if short in lane_deck.LEVEL_NAMES:
-            levels = " ".join([f"{short}_level{b}" for b in range(7)] + [f"{short}_level_sign"])
+        if short in codes.LEVEL_NAMES:
+            levels = " ".join(codes.level_nodes(short))
             text.append(f"Xlevel{short} {levels} {short}_refp {short}_refn vdd_rx 0 level_dac\n")
         text.append(f"Xsa{short} sump sumn {short}_refp {short}_refn {clock} {short}_q {short}_qb vdd_rx 0 slicer_sa\n"
                     f"Xsr{short} {short}_q {short}_qb {short}_bit {short}_bitb vdd_rx 0 sr_latch\n")
@@ -135,7 +119,7 @@ def deck(folder, codes_path, active, name):
     folder = Path(folder)
     vdd = spice.corner_params()["vdd"]
     text = [f"* canceller bench, neighbours {'on PRBS' if active else 'quiet'}\n",
-            characterise.includes(folder, TOP, trace=True), f".include {Path(codes_path).resolve()}\n"]
+            parts.includes(folder, TOP, trace=True), f".include {Path(codes_path).resolve()}\n"]
     text.append("\n* SUPPLIES\nVtx vdd_tx 0 {vdd}\nVnb vdd_nb 0 {vdd}\nVrx vdd_rx 0 {vdd}\n\n")
     clocks, _ = txdrive.clock_sources()
     text.append(clocks)
@@ -144,11 +128,10 @@ def deck(folder, codes_path, active, name):
     sent = neighbour_bits(active)
     for line in ("a", "b"):
         words, _ = txdrive.word_sources(f"w{line}", sent[line])
-        controls, nodes = txdrive.code_sources(f"x{line}", lane_deck.tx_levels())
-        segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
+        controls, segments, mid = parts.tx_controls(f"x{line}")
         data = " ".join(f"w{line}d{b}" for b in range(8))
         text.append(words + controls)
-        text.append(f"Xtx{line} {data} ck0_in ck90_in ck180_in ck270_in {segments} {nodes['mid']} tx_{line} "
+        text.append(f"Xtx{line} {data} ck0_in ck90_in ck180_in ck270_in {segments} {mid} tx_{line} "
                     f"clk2g_{line} vdd_nb 0 ck0_{line} ck90_{line} tx_lane\n")
         text.append(txdrive.divider_start(f"xtx{line}", f"clk2g_{line}", vdd))
     # Neighbour A's buffered clocks make the forwarded clock and B's drive an XOR, so both carry the same load.
@@ -157,18 +140,16 @@ def deck(folder, codes_path, active, name):
     text.append("\n* VICTIM\n")
     slots = int(round((STEP - characterise.SLOT0) / UI))
     text.append(characterise.line_source("dv", "din_v", [0] * slots + [1, 1], characterise.SLOT0))
-    controls, nodes = txdrive.code_sources("xv", lane_deck.tx_levels())
-    segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
-    text.append(controls + f"Xsstv din_v {segments} {nodes['mid']} tx_v vdd_tx 0 tx_sst\n")
-    for pad in ("v", "a", "b", "ck"):
-        text.append(f"Xpadt{pad} tx_{pad} 0 pad_esd\n")
-    text.append("\n* CHANNEL\nXtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\nXclockline tx_ck rx_ck 0 trace1\n")
+    controls, segments, mid = parts.tx_controls("xv")
+    text.append(controls + f"Xsstv din_v {segments} {mid} tx_v vdd_tx 0 tx_sst\n")
+    text.append(parts.tx_pads())
+    text.append(parts.CHANNEL)
     text.append(receiver())
-    text.append("\n" + lane_deck.code_sources(True))
+    text.append("\n" + codes.code_sources(True))
     stop = WORDS * WORD + txdrive.CLOCK_DELAY
     text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.3g}\n")
-    text.append(characterise.save_lines(PROBES, f"{name}.dat"))
+    text.append(parts.save_lines(PROBES, f"{name}.dat"))
     return "".join(text)
 
 
@@ -224,14 +205,14 @@ def simulate(text, folder, name):
     return spice.run(text, folder, name, start=lane_deck.START)
 
 
-def run(folder, codes, workers=1):
+def run(folder, trained, workers=1):
     """The four canceller runs on the trained codes and their figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     jobs = []
     for taps in ("zero", "trained"):
         path = folder / f"codes_{taps}.param"
-        write_codes(path, codes, taps == "trained")
+        write_codes(path, trained, taps == "trained")
         for active in (True, False):
             name = f"{taps}_{'active' if active else 'quiet'}"
             jobs.append(((taps, active), (deck(folder, path, active, name), folder, name)))

@@ -1,16 +1,15 @@
 """Characterisation of the slice's blocks at one corner, written as the link model's parameter file."""
 
-import random
-import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from plux import eye, lane_deck, model_file, spice, txdrive, wave
-
-UI = 62.5e-12
-CELLS = spice.CELLS
-TRACE = lane_deck.TRACE
+from plux import decision, eye, mismatch, model_file, parts, prbs, slicers, spice, txdrive, wave
+from plux.codes import (DELAY_BITS, DELAY_CODES, DELAY_NODES, TAP_CODES, TAP_PORTS, TRIM_BITS, bits, level_bits,
+                        tap_index, tap_levels, tap_sources, tied, twos)
+from plux.parts import includes, save_lines, shared_files
+from plux.txdrive import UI
 
 # RESPONSE GRID
 GRID = 1e-12
@@ -67,86 +66,24 @@ def line_source(name, node, levels, first, vdd_param="vdd"):
     return f"V{name} {name}_src 0 pwl({pwl})\nR{name} {name}_src {node} {SOURCE_OHMS}\n"
 
 
-def tap_sources(codes):
-    """Register outputs of the six tap codes, DC levels behind 1 kohm."""
-    text = ["* TAP CODES\n"]
-    for j in range(6):
-        code = int(codes.get(f"tap{j}", 0))
-        if not -31 <= code <= 31:
-            raise ValueError(f"tap{j} code {code} outside -31..31")
-        levels = {f"t{j}_code{b}": (abs(code) >> b) & 1 for b in range(5)}
-        levels[f"t{j}_sign"] = int(code >= 0)
-        levels[f"t{j}_signb"] = int(code < 0)
-        for name, level in levels.items():
-            text.append(f"V{name} {name}_reg 0 {{{level}*vdd}}\nR{name} {name}_reg {name} {{1k*res_scale}}\n")
-    return "".join(text)
-
-
-def canceller_ports():
-    ports = ["vp vn ap an bp bn"]
-    for j in range(6):
-        ports.append(" ".join([f"t{j}_code{b}" for b in range(5)] + [f"t{j}_sign", f"t{j}_signb"]))
-    return ports
-
-
-def wrap(words, width=110):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) > width:
-            lines.append(line)
-            line = "+"
-        line += (" " if line else "") + word
-    return "\n".join(lines + [line]) + "\n"
-
-
 # DECKS
-
-_SHARED = {}
-
-
-def shared_files(folder):
-    """Header and leaf netlist of a folder, written once, since decks of one folder run side by side."""
-    folder = Path(folder).resolve()
-    key = str(folder)
-    if key not in _SHARED:
-        leaves, _ = lane_deck.resolve()
-        _SHARED[key] = (spice.header(folder), spice.netlist(folder, leaves))
-    return _SHARED[key]
-
-
-def includes(folder, top, trace=False):
-    """Header, leaf netlist and assemblies for the named top blocks, refused when a leaf is missing."""
-    leaves, assemblies = lane_deck.resolve(top)
-    header, netlist = shared_files(folder)
-    lane_deck.check_leaves(Path(netlist).read_text(), leaves)
-    paths = [header, netlist, *(CELLS / f"{name}.sp" for name in assemblies)]
-    if trace:
-        paths.append(TRACE)
-    return "".join(f".include {path}\n" for path in paths)
-
 
 def front_end():
     """Receiver pads, terminations, input stages, canceller and four slicers on the summing node."""
     text = ["\n* RECEIVER FRONT END\n"]
     for line in LINES:
-        text.append(f"Xpadr{line} rx_{line} 0 pad_esd\nXterm{line} rx_{line} tap_{line} vdd_rx rx_term\n")
+        text.append(parts.rx_pad(line))
     text.append("Xvref vref vdd_rx 0 rx_vref\n")
     text.append("Xinv tap_v vref vp vn vdd_rx 0 rx_input\nXina tap_a vref ap an vdd_rx 0 rx_input\n"
                 "Xinb tap_b vref bp bn vdd_rx 0 rx_input\n")
     text.append("\n* CANCELLER\n")
-    text.append(wrap(["Xcan", *canceller_ports(), "sump sumn vdd_rx 0 canceller"]))
+    text.append(parts.canceller())
     text.append("\n* SLICER LOADS\n")
     text.append("Vckhold ckhold_src 0 {vdd}\nRckhold ckhold_src ckhold 50\n")
     text.append(f"Vsref sref_src 0 {SLICER_REF}\nRsref sref_src sref {{{SLICER_REF_OHMS:g}*res_scale}}\n")
     for k in range(4):
         text.append(f"Xslicer{k} sump sumn sref sref ckhold sq{k} sqb{k} vdd_rx 0 slicer_sa\n")
     return "".join(text)
-
-
-def save_lines(probes, data_name):
-    saved = " ".join(probe[2:-1] for probe in probes)
-    return (f".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nsave {saved}\nrun\n"
-            f"wrdata {data_name} {' '.join(probes)}\n.endc\n.end\n")
 
 
 def pulse_deck(folder, levels, codes, stop, name, title):
@@ -157,10 +94,9 @@ def pulse_deck(folder, levels, codes, stop, name, title):
     text.append("\n* TRANSMITTERS\n")
     for line in LINES:
         text.append(line_source(f"d{line}", f"din_{line}", levels[line], SLOT0))
-        controls, nodes = txdrive.code_sources(f"x{line}", lane_deck.tx_levels())
+        controls, segments, mid = parts.tx_controls(f"x{line}")
         text.append(controls)
-        segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
-        text.append(f"Xsst{line} din_{line} {segments} {nodes['mid']} tx_{line} vdd_tx 0 tx_sst\n")
+        text.append(f"Xsst{line} din_{line} {segments} {mid} tx_{line} vdd_tx 0 tx_sst\n")
         text.append(f"Xpadt{line} tx_{line} 0 pad_esd\n")
     text.append("\n* CHANNEL\nXtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\n")
     text.append(front_end())
@@ -204,10 +140,9 @@ def pad_level_deck(folder):
     text = ["* pad levels\n", includes(folder, ["tx_sst", "pad_esd", "rx_term", "rx_vref", "rx_input"], trace=True)]
     text.append("Vtx vdd_tx 0 {vdd}\nVrx vdd_rx 0 {vdd}\nVdin din_src 0 0\n")
     for line in LINES:
-        controls, nodes = txdrive.code_sources(f"x{line}", lane_deck.tx_levels())
-        segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
+        controls, segments, mid = parts.tx_controls(f"x{line}")
         text.append(controls + f"Rd{line} din_src din_{line} {SOURCE_OHMS}\n"
-                    f"Xsst{line} din_{line} {segments} {nodes['mid']} tx_{line} vdd_tx 0 tx_sst\n"
+                    f"Xsst{line} din_{line} {segments} {mid} tx_{line} vdd_tx 0 tx_sst\n"
                     f"Xpadt{line} tx_{line} 0 pad_esd\nXpadr{line} rx_{line} 0 pad_esd\n"
                     f"Xterm{line} rx_{line} tap_{line} vdd_rx rx_term\n")
     text.append("Xtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\nXvref vref vdd_rx 0 rx_vref\n")
@@ -350,17 +285,10 @@ WEIGHT_STEP = 0.01
 WEIGHT_SOURCE_OHMS = 250
 WEIGHT_CLASSES = ("front", "stage")
 TAP_CLASS = ["front", "stage", "stage", "front", "stage", "stage"]
-CODE_PORTS = ["code0", "code1", "code2", "code3", "code4", "sign", "signb"]
-
-
-def code_levels(code):
-    levels = {f"code{b}": (abs(code) >> b) & 1 for b in range(5)}
-    levels["sign"], levels["signb"] = int(code >= 0), int(code < 0)
-    return levels
 
 
 def weight_groups():
-    codes = list(range(-31, 32))
+    codes = list(TAP_CODES)
     size = WEIGHT_CODES_PER_POINT
     groups = [codes[i:i + size] for i in range(0, len(codes), size)]
     groups[-1] += [codes[-1]] * (size - len(groups[-1]))
@@ -380,7 +308,7 @@ def weight_deck(folder, commons):
         for kind in WEIGHT_CLASSES:
             copy = f"{kind[0]}{k}"
             text.append(f"\n* COPY {copy.upper()}\n")
-            for port, level in code_levels(first[k]).items():
+            for port, level in tap_levels(first[k]).items():
                 text.append(f"Vc{copy}_{port} c{copy}_{port}_reg 0 {level * vdd:g}\n"
                             f"Rc{copy}_{port} c{copy}_{port}_reg c{copy}_{port} {{1k*res_scale}}\n")
             text.append(f"Rip{copy} cm_{kind}_x ip{copy} {{{WEIGHT_SOURCE_OHMS}*res_scale}}\n"
@@ -390,7 +318,7 @@ def weight_deck(folder, commons):
                         f"Xbias{copy} nb{copy} vdd 0 tap_bias\n"
                         f"Xfold{copy} fp{copy} fn{copy} sp{copy} sn{copy} vdd 0 sum_fold\n"
                         f"Xthrough{copy} tp{copy} tn{copy} fp{copy} fn{copy} 0 nb{copy} vdd through_gm\n"
-                        f"Xtap{copy} ip{copy} in{copy} " + " ".join(f"c{copy}_{port}" for port in CODE_PORTS) +
+                        f"Xtap{copy} ip{copy} in{copy} " + " ".join(f"c{copy}_{port}" for port in TAP_PORTS) +
                         f" fp{copy} fn{copy} 0 nb{copy} vdd tap_cell\n")
     outputs = [f"{kind[0]}{k}" for k in range(WEIGHT_CODES_PER_POINT) for kind in WEIGHT_CLASSES]
     control = [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
@@ -398,7 +326,7 @@ def weight_deck(folder, commons):
         for k, code in enumerate(group):
             for kind in WEIGHT_CLASSES:
                 control += [f"alter vc{kind[0]}{k}_{port} dc = {level * vdd:g}"
-                            for port, level in code_levels(code).items()]
+                            for port, level in tap_levels(code).items()]
         step = WEIGHT_STEP
         control.append(f"dc Vexc {-step:g} {step:g} {2 * step:g} Vth {-step:g} {step:g} {2 * step:g}")
         control += [f"let o{copy} = v(sp{copy}) - v(sn{copy})" for copy in outputs]
@@ -448,7 +376,7 @@ def weight_table(table):
                     raise CharacteriseError(f"through gain {gain[column]:.3g} at code {code}")
                 weights[kind][code] = tap[column] / gain[column]
                 through.append(gain[column])
-    return {kind: [weights[kind][code] for code in range(-31, 32)] for kind in WEIGHT_CLASSES}, min(through)
+    return {kind: [weights[kind][code] for code in TAP_CODES] for kind in WEIGHT_CLASSES}, min(through)
 
 
 def tap_weights(folder, commons):
@@ -467,18 +395,15 @@ def run_all(tasks, workers):
     """Call each task (a function of no arguments), at most `workers` at a time, and return the results in order."""
     if workers <= 1:
         return [task() for task in tasks]
-    from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda task: task(), tasks))
 
 
 def check_levels():
     """PRBS on every line for CHECK_BITS slots after the quiet lead-in."""
-    from plux import prbs
     levels = {}
     for line, order in CHECK_ORDERS.items():
-        bits = prbs.prbs(order, lane_deck.NEIGHBOUR_SKIP + CHECK_BITS)[lane_deck.NEIGHBOUR_SKIP:]
-        levels[line] = [0] * FIRST_SLOT + bits + [0]
+        levels[line] = [0] * FIRST_SLOT + prbs.skipped(order, CHECK_BITS) + [0]
     return levels
 
 
@@ -514,8 +439,8 @@ def assemble(runs, step, levels, weights):
     tap_zero = [0.0] * 6
     for i in range(3):
         windows, level, _ = measured[1 + i]
-        wa = weights[i][KNOWN_CODE + 31]
-        wb = weights[i + 3][KNOWN_CODE + 31]
+        wa = weights[i][tap_index(KNOWN_CODE)]
+        wb = weights[i + 3][tap_index(KNOWN_CODE)]
         responses[f"tap_a{i}"] = (windows["a"] - base["a"]) / wa
         responses[f"tap_b{i}"] = (windows["b"] - base["b"]) / wb
         shared = (windows["v"] - base["v"]) / (wa + wb)
@@ -527,7 +452,7 @@ def assemble(runs, step, levels, weights):
 
 def superpose(responses, zero_level, tap_zero, weights, codes, bits, starts, time):
     """Summing node built from the responses: bits[line][n] starts at starts[line] + n UI."""
-    w = {tap: weights[tap][int(codes.get(f"tap{tap}", 0)) + 31] for tap in range(6)}
+    w = {tap: weights[tap][tap_index(int(codes.get(f"tap{tap}", 0)))] for tap in range(6)}
     y = np.full_like(time, zero_level + sum(w[tap] * tap_zero[tap] for tap in range(6)), dtype=float)
     shapes = {"v": responses["victim"] + sum(w[i] * responses[f"victim_tap_a{i}"] + w[i + 3] *
                                               responses[f"victim_tap_b{i}"] for i in range(3)),
@@ -594,7 +519,7 @@ def transient_weight_check(run0, runs, weights, delays):
         change = window(time, diff, start) - np.mean(diff[quiet])
         change -= window(time, diff0, start) - np.mean(diff0[quiet])
         measured = (np.sum(change) * GRID / areas[f"a{i}"]) / through
-        table = weights[i][KNOWN_CODE + 31]
+        table = weights[i][tap_index(KNOWN_CODE)]
         worst = max(worst, abs(measured / table - 1))
     return 100 * worst
 
@@ -627,31 +552,25 @@ def timing_deck(folder):
     bits = [0] * (8 * TIMING_WORDS)
     bits[8 * TIMING_BIT[0] + TIMING_BIT[1]] = 1
     words, _ = txdrive.word_sources("wv", bits)
-    controls, nodes = txdrive.code_sources("xv", lane_deck.tx_levels())
+    controls, segments, mid = parts.tx_controls("xv")
     text.append(words + controls)
-    segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
     data = " ".join(f"wvd{b}" for b in range(8))
-    text.append(f"\n* TRANSMITTERS\nXtxv {data} ck0_in ck90_in ck180_in ck270_in {segments} {nodes['mid']} "
+    text.append(f"\n* TRANSMITTERS\nXtxv {data} ck0_in ck90_in ck180_in ck270_in {segments} {mid} "
                 "tx_v clk2g_v vdd_tx 0 ck0_v ck90_v tx_lane\n")
     text.append(txdrive.divider_start("xtxv", "clk2g_v", vdd))
     text.append("Xfwd ck0_v ck90_v tx_ck vdd_tx 0 tx_clkfwd\n")
     for line in ("a", "b"):
-        controls, nodes = txdrive.code_sources(f"x{line}", lane_deck.tx_levels())
-        segments = " ".join(nodes[f"seg_en{b}"] for b in range(8))
+        controls, segments, mid = parts.tx_controls(f"x{line}")
         text.append(controls + f"Vd{line} d{line}_src 0 0\nRd{line} d{line}_src din_{line} {SOURCE_OHMS}\n"
-                    f"Xsst{line} din_{line} {segments} {nodes['mid']} tx_{line} vdd_nb 0 tx_sst\n")
-    for pad in ("v", "a", "b", "ck"):
-        text.append(f"Xpadt{pad} tx_{pad} 0 pad_esd\n")
-    text.append("\n* CHANNEL\nXtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\nXclockline tx_ck rx_ck 0 trace1\n")
+                    f"Xsst{line} din_{line} {segments} {mid} tx_{line} vdd_nb 0 tx_sst\n")
+    text.append(parts.tx_pads())
+    text.append(parts.CHANNEL)
     text.append("\n* RECEIVER CLOCK PATH\nXvref vref vdd_rx 0 rx_vref\n")
     for pad in ("v", "a", "b", "ck"):
-        text.append(f"Xpadr{pad} rx_{pad} 0 pad_esd\nXterm{pad} rx_{pad} tap_{pad} vdd_rx rx_term\n"
-                    f"Xin{pad} tap_{pad} vref {pad}p {pad}n vdd_rx 0 rx_input\n")
-    for b in range(6):
-        text.append(f"Vdelay{b} delay{b}_reg 0 0\nRdelay{b} delay{b}_reg delay{b} {{1k*res_scale}}\n")
-    text.append("Xcml ckp ckn ck8 ck8b vdd_rx 0 cml2cmos\n"
-                "Xdelay ck8 delay0 delay1 delay2 delay3 delay4 delay5 ck8d vdd_rx 0 clk_delay\n"
-                "Xclkbuf ck8d ck_odd ck_even vdd_rx 0 rx_clkbuf\nXdiv ck_odd clk4g clk2g vdd_rx 0 rx_div\n")
+        text.append(parts.rx_pad(pad) + f"Xin{pad} tap_{pad} vref {pad}p {pad}n vdd_rx 0 rx_input\n")
+    for node in DELAY_NODES:
+        text.append(f"V{node} {node}_reg 0 0\nR{node} {node}_reg {node} {{1k*res_scale}}\n")
+    text.append(parts.clock_path("ckp", "ckn"))
     text.append(f"Vsum sum_src 0 {SLICER_INPUT}\nRsum sum_src sum {{{SLICER_REF_OHMS:g}*res_scale}}\n"
                 f"Vsref sref_src 0 {SLICER_REF}\nRsref sref_src sref {{{SLICER_REF_OHMS:g}*res_scale}}\n")
     for k, clock in enumerate(("ck_even", "ck_odd", "ck_even", "ck_odd")):
@@ -719,8 +638,8 @@ def delay_deck(folder):
                 f"Vsref sref_src 0 {SLICER_REF}\nRsref sref_src sref {{{SLICER_REF_OHMS:g}*res_scale}}\n")
     for code in DELAY_MEASURED:
         nodes = []
-        for b in range(6):
-            state = "on" if (code >> b) & 1 else "off"
+        for b, bit in enumerate(bits(code, DELAY_BITS)):
+            state = "on" if bit else "off"
             text.append(f"Rc{code}b{b} {state}_reg c{code}b{b} {{1k*res_scale}}\n")
             nodes.append(f"c{code}b{b}")
         text.append(f"Rck{code} ck_src ck{code} 100\n"
@@ -738,20 +657,14 @@ def delay_table(folder):
     """Delay of every code from code 0 as the sum of its bits' delays, and the sum's error at code 63."""
     names = [f"fall{code}" for code in DELAY_MEASURED]
     values = spice.measures(spice.run(delay_deck(folder), folder, "delay", expect=names))
-    bits = [values[f"fall{1 << b}"] - values["fall0"] for b in range(6)]
-    table = [sum(weight for b, weight in enumerate(bits) if (code >> b) & 1) for code in range(64)]
+    steps = [values[f"fall{1 << b}"] - values["fall0"] for b in range(DELAY_BITS)]
+    table = [sum(weight for weight, bit in zip(steps, bits(code, DELAY_BITS)) if bit) for code in range(DELAY_CODES)]
     return table, table[63] - (values["fall63"] - values["fall0"])
 
 
 # SLICERS
 
-# Four seeded slicers (data even and odd, error even and odd, each with its own DACs) give the offsets. Nominal
-# copies at trim +-TRIM_PROBE and at error levels 0 and +-LEVEL_PROBE give the steps. Every unit's flip point is
-# found by bisection, all units in one deck for each step.
-SLICER_SEED = 7
-SIGMA_FIN = 0.010
-TRIM_PROBE = 24
-LEVEL_PROBE = 24
+# The flip point of every unit of the slicer library is found by bisection, all units in one deck for each step.
 SLICER_SPAN_MV = 80.0
 SLICER_BISECTIONS = 7
 SLICER_PERIOD = 125e-12
@@ -759,40 +672,6 @@ SLICER_FIRST_EDGE = 30e-12
 SLICER_EDGE = 15e-12
 SLICER_COMMON = 0.28
 SLICER_OHMS = 300
-SLICER_CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
-SUBCKT = re.compile(r"^\.subckt\s+(\w+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
-
-# kind, trim code, level code, seeded
-SLICER_UNITS = [("data", 0, 0, True), ("data", 0, 0, True), ("error", 0, 0, True), ("error", 0, 0, True),
-                ("data", TRIM_PROBE, 0, False), ("data", -TRIM_PROBE, 0, False),
-                ("error", 0, 0, False), ("error", 0, LEVEL_PROBE, False), ("error", 0, -LEVEL_PROBE, False)]
-
-
-def seeded_copy(body, name, draw):
-    """A renamed copy of a subcircuit whose every device carries its own delvtrand."""
-    try:
-        return spice.with_mismatch(body, name, draw, SIGMA_FIN)
-    except ValueError as error:
-        raise CharacteriseError(str(error)) from None
-
-
-def slicer_library(netlist_text):
-    cells = {match.group(1).lower(): match.group(0) for match in SUBCKT.finditer(netlist_text)}
-    missing = [cell for cell in SLICER_CELLS if cell not in cells]
-    if missing:
-        raise CharacteriseError(f"netlist has no {', '.join(missing)}")
-    draw = random.Random(SLICER_SEED)
-    library = []
-    for index, (kind, _, _, seeded) in enumerate(SLICER_UNITS):
-        if seeded:
-            for cell in SLICER_CELLS:
-                if cell != "level_dac" or kind == "error":
-                    library.append(seeded_copy(cells[cell], f"{cell}_u{index}", draw))
-    return "\n\n".join(library) + "\n"
-
-
-def twos(code, bits):
-    return code + (1 << bits) if code < 0 else code
 
 
 def slicer_deck(header, netlist, library, inputs_mv, vdd):
@@ -801,9 +680,9 @@ def slicer_deck(header, netlist, library, inputs_mv, vdd):
             "Vdd vdd 0 {vdd}\nVdda vdda 0 {vdd}\nVhi hi 0 {vdd}\n",
             f"Vck ck 0 pulse({{vdd}} 0 {SLICER_FIRST_EDGE:.4e} {SLICER_EDGE:.4e} {SLICER_EDGE:.4e} "
             f"{SLICER_PERIOD / 2 - SLICER_EDGE:.4e} {SLICER_PERIOD:.4e})\nRck ck clk {{10*res_scale}}\n"]
-    for index, (kind, trim, level, seeded) in enumerate(SLICER_UNITS):
+    for index, (kind, trim, level, seeded) in enumerate(slicers.UNITS):
         suffix = f"_u{index}" if seeded else ""
-        trim_bits = " ".join("hi" if (twos(trim, 6) >> b) & 1 else "0" for b in range(6))
+        trim_bits = tied(bits(twos(trim, TRIM_BITS), TRIM_BITS), "hi")
         value = inputs_mv[index] * 5e-4
         text.append(f"Vp{index} sp{index} 0 {SLICER_COMMON + value:.7f}\n"
                     f"Vn{index} sn{index} 0 {SLICER_COMMON - value:.7f}\n"
@@ -813,22 +692,20 @@ def slicer_deck(header, netlist, library, inputs_mv, vdd):
                     f"slicer_sa{suffix}\n"
                     f"Xlatch{index} sq{index} sqb{index} q{index} qb{index} vdd 0 sr_latch{suffix}\n")
         if kind == "error":
-            level_bits = " ".join(["hi" if (abs(level) >> b) & 1 else "0" for b in range(7)]
-                                  + ["hi" if level < 0 else "0"])
-            text.append(f"Xlevel{index} {level_bits} refp{index} refn{index} vdda 0 level_dac{suffix}\n")
+            level_word = tied(level_bits(level), "hi")
+            text.append(f"Xlevel{index} {level_word} refp{index} refn{index} vdda 0 level_dac{suffix}\n")
     text.append(f".tran 1p {read_at + 1e-12:.4e}\n.option method=gear\n")
-    text += [f".meas tran q{i} find v(q{i}) at={read_at:.4e}\n" for i in range(len(SLICER_UNITS))]
+    text += [f".meas tran q{i} find v(q{i}) at={read_at:.4e}\n" for i in range(len(slicers.UNITS))]
     return "".join(text) + ".end\n"
 
 
 def slicer_thresholds(folder):
     """Flip point of every unit in mV, by bisection."""
-    from plux import decision
     vdd = spice.corner_params()["vdd"]
     header, netlist = shared_files(folder)
     library = Path(folder) / "slicer_mismatch.spice"
-    library.write_text(slicer_library(Path(netlist).read_text()))
-    count = len(SLICER_UNITS)
+    library.write_text(slicers.library(Path(netlist).read_text()))
+    count = len(slicers.UNITS)
     low, high = [-SLICER_SPAN_MV] * count, [SLICER_SPAN_MV] * count
     names = [f"q{i}" for i in range(count)]
     for step in range(SLICER_BISECTIONS):
@@ -847,12 +724,12 @@ def slicer_thresholds(folder):
 
 def slicer_figures(thresholds):
     """Offsets of the four seeded slicers, the trim step and the level step either way, all in mV."""
-    if len(thresholds) != len(SLICER_UNITS):
-        raise CharacteriseError(f"{len(thresholds)} slicer thresholds, expected {len(SLICER_UNITS)}")
+    if len(thresholds) != len(slicers.UNITS):
+        raise CharacteriseError(f"{len(thresholds)} slicer thresholds, expected {len(slicers.UNITS)}")
     offsets = list(thresholds[:4])
-    trim_step = (thresholds[4] - thresholds[5]) / (2 * TRIM_PROBE)
-    level_step = (thresholds[7] - thresholds[6]) / LEVEL_PROBE
-    level_step_negative = (thresholds[6] - thresholds[8]) / LEVEL_PROBE
+    trim_step = (thresholds[4] - thresholds[5]) / (2 * slicers.TRIM_PROBE)
+    level_step = (thresholds[7] - thresholds[6]) / slicers.LEVEL_PROBE
+    level_step_negative = (thresholds[6] - thresholds[8]) / slicers.LEVEL_PROBE
     return offsets, trim_step, level_step, level_step_negative
 
 
@@ -914,5 +791,5 @@ def characterise(folder, workers=1):
     }
     checks = {"superposition_error_pct": superposition, "tap_weight_check_pct": weight_check,
               "delay_sum_error_ps": 1e12 * delay_error, "through_gain": through, "prbs_through_gain": prbs_gain,
-              "mismatch_sigma_mv": 1e3 * SIGMA_FIN, "slicer_seed": SLICER_SEED}
+              "mismatch_sigma_mv": 1e3 * mismatch.SIGMA_FIN, "slicer_seed": slicers.SEED}
     return model_file.check(params), checks

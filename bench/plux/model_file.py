@@ -3,10 +3,10 @@
 import math
 from pathlib import Path
 
+from plux import codes
+
 VERSION = 1
 TAPS = 6
-TAP_CODES = 63
-DELAY_CODES = 64
 SLICERS = 4
 
 LINES = ("a", "b")
@@ -15,9 +15,9 @@ RESPONSES = ["victim", "fext_a", "fext_b", *TAP_NAMES, *[f"victim_{name}" for na
 
 # Scalar and list records in file order, with their value counts
 HEAD = [("corner", None), ("ui_ps", 1), ("grid_ps", 1), ("origin_ps", 1), ("points", 1)]
-TAIL = [("zero_level_mv", 1), ("tap_zero_mv", TAPS)] + [(f"tap_weight {t}", TAP_CODES) for t in range(TAPS)] + [
-    ("sample_ps", DELAY_CODES), ("odd_skew_ps", 1), ("trim_step_mv", 1), ("level_step_mv", 1),
-    ("level_step_negative_mv", 1), ("slicer_offset_mv", SLICERS), ("noise_mv_rms", 1), ("jitter_ui_rms", 1)]
+TAIL = [("zero_level_mv", 1), ("tap_zero_mv", TAPS), *((f"tap_weight {t}", len(codes.TAP_CODES)) for t in range(TAPS)),
+        ("sample_ps", codes.DELAY_CODES), ("odd_skew_ps", 1), ("trim_step_mv", 1), ("level_step_mv", 1),
+        ("level_step_negative_mv", 1), ("slicer_offset_mv", SLICERS), ("noise_mv_rms", 1), ("jitter_ui_rms", 1)]
 
 
 class ParameterError(ValueError):
@@ -135,6 +135,7 @@ def _single(values, name):
 
 def weight(params, tap, code):
     """Weight of a tap at a code, from its tap_weight record."""
-    if code != int(code) or not -31 <= code <= 31:
-        raise ParameterError(f"tap code {code} outside -31..31")
-    return params[f"tap_weight {tap}"][int(code) + 31]
+    try:
+        return params[f"tap_weight {tap}"][codes.tap_index(code)]
+    except ValueError as error:
+        raise ParameterError(str(error)) from None

@@ -18,3 +18,15 @@ def prbs(order, count, state=None):
         state = ((state << 1) | new) & mask
         bits.append(new)
     return bits
+
+
+# NEIGHBOURS
+# The neighbours start 64 bits into their sequences, past the sparse first bits of an all-ones register, so that
+# every compared window holds enough neighbour edges.
+NEIGHBOURS = {"a": 9, "b": 11}
+SKIP = 64
+
+
+def skipped(order, count):
+    """count bits of PRBS-order from bit SKIP on."""
+    return prbs(order, SKIP + count)[SKIP:]

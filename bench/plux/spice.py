@@ -283,25 +283,21 @@ def measures(text):
     return {name.lower(): float(value) for name, value in MEASURE.findall(text) if name.lower() not in failed}
 
 
-# MISMATCH
-DEVICE = re.compile(r"^(N\w+\s[^$\n]*?nfin=(\d+))", re.M | re.I)
-
-
-def with_mismatch(body, name, draw, sigma_fin):
-    """A renamed copy of one subcircuit whose every device carries its own delvtrand draw of sigma_fin/sqrt(nfin).
-
-    A device without a fin count is refused with ValueError, because its mismatch could not be sized.
-    """
-    def shift(match):
-        sigma = sigma_fin / math.sqrt(int(match.group(2)))
-        return f"{match.group(1)} delvtrand={draw.gauss(0.0, sigma):.6e}"
-
-    first, rest = body.split("\n", 1)
-    words = first.split()
-    words[1] = name
-    rest = re.sub(r"^\.ends\b.*$", f".ends {name}", rest, flags=re.M | re.I)
-    devices = len(re.findall(r"^N\w+\s", rest, re.M | re.I))
-    drawn, count = DEVICE.subn(shift, rest)
-    if count == 0 or count != devices:
-        raise ValueError(f"{name}: {count} of {devices} devices have an nfin to size their mismatch")
-    return " ".join(words) + "\n" + drawn
+def initial_solution(log):
+    """Node voltages of the transient's initial solution in an ngspice log, branch currents left out."""
+    lines = [line.strip() for line in log.splitlines()]
+    try:
+        start = lines.index("Initial Transient Solution")
+        table = next(n for n in range(start, len(lines)) if lines[n].split() == ["----", "-------"]) + 1
+    except (ValueError, StopIteration) as error:
+        raise SimulationError("no initial transient solution in the log") from error
+    found = {}
+    for line in lines[table:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        if "#" not in words[0]:
+            found[words[0]] = float(words[1])
+    if not found or not all(math.isfinite(v) for v in found.values()):
+        raise SimulationError("initial transient solution empty or not finite")
+    return found
