@@ -3,6 +3,7 @@ import math
 import sys
 
 from plux import spice
+from plux.codes import TAP_LIMIT, tap_word
 
 SWING = 0.075
 EDGE = 10e-12
@@ -15,7 +16,7 @@ STAGE_NODES = {"ia": "ap", "ib": "bp", "iv": "vp", "a1": "xc.a1p", "a2": "xc.a2p
                "b1": "xc.b1p", "b2": "xc.b2p", "v": "xc.v1p"}
 
 # Every tap sits at full scale with a positive sign, so every pair conducts and loads its stage most.
-TAP_CODE = "vdd vdd vdd vdd vdd vdd 0"
+TAP_CODE = tap_word(TAP_LIMIT, "vdd")
 
 
 def source(name, node, common, sign):

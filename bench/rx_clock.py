@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import spice  # noqa: E402
+from plux.codes import DELAY_BITS, DELAY_CODES, bits  # noqa: E402
 
 PERIOD = 125e-12
 CELLS = ["cml2cmos", "clk_delay", "rx_clkbuf", "rx_inv", "rx_inv4", "tspc_dff", "rx_div", "demux1to4",
@@ -17,7 +18,6 @@ LATCH_OHMS = 2000
 SLICER_TAIL_FINS = 16
 EDGE = 10e-12
 SEED = 7
-CODES = 64
 
 # cml2cmos biases its gates through 100 kohm with 20 fF, 2.9 ns at the slow passives, so a ramp start rests ten
 # of those before the clock starts.
@@ -31,9 +31,7 @@ def divider_start(path="xdiv", clk4g=0, clk2g=0):
 
 
 def code_sources(code, vdd):
-    if not 0 <= code < CODES:
-        raise ValueError(f"clock code {code} is outside 0 to {CODES - 1}")
-    return "\n".join(f"Vcode{b} code{b} 0 {((code >> b) & 1) * vdd}" for b in range(6))
+    return "\n".join(f"Vcode{b} code{b} 0 {bit * vdd}" for b, bit in enumerate(bits(code, DELAY_BITS)))
 
 
 def crossing_measures(net, edge, first, count, level):
@@ -192,15 +190,16 @@ def run_delay(folder):
     half = vdd / 2
     lead, slot = 4, 4
     sources = []
-    for b in range(6):
+    for b in range(DELAY_BITS):
         points = [(0.0, 0.0)]
-        for code in range(1, CODES):
+        for code in range(1, DELAY_CODES):
             t = (lead + code * slot) * PERIOD
-            points += [(t, ((code - 1) >> b & 1) * vdd), (t + EDGE, (code >> b & 1) * vdd)]
+            before, after = bits(code - 1, DELAY_BITS)[b], bits(code, DELAY_BITS)[b]
+            points += [(t, before * vdd), (t + EDGE, after * vdd)]
         sources.append(f"Vcode{b} code{b} 0 PWL({' '.join(f'{t:.4e} {v:.4g}' for t, v in points)})")
-    cycles = lead + CODES * slot
+    cycles = lead + DELAY_CODES * slot
     measures = []
-    for code in range(CODES):
+    for code in range(DELAY_CODES):
         j = lead + code * slot + 2
         measures += [f".meas tran ck_rise{j} when v(ck)={half} rise={j}", f".meas tran ck_fall{j} when v(ck)={half} fall={j}"]
     measures += crossing_measures("cko", "rise", 1, cycles, half) + crossing_measures("cko", "fall", 1, cycles, half)
@@ -336,7 +335,7 @@ def code_delays(m, lead, slot):
         edges[e] = sorted(measured(m, *names))
     delays = []
     guess = 20e-12
-    for code in range(CODES):
+    for code in range(DELAY_CODES):
         j = lead + code * slot + 2
         pair = []
         for e in ["rise", "fall"]:
@@ -352,8 +351,8 @@ def code_delays(m, lead, slot):
 
 def delay_figures(delays):
     """Delay at code 0, range and steps of the clock delay over its codes."""
-    if len(delays) != CODES:
-        raise ValueError(f"{len(delays)} delays for {CODES} codes")
+    if len(delays) != DELAY_CODES:
+        raise ValueError(f"{len(delays)} delays for {DELAY_CODES} codes")
     if not all(math.isfinite(d) and d > 0 for d in delays):
         raise ValueError("a delay is missing or not positive")
     steps = [b - a for a, b in zip(delays, delays[1:])]
@@ -362,7 +361,7 @@ def delay_figures(delays):
         "delay_range_ps": (delays[-1] - delays[0]) * 1e12,
         "delay_step_max_ps": max(steps) * 1e12,
         "delay_step_min_ps": min(steps) * 1e12,
-        "delay_step_mean_ps": (delays[-1] - delays[0]) / (CODES - 1) * 1e12,
+        "delay_step_mean_ps": (delays[-1] - delays[0]) / (DELAY_CODES - 1) * 1e12,
     }
 
 

@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import spice
+from plux.codes import TAP_LIMIT, tap_word
 
 CELLS = ["pad_esd", "rx_term", "rx_vref", "rx_input", "dl_stage", "tap_cell", "tap_bias"]
 
@@ -61,7 +62,7 @@ Xrx tap vref outp outn vdd_rx 0 rx_input
 * and its fold nodes sit on a source at the fold level, since one tap alone cannot bias sum_fold.
 Xdelay outp outn delayp delayn vdd 0 dl_stage
 Xtapbias nbias vdd 0 tap_bias
-Xtap outp outn vdd vdd vdd vdd vdd vdd 0 foldp foldn 0 nbias vdd tap_cell
+Xtap outp outn {tap_word(TAP_LIMIT, 'vdd')} foldp foldn 0 nbias vdd tap_cell
 Vfoldp foldp 0 {{vdd-0.2}}
 Vfoldn foldn 0 {{vdd-0.2}}
 

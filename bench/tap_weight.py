@@ -7,24 +7,20 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plux import spice  # noqa: E402
+from plux.codes import TAP_BITS, TAP_CODES, TAP_LIMIT, tap_index, tap_levels  # noqa: E402
+from plux.mismatch import SIGMA_FIN  # noqa: E402
 
 CELLS = ["tap_bias", "tap_cell", "through_gm", "sum_fold"]
 TAPS = 6
-CODES = list(range(-31, 32))
 FIRST_CODES = [1, 2, 3, 4, 5]
 SEEDS = [11, 23, 37, 41, 53, 67, 79, 83, 97, 101]
-SIGMA_FIN = 0.010
 SOURCE_RES = 250
 INPUT_DROP = 0.21
 OFFSET = 0.02
 CONDITIONS = 1 + 2 * (1 + TAPS)
 SLICERS = 4
 SLICER_FINS = 12
-REFERENCES = (0, 31)  # every slice off, every slice on
-
-
-def index(code):
-    return code + 31
+REFERENCES = (0, TAP_LIMIT)  # every slice off, every slice on
 
 
 def pwl(points):
@@ -67,9 +63,9 @@ def circuit(header, netlist, nodesets=()):
             f"R{label}n {label}sn {minus} {{{SOURCE_RES}*res_scale}}",
         ]
     for k in range(TAPS):
-        bits = " ".join(f"c{k}_{b}" for b in range(5))
+        bits = " ".join(f"c{k}_{b}" for b in range(TAP_BITS))
         lines.append(f"Xtap{k} ip{k} in{k} {bits} s{k} sb{k} foldp foldn 0 nbias vdd tap_cell")
-        for b in range(5):
+        for b in range(TAP_BITS):
             lines += [f"Vlevel{k}_{b} level{k}_{b} 0 dc 0", f"Bc{k}_{b} c{k}_{b} 0 V = V(vdd) * V(level{k}_{b})"]
         lines += [
             f"Vlevel{k}_s level{k}_s 0 dc 1",
@@ -132,11 +128,12 @@ def mismatch(seed, netlist_text):
 
 
 def code_lines(code):
+    levels = tap_levels(code)
     lines = []
     for k in range(TAPS):
-        for b in range(5):
-            lines.append(f"alter vlevel{k}_{b} dc = {(abs(code) >> b) & 1}")
-        lines.append(f"alter vlevel{k}_s dc = {int(code >= 0)}")
+        for b in range(TAP_BITS):
+            lines.append(f"alter vlevel{k}_{b} dc = {levels[f'code{b}']}")
+        lines.append(f"alter vlevel{k}_s dc = {levels['sign']}")
     return lines
 
 
@@ -160,7 +157,7 @@ def code_control(code, runs):
 
 
 def solution_file(code):
-    return f"tap_weight_solution{index(code)}.raw"
+    return f"tap_weight_solution{tap_index(code)}.raw"
 
 
 SLICE_NODE = re.compile(r"^xtap\d\.[a-z]+(\d)$")
@@ -214,7 +211,7 @@ def read_table(path):
     if not path.exists():
         raise spice.SimulationError(f"{path}: no data written")
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    total = len(CODES) * CONDITIONS
+    total = len(TAP_CODES) * CONDITIONS
     if len(rows) != total or any(len(row) != 4 for row in rows):
         raise spice.SimulationError(f"{path}: {len(rows)} rows, expected {total} of 4 columns")
     try:
@@ -231,25 +228,25 @@ def read_table(path):
 
 def sweep_figures(plus, minus):
     """Tap weights, output common mode and through gain at every code."""
-    total = len(CODES) * CONDITIONS
+    total = len(TAP_CODES) * CONDITIONS
     if len(plus) != total or len(minus) != total:
         raise ValueError(f"{len(plus)} and {len(minus)} points, expected {total}")
     if not all(math.isfinite(x) for x in list(plus) + list(minus)):
         raise ValueError("summing node voltage not finite")
 
     def output(code, condition):
-        n = index(code) * CONDITIONS + condition
+        n = tap_index(code) * CONDITIONS + condition
         return plus[n] - minus[n]
 
     # Each input steps from +OFFSET to -OFFSET differential, so its change is twice OFFSET.
     def gain(code, n):
         return (output(code, 1 + 2 * n) - output(code, 2 + 2 * n)) / (2 * OFFSET)
 
-    common = [(plus[index(c) * CONDITIONS] + minus[index(c) * CONDITIONS]) / 2 for c in CODES]
-    through = [gain(c, 0) for c in CODES]
+    common = [(plus[tap_index(c) * CONDITIONS] + minus[tap_index(c) * CONDITIONS]) / 2 for c in TAP_CODES]
+    through = [gain(c, 0) for c in TAP_CODES]
     if not min(through) > 0:
-        raise spice.SimulationError(f"through gain {min(through)} at code {CODES[through.index(min(through))]}")
-    weights = [[gain(c, 1 + k) / gain(c, 0) for c in CODES] for k in range(TAPS)]
+        raise spice.SimulationError(f"through gain {min(through)} at code {TAP_CODES[through.index(min(through))]}")
+    weights = [[gain(c, 1 + k) / gain(c, 0) for c in TAP_CODES] for k in range(TAPS)]
     return weights, common, through
 
 
@@ -283,9 +280,9 @@ def simulate(folder, header, netlist, seeds):
     labels = ["nominal"] + list(seeds)
     files = {label: fresh(folder / f"tap_weight_{label}.txt") for label in labels}
     runs = [(files["nominal"].name, [])] + [(files[label].name, lines) for label, lines in seeds.items()]
-    for code in CODES:
+    for code in TAP_CODES:
         deck = "\n".join(circuit(header, netlist, start(code, off, on)) + [""] + code_control(code, runs)) + "\n"
-        spice.run(deck, folder, f"tap_weight_code{index(code)}")
+        spice.run(deck, folder, f"tap_weight_code{tap_index(code)}")
     return [figures_of(files[label], f"tap_weight_{label}") for label in labels]
 
 
@@ -308,7 +305,7 @@ def figures(weights):
         raise ValueError("no tap weights")
     nonmonotonic, positive, negative, smallest = [], [], [], math.inf
     for k, row in enumerate(weights):
-        row = checked(row, len(CODES), f"tap {k} weights")
+        row = checked(row, len(TAP_CODES), f"tap {k} weights")
         s = steps(row)
 
         # The LSB is the magnitude of the mean step, so a tap of inverted sign shows a smallest step near -1.
@@ -323,13 +320,13 @@ def figures(weights):
 
 
 def nominal_report(weights, common, through):
-    common = checked(common, len(CODES), "output common mode")
-    through = checked(through, len(CODES), "through gain")
+    common = checked(common, len(TAP_CODES), "output common mode")
+    through = checked(through, len(TAP_CODES), "through gain")
     nonmonotonic, positive, negative, smallest = figures(weights)
     lines = [f"nonmonotonic_steps = {n}" for n in nonmonotonic]
     lines += [f"reach_positive = {x:.4f}" for x in positive]
     lines += [f"reach_negative = {x:.4f}" for x in negative]
-    lines += [f"tap_code_weight = {weights[0][index(code)]:.5f}" for code in FIRST_CODES]
+    lines += [f"tap_code_weight = {weights[0][tap_index(code)]:.5f}" for code in FIRST_CODES]
     return lines + [
         f"smallest_step_lsb = {smallest:.3f}",
         f"sum_cm_min = {min(common):.4f}",

@@ -7,6 +7,7 @@ import pytest
 from benchload import load
 
 from plux import spice
+from plux.codes import DELAY_CODES
 
 rx_clock = load("rx_clock")
 
@@ -269,9 +270,9 @@ LEAD, SLOT = 4, 4
 def delay_measures(delay=lambda code: (48 + 1.35 * code) * PS, spread=2 * PS):
     """ck edges and cko edges for the code stepping of the delay run; rise is slower than fall by spread."""
     m = {}
-    cycles = LEAD + rx_clock.CODES * SLOT
+    cycles = LEAD + DELAY_CODES * SLOT
     for c in range(1, cycles + 1):
-        code = min(max(0, (c - 1 - LEAD) // SLOT), rx_clock.CODES - 1)
+        code = min(max(0, (c - 1 - LEAD) // SLOT), DELAY_CODES - 1)
         m[f"ck_rise{c}"] = c * PERIOD + 3 * PS
         m[f"ck_fall{c}"] = c * PERIOD + 65.5 * PS
         m[f"cko_rise{c}"] = m[f"ck_rise{c}"] + delay(code) + spread / 2

@@ -8,13 +8,13 @@ import pytest
 from benchload import load
 
 from plux import spice
+from plux.codes import TAP_CODES as CODES, tap_index
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 
 tap_weight = load("tap_weight")
-CODES = tap_weight.CODES
 TAPS = tap_weight.TAPS
 CONDITIONS = tap_weight.CONDITIONS
 OFFSET = tap_weight.OFFSET
@@ -83,7 +83,7 @@ def test_reference_control_solves_every_slice_off_then_on():
     for code, block in zip((0, 31), blocks):
         for k in range(TAPS):
             assert levels_of(block, k) == (code, 1)
-        assert f"op\nwrite tap_weight_solution{tap_weight.index(code)}.raw\ndestroy all\n" in block
+        assert f"op\nwrite tap_weight_solution{tap_index(code)}.raw\ndestroy all\n" in block
     assert not any(line.startswith("dc ") for line in tap_weight.reference_control())
 
 
@@ -187,8 +187,8 @@ def test_sweep_figures_recover_a_known_summer():
     assert len(weights) == TAPS
     for k in range(TAPS):
         assert weights[k] == pytest.approx([known_weight(k, c) for c in CODES], abs=1e-12)
-    assert weights[2][tap_weight.index(-5)] == pytest.approx(-5 * 0.0122)
-    assert weights[2][tap_weight.index(5)] == pytest.approx(5 * 0.0154)
+    assert weights[2][tap_index(-5)] == pytest.approx(-5 * 0.0122)
+    assert weights[2][tap_index(5)] == pytest.approx(5 * 0.0154)
     assert through == pytest.approx([known_through(c) for c in CODES], rel=1e-12)
     assert common == pytest.approx([known_common(c) for c in CODES], abs=1e-12)
 
@@ -298,8 +298,8 @@ def test_simulate_runs_every_code_from_the_references(monkeypatch, tmp_path):
             deck.index("wrdata tap_weight_seed5.txt")
         assert ".nodeset v(sump)=0.2731" in deck
     assert len(results) == 2
-    assert results[0][0][5][tap_weight.index(31)] == pytest.approx(31 * 0.0150)
-    assert results[1][0][5][tap_weight.index(31)] == pytest.approx(31 * 0.0130)
+    assert results[0][0][5][tap_index(31)] == pytest.approx(31 * 0.0150)
+    assert results[1][0][5][tap_index(31)] == pytest.approx(31 * 0.0130)
 
 
 def test_simulate_refuses_a_run_that_wrote_nothing(monkeypatch, tmp_path):
@@ -328,7 +328,7 @@ def linear(step, offset=0.0):
 def with_step(base, code, size):
     """Set the step into code to size, keeping every other step."""
     values = list(base)
-    n = tap_weight.index(code)
+    n = tap_index(code)
     shift = size - (values[n] - values[n - 1])
     for i in range(n, len(values)):
         values[i] += shift
@@ -347,7 +347,7 @@ def test_figures_count_every_step_that_fails_to_rise():
     base = linear(0.0147)
     flat = with_step(base, 0, 0.0)
     dip = list(base)
-    dip[tap_weight.index(5)] = dip[tap_weight.index(4)] - 0.001
+    dip[tap_index(5)] = dip[tap_index(4)] - 0.001
     backwards = list(reversed(base))
     assert tap_weight.figures([base, flat, dip, backwards])[0] == [0, 1, 1, 62]
     assert tap_weight.figures([backwards, dip, flat, base])[0] == [62, 1, 1, 0]
