@@ -3,7 +3,7 @@
 import dataclasses
 from pathlib import Path
 
-from plux import spice
+from plux import corners, spice
 
 # Each bench command runs under bench/timed.py, which adds this line to the run-time file of its run folder.
 BENCH_LINE = "bench"
@@ -113,7 +113,7 @@ def corner_table(runs):
 
 def report(runs, whole=None):
     """The CPU table as text: each bench at each corner, then the budget lines and the total."""
-    known = list(spice.CORNERS)
+    known = list(corners.locked())
     corners = sorted({run.corner for run in runs},
                      key=lambda corner: (known.index(corner) if corner in known else len(known), corner))
     width = max(8, *(len(corner) for corner in corners))
