@@ -114,14 +114,14 @@ def corner_table(runs):
 def report(runs, whole=None):
     """The CPU table as text: each bench at each corner, then the budget lines and the total."""
     known = list(corners.locked())
-    corners = sorted({run.corner for run in runs},
-                     key=lambda corner: (known.index(corner) if corner in known else len(known), corner))
-    width = max(8, *(len(corner) for corner in corners))
+    found = sorted({run.corner for run in runs},
+                   key=lambda corner: (known.index(corner) if corner in known else len(known), corner))
+    width = max(8, *(len(corner) for corner in found))
     lines = ["CPU seconds by bench and corner, from the run-time files of the runs",
-             f"{'bench':<28}" + "".join(f"{corner:>{width + 2}}" for corner in corners) + f"{'all':>10}"]
+             f"{'bench':<28}" + "".join(f"{corner:>{width + 2}}" for corner in found) + f"{'all':>10}"]
     for (fault, bench), by_corner in corner_table(runs).items():
         label = f"{bench} ({fault})" if fault else bench
-        cells = "".join(f"{by_corner[c]:>{width + 2}.0f}" if c in by_corner else " " * (width + 2) for c in corners)
+        cells = "".join(f"{by_corner[c]:>{width + 2}.0f}" if c in by_corner else " " * (width + 2) for c in found)
         lines.append(f"{label:<28}{cells}{sum(by_corner.values()):>10.0f}")
     lines += ["", f"{'budget line':<66}{'CPU s':>8}{'budget':>8}"]
     table = budget_table(runs, whole)
