@@ -4,15 +4,12 @@ import re
 
 import numpy as np
 import pytest
-from benchload import load
 
-from plux import spice
+from plux import clock_path, spice
 from plux.codes import DELAY_CODES
 
-rx_clock = load("rx_clock")
-
 PS = 1e-12
-PERIOD = rx_clock.PERIOD
+PERIOD = clock_path.PERIOD
 VDD = 0.7
 BROKEN = (spice.SimulationError, ValueError)
 
@@ -31,7 +28,7 @@ def clock_measures():
 
 
 def test_clock_figures_known_edges():
-    figures, phases = rx_clock.clock_figures(clock_measures(), VDD)
+    figures, phases = clock_path.clock_figures(clock_measures(), VDD)
     assert list(figures) == ["ck_duty_error_ps", "ckp_duty_error_ps", "ckp_ckn_skew_rise_ps",
                              "ckp_ckn_skew_fall_ps", "clock_path_uw"]
     assert figures["ck_duty_error_ps"] == pytest.approx(-0.5, abs=1e-6)
@@ -47,7 +44,7 @@ def test_clock_figures_swapped_edges_flip_the_duty_error():
     m = clock_measures()
     m["ck_rise14"], m["ck_fall14"] = m["ck_fall14"], m["ck_rise14"]
     m["ck_rise15"] = m["ck_rise14"] + PERIOD
-    figures, _ = rx_clock.clock_figures(m, VDD)
+    figures, _ = clock_path.clock_figures(m, VDD)
     assert figures["ck_duty_error_ps"] == pytest.approx(0.5, abs=1e-6)
 
 
@@ -63,20 +60,20 @@ def test_clock_figures_refuse_missing_or_bad_measures(name, value):
     else:
         m[name] = value
     with pytest.raises(BROKEN):
-        rx_clock.clock_figures(m, VDD)
+        clock_path.clock_figures(m, VDD)
 
 
 def test_supply_power():
-    assert rx_clock.supply_power_uw(-140e-6, VDD) == pytest.approx(98.0)
+    assert clock_path.supply_power_uw(-140e-6, VDD) == pytest.approx(98.0)
     for current in (0.0, 1e-6, math.nan):
         with pytest.raises(ValueError):
-            rx_clock.supply_power_uw(current, VDD)
+            clock_path.supply_power_uw(current, VDD)
 
 
 def test_fold_into_one_period():
-    assert rx_clock.fold(PERIOD + 0.8 * PS) == pytest.approx(0.8 * PS)
-    assert rx_clock.fold(-PERIOD - 0.3 * PS) == pytest.approx(-0.3 * PS)
-    assert rx_clock.fold(70 * PS) == pytest.approx(-55 * PS)
+    assert clock_path.fold(PERIOD + 0.8 * PS) == pytest.approx(0.8 * PS)
+    assert clock_path.fold(-PERIOD - 0.3 * PS) == pytest.approx(-0.3 * PS)
+    assert clock_path.fold(70 * PS) == pytest.approx(-55 * PS)
 
 
 # LATCH DELAY
@@ -92,7 +89,7 @@ def latch_measures():
 
 
 def test_latch_delay_mean_of_both_phases():
-    assert rx_clock.latch_delay(latch_measures()) == pytest.approx(27.5 * PS, abs=1e-18)
+    assert clock_path.latch_delay(latch_measures()) == pytest.approx(27.5 * PS, abs=1e-18)
 
 
 @pytest.mark.parametrize("name,value", [("bo_4", None), ("te_1", None), ("be_3", math.nan)])
@@ -103,14 +100,14 @@ def test_latch_delay_refuses_missing_or_bad_measures(name, value):
     else:
         m[name] = value
     with pytest.raises(BROKEN):
-        rx_clock.latch_delay(m)
+        clock_path.latch_delay(m)
 
 
 # WORDS
 def word_measures(words):
     rng = random.Random(3)
     levels = {}
-    for outputs in rx_clock.OUTPUTS.values():
+    for outputs in clock_path.OUTPUTS.values():
         for net in outputs:
             for k in range(1, words + 1):
                 levels[f"{net}_w{k}"] = rng.choice([0.02, 0.68])
@@ -119,9 +116,9 @@ def word_measures(words):
 
 def test_sample_words_in_output_order():
     m = word_measures(3)
-    sampled = rx_clock.sample_words(m, 3, VDD / 2)
+    sampled = clock_path.sample_words(m, 3, VDD / 2)
     assert sorted(sampled) == ["de", "do", "ee", "eo"]
-    for name, outputs in rx_clock.OUTPUTS.items():
+    for name, outputs in clock_path.OUTPUTS.items():
         assert sampled[name] == [[int(m[f"{net}_w{k}"] > 0.35) for net in outputs] for k in (1, 2, 3)]
     assert len(sampled["ee"][0]) == 1
 
@@ -134,9 +131,9 @@ def test_sample_words_refuse_missing_or_bad_levels(name, value):
     else:
         m[name] = value
     with pytest.raises(BROKEN):
-        rx_clock.sample_words(m, 3, VDD / 2)
+        clock_path.sample_words(m, 3, VDD / 2)
     with pytest.raises(ValueError):
-        rx_clock.sample_words(word_measures(3), 0, VDD / 2)
+        clock_path.sample_words(word_measures(3), 0, VDD / 2)
 
 
 def capture(bits, offset, words, width, position, flips=()):
@@ -158,29 +155,29 @@ BITS = [RANDOM.randint(0, 1) for _ in range(4 * 38)]
 @pytest.mark.parametrize("offset", [-8, -3, 0, 5, 7])
 def test_align_finds_the_sent_offset(offset):
     sampled = capture(BITS, offset, 36, 4, 0)
-    assert rx_clock.align(sampled, BITS, 4, 0, 3) == (offset, 0, len(list(
-        rx_clock.slots(sampled, BITS, offset, 4, 0, 3))))
+    assert clock_path.align(sampled, BITS, 4, 0, 3) == (offset, 0, len(list(
+        clock_path.slots(sampled, BITS, offset, 4, 0, 3))))
 
 
 def test_align_counts_the_wrong_bits():
     sampled = capture(BITS, -3, 36, 4, 0, flips={20, 21, 90})
-    assert rx_clock.align(sampled, BITS, 4, 0, 3) == (-3, 3, 132)
+    assert clock_path.align(sampled, BITS, 4, 0, 3) == (-3, 3, 132)
     sampled = capture(BITS, -4, 36, 1, 2, flips={50})
-    assert rx_clock.align(sampled, BITS, 4, 2, 3) == (-4, 1, 33)
+    assert clock_path.align(sampled, BITS, 4, 2, 3) == (-4, 1, 33)
 
 
 @pytest.mark.parametrize("sampled,bits,skip", [([], BITS, 3), (capture(BITS, 0, 3, 4, 0), BITS, 3),
                                                (capture(BITS, 0, 36, 4, 0), [], 3)])
 def test_align_refuses_no_overlap(sampled, bits, skip):
     with pytest.raises(ValueError):
-        rx_clock.align(sampled, bits, 4, 0, skip)
+        clock_path.align(sampled, bits, 4, 0, skip)
 
 
 def test_word_lag_between_streams():
     phases = {"even": 40 * PS, "odd": 102.5 * PS}
-    assert rx_clock.word_lag(phases, -3, -3) == pytest.approx(62.5 * PS)
-    assert rx_clock.word_lag(phases, -4, -3) == pytest.approx(187.5 * PS)
-    assert rx_clock.word_lag(phases, -3, -4) == pytest.approx(-62.5 * PS)
+    assert clock_path.word_lag(phases, -3, -3) == pytest.approx(62.5 * PS)
+    assert clock_path.word_lag(phases, -4, -3) == pytest.approx(187.5 * PS)
+    assert clock_path.word_lag(phases, -3, -4) == pytest.approx(-62.5 * PS)
 
 
 NETS = ["qe0", "qe1", "qo0", "qo1"]
@@ -191,7 +188,7 @@ def test_settle_time_keeps_the_latest(order):
     rise = 3.2e-9
     m = {"word_rise": rise, "qe0_settle": rise + 8 * PS, "qe1_settle": rise + 4 * PERIOD + 3 * PS,
          "qo0_settle": rise - 4 * PERIOD + 10 * PS, "qo1_settle": rise + 9.5 * PS}
-    assert rx_clock.settle_time(m, order) == pytest.approx(10 * PS, abs=1e-18)
+    assert clock_path.settle_time(m, order) == pytest.approx(10 * PS, abs=1e-18)
 
 
 @pytest.mark.parametrize("name,value", [("word_rise", None), ("qo1_settle", None), ("qe1_settle", math.nan)])
@@ -203,9 +200,9 @@ def test_settle_time_refuses_missing_or_bad_measures(name, value):
     else:
         m[name] = value
     with pytest.raises(BROKEN):
-        rx_clock.settle_time(m, NETS)
+        clock_path.settle_time(m, NETS)
     with pytest.raises(ValueError):
-        rx_clock.settle_time({"word_rise": rise}, [])
+        clock_path.settle_time({"word_rise": rise}, [])
 
 
 # SETUP AND HOLD
@@ -228,7 +225,7 @@ def test_margins_keep_the_smallest_failing_offset(ramp, failing):
     offsets = [ramp(n) for n in range(48)]
     flips = {offsets.index(r * PS) for r in failing}
     sampled = capture(TOGGLES, -3, 10, 4, 0, flips)
-    setup, hold = rx_clock.margins(sampled, TOGGLES, -3, offsets, 4, 0, 3)
+    setup, hold = clock_path.margins(sampled, TOGGLES, -3, offsets, 4, 0, 3)
     assert setup == pytest.approx(20 * PS)
     assert hold == pytest.approx(15 * PS)
 
@@ -236,9 +233,9 @@ def test_margins_keep_the_smallest_failing_offset(ramp, failing):
 def test_margins_keep_setup_and_hold_apart():
     offsets = [ramp_up(n) for n in range(48)]
     late_only = capture(TOGGLES, -3, 10, 4, 0, {offsets.index(30 * PS)})  # bits 9 to 36, -75 to 60 ps
-    assert rx_clock.margins(late_only, TOGGLES, -3, offsets, 4, 0, 3) == pytest.approx((30 * PS, 75 * PS))
+    assert clock_path.margins(late_only, TOGGLES, -3, offsets, 4, 0, 3) == pytest.approx((30 * PS, 75 * PS))
     early_only = capture(TOGGLES, -3, 10, 4, 0, {offsets.index(-30 * PS)})
-    assert rx_clock.margins(early_only, TOGGLES, -3, offsets, 4, 0, 3) == pytest.approx((60 * PS, 30 * PS))
+    assert clock_path.margins(early_only, TOGGLES, -3, offsets, 4, 0, 3) == pytest.approx((60 * PS, 30 * PS))
 
 
 def test_margins_without_failure_report_the_bench_span():
@@ -248,19 +245,19 @@ def test_margins_without_failure_report_the_bench_span():
     bits = [n % 2 for n in range(count)]
     for offset, width, position in [(-3, 4, 0), (-4, 1, 2)]:
         sampled = capture(bits, offset, 23, width, position)
-        assert rx_clock.margins(sampled, bits, offset, ramp, 4, position, 3) == pytest.approx((span, span))
+        assert clock_path.margins(sampled, bits, offset, ramp, 4, position, 3) == pytest.approx((span, span))
 
 
 def test_margins_refuse_a_ramp_they_do_not_cover():
     offsets = [ramp_up(n) for n in range(48)]
     short = capture(TOGGLES, -3, 6, 4, 0)  # bits 9 to 23, all before zero offset
     with pytest.raises(ValueError):
-        rx_clock.margins(short, TOGGLES, -3, offsets, 4, 0, 3)
+        clock_path.margins(short, TOGGLES, -3, offsets, 4, 0, 3)
     with pytest.raises(ValueError):
-        rx_clock.margins([], TOGGLES, -3, offsets, 4, 0, 3)
+        clock_path.margins([], TOGGLES, -3, offsets, 4, 0, 3)
     offsets[30] = math.nan
     with pytest.raises(ValueError):
-        rx_clock.margins(capture(TOGGLES, -3, 10, 4, 0), TOGGLES, -3, offsets, 4, 0, 3)
+        clock_path.margins(capture(TOGGLES, -3, 10, 4, 0), TOGGLES, -3, offsets, 4, 0, 3)
 
 
 # DELAY LINE
@@ -281,7 +278,7 @@ def delay_measures(delay=lambda code: (48 + 1.35 * code) * PS, spread=2 * PS):
 
 
 def test_code_delays_average_both_edges():
-    delays = rx_clock.code_delays(delay_measures(), LEAD, SLOT)
+    delays = clock_path.code_delays(delay_measures(), LEAD, SLOT)
     assert np.array(delays) / PS == pytest.approx(48 + 1.35 * np.arange(64), abs=1e-6)
 
 
@@ -289,7 +286,7 @@ def test_code_delays_follow_a_rise_only_shift():
     m = delay_measures(spread=0)
     for name in [k for k in m if k.startswith("cko_rise")]:
         m[name] += 4 * PS
-    delays = rx_clock.code_delays(m, LEAD, SLOT)
+    delays = clock_path.code_delays(m, LEAD, SLOT)
     assert np.array(delays) / PS == pytest.approx(50 + 1.35 * np.arange(64), abs=1e-6)
 
 
@@ -305,7 +302,7 @@ def test_code_delays_refuse_missing_or_bad_edges(change):
     else:
         m[f"ck_fall{LEAD + 2}"] = math.nan
     with pytest.raises(BROKEN):
-        rx_clock.code_delays(m, LEAD, SLOT)
+        clock_path.code_delays(m, LEAD, SLOT)
 
 
 def table(steps):
@@ -316,7 +313,7 @@ def table(steps):
 def test_delay_figures_keep_the_extreme_steps(large, small):
     steps = np.full(63, 1.35)
     steps[large], steps[small] = 2.0, 0.9
-    figures = rx_clock.delay_figures(table(steps))
+    figures = clock_path.delay_figures(table(steps))
     assert list(figures) == ["delay_code0_ps", "delay_range_ps", "delay_step_max_ps", "delay_step_min_ps",
                              "delay_step_mean_ps"]
     assert figures["delay_code0_ps"] == pytest.approx(48.0)
@@ -329,8 +326,8 @@ def test_delay_figures_keep_the_extreme_steps(large, small):
 def test_delay_figures_show_a_backward_step():
     steps = np.full(63, 1.35)
     steps[31] = -0.2
-    assert rx_clock.delay_figures(table(steps))["delay_step_min_ps"] == pytest.approx(-0.2)
-    falling = rx_clock.delay_figures(table(np.full(63, 1.35))[::-1])
+    assert clock_path.delay_figures(table(steps))["delay_step_min_ps"] == pytest.approx(-0.2)
+    falling = clock_path.delay_figures(table(np.full(63, 1.35))[::-1])
     assert falling["delay_range_ps"] == pytest.approx(-63 * 1.35)
     assert falling["delay_step_max_ps"] == pytest.approx(-1.35)
 
@@ -349,23 +346,23 @@ def test_delay_figures_refuse_a_broken_table(case):
     else:
         delays[5] = -1 * PS
     with pytest.raises(ValueError):
-        rx_clock.delay_figures(delays)
+        clock_path.delay_figures(delays)
 
 
 # DRIVERS
 def test_code_sources_lsb_first():
-    assert rx_clock.code_sources(5, VDD).splitlines() == [
+    assert clock_path.code_sources(5, VDD).splitlines() == [
         "Vcode0 code0 0 0.7", "Vcode1 code1 0 0.0", "Vcode2 code2 0 0.7",
         "Vcode3 code3 0 0.0", "Vcode4 code4 0 0.0", "Vcode5 code5 0 0.0"]
     for code in (64, -1):
         with pytest.raises(ValueError):
-            rx_clock.code_sources(code, VDD)
+            clock_path.code_sources(code, VDD)
 
 
 def test_stream_bit_starts_at_its_offset():
     bits = [0, 1, 1, 0, 1]
     offsets = [0.0, 27 * PS, -43 * PS, 30 * PS, 5 * PS]
-    text = rx_clock.stream("de", bits, 40 * PS, offsets, VDD)
+    text = clock_path.stream("de", bits, 40 * PS, offsets, VDD)
     words = re.search(r"^Vde de_src 0 PWL\((.*)\)$", text, re.M).group(1).split()
     time, value = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
     for n in range(1, len(bits)):
@@ -377,4 +374,4 @@ def test_stream_bit_starts_at_its_offset():
 
 def test_stream_refuses_overlapping_bits():
     with pytest.raises(ValueError):
-        rx_clock.stream("de", [0, 1, 0], 40 * PS, [0.0, 0.0, -PERIOD], VDD)
+        clock_path.stream("de", [0, 1, 0], 40 * PS, [0.0, 0.0, -PERIOD], VDD)
