@@ -3,9 +3,9 @@ import re
 from pathlib import Path
 
 import pytest
-from benchload import load
 
-sum_offset = load("sum_offset")
+from plux import sum_offset
+
 SLICERS = len(sum_offset.SLICERS)
 
 CANCELLER = """.subckt canceller vp vn ap an
