@@ -1,85 +1,21 @@
 #!/usr/bin/env python3
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plux import spice
-from plux.parts import TRACE
-
-EDGE = 12.5e-12  # linear ramp with 10 ps from 10 to 90 %
-SETTLED = 2e-9
-
-
-def loss_deck(header):
-    return f"""channel insertion loss at 8 GHz
-.include {header}
-.include {TRACE}
-
-* VICTIM DRIVEN
-Vv sv 0 dc 0 ac 1
-Rsv sv vn 50
-Ran an 0 50
-Rbn bn 0 50
-Xv an vn bn af vf bf 0 trace3
-Raf af 0 50
-Rvf vf 0 50
-Rbf bf 0 50
-
-* CLOCK LINE
-Vc sc 0 dc 0 ac 1
-Rsc sc cn 50
-Xc cn cf 0 trace1
-Rcf cf 0 50
-
-.ac lin 5 0 8e9
-
-.control
-run
-meas ac victim_db find vdb(vf) at=8e9
-meas ac clock_db find vdb(cf) at=8e9
-.endc
-.end
-"""
-
-
-def fext_deck(header):
-    lines = [f"channel far-end crosstalk step\n.include {header}\n.include {TRACE}\n"]
-    for name, driven in (("xa", "a"), ("xv", "v"), ("xb", "b")):
-        lines.append(f"* {driven.upper()} DRIVEN")
-        lines.append(f"V{name} s{name} 0 pwl(0 0 20p 0 {20e-12 + EDGE:.4g} 1)")
-        for line in "avb":
-            near = f"s{name}" if line == driven else "0"
-            lines.append(f"R{name}{line}n {near} {name}_{line}n 50")
-            lines.append(f"R{name}{line}f {name}_{line}f 0 50")
-        lines.append(f"X{name} {name}_an {name}_vn {name}_bn {name}_af {name}_vf {name}_bf 0 trace3\n")
-    lines.append(f".tran 0.25p {SETTLED:.4g} 0 0.25p")
-    for name in ("xa", "xb"):
-        lines.append(f".meas tran {name}_min min v({name}_vf)")
-        lines.append(f".meas tran {name}_max max v({name}_vf)")
-    lines.append(f".meas tran victim_step find v(xv_vf) at={SETTLED * 0.99:.4g}")
-    lines.append(".end\n")
-    return "\n".join(lines)
+from plux import channel, spice  # noqa: E402
 
 
 def main():
     folder = spice.run_folder().resolve()
     header = spice.header(folder)
     try:
-        loss = spice.measures(spice.run(loss_deck(header), folder, "channel_loss", ["victim_db", "clock_db"]))
-        fext = spice.measures(spice.run(fext_deck(header), folder, "channel_fext",
-                                        ["xa_min", "xa_max", "xb_min", "xb_max", "victim_step"]))
+        loss, fext = channel.run(folder, header)
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
-
-    # S21 = 2*V(far)/V(source), with a 1 V source
-    incident = 20 * math.log10(2)
-    print(f"victim_loss_db = {-(loss['victim_db'] + incident):.4f}")
-    for name in ("xa", "xb"):
-        peak = max(abs(fext[f"{name}_min"]), abs(fext[f"{name}_max"]))
-        print(f"fext_peak_ratio = {peak / abs(fext['victim_step']):.4f}")
-    print(f"clock_loss_db = {-(loss['clock_db'] + incident):.4f}")
+    for name, value in channel.figures(loss, fext):
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -10,58 +10,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-from plux import channel_check, spice
-from plux.parts import TRACE
+from plux import channel, channel_check, spice
+
 IMAGE = ROOT / "doc" / "img" / "channel_loss.png"
-
-
-def deck(header):
-    return f"""channel transfer to 32 GHz
-.include {header}
-.include {TRACE}
-
-* VICTIM DRIVEN
-Vv sv 0 dc 0 ac 1
-Rsv sv vn 50
-Ran an 0 50
-Rbn bn 0 50
-Xv an vn bn af vf bf 0 trace3
-Raf af 0 50
-Rvf vf 0 50
-Rbf bf 0 50
-
-* NEIGHBOUR A DRIVEN
-Va sa 0 dc 0 ac 1
-Rsa sa xan 50
-Rxvn xvn 0 50
-Rxbn xbn 0 50
-Xa xan xvn xbn xaf xvf xbf 0 trace3
-Rxaf xaf 0 50
-Rxvf xvf 0 50
-Rxbf xbf 0 50
-
-* CLOCK LINE
-Vc sc 0 dc 0 ac 1
-Rsc sc cn 50
-Xc cn cf 0 trace1
-Rcf cf 0 50
-
-.ac lin 320 0.1e9 32e9
-
-.control
-run
-wrdata victim.txt 2*v(vf)
-wrdata fext.txt 2*v(xvf)
-wrdata clock.txt 2*v(cf)
-.endc
-.end
-"""
 
 
 def main():
     folder = ROOT / "build" / "channel" / "plot"
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(spice.header(folder)), folder, "channel_plot")
+    spice.run(channel.transfer_deck(spice.header(folder)), folder, "channel_plot")
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for name, label in (("victim", "victim"), ("clock", "clock line"), ("fext", "FEXT, A to victim far end")):

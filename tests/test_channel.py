@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-from plux import channel_check, spice
+from plux import channel, channel_check, spice
 
 TRACE = ROOT / "bench" / "channel" / "trace.sp"
 UI = 62.5e-12
@@ -148,3 +148,14 @@ def test_channel_fext_is_negative_for_rising_neighbour(channel_run):
     time, value = channel_check.load_wave(channel_run / "neighbour.txt")
     first = value[np.argmax(np.abs(value) > 0.2 * np.max(np.abs(value)))]
     assert first < 0
+
+
+def test_figures_of_known_measures():
+    incident = 20 * np.log10(2)
+    loss = {"victim_db": -incident - 5.0, "clock_db": -incident - 4.5}
+    fext = {"xa_min": -0.01, "xa_max": 0.06, "xb_min": -0.055, "xb_max": 0.02, "victim_step": -0.5}
+    found = channel.figures(loss, fext)
+    assert [name for name, _ in found] == ["victim_loss_db", "fext_peak_ratio", "fext_peak_ratio", "clock_loss_db"]
+    assert [value for _, value in found] == pytest.approx([5.0, 0.12, 0.11, 4.5])
+    with pytest.raises(KeyError):
+        channel.figures(loss, {key: value for key, value in fext.items() if key != "xb_max"})
