@@ -2,10 +2,8 @@ import numpy as np
 import pytest
 
 from benchload import load
-from plux import model_file, training
+from plux import model_file, spread, training
 from test_link import CASES, known_params
-
-spread = load("training_spread")
 
 
 # PERTURBATIONS
@@ -143,7 +141,7 @@ def test_missing_model_binary_fails(tmp_path, monkeypatch):
 
 def test_garbled_parameter_file_fails(monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["training_spread.py", str(CASES / "model_bad_garbled_number.params")])
-    assert spread.main() == 1
+    assert load("training_spread").main() == 1
     assert "training_spread" in capsys.readouterr().err
 
 
