@@ -8,28 +8,12 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plux import lane_deck, lane_measure, parts, spice, training, wave  # noqa: E402
-from plux.txdrive import UI  # noqa: E402
+from plux import lane_eyes, lane_measure, spice, training  # noqa: E402
 
 IMAGE = Path(__file__).resolve().parents[1] / "doc" / "img" / "lane_eyes.png"
-
-
-def folded(folder, figures):
-    """Summing-node differential over the compared window, folded over 2 UI with the samples at 0.5 and 1.5 UI."""
-    data = wave.read(Path(folder) / "lane.dat", ["v(sump)", "v(sumn)"])
-    time, diff = data["time"], data["v(sump)"] - data["v(sumn)"]
-    instants = figures["instants"]
-    grid = np.arange(instants[0] - UI / 2, instants[-1] + UI / 2, 1e-12)
-    values = np.interp(grid, time, diff)
-    phase = ((grid - instants[0] + UI / 2) % (2 * UI)) / UI
-    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
-    samples = np.interp(instants, time, diff)
-    sample_phase = ((instants - instants[0] + UI / 2) % (2 * UI)) / UI
-    return np.split(phase, breaks), np.split(1e3 * values, breaks), sample_phase, 1e3 * samples
 
 
 def main():
@@ -42,15 +26,8 @@ def main():
     runs = {}
     try:
         codes = options.codes or training.trained_codes(folder)
-        for name, taps_on in (("taps off", False), ("taps on", True)):
-            run_folder = folder / name.replace(" ", "_")
-            run_folder.mkdir(parents=True, exist_ok=True)
-            if options.replot:
-                _, info = lane_deck.deck(run_folder, codes, taps_on=taps_on, leaf_cells=parts.LEAF_CELLS)
-                figures = lane_measure.measure(run_folder, info, spice.corner_params()["vdd"])
-            else:
-                figures, info = lane_deck.run(run_folder, codes, taps_on=taps_on)
-            runs[name] = (figures, folded(run_folder, figures))
+        for name, figures, info, eye in lane_eyes.runs(folder, codes, options.replot):
+            runs[name] = (figures, eye)
             simulated = 8 * info["timing"]["words"]
             print(f"{name}: {figures['prbs_errors']} errors, eye {figures['eye_height_mv']:.1f} mV", file=sys.stderr)
     except Exception as error:  # any failed run leaves the old image in place

@@ -6,8 +6,9 @@ PACKAGE = BENCH / "plux"
 SCRIPTS = {path.stem for path in BENCH.glob("*.py")}
 MODULES = {path.stem for path in PACKAGE.glob("*.py")} - {"__init__"}
 
-# Upper floor of the package: the decks of the characterisation, the lane and the canceller
-UPPER = {"characterise", "lane_deck", "canceller"}
+# Upper floor of the package: the decks of the characterisation, the lane and the canceller, and the lane's
+# start-up and eye plot runs
+UPPER = {"characterise", "lane_deck", "canceller", "lane_start", "lane_eyes"}
 
 
 def project_imports(node):
@@ -45,7 +46,8 @@ def package_graph():
 
 def test_the_floors_name_real_modules():
     assert UPPER <= MODULES
-    assert {"codes", "parts", "slicers", "training", "lane_measure", "corners"} <= MODULES - UPPER
+    assert {"codes", "parts", "slicers", "training", "lane_measure", "corners", "clock_path", "sum_offset",
+            "slicer_deck", "spread", "tx_lane", "channel", "canceller_study"} <= MODULES - UPPER
 
 
 def test_ground_floor_never_imports_an_upper_module_or_a_script():
