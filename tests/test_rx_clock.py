@@ -375,3 +375,16 @@ def test_stream_bit_starts_at_its_offset():
 def test_stream_refuses_overlapping_bits():
     with pytest.raises(ValueError):
         clock_path.stream("de", [0, 1, 0], 40 * PS, [0.0, 0.0, -PERIOD], VDD)
+
+
+def test_word_figures_in_print_order():
+    found = {"de": (-3, 0, 132), "do": (-3, 1, 132), "ee": (-4, 0, 33), "eo": (-4, 2, 33)}
+    m = {"word_rise": 3.2e-9, **{f"{net}_settle": 3.2e-9 + 8 * PS for net in NETS + ["qe2", "qe3", "qo2", "qo3"]},
+         "dig_current": -100e-6, "clk_current": -400e-6}
+    phases = {"even": 40 * PS, "odd": 102.5 * PS}
+    figures = list(clock_path.word_figures(phases, 36, found, m, VDD))
+    assert figures[:4] == [("words_checked", 33), ("de_bit_offset", -3), ("de_errors", 0), ("de_bits_checked", 132)]
+    assert [name for name, _ in figures[4:13]] == [f"{stream}_{figure}" for stream in ("do", "ee", "eo")
+                                                   for figure in ("bit_offset", "errors", "bits_checked")]
+    assert dict(figures[13:]) == pytest.approx({"odd_q0_after_even_q0_ps": 62.5, "word_settle_after_clk2g_rise_ps": 8.0,
+                                                "word_path_uw": 70.0, "clock_path_with_data_uw": 280.0})
