@@ -49,7 +49,7 @@ moved and before the next even latch output moves.
 - All outputs change within about 10 ps of the rising edge of clk2g, so the falling edge of clk2g (mid-period)
   is a safe sampling point for the logic.
 - The dividers start in an arbitrary phase. A deck fixes it with `.ic v(X.next4)=0 v(X.next2)=0` for an rx_div
-  instance X. bench/rx_clock.py has divider_start() to write that line.
+  instance X. bench/plux/clock_path.py has divider_start() to write that line.
 
 ## Results
 
