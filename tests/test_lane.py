@@ -77,8 +77,8 @@ START = 0.3e-9  # leaves out the first clk2g rise
 
 
 def word_waves(stream, order, time=None):
-    """clk2g and d0..d7 that carry the stream as words, one word between each pair of rises after START."""
-    time = np.arange(0, 10e-9, 1e-12) if time is None else time
+    """clk2g and d0..d7 that carry the stream as words, one word after each rise after START but the last."""
+    time = np.arange(0, FIRST_RISE + (RISES - 1) * WORD + WORD / 4, 1e-12) if time is None else time
     rises = FIRST_RISE + WORD * np.arange(RISES)
     clock_toggles = sorted(list(rises) + list(rises + WORD / 2))
     data = {"time": time, "v(clk2g)": levels(time, clock_toggles, 0)}
@@ -102,7 +102,7 @@ def test_word_stream_reads_the_ports_in_order():
     assert swapped[0::2] == stream[1::2] and swapped[1::2] == stream[0::2]
 
 
-def test_word_stream_takes_one_word_between_each_pair_of_rises():
+def test_word_stream_takes_one_word_half_a_word_after_each_rise():
     stream = [1, 0, 0, 0, 0, 0, 0, 0] * 18
     data = word_waves(stream, 0)
     assert len(lane_measure.word_stream(data, VDD, START)) == 8 * 18
@@ -470,8 +470,8 @@ def test_word_compare_starts_a_word_late_and_still_fills(lead):
     when = lane_deck.timing(lead_words=lead)
     assert when["start"] == pytest.approx(lead * WORD)
     assert when["word_start"] == pytest.approx(when["start"] + WORD)
-    # with the first clk2g rise up to a word after word_start, 17 rises must still fit before the stop
-    assert when["stop"] >= when["word_start"] + 17 * WORD
+    # the first clk2g rise comes up to a word after word_start, and the last word is read half a word after its rise
+    assert when["stop"] > when["word_start"] + 16.5 * WORD
 
 
 def test_listed_leaves_are_the_lanes_leaves():

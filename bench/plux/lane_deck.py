@@ -1,5 +1,6 @@
 """The Plux lane deck: victim and neighbour TX, coupled channel, forwarded clock and the receiver."""
 
+import math
 from pathlib import Path
 
 from plux import lane_measure, parts, prbs, slicers, spice, txdrive, wave
@@ -27,16 +28,17 @@ START_PROBES = ["v(ck0_v)", "v(ck90_v)", "v(clk2g_v)", "v(xrx.clk4g)"]
 
 # DECK
 
-def timing(lead_words=2, tail_words=1):
+def timing(lead_words=2):
     """Word count, stop time, and the starts of the eye window and of the word compare at the receiver."""
-    words = lead_words + (COMPARED + 7) // 8 + WORD_LAG_WORDS + tail_words
     start = lead_words * WORD_PERIOD
-    return {"words": words, "stop": words * WORD_PERIOD + txdrive.CLOCK_DELAY, "start": start,
-            "word_start": start + WORD_LAG_WORDS * WORD_PERIOD}
+    word_start = start + WORD_LAG_WORDS * WORD_PERIOD
+    # Each word is read half a word after its clk2g rise, and the first rise comes up to a word after word_start.
+    stop = word_start + ((COMPARED + 7) // 8 + 0.5) * WORD_PERIOD + UI
+    words = math.ceil((stop - txdrive.CLOCK_DELAY) / WORD_PERIOD)
+    return {"words": words, "stop": stop, "start": start, "word_start": word_start}
 
 
-def deck(folder, codes, taps_on=True, lead_words=2, tail_words=1, tmax=2e-12, extra=(), patterns=None,
-         leaf_cells=None):
+def deck(folder, codes, taps_on=True, lead_words=2, tmax=2e-12, extra=(), patterns=None, leaf_cells=None):
     """Deck text, the blocks it uses and the sent bits of each lane (victim 'v', neighbours 'a' and 'b').
 
     patterns replaces the PRBS words of each lane with given bits, and then sets the run length. leaf_cells,
@@ -45,7 +47,7 @@ def deck(folder, codes, taps_on=True, lead_words=2, tail_words=1, tmax=2e-12, ex
     folder = Path(folder).resolve()
     read_codes(codes)
     leaves, assemblies = parts.resolve()
-    when = timing(lead_words, tail_words)
+    when = timing(lead_words)
     count = 8 * when["words"]
     sent = {"v": prbs.prbs(7, count)}
     for lane, order in prbs.NEIGHBOURS.items():
@@ -108,7 +110,7 @@ def deck(folder, codes, taps_on=True, lead_words=2, tail_words=1, tmax=2e-12, ex
                 "* Switches that carry no current at the deck's codes leave singular nodes at ff_cold and ss_cold.\n"
                 f"* A shunt of {SHUNT_OHMS:.0e} ohm on every node keeps the matrix regular and adds under 0.1 nA a node.\n")
     text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={SHUNT_OHMS:.0e}\n"
-                f".tran 0.5p {when['stop']:.4g} 0 {tmax:.3g}\n")
+                f".tran 0.5p {when['stop']:.5g} 0 {tmax:.3g}\n")
     text.append(parts.save_lines(probes, "lane.dat"))
     return "".join(text), {"leaves": leaves, "assemblies": assemblies, "sent": sent, "timing": when}
 

@@ -56,17 +56,17 @@ def edges(time, values, level, rising):
 
 
 def word_stream(wave_data, vdd, start):
-    """Received bits from the 8-bit words, sampled halfway between clk2g rising edges after start.
+    """Received bits from the 8-bit words, sampled half a word after each clk2g rising edge after start.
 
     The bits come in port order d0..d7, which rx_ctrl takes as time order. Its bit slip moves the whole stream
     and cannot reorder bits inside a word, so no other order is tried here.
     """
     time = column(wave_data, "time")
     rises = edges(time, column(wave_data, "v(clk2g)"), vdd / 2, True)
-    rises = rises[rises > start]
-    if len(rises) < 2:
-        raise MeasureError(f"{len(rises)} clk2g rising edges after {start:g} s, no whole word")
-    instants = (rises[:-1] + rises[1:]) / 2
+    instants = rises[rises > start] + 4 * UI
+    instants = instants[instants <= time[-1]]
+    if len(instants) == 0:
+        raise MeasureError(f"no clk2g rising edge after {start:g} s and half a word before the end, no whole word")
     stream = []
     columns = [column(wave_data, f"v(d{b})") for b in range(8)]
     for instant in instants:
