@@ -200,6 +200,25 @@ def test_prbs_through_gain_of_a_known_run(gain):
     assert characterise.prbs_through_gain(*check_case(gain)) == pytest.approx(gain, rel=1e-3)
 
 
+def test_superposition_error_counts_the_held_out_bits_only():
+    check, responses, zero_level, tap_zero, weights, delays = check_case(1.0, offset=0.0)
+    time = check["time"]
+    run = (time > characterise.slot_time(characterise.FIRST_SLOT)) & (time < time[-1])
+    quiet = (time > 20e-12) & (time < characterise.slot_time(characterise.FIRST_SLOT))
+    diff = check["v(sump)"] - check["v(sumn)"]
+    excursion = np.max(np.abs(diff[run] - np.mean(diff[quiet])))
+    fitted = characterise.slot_time(characterise.FIRST_SLOT + 4)
+    held = characterise.slot_time(characterise.FIRST_SLOT + characterise.CHECK_FIT_BITS + 2)
+    for place, size, expected in ((fitted, 0.004, 0.0), (held, 0.002, 0.002), (held, -0.003, 0.003)):
+        bump = np.where(np.abs(time - place) < 2e-12, size, 0.0)
+        bent = dict(check, **{"v(sump)": check["v(sump)"] + bump / 2, "v(sumn)": check["v(sumn)"] - bump / 2})
+        error, _ = characterise.superposition_error(bent, responses, zero_level, tap_zero, weights, delays)
+        assert error == pytest.approx(100 * expected / excursion, abs=1e-6)
+    short = {name: values[time < held - 200e-12] for name, values in check.items()}
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.superposition_error(short, responses, zero_level, tap_zero, weights, delays)
+
+
 def test_prbs_through_gain_refuses_a_broken_run():
     check, *rest = check_case(0.9)
     with pytest.raises(characterise.CharacteriseError):
@@ -341,9 +360,9 @@ def test_bit_from_step_refuses_bad_input():
 
 
 def step_run(lines="ab"):
-    time = np.arange(0, characterise.lone_stop() + 1e-12, 1e-12)
+    time = np.arange(0, characterise.step_stop() + 1e-12, 1e-12)
     data = {"time": time, "v(tx_v)": np.full_like(time, 0.35)}
-    slots = characterise.lone_slots()
+    slots = characterise.step_slots()
     diff = np.full_like(time, -0.04)
     heights = {"a": 0.002, "b": -0.003}
     for line, extra in (("a", 20e-12), ("b", 25e-12)):
@@ -371,11 +390,20 @@ def test_step_windows_refuse_a_missing_step():
 
 def test_step_levels_hold_the_victim_low():
     levels = characterise.step_levels()
-    slots = characterise.lone_slots()
+    slots = characterise.step_slots()
     assert not any(levels["v"])
+    assert slots["b"] - slots["a"] == characterise.SPACING_SLOTS
     for line in "ab":
         assert levels[line].index(1) == slots[line]
         assert all(levels[line][slots[line]:])
+
+
+def test_runs_end_after_their_last_window():
+    last = characterise.ORIGIN + characterise.GRID * (characterise.POINTS - 1) + 30e-12
+    assert characterise.lone_stop() > characterise.slot_time(max(characterise.lone_slots().values())) + last
+    assert characterise.step_stop() > characterise.slot_time(max(characterise.step_slots().values())) + last
+    held_end = characterise.slot_time(characterise.FIRST_SLOT + characterise.CHECK_FIT_BITS + characterise.CHECK_HELD_BITS)
+    assert held_end < characterise.check_stop() < characterise.slot_time(characterise.FIRST_SLOT + characterise.CHECK_BITS)
 
 # LINK
 

@@ -21,9 +21,11 @@ POINTS = 900
 # start at SLOT0 + k UI, and line k sends its lone one in slot FIRST_SLOT + k SPACING_SLOTS, so no response
 # reaches the next line's window.
 SLOT0 = 62.5e-12
-FIRST_SLOT = 3
+FIRST_SLOT = 1
 SPACING_SLOTS = 14
-TAIL = 1000e-12
+# A run ends TAIL after the slot of its last bit. Its window ends 849 ps after the bit's pad crossing, which
+# falls 19 ps after the slot at tt and 23 ps at ss_hot, and a window that overruns the run raises.
+TAIL = 900e-12
 LINES = ("v", "a", "b")
 SOURCE_OHMS = 100
 SOURCE_EDGE = 12e-12
@@ -41,7 +43,13 @@ SLICER_REF = 0.28
 SLICER_REF_OHMS = 10e3
 
 # SUPERPOSITION CHECK
+# The through gain is fitted on the first CHECK_FIT_BITS bits, and the superposition error is taken on the
+# CHECK_HELD_BITS after them, which the fit never sees. The run stops CHECK_MARGIN after those. The sources still
+# carry every bit, because ngspice then takes the same steps up to the stop as in a run of every bit.
 CHECK_BITS = 32
+CHECK_FIT_BITS = 16
+CHECK_HELD_BITS = 8
+CHECK_MARGIN = 20e-12
 CHECK_CODES = {"tap0": 8, "tap1": -6, "tap2": -2, "tap3": 8, "tap4": -6, "tap5": -2}
 CHECK_ORDERS = {"v": 7, "a": 9, "b": 11}
 
@@ -126,11 +134,20 @@ def lone_stop():
     return slot_time(max(lone_slots().values())) + TAIL
 
 
+def step_slots():
+    """Slot of each neighbour's step: its lone-bit slot one spacing earlier, since the victim stays low."""
+    return {line: slot - SPACING_SLOTS for line, slot in lone_slots().items() if line != "v"}
+
+
 def step_levels():
-    """Levels of each line: the victim low, and each neighbour stepping high in its lone-bit slot."""
-    slots = lone_slots()
+    """Levels of each line: the victim low, and each neighbour stepping high in its own step slot."""
+    slots = step_slots()
     count = max(slots.values()) + 2
-    return {line: [int(line != "v" and k >= slots[line]) for k in range(count)] for line in LINES}
+    return {"v": [0] * count, **{line: [int(k >= slot) for k in range(count)] for line, slot in slots.items()}}
+
+
+def step_stop():
+    return slot_time(max(step_slots().values())) + TAIL
 
 
 # PAD LEVELS
@@ -230,7 +247,7 @@ def step_windows(data, levels):
     """Per neighbour: the summing-node window from its own rising pad crossing, less the quiet level before it."""
     time = data["time"]
     diff = differential(data, "sump", "sumn")
-    slots = lone_slots()
+    slots = step_slots()
     result = {}
     for line in STEP_LINES:
         low, high = levels[line]
@@ -408,7 +425,7 @@ def check_levels():
 
 
 def check_stop():
-    return slot_time(FIRST_SLOT + CHECK_BITS) + 300e-12
+    return slot_time(FIRST_SLOT + CHECK_FIT_BITS + CHECK_HELD_BITS) + CHECK_MARGIN
 
 
 def pulse_jobs(folder):
@@ -417,7 +434,7 @@ def pulse_jobs(folder):
         name = f"pulse{number}"
         title = f"{name}, lone bits, taps " + (", ".join(f"{k}={v}" for k, v in codes.items()) or "at zero")
         jobs.append((pulse_deck(folder, lone_bit_levels(), codes, lone_stop(), name, title), folder, name))
-    jobs.append((pulse_deck(folder, step_levels(), {}, lone_stop(), "step", "step, neighbour steps, taps at zero"),
+    jobs.append((pulse_deck(folder, step_levels(), {}, step_stop(), "step", "step, neighbour steps, taps at zero"),
                  folder, "step"))
     jobs.append((pulse_deck(folder, check_levels(), CHECK_CODES, check_stop(), "check",
                             "check, PRBS on every line"), folder, "check"))
@@ -479,7 +496,7 @@ def prbs_through_gain(check, responses, zero_level, tap_zero, weights, delays):
                for name in responses}
     full = superpose(responses, zero_level, tap_zero, weights, CHECK_CODES, levels, starts, time)
     part = superpose(through, 0.0, [0.0] * 6, weights, CHECK_CODES, levels, starts, time)
-    span = (time > slot_time(FIRST_SLOT)) & (time < slot_time(FIRST_SLOT + CHECK_BITS // 2))
+    span = (time > slot_time(FIRST_SLOT)) & (time < slot_time(FIRST_SLOT + CHECK_FIT_BITS))
     rest = (full - part)[span]
     basis = np.column_stack([np.ones(np.count_nonzero(span)), part[span]])
     if not np.all(np.isfinite(diff[span])) or np.ptp(part[span]) <= 0:
@@ -491,15 +508,19 @@ def prbs_through_gain(check, responses, zero_level, tap_zero, weights, delays):
 
 
 def superposition_error(check, responses, zero_level, tap_zero, weights, delays):
-    """Largest difference between the check run and the superposed responses, in % of the run's largest excursion."""
+    """Largest difference between the check run and the superposed responses over the held-out bits, in % of the
+    run's largest excursion."""
     time = check["time"]
     diff = differential(check, "sump", "sumn")
     starts = {line: SLOT0 + delays[line] for line in LINES}
     model = superpose(responses, zero_level, tap_zero, weights, CHECK_CODES, check_levels(), starts, time)
-    span = (time > slot_time(FIRST_SLOT)) & (time < check["time"][-1])
+    run = (time > slot_time(FIRST_SLOT)) & (time < time[-1])
+    held = (time > slot_time(FIRST_SLOT + CHECK_FIT_BITS)) & (time < time[-1])
     quiet = (time > 20e-12) & (time < slot_time(FIRST_SLOT))
-    excursion = np.max(np.abs(diff[span] - np.mean(diff[quiet])))
-    return 100 * float(np.max(np.abs(model[span] - diff[span]))) / excursion, model
+    if np.count_nonzero(held) < 3:
+        raise CharacteriseError("the check run ends before its held-out bits")
+    excursion = np.max(np.abs(diff[run] - np.mean(diff[quiet])))
+    return 100 * float(np.max(np.abs(model[held] - diff[held]))) / excursion, model
 
 
 def transient_weight_check(run0, runs, weights, delays):
