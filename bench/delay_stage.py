@@ -34,7 +34,8 @@ def differential(node):
     return f"v({positive})-v({positive[:-1]}n)"
 
 
-def deck(folder, common):
+def deck(folder, common, measure=True):
+    """The loaded canceller with its drivers at common. Without measure the deck finds the operating point alone."""
     text = [f"* delay_stage, canceller loading\n.include {spice.header(folder)}\n"
             f".include {spice.netlist(folder, CELLS)}\n.include {spice.CELLS / 'canceller.sp'}\n",
             "Vdd vdd 0 {vdd}\n"]
@@ -47,6 +48,9 @@ def deck(folder, common):
     # CANCELLER
     codes = " ".join([TAP_CODE] * 6)
     text.append(f"Xc vp vn ap an bp bn {codes} sump sumn vdd 0 canceller\n")
+
+    if not measure:
+        return "".join(text) + "\n".join([".control", "op", "print v(xc.a1p) v(xc.a1n)", ".endc", ".end"]) + "\n"
 
     # ANALYSES
     control = [".control", "ac lin 1 100meg 100meg"]
@@ -100,10 +104,11 @@ def main():
     folder = spice.run_folder().resolve()
     expect = [f"gain_{s}" for s in STAGES] + [f"{e}_{s}" for s in STAGES for e in ("rise", "fall")]
 
-    # The drivers sit at the stage's own output common mode, found by two passes from a guess.
+    # The drivers sit at the stage's own output common mode, found by two passes from a guess. A pass needs only
+    # the operating point, which comes out the same as the last op of a measuring deck to every printed digit.
     common = 0.48
     for attempt in range(2):
-        log = spice.run(deck(folder, common), folder, f"delay_stage_{attempt}", expect=expect)
+        log = spice.run(deck(folder, common, measure=False), folder, f"delay_stage_{attempt}")
         common = output_common(log)
     log = spice.run(deck(folder, common), folder, "delay_stage", expect=expect)
     delays, gains = stage_figures(spice.measures(log))

@@ -235,6 +235,17 @@ def test_delay_deck_times_each_stage_from_its_own_driver(monkeypatch, tmp_path):
     assert delay_stage.differential("ia") == "v(ap)-v(an)"
 
 
+def test_delay_pass_deck_is_the_measuring_circuit_at_its_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "header", lambda folder: tmp_path / "header.spice")
+    monkeypatch.setattr(spice, "netlist", lambda folder, cells: tmp_path / "cells.spice")
+    full = delay_stage.deck(tmp_path, 0.48125)
+    only = delay_stage.deck(tmp_path, 0.48125, measure=False)
+    circuit = full.split(".control\n")[0]
+    assert only == circuit + ".control\nop\nprint v(xc.a1p) v(xc.a1n)\n.endc\n.end\n"
+    assert full.endswith("op\nprint v(xc.a1p) v(xc.a1n)\n.endc\n.end\n")
+    assert "dc 0.48125 ac 0.5 0 pwl(" in only
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_delay_source_steps_the_right_way(sign):
     text = delay_stage.source("sap", "ap", 0.48, sign)
