@@ -34,6 +34,9 @@ TRIMMED_HIGH_MV = 1.0
 TRIMMED_STEPS = 5  # 0.125 mV
 WIDE_SPAN_MV = 16.0  # for a trimmed slicer outside that window
 WIDE_STEPS = 8
+# After a high decision the threshold sits 0.37 to 0.75 mV above the one after a low decision, so that search
+# starts from 1 mV above the low one's cell, on the same 0.125 mV grid.
+MEMORY_STEPS = 3
 MAX_STEP = 1e-12  # a 2 ps limit stalls on the clock edge in some decks
 LOW, HIGH = 0, 1  # latch state before the decision
 
@@ -164,6 +167,14 @@ def untrimmed_brackets(codes, step_mv):
         edge = -UNTRIMMED_SPAN_MV + round((centre - width / 2 + UNTRIMMED_SPAN_MV) / cell) * cell
         low.append(min(max(edge, -UNTRIMMED_SPAN_MV), UNTRIMMED_SPAN_MV - width))
     return low, [value + width for value in low]
+
+
+def memory_brackets(after_low):
+    """Bracket of each threshold after a high decision: the 1 mV above the cell found after a low decision, on the
+    grid of the trimmed search."""
+    cell = (TRIMMED_HIGH_MV - TRIMMED_LOW_MV) / 2**TRIMMED_STEPS
+    low = [value + cell / 2 for value in after_low]
+    return low, [value + cell * 2**MEMORY_STEPS for value in low]
 
 
 def successive_approximation(decide, count):
@@ -372,18 +383,30 @@ class Slicers:
         decks the seeded thresholds moved by up to 0.6 mV.
         """
         trims = nominal_trims()
-        found = []
-        for state, label in ((HIGH, "high"), (LOW, "low")):
-            low, high = nominal_brackets()
-            low, high = bisect(lambda middle, step: self.decide(self.nominal, middle, trims,
-                                                                f"dac_coarse_{label}{step}", state),
-                               low, high, DAC_COARSE_STEPS)
+
+        def search(state, name, low, high, steps, allow_stuck=False):
+            return bisect(lambda middle, step: self.decide(self.nominal, middle, trims, f"{name}{step}", state),
+                          low, high, steps, allow_stuck)
+
+        def fine(state, label, low, high):
             low, high = [a - (b - a) for a, b in zip(low, high)], [b + (b - a) for a, b in zip(low, high)]
-            low, high = bisect(lambda middle, step: self.decide(self.nominal, middle, trims,
-                                                                f"dac_fine_{label}{step}", state),
-                               low, high, DAC_FINE_STEPS)
-            found.append([(a + b) / 2 for a, b in zip(low, high)])
-        return [(a + b) / 2 for a, b in zip(*found)]
+            low, high = search(state, f"dac_fine_{label}", low, high, DAC_FINE_STEPS)
+            return [(a + b) / 2 for a, b in zip(low, high)]
+
+        # AFTER A LOW DECISION
+        coarse_low, coarse_high = search(LOW, "dac_coarse_low", *nominal_brackets(), DAC_COARSE_STEPS)
+        after_low = fine(LOW, "low", coarse_low, coarse_high)
+
+        # AFTER A HIGH DECISION
+        # The threshold lies in the low search's coarse cell or the one above it, because the memory is below
+        # one coarse cell. Any unit outside those two sends every unit through the whole coarse search again.
+        width = [b - a for a, b in zip(coarse_low, coarse_high)]
+        low, high, stuck = search(HIGH, "dac_coarse_high", [a - w for a, w in zip(coarse_low, width)],
+                                  [a + 3 * w for a, w in zip(coarse_low, width)], 2, allow_stuck=True)
+        if stuck:
+            low, high = search(HIGH, "dac_coarse_high_whole", *nominal_brackets(), DAC_COARSE_STEPS)
+        after_high = fine(HIGH, "high", low, high)
+        return [(a + b) / 2 for a, b in zip(after_high, after_low)]
 
     def calibrate(self):
         """Successive approximation on the two's complement trim code with the input at zero."""
@@ -394,13 +417,15 @@ class Slicers:
     def trimmed(self, codes):
         """Seeded flip points at their trim codes, after a high and after a low decision."""
         count = len(self.seeded)
-        found = {}
-        for state, label in ((HIGH, "high"), (LOW, "low")):
-            found[state] = narrow_search(lambda indices, middle, name: self.decide(
+
+        def search(state, label, low, high, steps):
+            return narrow_search(lambda indices, middle, name: self.decide(
                 [self.seeded[i] for i in indices], middle, [codes[i] for i in indices], f"trimmed_{label}{name}",
-                state), [TRIMMED_LOW_MV] * count, [TRIMMED_HIGH_MV] * count, TRIMMED_STEPS, WIDE_SPAN_MV,
-                WIDE_STEPS)
-        return found[HIGH], found[LOW]
+                state), low, high, steps, WIDE_SPAN_MV, WIDE_STEPS)
+
+        after_low = search(LOW, "low", [TRIMMED_LOW_MV] * count, [TRIMMED_HIGH_MV] * count, TRIMMED_STEPS)
+        low, high = memory_brackets(after_low)
+        return search(HIGH, "high", low, high, MEMORY_STEPS), after_low
 
 
 def dac_figures(thresholds):

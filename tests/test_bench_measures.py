@@ -644,8 +644,9 @@ def fake_slicers(thresholds, nominal, memory_mv=0.0):
 
     def decide(units, inputs_mv, trims, name, state=slicer_offset.LOW):
         calls.append((name, len(units)))
-        limits = [memory_mv * state + (thresholds[unit.label] if unit.label in thresholds
-                                       else nominal[slicers.nominal.index(unit)]) for unit in units]
+        memory = [memory_mv[unit.label] if isinstance(memory_mv, dict) else memory_mv for unit in units]
+        limits = [shift * state + (thresholds[unit.label] if unit.label in thresholds
+                                   else nominal[slicers.nominal.index(unit)]) for shift, unit in zip(memory, units)]
         return [value > limit for value, limit in zip(inputs_mv, limits)]
     slicers.decide = decide
     return slicers, calls
@@ -654,15 +655,42 @@ def fake_slicers(thresholds, nominal, memory_mv=0.0):
 @pytest.mark.parametrize("order", [1, -1])
 def test_trimmed_search_widens_only_for_a_slicer_outside_the_window(order):
     thresholds = dict(list({"seed 0": -1.3, "seed 1": 9.7, "seed 2": 0.4}.items())[::order])
-    slicers, calls = fake_slicers(thresholds, [])
+    slicers, calls = fake_slicers(thresholds, [], memory_mv=0.5)
     after_high, after_low = slicers.trimmed([0, 0, 0])
-    for found in (after_high, after_low):
-        assert found == pytest.approx(list(thresholds.values()),
-                                      abs=slicer_offset.WIDE_SPAN_MV / 2**slicer_offset.WIDE_STEPS)
+    cell = slicer_offset.WIDE_SPAN_MV / 2**slicer_offset.WIDE_STEPS
+    assert after_low == pytest.approx(list(thresholds.values()), abs=cell)
+    assert after_high == pytest.approx([value + 0.5 for value in thresholds.values()], abs=cell)
     steps, wide = slicer_offset.TRIMMED_STEPS, slicer_offset.WIDE_STEPS
-    for label, part in (("high", calls[:steps + wide]), ("low", calls[steps + wide:])):
-        assert part == [(f"trimmed_{label}{n}", 3) for n in range(steps)] + [
-            (f"trimmed_{label}_wide{n}", 1) for n in range(wide)]
+    assert calls == [(f"trimmed_low{n}", 3) for n in range(steps)] + [
+        (f"trimmed_low_wide{n}", 1) for n in range(wide)] + [
+        (f"trimmed_high{n}", 3) for n in range(slicer_offset.MEMORY_STEPS)]
+
+
+def test_trimmed_search_widens_after_a_high_decision_only_where_the_memory_is_outside_its_bracket():
+    slicers, calls = fake_slicers({"seed 0": -1.3, "seed 1": -0.2}, [], memory_mv={"seed 0": 0.5, "seed 1": 1.4})
+    after_high, after_low = slicers.trimmed([0, 0])
+    assert after_high == pytest.approx([-0.8, 1.2], abs=0.0625)
+    assert [name for name, count in calls if count == 1] == [
+        f"trimmed_high_wide{n}" for n in range(slicer_offset.WIDE_STEPS)]
+
+
+@pytest.mark.parametrize("memory", [0.37, 0.5, 0.63, 0.75])
+def test_trimmed_search_after_a_high_decision_ends_in_the_cell_of_the_whole_window(memory):
+    thresholds = {f"seed {n}": value for n, value in enumerate([-2.71, -1.3, -0.93, -0.2, -0.04, -1.77])}
+    slicers, _ = fake_slicers(thresholds, [], memory_mv=memory)
+    after_high, _ = slicers.trimmed([0] * len(thresholds))
+    count = len(thresholds)
+    low, high = slicer_offset.bisect(lambda middle, step: [value > limit + memory for value, limit in zip(
+        middle, thresholds.values())], [slicer_offset.TRIMMED_LOW_MV] * count, [slicer_offset.TRIMMED_HIGH_MV] * count,
+        slicer_offset.TRIMMED_STEPS)
+    assert after_high == [(a + b) / 2 for a, b in zip(low, high)]
+
+
+def test_memory_brackets_sit_on_the_grid_above_the_low_cell():
+    low, high = slicer_offset.memory_brackets([-1.8125, 0.9375, -15.9375])
+    assert low == [-1.75, 1.0, -15.875] and high == [-0.75, 2.0, -14.875]
+    grid = [(value - slicer_offset.TRIMMED_LOW_MV) / 0.125 for value in low + high]
+    assert grid == [round(value) for value in grid]
 
 
 def test_trimmed_search_keeps_the_resolution_between_its_ends():
@@ -730,5 +758,36 @@ def test_dac_units_are_searched_in_decks_of_their_own():
     assert slicers.dac_units() == pytest.approx(nominal, abs=0.3)
     assert {count for _, count in calls} == {len(slicers.nominal)}
     names = [name for name, _ in calls]
-    assert names == [f"dac_{search}_{label}{n}" for label in ("high", "low") for search, steps in (
-        ("coarse", slicer_offset.DAC_COARSE_STEPS), ("fine", slicer_offset.DAC_FINE_STEPS)) for n in range(steps)]
+    assert names == [f"dac_{search}_{label}{n}" for label, coarse in (("low", slicer_offset.DAC_COARSE_STEPS),
+                                                                       ("high", 2))
+                     for search, steps in (("coarse", coarse), ("fine", slicer_offset.DAC_FINE_STEPS))
+                     for n in range(steps)]
+
+
+def test_dac_units_search_the_whole_span_again_when_the_memory_leaves_two_coarse_cells():
+    nominal = [2.0 * code for code in slicer_offset.TRIM_CODES] + [2.0 * trim + 2.5 * level
+                                                                    for trim, level in slicer_offset.LEVEL_CODES]
+    slicers, calls = fake_slicers({}, nominal, memory_mv=5.0)
+    assert slicers.dac_units() == pytest.approx([value + 2.5 for value in nominal], abs=0.3)
+    names = [name for name, _ in calls]
+    coarse = slicer_offset.DAC_COARSE_STEPS
+    assert names[coarse + slicer_offset.DAC_FINE_STEPS:] == (
+        ["dac_coarse_high0", "dac_coarse_high1"] + [f"dac_coarse_high_whole{n}" for n in range(coarse)]
+        + [f"dac_fine_high{n}" for n in range(slicer_offset.DAC_FINE_STEPS)])
+
+
+def test_dac_units_after_a_high_decision_end_in_the_cell_of_the_whole_search():
+    nominal = [0.3 + 2.1 * code for code in slicer_offset.TRIM_CODES] + [
+        0.3 + 2.1 * trim + 2.7 * level for trim, level in slicer_offset.LEVEL_CODES]
+    for memory in (0.4, 0.7):
+        slicers, _ = fake_slicers({}, nominal, memory_mv=memory)
+        found = slicers.dac_units()
+        whole = []
+        for state in (slicer_offset.LOW, slicer_offset.HIGH):
+            def decide(middle, step, state=state):
+                return [value > limit + memory * state for value, limit in zip(middle, nominal)]
+            low, high = slicer_offset.bisect(decide, *slicer_offset.nominal_brackets(), slicer_offset.DAC_COARSE_STEPS)
+            low, high = [a - (b - a) for a, b in zip(low, high)], [b + (b - a) for a, b in zip(low, high)]
+            low, high = slicer_offset.bisect(decide, low, high, slicer_offset.DAC_FINE_STEPS)
+            whole.append([(a + b) / 2 for a, b in zip(low, high)])
+        assert found == [(a + b) / 2 for a, b in zip(*whole)]
