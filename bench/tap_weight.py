@@ -21,6 +21,7 @@ CONDITIONS = 1 + 2 * (1 + TAPS)
 SLICERS = 4
 SLICER_FINS = 12
 REFERENCES = (0, TAP_LIMIT)  # every slice off, every slice on
+SUMMING_NODES = ("sump", "sumn")
 
 
 def pwl(points):
@@ -148,11 +149,16 @@ def reference_control():
 
 
 def code_control(code, runs):
-    """Every run at one code, each given as (data file, mismatch lines); each run's own lines replace the last."""
-    lines = [".control", "set appendwrite"] + code_lines(code)
+    """Every run at one code, each given as (data file, mismatch lines); each run's own lines replace the last.
+
+    Only the summing nodes are kept. Storing every node of every sweep point cost about a tenth of each deck,
+    most of it in system time.
+    """
+    outputs = " ".join(f"v({node})" for node in SUMMING_NODES)
+    lines = [f".save {outputs}", "", ".control", "set appendwrite"] + code_lines(code)
     for data, seed_lines in runs:
         lines += seed_lines
-        lines += [f"dc Vcondition 0 {CONDITIONS - 1} 1", f"wrdata {data} v(sump) v(sumn)", "destroy all"]
+        lines += [f"dc Vcondition 0 {CONDITIONS - 1} 1", f"wrdata {data} {outputs}", "destroy all"]
     return lines + [".endc", ".end"]
 
 

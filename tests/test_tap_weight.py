@@ -100,6 +100,9 @@ def test_code_control_sets_the_code_then_each_run(code):
         "alter @n.xtap0.n1[delvtrand] = 1e-3") < text.index("wrdata b.txt") < text.index(
         "alter @n.xtap0.n1[delvtrand] = -2e-3") < text.index("wrdata c.txt")
     assert text.count(f"dc Vcondition 0 {CONDITIONS - 1} 1") == 3
+    assert lines[0] == ".save v(sump) v(sumn)" and text.index(".save") < text.index(".control")
+    wrdata = [line for line in lines if line.startswith("wrdata ")]
+    assert len(wrdata) == 3 and all(line.endswith(" v(sump) v(sumn)") for line in wrdata)
 
 
 def reference(on):
@@ -291,7 +294,7 @@ def test_simulate_runs_every_code_from_the_references(monkeypatch, tmp_path):
     results = tap_weight.simulate(tmp_path, "h.spice", "c.spice", {"seed5": ["alter @n.xbias.n1[delvtrand] = 0"]})
     assert len(decks) == 1 + len(CODES)
     assert "write tap_weight_solution31.raw" in decks[0] and "write tap_weight_solution62.raw" in decks[0]
-    assert ".nodeset" not in decks[0]
+    assert ".nodeset" not in decks[0] and ".save" not in decks[0]
     for deck in decks[1:]:
         assert deck.count("alter @n.xbias.n1[delvtrand] = 0") == 1
         assert deck.index("wrdata tap_weight_nominal.txt") < deck.index("alter @n.xbias.n1[delvtrand] = 0") < \
