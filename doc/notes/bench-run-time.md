@@ -427,3 +427,131 @@ above its 30-minute aim. In the last whole run the canceller at ss_hot took 1818
 process each. With the shares above, the canceller should now take 19 to 26 minutes there, and the lane, which
 gives up part of its core to the canceller's second worker, 23 to 30 minutes. Neither is far inside signoff's 30
 minutes, so both keep their 45-minute limit. No whole run was made.
+
+
+## Block benches
+
+The block benches (delay_stage, rx_input, tap_weight and slicer_offset) run at every corner in CI, and rx_input
+runs a second time with the passives at 0.8 for the row rx_gain_match_fast_passives. Together they cost about
+2,700 CPU s a run against the 1,600 that the Plux architecture gives them (Budgets). The changes below keep every
+deck that makes a figure as it was, or change only what a deck stores and which brackets a search starts from.
+Every printed figure of the runs below is the same as before the change, to the last digit. Every figure is from
+the schematic.
+
+### Where the time went
+
+Deck times are from the run folders of `signoff sim signoff/plux.toml BENCH --corner tt` on commit 625feee. The
+split inside a deck is ngspice's own accounting (`.options acct` and `rusage`) on copies of those decks.
+
+- delay_stage ran three decks of about 45 CPU s. The first two only find the output common mode of the stages,
+  which the bench reads from the `op` at the end of the deck, but they also ran the AC analysis and the 1 ns
+  transient at 0.5 ps.
+- tap_weight runs 64 decks of about 7 CPU s, one for each code, each with the nominal run and ten seeds. A run is
+  one operating point from the `.nodeset` start (5 Newton iterations) and 14 sweep points at 4.3 iterations each.
+  A point whose inputs do not move takes 2. The operating points take about 30 % of a deck, and 41 % of an
+  operating point is ngspice's nodeset handling, which looks up every node of the matrix for each of the 447
+  nodeset nodes in every iteration that holds them. Storing every node at every sweep point, where the bench
+  writes two, cost about 0.3 s of system time a deck (42,000 page faults).
+- slicer_offset ran 47 decks: two reference decks, 19 seeded decks of 40 units at about 20 CPU s each, and 26 DAC
+  decks of 10 units at about 3.7 CPU s. In a seeded deck (trimmed_low4: 305 Newton iterations, 95 time points) the
+  operating point takes 5.5 to 6.3 s of 17 to 22 s. About half of that is the nodeset handling above, on 2,386
+  nodes, and about a third is the reordering of the sparse matrix (2.0 to 2.3 s a deck). The 77.5 ps transient
+  takes the rest, at about 3 iterations a time point.
+- rx_input runs one deck of about 8 CPU s, and 85 % of it is the DC sweep (2,700 points at 2.1 Newton iterations
+  each). The AC analyses take about 1 s.
+
+### What changed
+
+- delay_stage: the two common-mode passes are decks with the same circuit that run `op` and print the stage
+  output alone. They print the same common mode as the full deck, all ten digits at tt and ss_hot, and the
+  measuring deck is the same text as before.
+- tap_weight: the code decks keep only v(sump) and v(sumn) (`.save`). The data files of all eleven runs are the
+  same, byte for byte, at tt and ss_hot.
+- slicer_offset: the searches after a low decision now run first, and the searches after a high decision start
+  from them. Their decks are the decks they were. After a high decision the threshold lies 0.37 to 0.75 mV above
+  the one after a low decision on every seeded unit at tt and ss_hot (Slicer offset bench, Decision memory).
+  - The trimmed search after a high decision starts from the 1 mV above the cell found after a low decision, in
+    three steps instead of five. A unit outside it is searched again over ±16 mV, as before.
+  - The coarse search of the nominal DAC units after a high decision covers four coarse cells centred on the
+    cell found after a low decision, in two steps instead of seven. A coarse cell is at least 1.25 mV, above the
+    memory, so the threshold lies in the middle two. If any unit ends outside them, every unit is searched again
+    over its whole bracket.
+
+  Both brackets lie on the grid of the search they replace, so a unit ends in the same cell as long as its
+  decisions do not change. The seeded decks go from 19 to 17 and the DAC decks from 26 to 21. No unit left
+  either bracket at tt or ss_hot.
+
+### Figures
+
+CPU time is the user and system time of `signoff sim signoff/plux.toml BENCH --corner C` on the schematic, before
+on commit 625feee and after on this change. The machine was shared (load average 4 to 20 on 8 cores), so the
+times carry a spread of about 15 %. The rows marked "together" ran before and after at the same time.
+
+| bench, corner | CPU before | CPU after | decks before / after | figures |
+|---|---|---|---|---|
+| delay_stage, tt | 140.8 s | 45.4 s | 3 / 3 | identical |
+| delay_stage, ss_hot, together | 108.0 s | 32.2 s | 3 / 3 | identical |
+| tap_weight, tt | 479.3 s | 449.2 s | 65 / 65 | identical, every data file |
+| tap_weight, ss_hot, together | 442.6 s | 397.1 s | 65 / 65 | identical, every data file |
+| slicer_offset, tt | 503.1 s | 407.2 s | 47 / 40 | identical, every unit's line |
+| slicer_offset, tt, together | 475.3 s | 441.1 s | 47 / 40 | identical, every unit's line |
+| slicer_offset, ss_hot | 459.5 s | 448.1 s | 47 / 40 | identical, every unit's line |
+| rx_input, tt, both runs | 18.7 s | unchanged | 2 / 2 | |
+
+| figure | tt, before | tt, after | ss_hot, before | ss_hot, after |
+|---|---|---|---|---|
+| stage_delay_ps | 29.67 to 29.96 | 29.67 to 29.96 | 41.04 to 41.65 | 41.04 to 41.65 |
+| stage_gain | 1.0031 | 1.0031 | 1.0152 | 1.0152 |
+| reach_positive, nominal and ten seeds | 0.4543 to 0.4567 | 0.4543 to 0.4567 | 0.454 to 0.4569 | 0.454 to 0.4569 |
+| smallest_step_lsb | 0.892 to 0.999 | 0.892 to 0.999 | 0.842 to 0.998 | 0.842 to 0.998 |
+| through_gain | 2.182 | 2.182 | 1.585 | 1.585 |
+| trimmed_offset_max_mv | 2.438 | 2.438 | 2.125 | 2.125 |
+| untrimmed_offset_max_mv | 24.375 | 24.375 | 24.375 | 24.375 |
+| trim_step_mv | 2.166 | 2.166 | 2.338 | 2.338 |
+| level_step_negative_mv | 2.667 | 2.667 | 2.837 | 2.837 |
+| level_with_trim_negative_mv | -411.11 | -411.11 | -425.29 | -425.29 |
+
+Every other printed figure is the same as well. The spread of a shared machine is larger than the slicer_offset
+change, whose unchanged decks took 10 % less time in one pair of runs and 8 % more in another. Its saving is best
+read from the decks it leaves out, 2 seeded and 5 DAC decks, which took 50 to 58 CPU s in the runs before the
+change, about 11 % of the bench.
+
+### Tried and not taken
+
+- Fewer nodesets on a seeded slicer deck. Without the nodes inside the trim and level DACs (686 of 2,386 left),
+  the DC search fell back to gmin stepping and took 534 iterations and 96 CPU s in place of 305 and about 20.
+  With the top-level nodes alone it took 545 iterations.
+- tap_weight runs after the first without nodesets. Each took about 430 iterations, because the DC search of a
+  run starts cold and not from the solution that the run before it left.
+- reltol 1e-3 in place of 1e-4 in the tap decks, which gave 725 iterations in place of 727.
+- Plain voltage sources for the tap code nets in place of the behavioural sources. The time did not change and
+  the summing nodes moved by up to 1e-7 V.
+- KLU on a seeded slicer deck (trimmed_low4 at tt). The reordering fell from 2 s to 0.02 s, but the load time
+  rose, and the deck took 1.2 to 3.6 s less. Its 40 decisions were the same, but KLU has flipped a decision at its
+  threshold before (Canceller and lane, Tried and not taken).
+- A read before 77.5 ps. In the two last trimmed decks at tt, every latch output had crossed VDD/2 for good by
+  61.5 ps. A read at 67.5 ps would save about 11 of the 95 time points, but a unit closer to its threshold
+  resolves later, and the read would move.
+- A malloc trim threshold for ngspice (GLIBC_TUNABLES), which cut the system time of a tap deck as far as
+  `.save` did. `.save` lives in the deck and was taken.
+- The mismatch library left out of the DAC and reference decks. It costs 0.04 s of parsing a deck.
+- A narrower untrimmed bracket from the trimmed threshold and the trim step. The untrimmed offsets lay from -1.9
+  to +2.0 mV around that estimate, no tighter than the present bracket allows.
+- rx_input with `.save`, which gave the same data files and no time that could be measured. A sweep cut to the
+  range that its figures use would save about a third of it, but would start the continuation elsewhere.
+
+### Against the budget
+
+At tt the four benches took about 1,140 CPU s before the change. They now take about 190 CPU s less (95 in
+delay_stage, 30 to 45 in tap_weight and about 55 in slicer_offset), which is 17 %. Scaled to the 2,700 CPU s of
+the budget table that is about 2,250, so the block benches remain about 650 CPU s above their 1,600. What is left
+is Newton iterations that the figures need:
+
+- tap_weight: 693 runs of one operating point and 14 sweep points, about 45,000 iterations at 6 to 8 ms each.
+  The operating point of every run needs its nodesets, and the sweep points are twice the floor of a point that
+  does not move.
+- slicer_offset: 17 seeded decks, each an operating point of 40 units (about 6 s, half of it nodeset handling)
+  and 95 time points at the 1 ps limit.
+
+Going further changes decks. Candidates are KLU on the slicer decks, fewer units in each seeded deck (which
+changes the load on the shared clock), and a transient that ends nearer the decision.
