@@ -459,6 +459,19 @@ def test_deck_tries_the_dc_point_before_the_supply_ramp(tmp_path):
     assert control.index("optran") < control.index("\nrun")
 
 
+def test_deck_holds_the_receiver_loops_for_its_dc_search(tmp_path):
+    text, _ = lane_deck.deck(tmp_path, CODES)
+    held = re.findall(r"^\.ic (.*)$", text, re.M)
+    assert lane_deck.receiver_start("xrx.", spice.corner_params()["vdd"]).strip() == ".ic " + held[-1]
+    assert "v(xrx.xdiv.xflop4.y)=0" in held[-1] and "v(xrx.xcml.x2n)=" in held[-1]
+
+
+def test_receiver_start_refuses_a_bad_supply():
+    with pytest.raises(ValueError):
+        lane_deck.receiver_start("", 0.0)
+    assert lane_deck.receiver_start("", 0.7) == ".ic v(xcml.x2n)=0.7 v(xdiv.xflop4.y)=0 v(do_qb)=0.7 v(eo_qb)=0.7\n"
+
+
 def test_deck_shunt_is_too_large_to_load_any_node(tmp_path):
     text, _ = lane_deck.deck(tmp_path, CODES)
     shunt = float(re.search(r"^\.option .*\brshunt=(\S+)", text, re.M).group(1))

@@ -145,6 +145,7 @@ def deck(folder, codes_path, active, name):
     text.append(parts.tx_pads())
     text.append(parts.CHANNEL)
     text.append(receiver())
+    text.append(lane_deck.receiver_start("", vdd))
     text.append("\n" + codes.code_sources(True))
     stop = WORDS * WORD + txdrive.CLOCK_DELAY
     text.append(f"\n* RUN\n.option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={SHUNT_OHMS:.0e}\n"
@@ -200,8 +201,7 @@ def figures(runs, vdd):
 
 
 def simulate(text, folder, name):
-    """Like the lane deck, this deck has no DC solution at ss_hot, where the dividers' TSPC loops leak with the
-    clocks held, so it starts as the lane deck does."""
+    """The deck holds the receiver's clocked loops for its DC search as the lane deck does, and starts the same way."""
     return spice.run(text, folder, name, start=lane_deck.START)
 
 

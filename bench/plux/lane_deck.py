@@ -13,9 +13,10 @@ from plux.txdrive import UI, WORD_PERIOD
 # to keep 127 compared bits in either phase of rx_div.
 WORD_LAG_WORDS = 1
 
-# The tap bias settles with a time constant of about 2.3 ns at ss_hot, so the supply ramp rests until 20 ns. Gmin
-# stepping never converges on this deck and costs over a minute, so the DC search goes straight to source stepping.
-# At 25 C a ramp with 5 ps steps does not start (singular matrix at zero bias), but the DC search succeeds there.
+# The receiver's clocked loops are held for the DC search (receiver_start), so the ramp is only a fallback. The tap
+# bias settles with a time constant of about 2.3 ns at ss_hot, so the ramp rests until 20 ns. Gmin stepping never
+# converges on this deck and costs over a minute, so the DC search goes straight to source stepping. At 25 C a ramp
+# with 5 ps steps does not start (singular matrix at zero bias).
 # The bench-wide 1e12 ohm shunt did not hold this deck at ss_cold on every set of codes (note on the operating
 # point at ss_cold). The canceller deck uses the same value.
 SHUNT_OHMS = 1e10
@@ -24,6 +25,24 @@ START = spice.Start(rest=20e-9, step=5e-12, rise=200e-12, gmin=False)
 # Clocks of the TX buffer and divider and of the RX divider, kept to show that the blocks start up in their working
 # state after the supply ramp
 START_PROBES = ["v(ck0_v)", "v(ck90_v)", "v(clk2g_v)", "v(xrx.clk4g)"]
+
+
+# RECEIVER START
+
+def receiver_start(prefix, vdd):
+    """The .ic line that holds the receiver's clocked loops for the DC search, with prefix the path of the
+    receiver's nets ("xrx." in the lane, "" where the receiver is flat).
+
+    x2n is held high, so that ck8 is low as after the supply ramp. cml2cmos's weak cross-coupled pair and the odd
+    slicers, which regenerate while ck_odd is low, would otherwise be solved at their unstable midpoint. With ck8
+    low, the 4 GHz divider flop is clocked high and its node y is held only by leakage. Above about 65 C the loop
+    through y and the flop's own inverted output then has no DC state, so y is held low, the state that an
+    evaluation with the divider output low leaves. The holds end at the first time step.
+    """
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd} V")
+    held = {"xcml.x2n": vdd, "xdiv.xflop4.y": 0, "do_qb": vdd, "eo_qb": vdd}
+    return ".ic " + " ".join(f"v({prefix}{node})={value:g}" for node, value in held.items()) + "\n"
 
 
 # DECK
@@ -102,11 +121,12 @@ def deck(folder, codes, taps_on=True, lead_words=2, tmax=2e-12, extra=(), patter
     text.append("\n* RECEIVER\n")
     outputs = "d0 d1 d2 d3 d4 d5 d6 d7 err_even err_odd clk2g sump sumn ck_even ck_odd vdd_rx 0 rx_lane"
     text.append(parts.wrap(["Xrx", "rx_v rx_a rx_b rx_ck", *rx_ports(), outputs]))
+    text.append(receiver_start("xrx.", vdd))
 
     probes = [*lane_measure.PROBES, *START_PROBES, *extra]
     text.append("\n* RUN\n"
                 "* Above about 65 C the dividers' TSPC loops leak through their dynamic nodes with the clocks held,\n"
-                "* so no DC solution is found and the operating point comes from the supply ramp.\n"
+                "* so the DC search needs the receiver's .ic holds above to find a solution.\n"
                 "* Switches that carry no current at the deck's codes leave singular nodes at ff_cold and ss_cold.\n"
                 f"* A shunt of {SHUNT_OHMS:.0e} ohm on every node keeps the matrix regular and adds under 0.1 nA a node.\n")
     text.append(f".option reltol=2e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={SHUNT_OHMS:.0e}\n"

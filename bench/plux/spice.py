@@ -169,8 +169,9 @@ def timed(argv, folder, env=None):
 #         of a lane-sized deck can meet a singular matrix at the thermal node of a switch that carries no current.
 # The next attempt runs only when ngspice reports that the operating point could not be simulated. A failed DC
 # search can leave NaN node voltages behind it, and the ramp in the same run then starts from them, so the last
-# attempt starts afresh. Failed attempts keep their deck and log as NAME_dc, NAME_gmin and NAME_ramp. A deck with no
-# operating point after the last attempt raises SimulationError.
+# attempt starts afresh. The ramp ignores a deck's .ic lines, which act only in the DC search. Failed attempts keep
+# their deck and log as NAME_dc, NAME_gmin and NAME_ramp. A deck with no operating point after the last attempt raises
+# SimulationError.
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
 RAMP_STARTED = re.compile(r"^Note: Transient op finished successfully", re.M)
 
