@@ -34,7 +34,7 @@ fine attempt costs a fresh ramp at two and a half times the steps, so it is trie
 
 | deck | gmin stepping in the dc attempt | ramp step, rise, rest | rest set by |
 |---|---|---|---|
-| lane and canceller | no | 5 ps, 200 ps, 20 ns | tap bias, 2.3 ns at ss_hot |
+| lane and canceller (receiver holds in the DC search) | no | 5 ps, 200 ps, 20 ns | tap bias, 2.3 ns at ss_hot |
 | characterisation timing deck | no | 1 ps, 500 ps, 30 ns | cml2cmos gate bias, 2.9 ns |
 | slicer bench | yes | 1 ps, 500 ps, 15 ns | refp and refn, 1.44 ns |
 | clock bench | yes | 1 ps, 500 ps, 30 ns | cml2cmos gate bias |
@@ -43,6 +43,11 @@ fine attempt costs a fresh ramp at two and a half times the steps, so it is trie
 Gmin stepping never converges on the lane deck and costs over a minute there, and on the timing deck both kinds
 fail at every corner before source stepping succeeds, so those decks leave it to the gmin attempt. The 1e12 Ω
 node shunt of the lane, canceller and tap_weight decks is the same constant in all three.
+
+The lane and canceller decks hold three receiver nodes with `.ic` during the DC search (note on the lane
+operating point at ss_hot, Receiver holds for the DC search), and with them find a DC solution at every corner,
+so their ramp and fine attempts are fallbacks that no deck reaches. ngspice applies `.ic` lines only in the DC
+search and ignores them during the ramp.
 
 At 0 °C the lane deck's 5 ps ramp does not start (a singular matrix at a tap code node on the first step), while
 a 1 ps step does (note on the lane operating point at ss_hot). The lane and canceller decks find their DC

@@ -58,12 +58,13 @@ leakage-held nodes of their own.
 When source stepping fails, the deck finds its operating point with ngspice's transient operating point
 (`optran`). Every source is held at its value at t = 0, the supplies ramp up in 200 ps from zero with every node
 at zero, and the circuit then rests until 20 ns with 5 ps steps. The state at the end is the operating point from
-which the main transient starts, as it would from a DC solution. The `.ic` lines that start the TX dividers with
-clk2g low still apply.
+which the main transient starts, as it would from a DC solution. ngspice applies `.ic` lines only in the DC
+search, so the lines that start the TX dividers with clk2g low do not act during the ramp. The dividers settle in
+that phase of their own (qb at 0.652 V after the rest, against the 0.665 V of the `.ic` line).
 
 - The rest is set by the slowest node. The tap bias (nbias) settles with a time constant of about 2.3 ns at
   ss_hot (0.189 V after 2 ns, 0.289 V after 4 ns, 0.3610 V after 20 ns).
-- The TX dividers keep the phase that the `.ic` lines set (clk2g at 0.2 mV and qb at 0.652 V after the rest).
+- The TX dividers end in the phase that the `.ic` lines name (clk2g at 0.2 mV and qb at 0.652 V after the rest).
 - The RX divider may start in either phase. The lane's compare tries every shift, as the bit slip of rx_ctrl does.
 - Where the DC solution exists (tt, ss_cold and ff_cold), the deck still uses it, so those figures do not change.
   The ramp costs about 4.6 CPU minutes at ss_hot, on top of the failed source stepping (about 25 s).
@@ -230,3 +231,48 @@ gave the same figures as the whole run before the fix:
 | energy | 1.1981 pJ/bit | 0.8799 pJ/bit | 1.6118 pJ/bit |
 
 The ss_hot bench took 19.1 min of wall time on one worker, 13.6 min of it in the lane deck.
+
+## Receiver holds for the DC search
+
+The ramp cost 390 CPU s of the lane deck at ss_hot (a failed DC search of 69 s, then the 20 ns rest) and about
+270 s of each canceller deck that needed it. A shorter rest is no way out. Against the DC solution below, the
+summing node after the ramp is off by 49 mV after 3 ns of rest, 43 mV after 5 ns, 9.0 mV after 10 ns and 0.30 mV
+after 20 ns (a time constant of about 2.9 ns), and `.ic` values on the slow bias nodes cannot shorten it, because
+the ramp ignores them.
+
+The DC search fails on three kinds of node in the receiver, and each deck now holds one node of each with `.ic`
+during the DC search (`lane_deck.receiver_start`, in the lane deck and in the canceller deck):
+
+| node | held at | reason |
+|---|---|---|
+| cml2cmos x2n | VDD | without it the weak cross-coupled pair is solved at its unstable midpoint (0.318 V); held high, ck8 is low, as after the ramp |
+| rx_div, node y of the 4 GHz flop | 0 V | with ck8 low this flop is clocked high and y is held by leakage alone, which closes the loop with no DC state above about 65 °C; low is what an evaluation with the divider output low leaves |
+| odd slicers, qb of do and eo | VDD | they regenerate while ck_odd is low, and would be solved at their midpoint |
+
+The holds end at the first time step. We first held the rx_div outputs instead of y. That made the divider flip at
+t = 0, and clk2g settled only at 899 ps, so a driven node is never held, only a node that leakage alone sets.
+
+With the holds, source stepping finds a DC solution of the lane deck and of all four canceller decks at every
+corner in 4 to 10 CPU s, and the ramp and fine attempts stay as fallbacks that no deck reaches. Runs on the
+schematic, scratch decks of the lane and canceller built with the project's functions from the codes trained on
+the corner's parameter file:
+
+| deck | start before | start with the holds |
+|---|---|---|
+| lane, ss_hot | 390 CPU s (ramp) | 5.5 CPU s |
+| canceller, trained quiet, ss_cold | 748 CPU s (dc 7.5, gmin 33.6, ramp 44.8, fine 662) | 4.3 CPU s |
+| canceller, any deck, ss_hot | about 270 CPU s (ramp) | 4.3 to 5.7 CPU s |
+| lane at tt, ss_cold and ff_cold | 7.8, 6.2 and 9.7 CPU s (DC) | 6.7, 5.4 and 9.8 CPU s |
+
+At the start of the main transient every analog node agrees with the state after the 20 ns ramp within 0.02 mV
+in the front end, 0.30 mV on the summing node, 0.28 mV in the slicers and DACs and 1.3 mV on an off-slice node of
+a tap at ss_hot. At ss_cold the ramp had left nodes of switches that carry no current up to 37 mV from the DC
+solution, and at tt, ss_cold and ff_cold the DC solutions with and without the holds agree within 0.34 mV on
+every analog node. The clocked logic starts in another of its valid states, which the first clock edges set.
+
+A whole lane run at ss_hot on the same codes (`python3 bench/lane.py --codes FILE`, schematic, commit 625feee
+with the holds added) printed every figure as before: 0 errors of 127, neighbour edges 67 and 59, eye 60.69 mV,
+0.9372 pJ/bit, neighbour offsets -0.0112 and +0.0005 UI. The power-up check on its waveforms found clk4g settled
+at 498.8 ps (498.5 ps from the ramp), clk2g at 529.1 ps (528.8 ps) and the same word shift. Its CPU time fell
+from 1,245 to 790 s.
+

@@ -70,3 +70,10 @@ attempt of the deck start, then at 1 ps, took 1145 s for that deck, and the benc
 -1 on each line). By hand the same deck started from a fresh 2 ps ramp with a 5 ns rest in 140 s, and from the
 2 ps ramp after the failed DC search with the full 20 ns rest in about 6 minutes, so the fine attempt now steps
 at 2 ps.
+
+The DC search of that deck met singular matrices at `n.xtxa.xdiv.np7#di` and `xtxb.ck270` before it gave up, and
+any one of the receiver holds (note on the lane operating point at ss_hot, Receiver holds for the DC search) lets
+source stepping converge, in 4.3 to 7.4 CPU s against 748 s for the dc, gmin, ramp and fine attempts together. With
+the holds the deck starts from its DC solution. The nodes of switches that carry no current (the dummy tap's off
+slices, the slicer tails) sat up to 37 mV from that solution after the 2 ps ramp, which had not settled them in
+20 ns at 0 °C.
