@@ -555,3 +555,91 @@ is Newton iterations that the figures need:
 
 Going further changes decks. Candidates are KLU on the slicer decks, fewer units in each seeded deck (which
 changes the load on the shared clock), and a transient that ends nearer the decision.
+
+## Characterisation, lane and canceller
+
+The model, canceller and lane benches each characterise the blocks at their corner before they train the
+controllers, because benches share no results, so a CI run makes twelve characterisations. With the lane and
+canceller decks they take most of the CPU time of CI. The changes below keep every deck's circuit, every bit that
+a window sees and every solver setting. Figures are from the schematic.
+
+### What changed
+
+- Characterisation, lone-bit runs: each run ends 900 ps after the slot of its last bit in place of 1000 ps. The
+  response window ends 849 ps after the bit's pad crossing, which falls 19 ps after the slot at tt and 23 ps at
+  ss_hot, and a window that overruns its run raises. ngspice chooses its steps from the past alone, so every
+  waveform is the same up to the new stop.
+- Characterisation, first bit: every pulse, step and check run starts its first bit in slot 1 in place of
+  slot 3. The quiet stretch before it still holds 100 ps.
+- Characterisation, neighbour steps: the victim stays low in the step run, so the neighbours step one spacing
+  earlier (slots 1 and 15) and the run ends 2025 ps after its start in place of about 3 ns.
+- Characterisation, check run: the through gain is fitted on the first 16 bits as before, the superposition error
+  is now taken on the 8 bits after them, which the fit never sees, and the run stops 20 ps after those. The
+  sources still carry all 32 bits, so the steps up to the stop are those of the whole run and the fitted gain is
+  the same to every digit. The superposition error used to span all 32 bits, the 16 fitted ones included.
+- Lane deck, tail: the word compare reads each word half a word after its clk2g rise, where it read halfway to the
+  next rise, which is the same instant. The last word then needs no next rise, and the run stops one UI after the
+  last read (9.8125 ns in place of 10.1 ns). The waveform is the same to the new stop.
+- Lane and canceller decks, start: three receiver nodes are held with `.ic` in the DC search, so the decks start
+  from a DC solution at every corner (note on the lane operating point at ss_hot, Receiver holds for the DC
+  search). This removes the 20 ns supply ramp at ss_hot and the fine ramp of the trained quiet canceller deck at
+  ss_cold.
+
+### Figures
+
+Before is commit 625feee and after is this change, both from `signoff sim signoff/plux.toml BENCH --corner C` on
+a shared machine (load average 4 to 13 on 8 cores, about 15 % spread on a deck's CPU time). The characterisation
+figure is the `characterisation` line of the bench's run-time file.
+
+| run | CPU before | CPU after |
+|---|---|---|
+| characterisation, tt | 562.7 s | 463.7 to 476.4 s |
+| characterisation, ss_hot and ss_cold | 504.6 s (ss_hot) | 470.2 s (ss_hot), 494.7 s (ss_cold) |
+| lane deck, tt (time points) | 892.0 s (6094) | 856.5 s (5927) |
+| lane alone at ss_hot, hand run on the same codes | 1245 s | 790 s |
+| start of the lane deck, ss_hot | 390 s (ramp) | 5.5 s (DC) |
+| lane deck, ss_hot, in the bench | | 887.9 s |
+| canceller decks, tt | 1101 s | 1059 s |
+| canceller decks, ss_cold | 715 s of wall time for the trained quiet deck alone (whole run of 6a84a30) | 957 s for all four |
+| canceller decks, ss_hot, trained active and quiet (hand runs) | 535 and 504 s | 277 and 222 s |
+
+The hand runs at ss_hot are `python3 bench/lane.py --codes FILE` on commit 625feee with and without the holds,
+because the bench was not run at ss_hot on that commit here.
+
+| figure | tt before | tt after |
+|---|---|---|
+| trained codes (taps, trims, levels, clock) | 8 -7 -1 8 -7 -1, 5 -2 6 -4, 23 23, 42 | same |
+| vertical_opening_mv (model) | 151.83 | 151.83 |
+| prbs_through_gain | 0.962 | 0.962 |
+| superposition_error_pct | 6.035 (32 bits, fitted ones included) | 3.635 (8 held-out bits) |
+| lane errors, eye, energy, model error | 0 of 127, 170.96 mV, 1.1919 pJ/bit, 5.79 % | same |
+| neighbour edges and offsets | 67 and 59, -0.0071 and -0.0027 UI | same |
+| xtalk_reduction_db (low, high) | 14.838 (15.213, 14.838) | 14.839 (15.224, 14.839) |
+| trained peak, low window | 7.349 mV | 7.341 mV |
+| sampled_reduction_db, kickback_mv | 7.752, 4.484 | 7.753, 4.483 |
+
+Every other printed figure is the same. The canceller's figures move by at most 0.011 dB and 0.008 mV, because
+cml2cmos and the odd slicers now start in the state the holds give them, where the DC search without them left
+them at their midpoint. At ss_hot the lane bench on this change printed the figures of the whole run of commit
+6a84a30 to the last digit (0 errors, 60.69 mV, 0.9372 pJ/bit, model 25.29 % above, codes +5 -4 -1), and at
+ss_cold the canceller gave 11.257 dB on the codes +6 -5 -1, against 11.36 dB in that run, whose trained quiet
+deck started from the 2 ps ramp.
+
+### Tried and not taken
+
+- The clock-delay deck without gmin stepping in its first attempt. At tt and ss_hot it took 32 and 26 CPU s in
+  place of 55 and 57, but the delays moved by 1 to 2 fs, and at ss_cold and ff_cold source stepping failed and
+  the run went into the 30 ns supply ramp (stopped after 150 and 103 CPU s).
+- A 3 ps step limit in the pulse, step and check runs. The bench took 17 % less, but tap_a0 moved by 0.82 mV, the
+  victim by 0.47 mV and vertical_opening by 0.78 mV.
+- A shorter timing run. Its phase is the mean over every even edge after 0.7 ns, and fewer edges move the sample
+  time by up to 0.6 ps.
+- The lane's lead-in one word shorter, with every sequence started a word later so that the window sees the same
+  bits. The first eye bit then had no history before it, and the first eye samples moved by up to 19.1 mV, the
+  next ten by up to 3.7 mV. At three of the four corners rx_div settles after a one-word lead-in (529 to 754 ps).
+- One quiet canceller deck for both codes. The two quiet decks differ by 0.48 mV in the high window, and
+  xtalk_reduction_db moved from 14.838 to 15.148 dB.
+- A shorter canceller lead-in. The TX pipeline fills in 0.44 ns and the next 5 UI are history that the window's
+  early peaks need (both low-window peaks fall within 0.25 ns of its start).
+- A shorter supply-ramp rest with `.ic` values on the slow bias nodes. ngspice ignores `.ic` lines during the
+  ramp, and after 3, 5 and 10 ns of rest the summing node was still 49, 43 and 9 mV from its settled level.
