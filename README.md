@@ -65,10 +65,11 @@ unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after
 The lane is error-free at every corner. Two rows are missed at ss_hot. The canceller reaches 8.7 dB against 10 dB
 on the codes +5, -4, -1 that this run trained, and the model's eye is 25.3 % above the lane's against 20 %. The
 six timing and routing rows of the controllers' flow are not measured, because the flow is not written. Of the
-stretch figures, 1.192 pJ/bit meets 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. At
-ss_hot the lane deck and all four canceller decks started from the supply ramp, because the TSPC dividers have no
-DC operating point there with the clocks held, and at ss_cold the canceller's trained quiet deck needed the fine
-attempt, a fresh ramp at a 2 ps step. These rows, the doubled wire loads, the circuit faults and the other open
+stretch figures, 1.192 pJ/bit meets 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. In
+that run the lane deck and all four canceller decks at ss_hot started from the supply ramp, because the TSPC
+dividers have no DC operating point there with the clocks held, and at ss_cold the canceller's trained quiet deck
+needed a fresh ramp at a 2 ps step. The decks now hold three receiver nodes during the DC search and start from a
+DC solution at every corner. These rows, the doubled wire loads, the circuit faults and the other open
 items are listed with their reasons in `signoff/pending`. The blocks were also run at crossed corners outside CI
 (`make crossed`, note on blocks at crossed corners).
 
@@ -87,7 +88,9 @@ make lane     # characterise the blocks at tt, train the controllers on the link
 make test     # unit tests, model tests, RTL lint, then signoff run on every bench and corner (what .ci/run calls)
 ```
 
-`make lane` takes about 15 CPU minutes. Other targets:
+`make lane` takes about 22 CPU minutes. Every bench command of `signoff/plux.toml` runs under `bench/timed.py`, which
+adds its CPU seconds to the run folder, and `.ci/run` prints them after the tests by bench, corner and line of the
+CPU budget (`bench/cpu_table.py`). Other targets:
 
 | target | does |
 |---|---|
