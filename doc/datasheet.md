@@ -125,7 +125,9 @@ own characterisation.
 
 The opening against the clock code at tt is plotted in `doc/img/model_opening_scan.png`. The superposition check
 is the largest difference between a transistor run of the characterisation deck on PRBS and the superposed
-responses, in percent of the run's largest excursion. The victim and FEXT responses are scaled by the through
+responses, in percent of the run's largest excursion. In the run of commit 6a84a30 it spanned all 32 bits of the
+check run, the 16 that the through gain is fitted on included. It is now taken on 8 held-out bits after those 16
+(note on bench run time, Characterisation, lane and canceller). The victim and FEXT responses are scaled by the through
 path's gain under PRBS, fitted on the same check run (`doc/model-parameters.md`).
 
 ## Logic

@@ -13,16 +13,17 @@ over.
 |---|---|---|
 | pad levels | three tx_sst, pads, trace, terminations, rx_input; DC sweep of the data input | settled low and high pad levels, whose midpoint times every edge |
 | lone bits, four runs | three tx_sst driven from bench sources (100 Ω, 12 ps edges), pads, coupled trace, rx_input, canceller, four slicers held in reset | victim, FEXT, tap and victim-through-tap responses, zero level, tap DC |
-| neighbour steps | the same deck, the victim low, each neighbour stepping high in its lone-bit slot, taps at zero | FEXT responses |
-| check | the same deck, PRBS-7, -9 and -11 on the lines, taps at +8, -6, -2 | prbs_through_gain, superposition_error_pct |
+| neighbour steps | the same deck, the victim low, neighbour A stepping high in slot 1 and B 14 UI later, taps at zero | FEXT responses |
+| check | the same deck, PRBS-7, -9 and -11 on the lines, taps at +8, -6, -2, run to 8 bits past the 16 the gain is fitted on | prbs_through_gain, superposition_error_pct on the 8 held-out bits |
 | tap weight | copies of tap_cell, through_gm, sum_fold and tap_bias, one code each, inputs at the pulse run's common modes | tap_weight for codes -31 to +31 |
 | timing | the victim's tx_lane and tx_clkfwd on the bench's quadrature clocks, both traces, the clock receiver, cml2cmos, clk_delay at code 0, rx_clkbuf, rx_div and slicer clock loads | even decision time against the victim's pad, odd skew |
 | clock delay | clk_delay at codes 0, 1, 2, 4, 8, 16, 32 and 63, each into rx_clkbuf and two slicers | delay of every code as the sum of its bits |
 | slicers | four seeded slicers with their DACs and latches, and nominal copies at trim ±24 and error level 0 and ±24 | slicer_offset_mv, trim_step_mv, level_step_mv, level_step_negative_mv |
 
 The lone-bit runs start with every line low at the operating point, so the summing node is flat until the first
-bit. The victim, neighbour A and neighbour B each send a lone one 14 UI apart, and each response is read from
-50 ps before to 850 ps after its own pad crossing on a 1 ps grid. The first run has every tap at zero. The next
+bit. The victim, neighbour A and neighbour B each send a lone one 14 UI apart, from slot 1, and each response is
+read from 50 ps before to 850 ps after its own pad crossing on a 1 ps grid. A run ends 900 ps after the slot of its
+last bit, and a window that would overrun it raises. The first run has every tap at zero. The next
 three set tap i of both lines to code 16. The deck is mirror-symmetric about the victim, so the victim bit's
 change through that pair is split equally between `victim_tap_ai` and `victim_tap_bi`. A tap's response per unit
 weight is its change divided by the weight of code 16 in the weight table.
