@@ -168,11 +168,6 @@ def test_divider_start_holds_clk2g_low():
     assert txdrive.divider_start("xtxv", "clk2g_v", 0.665) == ".ic v(clk2g_v)=0 v(xtxv.xdiv.qb)=0.665\n"
 
 
-def test_precharged_divider_start_also_holds_y_high():
-    assert (txdrive.divider_start("xtxa", "clk2g_a", 0.735, precharged=True)
-            == ".ic v(clk2g_a)=0 v(xtxa.xdiv.qb)=0.735 v(xtxa.xdiv.y)=0.735\n")
-
-
 @pytest.mark.parametrize("vdd", [0.0, -0.7, math.nan, math.inf])
 def test_divider_start_refuses_a_bad_supply(vdd):
     with pytest.raises(ValueError):

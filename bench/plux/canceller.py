@@ -133,7 +133,7 @@ def deck(folder, codes_path, active, name):
         text.append(words + controls)
         text.append(f"Xtx{line} {data} ck0_in ck90_in ck180_in ck270_in {segments} {mid} tx_{line} "
                     f"clk2g_{line} vdd_nb 0 ck0_{line} ck90_{line} tx_lane\n")
-        text.append(txdrive.divider_start(f"xtx{line}", f"clk2g_{line}", vdd, precharged=True))
+        text.append(txdrive.divider_start(f"xtx{line}", f"clk2g_{line}", vdd))
     # Neighbour A's buffered clocks make the forwarded clock and B's drive an XOR, so both carry the same load.
     text.append("Xfwd ck0_a ck90_a tx_ck vdd_tx 0 tx_clkfwd\nXxorb ck0_b ck90_b xor_b vdd_nb 0 tx_xor2\n")
 

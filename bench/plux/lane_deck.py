@@ -110,7 +110,7 @@ def deck(folder, codes, taps_on=True, lead_words=2, tmax=2e-12, extra=(), patter
         segments, mid = controls[lane]
         text.append(f"Xtx{lane} {data} ck0_in ck90_in ck180_in ck270_in {segments} {mid} "
                     f"tx_{lane} clk2g_{lane} {supply} 0 ck0_{lane} ck90_{lane} tx_lane\n")
-        text.append(txdrive.divider_start(f"xtx{lane}", f"clk2g_{lane}", vdd, precharged=True))
+        text.append(txdrive.divider_start(f"xtx{lane}", f"clk2g_{lane}", vdd))
     for lane in "ab":
         text.append(f"Xxor{lane} ck0_{lane} ck90_{lane} xor_{lane} vdd_nb 0 tx_xor2\n")
     text.append("Xfwd ck0_v ck90_v tx_ck vdd_tx 0 tx_clkfwd\n")

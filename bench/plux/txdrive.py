@@ -100,14 +100,11 @@ def code_sources(prefix, levels, vdd_param="vdd"):
     return "".join(text), nodes
 
 
-def divider_start(lane, clk2g, vdd, precharged=False):
+def divider_start(lane, clk2g, vdd):
     """The .ic line that starts the TSPC divider of tx_lane instance `lane` with clk2g low.
 
-    clk2g is the top-level net on the instance's clk2g port and vdd the supply in volts. precharged also holds the
-    flop's node y high, where the low clock leaves it. With qb held and y free, the DC search of a canceller deck at
-    ff_cold met a singular matrix inside the flop's output pullup and fell back to the supply ramp.
+    clk2g is the top-level net on the instance's clk2g port and vdd the supply in volts.
     """
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"supply {vdd} V")
-    held = f" v({lane}.xdiv.y)={vdd:g}" if precharged else ""
-    return f".ic v({clk2g})=0 v({lane}.xdiv.qb)={vdd:g}{held}\n"
+    return f".ic v({clk2g})=0 v({lane}.xdiv.qb)={vdd:g}\n"
