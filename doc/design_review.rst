@@ -243,3 +243,49 @@ specification. Figures below come from the schematic unless they name the model.
        time a corner and the lane bench 1298 to 1544 s (from the run folders' file times), and ``.ci/run`` took
        2136 s on 8 cores (signoff spec 1977 s), above the aim of 30 minutes. The run time stands open in
        ``signoff/pending``.
+
+Findings on the CI budget
+-------------------------
+
+A review of the slice after its logic, model and corners reran CI on a clean clone, decoded the lane's waveforms,
+ran hand decks of single blocks and read the RTL. Two of its findings concern the CPU time of CI. Their fixes are
+taken below, and the budget they set is still missed. Figures are CPU seconds of ``.ci/run`` on a clean clone
+of commit a241325 on 8 cores (schematic), which every bench command writes to its run folder
+(``bench/timed.py``) and ``.ci/run`` prints by bench, corner and budget line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A whole CI run cost about 16,000 CPU s, lane about 1,300 and canceller 1,600 to 2,000 a corner, each
+       with its own characterisation of about 450. On a two-core machine that runs for about 8,000 s, past CI's
+       120 minutes, before the flow and the remaining faults are added.
+     - high
+     - A budget of at most 12,000 CPU s for the whole of CI (aim 10,000), split by line, and every bench under
+       15 minutes of wall time in a whole run on 8 cores. The cuts taken keep every deck's circuit, bit, seed and
+       resolution: the characterisation's runs end after their last window and its check run after eight held-out
+       bits, the lane deck has no tail word, the lane and canceller decks start from a DC solution at every corner
+       (receiver holds in the DC search, in place of a 20 ns supply ramp at ss_hot and a 2 ps ramp at
+       ss_cold), delay_stage finds its common mode from the operating point alone, and slicer_offset and
+       tap_weight run fewer decks and store less.
+     - ``.ci/run`` prints the CPU table. The whole run of commit a241325 took 16,942 CPU s and 2,434 s of wall
+       time on 8 cores: characterisation 4,986 (402 to 473 a run), canceller decks 4,694, block benches 3,595, lane decks 3,298, the logic fault
+       152, build and tests 174, logic and reset 43. That is about 140 minutes on two cores, so the budget is
+       missed and stands open in ``signoff/pending`` (``cpu_total`` and one row a missed line). The lane bench
+       took 25 minutes of wall time a corner and the canceller at ff_cold 34 minutes, where one deck still needs
+       the fine ramp, so both keep their 45-minute limit.
+   * - 33
+     - The budget's split did not hold with its own figures. The faults need 1,700 to 2,250 CPU s and the lane
+       decks 3,400 as measured, so the total reached 12,600 to 13,150.
+     - medium
+     - The split restated in the plan (lane decks 3,000, faults 2,200, total 11,900) and the cuts taken from
+       measured deck content, each measured before and after (note on bench run time).
+     - The budget table in ``bench/plux/cpu.py`` carries the restated split, and ``.ci/run`` prints each line
+       against it. In the run of commit a241325 the lane decks took 3,298 CPU s against 3,000 and the faults
+       152 against 2,200, with three faults and the flow still to come.
