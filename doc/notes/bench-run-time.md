@@ -643,3 +643,49 @@ deck started from the 2 ps ramp.
   early peaks need (both low-window peaks fall within 0.25 ns of its start).
 - A shorter supply-ramp rest with `.ic` values on the slow bias nodes. ngspice ignores `.ic` lines during the
   ramp, and after 3, 5 and 10 ns of rest the summing node was still 49, 43 and 9 mV from its settled level.
+
+### In a whole run
+
+`.ci/run` on a clean clone of commit a241325 (8 cores, schematic) printed the CPU table below, read from the
+`bench` line that `bench/timed.py` writes for every bench command. It took 2,434 s of wall time.
+
+| bench | tt | ss_hot | ss_cold | ff_cold | all |
+|---|---|---|---|---|---|
+| canceller | 1383 | 1325 | 1382 | 2240 | 6331 |
+| lane | 1236 | 1197 | 1212 | 1289 | 4935 |
+| model | 473 | 402 | 418 | 420 | 1713 |
+| tap_weight | 381 | 371 | 535 | 424 | 1711 |
+| slicer_offset | 425 | 422 | 426 | 403 | 1676 |
+| delay_stage | 45 | 45 | 43 | 44 | 176 |
+| rx_input (and ss_hot with passives at 0.8) | 5 | 6 (6) | 5 | 6 | 28 |
+| channel, logic, reset, logic fault | 5, 43, 0, 152 | | | | 200 |
+
+| budget line | CPU s | budget |
+|---|---|---|
+| build, unit and model tests, lint, signoff itself | 174 | 300 |
+| block benches | 3,595 | 1,600 |
+| characterisation (model bench, and that of canceller and lane) | 4,986 | 2,000 |
+| lane decks | 3,298 | 3,000 |
+| canceller decks | 4,694 | 1,800 |
+| logic bench and reset test | 43 | 200 |
+| flow of the controllers | | 800 |
+| faults | 152 | 2,200 |
+| total | 16,942 | 11,900 (aim 10,000) |
+
+The run is about 140 minutes of work for a two-core machine, so the budget is missed, and each missed line stands
+in `signoff/pending`. No whole run was measured the same way before these changes, so the gain is read from the
+bench runs above: at tt the benches took 18 % less CPU time than at commit 625feee, and the starts removed about
+390 CPU s from the lane and 270 CPU s from each canceller deck at ss_hot and 740 CPU s from the canceller at
+ss_cold. The characterisation runs twelve times, and its budget line fits about four of the present ones.
+
+At ff_cold the canceller's trained quiet deck found no DC solution even with the receiver holds. Source stepping
+met a singular matrix at the internal drain of the pullup of a neighbour's TX divider flop (`xtxa.xdiv`, device
+Np7), whose qb the deck holds for the divider's phase, and the deck started from the fine 2 ps ramp at 858 CPU s.
+That deck had started from DC before the holds, on the same codes. Holding the flop's node y high as well, where
+the low clock leaves it, let that deck start from DC in a trial run (`signoff sim signoff/plux.toml canceller
+--corner ff_cold`, schematic), but the trained active deck then failed its DC search, its gmin attempt and its
+5 ps ramp at the thermal node of a trim DAC switch (`xtrimdo`), so the y hold was taken out again. The DC search
+of these decks at 0 °C stays sensitive to which switch carries no current.
+
+The lane benches took 1,466 to 1,540 s of wall time a corner and the canceller 1,101 to 1,171 s, and 2,044 s at
+ff_cold. Both keep their 45-minute limit.

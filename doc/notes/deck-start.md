@@ -45,8 +45,9 @@ fail at every corner before source stepping succeeds, so those decks leave it to
 node shunt of the lane, canceller and tap_weight decks is the same constant in all three.
 
 The lane and canceller decks hold three receiver nodes with `.ic` during the DC search (note on the lane
-operating point at ss_hot, Receiver holds for the DC search), and with them find a DC solution at every corner,
-so their ramp and fine attempts are fallbacks that no deck reaches. ngspice applies `.ic` lines only in the DC
+operating point at ss_hot, Receiver holds for the DC search), and with them find a DC solution at every corner
+but for the canceller's trained quiet deck at ff_cold in the whole run of commit a241325, which started from the
+fine ramp (note on bench run time, Characterisation, lane and canceller). ngspice applies `.ic` lines only in the DC
 search and ignores them during the ramp.
 
 At 0 °C the lane deck's 5 ps ramp does not start (a singular matrix at a tap code node on the first step), while

@@ -253,7 +253,9 @@ The holds end at the first time step. We first held the rx_div outputs instead o
 t = 0, and clk2g settled only at 899 ps, so a driven node is never held, only a node that leakage alone sets.
 
 With the holds, source stepping finds a DC solution of the lane deck and of all four canceller decks at every
-corner in 4 to 10 CPU s, and the ramp and fine attempts stay as fallbacks that no deck reaches. Runs on the
+corner in 4 to 10 CPU s on the codes trained on the corners' parameter files, and the ramp and fine attempts stay
+as fallbacks. In the whole run of commit a241325 one deck reached them, the canceller's trained quiet deck at
+ff_cold (note on bench run time, Characterisation, lane and canceller). Runs on the
 schematic, scratch decks of the lane and canceller built with the project's functions from the codes trained on
 the corner's parameter file:
 
