@@ -681,7 +681,7 @@ ss_cold. The characterisation runs twelve times, and its budget line fits about 
 At ff_cold the canceller's trained quiet deck found no DC solution even with the receiver holds. Source stepping
 met a singular matrix at the internal drain of the pullup of a neighbour's TX divider flop (`xtxa.xdiv`, device
 Np7), whose qb the deck holds for the divider's phase, and the deck started from the fine 2 ps ramp at 858 CPU s.
-That deck had started from DC before the holds, on the same codes. Holding the flop's node y high as well, where
+In the whole run of commit 6a84a30, before the holds, every ff_cold deck had started from DC. Holding the flop's node y high as well, where
 the low clock leaves it, let that deck start from DC in a trial run (`signoff sim signoff/plux.toml canceller
 --corner ff_cold`, schematic), but the trained active deck then failed its DC search, its gmin attempt and its
 5 ps ramp at the thermal node of a trim DAC switch (`xtrimdo`), so the y hold was taken out again. The DC search
