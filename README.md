@@ -35,7 +35,7 @@ victim passes through one matching stage.
 ## Results
 
 Every figure in the table comes from one whole `signoff run signoff/plux.toml` on the schematic (`.ci/run` on a
-clean clone of commit 6a84a30), which ran each bench once at each corner. The lane, canceller and model runs each
+clean clone of commit a241325), which ran each bench once at each corner. The lane, canceller and model runs each
 characterise the blocks at their corner, train the real controllers (`rx_ctrl`, `tx_ctrl`, Verilated) on the link
 model built from those responses, and then use the codes that training found. The lane compares 127 bits after a
 lead-in, with both neighbours switching, which proves no low error rate.
@@ -47,7 +47,7 @@ lead-in, with both neighbours switching, which proves no low error rate.
 | model eye against the lane's | 5.8 % | 25.3 % | 7.9 % | 2.8 % | within 20 % | lane, model and schematic |
 | energy (TX, whole RX, delay lines, clock buffers) | 1.192 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
 | neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 | lane, schematic |
-| peak crosstalk reduction, worse victim level | 14.8 dB | 8.7 dB | 11.4 dB | 14.4 dB | at least 10 dB (stretch 16) | canceller, schematic |
+| peak crosstalk reduction, worse victim level | 14.8 dB | 8.7 dB | 11.3 dB | 14.4 dB | at least 10 dB (stretch 16) | canceller, schematic |
 | vertical opening at 1e-12 | 151.8 mV | 58.3 mV | 112.1 mV | 175.8 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
 | delay stage | 29.7 to 30.0 ps | 41.0 to 41.7 ps | 40.5 to 41.1 ps | 20.6 to 20.7 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
 | tap reach, nominal and ten seeds | ±0.454 | ±0.454 | ±0.453 | ±0.455 | at least ±0.35 | tap_weight, schematic |
@@ -58,18 +58,18 @@ lead-in, with both neighbours switching, which proves no low error rate.
 rx_input also holds 8.91 % with slow transistors hot and passives at 0.8. The channel meets its rows at tt
 (4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic bench passes its 17 cases, including
 the flagged calibration failure, the flagged range time-out and the margin windows at +dLev and −dLev, the planted
-LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 180 output bits. The 586
-unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after 2136 s of wall time on 8 cores
-(1977 s in the signoff spec check), above the aim of 30 minutes.
+LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 180 output bits. The 669
+unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after 2434 s of wall time on 8 cores
+(2199 s in the signoff spec check), above the aim of 30 minutes, and took 16,942 CPU s, above the CPU budget of
+the architecture, so it would not end inside CI's 120 minutes on a two-core machine.
 
 The lane is error-free at every corner. Two rows are missed at ss_hot. The canceller reaches 8.7 dB against 10 dB
 on the codes +5, -4, -1 that this run trained, and the model's eye is 25.3 % above the lane's against 20 %. The
 six timing and routing rows of the controllers' flow are not measured, because the flow is not written. Of the
-stretch figures, 1.192 pJ/bit meets 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. In
-that run the lane deck and all four canceller decks at ss_hot started from the supply ramp, because the TSPC
-dividers have no DC operating point there with the clocks held, and at ss_cold the canceller's trained quiet deck
-needed a fresh ramp at a 2 ps step. The decks now hold three receiver nodes during the DC search and start from a
-DC solution at every corner. These rows, the doubled wire loads, the circuit faults and the other open
+stretch figures, 1.192 pJ/bit meets 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. The
+lane and canceller decks hold three receiver nodes during the DC search, because the TSPC dividers have no DC
+state with the clocks held above about 65 °C, and they started from a DC solution at every corner but one. At
+ff_cold the canceller's trained quiet deck started from the fine 2 ps supply ramp. These rows, the doubled wire loads, the circuit faults and the other open
 items are listed with their reasons in `signoff/pending`. The blocks were also run at crossed corners outside CI
 (`make crossed`, note on blocks at crossed corners).
 
