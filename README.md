@@ -61,7 +61,7 @@ the flagged calibration failure, the flagged range time-out and the margin windo
 LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 180 output bits. The 669
 unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after 2434 s of wall time on 8 cores
 (2199 s in the signoff spec check), above the aim of 30 minutes, and took 16,942 CPU s, above the CPU budget of
-the architecture, so it would not end inside CI's 120 minutes on a two-core machine.
+the Plux architecture (Budgets), so it would not end inside CI's 120 minutes on a two-core machine.
 
 The lane is error-free at every corner. Two rows are missed at ss_hot. The canceller reaches 8.7 dB against 10 dB
 on the codes +5, -4, -1 that this run trained, and the model's eye is 25.3 % above the lane's against 20 %. The

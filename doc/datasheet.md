@@ -84,26 +84,28 @@ timing and the tap weights). A training trace at tt is plotted in `doc/img/model
 
 The canceller bench holds the victim quiet, low and then high, while both neighbour `tx_lane` copies send PRBS, and
 takes the crosstalk as the difference from the same deck with the neighbours quiet (note on the canceller bench).
-Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30, on the codes trained in the same run
-(section Training and codes). At ss_hot all four decks found their operating point from the supply ramp of the
-first (dc) attempt. At ss_cold the trained quiet deck found it only at the fine attempt, a fresh supply ramp at a
-2 ps step, and the other three decks found their DC solution, as did every deck at tt and ff_cold (note on the
-operating point of every deck).
+Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit a241325, on the codes trained in the same run
+(section Training and codes), which are the codes of the run of commit 6a84a30 at every corner. The decks hold
+three receiver nodes in their DC search, and every deck found its DC solution but the trained quiet deck at
+ff_cold, which found its operating point at the fine attempt, a fresh supply ramp at a 2 ps step (note on the
+operating point of every deck). In the run of commit 6a84a30 the decks at ss_hot started from the supply ramp and
+the trained quiet deck at ss_cold from the fine attempt. That run gave the same figures to 0.02 dB and 0.01 mV but
+at ss_cold, where it gave 12.02 and 11.36 dB, 7.79 dB sampled and 7.81 mV of kickback.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| peak reduction, victim low | 15.21 dB | 10.69 dB | 12.02 dB | 14.95 dB | |
-| peak reduction, victim high | 14.84 dB | 8.71 dB | 11.36 dB | 14.43 dB | |
-| peak reduction, worse level | 14.84 dB | 8.71 dB | 11.36 dB | 14.43 dB | at least 10 dB (stretch 16) |
-| reduction at the sampling instants, worse level | 7.75 dB | 7.43 dB | 7.79 dB | -5.17 dB | |
-| slicer kickback, 2-UI periodic part, peak to peak | 4.48 mV | 3.26 mV | 7.81 mV | 8.18 mV | |
+| peak reduction, victim low | 15.22 dB | 10.68 dB | 12.15 dB | 14.95 dB | |
+| peak reduction, victim high | 14.84 dB | 8.71 dB | 11.26 dB | 14.43 dB | |
+| peak reduction, worse level | 14.84 dB | 8.71 dB | 11.26 dB | 14.43 dB | at least 10 dB (stretch 16) |
+| reduction at the sampling instants, worse level | 7.75 dB | 7.43 dB | 7.66 dB | -5.18 dB | |
+| slicer kickback, 2-UI periodic part, peak to peak | 4.48 mV | 3.25 mV | 7.80 mV | 8.18 mV | |
 
 The row is met at tt, ss_cold and ff_cold and missed at ss_hot, and the stretch figure of 16 dB is reached at no
 corner. At ss_hot this run trained +5, -4, -1 on each line. The same cells give 13.22 dB there with +5, -5, 0, the
 codes that 36 of 56 model trainings at ss_hot end on (hand run of attempt 8 and bench run of attempt 14 in the note
 on the canceller bench), so one code in the +0.5 UI tap decides the row at that corner. Holding each line's codes
 to a zero sum removed the net code that let the neighbours' levels into the summing node at ss_cold, where the row
-went from 8.12 dB in the whole run on commit 55f7fd1 to 11.36 dB. At ff_cold the row fell from 17.42 dB on +13,
+went from 8.12 dB in the whole run on commit 55f7fd1 to 11.36 dB (11.26 dB on the DC start). At ff_cold the row fell from 17.42 dB on +13,
 -12, 0 to 14.43 dB on the codes now trained, a loss not traced yet. The activity-dependent residue of the first
 canceller came from the front taps, whose pairs ran near triode at rx_input's output common mode, so their gain
 followed the common-mode swing of each neighbour edge (note on tap gain against input common mode). Their pairs are
@@ -120,7 +122,8 @@ own characterisation.
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | vertical opening at 1e-12, trained codes | 151.83 mV | 58.33 mV | 112.11 mV | 175.82 mV | at least 25 mV |
-| superposition check against a transistor PRBS run | 6.0 % | 8.0 % | 4.9 % | 5.7 % | |
+| superposition check against a transistor PRBS run, all 32 bits (run of commit 6a84a30) | 6.0 % | 8.0 % | 4.9 % | 5.7 % | |
+| the same on 8 held-out bits (run of commit a241325) | 3.6 % | 4.1 % | 2.9 % | 3.9 % | |
 | through gain under PRBS over the lone-bit gain | 0.962 | 0.941 | 0.958 | 0.976 | |
 
 The opening against the clock code at tt is plotted in `doc/img/model_opening_scan.png`. The superposition check
