@@ -5,18 +5,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from benchload import load
 
-from plux import decision, mismatch, spice
+from plux import decision, delay_stage, mismatch, rx_input, slicer_offset, spice
 from plux.codes import TRIM_BITS, signed, twos
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
-
-
-
-rx_input = load("rx_input")
-delay_stage = load("delay_stage")
-slicer_offset = load("slicer_offset")
 
 
 # RX_INPUT DC SWEEP

@@ -5,16 +5,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from benchload import load
 
-from plux import spice
+from plux import spice, tap_weight
 from plux.codes import TAP_CODES as CODES, tap_index
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-
-tap_weight = load("tap_weight")
 TAPS = tap_weight.TAPS
 CONDITIONS = tap_weight.CONDITIONS
 OFFSET = tap_weight.OFFSET
