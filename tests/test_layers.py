@@ -47,7 +47,8 @@ def package_graph():
 def test_the_floors_name_real_modules():
     assert UPPER <= MODULES
     assert {"codes", "parts", "slicers", "training", "lane_measure", "corners", "clock_path", "sum_offset",
-            "slicer_deck", "spread", "tx_lane", "channel", "canceller_study"} <= MODULES - UPPER
+            "slicer_deck", "spread", "tx_lane", "channel", "canceller_study", "delay_stage", "tap_weight",
+            "slicer_offset", "rx_input"} <= MODULES - UPPER
 
 
 def test_ground_floor_never_imports_an_upper_module_or_a_script():

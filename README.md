@@ -114,7 +114,7 @@ called.
 |---|---|
 | `cells/` | one block a file: leaf cells (devices only) and assemblies (instances only) |
 | `bench/` | command benches (`channel.py`, `delay_stage.py`, `rx_input.py`, `tap_weight.py`, `slicer_offset.py`, `sum_offset.py`, and `link.py` for model, canceller and lane), the channel models and the reset test (`bench/reset/`). A bench script parses its arguments, calls the package and prints, and it never imports another script. |
-| `bench/plux/` | the bench package. Its ground floor holds the ngspice runs and hand-run corners, the codes and their encoding, the deck parts and the lane's leaf list, the seeded slicers, the link model's training, the lane's measurements, the drivers and the waveform measures, and also the decks and measures of the clock path, summing-node offset, slicer, transmitter and channel benches and the model-only studies. The characterisation, lane and canceller decks and the lane's start-up and eye plot runs sit above it and import it, never the reverse. |
+| `bench/plux/` | the bench package. Its ground floor holds the ngspice runs and hand-run corners, the codes and their encoding, the deck parts and the lane's leaf list, the seeded slicers, the link model's training, the lane's measurements, the drivers and the waveform measures, and also the decks and measures of the clock path, delay stage, tap weight, summing-node offset, slicer, slicer offset, receiver input, transmitter and channel benches and the model-only studies. The characterisation, lane and canceller decks and the lane's start-up and eye plot runs sit above it and import it, never the reverse. |
 | `rtl/` | the controllers `rx_ctrl` and `tx_ctrl` in SystemVerilog, one module a file |
 | `model/` | the C++ link model, its Verilator harness, unit tests and the logic bench |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
