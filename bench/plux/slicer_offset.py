@@ -92,6 +92,12 @@ def nominal_brackets():
     return low, high
 
 
+def counted(decisions, count):
+    if len(decisions) != count:
+        raise ValueError(f"{len(decisions)} decisions for {count} units")
+    return decisions
+
+
 def bisect(decide, low, high, steps, allow_stuck=False):
     """Input at which each decision flips, by bisection run on every unit at once.
 
@@ -105,10 +111,7 @@ def bisect(decide, low, high, steps, allow_stuck=False):
     low, high = list(low), list(high)
     for step in range(steps):
         middle = [(a + b) / 2 for a, b in zip(low, high)]
-        decisions = decide(middle, step)
-        if len(decisions) != count:
-            raise ValueError(f"{len(decisions)} decisions for {count} units")
-        for i, high_decision in enumerate(decisions):
+        for i, high_decision in enumerate(counted(decide(middle, step), count)):
             if high_decision:
                 high[i] = middle[i]
             else:
@@ -183,10 +186,7 @@ def successive_approximation(decide, count):
     for bit in reversed(range(TRIM_BITS)):
         trial = [value | (1 << bit) for value in biased]
         codes = [value ^ (1 << (TRIM_BITS - 1)) for value in trial]
-        decisions = decide(codes, bit)
-        if len(decisions) != count:
-            raise ValueError(f"{len(decisions)} decisions for {count} units")
-        for i, high_decision in enumerate(decisions):
+        for i, high_decision in enumerate(counted(decide(codes, bit), count)):
             # a high decision at zero input means the threshold is still below zero
             if high_decision:
                 biased[i] = trial[i]
