@@ -116,12 +116,12 @@ def report(runs, whole=None):
     known = list(corners.locked())
     found = sorted({run.corner for run in runs},
                    key=lambda corner: (known.index(corner) if corner in known else len(known), corner))
-    width = max(8, *(len(corner) for corner in found))
+    widths = {corner: max(8, len(corner)) + 2 for corner in found}
     lines = ["CPU seconds by bench and corner, from the run-time files of the runs",
-             f"{'bench':<28}" + "".join(f"{corner:>{width + 2}}" for corner in found) + f"{'all':>10}"]
+             f"{'bench':<28}" + "".join(f"{corner:>{widths[corner]}}" for corner in found) + f"{'all':>10}"]
     for (fault, bench), by_corner in corner_table(runs).items():
         label = f"{bench} ({fault})" if fault else bench
-        cells = "".join(f"{by_corner[c]:>{width + 2}.0f}" if c in by_corner else " " * (width + 2) for c in found)
+        cells = "".join(f"{by_corner[c]:>{widths[c]}.0f}" if c in by_corner else " " * widths[c] for c in found)
         lines.append(f"{label:<28}{cells}{sum(by_corner.values()):>10.0f}")
     lines += ["", f"{'budget line':<66}{'CPU s':>8}{'budget':>8}"]
     table = budget_table(runs, whole)
