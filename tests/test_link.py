@@ -492,9 +492,11 @@ def test_study_sample_rows_follow_the_phases():
 
 def test_canceller_starts_as_the_lane_does(monkeypatch):
     calls = []
-    monkeypatch.setattr(spice, "run", lambda text, folder, name, start: calls.append(start) or "log")
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, start, holds: calls.append((start, holds)) or "log")
     assert canceller.simulate(".end\n", "folder", "run") == "log"
-    assert calls == [lane_deck.START] and not lane_deck.START.gmin
+    vdd = spice.corner_params()["vdd"]
+    assert calls == [(lane_deck.START, f".ic v(xtxa.xdiv.y)={vdd:g}\n.ic v(xtxb.xdiv.y)={vdd:g}\n")]
+    assert not lane_deck.START.gmin
 
 
 def level_dac_port_count():

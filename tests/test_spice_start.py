@@ -61,18 +61,40 @@ def test_open_decks_and_decks_with_their_own_start_are_refused(deck):
         spice.with_start(deck, "optran 0 0 0 1p 15n 500p")
 
 
+def test_holds_go_before_the_control_block():
+    deck = DECK.replace(".end\n", ".control\nrun\n.endc\n.end\n")
+    text = spice.with_holds(deck, ".ic v(x.y)=0.7\n")
+    assert text.index(".ic v(x.y)=0.7\n") < text.index(".control") and text.count(".ic") == 1
+
+
+def test_holds_go_before_end_without_a_control_block():
+    assert spice.with_holds(DECK, ".ic v(a)=0 v(b)=1e-3\n").endswith(".tran 1p 1n\n.ic v(a)=0 v(b)=1e-3\n.end\n")
+
+
+@pytest.mark.parametrize("holds", ["v(a)=0\n", ".ic v(a)=0", ".nodeset v(a)=0\n", ".ic v(a)=high\n", ".ic\n"])
+def test_holds_that_are_not_ic_lines_are_refused(holds):
+    with pytest.raises(ValueError):
+        spice.with_holds(DECK, holds)
+
+
+def test_holds_need_a_closed_deck():
+    with pytest.raises(ValueError):
+        spice.with_holds(DECK.replace(".end\n", ""), ".ic v(a)=0\n")
+
+
 # RUNS
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice that finds an operating point only under the optran flags (or flags and ramp step) that its
-    deck's title lists."""
+    deck's title lists, or with .ic lines where the title lists 'held'."""
     return install_ngspice(
         tmp_path, monkeypatch,
         "import re, sys\ntext = open(sys.argv[-1]).read()\ntitle = text.splitlines()[0]\n"
         "if 'broken' in title:\n    print('Error: unknown subckt x1 a b foo')\n    sys.exit(1)\n"
         "flags, step = re.search(r'^optran (\\d \\d \\d) (\\S+) ', text, re.M).groups()\n"
-        "if {flags, f'{flags} {step}'} & set(title.split(':')[1].split(',')):\n"
+        "held = {'held'} if re.search(r'^\\.ic ', text, re.M) else set()\n"
+        "if ({flags, f'{flags} {step}'} | held) & set(title.split(':')[1].split(',')):\n"
         "    print('Note: Transient op finished successfully' if flags == '0 0 0' else 'Note: DC')\n"
         "    print('x = 1')\n    sys.exit(0)\n"
         f"print({FAILED!r})\nsys.exit(1)\n")
@@ -101,6 +123,27 @@ def test_gmin_attempt_really_steps_gmin(fake_ngspice, capsys):
     assert FAILED in (fake_ngspice / "deck_dc.log").read_text()
     assert flags(fake_ngspice / "deck.sp") == "1 1 1"
     assert "gmin attempt" in capsys.readouterr().err
+
+
+def test_held_attempt_follows_a_failed_dc_search(fake_ngspice, capsys):
+    spice.run("* pass:held\n.end\n", fake_ngspice, "deck", start=NO_GMIN, holds=".ic v(y)=0.7\n")
+    assert flags(fake_ngspice / "deck_dc.sp") == "1 0 1" and ".ic" not in (fake_ngspice / "deck_dc.sp").read_text()
+    assert flags(fake_ngspice / "deck.sp") == "1 0 1" and ".ic v(y)=0.7\n" in (fake_ngspice / "deck.sp").read_text()
+    assert not (fake_ngspice / "deck_gmin.sp").exists()
+    assert "held attempt" in capsys.readouterr().err
+
+
+def test_held_attempt_is_not_run_after_a_dc_point(fake_ngspice):
+    spice.run("* pass:1 0 1\n.end\n", fake_ngspice, "deck", start=NO_GMIN, holds=".ic v(y)=0.7\n")
+    assert len((fake_ngspice / spice.TIMES).read_text().splitlines()) == 1
+    assert ".ic" not in (fake_ngspice / "deck.sp").read_text()
+
+
+def test_gmin_and_ramp_attempts_drop_the_holds(fake_ngspice):
+    with pytest.raises(spice.SimulationError, match="after the dc, held, gmin, ramp, fine attempts"):
+        spice.run("* pass:none\n.end\n", fake_ngspice, "deck", start=NO_GMIN, holds=".ic v(y)=0.7\n")
+    assert [".ic" in (fake_ngspice / f"deck{suffix}.sp").read_text() for suffix in ("_dc", "_held", "_gmin", "_ramp", "")] == [
+        False, True, False, False, False]
 
 
 def test_fresh_ramp_comes_last(fake_ngspice, capsys):

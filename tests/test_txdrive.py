@@ -172,3 +172,13 @@ def test_divider_start_holds_clk2g_low():
 def test_divider_start_refuses_a_bad_supply(vdd):
     with pytest.raises(ValueError):
         txdrive.divider_start("xlane", "clk2g", vdd)
+
+
+def test_divider_hold_holds_y_at_the_supply():
+    assert txdrive.divider_hold("xtxa", 0.735) == ".ic v(xtxa.xdiv.y)=0.735\n"
+
+
+@pytest.mark.parametrize("vdd", [0.0, -0.7, float("nan")])
+def test_divider_hold_refuses_a_bad_supply(vdd):
+    with pytest.raises(ValueError):
+        txdrive.divider_hold("xlane", vdd)

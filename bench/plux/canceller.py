@@ -201,8 +201,11 @@ def figures(runs, vdd):
 
 
 def simulate(text, folder, name):
-    """The deck holds the receiver's clocked loops for its DC search as the lane deck does, and starts the same way."""
-    return spice.run(text, folder, name, start=lane_deck.START)
+    """The deck holds the receiver's clocked loops for its DC search as the lane deck does, and starts the same way.
+    Where that search fails, a second one also holds the neighbours' divider flops."""
+    vdd = spice.corner_params()["vdd"]
+    holds = "".join(txdrive.divider_hold(f"xtx{line}", vdd) for line in ("a", "b"))
+    return spice.run(text, folder, name, start=lane_deck.START, holds=holds)
 
 
 def run(folder, trained, workers=1):

@@ -163,6 +163,8 @@ def timed(argv, folder, env=None):
 # Every deck starts the same way, and the deck itself never sets optran. Attempts in order:
 #   dc    one run: Newton from the deck's own start values, gmin stepping unless the deck's start skips it,
 #         source stepping, and last a supply ramp (ngspice's transient operating point) in the same run
+#   held  only for a deck that names further holds: the dc run again with those .ic lines added. A hold that one
+#         deck's DC search needs can make another's fail, so it is tried only where the first search fails.
 #   gmin  only for a start that skips gmin stepping: the same run again with gmin stepping
 #   ramp  a fresh run straight into the supply ramp, with every node at zero
 #   fine  only for a start whose ramp steps above 2 ps: the fresh ramp again at 2 ps. At 0 C the first 5 ps step
@@ -170,8 +172,8 @@ def timed(argv, folder, env=None):
 # The next attempt runs only when ngspice reports that the operating point could not be simulated. A failed DC
 # search can leave NaN node voltages behind it, and the ramp in the same run then starts from them, so the last
 # attempt starts afresh. The ramp ignores a deck's .ic lines, which act only in the DC search. Failed attempts keep
-# their deck and log as NAME_dc, NAME_gmin and NAME_ramp. A deck with no operating point after the last attempt raises
-# SimulationError.
+# their deck and log as NAME_dc, NAME_held, NAME_gmin and NAME_ramp. A deck with no operating point after the last
+# attempt raises SimulationError.
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
 RAMP_STARTED = re.compile(r"^Note: Transient op finished successfully", re.M)
 
@@ -241,18 +243,30 @@ def batch(deck_text, folder, name):
     return code, text
 
 
-def run(deck_text, folder, name, expect=(), start=START):
+def with_holds(deck_text, holds):
+    """The deck with further .ic lines placed before its control block, or before .end where it has none."""
+    if not re.fullmatch(r"(\.ic( v\([\w.#]+\)=[-+0-9.eE]+)+\n)+", holds):
+        raise ValueError(f"holds {holds!r} are not .ic lines")
+    place = re.search(r"^\.control\b|^\.end\s*\Z", deck_text, re.M | re.I)
+    if not place:
+        raise ValueError("deck does not close with .end")
+    return deck_text[:place.start()] + holds + deck_text[place.start():]
+
+
+def run(deck_text, folder, name, expect=(), start=START, holds=""):
     """Run one deck in batch mode from its operating point and return its log. Errors, an aborted run, an
-    operating point not found or a missing measure raise."""
+    operating point not found or a missing measure raise. holds are .ic lines for a second DC search."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    attempts = start.attempts()
-    for attempt, _ in attempts[:-1]:
+    attempts = [(attempt, deck_text, command) for attempt, command in start.attempts()]
+    if holds:
+        attempts.insert(1, ("held", with_holds(deck_text, holds), attempts[0][2]))
+    for attempt, _, _ in attempts[:-1]:
         for suffix in (".sp", ".log"):
             (folder / f"{name}_{attempt}{suffix}").unlink(missing_ok=True)
-    for attempt, command in attempts:
-        code, text = batch(with_start(deck_text, command), folder, name)
+    for attempt, variant, command in attempts:
+        code, text = batch(with_start(variant, command), folder, name)
         failed = code != 0 and OPERATING_POINT_FAILED.search(text)
         if not failed or attempt == attempts[-1][0]:
             break
@@ -260,7 +274,7 @@ def run(deck_text, folder, name, expect=(), start=START):
         log.replace(folder / f"{name}_{attempt}.log")
     bad = [m.group(0).strip() for m in ERROR.finditer(text)]
     if failed:
-        raise SimulationError(f"{deck}: no operating point after the {', '.join(a for a, _ in attempts)} attempts: "
+        raise SimulationError(f"{deck}: no operating point after the {', '.join(a for a, _, _ in attempts)} attempts: "
                               f"{'; '.join(bad[:3])}; see {log}")
     if attempt != "dc" or RAMP_STARTED.search(text):
         ramp = ", from the supply ramp" if RAMP_STARTED.search(text) else ""

@@ -108,3 +108,15 @@ def divider_start(lane, clk2g, vdd):
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"supply {vdd} V")
     return f".ic v({clk2g})=0 v({lane}.xdiv.qb)={vdd:g}\n"
+
+
+def divider_hold(lane, vdd):
+    """The .ic line that holds node y of the TSPC divider of tx_lane instance `lane` at the supply, where the
+    precharge device leaves it while ck0 is low.
+
+    At ff_cold the source stepping of the trained quiet canceller deck met a singular matrix inside the flop's
+    output pullup, which this hold removes. The same hold made the trained active deck's source stepping fail.
+    """
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"supply {vdd} V")
+    return f".ic v({lane}.xdiv.y)={vdd:g}\n"

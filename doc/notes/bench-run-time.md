@@ -687,5 +687,34 @@ the low clock leaves it, let that deck start from DC in a trial run (`signoff si
 5 ps ramp at the thermal node of a trim DAC switch (`xtrimdo`), so the y hold was taken out again. The DC search
 of these decks at 0 °C stays sensitive to which switch carries no current.
 
+### Second DC search at ff_cold
+
+The canceller decks now name the y holds of both neighbours' divider flops as further holds, which `spice.run`
+adds in a second DC search (the held attempt) only where the first search finds no operating point (note on the
+operating point of every deck). Each deck thus keeps the start that works for it. The DC searches of the four
+decks at ff_cold were first run alone from the decks of the whole run, stopped after one time step:
+
+| deck | receiver and divider holds | with the y holds as well |
+|---|---|---|
+| zero active | DC by source stepping, 4.2 CPU s | DC, 4.9 CPU s |
+| zero quiet | DC by source stepping, 5.0 CPU s | DC, 5.0 CPU s |
+| trained active | DC by source stepping, 5.3 CPU s | source stepping fails, `xtrimdo` thermal node |
+| trained quiet | source stepping fails, `xtxa.xdiv` Np7 | DC by source stepping, 5.4 CPU s |
+
+`signoff sim signoff/plux.toml canceller --corner ff_cold` on this change (schematic, one bench on a machine
+with a few other jobs) then found the trained quiet deck's operating point at the held attempt. The bench took
+1,245 CPU s and 649 s of wall time, of which 870 CPU s for the four decks, against 2,254 CPU s for the bench and
+1,806 for the decks in the whole run of commit 71c3964. Its figures against that run:
+
+| figure | whole run of 71c3964, fine ramp | this change, held attempt |
+|---|---|---|
+| xtalk_reduction_db (low, high) | 14.430 (14.951, 14.430) | 14.434 (14.956, 14.434) |
+| trained peak, low and high window | 9.754, 9.493 mV | 9.749, 9.489 mV |
+| sampled_reduction_db | -5.175 | -5.169 |
+
+The trained codes (+11 -9 -2 on each line), the zero-code peaks, the kickback and every characterisation figure
+are the same. The moves are those of a deck that starts from its DC solution in place of a supply ramp, as at
+the other corners (Figures, above).
+
 The lane benches took 1,466 to 1,540 s of wall time a corner and the canceller 1,101 to 1,171 s, and 2,044 s at
 ff_cold. Both keep their 45-minute limit.

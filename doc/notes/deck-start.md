@@ -13,6 +13,7 @@ simulated, or that the transient stopped at its initial time point.
 | attempt | optran flags | what ngspice does |
 |---|---|---|
 | dc | 1 G 1 | Newton from the deck's own start values (`.ic`, `.nodeset`), gmin stepping where G is 1, source stepping, and then the supply ramp in the same run |
+| held | 1 G 1 | the dc attempt again with further `.ic` holds, only for a deck that names them |
 | gmin | 1 1 1 | the same with gmin stepping, only for a start that skips it in the dc attempt |
 | ramp | 0 0 0 | a fresh run straight into the supply ramp |
 | fine | 0 0 0 | the fresh ramp again at a 2 ps step, only for a start whose ramp steps above 2 ps |
@@ -21,9 +22,9 @@ The supply ramp is ngspice's transient operating point. Every source is held at 
 ramp up from zero over the rise time, and the circuit then rests until the rest time. The state at the end is
 the operating point from which the analysis starts. The fresh ramp comes last because a failed DC search can
 leave NaN node voltages behind it, and a ramp in the same run then starts from them (crossed corners, operating
-point of the slicer and clock decks). A failed attempt keeps its deck and log as NAME_dc, NAME_gmin or NAME_ramp, and
-the bench says on stderr which attempt found the operating point. A deck with no operating point after the last
-attempt raises, so its bench fails.
+point of the slicer and clock decks). A failed attempt keeps its deck and log as NAME_dc, NAME_held, NAME_gmin or
+NAME_ramp, and the bench says on stderr which attempt found the operating point. A deck with no operating point
+after the last attempt raises, so its bench fails.
 
 The fine attempt was added for the lane and canceller decks at ss_cold, whose 5 ps ramp can stop with "timestep
 too small" after singular-matrix warnings at the thermal node of a switch that carries no current at the deck's
@@ -46,9 +47,15 @@ node shunt of the lane, canceller and tap_weight decks is the same constant in a
 
 The lane and canceller decks hold three receiver nodes with `.ic` during the DC search (note on the lane
 operating point at ss_hot, Receiver holds for the DC search), and with them find a DC solution at every corner
-but for the canceller's trained quiet deck at ff_cold in the whole run of commit a241325, which started from the
-fine ramp (note on bench run time, Characterisation, lane and canceller). ngspice applies `.ic` lines only in the DC
-search and ignores them during the ramp.
+but for the canceller's trained quiet deck at ff_cold, which started from the fine ramp in the whole runs of
+commits a241325 and 71c3964. ngspice applies `.ic` lines only in the DC search and ignores them during the ramp.
+
+That deck's source stepping meets a singular matrix inside the output pullup of a neighbour's TX divider flop,
+and holding the flop's node y at the supply, where its precharge device leaves it while ck0 is low, removes it.
+The same hold makes the source stepping of the trained active deck fail at the thermal node of a trim DAC
+switch, so the canceller decks name the y holds as further holds, and the helper adds them only in the held
+attempt after a failed dc attempt. At ff_cold the trained quiet deck then starts from DC at 5 CPU s of search
+(note on bench run time, Second DC search at ff_cold).
 
 At 0 °C the lane deck's 5 ps ramp does not start (a singular matrix at a tap code node on the first step), while
 a 1 ps step does (note on the lane operating point at ss_hot). The lane and canceller decks find their DC
