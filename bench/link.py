@@ -41,6 +41,10 @@ def run(mode, folder, workers):
     with spice.timed_step(folder, "lane_deck"):
         figures, info = lane_deck.run(lane_folder, codes_path)
     print("\n".join(lane_measure.report(figures)))
+    margins = lane_measure.slicer_margins(lane_folder, figures, training.data_thresholds_mv(params, found))
+    for name, value in margins.items():
+        print(f"{name} = {value:.2f}")
+    print(f"decision_margin_mv = {min(margins.values()):.2f}")
 
     # MODEL ON THE LANE'S BITS
     first, count = lane_measure.compared_bits(lane_folder, figures, info["sent"]["v"])

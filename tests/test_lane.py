@@ -269,6 +269,98 @@ def test_eye_at_refuses_bad_input():
         lane_measure.eye_at(time[:0], diff[:0], instants, SENT)
 
 
+# DECISION MARGINS
+def margin_case(reverse=False):
+    """Alternating even and odd instants: even ones from 30 mV, even zeros up to -20 mV, odd ones from 25 mV and
+    odd zeros up to -15 mV."""
+    instants, labels, _ = eye_case()
+    parities = np.arange(len(instants)) % 2
+    worst = {(0, 1): (0.030, 0.060), (0, 0): (-0.020, -0.050), (1, 1): (0.025, 0.055), (1, 0): (-0.015, -0.045)}
+    samples = np.zeros(len(instants))
+    for (parity, bit), (edge, far) in worst.items():
+        chosen = (parities == parity) & (labels == bit)
+        values = np.linspace(edge, far, np.count_nonzero(chosen))
+        samples[chosen] = values[::-1] if reverse else values
+    return instants, labels, parities, samples
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_decision_margins_of_each_slicer_against_its_own_threshold(reverse):
+    instants, labels, parities, samples = margin_case(reverse)
+    time, diff = held_samples(instants, samples)
+    margins = lane_measure.decision_margins(time, diff, instants, labels, parities, [0.005, -0.003])
+    assert margins[0] == pytest.approx((0.025, 0.025), abs=1e-12)
+    assert margins[1] == pytest.approx((0.028, 0.012), abs=1e-12)
+    swapped = lane_measure.decision_margins(time, diff, instants, labels, 1 - parities, [-0.003, 0.005])
+    assert swapped[1] == pytest.approx((0.025, 0.025), abs=1e-12)
+    assert swapped[0] == pytest.approx((0.028, 0.012), abs=1e-12)
+
+
+def test_a_decision_on_the_wrong_side_gives_a_negative_margin():
+    instants, labels, parities, samples = margin_case()
+    samples[np.nonzero((parities == 1) & (labels == 0))[0][10]] = 0.002
+    time, diff = held_samples(instants, samples)
+    margins = lane_measure.decision_margins(time, diff, instants, labels, parities, [0.0, 0.0])
+    assert margins[1] == pytest.approx((0.025, -0.002), abs=1e-12)
+    assert margins[0] == pytest.approx((0.030, 0.020), abs=1e-12)
+
+
+def test_decision_margins_refuse_bad_input():
+    instants, labels, parities, samples = margin_case()
+    time, diff = held_samples(instants, samples)
+    with pytest.raises(BAD):
+        lane_measure.decision_margins(time, diff, instants, labels[:-1], parities, [0.0, 0.0])
+    with pytest.raises(BAD):
+        lane_measure.decision_margins(time, diff, instants, labels, parities + 1, [0.0, 0.0])
+    with pytest.raises(BAD):
+        lane_measure.decision_margins(time, diff, instants, labels, parities, [0.0, float("nan")])
+    with pytest.raises(BAD):
+        lane_measure.decision_margins(time, diff, instants, labels, parities, [0.0])
+    with pytest.raises(BAD):
+        lane_measure.decision_margins(time, diff, instants, labels, np.zeros_like(parities), [0.0, 0.0])
+    nan = diff.copy()
+    nan[5] = np.nan
+    with pytest.raises(BAD):
+        lane_measure.decision_margins(time, nan, instants, labels, parities, [0.0, 0.0])
+
+
+def test_instant_parities_follow_the_slicer_clocks():
+    time = np.arange(0, 10e-9, 1e-12)
+    data = slicer_clocks(time, 0.2e-9)
+    instants = lane_measure.sampling_instants(data, VDD, 0.3e-9)
+    assert lane_measure.instant_parities(data, VDD, instants) == [k % 2 for k in range(len(instants))]
+    data["v(ck_even)"], data["v(ck_odd)"] = data["v(ck_odd)"], data["v(ck_even)"]
+    assert lane_measure.instant_parities(data, VDD, instants) == [1 - k % 2 for k in range(len(instants))]
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.instant_parities(data, VDD, [instants[0] + 3e-12])
+    data["v(ck_odd)"] = data["v(ck_even)"]
+    with pytest.raises(lane_measure.MeasureError):
+        lane_measure.instant_parities(data, VDD, instants[:4])
+
+
+def test_slicer_margins_read_the_lane_file_in_millivolts(tmp_path):
+    instants, labels, parities, samples = margin_case()
+    time, diff = held_samples(instants, samples)
+    rows = [" ".join(["time", "v(sump)", "v(sumn)"])]
+    rows += [f"{t:.9e} {0.3 + d / 2:.12f} {0.3 - d / 2:.12f}" for t, d in zip(time, diff)]
+    (tmp_path / "lane.dat").write_text("\n".join(rows) + "\n")
+    figures = {"instants": instants, "eye_labels": list(labels), "parities": list(parities)}
+    margins = lane_measure.slicer_margins(tmp_path, figures, [5.0, -3.0])
+    assert margins == pytest.approx({"decision_margin_even_one_mv": 25.0, "decision_margin_even_zero_mv": 25.0,
+                                     "decision_margin_odd_one_mv": 28.0, "decision_margin_odd_zero_mv": 12.0},
+                                    abs=1e-6)
+    with pytest.raises(wave.WaveError):
+        lane_measure.slicer_margins(tmp_path / "none", figures, [5.0, -3.0])
+
+
+def test_data_thresholds_take_each_slicer_offset_and_its_trim():
+    params = {"slicer_offset_mv": [1.0, -2.0, 4.0, 8.0], "trim_step_mv": 2.0}
+    found = {TRIM_NAMES["de"]: 3, TRIM_NAMES["do"]: -1, TRIM_NAMES["ee"]: 9, TRIM_NAMES["eo"]: 9}
+    assert training.data_thresholds_mv(params, found) == pytest.approx([7.0, -4.0])
+    found[TRIM_NAMES["de"]], found[TRIM_NAMES["do"]] = -1, 3
+    assert training.data_thresholds_mv(params, found) == pytest.approx([-1.0, 4.0])
+
+
 # NEIGHBOURS
 WINDOW = (1e-9, 3e-9)
 

@@ -84,15 +84,31 @@ def compare(sent, wave_data, vdd, start):
     return bits.align(sent, received, len(sent) - COMPARED)
 
 
+def clock_falls(wave_data, vdd):
+    """Falling edges of ck_even and of ck_odd."""
+    time = column(wave_data, "time")
+    return tuple(edges(time, column(wave_data, name), vdd / 2, False) for name in ("v(ck_even)", "v(ck_odd)"))
+
+
 def sampling_instants(wave_data, vdd, start):
     """Instants at which the slicers decide: falling edges of ck_even and ck_odd after start."""
-    time = column(wave_data, "time")
-    both = np.concatenate([edges(time, column(wave_data, "v(ck_even)"), vdd / 2, False),
-                           edges(time, column(wave_data, "v(ck_odd)"), vdd / 2, False)])
+    both = np.concatenate(clock_falls(wave_data, vdd))
     both = np.sort(both[both > start])
     if len(both) < COMPARED:
         raise MeasureError(f"only {len(both)} sampling instants in the window")
     return both[:COMPARED]
+
+
+def instant_parities(wave_data, vdd, instants):
+    """0 for an instant on a falling edge of ck_even (the even data slicer decides), 1 for one of ck_odd."""
+    even, odd = clock_falls(wave_data, vdd)
+    parities = []
+    for instant in instants:
+        found = [parity for parity, falls in enumerate((even, odd)) if np.any(falls == instant)]
+        if len(found) != 1:
+            raise MeasureError(f"instant {instant:g} s lies on {len(found)} slicer clocks")
+        parities.append(found[0])
+    return parities
 
 
 # EYE
@@ -111,6 +127,31 @@ def eye_at(time, diff, instants, sent):
     """Eye height at the instants, each sample labelled by its sent bit, and the labels."""
     labels = eye_labels(time, diff, instants, sent)
     return eye.eye_height(time, diff, instants, labels), labels
+
+
+# DECISION MARGINS
+
+def decision_margins(time, diff, instants, labels, parities, thresholds):
+    """Per data slicer (0 even, 1 odd), at its own instants: the lowest sent one above the slicer's threshold, and
+    the threshold above the highest sent zero. A decision on the wrong side gives a negative margin."""
+    time, diff = trace(time, diff)
+    instants = np.asarray(instants, dtype=float)
+    if not (len(instants) == len(labels) == len(parities)):
+        raise ValueError(f"{len(instants)} instants, {len(labels)} labels and {len(parities)} parities")
+    if any(bit not in (0, 1) for bit in labels) or any(parity not in (0, 1) for parity in parities):
+        raise ValueError("labels and parities must be 0 or 1")
+    if len(thresholds) != 2 or not np.all(np.isfinite(thresholds)):
+        raise ValueError(f"thresholds {thresholds} are not two numbers")
+    samples = np.interp(instants, time, diff)
+    labels, parities = np.asarray(labels), np.asarray(parities)
+    margins = {}
+    for parity, threshold in enumerate(thresholds):
+        ones = samples[(parities == parity) & (labels == 1)]
+        zeros = samples[(parities == parity) & (labels == 0)]
+        if not len(ones) or not len(zeros):
+            raise MeasureError(f"the {('even', 'odd')[parity]} data slicer sees no {'one' if not len(ones) else 'zero'}")
+        margins[parity] = (float(ones.min() - threshold), float(threshold - zeros.max()))
+    return margins
 
 
 # NEIGHBOURS
@@ -196,7 +237,32 @@ def measure(folder, info, vdd):
     height, labels = eye_at(time, diff, instants, sent["v"])
     window = (instants[0] - UI / 2, instants[-1] + UI / 2)
 
-    # NEIGHBOURS
+    # DECISION MARGINS
+
+def decision_margins(time, diff, instants, labels, parities, thresholds):
+    """Per data slicer (0 even, 1 odd), at its own instants: the lowest sent one above the slicer's threshold, and
+    the threshold above the highest sent zero. A decision on the wrong side gives a negative margin."""
+    time, diff = trace(time, diff)
+    instants = np.asarray(instants, dtype=float)
+    if not (len(instants) == len(labels) == len(parities)):
+        raise ValueError(f"{len(instants)} instants, {len(labels)} labels and {len(parities)} parities")
+    if any(bit not in (0, 1) for bit in labels) or any(parity not in (0, 1) for parity in parities):
+        raise ValueError("labels and parities must be 0 or 1")
+    if len(thresholds) != 2 or not np.all(np.isfinite(thresholds)):
+        raise ValueError(f"thresholds {thresholds} are not two numbers")
+    samples = np.interp(instants, time, diff)
+    labels, parities = np.asarray(labels), np.asarray(parities)
+    margins = {}
+    for parity, threshold in enumerate(thresholds):
+        ones = samples[(parities == parity) & (labels == 1)]
+        zeros = samples[(parities == parity) & (labels == 0)]
+        if not len(ones) or not len(zeros):
+            raise MeasureError(f"the {('even', 'odd')[parity]} data slicer sees no {'one' if not len(ones) else 'zero'}")
+        margins[parity] = (float(ones.min() - threshold), float(threshold - zeros.max()))
+    return margins
+
+
+# NEIGHBOURS
     level = 0.75 * vdd
     figures["neighbour_edges"] = [edge_count(time, data[f"v(rx_{lane})"], level, window) for lane in "ab"]
     figures["neighbour_offset_ui"] = [neighbour_offset(time, data[f"v(tx_{lane})"], data["v(tx_v)"], level, window)
@@ -206,7 +272,17 @@ def measure(folder, info, vdd):
     figures["energy_pj_per_bit"] = energy_pj_per_bit(time, [data["i(vtx)"], data["i(vrx)"]], vdd, window)
     figures["eye_labels"] = labels
     figures["instants"] = instants
+    figures["parities"] = instant_parities(data, vdd, instants)
     return figures
+
+
+def slicer_margins(folder, figures, thresholds_mv):
+    """Decision margins of the even and odd data slicers in mV, against thresholds in mV."""
+    data = wave.read(Path(folder) / "lane.dat", ["v(sump)", "v(sumn)"])
+    margins = decision_margins(data["time"], data["v(sump)"] - data["v(sumn)"], figures["instants"],
+                               figures["eye_labels"], figures["parities"], [1e-3 * value for value in thresholds_mv])
+    return {f"decision_margin_{name}_{side}_mv": 1e3 * margins[parity][k]
+            for parity, name in enumerate(("even", "odd")) for k, side in enumerate(("one", "zero"))}
 
 
 def compared_bits(folder, figures, sent):

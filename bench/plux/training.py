@@ -72,6 +72,15 @@ def trained_codes(folder, params_path=None):
     return codes_path
 
 
+# SLICER THRESHOLDS
+
+def data_thresholds_mv(params, found):
+    """Trimmed thresholds of the even and odd data slicers as the link model takes them: each seeded slicer's
+    threshold at trim 0 plus its trained trim code times the trim step."""
+    offsets, step = params["slicer_offset_mv"], params["trim_step_mv"]
+    return [offsets[parity] + step * found[codes.TRIM_NAMES[short]] for parity, short in enumerate(("de", "do"))]
+
+
 # MODEL ON THE LANE'S BITS
 
 def eye_bits_text(sent, first, count):
