@@ -353,6 +353,44 @@ def test_slicer_margins_read_the_lane_file_in_millivolts(tmp_path):
         lane_measure.slicer_margins(tmp_path / "none", figures, [5.0, -3.0])
 
 
+def test_measure_gives_every_figure_of_a_known_lane(tmp_path):
+    # Words carry SENT from bit 9, the slicer clocks fall every UI, the summing node holds +-40 mV (odd ones at
+    # 30 mV) around each instant, each neighbour toggles 60 times in the window, A 0.1 UI after the victim
+    # and B 0.05 UI before it, and the supplies draw 1 and 2 mA.
+    data = word_waves(SENT[9:9 + 144], 0)
+    time = data["time"]
+    data.update(slicer_clocks(time, 0.2e-9))
+    instants = lane_measure.sampling_instants(data, VDD, START)
+    labels = np.array(SENT[9:9 + len(instants)])
+    samples = np.where(labels == 1, 0.040, -0.040)
+    samples[(labels == 1) & (np.arange(len(instants)) % 2 == 1)] = 0.030
+    held = samples[np.clip(np.searchsorted((instants[1:] + instants[:-1]) / 2, time), 0, len(samples) - 1)]
+    data["v(sump)"], data["v(sumn)"] = 0.3 + held / 2, 0.3 - held / 2
+    victim = instants[0] + 0.25 * UI + 2 * UI * np.arange(60)
+    data["v(tx_v)"] = levels(time, victim, 0)
+    for line, offset in (("a", 0.1), ("b", -0.05)):
+        data[f"v(tx_{line})"] = levels(time, victim + offset * UI, 0)
+        data[f"v(rx_{line})"] = levels(time, victim + offset * UI, 0)
+    data["i(vtx)"], data["i(vrx)"] = np.full_like(time, -1e-3), np.full_like(time, -2e-3)
+    names = lane_measure.PROBES
+    rows = [" ".join(["time", *names])] + [" ".join(f"{data[n][k]:.12e}" for n in ["time", *names])
+                                           for k in range(len(time))]
+    (tmp_path / "lane.dat").write_text("\n".join(rows) + "\n")
+    info = {"sent": {"v": SENT}, "timing": {"start": START, "word_start": START}}
+
+    figures = lane_measure.measure(tmp_path, info, VDD)
+    assert (figures["prbs_errors"], figures["prbs_bits"]) == (0, 127)
+    assert figures["eye_height_mv"] == pytest.approx(70.0, abs=1e-6)
+    assert figures["neighbour_edges"] == [60, 60]
+    assert figures["neighbour_offset_ui"] == pytest.approx([0.1, -0.05], abs=1e-3)
+    assert figures["energy_pj_per_bit"] == pytest.approx(VDD * 3e-3 * UI * 1e12, rel=1e-6)
+    assert figures["parities"] == [k % 2 for k in range(len(instants))]
+    margins = lane_measure.slicer_margins(tmp_path, figures, [0.0, 5.0])
+    assert margins == pytest.approx({"decision_margin_even_one_mv": 40.0, "decision_margin_even_zero_mv": 40.0,
+                                     "decision_margin_odd_one_mv": 25.0, "decision_margin_odd_zero_mv": 45.0},
+                                    abs=1e-6)
+
+
 def test_data_thresholds_take_each_slicer_offset_and_its_trim():
     params = {"slicer_offset_mv": [1.0, -2.0, 4.0, 8.0], "trim_step_mv": 2.0}
     found = {TRIM_NAMES["de"]: 3, TRIM_NAMES["do"]: -1, TRIM_NAMES["ee"]: 9, TRIM_NAMES["eo"]: 9}

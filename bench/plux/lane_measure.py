@@ -237,32 +237,7 @@ def measure(folder, info, vdd):
     height, labels = eye_at(time, diff, instants, sent["v"])
     window = (instants[0] - UI / 2, instants[-1] + UI / 2)
 
-    # DECISION MARGINS
-
-def decision_margins(time, diff, instants, labels, parities, thresholds):
-    """Per data slicer (0 even, 1 odd), at its own instants: the lowest sent one above the slicer's threshold, and
-    the threshold above the highest sent zero. A decision on the wrong side gives a negative margin."""
-    time, diff = trace(time, diff)
-    instants = np.asarray(instants, dtype=float)
-    if not (len(instants) == len(labels) == len(parities)):
-        raise ValueError(f"{len(instants)} instants, {len(labels)} labels and {len(parities)} parities")
-    if any(bit not in (0, 1) for bit in labels) or any(parity not in (0, 1) for parity in parities):
-        raise ValueError("labels and parities must be 0 or 1")
-    if len(thresholds) != 2 or not np.all(np.isfinite(thresholds)):
-        raise ValueError(f"thresholds {thresholds} are not two numbers")
-    samples = np.interp(instants, time, diff)
-    labels, parities = np.asarray(labels), np.asarray(parities)
-    margins = {}
-    for parity, threshold in enumerate(thresholds):
-        ones = samples[(parities == parity) & (labels == 1)]
-        zeros = samples[(parities == parity) & (labels == 0)]
-        if not len(ones) or not len(zeros):
-            raise MeasureError(f"the {('even', 'odd')[parity]} data slicer sees no {'one' if not len(ones) else 'zero'}")
-        margins[parity] = (float(ones.min() - threshold), float(threshold - zeros.max()))
-    return margins
-
-
-# NEIGHBOURS
+    # NEIGHBOURS
     level = 0.75 * vdd
     figures["neighbour_edges"] = [edge_count(time, data[f"v(rx_{lane})"], level, window) for lane in "ab"]
     figures["neighbour_offset_ui"] = [neighbour_offset(time, data[f"v(tx_{lane})"], data["v(tx_v)"], level, window)
