@@ -275,11 +275,14 @@ of commit a241325 on 8 cores (schematic), which every bench command writes to it
        ss_cold), delay_stage finds its common mode from the operating point alone, and slicer_offset and
        tap_weight run fewer decks and store less.
      - ``.ci/run`` prints the CPU table. The whole run of commit a241325 took 16,942 CPU s and 2,434 s of wall
-       time on 8 cores: characterisation 4,986 (402 to 473 a run), canceller decks 4,694, block benches 3,595, lane decks 3,298, the logic fault
-       152, build and tests 174, logic and reset 43. That is about 140 minutes on two cores, so the budget is
-       missed and stands open in ``signoff/pending`` (``cpu_total`` and one row a missed line). The lane bench
-       took 25 minutes of wall time a corner and the canceller at ff_cold 34 minutes, where one deck still needs
-       the fine ramp, so both keep their 45-minute limit.
+       time on 8 cores: characterisation 4,986 (402 to 473 a run), canceller decks 4,694, block benches 3,595,
+       lane decks 3,298, the logic fault 152, build and tests 174, logic and reset 43. The whole run of commit
+       a796966, where the ff_cold canceller deck starts from a second DC search in place of the fine ramp, took
+       18,420 CPU s on the same decks otherwise (characterisation 6,063, canceller decks 4,268, block benches
+       4,063, lane decks 3,638), which shows a spread of about 10 % between whole runs. That is 140 to 155
+       minutes on two cores, so the budget is missed and stands open in ``signoff/pending`` (``cpu_total`` and
+       one row a missed line, with the attempts in the note on bench run time). The lane bench took 29 to 31
+       minutes of wall time a corner and the canceller 22 to 24, so both keep their 45-minute limit.
    * - 33
      - The budget's split did not hold with its own figures. The faults need 1,700 to 2,250 CPU s and the lane
        decks 3,400 as measured, so the total reached 12,600 to 13,150.

@@ -35,7 +35,7 @@ victim passes through one matching stage.
 ## Results
 
 Every figure in the table comes from one whole `signoff run signoff/plux.toml` on the schematic (`.ci/run` on a
-clean clone of commit a241325), which ran each bench once at each corner. The lane, canceller and model runs each
+clean clone of commit a796966), which ran each bench once at each corner. The lane, canceller and model runs each
 characterise the blocks at their corner, train the real controllers (`rx_ctrl`, `tx_ctrl`, Verilated) on the link
 model built from those responses, and then use the codes that training found. The lane compares 127 bits after a
 lead-in, with both neighbours switching, which proves no low error rate.
@@ -58,19 +58,21 @@ lead-in, with both neighbours switching, which proves no low error rate.
 rx_input also holds 8.91 % with slow transistors hot and passives at 0.8. The channel meets its rows at tt
 (4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic bench passes its 17 cases, including
 the flagged calibration failure, the flagged range time-out and the margin windows at +dLev and −dLev, the planted
-LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 180 output bits. The 669
-unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after 2434 s of wall time on 8 cores
-(2199 s in the signoff spec check), above the aim of 30 minutes, and took 16,942 CPU s, above the CPU budget of
-the Plux architecture (Budgets), so it would not end inside CI's 120 minutes on a two-core machine.
+LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 180 output bits. The 692
+unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after 3226 s of wall time on 8 cores
+(2401 s in the signoff spec check, and about 9 minutes in which the unit tests stood stopped by a hold on other
+work on the machine), above the aim of 30 minutes, and took 18,420 CPU s, above the CPU budget of the Plux
+architecture (Budgets), so it would not end inside CI's 120 minutes on a two-core machine.
 
 The lane is error-free at every corner. Two rows are missed at ss_hot. The canceller reaches 8.7 dB against 10 dB
 on the codes +5, -4, -1 that this run trained, and the model's eye is 25.3 % above the lane's against 20 %. The
 six timing and routing rows of the controllers' flow are not measured, because the flow is not written. Of the
 stretch figures, 1.192 pJ/bit meets 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. The
 lane and canceller decks hold three receiver nodes during the DC search, because the TSPC dividers have no DC
-state with the clocks held above about 65 °C, and they started from a DC solution at every corner but one. At
-ff_cold the canceller's trained quiet deck started from the fine 2 ps supply ramp. These rows, the doubled wire loads, the circuit faults and the other open
-items are listed with their reasons in `signoff/pending`. The blocks were also run at crossed corners outside CI
+state with the clocks held above about 65 °C, and they started from a DC solution at every corner. At ff_cold
+the canceller's trained quiet deck found it in a second search that also holds the neighbours' divider flops.
+These rows, the doubled wire loads, the circuit faults and the other open items are listed with their reasons in
+`signoff/pending`. The blocks were also run at crossed corners outside CI
 (`make crossed`, note on blocks at crossed corners).
 
 ## Getting started

@@ -50,6 +50,27 @@ The eye with the taps at zero and on the trained codes at tt is plotted in `doc/
 line, run by hand at tt on the schematic of that commit). The eye is 153.7 mV with the taps at zero and 171.0 mV on
 the codes, with no error in 127 compared bits either way.
 
+### Decision margins
+
+Each data slicer decides at its own clock edges, so its margins are taken at those instants against its own
+trimmed threshold: the lowest sent one above the threshold, and the threshold above the highest sent zero. The
+threshold is the link model's, the seeded slicer's threshold at trim 0 from the characterisation plus its trained
+trim code times the trim step, so it carries the characterisation's 300 Ω slicer source (`signoff/pending`,
+slicer_characterisation_source). Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of
+commit a796966, 127 compared bits.
+
+| margin | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| even slicer, ones | 87.50 mV | 37.36 mV | 82.21 mV | 108.26 mV |
+| even slicer, zeros | 83.46 mV | 26.61 mV | 60.89 mV | 90.88 mV |
+| odd slicer, ones | 89.49 mV | 34.94 mV | 77.76 mV | 111.00 mV |
+| odd slicer, zeros | 88.13 mV | 28.61 mV | 66.81 mV | 92.80 mV |
+| smallest | 83.46 mV | 26.61 mV | 60.89 mV | 90.88 mV |
+
+The zeros' side is the smaller at every corner. At tt the trimmed thresholds are +8.5 and +9.0 mV and the middle
+of the eye lies 10.6 mV above zero at the summing node. At ss_hot the smaller side leaves 26.6 mV of the 60.7 mV
+eye.
+
 ## Training and codes
 
 The controllers are trained on the link model at each corner, in the order CAL, SCAN, ALIGN, ADAPT and RESCAN
@@ -84,20 +105,21 @@ timing and the tap weights). A training trace at tt is plotted in `doc/img/model
 
 The canceller bench holds the victim quiet, low and then high, while both neighbour `tx_lane` copies send PRBS, and
 takes the crosstalk as the difference from the same deck with the neighbours quiet (note on the canceller bench).
-Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit a241325, on the codes trained in the same run
+Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit a796966, on the codes trained in the same run
 (section Training and codes), which are the codes of the run of commit 6a84a30 at every corner. The decks hold
-three receiver nodes in their DC search, and every deck found its DC solution but the trained quiet deck at
-ff_cold, which found its operating point at the fine attempt, a fresh supply ramp at a 2 ps step (note on the
-operating point of every deck). In the run of commit 6a84a30 the decks at ss_hot started from the supply ramp and
-the trained quiet deck at ss_cold from the fine attempt. That run gave the same figures to 0.02 dB and 0.01 mV but
-at ss_cold, where it gave 12.02 and 11.36 dB, 7.79 dB sampled and 7.81 mV of kickback.
+three receiver nodes in their DC search, and every deck found its DC solution, the trained quiet deck at ff_cold
+in a second search that also holds the neighbours' divider flops (note on the operating point of every deck). In
+the run of commit a241325 that deck started from the fine attempt, a fresh supply ramp at a 2 ps step, and gave
+the same figures to 0.005 dB and 0.005 mV. In the run of commit 6a84a30 the decks at ss_hot started from the
+supply ramp and the trained quiet deck at ss_cold from the fine attempt. That run gave the same figures to
+0.02 dB and 0.01 mV but at ss_cold, where it gave 12.02 and 11.36 dB, 7.79 dB sampled and 7.81 mV of kickback.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| peak reduction, victim low | 15.22 dB | 10.68 dB | 12.15 dB | 14.95 dB | |
+| peak reduction, victim low | 15.22 dB | 10.68 dB | 12.15 dB | 14.96 dB | |
 | peak reduction, victim high | 14.84 dB | 8.71 dB | 11.26 dB | 14.43 dB | |
 | peak reduction, worse level | 14.84 dB | 8.71 dB | 11.26 dB | 14.43 dB | at least 10 dB (stretch 16) |
-| reduction at the sampling instants, worse level | 7.75 dB | 7.43 dB | 7.66 dB | -5.18 dB | |
+| reduction at the sampling instants, worse level | 7.75 dB | 7.43 dB | 7.66 dB | -5.17 dB | |
 | slicer kickback, 2-UI periodic part, peak to peak | 4.48 mV | 3.25 mV | 7.80 mV | 8.18 mV | |
 
 The row is met at tt, ss_cold and ff_cold and missed at ss_hot, and the stretch figure of 16 dB is reached at no

@@ -718,3 +718,62 @@ the other corners (Figures, above).
 
 The lane benches took 1,466 to 1,540 s of wall time a corner and the canceller 1,101 to 1,171 s, and 2,044 s at
 ff_cold. Both keep their 45-minute limit.
+
+## The budget after three attempts a line
+
+`.ci/run` on a clean clone of commit a796966 (8 cores, schematic, the ff_cold canceller deck from the held DC
+search) printed the CPU table below. Every printed figure of every bench and corner is the same as in the whole
+run of commit 71c3964 but the canceller's at ff_cold (Second DC search at ff_cold, above) and the lane's new
+decision margins.
+
+| bench | tt | ss_hot | ss_cold | ff_cold | all |
+|---|---|---|---|---|---|
+| canceller | 1579 | 1512 | 1574 | 1701 | 6366 |
+| lane | 1427 | 1385 | 1431 | 1495 | 5739 |
+| model | 491 | 476 | 467 | 431 | 1864 |
+| tap_weight | 469 | 452 | 593 | 475 | 1989 |
+| slicer_offset | 465 | 469 | 476 | 422 | 1832 |
+| delay_stage | 52 | 53 | 53 | 53 | 212 |
+| rx_input (and ss_hot with passives at 0.8) | 6 | 5 (4) | 5 | 5 | 25 |
+| channel, logic, reset, logic fault | 5, 42, 0, 141 | | | | 188 |
+
+| budget line | CPU s | budget |
+|---|---|---|
+| build, unit and model tests, lint, signoff itself | 204 | 300 |
+| block benches | 4,063 | 1,600 |
+| characterisation | 6,063 | 2,000 |
+| lane decks | 3,638 | 3,000 |
+| canceller decks | 4,268 | 1,800 |
+| logic bench and reset test | 42 | 200 |
+| faults | 141 | 2,200 |
+| total | 18,420 | 11,900 (aim 10,000) |
+
+Against the whole run of commit 71c3964, on the same decks, the benches took from 6 % less to 17 % more CPU time
+(the canceller at tt 1,579 against 1,374 CPU s), so a whole run carries a spread of about 10 % on this machine.
+The canceller at ff_cold took 1,701 CPU s against 2,254 with the held start, and the total rose from 17,640 to
+18,420 CPU s with the spread. The run is about 150 minutes of work for a two-core machine. Every line but the build, the logic and the faults is missed, and each missed line stands in
+`signoff/pending`.
+
+What is left to cut would change what a deck holds or how it steps. The trained codes are not stable against a
+femtosecond of numerical noise in the characterisation (Canceller and lane, Tried and not taken), so a
+characterisation deck can change only where every time step stays the same, and the characterisation runs
+twelve times because benches share no results. The attempts on each line, with their figures, are those of the
+sections above:
+
+| line | attempt | figure | taken |
+|---|---|---|---|
+| characterisation | runs end after their last window, first bit in slot 1, neighbour steps a spacing earlier, check run on 8 held-out bits | 562.7 to about 470 CPU s a run at tt | yes |
+| characterisation | a 3 ps step limit in the pulse, step and check runs | 17 % less, vertical_opening -0.78 mV | no |
+| characterisation | the clock-delay deck with KLU, or without gmin stepping | 58 to 17 and 55 to 32 CPU s at tt, delays moved by 1 to 2 fs, the trained codes and xtalk_reduction_db with them (8.45 to 10.62 dB), and the cold corners into the ramp | no |
+| characterisation | a shorter timing run | sample time moved by up to 0.6 ps | no |
+| canceller decks | receiver holds in the DC search | two ss_hot decks 535 and 504 to 277 and 222 CPU s | yes |
+| canceller decks | the held DC search at ff_cold | the four decks 1,806 to 870 CPU s | yes |
+| canceller decks | one quiet deck for both codes | xtalk_reduction_db 14.838 to 15.148 dB | no |
+| canceller decks | a 3 ps step limit | 17 % less, 8.453 to 8.605 dB | no |
+| lane decks | no tail word | 892 to 857 CPU s at tt | yes |
+| lane decks | receiver holds in the DC search | start at ss_hot 390 to 5.5 CPU s | yes |
+| lane decks | a lead-in one word shorter | first eye samples moved by up to 19.1 mV | no |
+| block benches | tap_weight warm starts | 1,066 to 264 CPU s at tt | yes |
+| block benches | slicer_offset reference units and narrower brackets | 856 to 410 CPU s at tt | yes |
+| block benches | delay_stage common mode from the operating point | 140.8 to 45.4 CPU s at tt | yes |
+| block benches | KLU, fewer nodesets, reltol 1e-3 on the slicer and tap decks | no gain, or a decision flipped at its threshold | no |
