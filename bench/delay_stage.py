@@ -2,15 +2,21 @@
 import sys
 
 from plux import spice
-from plux.delay_stage import measure
+from plux.delay_stage import FIRST_STAGES, STAGES, measure
 
 
 def main():
-    delays, gains = measure(spice.run_folder().resolve())
+    delays, gains, commons = measure(spice.run_folder().resolve())
     for delay in delays:
         print(f"stage_delay_ps = {delay * 1e12:.2f}")
     for gain in gains:
         print(f"stage_gain = {gain:.4f}")
+
+    # FIRST STAGES AS IN THE LANE
+    print(f"first_stage_gain = {min(gains[STAGES.index(s)] for s in FIRST_STAGES):.4f}")
+    print(f"first_stage_delay_ps = {max(delays[STAGES.index(s)] for s in FIRST_STAGES) * 1e12:.2f}")
+    print(f"input_common_v = {commons['input']:.4f}")
+    print(f"stage_common_v = {commons['output']:.4f}")
 
 
 if __name__ == "__main__":

@@ -9,9 +9,14 @@ from plux.tap_weight import measure, nominal_report, seed_report  # noqa: E402
 
 
 def main():
-    results = measure(spice.run_folder().resolve())
+    commons, results = measure(spice.run_folder().resolve())
     weights, common, through = results[0]
     print("\n".join(nominal_report(weights, common, through)))
+
+    # INPUT COMMON MODES
+    print(f"input_cm_front = {commons['front']:.4f}")
+    print(f"input_cm_stage = {commons['stage']:.4f}")
+    print(f"input_cm_difference_mv = {1e3 * (commons['front'] - commons['stage']):.1f}")
 
     # SEEDED MISMATCH
     print(f"mismatch_sigma_mv = {SIGMA_FIN * 1e3:.1f}")

@@ -228,15 +228,28 @@ def test_delay_deck_times_each_stage_from_its_own_driver(monkeypatch, tmp_path):
     assert delay_stage.differential("ia") == "v(ap)-v(an)"
 
 
-def test_delay_pass_deck_is_the_measuring_circuit_at_its_operating_point(monkeypatch, tmp_path):
+def test_delay_deck_drives_the_first_stages_at_the_given_common_mode(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "header", lambda folder: tmp_path / "header.spice")
     monkeypatch.setattr(spice, "netlist", lambda folder, cells: tmp_path / "cells.spice")
     full = delay_stage.deck(tmp_path, 0.48125)
-    only = delay_stage.deck(tmp_path, 0.48125, measure=False)
-    circuit = full.split(".control\n")[0]
-    assert only == circuit + ".control\nop\nprint v(xc.a1p) v(xc.a1n)\n.endc\n.end\n"
+    assert full.count("dc 0.48125 ac 0.5 ") == 6
     assert full.endswith("op\nprint v(xc.a1p) v(xc.a1n)\n.endc\n.end\n")
-    assert "dc 0.48125 ac 0.5 0 pwl(" in only
+
+
+def test_delay_measure_takes_the_receiver_common_mode(monkeypatch, tmp_path):
+    monkeypatch.setattr(delay_stage.front_cm, "measure", lambda folder: {"front": 0.5312, "stage": 0.49, "second": 0.49})
+    decks = []
+
+    def run(text, folder, name, expect=()):
+        decks.append(text)
+        return "v(xc.a1p) = 4.9e-01\nv(xc.a1n) = 4.7e-01\n"
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "measures", lambda log: stage_values())
+    monkeypatch.setattr(delay_stage, "deck", lambda folder, common: f"deck at {common}")
+    delays, gains, commons = delay_stage.measure(tmp_path)
+    assert decks == ["deck at 0.5312"]
+    assert commons == {"input": 0.5312, "output": pytest.approx(0.48)}
+    assert gains == pytest.approx([0.9, 0.91, 0.92, 0.93, 0.94])
 
 
 @pytest.mark.parametrize("sign", [1, -1])

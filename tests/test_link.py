@@ -509,8 +509,26 @@ def test_canceller_level_dacs_take_every_port():
     lines = [line.split() for line in canceller.receiver().splitlines() if line.startswith("Xlevel")]
     assert [words[0] for words in lines] == ["Xlevelee", "Xleveleo"]
     for words in lines:
-        assert words[-1] == "level_dac" and len(words) - 2 == level_dac_port_count()
+        unit = slicers.LANE_UNITS[words[0][-2:]]
+        assert words[-1] == f"level_dac_u{unit}" and len(words) - 2 == level_dac_port_count()
         assert words[8] == f"{words[0][-2:]}_level_sign"
+
+
+def test_canceller_slicers_are_the_lane_seeded_copies(tmp_path):
+    text = canceller.deck(tmp_path, tmp_path / "codes.param", True, "zero_active")
+    library = tmp_path / "slicers_seeded.spice"
+    assert f".include {library}\n" in text
+    defined = set(re.findall(r"^\.subckt (\S+)", library.read_text(), re.M))
+    used = {}
+    for words in (line.split() for line in text.splitlines()):
+        if words and words[0][:-2] in ("Xtrim", "Xlevel", "Xsa", "Xsr") and words[0][-2:] in slicers.LANE_UNITS:
+            used[words[0]] = words[-1]
+    assert len(used) == 14
+    for name, cell in used.items():
+        assert cell.endswith(f"_u{slicers.LANE_UNITS[name[-2:]]}") and cell in defined
+    _, lane_receiver = slicers.seeded_lane((tmp_path / "cells.spice").read_text())
+    for name, cell in used.items():
+        assert re.search(rf"^{name}\s.*\s{cell}\s*$", lane_receiver, re.M)
 
 
 def test_characterisation_level_dacs_take_every_port():

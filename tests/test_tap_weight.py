@@ -55,6 +55,9 @@ def sweep(weight=known_weight, through=known_through, common=known_common):
     return plus, minus
 
 
+COMMONS = {"front": 0.53125, "stage": 0.49875, "second": 0.4990}
+
+
 def test_each_input_swings_plus_and_minus_offset_at_its_own_conditions():
     for n in range(1 + TAPS):
         place, value = zip(*tap_weight.offset_pwl(1 + 2 * n, 2 + 2 * n))
@@ -132,9 +135,19 @@ def test_start_refuses_unlike_references():
 
 
 def test_deck_starts_from_the_given_solution():
-    lines = tap_weight.circuit("h.spice", "c.spice", [("sump", 0.27), ("xtap0.sa0", 0.5066989632)])
+    lines = tap_weight.circuit("h.spice", "c.spice", COMMONS, [("sump", 0.27), ("xtap0.sa0", 0.5066989632)])
     assert lines[-3:] == ["* START", ".nodeset v(sump)=0.27", ".nodeset v(xtap0.sa0)=0.506698963"]
-    assert not any(line.startswith(".nodeset") for line in tap_weight.circuit("h.spice", "c.spice"))
+    assert not any(line.startswith(".nodeset") for line in tap_weight.circuit("h.spice", "c.spice", COMMONS))
+
+
+def test_front_taps_take_the_receiver_common_mode_and_the_rest_the_stage_one():
+    lines = tap_weight.circuit("h.spice", "c.spice", COMMONS)
+    assert "Vcmfront cm_front 0 0.53125" in lines and "Vcmstage cm_stage 0 0.49875" in lines
+    sources = {line.split()[0]: line.split()[2] for line in lines if line.startswith("B")}
+    assert sources["Bthp"] == sources["Bthn"] == "cm_stage"
+    for k in range(TAPS):
+        expected = "cm_front" if k in (0, 3) else "cm_stage"
+        assert sources[f"Bt{k}p"] == sources[f"Bt{k}n"] == expected
 
 
 # SOLUTION FILES
@@ -288,7 +301,7 @@ def test_simulate_runs_every_code_from_the_references(monkeypatch, tmp_path):
     decks = fake_spice(monkeypatch, lambda path: None)
     monkeypatch.setattr(tap_weight, "read_table", lambda path: sweep(
         weight=lambda k, code: code * slopes[Path(path).name]))
-    results = tap_weight.simulate(tmp_path, "h.spice", "c.spice", {"seed5": ["alter @n.xbias.n1[delvtrand] = 0"]})
+    results = tap_weight.simulate(tmp_path, "h.spice", "c.spice", COMMONS, {"seed5": ["alter @n.xbias.n1[delvtrand] = 0"]})
     assert len(decks) == 1 + len(CODES)
     assert "write tap_weight_solution31.raw" in decks[0] and "write tap_weight_solution62.raw" in decks[0]
     assert ".nodeset" not in decks[0] and ".save" not in decks[0]
@@ -306,14 +319,14 @@ def test_simulate_refuses_a_run_that_wrote_nothing(monkeypatch, tmp_path):
     (tmp_path / "tap_weight_nominal.txt").write_text("stale\n")
     fake_spice(monkeypatch, lambda path: None if path.name.endswith("nominal.txt") else write_table(path, *sweep()))
     with pytest.raises(spice.SimulationError, match="tap_weight_nominal"):
-        tap_weight.simulate(tmp_path, "h.spice", "c.spice", {"seed5": []})
+        tap_weight.simulate(tmp_path, "h.spice", "c.spice", COMMONS, {"seed5": []})
 
 
 def test_simulate_refuses_a_missing_solution(monkeypatch, tmp_path):
     (tmp_path / "tap_weight_solution31.raw").write_text(RAW)
     monkeypatch.setattr(tap_weight.spice, "run", lambda deck_text, folder, name, expect=(): "")
     with pytest.raises(spice.SimulationError, match="solution"):
-        tap_weight.simulate(tmp_path, "h.spice", "c.spice", {"seed5": []})
+        tap_weight.simulate(tmp_path, "h.spice", "c.spice", COMMONS, {"seed5": []})
 
 
 # STEPS AND REACH
@@ -407,14 +420,34 @@ def test_nominal_report_lines_and_codes():
     common = [known_common(c) for c in CODES]
     found = parse(tap_weight.nominal_report(tap_rows(), common, through))
     names = [name for name, _ in found]
-    assert names == (["nonmonotonic_steps"] * 6 + ["reach_positive"] * 6 + ["reach_negative"] * 6
+    assert names == (["nonmonotonic_steps"] * 6 + ["weight_per_code"] * 6 + ["weight_per_code_spread_pct"]
+                     + ["reach_positive"] * 6 + ["reach_negative"] * 6
                      + ["tap_code_weight"] * 5 + ["smallest_step_lsb", "sum_cm_min", "sum_cm_max", "through_gain"])
     values = [value for _, value in found]
     assert values[:6] == [0] * 6
+    assert values[6:12] == pytest.approx([0.0135 + 0.00015 * k for k in range(TAPS)], abs=1e-6)
+    assert values[12] == pytest.approx(100 * 0.00075 / 0.013875, abs=0.01)
+    values = values[:6] + values[13:]
     assert values[6:12] == pytest.approx([31 * positive_slope(k) + 0.00961 * (k == 0) for k in range(TAPS)], abs=1e-4)
     assert values[12:18] == pytest.approx([31 * negative_slope(k) - 0.00961 * (k == 0) for k in range(TAPS)], abs=1e-4)
     assert values[18:23] == pytest.approx([0.01501, 0.03004, 0.04509, 0.06016, 0.07525], abs=1e-5)
     assert values[24:] == pytest.approx([0.2709, 0.2771, 1.438], abs=1e-4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_code_weights_spread_takes_the_largest_and_smallest_tap(reverse):
+    rows = [linear(step) for step in (0.0150, 0.0120, 0.0135, 0.0150, 0.0138, 0.0141)]
+    if reverse:
+        rows.reverse()
+    per_code, spread = tap_weight.code_weights(rows)
+    assert per_code == pytest.approx([r[-1] / 31 for r in rows])
+    assert spread == pytest.approx(100 * 0.0030 / (sum((0.0150, 0.0120, 0.0135, 0.0150, 0.0138, 0.0141)) / 6))
+
+
+@pytest.mark.parametrize("rows", [[], [[0.0] * 63] * 6, [[math.nan] * 63] * 6, [[0.0] * 62] * 6])
+def test_code_weights_refuse_bad_rows(rows):
+    with pytest.raises(ValueError):
+        tap_weight.code_weights(rows)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plux import characterise, codes, lane_deck, lane_measure, parts, prbs, spice, txdrive, wave
+from plux import characterise, codes, lane_deck, lane_measure, parts, prbs, slicers, spice, txdrive, wave
 from plux.txdrive import UI, WORD_PERIOD as WORD
 
 # RUN TIMING
@@ -94,6 +94,9 @@ def neighbour_bits(active):
 
 
 def receiver():
+    """Pads, input stages, canceller, clock path and the four slicers. The slicers, their DACs and latches are the
+    lane's seeded copies, so the trained trims cancel the offsets they were trained on and the kickback on the
+    summing node is that of the lane."""
     text = ["\n* RECEIVER\n"]
     for pad in ("v", "a", "b", "ck"):
         text.append(parts.rx_pad(pad))
@@ -103,14 +106,24 @@ def receiver():
     text.append(parts.canceller())
     text.append(parts.clock_path("ckp_in", "ckn_in"))
     for short, clock in (("de", "ck_even"), ("do", "ck_odd"), ("ee", "ck_even"), ("eo", "ck_odd")):
+        unit = slicers.LANE_UNITS[short]
         trims = " ".join(codes.trim_nodes(short))
-        text.append(f"Xtrim{short} {trims} {short}_refp {short}_refn vdd_rx 0 trim_dac\n")
+        text.append(f"Xtrim{short} {trims} {short}_refp {short}_refn vdd_rx 0 trim_dac_u{unit}\n")
         if short in codes.LEVEL_NAMES:
             levels = " ".join(codes.level_nodes(short))
-            text.append(f"Xlevel{short} {levels} {short}_refp {short}_refn vdd_rx 0 level_dac\n")
-        text.append(f"Xsa{short} sump sumn {short}_refp {short}_refn {clock} {short}_q {short}_qb vdd_rx 0 slicer_sa\n"
-                    f"Xsr{short} {short}_q {short}_qb {short}_bit {short}_bitb vdd_rx 0 sr_latch\n")
+            text.append(f"Xlevel{short} {levels} {short}_refp {short}_refn vdd_rx 0 level_dac_u{unit}\n")
+        text.append(f"Xsa{short} sump sumn {short}_refp {short}_refn {clock} {short}_q {short}_qb vdd_rx 0 "
+                    f"slicer_sa_u{unit}\n"
+                    f"Xsr{short} {short}_q {short}_qb {short}_bit {short}_bitb vdd_rx 0 sr_latch_u{unit}\n")
     return "".join(text)
+
+
+def seeded_slicers(folder):
+    """The lane's seeded slicer library, written beside the decks."""
+    _, netlist = parts.shared_files(folder)
+    path = Path(folder) / "slicers_seeded.spice"
+    path.write_text(slicers.library(Path(netlist).read_text()))
+    return path
 
 
 def deck(folder, codes_path, active, name):
@@ -119,7 +132,8 @@ def deck(folder, codes_path, active, name):
     folder = Path(folder)
     vdd = spice.corner_params()["vdd"]
     text = [f"* canceller bench, neighbours {'on PRBS' if active else 'quiet'}\n",
-            parts.includes(folder, TOP, trace=True), f".include {Path(codes_path).resolve()}\n"]
+            parts.includes(folder, TOP, trace=True), f".include {seeded_slicers(folder)}\n",
+            f".include {Path(codes_path).resolve()}\n"]
     text.append("\n* SUPPLIES\nVtx vdd_tx 0 {vdd}\nVnb vdd_nb 0 {vdd}\nVrx vdd_rx 0 {vdd}\n\n")
     clocks, _ = txdrive.clock_sources()
     text.append(clocks)

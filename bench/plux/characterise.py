@@ -692,7 +692,6 @@ SLICER_PERIOD = 125e-12
 SLICER_FIRST_EDGE = 30e-12
 SLICER_EDGE = 15e-12
 SLICER_COMMON = 0.28
-SLICER_OHMS = 300
 
 
 def slicer_deck(header, netlist, library, inputs_mv, vdd):
@@ -707,7 +706,7 @@ def slicer_deck(header, netlist, library, inputs_mv, vdd):
         value = inputs_mv[index] * 5e-4
         text.append(f"Vp{index} sp{index} 0 {SLICER_COMMON + value:.7f}\n"
                     f"Vn{index} sn{index} 0 {SLICER_COMMON - value:.7f}\n"
-                    f"Rp{index} sp{index} inp{index} {SLICER_OHMS}\nRn{index} sn{index} inn{index} {SLICER_OHMS}\n"
+                    + slicers.source(f"sp{index}", f"sn{index}", f"inp{index}", f"inn{index}") +
                     f"Xtrim{index} {trim_bits} refp{index} refn{index} vdda 0 trim_dac{suffix}\n"
                     f"Xslicer{index} inp{index} inn{index} refp{index} refn{index} clk sq{index} sqb{index} vdd 0 "
                     f"slicer_sa{suffix}\n"
@@ -769,7 +768,8 @@ def characterise(folder, workers=1):
 
     def first_pulse_and_weights():
         spice.run(*jobs[0])
-        return tap_weights(folder, input_common(read_run(folder, jobs[0][2])))
+        found = input_common(read_run(folder, jobs[0][2]))
+        return tap_weights(folder, found), found
 
     # Longest first, so that parallel workers end together
     tasks = {
@@ -782,7 +782,7 @@ def characterise(folder, workers=1):
     results = dict(zip(tasks, run_all(list(tasks.values()), workers)))
     delays_by_code, delay_error = results["delay"]
     thresholds = results["slicers"]
-    weights, through = results["weights"]
+    (weights, through), commons = results["weights"]
 
     runs = [read_run(folder, name) for _, _, name in jobs]
     count = len(SETTINGS)
@@ -812,5 +812,7 @@ def characterise(folder, workers=1):
     }
     checks = {"superposition_error_pct": superposition, "tap_weight_check_pct": weight_check,
               "delay_sum_error_ps": 1e12 * delay_error, "through_gain": through, "prbs_through_gain": prbs_gain,
-              "mismatch_sigma_mv": 1e3 * mismatch.SIGMA_FIN, "slicer_seed": slicers.SEED}
+              "mismatch_sigma_mv": 1e3 * mismatch.SIGMA_FIN, "slicer_seed": slicers.SEED,
+              "victim_peak_mv": 1e3 * float(np.max(responses["victim"])),
+              **{f"input_cm_{kind}_v": value for kind, value in commons.items()}}
     return model_file.check(params), checks

@@ -1,15 +1,16 @@
 import math
 
-from plux import spice
+from plux import front_cm, spice
 from plux.codes import TAP_LIMIT, tap_word
 
 SWING = 0.075
 EDGE = 10e-12
 SOURCE_OHMS = 800  # rx_input load, its output impedance
 STAGES = ("a1", "a2", "b1", "b2", "v")
+FIRST_STAGES = ("a1", "b1", "v")  # driven by rx_input in the lane
 DRIVERS = {"a1": "ia", "a2": "a1", "b1": "ib", "b2": "b1", "v": "iv"}
 
-CELLS = ["dl_stage", "tap_cell", "through_gm", "tap_bias", "sum_fold"]
+CELLS = ["dl_stage", "tap_cell", "through_gm", "tap_bias", "sum_fold", "pad_esd", "rx_term", "rx_vref", "rx_input"]
 STAGE_NODES = {"ia": "ap", "ib": "bp", "iv": "vp", "a1": "xc.a1p", "a2": "xc.a2p",
                "b1": "xc.b1p", "b2": "xc.b2p", "v": "xc.v1p"}
 
@@ -32,8 +33,8 @@ def differential(node):
     return f"v({positive})-v({positive[:-1]}n)"
 
 
-def deck(folder, common, measure=True):
-    """The loaded canceller with its drivers at common. Without measure the deck finds the operating point alone."""
+def deck(folder, common):
+    """The loaded canceller with its first stages driven at common."""
     text = [f"* delay_stage, canceller loading\n.include {spice.header(folder)}\n"
             f".include {spice.netlist(folder, CELLS)}\n.include {spice.CELLS / 'canceller.sp'}\n",
             "Vdd vdd 0 {vdd}\n"]
@@ -46,9 +47,6 @@ def deck(folder, common, measure=True):
     # CANCELLER
     codes = " ".join([TAP_CODE] * 6)
     text.append(f"Xc vp vn ap an bp bn {codes} sump sumn vdd 0 canceller\n")
-
-    if not measure:
-        return "".join(text) + "\n".join([".control", "op", "print v(xc.a1p) v(xc.a1n)", ".endc", ".end"]) + "\n"
 
     # ANALYSES
     control = [".control", "ac lin 1 100meg 100meg"]
@@ -99,14 +97,12 @@ def stage_figures(values):
 
 
 def measure(folder):
-    """Delay and gain of every stage, in STAGES order."""
-    expect = [f"gain_{s}" for s in STAGES] + [f"{e}_{s}" for s in STAGES for e in ("rise", "fall")]
+    """Delay and gain of every stage in STAGES order, and the common modes at the first stages' input and output.
 
-    # The drivers sit at the stage's own output common mode, found by two passes from a guess. A pass needs only
-    # the operating point, which comes out the same as the last op of a measuring deck to every printed digit.
-    common = 0.48
-    for attempt in range(2):
-        log = spice.run(deck(folder, common, measure=False), folder, f"delay_stage_{attempt}")
-        common = output_common(log)
+    The first stages are driven at rx_input's output common mode, as in the lane.
+    """
+    expect = [f"gain_{s}" for s in STAGES] + [f"{e}_{s}" for s in STAGES for e in ("rise", "fall")]
+    common = front_cm.measure(folder)["front"]
     log = spice.run(deck(folder, common), folder, "delay_stage", expect=expect)
-    return stage_figures(spice.measures(log))
+    delays, gains = stage_figures(spice.measures(log))
+    return delays, gains, {"input": common, "output": output_common(log)}

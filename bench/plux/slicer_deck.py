@@ -1,6 +1,6 @@
 from plux import decision, spice
 from plux.codes import TRIM_BITS, bits, level_bits, twos
-from plux.slicers import trim_figures, trim_step
+from plux.slicers import source, trim_figures, trim_step
 
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
 PERIOD = 125e-12
@@ -8,7 +8,6 @@ FIRST_EDGE = 100e-12
 EDGE = 15e-12
 DATA_EDGE = 10e-12
 COMMON_MODE = 0.28
-SOURCE_OHMS = 300
 WIDENINGS = 16  # threshold search gives up beyond about 400 mV from its guess
 
 # refp and refn sit behind 10 kohm with 100 fF, 1.44 ns at the slow passives, so a ramp start rests 10 of those.
@@ -40,8 +39,7 @@ def data_sources(levels, common_mode):
     return (
         f"Vinp sp 0 PWL({' '.join(points_p)})\n"
         f"Vinn sn 0 PWL({' '.join(points_n)})\n"
-        f"Rsp sp inp {SOURCE_OHMS}\nRsn sn inn {SOURCE_OHMS}\n"
-        "Cnp inp 0 {2f*wire_scale}\nCnn inn 0 {2f*wire_scale}\n"
+        + source("sp", "sn", "inp", "inn")
     )
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from plux import decision, spice
 from plux.codes import TRIM_BITS, TRIM_HIGH, bits, level_bits, signed, tied, twos
 from plux.mismatch import subcircuits, with_mismatch
-from plux.slicers import trim_figures
+from plux.slicers import SOURCE_OHMS, WIRE_FEMTOFARADS, trim_figures
 from plux.spice import initial_solution
 
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
@@ -19,10 +19,6 @@ PERIOD = 125e-12
 FIRST_EDGE = 10e-12
 EDGE = 15e-12
 COMMON_MODE = 0.28
-# The summing node is driven by sum_fold, whose 1220 ohm load resistors set its impedance, and carries 2 fF of
-# canceller-crossing wire.
-SOURCE_OHMS = 1220
-WIRE_FEMTOFARADS = 2
 UNTRIMMED_SPAN_MV = 80.0
 UNTRIMMED_STEPS = 7  # 1.25 mV over the whole span
 UNTRIMMED_NARROW_STEPS = 3  # 10 mV bracket around the offset that the calibration code implies

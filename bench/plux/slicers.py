@@ -8,6 +8,18 @@ from plux import codes, mismatch, parts, spice
 SEED = 7
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
 
+# SUMMING-NODE SOURCE
+# Every bench drives the slicers as sum_fold does: through its 1220 ohm load resistors, with 2 fF of
+# canceller-crossing wire on each input.
+SOURCE_OHMS = 1220
+WIRE_FEMTOFARADS = 2
+
+
+def source(plus, minus, inp, inn):
+    """Source resistors and wire loads from the bench's summing-node sources to the slicer inputs."""
+    return (f"R{plus} {plus} {inp} {{{SOURCE_OHMS}*res_scale}}\nR{minus} {minus} {inn} {{{SOURCE_OHMS}*res_scale}}\n"
+            f"Cw{inp} {inp} 0 {{{WIRE_FEMTOFARADS}f*wire_scale}}\nCw{inn} {inn} 0 {{{WIRE_FEMTOFARADS}f*wire_scale}}\n")
+
 # UNITS
 # Four seeded slicers (data even and odd, error even and odd, each with its own DACs) give the offsets. Nominal
 # copies at trim +-TRIM_PROBE and at error levels 0 and +-LEVEL_PROBE give the steps.

@@ -3,16 +3,17 @@ import random
 import re
 from pathlib import Path
 
-from plux import spice
+from plux import front_cm, spice
 from plux.codes import TAP_BITS, TAP_CODES, TAP_LIMIT, tap_index, tap_levels
 from plux.mismatch import SIGMA_FIN
 
-CELLS = ["tap_bias", "tap_cell", "through_gm", "sum_fold"]
+CELLS = ["tap_bias", "tap_cell", "through_gm", "sum_fold", "pad_esd", "rx_term", "rx_vref", "rx_input", "dl_stage"]
 TAPS = 6
 FIRST_CODES = [1, 2, 3, 4, 5]
 SEEDS = [11, 23, 37, 41, 53, 67, 79, 83, 97, 101]
 SOURCE_RES = 250
-INPUT_DROP = 0.21
+# Taps 0 and 3 take rx_input's outputs and the others a delay stage's, as does through_gm behind the victim's stage.
+TAP_INPUT = ["front", "stage", "stage", "front", "stage", "stage"]
 OFFSET = 0.02
 CONDITIONS = 1 + 2 * (1 + TAPS)
 SLICERS = 4
@@ -33,7 +34,7 @@ def offset_pwl(plus_at, minus_at):
     return points + [(CONDITIONS, 0.0)]
 
 
-def circuit(header, netlist, nodesets=()):
+def circuit(header, netlist, commons, nodesets=()):
     lines = [
         "* tap weight testbench",
         f".include {header}",
@@ -43,7 +44,8 @@ def circuit(header, netlist, nodesets=()):
         "",
         "* SUPPLY AND INPUT COMMON MODE",
         "Vsupply vdd 0 {vdd}",
-        f"Vcm cm 0 {{vdd-{INPUT_DROP}}}",
+        f"Vcmstage cm_stage 0 {commons['stage']:.5f}",
+        f"Vcmfront cm_front 0 {commons['front']:.5f}",
         "Vcondition condition 0 dc 0",
         "",
         "* CANCELLER SUMMING SIDE",
@@ -51,12 +53,12 @@ def circuit(header, netlist, nodesets=()):
         "Xfold foldp foldn sump sumn vdd 0 sum_fold",
         "Xthrough thp thn foldp foldn 0 nbias vdd through_gm",
     ]
-    inputs = [("th", "thp", "thn")] + [(f"t{k}", f"ip{k}", f"in{k}") for k in range(TAPS)]
-    for n, (label, plus, minus) in enumerate(inputs):
+    inputs = [("th", "thp", "thn", "stage")] + [(f"t{k}", f"ip{k}", f"in{k}", TAP_INPUT[k]) for k in range(TAPS)]
+    for n, (label, plus, minus, kind) in enumerate(inputs):
         points = pwl(offset_pwl(1 + 2 * n, 2 + 2 * n))
         lines += [
-            f"B{label}p {label}sp cm V = pwl(V(condition), {points})",
-            f"B{label}n {label}sn cm V = -pwl(V(condition), {points})",
+            f"B{label}p {label}sp cm_{kind} V = pwl(V(condition), {points})",
+            f"B{label}n {label}sn cm_{kind} V = -pwl(V(condition), {points})",
             f"R{label}p {label}sp {plus} {{{SOURCE_RES}*res_scale}}",
             f"R{label}n {label}sn {minus} {{{SOURCE_RES}*res_scale}}",
         ]
@@ -266,7 +268,7 @@ def figures_of(path, name):
         raise spice.SimulationError(f"{name}: {error}") from error
 
 
-def simulate(folder, header, netlist, seeds):
+def simulate(folder, header, netlist, commons, seeds):
     """Nominal figures, then each seed's, as (weights, common, through).
 
     seeds maps a label to its mismatch lines. A fresh operating point costs several hundred Newton steps with
@@ -276,7 +278,7 @@ def simulate(folder, header, netlist, seeds):
     folder = Path(folder)
     for code in REFERENCES:
         fresh(folder / solution_file(code))
-    deck = "\n".join(circuit(header, netlist) + [""] + reference_control()) + "\n"
+    deck = "\n".join(circuit(header, netlist, commons) + [""] + reference_control()) + "\n"
     spice.run(deck, folder, "tap_weight_references")
     off, on = (dict(read_solution(folder / solution_file(code))) for code in REFERENCES)
 
@@ -284,7 +286,7 @@ def simulate(folder, header, netlist, seeds):
     files = {label: fresh(folder / f"tap_weight_{label}.txt") for label in labels}
     runs = [(files["nominal"].name, [])] + [(files[label].name, lines) for label, lines in seeds.items()]
     for code in TAP_CODES:
-        deck = "\n".join(circuit(header, netlist, start(code, off, on)) + [""] + code_control(code, runs)) + "\n"
+        deck = "\n".join(circuit(header, netlist, commons, start(code, off, on)) + [""] + code_control(code, runs)) + "\n"
         spice.run(deck, folder, f"tap_weight_code{tap_index(code)}")
     return [figures_of(files[label], f"tap_weight_{label}") for label in labels]
 
@@ -322,11 +324,26 @@ def figures(weights):
     return nonmonotonic, positive, negative, smallest
 
 
+def code_weights(weights):
+    """Mean weight per code of each tap, from its end codes, and their spread in percent of the mean."""
+    if not weights:
+        raise ValueError("no tap weights")
+    per_code = [(checked(row, len(TAP_CODES), f"tap {k} weights")[-1] - row[0]) / (len(row) - 1)
+                for k, row in enumerate(weights)]
+    mean = sum(per_code) / len(per_code)
+    if not mean > 0:
+        raise ValueError(f"mean weight per code {mean} is not positive")
+    return per_code, 100 * (max(per_code) - min(per_code)) / mean
+
+
 def nominal_report(weights, common, through):
     common = checked(common, len(TAP_CODES), "output common mode")
     through = checked(through, len(TAP_CODES), "through gain")
     nonmonotonic, positive, negative, smallest = figures(weights)
+    per_code, spread = code_weights(weights)
     lines = [f"nonmonotonic_steps = {n}" for n in nonmonotonic]
+    lines += [f"weight_per_code = {x:.6f}" for x in per_code]
+    lines.append(f"weight_per_code_spread_pct = {spread:.2f}")
     lines += [f"reach_positive = {x:.4f}" for x in positive]
     lines += [f"reach_negative = {x:.4f}" for x in negative]
     lines += [f"tap_code_weight = {weights[0][tap_index(code)]:.5f}" for code in FIRST_CODES]
@@ -349,9 +366,11 @@ def seed_report(weights):
 
 
 def measure(folder):
-    """Nominal and seeded figures of the cells in folder's netlist, as simulate returns them."""
+    """Input common modes, then the nominal and seeded figures of the cells in folder's netlist as simulate
+    returns them."""
+    commons = front_cm.measure(folder)
     header = spice.header(folder)
     netlist = spice.netlist(folder, CELLS)
     netlist_text = Path(netlist).read_text()
     seeds = {f"seed{seed}": mismatch(seed, netlist_text) for seed in SEEDS}
-    return simulate(folder, header, netlist, seeds)
+    return commons, simulate(folder, header, netlist, commons, seeds)
