@@ -1,22 +1,22 @@
 .subckt rx_input in vref outp outn vdd vss
 
-* BIAS CORE
-* The core current is Vgs(Nref)/Rbias rather than a supply-over-resistor current, so the load drop
-* follows Vth. That lifts the output common mode at typical and fast corners, where the line device
-* would otherwise leave saturation at the top of the swing.
-Rbias vgsref vss {22k*res_scale} $ 11 uA from Vgs near 0.24 V, lifts the output CM for the gain match
-Nref sense vgsref vss vss nmos_slvt l=20n nfin=5 $ Vgs near 0.24 V at 11 uA
-Nfollow mirror sense vgsref vss nmos_slvt l=20n nfin=8 $ drives Rbias, low Vgs leaves Vds for the mirror
-Nmirror mirror mirror vdd vdd pmos_slvt l=20n nfin=4 $ 11 uA, Vsd near 0.27 V
-Nfeed sense mirror vdd vdd pmos_slvt l=20n nfin=4 $ matches Nmirror
-* Start-up leak of about 0.5 uA, small against the 11 uA core
-Rstart vdd sense {500k*res_scale} $ start-up leak, small against the 11 uA core
+* CONSTANT-GM CORE
+Ncore ngate ngate vss vss nmos_rvt l=20n nfin=8 $ same current per fin as the pair
+Nwide pgate ngate cdeg vss nmos_rvt l=20n nfin=32 $ ratio 4 with Rcore sets gm
+Rcore cdeg vss {5.8k*res_scale} $ sets the pair's gm, scales with the loads
+Nfeed ngate pgate vdd vdd pmos_lvt l=20n nfin=8 $ 1:1 mirror into Ncore
+Ndiode pgate pgate vdd vdd pmos_lvt l=20n nfin=8 $ diode of the mirror
+
+* START-UP
+Rstart kick vdd {200k*res_scale} $ 3.5 uA leak, off once the core runs
+Nhold kick ngate vss vss nmos_rvt l=20n nfin=8 $ holds kick low once biased
+Nkick pgate kick vss vss nmos_rvt l=20n nfin=1 $ pulls pgate down from the zero state
 
 * TAIL MIRROR
-Nsource nbias mirror vdd vdd pmos_slvt l=20n nfin=4 $ copies the core current
-Nbias nbias nbias vss vss nmos_rvt l=20n nfin=20 $ rvt like the tails, ratio 1:12.8
-Ntailn sn nbias vss vss nmos_rvt l=20n nfin=256 $ 150 uA, wide so its current holds down to 0.15 V
-Ntailp sp nbias vss vss nmos_rvt l=20n nfin=256 $ matches Ntailn
+Ncopy nmirror pgate vdd vdd pmos_lvt l=20n nfin=8 $ copies the core current
+Nmirror nmirror nmirror vss vss nmos_rvt l=20n nfin=16 $ tail density, ratio 1:16
+Ntailn sn nmirror vss vss nmos_rvt l=20n nfin=256 $ wide so its current holds down to 0.15 V
+Ntailp sp nmirror vss vss nmos_rvt l=20n nfin=256 $ matches Ntailn
 
 * DEGENERATED PAIR
 Nline outn in sn vss nmos_rvt l=20n nfin=128 $ rvt keeps Vgd below Vth at the top of the swing
@@ -27,16 +27,45 @@ Rdegen sn sp {3.4k*res_scale} $ degeneration for gain 0.5 to 0.7
 Cpeak sn sp {22f*cap_scale} $ equaliser zero with Rdegen
 
 * LOADS
-Rloadp vdd outp {1100*res_scale} $ output CM and gain with Rdegen
-Rloadn vdd outn {1100*res_scale} $ output CM and gain with Rdegen
+Rloadp vdd outp {1350*res_scale} $ carries a fixed 0.15 V drop
+Rloadn vdd outn {1350*res_scale} $ carries a fixed 0.15 V drop
+Nbleedp outp bgate vdd vdd pmos_lvt l=20n nfin=96 $ takes the tail current above the load's share
+Nbleedn outn bgate vdd vdd pmos_lvt l=20n nfin=96 $ matches Nbleedp
+
+* COMMON-MODE REPLICA
+* One sixteenth of a half circuit at the quiet level. The amplifier sets the bleeds so that the
+* replica output sits at the reference, and the outputs then sit there too.
+Nreptail rtail nmirror vss vss nmos_rvt l=20n nfin=16 $ one sixteenth of a tail
+Nreppair rout vref rtail vss nmos_rvt l=20n nfin=8 $ one sixteenth of Nvref
+Rrepload vdd rout {21.6k*res_scale} $ sixteen times a load
+Nrepbleed rout bgate vdd vdd pmos_lvt l=20n nfin=6 $ one sixteenth of a bleed
+
+* COMMON-MODE REFERENCE
+Rreftop vdd cmref {60k*res_scale} $ cmref at 0.786 VDD, 0.15 V below VDD at 0.70 V
+Rrefbottom cmref vss {217k*res_scale} $ splits the loop offset and the supply spread evenly
+
+* COMMON-MODE AMPLIFIER
+Namptail atail nmirror vss vss nmos_rvt l=20n nfin=8 $ half the core current
+Nampsense adiode rout atail vss nmos_rvt l=20n nfin=4 $ replica output
+Nampref bgate cmref atail vss nmos_rvt l=20n nfin=4 $ matches Nampsense
+Nampload adiode adiode vdd vdd pmos_lvt l=20n nfin=3 $ near the bleeds' current per fin when hot
+Nampmirror bgate adiode vdd vdd pmos_lvt l=20n nfin=3 $ matches Nampload
+Ccomp bgate vdd {20f*cap_scale} $ dominant pole of the replica loop
 
 * WIRE
-Cwvgsref vgsref vss {0.15f*wire_scale} $ local wire estimate
-Cwsense sense vss {0.15f*wire_scale} $ local wire estimate
-Cwmirror mirror vss {0.15f*wire_scale} $ local wire estimate
-Cwnbias nbias vss {0.15f*wire_scale} $ local wire estimate
+Cwngate ngate vss {0.15f*wire_scale} $ local wire estimate
+Cwpgate pgate vss {0.15f*wire_scale} $ local wire estimate
+Cwcdeg cdeg vss {0.15f*wire_scale} $ local wire estimate
+Cwkick kick vss {0.15f*wire_scale} $ local wire estimate
+Cwnmirror nmirror vss {0.15f*wire_scale} $ local wire estimate
 Cwsn sn vss {0.15f*wire_scale} $ local wire estimate
 Cwsp sp vss {0.15f*wire_scale} $ local wire estimate
+Cwbgate bgate vss {0.15f*wire_scale} $ local wire estimate
+Cwrtail rtail vss {0.15f*wire_scale} $ local wire estimate
+Cwrout rout vss {0.15f*wire_scale} $ local wire estimate
+Cwcmref cmref vss {0.15f*wire_scale} $ local wire estimate
+Cwatail atail vss {0.15f*wire_scale} $ local wire estimate
+Cwadiode adiode vss {0.15f*wire_scale} $ local wire estimate
 Cwoutp outp vss {2f*wire_scale} $ canceller-crossing wire estimate
 Cwoutn outn vss {2f*wire_scale} $ canceller-crossing wire estimate
 .ends rx_input
