@@ -1,8 +1,8 @@
 .subckt rx_input in vref outp outn vdd vss
 
 * CONSTANT-GM CORE
-Ncore ngate ngate vss vss nmos_rvt l=20n nfin=8 $ same current per fin as the pair
-Nwide pgate ngate cdeg vss nmos_rvt l=20n nfin=32 $ ratio 4 with Rcore sets gm
+Ncore ngate ngate vss vss nmos_rvt l=20n nfin=12 $ same current per fin as the pair
+Nwide pgate ngate cdeg vss nmos_rvt l=20n nfin=48 $ ratio 4 with Rcore sets gm
 Rcore cdeg vss {5.8k*res_scale} $ sets the pair's gm, scales with the loads
 Nfeed ngate pgate vdd vdd pmos_lvt l=20n nfin=8 $ 1:1 mirror into Ncore
 Ndiode pgate pgate vdd vdd pmos_lvt l=20n nfin=8 $ diode of the mirror
@@ -19,8 +19,8 @@ Ntailn sn nmirror vss vss nmos_rvt l=20n nfin=256 $ wide so its current holds do
 Ntailp sp nmirror vss vss nmos_rvt l=20n nfin=256 $ matches Ntailn
 
 * DEGENERATED PAIR
-Nline outn in sn vss nmos_rvt l=20n nfin=128 $ rvt keeps Vgd below Vth at the top of the swing
-Nvref outp vref sp vss nmos_rvt l=20n nfin=128 $ matches Nline
+Nline outn in sn vss nmos_rvt l=20n nfin=192 $ rvt keeps Vgd below Vth at the top of the swing
+Nvref outp vref sp vss nmos_rvt l=20n nfin=192 $ matches Nline
 Rdegen sn sp {3.4k*res_scale} $ degeneration for gain 0.5 to 0.7
 * Cpeak puts a zero near 2 GHz that equalises the 5 dB channel and the roll-off of the delay stage
 * and the summing side. The neighbours and the clock use this cell too, so they see the same filter.
@@ -36,7 +36,7 @@ Nbleedn outn bgate vdd vdd pmos_lvt l=20n nfin=96 $ matches Nbleedp
 * One sixteenth of a half circuit at the quiet level. The amplifier sets the bleeds so that the
 * replica output sits at the reference, and the outputs then sit there too.
 Nreptail rtail nmirror vss vss nmos_rvt l=20n nfin=16 $ one sixteenth of a tail
-Nreppair rout vref rtail vss nmos_rvt l=20n nfin=8 $ one sixteenth of Nvref
+Nreppair rout vref rtail vss nmos_rvt l=20n nfin=12 $ one sixteenth of Nvref
 Rrepload vdd rout {21.6k*res_scale} $ sixteen times a load
 Nrepbleed rout bgate vdd vdd pmos_lvt l=20n nfin=6 $ one sixteenth of a bleed
 
