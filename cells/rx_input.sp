@@ -3,7 +3,7 @@
 * CONSTANT-GM CORE
 Ncore ngate ngate vss vss nmos_rvt l=20n nfin=12 $ same current per fin as the pair
 Nwide pgate ngate cdeg vss nmos_rvt l=20n nfin=48 $ ratio 4 with Rcore sets gm
-Rcore cdeg vss {5.8k*res_scale} $ sets the pair's gm, scales with the loads
+Rcore cdeg vss {5.2k*res_scale} $ sets the pair's gm, scales with the loads
 Nfeed ngate pgate vdd vdd pmos_lvt l=20n nfin=8 $ 1:1 mirror into Ncore
 Ndiode pgate pgate vdd vdd pmos_lvt l=20n nfin=8 $ diode of the mirror
 
@@ -27,8 +27,8 @@ Rdegen sn sp {3.4k*res_scale} $ degeneration for gain 0.5 to 0.7
 Cpeak sn sp {22f*cap_scale} $ equaliser zero with Rdegen
 
 * LOADS
-Rloadp vdd outp {1350*res_scale} $ carries a fixed 0.15 V drop
-Rloadn vdd outn {1350*res_scale} $ carries a fixed 0.15 V drop
+Rloadp vdd outp {1220*res_scale} $ carries a fixed 0.15 V drop
+Rloadn vdd outn {1220*res_scale} $ carries a fixed 0.15 V drop
 Nbleedp outp bgate vdd vdd pmos_lvt l=20n nfin=96 $ takes the tail current above the load's share
 Nbleedn outn bgate vdd vdd pmos_lvt l=20n nfin=96 $ matches Nbleedp
 
@@ -37,7 +37,7 @@ Nbleedn outn bgate vdd vdd pmos_lvt l=20n nfin=96 $ matches Nbleedp
 * replica output sits at the reference, and the outputs then sit there too.
 Nreptail rtail nmirror vss vss nmos_rvt l=20n nfin=16 $ one sixteenth of a tail
 Nreppair rout vref rtail vss nmos_rvt l=20n nfin=12 $ one sixteenth of Nvref
-Rrepload vdd rout {21.6k*res_scale} $ sixteen times a load
+Rrepload vdd rout {19.52k*res_scale} $ sixteen times a load
 Nrepbleed rout bgate vdd vdd pmos_lvt l=20n nfin=6 $ one sixteenth of a bleed
 
 * COMMON-MODE REFERENCE
