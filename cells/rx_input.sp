@@ -1,14 +1,14 @@
 .subckt rx_input in vref outp outn vdd vss
 
 * CONSTANT-GM CORE
-Ncore ngate ngate vss vss nmos_rvt l=20n nfin=12 $ same current per fin as the pair
+Ncore ngate ngate vss vss nmos_rvt l=20n nfin=12 $ the pair's current per fin, tails carry 16 times the core
 Nwide pgate ngate cdeg vss nmos_rvt l=20n nfin=48 $ ratio 4 with Rcore sets gm
-Rcore cdeg vss {5.2k*res_scale} $ sets the pair's gm, scales with the loads
+Rcore cdeg vss {5.2k*res_scale} $ pair gm near 3.4 mS at ss, tracks the loads and Rdegen
 Nfeed ngate pgate vdd vdd pmos_lvt l=20n nfin=8 $ 1:1 mirror into Ncore
 Ndiode pgate pgate vdd vdd pmos_lvt l=20n nfin=8 $ diode of the mirror
 
 * START-UP
-Rstart kick vdd {200k*res_scale} $ 3.5 uA leak, off once the core runs
+Rstart kick vdd {200k*res_scale} $ about 3 uA, small against the 10 uA core
 Nhold kick ngate vss vss nmos_rvt l=20n nfin=8 $ holds kick low once biased
 Nkick pgate kick vss vss nmos_rvt l=20n nfin=1 $ pulls pgate down from the zero state
 
@@ -19,7 +19,7 @@ Ntailn sn nmirror vss vss nmos_rvt l=20n nfin=256 $ wide so its current holds do
 Ntailp sp nmirror vss vss nmos_rvt l=20n nfin=256 $ matches Ntailn
 
 * DEGENERATED PAIR
-Nline outn in sn vss nmos_rvt l=20n nfin=192 $ rvt keeps Vgd below Vth at the top of the swing
+Nline outn in sn vss nmos_rvt l=20n nfin=192 $ rvt for Vgd at the top of the swing, 192 fins near weak inversion
 Nvref outp vref sp vss nmos_rvt l=20n nfin=192 $ matches Nline
 Rdegen sn sp {3.4k*res_scale} $ degeneration for gain 0.5 to 0.7
 * Cpeak puts a zero near 2 GHz that equalises the 5 dB channel and the roll-off of the delay stage
@@ -27,6 +27,8 @@ Rdegen sn sp {3.4k*res_scale} $ degeneration for gain 0.5 to 0.7
 Cpeak sn sp {22f*cap_scale} $ equaliser zero with Rdegen
 
 * LOADS
+* At ss_cold the tails carry only about 10 uA above the loads' share, and the bleeds cannot go below
+* zero. Lower loads therefore need a larger core current, or the common mode leaves the loop's control.
 Rloadp vdd outp {1220*res_scale} $ carries a fixed 0.15 V drop
 Rloadn vdd outn {1220*res_scale} $ carries a fixed 0.15 V drop
 Nbleedp outp bgate vdd vdd pmos_lvt l=20n nfin=96 $ takes the tail current above the load's share
@@ -41,14 +43,16 @@ Rrepload vdd rout {19.52k*res_scale} $ sixteen times a load
 Nrepbleed rout bgate vdd vdd pmos_lvt l=20n nfin=6 $ one sixteenth of a bleed
 
 * COMMON-MODE REFERENCE
-Rreftop vdd cmref {60k*res_scale} $ cmref at 0.786 VDD, 0.15 V below VDD at 0.70 V
-Rrefbottom cmref vss {217k*res_scale} $ splits the loop offset and the supply spread evenly
+* The reference is a fixed fraction of VDD, so the outputs sit up to 8 mV from VDD - 0.15 V at the
+* ss and ff supplies. The ratio is set a little above 0.15/0.70 to centre the amplifier's offset.
+Rreftop vdd cmref {60k*res_scale} $ cmref at 0.783 VDD, 2.5 uA at tt
+Rrefbottom cmref vss {217k*res_scale} $ ratio for 0.152 V below VDD at 0.70 V
 
 * COMMON-MODE AMPLIFIER
 Namptail atail nmirror vss vss nmos_rvt l=20n nfin=8 $ half the core current
 Nampsense adiode rout atail vss nmos_rvt l=20n nfin=4 $ replica output
 Nampref bgate cmref atail vss nmos_rvt l=20n nfin=4 $ matches Nampsense
-Nampload adiode adiode vdd vdd pmos_lvt l=20n nfin=3 $ near the bleeds' current per fin when hot
+Nampload adiode adiode vdd vdd pmos_lvt l=20n nfin=3 $ near the bleeds' current per fin, offset under 2 mV
 Nampmirror bgate adiode vdd vdd pmos_lvt l=20n nfin=3 $ matches Nampload
 Ccomp bgate vdd {20f*cap_scale} $ dominant pole of the replica loop
 
