@@ -77,6 +77,11 @@ crossing is the run's own row at res_scale=0.8 and cap_scale=0.8.
 Every rx_input row is met at every corner and at the crossing. The output CM lies within 0.3 mV of
 VDD - 0.15 V at tt, 6.4 mV above it at ss_hot, 8.1 mV above at ss_cold and 7.6 mV below at ff_cold.
 
+The other crossings of crossed-corners.md, in hand runs of `python3 bench/rx_input.py` with PLUX_CORNER set
+(schematic, commit 317263d), give a mismatch of 2.88, 6.69, 4.50 and 2.74 % at X1, X2, X3c and X4, against
+3.59, 6.92, 7.44 and 2.44 % before, with compression at most 0.47 dB (X2, high side) and the output CM at
+0.578, 0.521, 0.523 and 0.577 V.
+
 Hot against cold, after (before):
 
 | figure | ss_hot / ss_cold |
