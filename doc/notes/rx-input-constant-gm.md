@@ -10,7 +10,7 @@ common mode at VDD - 0.15 V with replica-set bleeds, apart from the tail current
 - The core is a beta multiplier of rvt devices: Ncore (12 fins) and Nwide (48 fins, ratio 4) with Rcore
   (5.2 kohm) under Nwide and a 1:1 pmos_lvt mirror. Ncore runs at the pair's current per fin, because the
   tails carry 16 times the core current through a 16-fin diode into 256-fin tails and the pair has 192 fins.
-  gm then follows 1/Rcore, so gm times the load and the degeneration does not move with temperature or with
+  gm then follows 1/Rcore, so its products with the load and with Rdegen do not move with temperature or with
   the passives' spread.
 - Start-up is a 200 kohm leak into node kick, held low by Nhold once ngate rises. Nkick pulls pgate down
   while the core sits in its zero-current state.
