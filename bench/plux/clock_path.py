@@ -7,7 +7,7 @@ from plux.codes import DELAY_BITS, DELAY_CODES, bits
 PERIOD = 125e-12
 CELLS = ["cml2cmos", "clk_delay", "rx_clkbuf", "rx_inv", "rx_inv4", "tspc_dff", "rx_div", "demux1to4",
          "err_capture", "slicer_sa", "sr_latch"]
-RECEIVER_OHMS = 800
+RECEIVER_OHMS = 1220  # rx_input's load resistors
 LATCH_OHMS = 2000
 SLICER_TAIL_FINS = 16
 EDGE = 10e-12
@@ -40,11 +40,11 @@ def fold(value):
 # CLOCK SOURCES
 
 def receiver_source():
-    """The matched clock receiver seen as a Thevenin source: 8 GHz near-sine, 0.475 V common mode."""
-    return f"""Vsp srcp 0 SIN(0.475 0.065 8G 0 0 0)
-Vsn srcn 0 SIN(0.475 0.065 8G 0 0 180)
-Rsp srcp inp {RECEIVER_OHMS}
-Rsn srcn inn {RECEIVER_OHMS}
+    """The matched clock receiver seen as a Thevenin source: 8 GHz near-sine at rx_input's output common mode."""
+    return f"""Vsp srcp 0 SIN({{vdd-0.15}} 0.065 8G 0 0 0)
+Vsn srcn 0 SIN({{vdd-0.15}} 0.065 8G 0 0 180)
+Rsp srcp inp {{{RECEIVER_OHMS}*res_scale}}
+Rsn srcn inn {{{RECEIVER_OHMS}*res_scale}}
 Cinp inp 0 {{2f*wire_scale}}
 Cinn inn 0 {{2f*wire_scale}}
 """

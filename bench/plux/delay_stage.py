@@ -5,7 +5,7 @@ from plux.codes import TAP_LIMIT, tap_word
 
 SWING = 0.075
 EDGE = 10e-12
-SOURCE_OHMS = 800  # rx_input load, its output impedance
+SOURCE_OHMS = 1220  # rx_input's load resistors, its output impedance
 STAGES = ("a1", "a2", "b1", "b2", "v")
 FIRST_STAGES = ("a1", "b1", "v")  # driven by rx_input in the lane
 DRIVERS = {"a1": "ia", "a2": "a1", "b1": "ib", "b2": "b1", "v": "iv"}
