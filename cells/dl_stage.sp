@@ -26,21 +26,55 @@ Nt1n tail1n nbias vss vss nmos_slvt l=20n nfin=40 $ matches Nt1p
 N1 xn gp tail1p vss nmos_slvt l=20n nfin=40 $ same current density as Nb1
 N2 xp gn tail1n vss nmos_slvt l=20n nfin=40 $ matches N1
 Rs tail1p tail1n {1500*res_scale} $ source degeneration for a linear gm stage
-R1p xp vdd {1140*res_scale} $ gm-stage load, 0.2 V drop at 0.175 mA
-R1n xn vdd {1140*res_scale} $ gm-stage load, 0.2 V drop at 0.175 mA
+R1p xp vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
+R1n xn vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
 C1p xp vss {6f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
 C1n xn vss {6f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
 
 * TRANSIMPEDANCE STAGE
-Nt2 tail2 nbias vss vss nmos_slvt l=20n nfin=125 $ 0.55 mA, 25 times Nb1
-N3 outp xn tail2 vss nmos_slvt l=20n nfin=90 $ 3 uA per fin, gm/I near 16 /V
-N4 outn xp tail2 vss nmos_slvt l=20n nfin=90 $ matches N3
-RLp outp vdd {730*res_scale} $ TIA load, 0.2 V drop at 0.275 mA
-RLn outn vdd {730*res_scale} $ TIA load, 0.2 V drop at 0.275 mA
-RFp outp xn {2500*res_scale} $ shunt feedback, sets the transimpedance
-RFn outn xp {2500*res_scale} $ shunt feedback, sets the transimpedance
-C2p outp vss {26f*cap_scale} $ sets the 29 ps delay with RLp
-C2n outn vss {26f*cap_scale} $ sets the 29 ps delay with RLn
+Nt2 tail2 nbias vss vss nmos_slvt l=20n nfin=128 $ 0.56 mA, 25.6 times Nb1
+N3 outp xn tail2 vss nmos_slvt l=20n nfin=88 $ 3 uA per fin, gm/I near 16 /V
+N4 outn xp tail2 vss nmos_slvt l=20n nfin=88 $ matches N3
+RLp outp ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
+RLn outn ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
+RFp outp xn {15k*res_scale} $ shunt feedback, sets the transimpedance
+RFn outn xp {15k*res_scale} $ shunt feedback, sets the transimpedance
+C2p outp vss {59f*cap_scale} $ sets the 29 ps delay with RLp
+C2n outn vss {59f*cap_scale} $ sets the 29 ps delay with RLn
+
+* LOAD TOP
+* The loads hang from a node that carries only common-mode current, so the output common mode is set
+* without a device across the differential load.
+Ntop ltop topgate vdd vdd pmos_slvt l=20n nfin=384 $ triode, 20 mV or more at ss hot
+* COMMON-MODE TARGET
+Rtop vdd target {30k*res_scale} $ target at 11/14 of VDD, VDD less 0.15 V at 0.70 V
+Rbottom target vss {110k*res_scale} $ 5 uA divider
+Ctarget target vss {20f*cap_scale} $ holds the target against the gate kick
+
+* REPLICA HALF
+* One eighth of a half stage at the target input common mode. The loop sets the top device's gate so
+* that the replica output sits at the target, and the stage's own top device takes the same gate.
+Nrt1 rtail1 nbias vss vss nmos_slvt l=20n nfin=5 $ Nt1p over 8
+Nr1 rx target rtail1 vss nmos_slvt l=20n nfin=5 $ N1 over 8
+Rr1 rx vdd {6880*res_scale} $ R1p times 8
+Nrt2 rtail2 nbias vss vss nmos_slvt l=20n nfin=8 $ half of Nt2 over 8
+Nr3 rout rx rtail2 vss nmos_slvt l=20n nfin=11 $ N3 over 8
+Rrl rout rtop {2560*res_scale} $ RLp times 8
+Rrf rout rx {120k*res_scale} $ RFp times 8
+Nrtop rtop topgate vdd vdd pmos_slvt l=20n nfin=24 $ Ntop over 16
+
+* COMMON-MODE AMPLIFIER
+* Two stages, because the top gate sits too low for the pair of a single stage to stay saturated.
+* The second stage copies the mirror's current density, so the amplifier has no built-in offset.
+Nat atail nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA tail
+Nasense sensed rout atail vss nmos_lvt l=20n nfin=2 $ lvt leaves the tail 0.19 V
+Naref amirror target atail vss nmos_lvt l=20n nfin=2 $ matches Nasense
+Nadiode amirror amirror vdd vdd pmos_slvt l=20n nfin=2 $ weak inversion, high drain for the pair
+Namirror sensed amirror vdd vdd pmos_slvt l=20n nfin=2 $ matches Nadiode
+Ngain topgate sensed vdd vdd pmos_slvt l=20n nfin=4 $ twice Nadiode at twice its current
+Nsink topgate nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA, the same as Nat
+Rzero sensed miller {10k*res_scale} $ moves the Miller zero off the right half plane
+Cmiller miller topgate {20f*cap_scale} $ splits the poles of the two stages
 
 * WIRE LOADS
 Cwgp gp vss {0.15f*wire_scale} $ local wire estimate
@@ -54,6 +88,18 @@ Cwnb nbias vss {0.15f*wire_scale} $ local wire estimate
 Cwpb pbias vss {0.15f*wire_scale} $ local wire estimate
 Cwkick kick vss {0.15f*wire_scale} $ local wire estimate
 Cwdeg deg vss {0.15f*wire_scale} $ local wire estimate
+Cwtarget target vss {0.15f*wire_scale} $ local wire estimate
+Cwrtail1 rtail1 vss {0.15f*wire_scale} $ local wire estimate
+Cwrx rx vss {0.15f*wire_scale} $ local wire estimate
+Cwrtail2 rtail2 vss {0.15f*wire_scale} $ local wire estimate
+Cwrout rout vss {0.15f*wire_scale} $ local wire estimate
+Cwrtop rtop vss {0.15f*wire_scale} $ local wire estimate
+Cwltop ltop vss {0.15f*wire_scale} $ local wire estimate
+Cwatail atail vss {0.15f*wire_scale} $ local wire estimate
+Cwamirror amirror vss {0.15f*wire_scale} $ local wire estimate
+Cwsensed sensed vss {0.15f*wire_scale} $ local wire estimate
+Cwmiller miller vss {0.15f*wire_scale} $ local wire estimate
+Cwtopgate topgate vss {0.15f*wire_scale} $ local wire estimate
 Cwoutp outp vss {2f*wire_scale} $ canceller-crossing wire estimate
 Cwoutn outn vss {2f*wire_scale} $ canceller-crossing wire estimate
 
