@@ -28,8 +28,8 @@ N2 xp gn tail1n vss nmos_slvt l=20n nfin=40 $ matches N1
 Rs tail1p tail1n {1500*res_scale} $ source degeneration for a linear gm stage
 R1p xp vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
 R1n xn vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
-C1p xp vss {6f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
-C1n xn vss {6f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
+C1p xp vss {2f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
+C1n xn vss {2f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
 
 * TRANSIMPEDANCE STAGE
 Nt2 tail2 nbias vss vss nmos_slvt l=20n nfin=128 $ 0.56 mA, 25.6 times Nb1
@@ -39,8 +39,8 @@ RLp outp ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RLn outn ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RFp outp xn {15k*res_scale} $ shunt feedback, sets the transimpedance
 RFn outn xp {15k*res_scale} $ shunt feedback, sets the transimpedance
-C2p outp vss {59f*cap_scale} $ sets the 29 ps delay with RLp
-C2n outn vss {59f*cap_scale} $ sets the 29 ps delay with RLn
+C2p outp vss {30f*cap_scale} $ sets the 29 ps delay with RLp
+C2n outn vss {30f*cap_scale} $ sets the 29 ps delay with RLn
 
 * LOAD TOP
 * The loads hang from a node that carries only common-mode current, so the output common mode is set
