@@ -2,8 +2,8 @@
 
 * While a bit is low its dummy tail draws the slice current from both fold nodes,
 * so the fold current and the output common mode do not move with the code.
-* The pairs are lvt and the quads slvt so that a pair fed by rx_input, whose output sits near 0.53 V,
-* keeps about 0.2 V of Vds. With less the pair runs near triode, its gain follows the input CM, and the
+* The pairs are lvt and the quads slvt so that a pair at the shared input CM of VDD less 0.15 V keeps
+* 0.17 V of Vds at ss hot. With less the pair runs near triode, its gain follows the input CM, and the
 * CM swing of a neighbour's edges turns into an even-order error that no tap can cancel.
 
 * SLICE 0
@@ -15,8 +15,8 @@ Ntaila0 sa0 gate0 ra0 vss nmos_rvt l=20n nfin=8 $ unit of 16 fins over both halv
 Ntailb0 sb0 gate0 rb0 vss nmos_rvt l=20n nfin=8 $ unit of 16 fins over both halves
 Rtaila0 ra0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 60 mV drop
 Rtailb0 rb0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 60 mV drop
-Npaira0 da0 inp sa0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the front end's CM
-Npairb0 db0 inn sb0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the front end's CM
+Npaira0 da0 inp sa0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the input CM
+Npairb0 db0 inn sb0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the input CM
 Rdegen0 sa0 sb0 {25000*res_scale} $ bit 0, 1 unit, linear over +-75 mV
 Nquadap0 foldn sign da0 vss nmos_slvt l=20n nfin=2 $ slvt lifts the pair drain
 Nquadan0 foldp signb da0 vss nmos_slvt l=20n nfin=2 $ slvt lifts the pair drain
@@ -53,8 +53,8 @@ Ntaila1 sa1 gate1 ra1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 1 uA/fin
 Ntailb1 sb1 gate1 rb1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 1 uA/fin
 Rtaila1 ra1 vss {3750*res_scale} $ bit 1, 2 units, replica's 60 mV drop
 Rtailb1 rb1 vss {3750*res_scale} $ bit 1, 2 units, replica's 60 mV drop
-Npaira1 da1 inp sa1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the front end's CM
-Npairb1 db1 inn sb1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the front end's CM
+Npaira1 da1 inp sa1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the input CM
+Npairb1 db1 inn sb1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the input CM
 Rdegen1 sa1 sb1 {12500*res_scale} $ bit 1, 2 units, linear over +-75 mV
 Nquadap1 foldn sign da1 vss nmos_slvt l=20n nfin=4 $ slvt lifts the pair drain
 Nquadan1 foldp signb da1 vss nmos_slvt l=20n nfin=4 $ slvt lifts the pair drain
@@ -91,8 +91,8 @@ Ntaila2 sa2 gate2 ra2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 1 uA/fin
 Ntailb2 sb2 gate2 rb2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 1 uA/fin
 Rtaila2 ra2 vss {1875*res_scale} $ bit 2, 4 units, replica's 60 mV drop
 Rtailb2 rb2 vss {1875*res_scale} $ bit 2, 4 units, replica's 60 mV drop
-Npaira2 da2 inp sa2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the front end's CM
-Npairb2 db2 inn sb2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the front end's CM
+Npaira2 da2 inp sa2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the input CM
+Npairb2 db2 inn sb2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the input CM
 Rdegen2 sa2 sb2 {6250*res_scale} $ bit 2, 4 units, linear over +-75 mV
 Nquadap2 foldn sign da2 vss nmos_slvt l=20n nfin=8 $ slvt lifts the pair drain
 Nquadan2 foldp signb da2 vss nmos_slvt l=20n nfin=8 $ slvt lifts the pair drain
@@ -129,8 +129,8 @@ Ntaila3 sa3 gate3 ra3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 1 uA/fin
 Ntailb3 sb3 gate3 rb3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 1 uA/fin
 Rtaila3 ra3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 60 mV drop
 Rtailb3 rb3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 60 mV drop
-Npaira3 da3 inp sa3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the front end's CM
-Npairb3 db3 inn sb3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the front end's CM
+Npaira3 da3 inp sa3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the input CM
+Npairb3 db3 inn sb3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the input CM
 Rdegen3 sa3 sb3 {3125*res_scale} $ bit 3, 8 units, linear over +-75 mV
 Nquadap3 foldn sign da3 vss nmos_slvt l=20n nfin=16 $ slvt lifts the pair drain
 Nquadan3 foldp signb da3 vss nmos_slvt l=20n nfin=16 $ slvt lifts the pair drain
@@ -167,8 +167,8 @@ Ntaila4 sa4 gate4 ra4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 1 uA/fin
 Ntailb4 sb4 gate4 rb4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 1 uA/fin
 Rtaila4 ra4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 60 mV drop
 Rtailb4 rb4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 60 mV drop
-Npaira4 da4 inp sa4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the front end's CM
-Npairb4 db4 inn sb4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the front end's CM
+Npaira4 da4 inp sa4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the input CM
+Npairb4 db4 inn sb4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the input CM
 Rdegen4 sa4 sb4 {1562.5*res_scale} $ bit 4, 16 units, linear over +-75 mV
 Nquadap4 foldn sign da4 vss nmos_slvt l=20n nfin=32 $ slvt lifts the pair drain
 Nquadan4 foldp signb da4 vss nmos_slvt l=20n nfin=32 $ slvt lifts the pair drain

@@ -1,74 +1,102 @@
-# dl_stage output common mode at ss hot
+# dl_stage output common mode
 
-The output common mode of dl_stage falls below the 0.45 to 0.50 V window at ss hot. This is missed, and the
-stage is kept on a pure constant-gm bias because its gain then holds at every corner.
+The output common mode of dl_stage is held at 11/14 of VDD (VDD less 0.15 V at 0.70 V) at every corner, apart
+from the tail currents, which come from the stage's own constant-gm core and rise about 1.4 times from ss_cold
+to ss_hot. rx_input holds its output at the same level, so every tap and every stage sees the same input common
+mode.
 
-## Cause
+## Design
 
-The constant-gm reference runs its devices in weak to moderate inversion, where gm/I falls as temperature rises.
-Holding gm against the load resistors therefore makes the bias current, and with it the drop across every load,
-close to proportional to absolute temperature. The drop is 0.183 V at ss cold and 0.249 V at ss hot, a ratio
-of 1.36, while the window allows at most 1.30 (0.165 V to 0.215 V of drop at 0.665 V). Ideal resistors have
-no temperature coefficient to absorb it.
+- The TIA loads RLp and RLn hang from a shared node (ltop) instead of VDD. Only common-mode current flows into
+  ltop, so the differential load is the two resistors alone and the gain stays gm times R.
+- A wide slvt PMOS (Ntop, 384 fins) feeds ltop from VDD. It works in triode and drops 25 mV at ss_hot and 58 mV
+  at ss_cold.
+- A replica of one half stage at one eighth of the current (gm stage and TIA, with its own top device) takes the
+  target on its input. A two-stage amplifier compares the replica output with the target and drives the gates
+  of both top devices. The second stage copies the current density of the first stage's mirror, so the
+  amplifier has no built-in offset. A Miller capacitor with a series resistor compensates the loop.
+- The target comes from a 30k/110k divider of VDD. A reference drawn from VDD alone is exact at 0.70 V and
+  7.5 mV off VDD less 0.15 V at 0.665 V and 0.735 V. This leaves 2.5 mV for the loop.
+- The gm-stage loads R1 stay on VDD. Their drop follows the tail current (0.20 V at ss_hot, 0.14 V at ss_cold),
+  which moves only the internal node x and leaves every device saturated.
+
+The TIA loads drop at most 0.12 V at ss_hot, so RL is 320 ohm (730 before) and the TIA's open-loop gain is
+lower. RF is 15 kohm, so the stage works close to a cascade of the degenerated pair and the TIA device. C1 is
+2 fF and C2 is 30 fF to keep the delay at 30 ps at tt.
 
 ## Figures
 
-Schematic, `python3 bench/delay_stage.py` with PLUX_CORNER set, output common mode of stage a1 from the
-operating point in the run's log.
+Schematic. Delay and gain from `signoff sim signoff/plux.toml delay_stage --corner C` (worktree commit in the
+run table below), output CM of stage a1 from the operating point in that run's log. The bench drives every
+first stage at the stage's own output common mode, which is now rx_input's as well, so the gain of the first
+stage is the gain of every stage. The chain gain is that of the two stages of a line.
 
-| corner | output CM (V) | small-signal gain | stage current (mA) |
-|---|---|---|---|
-| tt | 0.482 | 1.003 | 1.03 |
-| ss_hot | 0.416 | 1.015 | 0.98 |
-| ss_cold | 0.482 | 0.961 | 0.72 |
-| ff_cold | 0.512 | 1.044 | 1.31 |
+| corner | output CM (V) | VDD less 0.15 V | stage gain | chain gain | stage delays (ps) |
+|---|---|---|---|---|---|
+| tt | 0.5503 | 0.550 | 1.044 | 1.090 | 29.63 to 30.66 |
+| ss_hot | 0.5215 | 0.515 | 0.947 | 0.896 | 39.99 to 41.29 |
+| ss_cold | 0.5228 | 0.515 | 0.990 | 0.980 | 39.59 to 40.86 |
+| ff_cold | 0.5778 | 0.585 | 1.109 | 1.230 | see below |
 
-The stage currents come from hand runs of a single stage with its own supply source.
+Before the change (same bench, commit 9e1f07b) the output CM was 0.4156 V at ss_hot and 0.4819 V at ss_cold,
+the stage gain 1.015 and 0.961, and the delays 41.04 to 41.65 ps and 40.49 to 41.13 ps.
 
-## Alternatives tried
+The ff_cold gain comes from a hand deck (two stages, the first driven at VDD less 0.15 V through 800 ohm, gain
+at 100 MHz). The same deck gives 1.044, 0.952 and 0.992 at tt, ss_hot and ss_cold, within 0.6 % of the bench.
+The spread with process comes from the core. Its gm times Rdeg is 1.14 kohm-mS at ss_hot, 1.17 at ss_cold,
+1.21 at tt and 1.27 at ff_cold, because the core runs in moderate inversion, and the signal devices track it
+within 3 %.
 
-Both were run at tt, ss_hot and ss_cold on the schematic in hand runs, and neither was kept.
+## Operating point
 
-- Half the tail current from a resistor-fed diode, half from the constant-gm core. The CM at ss hot rose
-  to 0.444 V (still out) and the gain there fell to 0.886.
-- Pull-down resistors of 6.2 kOhm on the outputs with the transimpedance stage at half current. The CM came
-  to 0.453 V at ss hot and 0.493 V at ss cold, but the gain at ss hot fell about 10% below tt and the two-stage
-  compression at +-75 mV reached 1 dB.
+One stage behind another, both from the hand deck. Currents are per device, Vds against the kit's Vdsat.
 
-## Consequence
+| device | ss_hot current | ss_hot Vds / Vdsat (V) | ss_cold current | ss_cold Vds / Vdsat (V) |
+|---|---|---|---|---|
+| N1 (gm pair) | 194 uA | 0.232 / 0.137 | 135 uA | 0.279 / 0.103 |
+| Nt1p (gm tail) | 194 uA | 0.236 / 0.137 | 135 uA | 0.246 / 0.103 |
+| N3 (TIA) | 306 uA | 0.309 / 0.122 | 219 uA | 0.257 / 0.094 |
+| Nt2 (TIA tail) | 612 uA | 0.213 / 0.136 | 437 uA | 0.266 / 0.103 |
+| Nb1 (core) | 24.9 uA | 0.285 / 0.137 | 17.2 uA | 0.278 / 0.103 |
+| Nasense, Naref (amplifier pair) | 4.8 uA | 0.210, 0.201 / 0.116 | 3.3 uA | 0.189, 0.193 / 0.088 |
+| Nat (amplifier tail) | 9.6 uA | 0.225 / 0.137 | 6.7 uA | 0.218 / 0.103 |
+| Ngain (second stage) | 9.7 uA | 0.430 / 0.173 | 7.2 uA | 0.257 / 0.123 |
+| Nsink (second-stage load) | 9.7 uA | 0.235 / 0.137 | 7.2 uA | 0.408 / 0.104 |
+| Ntop (triode) | 618 uA | 0.025 | 437 uA | 0.058 |
 
-The next stage and the tap inputs see the lower common mode only where the NMOS threshold is also lowest
-(0.181 V at ss hot), so the tail nodes keep about 0.14 V at ss hot against 0.21 V at ss cold. A fix that keeps
-both the window and the gain needs a common-mode path that does not touch the differential load, such as
-PMOS bleed sources with their own temperature-tracking reference.
-
-## Effect on the through path
-
-With the through transconductor at twice the current, its pair sits close to triode at ss hot, because its
-drain is held near VDD less the lvt quad's Vgs. A higher input common mode lifts the pair's source and takes
-Vds from it. A hand deck of the summing side at ss_hot, with through_gm driven directly at a set common mode,
-gave a through gain of 1.44 at 0.416 V, 1.32 at 0.45 V and 1.16 at 0.48 V (schematic). Moving the stage's
-output into the 0.45 to 0.50 V window at ss hot would therefore cost through gain, and the low common mode
-is kept.
-
-These figures predate the change of through_gm to an lvt pair and slvt quads (see the note on tap gain against
-input common mode), which moves its pair further from triode. They have not been rerun since.
-
-## On the present taps
-
-We measured the common modes again on the taps and through_gm with lvt pairs and slvt quads. The figures come
-from the operating point of a hand DC deck of the receiver (three lines behind 50 ohm into pad_esd and rx_term,
-three rx_input, the canceller and four slicers, zero codes, schematic). The lines are held by DC sources, with
-the victim and neighbour B near their low level and neighbour A at 0.875 VDD at its tap.
-
-| node | tt | ss_hot |
+| node | ss_hot | ss_cold |
 |---|---|---|
-| dl_stage outputs (victim's stage, both stages of a neighbour) | 0.481 to 0.482 V | 0.416 V |
-| rx_input outputs | 0.545 V | 0.518 V |
-| fold nodes | 0.469 V | 0.430 V |
-| summing node | 0.283 V | 0.283 V |
+| output CM | 0.5215 V | 0.5228 V |
+| x (gm-stage output) | 0.468 V | 0.525 V |
+| ltop | 0.640 V | 0.607 V |
+| top gate | 0.235 V | 0.408 V |
+| stage supply current | 1.10 mA | 0.80 mA |
 
-The stage still sits 34 mV below the window at ss_hot, as on the earlier taps. At ss_hot the trained codes
-(+5, -5, -1 on each line) move none of these nodes by more than 1 mV. This common mode does not cause the canceller's miss at
-ss_hot (note on the canceller bench, residue at ss_hot). A rectification of the crosstalk in dl_stage and
-through_gm, whose sign follows the victim level, is seen there, and it was not traced to the tail Vds.
+At tt the stage draws 1.15 mA (1.03 mA before), of which the replica, amplifier and divider take 80 uA.
+
+## Start-up and settling
+
+A hand deck ramps the supply from 0 to VDD in 1 ns with every node at zero (`uic`) and a dl_stage and a
+tap_bias on it. The dl_stage core current at 5 ns equals its DC value at every corner (24.5, 24.9, 17.2 and
+30.8 uA at tt, ss_hot, ss_cold and ff_cold). The output CM is within 1 mV of its DC value at 20 ns (within
+11 mV at 5 ns at ss_hot).
+
+With the supply stepped by 20 mV the output CM moves by the target's 15.7 mV with no overshoot. At ss_hot the
+last 1.5 mV settle over about 10 ns.
+
+## Attempts that were not kept
+
+Each was a hand deck of two stages, schematic.
+
+- PMOS bleeds beside RL and R1 (rvt, gates from the same replica loop with a single-stage amplifier). At
+  0.15 V of Vsd a bleed is close to triode (Vdsat 0.207 V at ss_hot) and its gds was 2.5 times its current
+  over a volt, 0.35 mS for 139 uA. The gain fell to 0.767 at ss_hot against 0.920 at tt. The bleed current is
+  the part of the tail current above the load's share, so it grows hot and the gain cannot hold over
+  temperature this way.
+- The top node with a single-stage amplifier (NMOS pair, PMOS mirror). The top gate must sit at 0.23 to 0.46 V,
+  so the pair's drain on the output side fell to within 0.1 V of its source and the amplifier's gain
+  collapsed. The output CM was 11.4 mV above VDD less 0.15 V at ss_cold and 6.8 mV under the target at ss_hot.
+  With 192 fins in Ntop the top device also ran out of range at ss_hot (0.4964 V). The two-stage amplifier and
+  384 fins fixed both.
+- With C2 at 59 fF, which keeps the old RL times C2, the delay was 39.72 to 41.48 ps at tt, because the weaker
+  TIA feedback no longer speeds up the x and output poles. C2 of 30 fF and C1 of 2 fF bring it to 30 ps.
