@@ -28,8 +28,8 @@ N2 xp gn tail1n vss nmos_slvt l=20n nfin=40 $ matches N1
 Rs tail1p tail1n {1500*res_scale} $ source degeneration for a linear gm stage
 R1p xp vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
 R1n xn vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
-C1p xp vss {2f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
-C1n xn vss {2f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
+C1p xp vss {2f*cap_scale} $ explicit gm-stage pole, part of the 30 ps
+C1n xn vss {2f*cap_scale} $ explicit gm-stage pole, part of the 30 ps
 
 * TRANSIMPEDANCE STAGE
 Nt2 tail2 nbias vss vss nmos_slvt l=20n nfin=128 $ 0.56 mA, 25.6 times Nb1
@@ -39,13 +39,14 @@ RLp outp ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RLn outn ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RFp outp xn {15k*res_scale} $ shunt feedback, sets the transimpedance
 RFn outn xp {15k*res_scale} $ shunt feedback, sets the transimpedance
-C2p outp vss {30f*cap_scale} $ sets the 29 ps delay with RLp
-C2n outn vss {30f*cap_scale} $ sets the 29 ps delay with RLn
+C2p outp vss {30f*cap_scale} $ sets the 30 ps delay with RLp
+C2n outn vss {30f*cap_scale} $ sets the 30 ps delay with RLn
 
 * LOAD TOP
 * The loads hang from a node that carries only common-mode current, so the output common mode is set
 * without a device across the differential load.
 Ntop ltop topgate vdd vdd pmos_slvt l=20n nfin=384 $ triode, 20 mV or more at ss hot
+
 * COMMON-MODE TARGET
 Rtop vdd target {30k*res_scale} $ target at 11/14 of VDD, VDD less 0.15 V at 0.70 V
 Rbottom target vss {110k*res_scale} $ 5 uA divider
@@ -67,7 +68,7 @@ Nrtop rtop topgate vdd vdd pmos_slvt l=20n nfin=24 $ Ntop over 16
 * Two stages, because the top gate sits too low for the pair of a single stage to stay saturated.
 * The second stage copies the mirror's current density, so the amplifier has no built-in offset.
 Nat atail nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA tail
-Nasense sensed rout atail vss nmos_lvt l=20n nfin=2 $ lvt leaves the tail 0.19 V
+Nasense sensed rout atail vss nmos_lvt l=20n nfin=2 $ lvt leaves the tail 0.22 V
 Naref amirror target atail vss nmos_lvt l=20n nfin=2 $ matches Nasense
 Nadiode amirror amirror vdd vdd pmos_slvt l=20n nfin=2 $ weak inversion, high drain for the pair
 Namirror sensed amirror vdd vdd pmos_slvt l=20n nfin=2 $ matches Nadiode

@@ -26,8 +26,8 @@ lower. RF is 15 kohm, so the stage works close to a cascade of the degenerated p
 
 ## Figures
 
-Schematic. Delay and gain from `signoff sim signoff/plux.toml delay_stage --corner C` (worktree commit in the
-run table below), output CM of stage a1 from the operating point in that run's log. The bench drives every
+Schematic. Delay and gain from `signoff sim signoff/plux.toml delay_stage --corner C` on the cells of commit
+92c023f, output CM of stage a1 from the operating point in that run's log. The bench drives every
 first stage at the stage's own output common mode, which is now rx_input's as well, so the gain of the first
 stage is the gain of every stage. The chain gain is that of the two stages of a line.
 
@@ -36,14 +36,14 @@ stage is the gain of every stage. The chain gain is that of the two stages of a 
 | tt | 0.5503 | 0.550 | 1.044 | 1.090 | 29.63 to 30.66 |
 | ss_hot | 0.5215 | 0.515 | 0.947 | 0.896 | 39.99 to 41.29 |
 | ss_cold | 0.5228 | 0.515 | 0.990 | 0.980 | 39.59 to 40.86 |
-| ff_cold | 0.5778 | 0.585 | 1.109 | 1.230 | see below |
+| ff_cold | 0.5778 | 0.585 | 1.111 | 1.234 | 21.08 to 21.86 |
 
 Before the change (same bench, commit 9e1f07b) the output CM was 0.4156 V at ss_hot and 0.4819 V at ss_cold,
 the stage gain 1.015 and 0.961, and the delays 41.04 to 41.65 ps and 40.49 to 41.13 ps.
 
-The ff_cold gain comes from a hand deck (two stages, the first driven at VDD less 0.15 V through 800 ohm, gain
-at 100 MHz). The same deck gives 1.044, 0.952 and 0.992 at tt, ss_hot and ss_cold, within 0.6 % of the bench.
-The spread with process comes from the core. Its gm times Rdeg is 1.14 kohm-mS at ss_hot, 1.17 at ss_cold,
+A hand deck (two stages, the first driven at VDD less 0.15 V through 800 ohm, gain at 100 MHz) gives 1.044,
+0.952, 0.992 and 1.109 at tt, ss_hot, ss_cold and ff_cold, within 0.6 % of the bench. The spread with process
+comes from the core. Its gm times Rdeg is 1.14 kohm-mS at ss_hot, 1.17 at ss_cold,
 1.21 at tt and 1.27 at ff_cold, because the core runs in moderate inversion, and the signal devices track it
 within 3 %.
 

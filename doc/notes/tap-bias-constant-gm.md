@@ -23,8 +23,8 @@ temperature and spreads by about 5 % with process.
 
 ## Figures
 
-Schematic, `signoff sim signoff/plux.toml tap_weight --corner C`. The bench now drives every input at VDD less
-0.15 V, the common mode of rx_input and dl_stage (0.21 V below VDD before). Before is commit 9e1f07b.
+Schematic, `signoff sim signoff/plux.toml tap_weight --corner C` on the cells of commit 92c023f. The bench now drives every input at VDD less
+0.15 V, the common mode of rx_input and dl_stage (0.21 V below VDD before). Before is commit 9e1f07b, which was not run at tt or ff_cold.
 
 | corner | reach, ten seeds (of through) | weight per code, tap 0, codes 1 to 5 | through gain | summing-node CM (V) |
 |---|---|---|---|---|
@@ -32,8 +32,10 @@ Schematic, `signoff sim signoff/plux.toml tap_weight --corner C`. The bench now 
 | ss_hot, after | 0.4536 to 0.4566 | 0.01512 to 0.07401 | 1.270 | 0.2532 to 0.2586 |
 | ss_cold, before | 0.4532 to 0.4565 | 0.01474 to 0.07365 | 2.222 | 0.2647 to 0.2695 |
 | ss_cold, after | 0.4547 to 0.4566 | 0.01474 to 0.07365 | 2.136 | 0.2658 to 0.2685 |
+| tt, after | 0.4551 to 0.4568 | 0.01476 to 0.07371 | 2.065 | 0.2820 to 0.2844 |
+| ff_cold, after | 0.4553 to 0.4567 | 0.01475 to 0.07368 | 2.320 | 0.2997 to 0.3017 |
 
-No step falls at either corner, nominal or seeded, and every reach is far above 0.35. The weight per code
+No step falls at any corner, nominal or seeded, and every reach is far above 0.35. The weight per code
 step is 0.0147 to 0.0151 of through at every position.
 
 ## Through gain at ss_hot
