@@ -37,8 +37,8 @@ N3 outp xn tail2 vss nmos_slvt l=20n nfin=88 $ 3 uA per fin, gm/I near 16 /V
 N4 outn xp tail2 vss nmos_slvt l=20n nfin=88 $ matches N3
 RLp outp ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RLn outn ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
-RFp outp xn {15k*res_scale} $ shunt feedback, sets the transimpedance
-RFn outn xp {15k*res_scale} $ shunt feedback, sets the transimpedance
+RFp outp xn {16k*res_scale} $ shunt feedback, sets the transimpedance
+RFn outn xp {16k*res_scale} $ shunt feedback, sets the transimpedance
 C2p outp vss {30f*cap_scale} $ sets the 30 ps delay with RLp
 C2n outn vss {30f*cap_scale} $ sets the 30 ps delay with RLn
 
@@ -52,27 +52,19 @@ Rtop vdd target {30k*res_scale} $ target at 11/14 of VDD, VDD less 0.15 V at 0.7
 Rbottom target vss {110k*res_scale} $ 5 uA divider
 Ctarget target vss {20f*cap_scale} $ holds the target against the gate kick
 
-* REPLICA HALF
-* One eighth of a half stage at the target input common mode. The loop sets the top device's gate so
-* that the replica output sits at the target, and the stage's own top device takes the same gate.
-Nrt1 rtail1 nbias vss vss nmos_slvt l=20n nfin=5 $ Nt1p over 8
-Nr1 rx target rtail1 vss nmos_slvt l=20n nfin=5 $ N1 over 8
-Rr1 rx vdd {6880*res_scale} $ R1p times 8
-Nrt2 rtail2 nbias vss vss nmos_slvt l=20n nfin=8 $ half of Nt2 over 8
-Nr3 rout rx rtail2 vss nmos_slvt l=20n nfin=11 $ N3 over 8
-Rrl rout rtop {2560*res_scale} $ RLp times 8
-Rrf rout rx {120k*res_scale} $ RFp times 8
-Nrtop rtop topgate vdd vdd pmos_slvt l=20n nfin=24 $ Ntop over 16
+* COMMON-MODE SENSE
+Rsensep outp sense {80k*res_scale} $ CM sense, 0.4 % of gain beside RL
+Rsensen outn sense {80k*res_scale} $ CM sense, 0.4 % of gain beside RL
 
 * COMMON-MODE AMPLIFIER
 * Two stages, because the top gate sits too low for the pair of a single stage to stay saturated.
 * The second stage copies the mirror's current density, so the amplifier has no built-in offset.
 Nat atail nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA tail
-Nasense sensed rout atail vss nmos_lvt l=20n nfin=2 $ lvt leaves the tail 0.22 V
-Naref amirror target atail vss nmos_lvt l=20n nfin=2 $ matches Nasense
-Nadiode amirror amirror vdd vdd pmos_slvt l=20n nfin=2 $ weak inversion, high drain for the pair
-Namirror sensed amirror vdd vdd pmos_slvt l=20n nfin=2 $ matches Nadiode
-Ngain topgate sensed vdd vdd pmos_slvt l=20n nfin=4 $ twice Nadiode at twice its current
+Nasense sensed sense atail vss nmos_lvt l=20n nfin=8 $ lvt leaves the tail 0.27 V or more
+Naref amirror target atail vss nmos_lvt l=20n nfin=8 $ matches Nasense
+Nadiode amirror amirror vdd vdd pmos_slvt l=20n nfin=8 $ weak inversion, high drain for the pair
+Namirror sensed amirror vdd vdd pmos_slvt l=20n nfin=8 $ matches Nadiode
+Ngain topgate sensed vdd vdd pmos_slvt l=20n nfin=16 $ twice Nadiode at twice its current
 Nsink topgate nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA, the same as Nat
 Rzero sensed miller {10k*res_scale} $ moves the Miller zero off the right half plane
 Cmiller miller topgate {20f*cap_scale} $ splits the poles of the two stages
@@ -90,12 +82,8 @@ Cwpb pbias vss {0.15f*wire_scale} $ local wire estimate
 Cwkick kick vss {0.15f*wire_scale} $ local wire estimate
 Cwdeg deg vss {0.15f*wire_scale} $ local wire estimate
 Cwtarget target vss {0.15f*wire_scale} $ local wire estimate
-Cwrtail1 rtail1 vss {0.15f*wire_scale} $ local wire estimate
-Cwrx rx vss {0.15f*wire_scale} $ local wire estimate
-Cwrtail2 rtail2 vss {0.15f*wire_scale} $ local wire estimate
-Cwrout rout vss {0.15f*wire_scale} $ local wire estimate
-Cwrtop rtop vss {0.15f*wire_scale} $ local wire estimate
 Cwltop ltop vss {0.15f*wire_scale} $ local wire estimate
+Cwsense sense vss {0.15f*wire_scale} $ local wire estimate
 Cwatail atail vss {0.15f*wire_scale} $ local wire estimate
 Cwamirror amirror vss {0.15f*wire_scale} $ local wire estimate
 Cwsensed sensed vss {0.15f*wire_scale} $ local wire estimate
