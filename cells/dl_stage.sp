@@ -45,7 +45,7 @@ C2n outn vss {30f*cap_scale} $ sets the 30 ps delay with RLn
 * LOAD TOP
 * The loads hang from a node that carries only common-mode current, so the output common mode is set
 * without a device across the differential load.
-Ntop ltop topgate vdd vdd pmos_slvt l=20n nfin=384 $ triode, 20 mV or more at ss hot
+Ntop ltop topgate vdd vdd pmos_slvt l=20n nfin=768 $ triode, 25 mV at ss hot with its gate near 0.4 V
 
 * COMMON-MODE TARGET
 Rtop vdd target {30k*res_scale} $ target at 11/14 of VDD, VDD less 0.15 V at 0.70 V
@@ -60,14 +60,14 @@ Rsensen outn sense {80k*res_scale} $ CM sense, 0.4 % of gain beside RL
 * Two stages, because the top gate sits too low for the pair of a single stage to stay saturated.
 * The second stage copies the mirror's current density, so the amplifier has no built-in offset.
 Nat atail nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA tail
-Nasense sensed sense atail vss nmos_lvt l=20n nfin=8 $ lvt leaves the tail 0.27 V or more
-Naref amirror target atail vss nmos_lvt l=20n nfin=8 $ matches Nasense
-Nadiode amirror amirror vdd vdd pmos_slvt l=20n nfin=8 $ weak inversion, high drain for the pair
-Namirror sensed amirror vdd vdd pmos_slvt l=20n nfin=8 $ matches Nadiode
-Ngain topgate sensed vdd vdd pmos_slvt l=20n nfin=16 $ twice Nadiode at twice its current
+Nasense sensed sense atail vss nmos_lvt l=20n nfin=32 $ lvt leaves the tail 0.27 V or more
+Naref amirror target atail vss nmos_lvt l=20n nfin=32 $ matches Nasense
+Nadiode amirror amirror vdd vdd pmos_slvt l=20n nfin=32 $ weak inversion, high drain for the pair
+Namirror sensed amirror vdd vdd pmos_slvt l=20n nfin=32 $ matches Nadiode
+Ngain topgate sensed vdd vdd pmos_slvt l=20n nfin=64 $ twice Nadiode at twice its current
 Nsink topgate nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA, the same as Nat
 Rzero sensed miller {10k*res_scale} $ moves the Miller zero off the right half plane
-Cmiller miller topgate {20f*cap_scale} $ splits the poles of the two stages
+Cmiller miller topgate {40f*cap_scale} $ splits the poles of the two stages, damped at ff cold
 
 * WIRE LOADS
 Cwgp gp vss {0.15f*wire_scale} $ local wire estimate

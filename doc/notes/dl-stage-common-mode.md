@@ -9,8 +9,8 @@ mode.
 
 - The TIA loads RLp and RLn hang from a shared node (ltop) instead of VDD. Only common-mode current flows into
   ltop, so the differential load is the two resistors alone and the gain stays gm times R.
-- A wide slvt PMOS (Ntop, 384 fins) feeds ltop from VDD. It works in triode and drops 25 mV at ss_hot and 59 mV
-  at ss_cold.
+- A wide slvt PMOS (Ntop, 768 fins) feeds ltop from VDD. It works in triode and drops 25 mV at ss_hot and 59 mV
+  at ss_cold, with its gate at 0.40 and 0.45 V.
 - Two 80 kohm resistors sense the output common mode. A two-stage amplifier compares it with the target and
   drives the gate of Ntop. The second stage copies the current density of the first stage's mirror, so the
   amplifier has no built-in offset. A Miller capacitor with a series resistor compensates the loop.
@@ -33,9 +33,9 @@ first stage is the gain of every stage. The chain gain is that of the two stages
 | corner | output CM (V) | VDD less 0.15 V | stage gain | chain gain | stage delays (ps) |
 |---|---|---|---|---|---|
 | tt | 0.5499 | 0.550 | 1.051 | 1.104 | 29.69 to 30.73 |
-| ss_hot | 0.5215 | 0.515 | 0.952 | 0.907 | 40.06 to 41.36 |
+| ss_hot | 0.5216 | 0.515 | 0.952 | 0.907 | 40.06 to 41.36 |
 | ss_cold | 0.5225 | 0.515 | 0.996 | 0.992 | 39.67 to 40.94 |
-| ff_cold | 0.5775 | 0.585 | 1.118 | 1.250 | 21.13 to 21.92 |
+| ff_cold | 0.5774 | 0.585 | 1.118 | 1.250 | 21.13 to 21.92 |
 
 Before the change (same bench, commit 9e1f07b) the output CM was 0.4156 V at ss_hot and 0.4819 V at ss_cold,
 the stage gain 1.015 and 0.961, and the delays 41.04 to 41.65 ps and 40.49 to 41.13 ps.
@@ -56,31 +56,42 @@ One stage behind another, from a hand deck of two stages whose first is driven a
 | N3 (TIA) | 306 uA | 0.309 / 0.122 | 219 uA | 0.257 / 0.094 |
 | Nt2 (TIA tail) | 612 uA | 0.213 / 0.136 | 437 uA | 0.266 / 0.103 |
 | Nb1 (core) | 24.9 uA | 0.285 / 0.137 | 17.2 uA | 0.278 / 0.103 |
-| Nasense, Naref (amplifier pair) | 5.0 uA | 0.228, 0.216 / 0.093 | 3.4 uA | 0.201, 0.202 / 0.071 |
-| Nat (amplifier tail) | 10.0 uA | 0.296 / 0.137 | 6.8 uA | 0.268 / 0.103 |
-| Ngain (second stage) | 9.7 uA | 0.428 / 0.122 | 7.2 uA | 0.257 / 0.087 |
-| Nsink (second-stage load) | 9.7 uA | 0.237 / 0.137 | 7.2 uA | 0.408 / 0.104 |
+| Nasense, Naref (amplifier pair) | 5.1 uA | 0.229, 0.222 / 0.085 | 3.5 uA | 0.206, 0.205 / 0.065 |
+| Nat (amplifier tail) | 10.2 uA | 0.348 / 0.137 | 7.0 uA | 0.306 / 0.104 |
+| Ngain (second stage) | 10.4 uA | 0.269 / 0.102 | 7.3 uA | 0.218 / 0.073 |
+| Nsink (second-stage load) | 10.4 uA | 0.396 / 0.137 | 7.3 uA | 0.447 / 0.104 |
 | Ntop (triode) | 618 uA | 0.025 | 437 uA | 0.059 |
 
 | node | ss_hot | ss_cold |
 |---|---|---|
-| output CM | 0.5215 V | 0.5225 V |
+| output CM | 0.5216 V | 0.5225 V |
 | x (gm-stage output) | 0.467 V | 0.525 V |
 | ltop | 0.640 V | 0.606 V |
-| Ntop gate | 0.237 V | 0.408 V |
+| Ntop gate | 0.396 V | 0.447 V |
 | stage supply current | 1.1 mA | 0.8 mA |
 
-At tt the stage draws 1.09 mA (1.03 mA before), of which the amplifier and divider take 25 uA.
+At tt the stage draws 1.10 mA (1.03 mA before), of which the amplifier and divider take 25 uA.
 
 ## Start-up and settling
 
 A hand deck ramps the supply from 0 to VDD in 1 ns with every node at zero (`uic`) and a dl_stage and a
 tap_bias on it. The dl_stage core current at 5 ns equals its DC value at every corner (24.5, 24.9, 17.2 and 30.8 uA at tt,
-ss_hot, ss_cold and ff_cold). The output CM is within 1 mV of its DC value at 20 ns (within 7.4 mV at 5 ns
+ss_hot, ss_cold and ff_cold). The output CM is within 1 mV of its DC value at 20 ns (within 6.1 mV at 5 ns
 at ss_hot).
 
-With the supply stepped by 20 mV the output CM moves by the target's 15.7 mV with no overshoot. At ss_hot the
-last 1.5 mV settle over about 10 ns, because Ntop in triode gives the loop little gain there.
+With the supply stepped by 20 mV in 10 ps the output CM moves by the target's 15.7 mV with no overshoot. At
+ff_cold it rings at about 3 GHz for 1 ns around the final value. At ss_hot the last 1.5 mV settle over about
+10 ns, because Ntop in triode gives the loop little gain there.
+
+## Mismatch
+
+A hand deck of one stage with a seeded threshold offset of 10 mV / sqrt(nfin) on every device (20 seeds) gives
+an output CM sigma of 3.7 mV at ss_hot and 3.1 mV at tt, ss_cold and ff_cold, with the amplifier at 32 fins a
+device. With the amplifier at 8 fins and Ntop at 384 fins the sigma was 7.3 mV at ss_hot and 6.0 mV at ss_cold.
+Seeding one group at a time at ss_hot showed that 5.5 mV of it came from the core: a core current a few
+percent high raised the load drop beyond what Ntop could give at 25 mV, and the output fell by up to 17 mV.
+Ntop at 768 fins keeps its gate near 0.4 V there, and the Miller capacitor of 40 fF (20 fF before) keeps the
+loop damped at ff_cold with the larger gate.
 
 ## Attempts that were not kept
 
@@ -94,11 +105,11 @@ Each was a hand deck of two stages, schematic.
   0.46 V, so the pair's drain on the output side fell to within 0.1 V of its source and the amplifier's gain
   collapsed. The output CM was 11.4 mV above VDD less 0.15 V at ss_cold and 6.8 mV under the target at
   ss_hot. With 192 fins in Ntop the top device also ran out of range at ss_hot (0.4964 V). The two-stage
-  amplifier and 384 fins fixed both.
+  amplifier and a wider Ntop fixed both.
 - A replica of one half stage at one eighth of the current, with its own top device, in place of the sense
   resistors (commit 92c023f). It held the output within 1.3 mV of the target at every corner, like the sense
-  resistors, but it drew 60 uA more, and its small devices (8 fins in the TIA tail copy against 128) would add
-  several millivolts of common-mode error per sigma of threshold mismatch. The sense resistors cost 0.4 % of
+  resistors, but it drew 60 uA more, and its small devices (8 fins in the TIA tail copy against 128) gave an
+  output CM sigma of 12.1 mV at ss_hot in the seeded deck below. The sense resistors cost 0.4 % of
   gain.
 - With C2 at 59 fF, which keeps the old RL times C2, the delay was 39.72 to 41.48 ps at tt, because the weaker
   TIA feedback no longer speeds up the x and output poles. C2 of 30 fF and C1 of 2 fF bring it to 30 ps.
