@@ -25,8 +25,8 @@ lower. RF is 16 kohm, so the stage works close to a cascade of the degenerated p
 
 ## Figures
 
-Schematic. Delay and gain from `signoff sim signoff/plux.toml delay_stage --corner C` on the cells of the
-commit that adds this note, output CM of stage a1 from the operating point in that run's log. The bench drives
+Schematic. Delay and gain from `signoff sim signoff/plux.toml delay_stage --corner C` on the cells of commit
+5a0aeab, output CM of stage a1 from the operating point in that run's log. The bench drives
 every first stage at the stage's own output common mode, which is now rx_input's as well, so the gain of the
 first stage is the gain of every stage. The chain gain is that of the two stages of a line.
 
@@ -75,9 +75,9 @@ At tt the stage draws 1.10 mA (1.03 mA before), of which the amplifier and divid
 ## Start-up and settling
 
 A hand deck ramps the supply from 0 to VDD in 1 ns with every node at zero (`uic`) and a dl_stage and a
-tap_bias on it. The dl_stage core current at 5 ns equals its DC value at every corner (24.5, 24.9, 17.2 and 30.8 uA at tt,
-ss_hot, ss_cold and ff_cold). The output CM is within 1 mV of its DC value at 20 ns (within 6.1 mV at 5 ns
-at ss_hot).
+tap_bias on it. The dl_stage core current at 5 ns equals its DC value at every corner (24.5, 24.9,
+17.2 and 30.8 uA at tt, ss_hot, ss_cold and ff_cold). The output CM is within 1 mV of its DC value at 20 ns
+(within 6.1 mV at 5 ns at ss_hot).
 
 With the supply stepped by 20 mV in 10 ps the output CM moves by the target's 15.7 mV with no overshoot. At
 ff_cold it rings at about 3 GHz for 1 ns around the final value. At ss_hot the last 1.5 mV settle over about
@@ -91,7 +91,8 @@ device. With the amplifier at 8 fins and Ntop at 384 fins the sigma was 7.3 mV a
 Seeding one group at a time at ss_hot showed that 5.5 mV of it came from the core: a core current a few
 percent high raised the load drop beyond what Ntop could give at 25 mV, and the output fell by up to 17 mV.
 Ntop at 768 fins keeps its gate near 0.4 V there, and the Miller capacitor of 40 fF (20 fF before) keeps the
-loop damped at ff_cold with the larger gate.
+loop damped at ff_cold with the larger gate. One sigma is more than the 2.5 mV that the divider leaves at
+0.665 V and 0.735 V, so the 10 mV window holds on the nominal schematic, and at about 2 sigma with mismatch.
 
 ## Attempts that were not kept
 
@@ -109,7 +110,7 @@ Each was a hand deck of two stages, schematic.
 - A replica of one half stage at one eighth of the current, with its own top device, in place of the sense
   resistors (commit 92c023f). It held the output within 1.3 mV of the target at every corner, like the sense
   resistors, but it drew 60 uA more, and its small devices (8 fins in the TIA tail copy against 128) gave an
-  output CM sigma of 12.1 mV at ss_hot in the seeded deck below. The sense resistors cost 0.4 % of
-  gain.
+  output CM sigma of 12.1 mV at ss_hot in the seeded deck of the mismatch section. The sense resistors
+  cost 0.4 % of gain.
 - With C2 at 59 fF, which keeps the old RL times C2, the delay was 39.72 to 41.48 ps at tt, because the weaker
   TIA feedback no longer speeds up the x and output poles. C2 of 30 fF and C1 of 2 fF bring it to 30 ps.
