@@ -92,7 +92,8 @@ Seeding one group at a time at ss_hot showed that 5.5 mV of it came from the cor
 percent high raised the load drop beyond what Ntop could give at 25 mV, and the output fell by up to 17 mV.
 Ntop at 768 fins keeps its gate near 0.4 V there, and the Miller capacitor of 40 fF (20 fF before) keeps the
 loop damped at ff_cold with the larger gate. One sigma is more than the 2.5 mV that the divider leaves at
-0.665 V and 0.735 V, so the 10 mV window holds on the nominal schematic, and at about 2 sigma with mismatch.
+0.665 V and 0.735 V, so the 10 mV window holds on the nominal schematic, while with mismatch the margin left is about 0.8
+sigma at ss_hot, ss_cold and ff_cold and 3 sigma at tt.
 
 ## Attempts that were not kept
 
