@@ -15,16 +15,18 @@ takes the current from a constant-gm core at the inversion level of the tap pair
   every slice keeps the same current density, so the weight stays linear in code.
 
 The tails now carry a current that rises hot. The replica current is 16.1 uA at tt, 16.6 uA at ss_hot,
-11.3 uA at ss_cold and 20.2 uA at ff_cold (hand DC deck of tap_bias alone). The old cell gave about 16 uA at
-tt, 11.5 uA at ss_hot and 10.6 uA at ss_cold (from the through_gm tail drop in the tap_weight decks). At
+11.3 uA at ss_cold and 20.2 uA at ff_cold (hand DC deck of tap_bias alone). The old cell gave 16 uA at tt by
+design, 11.5 uA at ss_hot and 10.6 uA at ss_cold (from the through_gm tail drop in the tap_weight decks). At
 ss_hot the fold nodes therefore carry about 35 % more current than before. gm times Rcore of Ncore1 is 1.16
 at ss_hot and ss_cold, 1.22 at tt and 1.28 at ff_cold (mS times kohm), so the pairs' gm holds over
 temperature and spreads by about 5 % with process.
 
 ## Figures
 
-Schematic, `signoff sim signoff/plux.toml tap_weight --corner C` on the cells of commit 92c023f. The bench now drives every input at VDD less
-0.15 V, the common mode of rx_input and dl_stage (0.21 V below VDD before). Before is commit 9e1f07b, which was not run at tt or ff_cold.
+Schematic, `signoff sim signoff/plux.toml tap_weight --corner C` on the cells of commit 92c023f (the later
+dl_stage commits touch no cell of this bench). The bench now drives every input at VDD less 0.15 V, the common
+mode of rx_input and dl_stage (0.21 V below VDD before). Before is commit 9e1f07b, which was not run at tt or
+ff_cold.
 
 | corner | reach, ten seeds (of through) | weight per code, tap 0, codes 1 to 5 | through gain | summing-node CM (V) |
 |---|---|---|---|---|
