@@ -26,21 +26,48 @@ Nt1n tail1n nbias vss vss nmos_slvt l=20n nfin=40 $ matches Nt1p
 N1 xn gp tail1p vss nmos_slvt l=20n nfin=40 $ same current density as Nb1
 N2 xp gn tail1n vss nmos_slvt l=20n nfin=40 $ matches N1
 Rs tail1p tail1n {1500*res_scale} $ source degeneration for a linear gm stage
-R1p xp vdd {1140*res_scale} $ gm-stage load, 0.2 V drop at 0.175 mA
-R1n xn vdd {1140*res_scale} $ gm-stage load, 0.2 V drop at 0.175 mA
-C1p xp vss {6f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
-C1n xn vss {6f*cap_scale} $ explicit gm-stage pole, part of the 29 ps
+R1p xp vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
+R1n xn vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
+C1p xp vss {2f*cap_scale} $ explicit gm-stage pole, part of the 30 ps
+C1n xn vss {2f*cap_scale} $ explicit gm-stage pole, part of the 30 ps
 
 * TRANSIMPEDANCE STAGE
-Nt2 tail2 nbias vss vss nmos_slvt l=20n nfin=125 $ 0.55 mA, 25 times Nb1
-N3 outp xn tail2 vss nmos_slvt l=20n nfin=90 $ 3 uA per fin, gm/I near 16 /V
-N4 outn xp tail2 vss nmos_slvt l=20n nfin=90 $ matches N3
-RLp outp vdd {730*res_scale} $ TIA load, 0.2 V drop at 0.275 mA
-RLn outn vdd {730*res_scale} $ TIA load, 0.2 V drop at 0.275 mA
-RFp outp xn {2500*res_scale} $ shunt feedback, sets the transimpedance
-RFn outn xp {2500*res_scale} $ shunt feedback, sets the transimpedance
-C2p outp vss {26f*cap_scale} $ sets the 29 ps delay with RLp
-C2n outn vss {26f*cap_scale} $ sets the 29 ps delay with RLn
+Nt2 tail2 nbias vss vss nmos_slvt l=20n nfin=128 $ 0.56 mA, 25.6 times Nb1
+N3 outp xn tail2 vss nmos_slvt l=20n nfin=88 $ 3 uA per fin, gm/I near 16 /V
+N4 outn xp tail2 vss nmos_slvt l=20n nfin=88 $ matches N3
+RLp outp ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
+RLn outn ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
+RFp outp xn {16k*res_scale} $ shunt feedback, sets the transimpedance
+RFn outn xp {16k*res_scale} $ shunt feedback, sets the transimpedance
+C2p outp vss {30f*cap_scale} $ sets the 30 ps delay with RLp
+C2n outn vss {30f*cap_scale} $ sets the 30 ps delay with RLn
+
+* LOAD TOP
+* The loads hang from a node that carries only common-mode current, so the output common mode is set
+* without a device across the differential load.
+Ntop ltop topgate vdd vdd pmos_slvt l=20n nfin=768 $ triode, 25 mV at ss hot with its gate near 0.4 V
+
+* COMMON-MODE TARGET
+Rtop vdd target {30k*res_scale} $ target at 11/14 of VDD, VDD less 0.15 V at 0.70 V
+Rbottom target vss {110k*res_scale} $ 5 uA divider
+Ctarget target vss {20f*cap_scale} $ holds the target against the gate kick
+
+* COMMON-MODE SENSE
+Rsensep outp sense {80k*res_scale} $ CM sense, 0.4 % of gain beside RL
+Rsensen outn sense {80k*res_scale} $ CM sense, 0.4 % of gain beside RL
+
+* COMMON-MODE AMPLIFIER
+* Two stages, because the top gate sits too low for the pair of a single stage to stay saturated.
+* The second stage copies the mirror's current density, so the amplifier has no built-in offset.
+Nat atail nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA tail
+Nasense sensed sense atail vss nmos_lvt l=20n nfin=32 $ lvt leaves the tail 0.27 V or more
+Naref amirror target atail vss nmos_lvt l=20n nfin=32 $ matches Nasense
+Nadiode amirror amirror vdd vdd pmos_slvt l=20n nfin=32 $ weak inversion, high drain for the pair
+Namirror sensed amirror vdd vdd pmos_slvt l=20n nfin=32 $ matches Nadiode
+Ngain topgate sensed vdd vdd pmos_slvt l=20n nfin=64 $ twice Nadiode at twice its current
+Nsink topgate nbias vss vss nmos_slvt l=20n nfin=2 $ 9 uA, the same as Nat
+Rzero sensed miller {10k*res_scale} $ moves the Miller zero off the right half plane
+Cmiller miller topgate {40f*cap_scale} $ splits the poles of the two stages, damped at ff cold
 
 * WIRE LOADS
 Cwgp gp vss {0.15f*wire_scale} $ local wire estimate
@@ -54,6 +81,14 @@ Cwnb nbias vss {0.15f*wire_scale} $ local wire estimate
 Cwpb pbias vss {0.15f*wire_scale} $ local wire estimate
 Cwkick kick vss {0.15f*wire_scale} $ local wire estimate
 Cwdeg deg vss {0.15f*wire_scale} $ local wire estimate
+Cwtarget target vss {0.15f*wire_scale} $ local wire estimate
+Cwltop ltop vss {0.15f*wire_scale} $ local wire estimate
+Cwsense sense vss {0.15f*wire_scale} $ local wire estimate
+Cwatail atail vss {0.15f*wire_scale} $ local wire estimate
+Cwamirror amirror vss {0.15f*wire_scale} $ local wire estimate
+Cwsensed sensed vss {0.15f*wire_scale} $ local wire estimate
+Cwmiller miller vss {0.15f*wire_scale} $ local wire estimate
+Cwtopgate topgate vss {0.15f*wire_scale} $ local wire estimate
 Cwoutp outp vss {2f*wire_scale} $ canceller-crossing wire estimate
 Cwoutn outn vss {2f*wire_scale} $ canceller-crossing wire estimate
 
