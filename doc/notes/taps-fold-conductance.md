@@ -32,3 +32,6 @@ The bench drives through_gm at VDD less 0.21 V, which at ss_hot is 40 mV above t
 common mode, so its through gain there reads lower than with the delay stage driving it (1.44). With the ten seeds at ss_hot no
 step falls (the smallest is 0.680 LSB), and the smallest reach is 0.4533 positive and 0.4524 negative. The
 seeded part was not rerun at the other corners.
+
+The fold loss at ss_hot was later taken out with a boosted common gate and 896-fin fold sources, described in the
+note on the boosted common gate in sum_fold.
