@@ -28,12 +28,12 @@ Ncgn outn cgaten foldn vdd pmos_slvt l=20n nfin=320 $ 0.3 mA at 1 uA/fin, weak i
 * gm/I times the resistor drop, so it holds over temperature without a reference.
 Nboostp cgatep foldp vss vss nmos_rvt l=20n nfin=48 $ 4.6 uA/fin puts Vgs, so the fold node, near 0.42 V
 Nboostn cgaten foldn vss vss nmos_rvt l=20n nfin=48 $ 4.6 uA/fin puts Vgs, so the fold node, near 0.42 V
-Rboostp vdd cgatep {1600*res_scale} $ booster load, 0.3 mA, pole near 10 GHz at ss hot
-Rboostn vdd cgaten {1600*res_scale} $ booster load, 0.3 mA, pole near 10 GHz at ss hot
+Rboostp vdd cgatep {1600*res_scale} $ booster load, 0.3 mA at tt, gain about 4
+Rboostn vdd cgaten {1600*res_scale} $ booster load, 0.3 mA at tt, gain about 4
 
 * SHARED LOAD
-Rloadp outp vss {725*res_scale} $ 0.3 mA sets the 0.27 V output CM, through gain near 2
-Rloadn outn vss {725*res_scale} $ 0.3 mA sets the 0.27 V output CM, through gain near 2
+Rloadp outp vss {725*res_scale} $ 0.38 mA at tt sets the 0.275 V output CM, through gain near 2
+Rloadn outn vss {725*res_scale} $ 0.38 mA at tt sets the 0.275 V output CM, through gain near 2
 
 * REFERENCE
 Rtop vdd vref {62k*res_scale} $ divider top, vref at 0.38 VDD
