@@ -426,7 +426,7 @@ def test_offset_unit_polarity_trim_bits_and_source():
     data = slicer_offset.unit_lines(0, slicer_offset.Unit("seed 1 data", "_1_data"), 10.0, 5, 0.7).splitlines()
     assert data[0].endswith(f" {slicer_offset.COMMON_MODE + 0.005:.7f}") and data[0].startswith("Vp0 sp0 ")
     assert data[1].endswith(f" {slicer_offset.COMMON_MODE - 0.005:.7f}") and data[1].startswith("Vn0 sn0 ")
-    assert data[2:6] == ["Rp0 sp0 inp0 {1220*res_scale}", "Rn0 sn0 inn0 {1220*res_scale}",
+    assert data[2:6] == ["Rp0 sp0 inp0 {725*res_scale}", "Rn0 sn0 inn0 {725*res_scale}",
                          "Cwp0 inp0 0 {2f*wire_scale}", "Cwn0 inn0 0 {2f*wire_scale}"]
     assert data[6] == "Xtrim0 hi 0 hi 0 0 0 refp0 refn0 vdda 0 trim_dac_1_data"
     assert not any("level_dac" in line for line in data)

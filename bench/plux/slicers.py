@@ -9,9 +9,9 @@ SEED = 7
 CELLS = ["slicer_sa", "trim_dac", "level_dac", "sr_latch"]
 
 # SUMMING-NODE SOURCE
-# Every bench drives the slicers as sum_fold does: through its 1220 ohm load resistors, with 2 fF of
+# Every bench drives the slicers as sum_fold does: through its 725 ohm load resistors, with 2 fF of
 # canceller-crossing wire on each input.
-SOURCE_OHMS = 1220
+SOURCE_OHMS = 725
 WIRE_FEMTOFARADS = 2
 
 
