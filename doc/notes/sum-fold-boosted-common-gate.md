@@ -107,6 +107,13 @@ The booster adds two devices to the cell, so every device drawn after them (the 
 slicers) takes a different draw for the same seed. The codes therefore move by more than the summing node does
 (seed 97 needs +24 on one error slicer at ss_cold against +9 before, at the same +23.4 mV).
 
+## Canceller at ss_hot
+
+`signoff sim signoff/plux.toml canceller --corner ss_hot` on the schematic at commit 7938023 (the same circuit as
+3633c77) trained the codes +5, -4, -1 on each line, as before, and gave a crosstalk reduction of 8.88 dB against
+the 8.71 dB recorded on the old cell (11.58 dB on the low edge and 8.88 dB on the high edge). The characterisation
+there printed a through gain of 2.129. The row still misses its 10 dB, and the other corners were not run.
+
 ## Power-up
 
 Same deck with the supply ramped from 0 to VDD in 1 ns (transient with uic, 2 ps step). The common-gate current at
