@@ -88,6 +88,9 @@ commits 9e1f07b before and 3633c77 after).
 | ss_hot | 1.585 | 1.971 | 0.454 to 0.4564 | 0.01511 to 0.07395 | 0.879 LSB | 0.2745 to 0.2799 V |
 | ss_cold | 2.222 | 2.251 | 0.4537 to 0.4559 | 0.01472 to 0.07355 | 0.871 LSB | 0.2569 to 0.2609 V |
 
+At tt and ff_cold (after only) the through gain is 2.205 and 2.243, every step rises, the smallest reach is 0.4544
+and 0.4547, and the output CM is 0.2753 to 0.2784 V and 0.2867 to 0.2890 V.
+
 The through gain at ss_hot is 0.876 of ss_cold's against 0.713 before. The rest of the difference is through_gm's
 own gm. Every step rises at both corners, nominal and on the ten seeds.
 
