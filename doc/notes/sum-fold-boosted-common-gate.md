@@ -88,6 +88,9 @@ commits 9e1f07b before and 3633c77 after).
 | ss_hot | 1.585 | 1.971 | 0.454 to 0.4564 | 0.01511 to 0.07395 | 0.879 LSB | 0.2745 to 0.2799 V |
 | ss_cold | 2.222 | 2.251 | 0.4537 to 0.4559 | 0.01472 to 0.07355 | 0.871 LSB | 0.2569 to 0.2609 V |
 
+At tt and ff_cold (after only) the through gain is 2.205 and 2.243, every step rises, the smallest reach is 0.4544
+and 0.4547, and the output CM is 0.2753 to 0.2784 V and 0.2867 to 0.2890 V.
+
 The through gain at ss_hot is 0.876 of ss_cold's against 0.713 before. The rest of the difference is through_gm's
 own gm. Every step rises at both corners, nominal and on the ten seeds.
 
@@ -106,6 +109,13 @@ through it. At ss_cold and tt it falls a little. The codes before were -17 to +1
 The booster adds two devices to the cell, so every device drawn after them (the rest of sum_fold and the four
 slicers) takes a different draw for the same seed. The codes therefore move by more than the summing node does
 (seed 97 needs +24 on one error slicer at ss_cold against +9 before, at the same +23.4 mV).
+
+## Canceller at ss_hot
+
+`signoff sim signoff/plux.toml canceller --corner ss_hot` on the schematic at commit 7938023 (the same circuit as
+3633c77) trained the codes +5, -4, -1 on each line, as before, and gave a crosstalk reduction of 8.88 dB against
+the 8.71 dB recorded on the old cell (11.58 dB on the low edge and 8.88 dB on the high edge). The characterisation
+there printed a through gain of 2.129. The row still misses its 10 dB, and the other corners were not run.
 
 ## Power-up
 
