@@ -28,8 +28,9 @@ Xtap5 b2p b2n t5_code0 t5_code1 t5_code2 t5_code3 t5_code4 t5_sign t5_signb fold
 
 * THROUGH PATH
 Xthrough v1p v1n foldp foldn vss nbias vdd through_gm
-* The dummy's quads carry no current at code 0, so its drains sit on vdd rather than load the fold nodes.
-Xdummy v1p v1n vss vss vss vss vss vss vdd vdd vdd vss nbias vdd tap_cell
+* The dummy only loads the victim's stage as a tap at code 0 loads a neighbour's, through its idle pairs. Its
+* bias is tied low, so its dummy tails draw none of the 0.5 mA that a tap holds on the fold nodes.
+Xdummy v1p v1n vss vss vss vss vss vss vdd vdd vdd vss vss vdd tap_cell
 
 * SUMMING NODE
 Xfold foldp foldn sump sumn vdd vss sum_fold

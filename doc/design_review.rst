@@ -244,6 +244,82 @@ specification. Figures below come from the schematic unless they name the model.
        2136 s on 8 cores (signoff spec 1977 s), above the aim of 30 minutes. The run time stands open in
        ``signoff/pending``.
 
+Findings on bias over temperature
+--------------------------------
+
+A review of the slice after its logic, model and corners compared ss_hot with ss_cold, which differ only in
+temperature, by hand decks of single blocks and the lane's waveforms. The biases held current where the circuits need gm. The fixes below are taken into the
+cells, and the runs that cover them are single-bench runs on the schematic, ``signoff sim signoff/plux.toml
+BENCH --corner C`` on commit 4c37484 (same cells as its merge with the summer's notes), unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - At ss_hot the eye was 60.7 mV against 138.6 mV at ss_cold. The victim's pulse at the summing node peaked
+       at 115 mV hot against 201 mV cold. rx_input's Vgs/R bias left its pair's gm at 2.65 against 3.50 mS, the
+       summer's common gate fought fold sources of nearly equal output conductance (42 % of the signal current
+       reached the load hot, 57 % cold), and the first delay stage ran at rx_input's higher common mode with a gain
+       of 0.835 hot and 0.949 cold.
+     - high
+     - rx_input takes its tails from a constant-gm rvt core at the pair's density, with start-up. dl_stage keeps
+       its own constant-gm core, tap_bias is an lvt constant-gm core at the tap pairs' density, and through_gm
+       and every tap slice mirror it. sum_fold has fold sources of twice the fins and a common gate whose gate is
+       driven from its own fold node by a booster, so 0.898 of the signal current reaches the load hot and
+       0.960 cold (hand deck, note on the boosted common gate), with a 725 Ω load. The first stage sits at its
+       own output common mode, which equals rx_input's.
+     - lane at ss_hot: eye 124.4 mV, no error in 127 bits. Characterisation (model bench): victim pulse peak
+       165.7 mV at ss_hot against 231.9 mV at ss_cold, 0.715 of it against the aim of 0.8, which stands open
+       in ``signoff/pending``. delay_stage: first-stage gain 0.952 at ss_hot and 0.996 at ss_cold.
+   * - 19
+     - The front taps, fed from rx_input, saw an input common mode 0.102 V above the taps behind a stage at
+       ss_hot, so a code weighed 0.0130 of through on taps 0 and 3 against 0.0147 on the others and a zero sum
+       of codes left a net weight.
+     - high
+     - rx_input's outputs are held at VDD − 0.15 V by replica-set bleeds beside the loads, and every dl_stage's
+       at 11/14 VDD by a common-mode loop on the top of its loads, so the two agree within 8 mV at every corner.
+     - tap_weight with taps 0 and 3 at rx_input's output common mode and the others at a stage's, both from
+       the receiver's own operating point: input difference 0.2 mV and weight per code within 0.05 % over the six
+       taps at ss_hot (12.05 % on the earlier cells). canceller at ss_hot: 13.81 dB.
+   * - 20
+     - delay_stage drove every stage at its own output common mode (gain 1.015 hot) while the first stage in
+       the canceller sat at rx_input's (0.835), and the through gain of 2.41 came from a summer with one tap.
+     - medium
+     - delay_stage drives the first stages at rx_input's output common mode, taken from an operating point of
+       rx_input behind its pad and termination, through rx_input's 1220 Ω × res_scale load, and prints the
+       first stages' gain and the common modes. tap_weight carries the six taps on the fold.
+     - delay_stage at ss_hot: input 0.522 V, first-stage gain 0.952, delay 41.6 to 43.3 ps (the heavier source
+       adds about 2 ps). tap_weight at ss_hot: through gain 1.83 with six taps.
+   * - 21
+     - The model's eye was 25.3 % above the lane's at ss_hot, because the common gate, the fold sources, the
+       first stage's pair and through_gm's tails sat at or under Vdsat at the levels PRBS reaches.
+     - high
+     - The bias repair of finding 18. The model takes no factor fitted to the lane.
+     - lane at ss_hot: model 139.6 mV against the lane's 124.4 mV, 12.2 % (row model_agreement, aim 10 %).
+   * - 29
+     - Fold sources sized for low output conductance do not lower the summing-node offset, and more
+       degeneration has no headroom.
+     - high
+     - The slicer trims take the summing node's offset and the slicer's own together. The trim span is
+       −73.8 to +71.4 mV at ss_hot (slicer_offset).
+     - sum_offset at ss_hot, ten seeds: 12.36 mV sigma, CAL brings every seed within the trim range.
+   * - 30
+     - A constant-gm current rises from ss_cold to ss_hot by 1.38 to 2.2 times, and every resistive drop fed by it
+       alone moves by that ratio, which the common-mode table cannot take.
+     - high
+     - Each chain's output common mode is held apart from its tail current: rx_input's loads carry a fixed 0.15 V
+       drop with PMOS bleeds set by a replica half circuit and amplifier, dl_stage's loads hang from a node fed
+       by a common-mode loop, and sum_fold keeps its loop. Each constant-gm core has a start-up circuit.
+     - Operating points of every stage at both ss corners in the notes on the rx_input, dl_stage, tap bias and
+       summer designs. Power-up hand decks (supply from 0 to VDD in 1 ns) show every core at its DC current by
+       5 ns at all four corners, and the lane deck at every corner starts from a DC search.
+
 Findings on the CI budget
 -------------------------
 

@@ -138,9 +138,10 @@ module rx_align (
     if (corrected < -6'sd16) corrected = -6'sd16;
   end
 
-  // The peak must reach 1.25 times the next. A derivative gives about 2, since neighbouring transitions
-  // correlate at -1/2, and a correlation with bits instead of transitions would give 1.
-  assign stands_out = {best, 2'b00} >= {2'b00, second} + {second, 2'b00}
+  // The peak must clear the next by a quarter count a word, four sigma of the count on random bits. A ratio
+  // test fails where crosstalk decides nearly every error sample, because the sign then agrees with the
+  // neighbouring transition almost as often as with the true one.
+  assign stands_out = {2'b00, best} >= {2'b00, second} + {6'd0, word_total[11:2]}
                    && {best, 1'b0} >= {5'd0, word_total};
 
   assign done = phase == FINISHED;

@@ -101,8 +101,11 @@ is still below it. A final offset-binary code of 0 or 63 raises that slicer's `c
 the bit that sits at tap 1's input when the victim's bit p is sampled at the data phase. The clock code is set
 `align_position` quarter UIs after the data phase (one by default), and over `align_words` words the logic sums
 sgn(e)·(a[m+1] − a[m]) for every candidate k, with sgn(e) = +1 for a high error decision and a[·] taken as 0 or
-1. The offset with the largest magnitude is taken. It stands out when its magnitude is at least 1.25 times the
-next largest and at least one sixteenth of the number of error samples. Otherwise that neighbour's
+1. The offset with the largest magnitude is taken. It stands out when its magnitude exceeds the next largest by
+at least a quarter of `align_words` (four standard deviations of the count on random bits) and is at least one
+sixteenth of the number of error samples. A ratio to the next largest is not used, because where crosstalk decides
+nearly every error sample the sign agrees with the neighbouring transition almost as often as with the true one
+(peaks of 3081 and 2555 counts at tt on the present receiver). Otherwise that neighbour's
 `nbr_align_fail` bit and the flag are raised, and its three taps are held, not adapted, in the ADAPT that
 follows.
 

@@ -24,8 +24,9 @@ temperature and spreads by about 5 % with process.
 ## Figures
 
 Schematic, `signoff sim signoff/plux.toml tap_weight --corner C` on the cells of commit 92c023f (the later
-dl_stage commits touch no cell of this bench). The bench now drives every input at VDD less 0.15 V, the common
-mode of rx_input and dl_stage (0.21 V below VDD before). Before is commit 9e1f07b, which was not run at tt or
+dl_stage commits touch no cell of this bench). For these runs the bench drove every input at VDD less 0.15 V, the
+common mode of rx_input and dl_stage (0.21 V below VDD before). It now takes both common modes from the receiver's
+own operating point, rx_input's for taps 0 and 3 and a delay stage's for the others. Before is commit 9e1f07b, which was not run at tt or
 ff_cold.
 
 | corner | reach, ten seeds (of through) | weight per code, tap 0, codes 1 to 5 | through gain | summing-node CM (V) |
