@@ -29,7 +29,7 @@ Xtap5 b2p b2n t5_code0 t5_code1 t5_code2 t5_code3 t5_code4 t5_sign t5_signb fold
 * THROUGH PATH
 Xthrough v1p v1n foldp foldn vss nbias vdd through_gm
 * The dummy only loads the victim's stage as a tap at code 0 loads a neighbour's, through its idle pairs. Its
-* bias is tied low, so its dummy tails draw none of the 0.5 mA that a tap holds on the fold nodes.
+* bias is tied low, so its dummy tails draw none of the 0.37 mA that a tap holds on the fold nodes at tt.
 Xdummy v1p v1n vss vss vss vss vss vss vdd vdd vdd vss vss vdd tap_cell
 
 * SUMMING NODE

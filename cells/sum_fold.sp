@@ -3,8 +3,8 @@
 * FOLD SOURCES
 * The 22 ohm source resistors drop about 50 mV and cut the sources' share of the summing-node
 * offset by about 40%. More drop pushes the sources towards triode at ss hot, where the through gain falls.
-Nsrcp foldp pgate srcp vdd pmos_slvt l=20n nfin=896 $ 2.4 mA at 2.7 uA/fin, twice the fins halves gds
-Nsrcn foldn pgate srcn vdd pmos_slvt l=20n nfin=896 $ 2.4 mA at 2.7 uA/fin, twice the fins halves gds
+Nsrcp foldp pgate srcp vdd pmos_slvt l=20n nfin=896 $ 1.9 mA at 2.1 uA/fin at tt, twice the fins halves gds
+Nsrcn foldn pgate srcn vdd pmos_slvt l=20n nfin=896 $ 1.9 mA at 2.1 uA/fin at tt, twice the fins halves gds
 Rsrcp vdd srcp {22*res_scale} $ degeneration, gm*R near 0.6
 Rsrcn vdd srcn {22*res_scale} $ degeneration, gm*R near 0.6
 Ndiode pgate pgate srcd vdd pmos_slvt l=20n nfin=12 $ mirror 1:75 into the fold sources
@@ -14,7 +14,7 @@ Cpgate pgate vdd {400f*cap_scale} $ CM loop pole, value an estimate
 
 * START-UP HOLD
 * The fold nodes have no DC path while every device is off, and the canceller deck's operating point
-* at ss_cold failed there during source stepping. The bleed is 0.5 uA against 2.4 mA.
+* at ss_cold failed there during source stepping. The bleed is 0.5 uA against 1.9 mA.
 Rholdp foldp vss {1meg*res_scale} $ start-up bleed, equal on both sides
 Rholdn foldn vss {1meg*res_scale} $ start-up bleed, equal on both sides
 

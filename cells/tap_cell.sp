@@ -13,8 +13,8 @@ Nbias0 gate0 code0 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no D
 Noff0 gate0 codeb0 vss vss nmos_rvt l=20n nfin=1 $ holds the tail off
 Ntaila0 sa0 gate0 ra0 vss nmos_rvt l=20n nfin=8 $ unit of 16 fins over both halves
 Ntailb0 sb0 gate0 rb0 vss nmos_rvt l=20n nfin=8 $ unit of 16 fins over both halves
-Rtaila0 ra0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 60 mV drop
-Rtailb0 rb0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 60 mV drop
+Rtaila0 ra0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 45 mV drop at tt
+Rtailb0 rb0 vss {7500*res_scale} $ bit 0, 1 unit, replica's 45 mV drop at tt
 Npaira0 da0 inp sa0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the input CM
 Npairb0 db0 inn sb0 vss nmos_lvt l=20n nfin=2 $ lvt drops the source, keeps Vds at the input CM
 Rdegen0 sa0 sb0 {25000*res_scale} $ bit 0, 1 unit, linear over +-75 mV
@@ -49,10 +49,10 @@ Ninvp1 codeb1 code1 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, no speed ne
 Ninvn1 codeb1 code1 vss vss nmos_rvt l=20n nfin=1 $ static inverter, no speed needed
 Nbias1 gate1 code1 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noff1 gate1 codeb1 vss vss nmos_rvt l=20n nfin=1 $ holds the tail off
-Ntaila1 sa1 gate1 ra1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 1 uA/fin
-Ntailb1 sb1 gate1 rb1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 1 uA/fin
-Rtaila1 ra1 vss {3750*res_scale} $ bit 1, 2 units, replica's 60 mV drop
-Rtailb1 rb1 vss {3750*res_scale} $ bit 1, 2 units, replica's 60 mV drop
+Ntaila1 sa1 gate1 ra1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 0.75 uA/fin at tt
+Ntailb1 sb1 gate1 rb1 vss nmos_rvt l=20n nfin=16 $ 2 units of 8 fins, 0.75 uA/fin at tt
+Rtaila1 ra1 vss {3750*res_scale} $ bit 1, 2 units, replica's 45 mV drop at tt
+Rtailb1 rb1 vss {3750*res_scale} $ bit 1, 2 units, replica's 45 mV drop at tt
 Npaira1 da1 inp sa1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the input CM
 Npairb1 db1 inn sb1 vss nmos_lvt l=20n nfin=4 $ lvt drops the source, keeps Vds at the input CM
 Rdegen1 sa1 sb1 {12500*res_scale} $ bit 1, 2 units, linear over +-75 mV
@@ -87,10 +87,10 @@ Ninvp2 codeb2 code2 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, no speed ne
 Ninvn2 codeb2 code2 vss vss nmos_rvt l=20n nfin=1 $ static inverter, no speed needed
 Nbias2 gate2 code2 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noff2 gate2 codeb2 vss vss nmos_rvt l=20n nfin=1 $ holds the tail off
-Ntaila2 sa2 gate2 ra2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 1 uA/fin
-Ntailb2 sb2 gate2 rb2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 1 uA/fin
-Rtaila2 ra2 vss {1875*res_scale} $ bit 2, 4 units, replica's 60 mV drop
-Rtailb2 rb2 vss {1875*res_scale} $ bit 2, 4 units, replica's 60 mV drop
+Ntaila2 sa2 gate2 ra2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 0.75 uA/fin at tt
+Ntailb2 sb2 gate2 rb2 vss nmos_rvt l=20n nfin=32 $ 4 units of 8 fins, 0.75 uA/fin at tt
+Rtaila2 ra2 vss {1875*res_scale} $ bit 2, 4 units, replica's 45 mV drop at tt
+Rtailb2 rb2 vss {1875*res_scale} $ bit 2, 4 units, replica's 45 mV drop at tt
 Npaira2 da2 inp sa2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the input CM
 Npairb2 db2 inn sb2 vss nmos_lvt l=20n nfin=8 $ lvt drops the source, keeps Vds at the input CM
 Rdegen2 sa2 sb2 {6250*res_scale} $ bit 2, 4 units, linear over +-75 mV
@@ -125,10 +125,10 @@ Ninvp3 codeb3 code3 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, no speed ne
 Ninvn3 codeb3 code3 vss vss nmos_rvt l=20n nfin=1 $ static inverter, no speed needed
 Nbias3 gate3 code3 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noff3 gate3 codeb3 vss vss nmos_rvt l=20n nfin=1 $ holds the tail off
-Ntaila3 sa3 gate3 ra3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 1 uA/fin
-Ntailb3 sb3 gate3 rb3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 1 uA/fin
-Rtaila3 ra3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 60 mV drop
-Rtailb3 rb3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 60 mV drop
+Ntaila3 sa3 gate3 ra3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 0.75 uA/fin at tt
+Ntailb3 sb3 gate3 rb3 vss nmos_rvt l=20n nfin=64 $ 8 units of 8 fins, 0.75 uA/fin at tt
+Rtaila3 ra3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 45 mV drop at tt
+Rtailb3 rb3 vss {937.5*res_scale} $ bit 3, 8 units, replica's 45 mV drop at tt
 Npaira3 da3 inp sa3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the input CM
 Npairb3 db3 inn sb3 vss nmos_lvt l=20n nfin=16 $ lvt drops the source, keeps Vds at the input CM
 Rdegen3 sa3 sb3 {3125*res_scale} $ bit 3, 8 units, linear over +-75 mV
@@ -163,10 +163,10 @@ Ninvp4 codeb4 code4 vdd vdd pmos_rvt l=20n nfin=1 $ static inverter, no speed ne
 Ninvn4 codeb4 code4 vss vss nmos_rvt l=20n nfin=1 $ static inverter, no speed needed
 Nbias4 gate4 code4 nbias vss nmos_slvt l=20n nfin=1 $ passes nbias, carries no DC current
 Noff4 gate4 codeb4 vss vss nmos_rvt l=20n nfin=1 $ holds the tail off
-Ntaila4 sa4 gate4 ra4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 1 uA/fin
-Ntailb4 sb4 gate4 rb4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 1 uA/fin
-Rtaila4 ra4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 60 mV drop
-Rtailb4 rb4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 60 mV drop
+Ntaila4 sa4 gate4 ra4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 0.75 uA/fin at tt
+Ntailb4 sb4 gate4 rb4 vss nmos_rvt l=20n nfin=128 $ 16 units of 8 fins, 0.75 uA/fin at tt
+Rtaila4 ra4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 45 mV drop at tt
+Rtailb4 rb4 vss {468.75*res_scale} $ bit 4, 16 units, replica's 45 mV drop at tt
 Npaira4 da4 inp sa4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the input CM
 Npairb4 db4 inn sb4 vss nmos_lvt l=20n nfin=32 $ lvt drops the source, keeps Vds at the input CM
 Rdegen4 sa4 sb4 {1562.5*res_scale} $ bit 4, 16 units, linear over +-75 mV

@@ -481,6 +481,9 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 14 | ADAPT holds each line's three codes to a zero sum (section on codes held to a zero sum) | 13.22 dB ss_hot (+5, -5, 0), 14.73 dB ss_cold (+6, -6, 0, trained active deck by hand after the bench's found no operating point), 13.01 dB ff_cold (+12, -10, -2), 14.92 dB tt (+8, -7, -1) | `signoff sim signoff/plux.toml canceller --corner C`, PLUX_WORKERS=2, schematic, ss_hot and ss_cold at once; the ss_cold trained active deck run again by hand |
 | 15 | FEXT responses from neighbour steps, with the ADAPT of attempt 14 | 14.41 dB ff_cold (+11, -9, -2); 11.28 dB ss_cold (+6, -5, -1, three of the four decks by hand after the bench's found no operating point) | `signoff sim signoff/plux.toml canceller --corner ff_cold` and `--corner ss_cold`, PLUX_WORKERS=2, schematic |
 | 16 | none; attempt 15 with the lane deck's 1e10 ohm shunt, the fine start at 2 ps, level_dac's 280k bias and the parameter files regenerated, in a whole run | 14.84 dB tt (+8, -7, -1), 8.71 dB ss_hot (+5, -4, -1, a miss), 11.36 dB ss_cold (+6, -5, -1, trained quiet deck from the fine start), 14.43 dB ff_cold (+11, -9, -2) | `.ci/run` on a clean clone of commit 6a84a30, schematic |
+| 17 | the repaired bias: constant-gm rx_input and tap_bias, dl_stage's common-mode loop, sum_fold's boosted common gate and 725 ohm load, taps at matched input common modes, seeded slicers in the deck | 13.81 dB ss_hot (+5, -5, 0, 14.78 high), 8.73 dB ss_cold (+5, -4, -1, 12.03 low) | `signoff sim signoff/plux.toml canceller --corner C` on commit 4c37484, schematic |
+| 18 | attempt 17 with through_gm's pair drains straight on the fold nodes, ALIGN's new stand-out test and an idle dummy tap | 9.49 dB ss_cold (+6, -5, -1, 12.71 low), 12.60 dB tt (+8, -7, -1, 16.73 low) | same command on commit d31eada, schematic |
+| 19 | attempt 18 with nominal slicer copies in place of the seeded ones | 9.49 dB ss_cold (12.71 low), kickback 3.91 against 4.14 mV | same command in a copy of commit d31eada, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 showed
@@ -572,3 +575,13 @@ canceller deck keeps the 1e10 ohm shunt, and with it and 0.16 fF the bench at ss
 The row at ss_cold rests on where ADAPT ends. The superposed responses rate the best code sets of the
 present file at about 12 dB. One LSB in the same tap of both lines costs 0.9 to 1.5 dB on the model at this
 corner, where the weights are only five or six codes, and attempt 6's two such steps cost 2.8 dB.
+
+## Victim high at ss_cold on the repaired bias
+
+On the repaired bias the victim-high window is the one that misses at ss_cold. Its zero-code peak is 44.0 mV
+against 49.2 mV low (0.90), while the model, which carries one gain for both levels, puts the trained codes of
+attempt 18 at 12.7 dB. The trained residue, folded on the even clock, peaks within 5 ps after each slicer clock
+edge at both levels, with 8.0 mV rms there when the victim is high against 5.3 mV when it is low. Nominal slicers
+give the same figure (attempt 19), so the slicers' seeded offsets are not the cause. Two causes remain open: the
+slope of rx_input at the top of the swing (0.46 dB of incremental compression above the high level at ss_cold) and
+the kickback of the error slicers, which sit at +dLev and so decide near balance only while the victim is high.

@@ -72,3 +72,9 @@ The supply-ramp deck of the dl_stage note (0 to VDD in 1 ns, every node from zer
 5 ns of 16.8, 17.2, 11.7 and 21.1 uA at tt, ss_hot, ss_cold and ff_cold, equal to the DC values. nbias
 follows as the 200 fF decoupling capacitor charges. At ss_cold the replica carries 0.2 uA at 5 ns and its DC
 current of 11.3 uA at 20 ns.
+
+## Current for the energy
+
+Rcore is now 6.2 kohm in place of 4.7 kohm, so the core and every tail run 27 % less current at tt (12 uA in the
+core, 0.75 uA/fin in the rvt tails, 3 uA/fin in the lvt pairs) and the lane meets its energy stretch at tt (note on
+energy at typical). The core still sits at the pairs' density.
