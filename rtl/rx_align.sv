@@ -141,7 +141,7 @@ module rx_align (
   // The peak must clear the next by a quarter count a word, four sigma of the count on random bits. A ratio
   // test fails where crosstalk decides nearly every error sample, because the sign then agrees with the
   // neighbouring transition almost as often as with the true one.
-  assign stands_out = {2'b00, best} >= {2'b00, second} + {6'd0, word_total[11:2]}
+  assign stands_out = {2'b00, best} >= {2'b00, second} + {8'd0, word_total[11:2]}
                    && {best, 1'b0} >= {5'd0, word_total};
 
   assign done = phase == FINISHED;

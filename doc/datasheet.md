@@ -204,88 +204,93 @@ Run: `python3 bench/tx_lane.py` (PRBS-7 into 150 fF of pad and a 50 Ω line term
 | forwarded clock period / duty cycle | 125.00 ps / 49.9% | 124.99 ps / 50.3% |
 | TX power, tx_lane and tx_clkfwd, line current excluded | 1.40 mW | 1.28 mW |
 
+### Bias and common modes
+
+Every gm device from rx_input to the summer takes its current from a constant-gm core at its own inversion level,
+so gm rather than current holds over temperature: an rvt core in rx_input at the pair's density, the slvt core of
+each dl_stage, and an lvt core in tap_bias at the tap pairs' density that sets every tap slice and through_gm. Each
+core has a start-up circuit, and hand decks that ramp the supply from 0 to VDD in 1 ns find every core at its DC
+current by 5 ns at all four corners (notes on rx_input on a constant-gm bias, the dl_stage common mode and tap_bias
+on a constant-gm core). A constant-gm current rises hot, so each chain's output common mode is held apart from
+it. rx_input's loads carry a fixed 0.15 V drop and PMOS bleeds beside them, set by a replica half circuit and an
+amplifier, take the rest of the tail current. dl_stage's TIA loads hang from a node fed by a common-mode loop with
+its target at 11/14 VDD. sum_fold keeps its loop on the summing node. Run: `signoff sim signoff/plux.toml BENCH
+--corner C` on commit 4c37484, schematic (delay_stage and tap_weight print the input common modes, from an
+operating point of rx_input behind its pad and termination with the line at its mid level).
+
+| node | tt | ss_hot | ss_cold | ff_cold | plan |
+|---|---|---|---|---|---|
+| rx_input outputs | 0.550 V | 0.521 V | 0.523 V | 0.577 V | 0.45 to 0.50 V at ss |
+| dl_stage outputs | 0.550 V | 0.522 V | 0.523 V | 0.577 V | 0.45 to 0.50 V at ss |
+| summing node over tap codes | see the tap table | 0.279 to 0.281 V | | | 0.25 to 0.32 V |
+
+The chain sits at VDD − 0.15 V, above the plan's window, because rx_input's gain match fails at a 0.20 V drop
+(18 % at ss_hot in a trial of this cell). Every tap therefore sees the same input common mode within 1 mV, so a
+zero sum of codes is a zero sum of weights. The operating point of every device at ss_hot and ss_cold is in the
+notes named above and in the notes on the boosted common gate and on the through path's headroom.
+
 ### Receiver front end
 
 `rx_term` splits the 50 Ω termination into 25 Ω + 25 Ω and the gate of `rx_input` taps the midpoint against
-`rx_vref` (0.875 VDD). `rx_input` is a degenerated rvt pair with a split tail, and 22 fF across its 3.4 kΩ
-degeneration places a zero near 2 GHz, about 9 dB of peaking that equalises the channel. All three data lines
-and the forwarded clock use the same cell, so each neighbour's taps see the filtering that its crosstalk saw.
-Run: `signoff run`, rx_input bench, loaded by the real `dl_stage` and `tap_cell`, schematic, `.ci/run` on a clean
-clone of commit 6a84a30.
+`rx_vref` (0.875 VDD). `rx_input` is a degenerated rvt pair of 192 fins with a split tail, and 22 fF across its
+3.4 kΩ degeneration places a zero near 2 GHz, about 9 dB of peaking that equalises the channel. Its tails mirror
+the constant-gm core, so the pair's gm rises 8 % from ss_cold to ss_hot where it fell 24 % on the earlier
+Vgs/R bias, and the peaking holds (9.15 against 9.05 dB). All three data lines and the forwarded clock use the same
+cell, so each neighbour's taps see the filtering that its crosstalk saw. Run: rx_input bench, loaded by the real
+`dl_stage` and `tap_cell`, schematic (RX_RUN).
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| gain, line settled low / high | 0.608 / 0.585 | 0.581 / 0.543 | 0.625 / 0.595 | 0.618 / 0.600 | |
-| gain mismatch | 3.86 % | 6.78 % | 4.89 % | 3.09 % | at most 10 % |
-| compression to the crosstalk peak below low / above high | 0.08 / 0.20 dB | 0.13 / 0.34 dB | 0.18 / 0.16 dB | 0.04 / 0.20 dB | at most 1 dB |
-| peaking | 9.0 dB | 8.6 dB | 9.8 dB | 8.5 dB | |
-| current | 0.31 mA | 0.25 mA | 0.26 mA | 0.41 mA | |
-| output common mode | 0.55 V | 0.52 V | 0.51 V | 0.57 V | |
-
-The bias resistor is 22 kΩ, so the gain match also holds with slow transistors hot and passives at 0.8 (8.91 %,
-row rx_gain_match_fast_passives), where the current follows the fast passives.
+RX_TABLE
 
 Compression is the large-signal gain out to each crosstalk peak against the small-signal gain at mid level. The
-slope at the upper peak falls further, by 0.49 to 1.29 dB (`rx_incremental_compression_high_db`, not a row). With
-the peaking in place the bench's bandwidth figure no longer describes the stage.
+slope at the upper peak falls further (`rx_incremental_compression_high_db`, not a row). With the peaking in place
+the bench's bandwidth figure no longer describes the stage.
 
 ### Delay stage
 
 Cherry-Hooper stage: a degenerated gm pair into a shunt-feedback TIA, with explicit capacitors that set the delay
-and a constant-gm bias that holds the gain. Run: `signoff run`, delay_stage bench, five stages loaded as in the
-canceller, schematic, `.ci/run` on a clean clone of commit 6a84a30.
+and a constant-gm bias that holds the gain. The TIA loads (320 Ω) hang from a shared node that a triode PMOS feeds
+from VDD under a two-stage common-mode amplifier, so the output common mode is held at 11/14 VDD apart from the
+tail current. The bench drives the first stages (A1, B1 and the victim's) at rx_input's output common mode through
+rx_input's 1220 Ω × res_scale, as in the lane, and the second stages from the first. Run: delay_stage bench, five
+stages loaded as in the canceller, schematic (DS_RUN).
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| stages A1, A2 (B1, B2 equal) | 29.96 / 29.85 ps | 41.65 / 41.29 ps | 41.13 / 40.62 ps | 20.63 / 20.74 ps | 14 to 45 ps, 28 to 35 ps at tt |
-| victim stage | 29.67 ps | 41.04 ps | 40.49 ps | 20.59 ps | |
-| small-signal gain | 1.003 | 1.015 | 0.961 | 1.044 | |
+DS_TABLE
 
-The output common mode is 0.416 V at ss_hot and 0.481 V at tt on the present taps (hand deck, schematic), so it
-sits below the plan's 0.45 to 0.50 V at ss_hot. Raising it there cost through gain on the earlier taps (note on
-the dl_stage output common mode at ss hot).
+The heavier source of rx_input's loads adds about 2 ps to the first stages against the earlier 800 Ω source, so
+the stages at ss corners sit within 2 to 3 ps of the 45 ps limit.
 
 ### Taps, through path and summer
 
 Each tap is five binary-weighted Gilbert slices (8 rvt fins of tail a unit), with a dummy tail that keeps the fold
-current constant as the code changes. The input pairs are lvt and the sign quads slvt, so a pair fed by rx_input
-keeps about 0.2 V of Vds and its gain does not follow the input common mode. `through_gm` is the same slice at
-68 units, 2.2 times a tap's full scale, and both carry twice the first cut's current at the same density.
-`sum_fold`'s fold sources are 448 fins with 22 Ω source resistors, its common-gate devices 128 fins, and each fold
-node has a 1 MΩ bleed for the operating point at ss_cold. Run: `signoff run`, tap_weight bench (nominal and ten
-seeds of 10 mV/√fin), schematic, `.ci/run` on a clean clone of commit 6a84a30. Every deck found its DC solution.
-The bench carries a 1e12 Ω node shunt since a seeded deck at ss_cold found no operating point in the whole run on
-commit 55f7fd1.
+current constant as the code changes. The input pairs are lvt and the sign quads slvt. tap_bias is an lvt
+constant-gm core at the pairs' 3 µA/fin with 6.2 kΩ, and its replica sets 0.75 µA/fin in the rvt tails at tt.
+`through_gm` is the same slice at 68 units, 2.2 times a tap's full scale, with its pair's drains straight on the
+fold nodes, because the path never changes sign and a quad there left the pair 0.17 V of Vds at ss_hot.
+`sum_fold` has 896-fin fold sources with 22 Ω source resistors, and each 320-fin common gate has its gate driven
+from its own fold node by a booster (48 rvt fins into 1600 Ω), which multiplies its input conductance by about
+4.6 hot and 5.3 cold. 0.898 of the signal current reaches the 725 Ω load at ss_hot and 0.960 at ss_cold, against
+0.424 and 0.569 on the first summer (hand deck, note on the boosted common gate). The bench drives taps 0 and 3 at
+rx_input's output common mode and the others and through_gm at a stage's, both from the receiver's own operating
+point. Run: tap_weight bench (nominal and ten seeds of 10 mV/√fin), schematic (TW_RUN).
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| non-monotonic steps, all taps, nominal and seeds | 0 | 0 | 0 | 0 | 0 |
-| reach, nominal, of through | ±0.4567 | ±0.4569 | ±0.4565 | ±0.4565 | at least ±0.35 |
-| reach, smallest of ten seeds, of through | ±0.4543 | ±0.4540 | ±0.4532 | ±0.4547 | at least ±0.35 |
-| weight of code 1, tap 0 | 0.01476 | 0.01514 | 0.01474 | 0.01474 | |
-| smallest step over ten seeds, of the mean step | 0.89 | 0.84 | 0.83 | 0.93 | |
-| through gain, dl_stage output to summing node | 2.182 | 1.585 | 2.222 | 2.370 | |
-| summing-node common mode over codes | 0.283 to 0.287 V | 0.282 to 0.288 V | 0.265 to 0.270 V | 0.295 to 0.298 V | |
-
-The tap bench drives the through input 0.21 V below VDD, so its through gain reads lower than the
-characterisation's (3.04 at tt and 2.41 at ss_hot, at the delay stage's own common mode).
+TW_TABLE
 
 ### Summing-node offset
 
 The sum_offset bench seeds every device from the input stages to the slicers (ten seeds, 10 mV/√fin) and runs the
-calibration search of CAL on each slicer (note on the summing-node offset and calibration reach). Run:
-`signoff sim ... sum_offset --corner tt` and `--corner ss_cold`, schematic, on earlier cells (through gain 2.0 at
-tt in the tap bench). The bench carries no row, so the whole run on commit 6a84a30 did not run it, and these
-figures have not been repeated on the present cells.
+calibration search of CAL on each slicer (note on the summing-node offset and calibration reach). Run: `signoff sim
+... sum_offset --corner ss_hot` on commit 4c37484, schematic. The bench carries no row, so CI does not run it, and
+the other corners were run on the summer alone with the earlier tap bias (note on the boosted common gate).
 
-| figure | tt | ss_cold | aim |
-|---|---|---|---|
-| summing-node offset, sigma over ten seeds | 16.2 mV | 14.8 mV | at most 10 mV at ss (design review) |
-| largest summing-node offset | 33.8 mV | 32.0 mV | |
-| trim range, input-referred | 63.2 mV | 57.1 mV | at least ±40 mV |
-| seeds that CAL brings within the trim range | 10 of 10 | 10 of 10 | every seed |
+| figure | ss_hot | aim |
+|---|---|---|
+| summing-node offset, sigma over ten seeds | 12.36 mV | at most 10 mV at ss (design review) |
+| largest summing-node offset | 29.7 mV | |
+| trim range, input-referred | 67.6 mV | at least ±40 mV |
+| seeds that CAL brings within the trim range | 10 of 10 | every seed |
 
-The summing-node offset misses the 10 mV sigma aimed at, and the aim stands open in `signoff/pending`.
+The summing-node offset misses the 10 mV sigma aimed at, and the aim stands open in `signoff/pending`. CAL
+brings every seed within the trim range, so the slicer trims take the summing node's offset with the slicer's own.
 
 ### Slicers and DACs
 
@@ -297,7 +302,7 @@ operating point at crossed corners. level_dac takes a sign, which sends its curr
 nodes through a crossbar, so the error slicers can sit at −dLev (note on the error level sign). Its bias resistor
 is 280 kΩ, so the level step stays under 3.0 mV at ss_hot with the summing node as the slicers' source.
 
-The slicer_offset bench drives each slicer as from the summing node, through 1220 Ω × res_scale with 2 fF ×
+The slicer_offset bench drives each slicer as from the summing node, through 725 Ω × res_scale with 2 fF ×
 wire_scale of wire, and reads the first decision from a latch set to each state, because a threshold remembers the
 last decision by about 0.5 mV (note on bench run time, section Slicer offset bench). The trimmed offset is the
 mean of the two latch states. Run: `signoff run`, slicer_offset bench (20 seeds, a data and an error slicer each),
@@ -313,9 +318,8 @@ schematic, `.ci/run` on a clean clone of commit 6a84a30.
 | level +127 with the trim at +31 | 408 mV | 423 mV | 403 mV | 405 mV | at least 190 mV |
 | level −127 with the trim at −32 | −411 mV | −425 mV | −405 mV | −408 mV | at most −190 mV |
 
-The characterisation and the hand slicer bench (`bench/slicer.py`) still drive the slicers through an unscaled
-300 Ω with no wire load, so the model's trim and level steps come from the lighter source. This stands open in
-`signoff/pending`.
+The characterisation and the hand slicer bench (`bench/slicer.py`) drive the slicers the same way, so the model's
+trim and level steps come from the summing node's own source.
 
 ### Receive clock and word
 
@@ -337,8 +341,11 @@ first and are now met. `rx_input` missed its gain match with slow transistors ho
 and holds 8.91 % with its 22 kΩ bias resistor, kept as row rx_gain_match_fast_passives. The clock-delay and
 slicer decks found no operating point with slow transistors cold at 0.735 V and passives at 1.2 (and the slicer's
 level deck with passives at 0.8). The slicer's dummy devices are now capacitors, and the slicer and clock benches
-start from a supply ramp where the DC solution is not found; `make crossed` reruns those crossings. The through
-gain follows the passives and falls to 0.87 with slow transistors hot and fast passives (no row).
+start from a supply ramp where the DC solution is not found; `make crossed` reruns those crossings. On the
+repaired bias `make crossed` and the rx_input crossing were run once more on commit 4c37484: both crossings meet
+their slicer and clock figures, and rx_input holds 7.69 % with slow transistors hot and passives at 0.8 (note on
+blocks at crossed corners, section On the repaired bias). The delay stage and tap tables at the crossings were not
+run again.
 
 ## Power at typical
 
@@ -351,4 +358,4 @@ counted. The through path's doubled current added about 0.1 pJ/bit to the first 
 
 Noise in transient, doubled wire loads, the controllers' OpenROAD flow, the two circuit faults and the layout
 fault. Each stands in `signoff/pending` with its reason, beside the rows that are missed above. The summing-node
-offset has not been measured again on the present cells.
+offset was measured at ss_hot only on the repaired bias, before the last cut in the taps' current.

@@ -234,3 +234,22 @@ rx_gain_match_fast_passives (ss_hot with res_scale and cap_scale at 0.8), 8.91% 
 - The slicer bench at X4 with the final 0.16 fF capacitors.
 - The seeded slicer_offset at any crossing, and sum_offset, canceller, model and lane, which were not part of
   this set.
+
+## On the repaired bias
+
+After the bias repair for the slow-hot corner (constant-gm rx_input and tap_bias, dl_stage's common-mode loop,
+the boosted summer, the slicers' source at the summer's 725 Ω), `make crossed` was run once on commit 4c37484 and
+the rx_input crossing by `signoff sim signoff/plux.toml rx_input --corner ss_hot --at res_scale=0.8 --at
+cap_scale=0.8`, schematic. The clock bench's receiver stand-in now sits at rx_input's output common mode
+(VDD − 0.15 V) behind 1220 Ω × res_scale.
+
+| crossing | slicer trim step | trim span | level step | clock duty error | delay range | largest delay step | verdict |
+|---|---|---|---|---|---|---|---|
+| X1 | 2.138 mV | −68.45 / +66.22 mV | 2.510 mV | −0.47 ps | 97.5 ps | 2.00 ps | met |
+| X3c | 1.944 mV | −62.12 / +60.36 mV | 2.353 mV | −0.34 ps | 96.4 ps | 1.95 ps | met |
+
+The clock path moved by no more than 0.03 ps. The slicer steps moved by up to 0.15 mV, from the summing node's
+lower source resistance. rx_input's gain mismatch with slow transistors hot and passives at 0.8 is 7.69 % (8.91 %
+before), and hand runs of the rx_input bench gave 2.88, 6.69, 4.50 and 2.74 % at X1, X2, X3c and X4 (3.59, 6.92,
+7.44 and 2.44 % before, note on rx_input on a constant-gm bias). The delay stage, transmitter and tap tables above
+were not run again on the new cells.
