@@ -249,8 +249,8 @@ Findings on bias over temperature
 
 A review of the slice after its logic, model and corners compared ss_hot with ss_cold, which differ only in
 temperature, by hand decks of single blocks and the lane's waveforms. The biases held current where the circuits need gm. The fixes below are taken into the
-cells, and the runs that cover them are single-bench runs on the schematic, ``signoff sim signoff/plux.toml
-BENCH --corner C`` on commit 4c37484 (same cells as its merge with the summer's notes), unless named otherwise.
+cells, and the runs that cover them are the whole run of ``.ci/run`` on a clean clone of commit b463907 on the
+schematic, unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -273,10 +273,11 @@ BENCH --corner C`` on commit 4c37484 (same cells as its merge with the summer's 
        and every tap slice mirror it. sum_fold has fold sources of twice the fins and a common gate whose gate is
        driven from its own fold node by a booster, so 0.898 of the signal current reaches the load hot and
        0.960 cold (hand deck, note on the boosted common gate), with a 725 Ω load. The first stage sits at its
-       own output common mode, which equals rx_input's.
-     - lane at ss_hot: eye 124.4 mV, no error in 127 bits. Characterisation (model bench): victim pulse peak
-       165.7 mV at ss_hot against 231.9 mV at ss_cold, 0.715 of it against the aim of 0.8, which stands open
-       in ``signoff/pending``. delay_stage: first-stage gain 0.952 at ss_hot and 0.996 at ss_cold.
+       own output common mode, which equals rx_input's. through_gm's pair drains straight onto the fold nodes.
+     - lane: eye 126.6 mV at ss_hot against 171.5 mV at ss_cold, no error in 127 bits at any corner.
+       Characterisation (model bench): victim pulse peak 170.6 mV at ss_hot against 221.7 mV at ss_cold, 0.770
+       of it against the aim of 0.8, which stands open in ``signoff/pending``. delay_stage: first-stage gain
+       0.952 at ss_hot and 0.996 at ss_cold.
    * - 19
      - The front taps, fed from rx_input, saw an input common mode 0.102 V above the taps behind a stage at
        ss_hot, so a code weighed 0.0130 of through on taps 0 and 3 against 0.0147 on the others and a zero sum
@@ -285,8 +286,9 @@ BENCH --corner C`` on commit 4c37484 (same cells as its merge with the summer's 
      - rx_input's outputs are held at VDD − 0.15 V by replica-set bleeds beside the loads, and every dl_stage's
        at 11/14 VDD by a common-mode loop on the top of its loads, so the two agree within 8 mV at every corner.
      - tap_weight with taps 0 and 3 at rx_input's output common mode and the others at a stage's, both from
-       the receiver's own operating point: input difference 0.2 mV and weight per code within 0.05 % over the six
-       taps at ss_hot (12.05 % on the earlier cells). canceller at ss_hot: 13.81 dB.
+       the receiver's own operating point: input difference within 1 mV and weight per code within 0.07 % over
+       the six taps at every corner (12.05 % at ss_hot on the earlier cells). canceller: 14.97 dB at ss_hot
+       (8.71 dB before), 8.97 dB at ss_cold, a miss that stands open in ``signoff/pending``.
    * - 20
      - delay_stage drove every stage at its own output common mode (gain 1.015 hot) while the first stage in
        the canceller sat at rx_input's (0.835), and the through gain of 2.41 came from a summer with one tap.
@@ -294,14 +296,15 @@ BENCH --corner C`` on commit 4c37484 (same cells as its merge with the summer's 
      - delay_stage drives the first stages at rx_input's output common mode, taken from an operating point of
        rx_input behind its pad and termination, through rx_input's 1220 Ω × res_scale load, and prints the
        first stages' gain and the common modes. tap_weight carries the six taps on the fold.
-     - delay_stage at ss_hot: input 0.522 V, first-stage gain 0.952, delay 41.6 to 43.3 ps (the heavier source
-       adds about 2 ps). tap_weight at ss_hot: through gain 1.83 with six taps.
+     - delay_stage at ss_hot: input 0.522 V, first-stage gain 0.952, delay 41.5 to 43.1 ps (the heavier source
+       adds about 2 ps). tap_weight at ss_hot: through gain 1.878 with six taps.
    * - 21
      - The model's eye was 25.3 % above the lane's at ss_hot, because the common gate, the fold sources, the
        first stage's pair and through_gm's tails sat at or under Vdsat at the levels PRBS reaches.
      - high
      - The bias repair of finding 18. The model takes no factor fitted to the lane.
-     - lane at ss_hot: model 139.6 mV against the lane's 124.4 mV, 12.2 % (row model_agreement, aim 10 %).
+     - lane: the model's eye is 5.7, 14.9, 5.9 and 3.9 % above the lane's at tt, ss_hot, ss_cold and ff_cold
+       (row model_agreement met at every corner; the aim of 10 % is missed at ss_hot).
    * - 29
      - Fold sources sized for low output conductance do not lower the summing-node offset, and more
        degeneration has no headroom.

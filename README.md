@@ -35,7 +35,7 @@ victim passes through one matching stage.
 ## Results
 
 Every figure in the table comes from one whole `signoff run signoff/plux.toml` on the schematic (`.ci/run` on a
-clean clone of commit a796966), which ran each bench once at each corner. The lane, canceller and model runs each
+clean clone of commit b463907), which ran each bench once at each corner. The lane, canceller and model runs each
 characterise the blocks at their corner, train the real controllers (`rx_ctrl`, `tx_ctrl`, Verilated) on the link
 model built from those responses, and then use the codes that training found. The lane compares 127 bits after a
 lead-in, with both neighbours switching, which proves no low error rate.
@@ -43,37 +43,36 @@ lead-in, with both neighbours switching, which proves no low error rate.
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS-7 errors, 127 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input | 171.0 mV | 60.7 mV | 138.6 mV | 199.1 mV | at least 50 mV | lane, schematic |
-| model eye against the lane's | 5.8 % | 25.3 % | 7.9 % | 2.8 % | within 20 % | lane, model and schematic |
-| energy (TX, whole RX, delay lines, clock buffers) | 1.192 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
+| eye height at the slicer input | 187.4 mV | 126.6 mV | 171.5 mV | 196.9 mV | at least 50 mV | lane, schematic |
+| smallest decision margin of a data slicer | 90.8 mV | 60.9 mV | 82.5 mV | 92.0 mV | | lane, schematic |
+| model eye against the lane's | 5.7 % | 14.9 % | 5.9 % | 3.9 % | within 20 % | lane, model and schematic |
+| energy (TX, whole RX, delay lines, clock buffers) | 1.190 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
 | neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 | lane, schematic |
-| peak crosstalk reduction, worse victim level | 14.8 dB | 8.7 dB | 11.3 dB | 14.4 dB | at least 10 dB (stretch 16) | canceller, schematic |
-| vertical opening at 1e-12 | 151.8 mV | 58.3 mV | 112.1 mV | 175.8 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
-| delay stage | 29.7 to 30.0 ps | 41.0 to 41.7 ps | 40.5 to 41.1 ps | 20.6 to 20.7 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
-| tap reach, nominal and ten seeds | ±0.454 | ±0.454 | ±0.453 | ±0.455 | at least ±0.35 | tap_weight, schematic |
-| trimmed slicer offset, 20 seeds | 2.44 mV | 2.12 mV | 1.88 mV | 2.06 mV | at most 10 mV | slicer_offset, schematic |
-| error level step, up / with the sign set | 2.66 / 2.67 mV | 2.83 / 2.84 mV | 2.63 / 2.63 mV | 2.63 / 2.63 mV | 2.0 to 3.0 mV | slicer_offset, schematic |
-| rx_input level-gain mismatch | 3.86 % | 6.78 % | 4.89 % | 3.09 % | at most 10 % | rx_input, schematic |
+| peak crosstalk reduction, worse victim level | 12.0 dB | 15.0 dB | 9.0 dB | 11.8 dB | at least 10 dB (stretch 16) | canceller, schematic |
+| vertical opening at 1e-12 | 171.4 mV | 119.6 mV | 150.7 mV | 173.1 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
+| victim's pulse peak at the summing node | 235.9 mV | 170.6 mV | 221.7 mV | 244.3 mV | ss_hot at least 0.8 of ss_cold (plan) | characterisation, schematic |
+| delay stage | 30.9 to 31.8 ps | 41.5 to 43.1 ps | 41.2 to 42.7 ps | 21.9 to 22.3 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
+| tap reach, nominal and ten seeds | ±0.436 | ±0.419 | ±0.442 | ±0.434 | at least ±0.35 | tap_weight, schematic |
+| trimmed slicer offset, 20 seeds | 2.44 mV | 2.00 mV | 1.88 mV | 1.94 mV | at most 10 mV | slicer_offset, schematic |
+| error level step, up / with the sign set | 2.57 / 2.57 mV | 2.75 / 2.75 mV | 2.52 / 2.52 mV | 2.54 / 2.54 mV | 2.0 to 3.0 mV | slicer_offset, schematic |
+| rx_input level-gain mismatch | 3.59 % | 6.41 % | 3.29 % | 2.91 % | at most 10 % | rx_input, schematic |
 
-rx_input also holds 8.91 % with slow transistors hot and passives at 0.8. The channel meets its rows at tt
-(4.98 dB at 8 GHz, FEXT 0.1197 of the step, clock trace 5.00 dB). The logic bench passes its 17 cases, including
-the flagged calibration failure, the flagged range time-out and the margin windows at +dLev and −dLev, the planted
-LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output among 180 output bits. The 692
-unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after 3226 s of wall time on 8 cores
-(2401 s in the signoff spec check, and about 9 minutes in which the unit tests stood stopped by a hold on other
-work on the machine), above the aim of 30 minutes, and took 18,420 CPU s, above the CPU budget of the Plux
-architecture (Budgets), so it would not end inside CI's 120 minutes on a two-core machine.
+The analog chain runs on constant-gm biases with each output common mode held apart from the tail current, and
+the summer's common gate is boosted (datasheet, Bias and common modes). rx_input also holds 7.69 % with slow
+transistors hot and passives at 0.8. The channel meets its rows at tt (4.98 dB at 8 GHz, FEXT 0.1197 of the
+step, clock trace 5.00 dB). The logic bench passes its 17 cases, including the flagged calibration failure and
+range time-out, the planted LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output
+among 180 output bits. The 707 unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after
+1985 s of wall time on 8 cores (1785 s in the signoff spec check), above the aim of 30 minutes, and took 14,044 CPU
+s, above the CPU budget of the Plux architecture (Budgets), about 117 minutes on a two-core machine.
 
-The lane is error-free at every corner. Two rows are missed at ss_hot. The canceller reaches 8.7 dB against 10 dB
-on the codes +5, -4, -1 that this run trained, and the model's eye is 25.3 % above the lane's against 20 %. The
-six timing and routing rows of the controllers' flow are not measured, because the flow is not written. Of the
-stretch figures, 1.192 pJ/bit meets 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. The
-lane and canceller decks hold three receiver nodes during the DC search, because the TSPC dividers have no DC
-state with the clocks held above about 65 °C, and they started from a DC solution at every corner. At ff_cold
-the canceller's trained quiet deck found it in a second search that also holds the neighbours' divider flops.
-These rows, the doubled wire loads, the circuit faults and the other open items are listed with their reasons in
-`signoff/pending`. The blocks were also run at crossed corners outside CI
-(`make crossed`, note on blocks at crossed corners).
+The lane is error-free at every corner and the model agrees with it within 15 %. One row is missed: the canceller
+reaches 9.0 dB at ss_cold against 10 dB, where the victim-high window loses about 3 dB against the low one. The
+victim's pulse at ss_hot is 0.77 of ss_cold's against the plan's 0.8. The six timing and routing rows of the
+controllers' flow are not measured, because the flow is not written. Of the stretch figures, 1.190 pJ/bit meets
+1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. These rows, the doubled wire loads, the
+circuit faults and the other open items are listed with their reasons in `signoff/pending`. The blocks were also
+run at crossed corners outside CI (`make crossed`, note on blocks at crossed corners).
 
 ## Getting started
 

@@ -19,77 +19,71 @@ The whole lane on transistors: three `tx_lane` copies (victim and both neighbour
 channel with pads, and the receiver with the canceller, slicers, demuxes and clock path. The victim sends PRBS-7,
 the neighbours PRBS-9 and PRBS-11, and 127 bits are compared after a lead-in of three words (160 bits simulated).
 The eye window starts after two words. The lane bench (`bench/link.py lane`) first characterises the blocks at its
-corner, trains the controllers on the link model and runs the deck on the codes they found. At ss_hot the deck
-starts from a supply ramp, because the TSPC dividers have no DC operating point there with the clocks held. In this
-run the lane deck at ss_hot found its operating point from the supply ramp of its first (dc) attempt, and the decks
-at tt, ss_cold and ff_cold found their DC solution. The start-up check of the clocked blocks
-(`bench/power_up.py --folder` on this run's ss_hot lane folder) finds the clocks, serialiser, dividers and demux
-words in their working state by 0.53 ns, before the eye window opens at 1 ns (note on the lane operating point at
-ss_hot).
-
-Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30.
+corner, trains the controllers on the link model and runs the deck on the codes they found. The deck holds
+three receiver nodes in its DC search, because the TSPC dividers have no DC operating point at ss_hot with the
+clocks held, and in this run every lane deck found its DC solution. Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | PRBS-7 errors of 127 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input | 170.96 mV | 60.69 mV | 138.57 mV | 199.13 mV | at least 50 mV |
-| eye height from the model, same bits and codes | 180.85 mV | 76.03 mV | 149.48 mV | 204.74 mV | |
-| model against lane | 5.79 % | 25.29 % | 7.88 % | 2.82 % | within 20 % |
-| energy | 1.192 pJ/bit | 0.937 pJ/bit | 0.876 pJ/bit | 1.603 pJ/bit | at most 1.8 pJ/bit at tt (stretch 1.2) |
+| eye height at the slicer input | 187.38 mV | 126.59 mV | 171.54 mV | 196.94 mV | at least 50 mV |
+| eye height from the model, same bits and codes | 198.14 mV | 145.48 mV | 181.65 mV | 204.66 mV | |
+| model against lane | 5.74 % | 14.92 % | 5.89 % | 3.92 % | within 20 % |
+| energy | 1.190 pJ/bit | 0.986 pJ/bit | 0.863 pJ/bit | 1.581 pJ/bit | at most 1.8 pJ/bit at tt (stretch 1.2) |
 | neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 |
 | neighbour edge offset, A / B | -0.0071 / -0.0027 UI | -0.0112 / +0.0005 UI | -0.0092 / -0.0013 UI | -0.0048 / -0.0035 UI | within 0.1 UI |
 
 The lane's slicers are the seeded copies that the characterisation measured (seed 7), so the trims that CAL found
-on the model correct real offsets in the lane (note on seeded slicers in the lane). The model's eye is 25.3 % above
-the lane's at ss_hot, against 20 %, so the model_agreement row is missed there. On the codes +5, -5, 0 that most
-trainings reach at ss_hot, a run on the same responses gave 21.5 % (note on the model against the lane on eye
-height, attempt 4), which misses the row as well.
+on the model correct real offsets in the lane (note on seeded slicers in the lane). On the repaired bias the eye at
+ss_hot is 126.6 mV against 60.7 mV on the earlier bias, and the model's eye is within 15 % of the lane's at every
+corner with no factor fitted to the lane (25.3 % at ss_hot before).
 
-The eye with the taps at zero and on the trained codes at tt is plotted in `doc/img/lane_eyes.png`
-(`bench/plot_eyes.py --codes` with the codes that the tt lane run of commit 6a84a30 trained, +8, -7, -1 on each
-line, run by hand at tt on the schematic of that commit). The eye is 153.7 mV with the taps at zero and 171.0 mV on
-the codes, with no error in 127 compared bits either way.
+The eye with the taps at zero and on the trained codes at tt is plotted in `doc/img/lane_eyes.png`, from a hand run
+of `bench/plot_eyes.py` on the schematic of commit 6a84a30, before the bias repair, and has not been plotted again.
 
 ### Decision margins
 
 Each data slicer decides at its own clock edges, so its margins are taken at those instants against its own
 trimmed threshold: the lowest sent one above the threshold, and the threshold above the highest sent zero. The
 threshold is the link model's, the seeded slicer's threshold at trim 0 from the characterisation plus its trained
-trim code times the trim step, so it carries the characterisation's 300 Ω slicer source (`signoff/pending`,
-slicer_characterisation_source). Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of
-commit a796966, 127 compared bits.
+trim code times the trim step. The characterisation drives its slicers as the summing node does. Run: the lane
+runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907, 127 compared bits.
 
 | margin | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| even slicer, ones | 87.50 mV | 37.36 mV | 82.21 mV | 108.26 mV |
-| even slicer, zeros | 83.46 mV | 26.61 mV | 60.89 mV | 90.88 mV |
-| odd slicer, ones | 89.49 mV | 34.94 mV | 77.76 mV | 111.00 mV |
-| odd slicer, zeros | 88.13 mV | 28.61 mV | 66.81 mV | 92.80 mV |
-| smallest | 83.46 mV | 26.61 mV | 60.89 mV | 90.88 mV |
+| even slicer, ones | 96.56 mV | 65.65 mV | 89.37 mV | 105.90 mV |
+| even slicer, zeros | 90.83 mV | 60.94 mV | 82.49 mV | 92.27 mV |
+| odd slicer, ones | 97.42 mV | 67.66 mV | 88.84 mV | 107.67 mV |
+| odd slicer, zeros | 92.67 mV | 65.79 mV | 86.07 mV | 91.97 mV |
+| smallest | 90.83 mV | 60.94 mV | 82.49 mV | 91.97 mV |
 
-The zeros' side is the smaller at every corner. At tt the trimmed thresholds are +8.5 and +9.0 mV and the middle
-of the eye lies 10.6 mV above zero at the summing node. At ss_hot the smaller side leaves 26.6 mV of the 60.7 mV
-eye.
+The zeros' side is the smaller at every corner. At ss_hot the smaller side leaves 60.9 mV of the 126.6 mV eye,
+against 26.6 mV of 60.7 mV on the earlier bias.
 
 ## Training and codes
 
 The controllers are trained on the link model at each corner, in the order CAL, SCAN, ALIGN, ADAPT and RESCAN
 (`doc/logic.md`). The slicers in the model carry the offsets of a seeded slicer run (seed 7), so CAL has real work.
-Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30.
+Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907.
 
 | control | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| taps A (0, 1, 2) | +8, -7, -1 | +5, -4, -1 | +6, -5, -1 | +11, -9, -2 |
-| taps B (3, 4, 5) | +8, -7, -1 | +5, -4, -1 | +6, -5, -1 | +11, -9, -2 |
-| clock delay (data phase) | 42 | 25 | 30 | 57 |
-| trims, data even / odd, error even / odd | 5, -2, 6, -4 | 4, -3, 5, -4 | 4, -5, 3, -7 | 5, -1, 7, -2 |
-| error levels, even / odd | 23 / 23 | 15 / 14 | 27 / 25 | 23 / 25 |
+| taps A (0, 1, 2) | +8, -7, -1 | +6, -6, 0 | +6, -5, -1 | +11, -8, -3 |
+| taps B (3, 4, 5) | +8, -7, -1 | +6, -6, 0 | +6, -5, -1 | +11, -9, -2 |
+| clock delay (data phase) | 40 | 23 | 27 | 56 |
+| trims, data even / odd, error even / odd | 4, -3, 5, -4 | 5, -1, 7, -3 | 3, -5, 3, -7 | 5, -1, 6, -3 |
+| error levels, even / odd | 24 / 24 | 19 / 18 | 28 / 25 | 23 / 25 |
+
+ALIGN finds both neighbours on their true offsets at every corner. On the repaired receiver the crosstalk decides
+nearly every error sample, so a peak no longer reaches 1.25 times the next, and ALIGN now asks the peak to clear the
+next by a quarter count a word (note on ALIGN on the repaired receiver).
 
 Each neighbour's three codes are held to a zero sum while they adapt, because the crosstalk carries no DC. ADAPT
-ends on the mean of each code over its last 32 rounds. On the characterised parameter files, 53 of 56 trainings at
-tt (eight seeds on the file and on six slightly changed copies) end on the codes above, and every training at
-ss_cold and ff_cold ends on them. At ss_hot 36 end on +5, -5, 0 and 18 on the +5, -4, -1 that this run trained
-(`bench/training_spread.py`, note on the canceller bench, section Codes held to a zero sum). The codes of a tap
+ends on the mean of each code over its last 32 rounds. On the parameter files of the earlier bias (commit 6a84a30),
+53 of 56 trainings at tt (eight seeds on the file and on six slightly changed copies) ended on the same codes, and
+every training at ss_cold and ff_cold did. At ss_hot 36 ended on +5, -5, 0 and 18 on +5, -4, -1
+(`bench/training_spread.py`, note on the canceller bench, section Codes held to a zero sum). This spread has not
+been run on the repaired bias. The codes of a tap
 pair on each line are close to equal and opposite, as a derivative through the delay stage needs (note on crosstalk
 timing and the tap weights). A training trace at tt is plotted in `doc/img/model_training_trace.png`.
 
@@ -105,48 +99,43 @@ timing and the tap weights). A training trace at tt is plotted in `doc/img/model
 
 The canceller bench holds the victim quiet, low and then high, while both neighbour `tx_lane` copies send PRBS, and
 takes the crosstalk as the difference from the same deck with the neighbours quiet (note on the canceller bench).
-Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit a796966, on the codes trained in the same run
-(section Training and codes), which are the codes of the run of commit 6a84a30 at every corner. The decks hold
-three receiver nodes in their DC search, and every deck found its DC solution, the trained quiet deck at ff_cold
-in a second search that also holds the neighbours' divider flops (note on the operating point of every deck). In
-the run of commit a241325 that deck started from the fine attempt, a fresh supply ramp at a 2 ps step, and gave
-the same figures to 0.005 dB and 0.005 mV. In the run of commit 6a84a30 the decks at ss_hot started from the
-supply ramp and the trained quiet deck at ss_cold from the fine attempt. That run gave the same figures to
-0.02 dB and 0.01 mV but at ss_cold, where it gave 12.02 and 11.36 dB, 7.79 dB sampled and 7.81 mV of kickback.
+Its slicers, DACs and latches are the lane's seeded copies with their trained trims, so the kickback on the summing
+node is the lane's. Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907, on the codes
+trained in the same run (section Training and codes). Every deck found its DC solution.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| peak reduction, victim low | 15.22 dB | 10.68 dB | 12.15 dB | 14.96 dB | |
-| peak reduction, victim high | 14.84 dB | 8.71 dB | 11.26 dB | 14.43 dB | |
-| peak reduction, worse level | 14.84 dB | 8.71 dB | 11.26 dB | 14.43 dB | at least 10 dB (stretch 16) |
-| reduction at the sampling instants, worse level | 7.75 dB | 7.43 dB | 7.66 dB | -5.17 dB | |
-| slicer kickback, 2-UI periodic part, peak to peak | 4.48 mV | 3.25 mV | 7.80 mV | 8.18 mV | |
+| peak reduction, victim low | 16.53 dB | 14.97 dB | 12.25 dB | 13.29 dB | |
+| peak reduction, victim high | 11.97 dB | 15.24 dB | 8.97 dB | 11.81 dB | |
+| peak reduction, worse level | 11.97 dB | 14.97 dB | 8.97 dB | 11.81 dB | at least 10 dB (stretch 16) |
+| peak crosstalk at zero codes, victim low / high | 55.5 / 45.5 mV | 33.8 / 28.3 mV | 46.1 / 40.8 mV | 64.6 / 49.9 mV | |
+| reduction at the sampling instants, worse level | 1.88 dB | 10.82 dB | 2.76 dB | -4.47 dB | |
+| slicer kickback, 2-UI periodic part, peak to peak | 4.19 mV | 3.13 mV | 4.11 mV | 6.90 mV | |
 
-The row is met at tt, ss_cold and ff_cold and missed at ss_hot, and the stretch figure of 16 dB is reached at no
-corner. At ss_hot this run trained +5, -4, -1 on each line. The same cells give 13.22 dB there with +5, -5, 0, the
-codes that 36 of 56 model trainings at ss_hot end on (hand run of attempt 8 and bench run of attempt 14 in the note
-on the canceller bench), so one code in the +0.5 UI tap decides the row at that corner. Holding each line's codes
-to a zero sum removed the net code that let the neighbours' levels into the summing node at ss_cold, where the row
-went from 8.12 dB in the whole run on commit 55f7fd1 to 11.36 dB (11.26 dB on the DC start). At ff_cold the row fell from 17.42 dB on +13,
--12, 0 to 14.43 dB on the codes now trained, a loss not traced yet. The activity-dependent residue of the first
-canceller came from the front taps, whose pairs ran near triode at rx_input's output common mode, so their gain
-followed the common-mode swing of each neighbour edge (note on tap gain against input common mode). Their pairs are
-now lvt and their quads slvt.
+The row is met at tt, ss_hot and ff_cold and missed at ss_cold, and the stretch figure of 16 dB is reached at no
+corner. On the repaired bias ss_hot went from 8.71 to 14.97 dB and ss_cold fell from 11.26 to 8.97 dB. The
+victim-high window is the worse one at every corner but ss_hot. There the crosstalk at zero codes is 0.82 to 0.89 of
+the low window's while the model carries one gain for both levels, and the residue peaks just after each slicer
+clock edge. Nominal slicer copies give the same figure, and the cause stands open (note on the canceller bench,
+attempts 17 to 20 and section Victim high at ss_cold on the repaired bias).
 
 ## Link model
 
 The model (`doc/model.md`) takes each corner's characterised responses and runs the Verilated controllers bit by
 bit. The vertical opening is an estimate at 1e-12 from the ISI distribution with 1 mV rms noise and 0.02 UI rms
 jitter, not a simulated error rate. The FEXT responses come from neighbour steps (note on characterisation for
-the link model). Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 6a84a30, model on the run's
+the link model). Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907, model on the run's
 own characterisation.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| vertical opening at 1e-12, trained codes | 151.83 mV | 58.33 mV | 112.11 mV | 175.82 mV | at least 25 mV |
-| superposition check against a transistor PRBS run, all 32 bits (run of commit 6a84a30) | 6.0 % | 8.0 % | 4.9 % | 5.7 % | |
-| the same on 8 held-out bits (run of commit a241325) | 3.6 % | 4.1 % | 2.9 % | 3.9 % | |
-| through gain under PRBS over the lone-bit gain | 0.962 | 0.941 | 0.958 | 0.976 | |
+| vertical opening at 1e-12, trained codes | 171.38 mV | 119.58 mV | 150.75 mV | 173.07 mV | at least 25 mV |
+| superposition check against a transistor PRBS run, 8 held-out bits | 4.6 % | 6.0 % | 4.2 % | 4.3 % | |
+| through gain under PRBS over the lone-bit gain | 0.960 | 0.940 | 0.949 | 0.970 | |
+| victim's pulse peak at the summing node | 235.9 mV | 170.6 mV | 221.7 mV | 244.3 mV | ss_hot at least 0.8 of ss_cold (plan) |
+
+The victim's pulse at ss_hot is 0.770 of ss_cold's, against 0.57 on the earlier bias and the plan's 0.8, which stands
+open in `signoff/pending`.
 
 The opening against the clock code at tt is plotted in `doc/img/model_opening_scan.png`. The superposition check
 is the largest difference between a transistor run of the characterisation deck on PRBS and the superposed
@@ -161,7 +150,7 @@ path's gain under PRBS, fitted on the same check run (`doc/model-parameters.md`)
 (`make rtl-lint`, `make rtl-synth`). The logic bench trains them on the link model and checks 17 cases, and the
 reset test checks every output after reset in Icarus. In MISSION the error slicers alternate between +dLev and
 −dLev from one margin window to the next, and the case `margin_windows_both_signs` checks the event counts on ones
-and zeros. Run: `signoff run`, `.ci/run` on a clean clone of commit 6a84a30.
+and zeros. Run: `signoff run`, `.ci/run` on a clean clone of commit b463907.
 
 | figure | value | limit |
 |---|---|---|
@@ -171,7 +160,7 @@ and zeros. Run: `signoff run`, `.ci/run` on a clean clone of commit 6a84a30.
 | unknown outputs after reset, of 180 output bits | 0 | 0 |
 
 The planted logic fault (the LMS step taken with the error sign) fails 8 of the 17 cases. The same run
-passed the 586 unit tests of the measurement code and the link model's 108 tests.
+passed the 707 unit tests of the measurement code and the link model's 108 tests.
 
 ## Blocks
 
@@ -179,7 +168,7 @@ passed the 586 unit tests of the measurement code and the link model's 108 tests
 
 Three coupled lines of 3 mm (15 RLGC sections each, skin and dielectric branches) and an uncoupled clock line of
 equal loss. The pads are not part of the figures. Run: `signoff run`, channel bench at tt, `.ci/run` on a clean
-clone of commit 6a84a30.
+clone of commit b463907.
 
 | figure | value | limit |
 |---|---|---|
@@ -214,15 +203,16 @@ current by 5 ns at all four corners (notes on rx_input on a constant-gm bias, th
 on a constant-gm core). A constant-gm current rises hot, so each chain's output common mode is held apart from
 it. rx_input's loads carry a fixed 0.15 V drop and PMOS bleeds beside them, set by a replica half circuit and an
 amplifier, take the rest of the tail current. dl_stage's TIA loads hang from a node fed by a common-mode loop with
-its target at 11/14 VDD. sum_fold keeps its loop on the summing node. Run: `signoff sim signoff/plux.toml BENCH
---corner C` on commit 4c37484, schematic (delay_stage and tap_weight print the input common modes, from an
-operating point of rx_input behind its pad and termination with the line at its mid level).
+its target at 11/14 VDD. sum_fold keeps its loop on the summing node. Run: delay_stage and tap_weight
+benches of `signoff run`, `.ci/run` on a clean clone of commit b463907, schematic. Both print the input common
+modes, from an operating point of rx_input behind its pad and termination with the line at its mid level, and of
+a delay stage behind it.
 
 | node | tt | ss_hot | ss_cold | ff_cold | plan |
 |---|---|---|---|---|---|
-| rx_input outputs | 0.550 V | 0.521 V | 0.523 V | 0.577 V | 0.45 to 0.50 V at ss |
-| dl_stage outputs | 0.550 V | 0.522 V | 0.523 V | 0.577 V | 0.45 to 0.50 V at ss |
-| summing node over tap codes | see the tap table | 0.279 to 0.281 V | | | 0.25 to 0.32 V |
+| rx_input outputs | 0.550 V | 0.522 V | 0.523 V | 0.577 V | 0.45 to 0.50 V at ss |
+| dl_stage outputs | 0.550 V | 0.522 V | 0.522 V | 0.577 V | 0.45 to 0.50 V at ss |
+| summing node over tap codes | 0.294 to 0.295 V | 0.279 to 0.281 V | 0.276 to 0.277 V | 0.308 to 0.310 V | 0.25 to 0.32 V |
 
 The chain sits at VDD − 0.15 V, above the plan's window, because rx_input's gain match fails at a 0.20 V drop
 (18 % at ss_hot in a trial of this cell). Every tap therefore sees the same input common mode within 1 mV, so a
@@ -237,9 +227,18 @@ notes named above and in the notes on the boosted common gate and on the through
 the constant-gm core, so the pair's gm rises 8 % from ss_cold to ss_hot where it fell 24 % on the earlier
 Vgs/R bias, and the peaking holds (9.15 against 9.05 dB). All three data lines and the forwarded clock use the same
 cell, so each neighbour's taps see the filtering that its crosstalk saw. Run: rx_input bench, loaded by the real
-`dl_stage` and `tap_cell`, schematic (RX_RUN).
+`dl_stage` and `tap_cell`, schematic (`signoff run`, `.ci/run` on a clean clone of commit b463907).
 
-RX_TABLE
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| gain, line settled low / high | 0.664 / 0.640 | 0.618 / 0.580 | 0.672 / 0.650 | 0.673 / 0.654 | |
+| gain mismatch | 3.59 % | 6.41 % | 3.29 % | 2.91 % | at most 10 % |
+| compression to the crosstalk peak below low / above high | 0.05 / 0.23 dB | 0.08 / 0.38 dB | 0.09 / 0.14 dB | 0.02 / 0.22 dB | at most 1 dB |
+| peaking | 8.5 dB | 9.2 dB | 9.0 dB | 7.6 dB | |
+| current | 0.37 mA | 0.37 mA | 0.25 mA | 0.46 mA | |
+| output common mode | 0.550 V | 0.521 V | 0.523 V | 0.577 V | |
+
+The gain match also holds with slow transistors hot and passives at 0.8 (7.69 %, row rx_gain_match_fast_passives).
 
 Compression is the large-signal gain out to each crosstalk peak against the small-signal gain at mid level. The
 slope at the upper peak falls further (`rx_incremental_compression_high_db`, not a row). With the peaking in place
@@ -252,9 +251,15 @@ and a constant-gm bias that holds the gain. The TIA loads (320 Ω) hang from a s
 from VDD under a two-stage common-mode amplifier, so the output common mode is held at 11/14 VDD apart from the
 tail current. The bench drives the first stages (A1, B1 and the victim's) at rx_input's output common mode through
 rx_input's 1220 Ω × res_scale, as in the lane, and the second stages from the first. Run: delay_stage bench, five
-stages loaded as in the canceller, schematic (DS_RUN).
+stages loaded as in the canceller, schematic (`signoff run`, `.ci/run` on a clean clone of commit b463907).
 
-DS_TABLE
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| stages A1, A2 (B1, B2 equal) | 31.75 / 30.94 ps | 43.12 / 41.52 ps | 42.70 / 41.15 ps | 22.32 / 22.07 ps | 14 to 45 ps, 28 to 35 ps at tt |
+| victim stage | 30.98 ps | 41.93 ps | 41.67 ps | 21.88 ps | |
+| small-signal gain, first stage | 1.051 | 0.952 | 0.996 | 1.118 | |
+| input common mode (rx_input's output) | 0.550 V | 0.522 V | 0.523 V | 0.577 V | |
+| output common mode | 0.550 V | 0.522 V | 0.522 V | 0.577 V | |
 
 The heavier source of rx_input's loads adds about 2 ps to the first stages against the earlier 800 Ω source, so
 the stages at ss corners sit within 2 to 3 ps of the 45 ps limit.
@@ -271,9 +276,19 @@ from its own fold node by a booster (48 rvt fins into 1600 Ω), which multiplies
 4.6 hot and 5.3 cold. 0.898 of the signal current reaches the 725 Ω load at ss_hot and 0.960 at ss_cold, against
 0.424 and 0.569 on the first summer (hand deck, note on the boosted common gate). The bench drives taps 0 and 3 at
 rx_input's output common mode and the others and through_gm at a stage's, both from the receiver's own operating
-point. Run: tap_weight bench (nominal and ten seeds of 10 mV/√fin), schematic (TW_RUN).
+point. Run: tap_weight bench (nominal and ten seeds of 10 mV/√fin), schematic (`signoff run`, `.ci/run` on a clean clone of commit b463907).
 
-TW_TABLE
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| non-monotonic steps, all taps, nominal and seeds | 0 | 0 | 0 | 0 | 0 |
+| reach, nominal, of through | ±0.4407 | ±0.4259 | ±0.4453 | ±0.4398 | at least ±0.35 |
+| reach, smallest of ten seeds, of through | ±0.4358 | ±0.4194 | ±0.4417 | ±0.4344 | at least ±0.35 |
+| weight per code, six taps | 0.01422 to 0.01422 | 0.01374 to 0.01374 | 0.01436 to 0.01437 | 0.01419 to 0.01420 | within 3 % (aim) |
+| spread of the weight per code over the six taps | 0.02 % | 0.04 % | 0.04 % | 0.07 % | |
+| input common mode, taps 0 and 3 against the others | −0.2 mV | +0.2 mV | +1.0 mV | −0.6 mV | within 20 mV (plan) |
+| smallest step over ten seeds, of the mean step | 0.89 | 0.85 | 0.87 | 0.88 | |
+| through gain with six taps on the fold | 2.037 | 1.878 | 2.038 | 2.066 | |
+| summing-node common mode over codes | 0.294 to 0.295 V | 0.279 to 0.281 V | 0.276 to 0.277 V | 0.308 to 0.310 V | 0.25 to 0.32 V (plan) |
 
 ### Summing-node offset
 
@@ -306,17 +321,17 @@ The slicer_offset bench drives each slicer as from the summing node, through 725
 wire_scale of wire, and reads the first decision from a latch set to each state, because a threshold remembers the
 last decision by about 0.5 mV (note on bench run time, section Slicer offset bench). The trimmed offset is the
 mean of the two latch states. Run: `signoff run`, slicer_offset bench (20 seeds, a data and an error slicer each),
-schematic, `.ci/run` on a clean clone of commit 6a84a30.
+schematic, `.ci/run` on a clean clone of commit b463907.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| largest untrimmed / trimmed offset, 20 seeds | 24.4 / 2.44 mV | 24.4 / 2.12 mV | 25.6 / 1.88 mV | 23.1 / 2.06 mV | trimmed at most 10 mV |
-| trim step, mean | 2.17 mV | 2.34 mV | 2.07 mV | 2.18 mV | at most 3 mV |
-| trim span | -69.3 to +67.1 mV | -74.8 to +72.4 mV | -66.2 to +64.1 mV | -69.8 to +67.6 mV | at least ±40 mV |
-| level step, mean over 0 to +127 | 2.66 mV | 2.83 mV | 2.63 mV | 2.63 mV | 2.0 to 3.0 mV |
-| level step with the sign set, mean over 0 to −127 | 2.67 mV | 2.84 mV | 2.63 mV | 2.63 mV | 2.0 to 3.0 mV |
-| level +127 with the trim at +31 | 408 mV | 423 mV | 403 mV | 405 mV | at least 190 mV |
-| level −127 with the trim at −32 | −411 mV | −425 mV | −405 mV | −408 mV | at most −190 mV |
+| largest untrimmed / trimmed offset, 20 seeds | 24.4 / 2.44 mV | 24.4 / 2.00 mV | 25.6 / 1.88 mV | 23.1 / 1.94 mV | trimmed at most 10 mV |
+| trim step, mean | 2.13 mV | 2.31 mV | 2.03 mV | 2.15 mV | at most 3 mV |
+| trim span | -68.2 to +66.0 mV | -73.8 to +71.4 mV | -64.8 to +62.8 mV | -68.8 to +66.6 mV | at least ±40 mV |
+| level step, mean over 0 to +127 | 2.57 mV | 2.75 mV | 2.52 mV | 2.54 mV | 2.0 to 3.0 mV |
+| level step with the sign set, mean over 0 to −127 | 2.57 mV | 2.75 mV | 2.52 mV | 2.54 mV | 2.0 to 3.0 mV |
+| level +127 with the trim at +31 | 393 mV | 409 mV | 386 mV | 390 mV | at least 190 mV |
+| level −127 with the trim at −32 | −395 mV | −411 mV | −388 mV | −392 mV | at most −190 mV |
 
 The characterisation and the hand slicer bench (`bench/slicer.py`) drive the slicers the same way, so the model's
 trim and level steps come from the summing node's own source.
@@ -349,10 +364,11 @@ run again.
 
 ## Power at typical
 
-From the lane run at tt (`signoff run`, `.ci/run` on a clean clone of commit 6a84a30, schematic), 1.192 pJ/bit over
+From the lane run at tt (`signoff run`, `.ci/run` on a clean clone of commit b463907, schematic), 1.190 pJ/bit over
 the compared window: the victim transmitter (`tx_lane` and `tx_clkfwd`) and the whole receiver, with the four line
 terminations, both delay lines and the clock path. The neighbours' transmitters and the bench clock sources are not
-counted. The through path's doubled current added about 0.1 pJ/bit to the first cut's 1.10 pJ/bit.
+counted. The bias repair added about 1.1 mW at tt, and an idle dummy tap and 27 % less current in the taps and
+through_gm took 1.2 mW back (note on energy at typical).
 
 ## Not characterised yet
 

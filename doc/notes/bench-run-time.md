@@ -777,3 +777,23 @@ sections above:
 | block benches | slicer_offset reference units and narrower brackets | 856 to 410 CPU s at tt | yes |
 | block benches | delay_stage common mode from the operating point | 140.8 to 45.4 CPU s at tt | yes |
 | block benches | KLU, fewer nodesets, reltol 1e-3 on the slicer and tap decks | no gain, or a decision flipped at its threshold | no |
+
+## The whole run on the repaired bias
+
+`.ci/run` on a clean clone of commit b463907 (8 cores, nothing else running) took 1985 s of wall time and 14,044
+CPU s, against 18,420 CPU s for commit a796966. No deck was cut. The decks on the repaired bias converge in fewer
+Newton steps, and every lane and canceller deck found its DC solution.
+
+| line | CPU s | budget |
+|---|---|---|
+| build, unit and model tests, lint, signoff itself | 163 | 300 |
+| block benches | 2800 | 1600 |
+| characterisation (model bench, and that of canceller and lane) | 4968 | 2000 |
+| lane decks | 2692 | 3000 |
+| canceller decks | 3273 | 1800 |
+| logic bench and reset test | 40 | 200 |
+| faults | 108 | 2200 |
+| total | 14044 | 11900 |
+
+The lane decks are now inside their line. The total is still above the budget, and on two cores the run would
+take about 117 minutes, at the edge of CI's 120.

@@ -484,6 +484,7 @@ minutes of wall time and 16.3 CPU minutes on a shared machine (note on bench run
 | 17 | the repaired bias: constant-gm rx_input and tap_bias, dl_stage's common-mode loop, sum_fold's boosted common gate and 725 ohm load, taps at matched input common modes, seeded slicers in the deck | 13.81 dB ss_hot (+5, -5, 0, 14.78 high), 8.73 dB ss_cold (+5, -4, -1, 12.03 low) | `signoff sim signoff/plux.toml canceller --corner C` on commit 4c37484, schematic |
 | 18 | attempt 17 with through_gm's pair drains straight on the fold nodes, ALIGN's new stand-out test and an idle dummy tap | 9.49 dB ss_cold (+6, -5, -1, 12.71 low), 12.60 dB tt (+8, -7, -1, 16.73 low) | same command on commit d31eada, schematic |
 | 19 | attempt 18 with nominal slicer copies in place of the seeded ones | 9.49 dB ss_cold (12.71 low), kickback 3.91 against 4.14 mV | same command in a copy of commit d31eada, schematic |
+| 20 | attempt 18 with the taps and through_gm at 27 % less current (tap_bias's Rcore 6.2 kohm) for the energy at tt, in a whole run | 11.97 dB tt (+8, -7, -1, 16.53 low), 14.97 dB ss_hot (+6, -6, 0, 15.24 high), 8.97 dB ss_cold (+6, -5, -1, 12.25 low), 11.81 dB ff_cold (+11, -8, -3 on A, +11, -9, -2 on B, 13.29 low) | `.ci/run` on a clean clone of commit b463907, schematic |
 
 The activity-dependent offset came from the front taps' gain against their input common mode, and attempt 2
 removed most of it. At ss_hot the superposed responses rate the trained codes above the row, and attempt 5 showed
