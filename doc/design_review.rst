@@ -310,8 +310,10 @@ schematic, unless named otherwise.
        degeneration has no headroom.
      - high
      - The slicer trims take the summing node's offset and the slicer's own together. The trim span is
-       −73.8 to +71.4 mV at ss_hot (slicer_offset).
-     - sum_offset at ss_hot, ten seeds: 12.36 mV sigma, CAL brings every seed within the trim range.
+       −73.8 to +71.4 mV at ss_hot and −64.8 to +62.8 mV at ss_cold (slicer_offset).
+     - sum_offset at ss_hot and ss_cold, ten seeds (``signoff sim`` on the cells of commit b463907): 13.18 and
+       15.73 mV sigma, CAL brings every seed within the trim range (68.8 and 58.1 mV). The 10 mV sigma of the plan
+       stands open in ``signoff/pending``.
    * - 30
      - A constant-gm current rises from ss_cold to ss_hot by 1.38 to 2.2 times, and every resistive drop fed by it
        alone moves by that ratio, which the common-mode table cannot take.

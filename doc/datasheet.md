@@ -294,15 +294,15 @@ point. Run: tap_weight bench (nominal and ten seeds of 10 mV/√fin), schematic 
 
 The sum_offset bench seeds every device from the input stages to the slicers (ten seeds, 10 mV/√fin) and runs the
 calibration search of CAL on each slicer (note on the summing-node offset and calibration reach). Run: `signoff sim
-... sum_offset --corner ss_hot` on commit 4c37484, schematic. The bench carries no row, so CI does not run it, and
-the other corners were run on the summer alone with the earlier tap bias (note on the boosted common gate).
+... sum_offset --corner ss_hot` and `--corner ss_cold` on commit 406c995 (the cells of the whole run of commit
+b463907), schematic. The bench carries no row, so CI does not run it.
 
-| figure | ss_hot | aim |
-|---|---|---|
-| summing-node offset, sigma over ten seeds | 12.36 mV | at most 10 mV at ss (design review) |
-| largest summing-node offset | 29.7 mV | |
-| trim range, input-referred | 67.6 mV | at least ±40 mV |
-| seeds that CAL brings within the trim range | 10 of 10 | every seed |
+| figure | ss_hot | ss_cold | aim |
+|---|---|---|---|
+| summing-node offset, sigma over ten seeds | 13.18 mV | 15.73 mV | at most 10 mV at ss (design review) |
+| largest summing-node offset | 30.9 mV | 36.5 mV | |
+| trim range, input-referred | 68.8 mV | 58.1 mV | at least ±40 mV |
+| seeds that CAL brings within the trim range | 10 of 10 | 10 of 10 | every seed |
 
 The summing-node offset misses the 10 mV sigma aimed at, and the aim stands open in `signoff/pending`. CAL
 brings every seed within the trim range, so the slicer trims take the summing node's offset with the slicer's own.
@@ -374,4 +374,4 @@ through_gm took 1.2 mW back (note on energy at typical).
 
 Noise in transient, doubled wire loads, the controllers' OpenROAD flow, the two circuit faults and the layout
 fault. Each stands in `signoff/pending` with its reason, beside the rows that are missed above. The summing-node
-offset was measured at ss_hot only on the repaired bias, before the last cut in the taps' current.
+offset was measured at ss_hot and ss_cold only on the repaired bias.

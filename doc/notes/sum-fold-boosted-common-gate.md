@@ -80,8 +80,8 @@ Same deck with DC currents of ±I into the fold nodes in 10 µA steps. The figur
 
 ## Through gain and tap weights
 
-`signoff sim signoff/plux.toml tap_weight --corner C` on the schematic, with main's taps and through_gm (worktree
-commits 9e1f07b before and 3633c77 after).
+`signoff sim signoff/plux.toml tap_weight --corner C` on the schematic, with the taps and through_gm of commit 9e1f07b
+(commits 9e1f07b before and 3633c77 after).
 
 | corner | through gain, before | after | reach (nominal and seeds) | code 1 to 5 weights, after | smallest step, after | output CM, after |
 |---|---|---|---|---|---|---|

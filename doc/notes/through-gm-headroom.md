@@ -67,7 +67,7 @@ reference intends. The tail at ss_hot is 13 mV above Vdsat. No bias was added, s
 
 ## Tap weights
 
-`signoff sim signoff/plux.toml tap_weight --corner C` on the schematic, worktree commit 64f222f. Weights and
+`signoff sim signoff/plux.toml tap_weight --corner C` on the schematic, commit 64f222f. Weights and
 reach are relative to the through gain, so they fall as it rises while the taps' own gain is unchanged.
 
 | corner | through gain, main | after | weight per code, after | spread | reach, after (nominal and seeds) | smallest step |
@@ -80,7 +80,7 @@ and 0.2578 to 0.2599 V at ss_cold.
 
 ## Victim pulse peak
 
-`signoff sim signoff/plux.toml model --corner C` on the schematic, worktree commit 64f222f.
+`signoff sim signoff/plux.toml model --corner C` on the schematic, commit 64f222f.
 
 | corner | victim_peak_mv, main | after | through_gain, main | after | vertical opening, after |
 |---|---|---|---|---|---|
