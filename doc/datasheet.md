@@ -304,8 +304,10 @@ b463907), schematic. The bench carries no row, so CI does not run it.
 | trim range, input-referred | 68.8 mV | 58.1 mV | at least ±40 mV |
 | seeds that CAL brings within the trim range | 10 of 10 | 10 of 10 | every seed |
 
-The summing-node offset misses the 10 mV sigma aimed at, and the aim stands open in `signoff/pending`. CAL
-brings every seed within the trim range, so the slicer trims take the summing node's offset with the slicer's own.
+The summing-node offset misses the 10 mV sigma aimed at. CAL brings every seed within the trim range, but four
+sigma of the summing node's offset alone (62.9 mV at ss_cold) passes the 58.1 mV trim range there before the
+slicer's own offset is added, so the trims do not cover both at 4 sigma, and no signed fold trim is built. Both
+stand open in `signoff/pending`.
 
 ### Slicers and DACs
 
