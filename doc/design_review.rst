@@ -309,7 +309,8 @@ schematic, unless named otherwise.
      - Fold sources sized for low output conductance do not lower the summing-node offset, and more
        degeneration has no headroom.
      - high
-     - The slicer trims take the summing node's offset and the slicer's own together. The trim span is
+     - CAL's slicer trims take the summing node's offset and the slicer's own together, though at ss_cold four
+       sigma of the summing node's offset alone passes the trim range. The trim span is
        −73.8 to +71.4 mV at ss_hot and −64.8 to +62.8 mV at ss_cold (slicer_offset).
      - sum_offset at ss_hot and ss_cold, ten seeds (``signoff sim`` on the cells of commit b463907): 13.18 and
        15.73 mV sigma, CAL brings every seed within the trim range (68.8 and 58.1 mV). The 10 mV sigma of the plan
