@@ -64,7 +64,7 @@ step, clock trace 5.00 dB). The logic bench passes its 17 cases, including the f
 range time-out, the planted LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output
 among 180 output bits. The 707 unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after
 1985 s of wall time on 8 cores (1785 s in the signoff spec check), above the aim of 30 minutes, and took 14,044 CPU
-s, above the CPU budget of the Plux architecture (Budgets), about 117 minutes on a two-core machine.
+s, above the CPU budget of the Plux architecture (Budgets), about 117 minutes on a two-core machine (a second run of the same code on commit b4eee49 took 15,078 CPU s, about 126 minutes).
 
 The lane is error-free at every corner and the model agrees with it within 15 %. One row is missed: the canceller
 reaches 9.0 dB at ss_cold against 10 dB, where the victim-high window loses about 3 dB against the low one. The
