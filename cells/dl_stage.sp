@@ -1,4 +1,6 @@
-.subckt dl_stage inp inn outp outn vdd vss
+.subckt dl_stage inp inn outp outn vdd vss params: cin=2.5f
+* cin is the input-pole capacitor. A stage behind another takes 2.5 fF. The canceller gives its first stages,
+* which rx_input drives, 4 fF (see INPUT POLE).
 
 * CONSTANT-GM BIAS
 Nb1 nbias nbias vss vss nmos_slvt l=20n nfin=5 $ 22 uA, same fin density as N1
@@ -13,12 +15,15 @@ Ns1 kick nbias vss vss nmos_slvt l=20n nfin=4 $ holds kick low once biased
 Ns2 pbias kick vss vss nmos_rvt l=20n nfin=1 $ pulls pbias down from the zero state
 
 * INPUT POLE
-* The gate RC is a third pole. With it the delay is the same for a 10 ps edge and for
-* a previous stage's output, which a two-pole stage misses by about 3 ps.
-Rgp inp gp {2500*res_scale} $ third pole, RC with Cgp and the gate
-Rgn inn gn {2500*res_scale} $ third pole, RC with Cgn and the gate
-Cgp gp vss {4.3f*cap_scale} $ third pole, sized with Rgp
-Cgn gn vss {4.3f*cap_scale} $ third pole, sized with Rgn
+* The stage is a low-pass, so its delay falls as its input edge gets faster. At tt rx_input's edge takes 17 to
+* 20 ps from 10 to 90 % and a first stage's output 35 to 40 ps. The wider pole of a first stage slows
+* rx_input's edge about as a stage's output is slowed, so every stage delays the lane's edge alike.
+* The input, gm-stage and output poles are near equal (10, 13 and 10 ps behind a stage at tt): near-equal
+* poles give more delay on a fast edge for the same loss at 8 GHz than one dominant pole.
+Rgp inp gp {2500*res_scale} $ input pole, RC with Cgp and the gate
+Rgn inn gn {2500*res_scale} $ input pole, RC with Cgn and the gate
+Cgp gp vss {cin*cap_scale} $ input pole, 2.5 fF behind a stage, 4 fF behind rx_input
+Cgn gn vss {cin*cap_scale} $ input pole, matches Cgp
 
 * TRANSCONDUCTANCE STAGE
 Nt1p tail1p nbias vss vss nmos_slvt l=20n nfin=40 $ 0.175 mA, 8 times Nb1
@@ -28,8 +33,8 @@ N2 xp gn tail1n vss nmos_slvt l=20n nfin=40 $ matches N1
 Rs tail1p tail1n {1500*res_scale} $ source degeneration for a linear gm stage
 R1p xp vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
 R1n xn vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
-C1p xp vss {2f*cap_scale} $ explicit gm-stage pole, part of the 30 ps
-C1n xn vss {2f*cap_scale} $ explicit gm-stage pole, part of the 30 ps
+C1p xp vss {12f*cap_scale} $ gm-stage pole, near equal to the other two
+C1n xn vss {12f*cap_scale} $ matches C1p
 
 * TRANSIMPEDANCE STAGE
 Nt2 tail2 nbias vss vss nmos_slvt l=20n nfin=128 $ 0.56 mA, 25.6 times Nb1
@@ -39,8 +44,8 @@ RLp outp ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RLn outn ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RFp outp xn {16k*res_scale} $ shunt feedback, sets the transimpedance
 RFn outn xp {16k*res_scale} $ shunt feedback, sets the transimpedance
-C2p outp vss {30f*cap_scale} $ sets the 30 ps delay with RLp
-C2n outn vss {30f*cap_scale} $ sets the 30 ps delay with RLn
+C2p outp vss {30f*cap_scale} $ output pole with RLp, near equal to the other two
+C2n outn vss {30f*cap_scale} $ matches C2p
 
 * LOAD TOP
 * The loads hang from a node that carries only common-mode current, so the output common mode is set

@@ -243,6 +243,11 @@ specification. Figures below come from the schematic unless they name the model.
        time a corner and the lane bench 1298 to 1544 s (from the run folders' file times), and ``.ci/run`` took
        2136 s on 8 cores (signoff spec 1977 s), above the aim of 30 minutes. The run time stands open in
        ``signoff/pending``.
+   * - 34
+     - Driven as in the lane, the stages delayed 24.5 to 27.9 ps at tt.
+     - high
+     - Near-equal poles (C1 12 fF); first stages take a wider input pole (4 against 2.5 fF).
+     - ``delay_stage`` on the lane's drive, every corner.
 
 Findings on bias over temperature
 --------------------------------
@@ -293,11 +298,9 @@ schematic, unless named otherwise.
      - delay_stage drove every stage at its own output common mode (gain 1.015 hot) while the first stage in
        the canceller sat at rx_input's (0.835), and the through gain of 2.41 came from a summer with one tap.
      - medium
-     - delay_stage drives the first stages at rx_input's output common mode, taken from an operating point of
-       rx_input behind its pad and termination, through rx_input's 1220 Ω × res_scale load, and prints the
-       first stages' gain and the common modes. tap_weight carries the six taps on the fold.
-     - delay_stage at ss_hot: input 0.522 V, first-stage gain 0.952, delay 41.5 to 43.1 ps (the heavier source
-       adds about 2 ps). tap_weight at ss_hot: through gain 1.878 with six taps.
+     - delay_stage drives the first stages from rx_input itself, behind the channel, its pad and termination,
+       and prints the first stages' gain and the common modes. tap_weight carries the six taps on the fold.
+     - delay_stage at ss_hot: first-stage gain 0.910. tap_weight at ss_hot: through gain 1.878 with six taps.
    * - 21
      - The model's eye was 25.3 % above the lane's at ss_hot, because the common gate, the fold sources, the
        first stage's pair and through_gm's tails sat at or under Vdsat at the levels PRBS reaches.

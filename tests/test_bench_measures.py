@@ -189,22 +189,30 @@ def test_table_refuses_a_missing_file(tmp_path):
 
 # DELAY STAGE
 def stage_values():
+    """Measures of a deck in which stage n delays the rising edge by 28+n ps and the falling by 32+2n ps."""
     values = {}
     for n, stage in enumerate(delay_stage.STAGES):
         values[f"rise_{stage}"] = (28 + n) * 1e-12
         values[f"fall_{stage}"] = (32 + 2 * n) * 1e-12
         values[f"gain_{stage}"] = 0.9 + 0.01 * n
+        for node, step in ((delay_stage.DRIVERS[stage], 0.1), (stage, 0.1 * (0.9 + 0.01 * n))):
+            values[f"low0_{stage}_{node}"] = -step / 2
+            values[f"high_{stage}_{node}"] = step / 2
+            values[f"low1_{stage}_{node}"] = -step / 2
     return values
 
 
-def test_stage_figures_average_both_edges_in_order():
+def test_stage_figures_give_both_edges_of_every_stage_in_order():
     delays, gains = delay_stage.stage_figures(stage_values())
-    assert delays == pytest.approx([30e-12, 31.5e-12, 33e-12, 34.5e-12, 36e-12], rel=1e-12)
+    assert [(s, e) for s, e, _ in delays] == [(s, e) for s in delay_stage.STAGES for e in ("rise", "fall")]
+    assert [d for _, _, d in delays] == pytest.approx(
+        [28e-12, 32e-12, 29e-12, 34e-12, 30e-12, 36e-12, 31e-12, 38e-12, 32e-12, 40e-12], rel=1e-12)
     assert gains == pytest.approx([0.9, 0.91, 0.92, 0.93, 0.94])
 
 
 @pytest.mark.parametrize("name,value", [("rise_b1", None), ("gain_v", None), ("fall_a2", math.nan),
-                                        ("rise_a1", -3e-12), ("fall_v", 0.0)])
+                                        ("rise_a1", -3e-12), ("fall_v", 0.0), ("high_a2_a1", None),
+                                        ("low1_v_v", math.nan)])
 def test_stage_figures_refuse_missing_or_bad_measures(name, value):
     values = stage_values()
     if value is None:
@@ -215,60 +223,98 @@ def test_stage_figures_refuse_missing_or_bad_measures(name, value):
         delay_stage.stage_figures(values)
 
 
-def test_delay_deck_times_each_stage_from_its_own_driver(monkeypatch, tmp_path):
+@pytest.mark.parametrize("node", ["driver", "stage"])
+def test_stage_figures_refuse_a_stage_that_turns_its_step_over(node):
+    values = stage_values()
+    name = f"a2_{'a1' if node == 'driver' else 'a2'}"
+    values[f"low0_{name}"], values[f"high_{name}"] = values[f"high_{name}"], values[f"low0_{name}"]
+    with pytest.raises(ValueError):
+        delay_stage.stage_figures(values)
+
+
+def fake_deck(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "header", lambda folder: tmp_path / "header.spice")
     monkeypatch.setattr(spice, "netlist", lambda folder, cells: tmp_path / "cells.spice")
-    text = delay_stage.deck(tmp_path, 0.48)
+    return delay_stage.deck(tmp_path)
+
+
+def test_delay_deck_times_each_stage_from_its_own_driver_on_its_own_line(monkeypatch, tmp_path):
+    text = fake_deck(monkeypatch, tmp_path)
+    starts = {"a": (100, 600), "b": (1100, 1600), "v": (2100, 2600)}  # ps, rising and falling source edges
     for stage, driver in delay_stage.DRIVERS.items():
-        for edge in ("rise", "fall"):
+        rise, fall = starts[delay_stage.LINE_OF[stage]]
+        for edge, start in (("rise", rise), ("fall", fall)):
             line = next(line for line in text.splitlines() if line.startswith(f"meas tran {edge}_{stage} "))
-            assert re.search(rf"trig d_{driver} val=\$&mid_{driver} td=100p {edge}=1 ", line)
-            assert re.search(rf"targ d_{stage} val=\$&mid_{stage} td=100p {edge}=1$", line)
-    assert delay_stage.differential("a1") == "v(xc.a1p)-v(xc.a1n)"
+            mid = f"{edge[0]}mid_{stage}"
+            assert re.search(rf"trig d_{driver} val=\$&{mid}_{driver} td={start}\.0p cross=1 ", line)
+            assert re.search(rf"targ d_{stage} val=\$&{mid}_{stage} td={start}\.0p cross=1$", line)
+        # the levels come from the settled ends of the stage's own line's pattern
+        for level, at in (("low0", rise), ("high", fall), ("low1", fall + 500)):
+            assert f"meas tran {level}_{stage}_{driver} find d_{driver} at={at}.0p" in text
+    assert delay_stage.differential("a1") == "v(xcan.a1p)-v(xcan.a1n)"
     assert delay_stage.differential("ia") == "v(ap)-v(an)"
+    assert text.endswith("op\nprint v(ap) v(an) v(xcan.a1p) v(xcan.a1n)\n.endc\n.end\n")
 
 
-def test_delay_deck_drives_the_first_stages_at_the_given_common_mode(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "header", lambda folder: tmp_path / "header.spice")
-    monkeypatch.setattr(spice, "netlist", lambda folder, cells: tmp_path / "cells.spice")
-    full = delay_stage.deck(tmp_path, 0.48125)
-    assert full.count("dc 0.48125 ac 0.5 ") == 6
-    assert full.endswith("op\nprint v(xc.a1p) v(xc.a1n)\n.endc\n.end\n")
+def pwl_points(text, line):
+    source = re.search(rf"^Vs{line} s{line} 0 dc 0 ac 1 pwl\((.*)\)$", text, re.M).group(1).split()
+    times = [float(t[:-1]) * 1e-12 for t in source[0::2]]
+    levels = [float(re.fullmatch(r"\{(\d)\*vdd\}", v).group(1)) for v in source[1::2]]
+    return times, levels
 
 
-def test_delay_measure_takes_the_receiver_common_mode(monkeypatch, tmp_path):
-    monkeypatch.setattr(delay_stage.front_cm, "measure", lambda folder: {"front": 0.5312, "stage": 0.49, "second": 0.49})
+def test_delay_deck_drives_each_line_alone_through_the_channel(monkeypatch, tmp_path):
+    text = fake_deck(monkeypatch, tmp_path)
+    spans = []
+    for line in ("a", "b", "v"):
+        times, levels = pwl_points(text, line)
+        assert levels == [0, 0, 1, 1, 0]
+        # 11 ps from 10 to 90 % of a linear ramp, and eight UI of 62.5 ps high
+        assert times[2] - times[1] == pytest.approx(11e-12 / 0.8)
+        assert times[3] - times[1] == pytest.approx(8 * 62.5e-12)
+        spans.append((times[1], times[3] + 8 * 62.5e-12))
+        assert re.search(rf"^Rs{line} s{line} tx_{line} 50$", text, re.M)
+        assert f"Xpadt{line} tx_{line} 0 pad_esd" in text
+        assert re.search(rf"^Xin{line} tap_{line} vref {line}p {line}n vdd_rx 0 rx_input$", text, re.M)
+    # each line is under test only while the other two lie low
+    assert all(spans[k][1] <= spans[k + 1][0] + 1e-15 for k in range(2))
+    assert "Xtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3" in text
+    assert text.count(" slicer_sa\n") == 4 and text.count(" trim_dac\n") == 1
+
+
+def test_delay_deck_sets_the_typical_codes(monkeypatch, tmp_path):
+    text = fake_deck(monkeypatch, tmp_path)
+    # tap 1 at -7: magnitude bits 1, 1, 1, 0, 0, sign low and signb high
+    for port, level in zip(["code0", "code1", "code2", "code3", "code4", "sign", "signb"], [1, 1, 1, 0, 0, 0, 1]):
+        assert f"Vt1_{port} t1_{port}_reg 0 {{{level}*vdd}}" in text
+    # tap 3 at +8
+    for port, level in zip(["code0", "code1", "code2", "code3", "code4", "sign", "signb"], [0, 0, 0, 1, 0, 1, 0]):
+        assert f"Vt3_{port} t3_{port}_reg 0 {{{level}*vdd}}" in text
+
+
+def test_delay_common_modes_from_the_operating_point():
+    log = "v(ap) = 5.40e-01\nv(an) = 5.50e-01\nv(xcan.a1p) = 5.60e-01\nv(xcan.a1n) = 5.20e-01\n"
+    assert delay_stage.common_modes(log) == {"input": pytest.approx(0.545), "output": pytest.approx(0.54)}
+    with pytest.raises(spice.SimulationError):
+        delay_stage.common_modes(log.replace("v(an) = 5.50e-01\n", ""))
+    with pytest.raises((spice.SimulationError, ValueError)):
+        delay_stage.common_modes(log.replace("5.50e-01", "nan"))
+
+
+def test_delay_measure_reads_one_deck(monkeypatch, tmp_path):
     decks = []
 
     def run(text, folder, name, expect=()):
-        decks.append(text)
-        return "v(xc.a1p) = 4.9e-01\nv(xc.a1n) = 4.7e-01\n"
+        decks.append((text, tuple(expect)))
+        return "v(ap) = 5.4e-01\nv(an) = 5.4e-01\nv(xcan.a1p) = 4.9e-01\nv(xcan.a1n) = 4.7e-01\n"
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(spice, "measures", lambda log: stage_values())
-    monkeypatch.setattr(delay_stage, "deck", lambda folder, common: f"deck at {common}")
+    monkeypatch.setattr(delay_stage, "deck", lambda folder: "the deck")
     delays, gains, commons = delay_stage.measure(tmp_path)
-    assert decks == ["deck at 0.5312"]
-    assert commons == {"input": 0.5312, "output": pytest.approx(0.48)}
+    assert [text for text, _ in decks] == ["the deck"]
+    assert set(decks[0][1]) == set(stage_values())
+    assert commons == {"input": pytest.approx(0.54), "output": pytest.approx(0.48)}
     assert gains == pytest.approx([0.9, 0.91, 0.92, 0.93, 0.94])
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_delay_source_steps_the_right_way(sign):
-    text = delay_stage.source("sap", "ap", 0.48, sign)
-    levels = [float(v) for v in re.search(r"pwl\((.*)\)", text).group(1).split()[1::2]]
-    swing = sign * delay_stage.SWING / 2
-    assert levels == pytest.approx([0.48, 0.48 - swing, 0.48 - swing, 0.48 + swing, 0.48 + swing, 0.48 - swing])
-
-
-def test_output_common_reads_the_operating_point():
-    log = "v(xc.a1p) = 4.700000e-01\nv(xc.a1n) = 4.900000e-01\n"
-    assert delay_stage.output_common(log) == pytest.approx(0.48)
-
-
-@pytest.mark.parametrize("log", ["v(xc.a1p) = 4.7e-01\n", "", "v(xc.a1p) = 4.7e-01\nv(xc.a1n) = nan\n"])
-def test_output_common_refuses_a_missing_point(log):
-    with pytest.raises(spice.SimulationError):
-        delay_stage.output_common(log)
 
 
 # LATCH DECISIONS

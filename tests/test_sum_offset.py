@@ -38,9 +38,26 @@ CELLS = {
 # CANCELLER COPY AND MISMATCH
 def test_assembly_instances_join_continuation_lines():
     found = sum_offset.assembly_instances(CANCELLER, "canceller")
-    assert found == [("xdla1", "ap an a1p a1n vdd vss", "dl_stage"), ("xtap0", "ap an foldp foldn vss", "tap_cell"),
-                     ("xtap1", "a1p a1n foldp foldn vss", "tap_cell"),
-                     ("xfold", "foldp foldn sump sumn vdd vss", "sum_fold")]
+    assert found == [("xdla1", "ap an a1p a1n vdd vss", "dl_stage", ""),
+                     ("xtap0", "ap an foldp foldn vss", "tap_cell", ""),
+                     ("xtap1", "a1p a1n foldp foldn vss", "tap_cell", ""),
+                     ("xfold", "foldp foldn sump sumn vdd vss", "sum_fold", "")]
+
+
+def test_assembly_instances_keep_an_instance_parameter_apart_from_the_cell():
+    text = CANCELLER.replace("a1p a1n vdd vss dl_stage", "a1p a1n vdd vss dl_stage cin=6.9f")
+    found = sum_offset.assembly_instances(text, "canceller")
+    assert found[0] == ("xdla1", "ap an a1p a1n vdd vss", "dl_stage", "cin=6.9f")
+    library, _ = sum_offset.seed_library(11, CELLS, text)
+    canceller = next(body for body in library if body.startswith(".subckt canceller_11"))
+    assert "xdla1 ap an a1p a1n vdd vss dl_stage_11_cxdla1 cin=6.9f" in canceller
+    assert "xtap0 ap an foldp foldn vss tap_cell_11_cxtap0\n" in canceller
+
+
+def test_assembly_instances_refuse_a_node_after_a_parameter():
+    text = CANCELLER.replace("a1p a1n vdd vss dl_stage", "a1p a1n vdd cin=6.9f vss dl_stage")
+    with pytest.raises(ValueError):
+        sum_offset.assembly_instances(text, "canceller")
 
 
 @pytest.mark.parametrize("text", [CANCELLER.replace("canceller", "other"), CANCELLER.replace("Xfold", "Nfold"),
@@ -84,7 +101,8 @@ def test_the_real_canceller_and_cells_are_all_drawn():
     cells = sum_offset.subcircuits(netlist)
     library, top = sum_offset.seed_library(41, cells, (root / "cells" / "canceller.sp").read_text())
     canceller = next(text for text in library if text.startswith(".subckt canceller_41"))
-    instances = [line.split()[-1] for line in canceller.splitlines() if line.startswith("x")]
+    instances = [[word for word in line.split() if "=" not in word][-1] for line in canceller.splitlines()
+                 if line.startswith("x")]
     assert len(instances) == 15 and len(set(instances)) == 15
     devices = sum(len(re.findall(r"^N\S+ .*delvtrand=", text, re.M)) for text in library)
     expected = sum(len(re.findall(r"^N", cells[cell], re.M)) for cell in

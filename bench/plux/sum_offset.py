@@ -37,7 +37,8 @@ FRONT_END = [
 
 
 def assembly_instances(text, name):
-    """(instance, ports, cell) of every X line of one assembly, continuation lines joined."""
+    """(instance, ports, cell, parameters) of every X line of one assembly, continuation lines joined. The
+    parameters are the instance's name=value words after the cell, or an empty string."""
     joined = re.sub(r"\n\+", " ", text)
     body = re.search(rf"^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends\b", joined, re.M | re.S | re.I)
     if not body:
@@ -46,7 +47,11 @@ def assembly_instances(text, name):
     for line in body.group(1).splitlines():
         words = line.split()
         if words and words[0][0] in "Xx":
-            found.append((words[0].lower(), " ".join(words[1:-1]), words[-1].lower()))
+            nodes = [word for word in words if "=" not in word]
+            params = [word for word in words if "=" in word]
+            if words[len(nodes):] != params:
+                raise ValueError(f"{name} holds an instance with a node after its parameters: {line}")
+            found.append((nodes[0].lower(), " ".join(nodes[1:-1]), nodes[-1].lower(), " ".join(params)))
         elif words and words[0][0] not in "*$":
             raise ValueError(f"{name} holds a line that is not an instance: {line}")
     if not found:
@@ -74,8 +79,8 @@ def seed_library(seed, cells, canceller_text):
     if not header:
         raise ValueError("no subcircuit canceller")
     lines.append(re.sub(r"^(\.subckt\s+)canceller\b", rf"\1canceller_{seed}", header.group(0).rstrip(), flags=re.I))
-    for instance, ports, cell in assembly_instances(canceller_text, "canceller"):
-        lines.append(f"{instance} {ports} {copy('c' + instance, cell)}")
+    for instance, ports, cell, params in assembly_instances(canceller_text, "canceller"):
+        lines.append(f"{instance} {ports} {copy('c' + instance, cell)}" + (f" {params}" if params else ""))
     lines.append(f".ends canceller_{seed}")
     library.append("\n".join(lines))
     for name, _, level in SLICERS:

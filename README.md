@@ -51,7 +51,7 @@ lead-in, with both neighbours switching, which proves no low error rate.
 | peak crosstalk reduction, worse victim level | 12.0 dB | 15.0 dB | 9.0 dB | 11.8 dB | at least 10 dB (stretch 16) | canceller, schematic |
 | vertical opening at 1e-12 | 171.4 mV | 119.6 mV | 150.7 mV | 173.1 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
 | victim's pulse peak at the summing node | 235.9 mV | 170.6 mV | 221.7 mV | 244.3 mV | ss_hot at least 0.8 of ss_cold (plan) | characterisation, schematic |
-| delay stage | 30.9 to 31.8 ps | 41.5 to 43.1 ps | 41.2 to 42.7 ps | 21.9 to 22.3 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
+| delay stage, on the lane's own edges | 29.7 to 31.3 ps | 37.7 to 41.4 ps | 38.0 to 41.0 ps | 21.8 to 23.4 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
 | tap reach, nominal and ten seeds | ±0.436 | ±0.419 | ±0.442 | ±0.434 | at least ±0.35 | tap_weight, schematic |
 | trimmed slicer offset, 20 seeds | 2.44 mV | 2.00 mV | 1.88 mV | 1.94 mV | at most 10 mV | slicer_offset, schematic |
 | error level step, up / with the sign set | 2.57 / 2.57 mV | 2.75 / 2.75 mV | 2.52 / 2.52 mV | 2.54 / 2.54 mV | 2.0 to 3.0 mV | slicer_offset, schematic |

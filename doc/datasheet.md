@@ -249,20 +249,29 @@ the bench's bandwidth figure no longer describes the stage.
 Cherry-Hooper stage: a degenerated gm pair into a shunt-feedback TIA, with explicit capacitors that set the delay
 and a constant-gm bias that holds the gain. The TIA loads (320 Ω) hang from a shared node that a triode PMOS feeds
 from VDD under a two-stage common-mode amplifier, so the output common mode is held at 11/14 VDD apart from the
-tail current. The bench drives the first stages (A1, B1 and the victim's) at rx_input's output common mode through
-rx_input's 1220 Ω × res_scale, as in the lane, and the second stages from the first. Run: delay_stage bench, five
-stages loaded as in the canceller, schematic (`signoff run`, `.ci/run` on a clean clone of commit b463907).
+tail current. Its input, gm-stage and output poles are near equal (12 fF on the gm stage's node), which gives a
+fast edge more delay for the loss at 8 GHz than one dominant pole. The stage is a low-pass whose delay falls as its
+input edge gets faster, and rx_input's edge is faster than a stage's, so the first stages (A1, B1 and the
+victim's) carry a wider input pole (4 fF against 2.5 fF) and every stage delays the lane's edge alike (note on
+the delay stage on the lane's edges).
+
+The bench drives each line in turn at the transmitter end of the package trace from a 50 Ω source with 11 ps
+edges and a transmitter pad, through the receiver's pad, termination and rx_input into the canceller on the
+codes trained at tt, with four slicers and a trim DAC on the summing node, while the other two lines lie low. The
+pattern is eight ones and eight zeros, and each stage is timed from its own driver on the line's rising and
+falling edges. Run: the delay_stage bench's deck, schematic, by hand at each corner (`PLUX_CORNER`) and by
+`signoff sim signoff/plux.toml delay_stage --corner tt`, on the cells of this table's commit.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| stages A1, A2 (B1, B2 equal) | 31.75 / 30.94 ps | 43.12 / 41.52 ps | 42.70 / 41.15 ps | 22.32 / 22.07 ps | 14 to 45 ps, 28 to 35 ps at tt |
-| victim stage | 30.98 ps | 41.93 ps | 41.67 ps | 21.88 ps | |
-| small-signal gain, first stage | 1.051 | 0.952 | 0.996 | 1.118 | |
-| input common mode (rx_input's output) | 0.550 V | 0.522 V | 0.523 V | 0.577 V | |
+| stages A1 and B1, rising / falling edge | 29.70 / 31.32 ps | 37.72 / 40.56 ps | 38.12 / 40.96 ps | 22.41 / 23.35 ps | 14 to 45 ps, 28 to 35 ps at tt |
+| stages A2 and B2, rising / falling edge | 30.11 / 30.93 ps | 39.51 / 41.35 ps | 39.95 / 40.90 ps | 21.82 / 22.51 ps | 14 to 45 ps, 28 to 35 ps at tt |
+| victim stage, rising / falling edge | 29.72 / 31.19 ps | 37.80 / 40.42 ps | 38.04 / 40.68 ps | 22.30 / 23.17 ps | 14 to 45 ps, 28 to 35 ps at tt |
+| small-signal gain, first stage | 1.009 | 0.910 | 0.931 | 1.090 | |
+| input common mode (rx_input's output) | 0.546 V | 0.517 V | 0.520 V | 0.573 V | |
 | output common mode | 0.550 V | 0.522 V | 0.522 V | 0.577 V | |
 
-The heavier source of rx_input's loads adds about 2 ps to the first stages against the earlier 800 Ω source, so
-the stages at ss corners sit within 2 to 3 ps of the 45 ps limit.
+The small-signal gain is taken at 100 MHz and the common modes at the operating point with every line low.
 
 ### Taps, through path and summer
 
