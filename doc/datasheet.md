@@ -89,7 +89,7 @@ timing and the tap weights). A training trace at tt is plotted in `doc/img/model
 
 | control | width | format |
 |---|---|---|
-| tap code, each of 6 | sign + 5 bits | sign on `sign`/`signb`, magnitude on code0..code4 |
+| tap code, each of 6 | sign + 5 bits | `sign` high and `signb` low for a positive code, which adds the neighbour with the through path's polarity (tap_weight: the weight over through rises with the code on every tap at every corner), so bit 5 of `tap_code` drives `signb`; magnitude on code0..code4 |
 | slicer trim, each of 4 | 6 bits | two's complement, a positive code raises the threshold |
 | error level, even and odd | sign + 7 bits | magnitude on code0..code6, a set `sign` puts the threshold at −dLev |
 | clock delay | 6 bits | unsigned, delay rises with code |

@@ -20,7 +20,7 @@ them through Yosys and OpenROAD.
 | `reg_wdata` | in | 32 | `clk` | register write data |
 | `reg_we` | in | 1 | `clk` | register write strobe |
 | `reg_rdata` | out | 32 | `clk` | register read data, combinational from `reg_addr` |
-| `tap_code` | out | 6 × 6 | `clk` | tap codes, tap 0 in bits 5:0, each sign and magnitude with bit 5 set for a negative weight |
+| `tap_code` | out | 6 × 6 | `clk` | tap codes, tap 0 in bits 5:0, each sign and magnitude with bit 5 set for a negative weight; the pins each bit drives are in the datasheet, section Training and codes, row tap code |
 | `trim_code` | out | 4 × 6 | `clk` | slicer trims, data even, data odd, error even, error odd, two's complement |
 | `level_code` | out | 2 × 8 | `clk` | error levels, even in bits 7:0, each magnitude in bits 6:0 and bit 7 set for −dLev |
 | `clock_delay` | out | 6 | `clk` | clock delay code |
