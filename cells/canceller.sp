@@ -10,11 +10,11 @@
 * DELAY LINES
 * The victim's stage drives through_gm and a dummy tap at code 0, the load of a neighbour's first stage.
 * The first stages take rx_input's faster edge, so their input pole is wider (dl_stage, INPUT POLE).
-Xdla1 ap an a1p a1n vdd vss dl_stage cin=4f
+Xdla1 ap an a1p a1n vdd vss dl_stage cfin=62
 Xdla2 a1p a1n a2p a2n vdd vss dl_stage
-Xdlb1 bp bn b1p b1n vdd vss dl_stage cin=4f
+Xdlb1 bp bn b1p b1n vdd vss dl_stage cfin=62
 Xdlb2 b1p b1n b2p b2n vdd vss dl_stage
-Xdlv vp vn v1p v1n vdd vss dl_stage cin=4f
+Xdlv vp vn v1p v1n vdd vss dl_stage cfin=62
 
 * TAP BIAS
 Xbias nbias vdd vss tap_bias

@@ -1,6 +1,15 @@
-.subckt dl_stage inp inn outp outn vdd vss params: cin=2.5f
-* cin is the input-pole capacitor. A stage behind another takes 2.5 fF. The canceller gives its first stages,
-* which rx_input drives, 4 fF (see INPUT POLE).
+.subckt dl_stage inp inn outp outn vdd vss params: cfin=38
+* cfin is the fin count of the input-pole capacitor: 38 behind another stage, and 62 on the canceller's first
+* stages, which rx_input drives (see INPUT POLE).
+
+* CAPACITORS
+* The input and output poles take slvt gate capacitors in inversion, 0.065 fF a fin at tt with the gate near
+* 0.55 V. Their value falls at ss (0.054 fF at ss_hot) and rises at ff (0.080 fF at ff_cold) against the
+* resistors, so those RCs hold within 3 % over the corners, where plain capacitors move with the resistors,
+* 1.44 times from tt to ss. The gm-stage pole keeps a plain capacitor, so the delay still grows a little at ss
+* and shrinks at ff (about 1.1 and 0.9 times tt). The canceller needs that: with every pole on gate capacitors
+* its taps stood too far apart for the crosstalk at ff_cold, and with none at ss_hot (note on the delay stage
+* on the lane's edges).
 
 * CONSTANT-GM BIAS
 Nb1 nbias nbias vss vss nmos_slvt l=20n nfin=5 $ 22 uA, same fin density as N1
@@ -22,8 +31,8 @@ Ns2 pbias kick vss vss nmos_rvt l=20n nfin=1 $ pulls pbias down from the zero st
 * poles give more delay on a fast edge for the same loss at 8 GHz than one dominant pole.
 Rgp inp gp {2500*res_scale} $ input pole, RC with Cgp and the gate
 Rgn inn gn {2500*res_scale} $ input pole, RC with Cgn and the gate
-Cgp gp vss {cin*cap_scale} $ input pole, 2.5 fF behind a stage, 4 fF behind rx_input
-Cgn gn vss {cin*cap_scale} $ input pole, matches Cgp
+Ncgp vss gp vss vss nmos_slvt l=20n nfin={cfin} $ input pole, 2.5 fF behind a stage, 4 fF behind rx_input
+Ncgn vss gn vss vss nmos_slvt l=20n nfin={cfin} $ input pole, matches Ncgp
 
 * TRANSCONDUCTANCE STAGE
 Nt1p tail1p nbias vss vss nmos_slvt l=20n nfin=40 $ 0.175 mA, 8 times Nb1
@@ -33,7 +42,7 @@ N2 xp gn tail1n vss nmos_slvt l=20n nfin=40 $ matches N1
 Rs tail1p tail1n {1500*res_scale} $ source degeneration for a linear gm stage
 R1p xp vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
 R1n xn vdd {860*res_scale} $ gm-stage load, 0.2 V drop at ss hot
-C1p xp vss {12f*cap_scale} $ gm-stage pole, near equal to the other two
+C1p xp vss {12f*cap_scale} $ gm-stage pole, near equal to the other two, a plain capacitor (see CAPACITORS)
 C1n xn vss {12f*cap_scale} $ matches C1p
 
 * TRANSIMPEDANCE STAGE
@@ -44,8 +53,8 @@ RLp outp ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RLn outn ltop {320*res_scale} $ TIA load, 0.12 V drop at ss hot
 RFp outp xn {16k*res_scale} $ shunt feedback, sets the transimpedance
 RFn outn xp {16k*res_scale} $ shunt feedback, sets the transimpedance
-C2p outp vss {30f*cap_scale} $ output pole with RLp, near equal to the other two
-C2n outn vss {30f*cap_scale} $ matches C2p
+Nc2p vss outp vss vss nmos_slvt l=20n nfin=462 $ output pole, 30 fF at tt with RLp
+Nc2n vss outn vss vss nmos_slvt l=20n nfin=462 $ matches Nc2p
 
 * LOAD TOP
 * The loads hang from a node that carries only common-mode current, so the output common mode is set

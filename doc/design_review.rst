@@ -246,7 +246,7 @@ specification. Figures below come from the schematic unless they name the model.
    * - 34
      - Driven as in the lane, the stages delayed 24.5 to 27.9 ps at tt.
      - high
-     - Near-equal poles (C1 12 fF); first stages take a wider input pole (4 against 2.5 fF).
+     - Near-equal poles, two on gate capacitors that hold their RC over corners; wider input pole on first stages.
      - ``delay_stage`` on the lane's drive, every corner.
 
 Findings on bias over temperature

@@ -280,6 +280,7 @@ def test_delay_deck_drives_each_line_alone_through_the_channel(monkeypatch, tmp_
     assert all(spans[k][1] <= spans[k + 1][0] + 1e-15 for k in range(2))
     assert "Xtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3" in text
     assert text.count(" slicer_sa\n") == 4 and text.count(" trim_dac\n") == 1
+    assert f".option rshunt={spice.SHUNT_OHMS:.0e}\n" in text
 
 
 def test_delay_deck_sets_the_typical_codes(monkeypatch, tmp_path):

@@ -35,5 +35,6 @@ def test_deck_puts_the_line_at_its_mid_level_and_chains_two_stages(monkeypatch, 
     assert "Vline line 0 {0.5*vdd}\nRline line pad 50\n" in text
     assert "Xrx tap vref outp outn vdd 0 rx_input\n" in text
     # the first stage carries the wider input pole of a first stage, as in the canceller
-    assert "Xd1 outp outn s1p s1n vdd 0 dl_stage cin=4f\nXd2 s1p s1n s2p s2n vdd 0 dl_stage\n" in text
+    assert "Xd1 outp outn s1p s1n vdd 0 dl_stage cfin=62\nXd2 s1p s1n s2p s2n vdd 0 dl_stage\n" in text
     assert "print v(outp) v(outn) v(s1p) v(s1n) v(s2p) v(s2n)\n" in text
+    assert f".option rshunt={spice.SHUNT_OHMS:.0e}\n" in text

@@ -45,13 +45,22 @@ def test_assembly_instances_join_continuation_lines():
 
 
 def test_assembly_instances_keep_an_instance_parameter_apart_from_the_cell():
-    text = CANCELLER.replace("a1p a1n vdd vss dl_stage", "a1p a1n vdd vss dl_stage cin=6.9f")
+    text = CANCELLER.replace("a1p a1n vdd vss dl_stage", "a1p a1n vdd vss dl_stage cfin=62")
     found = sum_offset.assembly_instances(text, "canceller")
-    assert found[0] == ("xdla1", "ap an a1p a1n vdd vss", "dl_stage", "cin=6.9f")
-    library, _ = sum_offset.seed_library(11, CELLS, text)
+    assert found[0] == ("xdla1", "ap an a1p a1n vdd vss", "dl_stage", "cfin=62")
+
+
+def test_seed_library_gives_a_copy_the_instance_fin_count():
+    cells = {**CELLS, "dl_stage": ".subckt dl_stage inp inn outp outn vdd vss params: cfin=38\n"
+                                  "N1 outp inp vss vss nmos_slvt l=20n nfin=4\n"
+                                  "Nc vss inp vss vss nmos_slvt l=20n nfin={cfin}\n.ends"}
+    text = CANCELLER.replace("a1p a1n vdd vss dl_stage", "a1p a1n vdd vss dl_stage cfin=62")
+    library, _ = sum_offset.seed_library(11, cells, text)
     canceller = next(body for body in library if body.startswith(".subckt canceller_11"))
-    assert "xdla1 ap an a1p a1n vdd vss dl_stage_11_cxdla1 cin=6.9f" in canceller
-    assert "xtap0 ap an foldp foldn vss tap_cell_11_cxtap0\n" in canceller
+    assert "xdla1 ap an a1p a1n vdd vss dl_stage_11_cxdla1\n" in canceller
+    copy = next(body for body in library if body.startswith(".subckt dl_stage_11_cxdla1"))
+    assert re.search(r"^Nc vss inp vss vss nmos_slvt l=20n nfin=62 delvtrand=", copy, re.M)
+    assert "{cfin}" not in copy
 
 
 def test_assembly_instances_refuse_a_node_after_a_parameter():
@@ -329,3 +338,33 @@ def test_other_failures_are_not_retried(monkeypatch, tmp_path):
     unit = sum_offset.Seed(tmp_path, "h.spice", "c.spice", CELLS, CANCELLER, 11, 0.7, references)
     with pytest.raises(sum_offset.spice.SimulationError, match="de_1"):
         unit.decide([0, 0, 0, 0], 5)
+
+
+# FIN COUNTS SET BY A PARAMETER
+PARAMETERISED = (".subckt cap a vss params: fins=38 other=2\n"
+                 "N1 vss a vss vss nmos_slvt l=20n nfin={fins}\nN2 vss a vss vss nmos_slvt l=20n nfin=7\n.ends")
+
+
+def test_fixed_fins_takes_the_default_and_then_the_instance_value():
+    from plux.mismatch import fixed_fins
+    assert "nfin=38\n" in fixed_fins(PARAMETERISED) and "nfin=7\n" in fixed_fins(PARAMETERISED)
+    assert "nfin=62\n" in fixed_fins(PARAMETERISED, "fins=62")
+    assert "nfin=38\n" in fixed_fins(PARAMETERISED, "other=5")
+
+
+@pytest.mark.parametrize("body,params", [
+    (PARAMETERISED.replace(" params: fins=38 other=2", ""), ""),
+    (PARAMETERISED, "fins=2.5"),
+    (PARAMETERISED, "fins=0"),
+    (PARAMETERISED, "fins"),
+    (PARAMETERISED.replace("fins=38", "fins=x"), ""),
+])
+def test_fixed_fins_refuse_a_count_that_cannot_size_the_mismatch(body, params):
+    from plux.mismatch import fixed_fins
+    with pytest.raises(ValueError):
+        fixed_fins(body, params)
+
+
+def test_fixed_fins_read_defaults_without_the_params_word():
+    from plux.mismatch import fixed_fins
+    assert "nfin=38\n" in fixed_fins(PARAMETERISED.replace(" params:", ""))

@@ -109,7 +109,8 @@ def pulse_deck(folder, levels, codes, stop, name, title):
     text.append("\n* CHANNEL\nXtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\n")
     text.append(front_end())
     text.append("\n" + tap_sources(codes))
-    text.append(f"\n* RUN\n.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap klu\n"
+    # The gate capacitors of dl_stage carry no current, so their internal nodes need the shunt.
+    text.append(f"\n* RUN\n.option reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap klu rshunt={spice.SHUNT_OHMS:.0e}\n"
                 f".tran 0.5p {stop:.4g} 0 {PULSE_STEP:.3g}\n")
     text.append(save_lines(PROBES, f"{name}.dat"))
     return "".join(text)

@@ -66,6 +66,8 @@ def deck(folder):
             f".include {spice.netlist(folder, CELLS)}\n.include {spice.CELLS / 'canceller.sp'}\n"
             f".include {spice.ROOT / 'bench' / 'channel' / 'trace.sp'}\n",
             "\n* SUPPLY\nVrx vdd_rx 0 {vdd}\n",
+            "* The gate capacitors of dl_stage carry no current, so their internal nodes need the shunt.\n"
+            f".option rshunt={spice.SHUNT_OHMS:.0e}\n",
             "\n* TRANSMITTERS\n", *(source(line) for line in ORDER),
             "\n* CHANNEL\nXtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\n",
             "\n* RECEIVER FRONT END\nXvref vref vdd_rx 0 rx_vref\n"]

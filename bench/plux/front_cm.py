@@ -19,7 +19,9 @@ def deck(folder):
             f"Vline line 0 {{{LINE_LEVEL}*vdd}}\nRline line pad 50\n\n"
             "* RECEIVER\nXpad pad 0 pad_esd\nXterm pad tap vdd rx_term\nXvref vref vdd 0 rx_vref\n"
             "Xrx tap vref outp outn vdd 0 rx_input\n"
-            "Xd1 outp outn s1p s1n vdd 0 dl_stage cin=4f\nXd2 s1p s1n s2p s2n vdd 0 dl_stage\n\n"
+            "Xd1 outp outn s1p s1n vdd 0 dl_stage cfin=62\nXd2 s1p s1n s2p s2n vdd 0 dl_stage\n\n"
+            "* The gate capacitors of dl_stage carry no current, so their internal nodes need the shunt.\n"
+            f".option rshunt={spice.SHUNT_OHMS:.0e}\n"
             f".control\nop\nprint {printed}\n.endc\n.end\n")
 
 

@@ -55,12 +55,14 @@ Xrx tap vref outp outn vdd_rx 0 rx_input
 * NEXT STAGES
 * A neighbour's receiver drives its first delay stage and its first tap. The tap is at full code,
 * and its fold nodes sit on a source at the fold level, since one tap alone cannot bias sum_fold.
-Xdelay outp outn delayp delayn vdd 0 dl_stage cin=4f
+Xdelay outp outn delayp delayn vdd 0 dl_stage cfin=62
 Xtapbias nbias vdd 0 tap_bias
 Xtap outp outn {tap_word(TAP_LIMIT, 'vdd')} foldp foldn 0 nbias vdd tap_cell
 Vfoldp foldp 0 {{vdd-0.2}}
 Vfoldn foldn 0 {{vdd-0.2}}
 
+* The gate capacitors of dl_stage carry no current, so their internal nodes need the shunt.
+.option rshunt={spice.SHUNT_OHMS:.0e}
 .control
 set wr_singlescale
 set wr_vecnames

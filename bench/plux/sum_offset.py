@@ -6,7 +6,7 @@ from pathlib import Path
 
 from plux import decision, spice
 from plux.codes import TRIM_BITS, TRIM_HIGH, TRIM_LOW, bits, level_bits, tap_word, tied, twos
-from plux.mismatch import DEVICE, SIGMA_FIN, subcircuits, with_mismatch
+from plux.mismatch import DEVICE, SIGMA_FIN, fixed_fins, subcircuits, with_mismatch
 from plux.spice import initial_solution
 
 CELLS = ["pad_esd", "rx_term", "rx_vref", "rx_input", "dl_stage", "tap_bias", "tap_cell", "through_gm", "sum_fold",
@@ -64,13 +64,13 @@ def seed_library(seed, cells, canceller_text):
     rng = random.Random(seed)
     library = []
 
-    def copy(instance, cell):
+    def copy(instance, cell, params=""):
         if cell not in cells:
             raise ValueError(f"netlist has no {cell}")
-        if not DEVICE.search(cells[cell]):
+        if not DEVICE.search(fixed_fins(cells[cell], params)):
             return cell
         name = f"{cell}_{seed}_{instance}"
-        library.append(with_mismatch(cells[cell], name, rng))
+        library.append(with_mismatch(cells[cell], name, rng, params=params))
         return name
 
     top = {instance: copy(instance, cell) for instance, cell, _ in FRONT_END}
@@ -80,7 +80,8 @@ def seed_library(seed, cells, canceller_text):
         raise ValueError("no subcircuit canceller")
     lines.append(re.sub(r"^(\.subckt\s+)canceller\b", rf"\1canceller_{seed}", header.group(0).rstrip(), flags=re.I))
     for instance, ports, cell, params in assembly_instances(canceller_text, "canceller"):
-        lines.append(f"{instance} {ports} {copy('c' + instance, cell)}" + (f" {params}" if params else ""))
+        # The copy carries the instance's fin counts, so the instance passes no parameter to it.
+        lines.append(f"{instance} {ports} {copy('c' + instance, cell, params)}")
     lines.append(f".ends canceller_{seed}")
     library.append("\n".join(lines))
     for name, _, level in SLICERS:
@@ -175,7 +176,8 @@ def deck(header, netlist, library, seed, top, trims, vdd, analysis, solution=Non
 
 def decision_analysis(max_step=MAX_STEPS[0]):
     stop = max(read_time(DECISIONS, clock) for _, clock, _ in SLICERS) + 1e-12
-    lines = [f".tran 1p {stop:.4e} 0 {max_step:.1e}", ".option method=gear"]
+    # The gate capacitors of dl_stage carry no current, so their internal nodes need the shunt.
+    lines = [f".tran 1p {stop:.4e} 0 {max_step:.1e}", f".option method=gear rshunt={spice.SHUNT_OHMS:.0e}"]
     for name, clock, _ in SLICERS:
         for k in range(1, DECISIONS + 1):
             lines.append(f".meas tran {name}_{k} find v({name}_bit) at={read_time(k, clock):.4e}")
@@ -273,7 +275,8 @@ class Seed:
         if not references:
             for code in START_CODES:
                 text = deck(header, netlist, self.library, seed, self.top, [code] * len(SLICERS), vdd,
-                            [".tran 1p 2p", ".option method=gear", ".meas tran start find v(sump) at=1p"])
+                            [".tran 1p 2p", f".option method=gear rshunt={spice.SHUNT_OHMS:.0e}",
+                             ".meas tran start find v(sump) at=1p"])
                 log = spice.run(text, folder, f"start{seed}_{code & 63}", expect=["start"])
                 references.append(initial_solution(log))
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from plux import front_cm, spice
 from plux.codes import TAP_BITS, TAP_CODES, TAP_LIMIT, tap_index, tap_levels
-from plux.mismatch import SIGMA_FIN
+from plux.mismatch import SIGMA_FIN, SUBCKT, fixed_fins
 
 CELLS = ["tap_bias", "tap_cell", "through_gm", "sum_fold", "pad_esd", "rx_term", "rx_vref", "rx_input", "dl_stage"]
 TAPS = 6
@@ -90,9 +90,10 @@ def circuit(header, netlist, commons, nodesets=()):
 
 
 def devices(netlist_text):
-    """Device names and fin counts of every subcircuit in the netlist."""
+    """Device names and fin counts of every subcircuit in the netlist, a count set by a parameter at its default."""
     found, current = {}, None
-    for line in netlist_text.splitlines():
+    resolved = SUBCKT.sub(lambda match: fixed_fins(match.group(0)), netlist_text)
+    for line in resolved.splitlines():
         words = line.split()
         if not words:
             continue

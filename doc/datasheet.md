@@ -249,11 +249,14 @@ the bench's bandwidth figure no longer describes the stage.
 Cherry-Hooper stage: a degenerated gm pair into a shunt-feedback TIA, with explicit capacitors that set the delay
 and a constant-gm bias that holds the gain. The TIA loads (320 Ω) hang from a shared node that a triode PMOS feeds
 from VDD under a two-stage common-mode amplifier, so the output common mode is held at 11/14 VDD apart from the
-tail current. Its input, gm-stage and output poles are near equal (12 fF on the gm stage's node), which gives a
-fast edge more delay for the loss at 8 GHz than one dominant pole. The stage is a low-pass whose delay falls as its
-input edge gets faster, and rx_input's edge is faster than a stage's, so the first stages (A1, B1 and the
-victim's) carry a wider input pole (4 fF against 2.5 fF) and every stage delays the lane's edge alike (note on
-the delay stage on the lane's edges).
+tail current. Its input, gm-stage and output poles are near equal (10, 13 and 10 ps behind a stage at tt), which
+gives a fast edge more delay for the loss at 8 GHz than one dominant pole. The input and output poles take slvt
+gate capacitors in inversion, whose value falls at ss and rises at ff against the resistors, so those RCs hold
+within 3 % over the corners; the gm-stage pole keeps a plain 12 fF capacitor, so the delay still grows about 1.1
+times at ss and shrinks about 0.9 times at ff. The stage is a low-pass whose delay falls as its input
+edge gets faster, and rx_input's edge is faster than a stage's, so the first stages (A1, B1 and the victim's)
+carry a wider input pole (62 fins, 4 fF at tt, against 38 fins) and every stage delays the lane's edge alike (note
+on the delay stage on the lane's edges).
 
 The bench drives each line in turn at the transmitter end of the package trace from a 50 Ω source with 11 ps
 edges and a transmitter pad, through the receiver's pad, termination and rx_input into the canceller on the

@@ -21,8 +21,8 @@ mode.
 
 The TIA loads drop at most 0.12 V at ss_hot, so RL is 320 ohm (730 before) and the TIA's open-loop gain is
 lower. RF is 16 kohm, so the stage works close to a cascade of the degenerated pair and the TIA device. C1 is
-2 fF and C2 is 35 fF, which with the input pole sets the delay on the lane's edge near 30 ps at tt (note on
-the delay stage on the lane's edges).
+12 fF and the output capacitor an slvt gate capacitor of 462 fins (30 fF at tt), which with the input pole set
+the delay on the lane's edge near 30 ps at tt (note on the delay stage on the lane's edges).
 
 ## Figures
 

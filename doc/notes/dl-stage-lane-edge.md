@@ -49,8 +49,8 @@ figure of merit is the gap between a first and a second stage with both near 30 
    delay. R1 (860 Ω) loads the TIA's input, so by hand the loop gain stays near 0.3 and the poles stay nearly
    real. Not taken.
 2. A classic Cherry-Hooper, with R1 replaced by an ideal current source in a study copy so that RF alone loads
-   the gm stage (756 shapes in four grids, tt). Near 15 ps the stage is flat (a gap of 0.17 ps), but scaled to 29 to 31 ps the
-   gap was 2.2 ps at best (RF 1.2 kΩ, Rs 400 Ω, C1 18 fF, C2 85 fF). It would also need PMOS loads matched to
+   the gm stage (756 shapes in four grids, tt). Near 15 ps the stage is flat (a gap of 0.17 ps), but scaled to
+   29 to 31 ps the gap was 2.2 ps at best (RF 1.2 kΩ, Rs 400 Ω, C1 18 fF, C2 85 fF). It would also need PMOS loads matched to
    the gm stage's tails within a few per cent. Not built.
 3. The floor, from ideal transfers in the same estimate: a third-order Bessel of 30 ps delays rx_input's edge by
    27.49 ps and a stage's output by 28.98 ps, a second-order Bessel by 25.39 and 28.51 ps, and three equal poles
@@ -64,40 +64,57 @@ figure of merit is the gap between a first and a second stage with both near 30 
    gave 8.997 dB against 8.968 dB. But the first stages now had one dominant pole of about 20 ps: the victim's
    stage passed 0.573 at 8 GHz against 0.692 before, the victim's pulse peak at ss_cold fell from 221.7 to
    190 mV and the model's vertical opening there from 150.7 to 122.7 mV (canceller bench). Replaced by 5.
-5. Taken: near-equal poles, with the first stages' wider input pole kept. With one dominant pole a stage loses
-   more at 8 GHz for the delay it gives a fast edge than with three equal ones. C1 goes from 2 to 12 fF, so the
-   gm-stage pole rises from 5 to 13 ps, and the input pole falls: `cin` is 2.5 fF behind a stage and 4 fF on
-   the first stages (against 4.3 fF on every stage before). C2 stays 30 fF. In the estimate this gives 31.10,
-   30.96 and 31.15 ps for A1, A2 and the victim's stage with 0.618 at 8 GHz on the victim's stage (288 shapes
-   of C1, C2 and both `cin`, tt; 4 gave 0.569 at the same delay). Nothing else changes: no current, device or
-   common-mode loop.
+5. Near-equal poles, with the first stages' wider input pole kept, on plain capacitors. With one dominant pole
+   a stage loses more at 8 GHz for the delay it gives a fast edge than with three equal ones. C1 went from 2 to
+   12 fF, so the gm-stage pole rose from 5 to 13 ps, and the input capacitor fell to 2.5 fF behind a stage and
+   4 fF on the first stages (4.3 fF on every stage before), with C2 at 30 fF. In the estimate this gave 31.10,
+   30.96 and 31.15 ps for A1, A2 and the victim's stage with 0.618 at 8 GHz on the victim's stage (288 shapes of
+   C1, C2 and both input capacitors, tt; 4 gave 0.569 at the same delay). The whole run of commit c02aa9a met
+   both delay rows: 29.70 to 31.32 ps at tt, 37.72 to 41.35 ps at ss_hot, 38.04 to 40.96 ps at ss_cold and
+   21.82 to 23.35 ps at ff_cold. But plain capacitors move with the resistors, so at ss_hot the taps sat
+   about 0.64 UI apart, and the canceller there fell from 14.97 to 9.54 dB, a miss, with the eye from 126.6 to
+   104.84 mV. The canceller at tt gave 11.08 dB (11.97 before). Two lower-delay copies at ss_hot (canceller bench
+   by `signoff sim`): 28.89 to 30.45 ps at tt gave 9.10 dB, and 28.29 to 29.80 ps gave 10.44 dB. The window at
+   tt leaves no room for the 1.3 times that the stage grows to ss_hot. Replaced by 6.
+6. The same three poles on slvt gate capacitors in inversion. Their capacitance per fin falls at ss and rises
+   at ff against the resistors (0.065 fF at tt, 0.054 fF at ss_hot, 0.056 fF at ss_cold, 0.080 fF at ff_cold,
+   gate at 0.55 V, hand deck), so each RC held within 3 % over the corners: the gm-stage pole on 185 fins
+   (12 fF at tt), the output pole on 462 (30 fF) and the input pole on 38 behind a stage and 62 on the first
+   stages (2.5 and 4 fF), set by an instance parameter `cfin` of dl_stage. Every stage then lay between 29.22
+   and 32.25 ps at every corner. By `signoff sim` the canceller gave 14.12 dB at ss_hot (14.97 dB on the cells
+   of commit fc771e6 in the same bench, 9.54 dB with plain capacitors), 11.06 dB at tt and 9.73 dB at ss_cold,
+   but 9.90 dB at ff_cold, a miss where it held before (11.81 dB, at 20 to 22 ps). Replaced by 7.
+7. Taken: the input and output poles on gate capacitors as in 6, and the gm-stage pole on its plain 12 fF
+   capacitor as in 5, so the delay grows about 1.1 times at ss and shrinks about 0.9 times at ff. A copy with
+   the gm-stage pole alone on a gate capacitor gave 10.42 dB at ss_hot and 11.28 dB at ff_cold; this one gave
+   12.99 dB at ss_hot and 11.27 dB at ff_cold (`signoff sim ... canceller`). The gate capacitors carry no current,
+   so the DC search at ff_cold found no solution and fell back to the supply ramp (437 s against 5 s for the
+   operating point alone). A shunt of 1e12 ohm on every node (`rshunt`, as the lane and canceller decks
+   already carry at 1e10 ohm) keeps the matrix regular, so the delay_stage, rx_input, front_cm, characterisation
+   pulse and sum_offset decks now carry one. Nothing else changes: no current, signal device or common-mode
+   loop.
 
-Neither pole flattens the stage's delay. At tt the victim's stage delays by 38.6 ps at 0.5 GHz, 33.9 ps at 4 GHz
-and 26.7 ps at 8 GHz (31.9, 28.3 and 22.8 ps before). The first stages' rising and falling edges still differ by
-up to 1.6 ps at tt and 2.9 ps at ss_cold, because rx_input's rising edge is the faster one.
+Neither the poles nor the capacitors flatten the stage's delay. At tt the victim's stage delays by 38.6 ps at
+0.5 GHz, 33.9 ps at 4 GHz and 26.7 ps at 8 GHz (31.9, 28.3 and 22.8 ps before). The first stages' rising and
+falling edges still differ by up to 2.3 ps, because rx_input's rising edge is the faster one.
 
 ## Figures
 
-Schematic. Hand runs of the bench's own deck (`PLUX_CORNER=C`, build outside the repository) on the final cells;
-the tt row is also `signoff sim signoff/plux.toml delay_stage --corner tt`, with the same figures.
+Schematic, `signoff sim signoff/plux.toml delay_stage --corner C` on the final cells (the whole run of the
+datasheet gives the same figures).
 
 | corner | A1, B1 rising / falling | A2, B2 rising / falling | victim rising / falling |
 |---|---|---|---|
-| tt | 29.70 / 31.32 ps | 30.11 / 30.93 ps | 29.72 / 31.19 ps |
-| ss_hot | 37.72 / 40.56 ps | 39.51 / 41.35 ps | 37.80 / 40.42 ps |
-| ss_cold | 38.12 / 40.96 ps | 39.95 / 40.90 ps | 38.04 / 40.68 ps |
-| ff_cold | 22.41 / 23.35 ps | 21.82 / 22.51 ps | 22.30 / 23.17 ps |
+| tt | 29.75 / 31.42 ps | 30.05 / 30.91 ps | 29.77 / 31.30 ps |
+| ss_hot | 31.79 / 34.09 ps | 32.88 / 34.55 ps | 32.07 / 34.18 ps |
+| ss_cold | 32.50 / 34.85 ps | 33.66 / 34.67 ps | 32.62 / 34.79 ps |
+| ff_cold | 28.07 / 29.30 ps | 27.25 / 28.10 ps | 27.65 / 28.79 ps |
 
-At tt every stage lies 1.70 ps or more inside 28 to 35 ps, and the highest stage at any corner is 3.65 ps under
-45 ps. At tt a first stage's output edge now takes 35.0 ps (rising) and 39.5 ps (falling) from 10 to 90 %.
+At tt every stage lies 1.75 ps or more inside 28 to 35 ps, and at every corner 10.15 ps or more inside 14 to 45
+ps. The small-signal gain of each stage is unchanged (1.009 at tt, 0.910 to 0.924 at ss_hot), and so are the
+common modes. At tt a first stage's output edge takes 35.0 ps (rising) and 39.5 ps (falling) from 10 to 90 %
+on the plain-capacitor cells of 5, whose tt delays match these within 0.1 ps.
 
-The small-signal gain of each stage is unchanged (1.009 at tt, 0.910 to 0.924 at ss_hot), and so are the
-common modes. A hand deck of two stages, the first with `cin` of 4 fF behind 1220 Ω × res_scale at VDD less
+A hand deck of two stages, the first with 62 fins of input capacitor behind 1220 Ω × res_scale at VDD less
 0.15 V, with the supply stepped by 20 mV in 10 ps, moves the output common mode by 15.6 to 15.7 mV with no
 overshoot at any of the four corners, within 2.2 mV of its end value 2 ns after the step.
-
-On these cells the lane at tt gives an eye of 180.83 mV (187.4 mV before), a smallest decision margin of
-89.77 mV, 7.89 % between model and lane and 1.190 pJ/bit (`signoff sim signoff/plux.toml lane --corner tt`). The
-canceller at ss_cold gives 8.999 dB (8.968 dB before), still under 10 dB, with a victim pulse peak of 207.6 mV
-and a model vertical opening of 131.76 mV, against 221.7 and 150.7 mV before (`signoff sim ... canceller
---corner ss_cold`). The other corners are in the whole run (datasheet).
