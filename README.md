@@ -35,7 +35,7 @@ victim passes through one matching stage.
 ## Results
 
 Every figure in the table comes from one whole `signoff run signoff/plux.toml` on the schematic (`.ci/run` on a
-clean clone of commit b463907), which ran each bench once at each corner. The lane, canceller and model runs each
+clean clone of commit 756c7da), which ran each bench once at each corner. The lane, canceller and model runs each
 characterise the blocks at their corner, train the real controllers (`rx_ctrl`, `tx_ctrl`, Verilated) on the link
 model built from those responses, and then use the codes that training found. The lane compares 127 bits after a
 lead-in, with both neighbours switching, which proves no low error rate.
@@ -43,15 +43,15 @@ lead-in, with both neighbours switching, which proves no low error rate.
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
 | PRBS-7 errors, 127 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input | 187.4 mV | 126.6 mV | 171.5 mV | 196.9 mV | at least 50 mV | lane, schematic |
-| smallest decision margin of a data slicer | 90.8 mV | 60.9 mV | 82.5 mV | 92.0 mV | | lane, schematic |
-| model eye against the lane's | 5.7 % | 14.9 % | 5.9 % | 3.9 % | within 20 % | lane, model and schematic |
+| eye height at the slicer input | 180.8 mV | 127.8 mV | 172.9 mV | 199.0 mV | at least 50 mV | lane, schematic |
+| smallest decision margin of a data slicer | 87.7 mV | 62.6 mV | 80.2 mV | 91.0 mV | | lane, schematic |
+| model eye against the lane's | 8.0 % | 15.8 % | 4.6 % | 1.6 % | within 20 % | lane, model and schematic |
 | energy (TX, whole RX, delay lines, clock buffers) | 1.190 pJ/bit | | | | at most 1.8 (stretch 1.2) at tt | lane, schematic |
-| neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 | lane, schematic |
-| peak crosstalk reduction, worse victim level | 12.0 dB | 15.0 dB | 9.0 dB | 11.8 dB | at least 10 dB (stretch 16) | canceller, schematic |
-| vertical opening at 1e-12 | 171.4 mV | 119.6 mV | 150.7 mV | 173.1 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
-| victim's pulse peak at the summing node | 235.9 mV | 170.6 mV | 221.7 mV | 244.3 mV | ss_hot at least 0.8 of ss_cold (plan) | characterisation, schematic |
-| delay stage, on the lane's own edges | 29.7 to 31.3 ps | 37.7 to 41.4 ps | 38.0 to 41.0 ps | 21.8 to 23.4 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
+| neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 67 / 59 | at least 50 | lane, schematic |
+| peak crosstalk reduction, worse victim level | 11.1 dB | 13.0 dB | 9.0 dB | 11.3 dB | at least 10 dB (stretch 16) | canceller, schematic |
+| vertical opening at 1e-12 | 163.4 mV | 118.7 mV | 150.6 mV | 168.9 mV | at least 25 mV | model (estimate, 1 mV rms noise, 0.02 UI rms jitter) |
+| victim's pulse peak at the summing node | 225.9 mV | 176.1 mV | 227.3 mV | 218.7 mV | ss_hot at least 0.8 of ss_cold (plan) | characterisation, schematic |
+| delay stage, on the lane's own edges | 29.8 to 31.4 ps | 31.8 to 34.5 ps | 32.5 to 34.9 ps | 27.2 to 29.3 ps | 14 to 45 ps, 28 to 35 ps at tt | delay_stage, schematic |
 | tap reach, nominal and ten seeds | ±0.436 | ±0.419 | ±0.442 | ±0.434 | at least ±0.35 | tap_weight, schematic |
 | trimmed slicer offset, 20 seeds | 2.44 mV | 2.00 mV | 1.88 mV | 1.94 mV | at most 10 mV | slicer_offset, schematic |
 | error level step, up / with the sign set | 2.57 / 2.57 mV | 2.75 / 2.75 mV | 2.52 / 2.52 mV | 2.54 / 2.54 mV | 2.0 to 3.0 mV | slicer_offset, schematic |
@@ -62,12 +62,14 @@ the summer's common gate is boosted (datasheet, Bias and common modes). rx_input
 transistors hot and passives at 0.8. The channel meets its rows at tt (4.98 dB at 8 GHz, FEXT 0.1197 of the
 step, clock trace 5.00 dB). The logic bench passes its 17 cases, including the flagged calibration failure and
 range time-out, the planted LMS sign fault fails 8 of them, and the Icarus reset test finds no unknown output
-among 180 output bits. The 707 unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after
-1985 s of wall time on 8 cores (1785 s in the signoff spec check), above the aim of 30 minutes, and took 14,044 CPU
-s, above the CPU budget of the Plux architecture (Budgets), about 117 minutes on a two-core machine (a second run of the same code on commit b4eee49 took 15,078 CPU s, about 126 minutes).
+among 180 output bits. The 717 unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after
+1336 s of wall time on 8 cores (1217 s in the signoff spec check) and took 9,748 CPU s, about 81 minutes on a
+two-core machine: inside the total of the CPU budget of the Plux architecture (Budgets), but over three of its
+lines. Whole runs of the earlier code on the same kind of machine took 1985 to 2121 s and 14,044 to 15,078 CPU s,
+so the spread between runs is large (`signoff/pending`).
 
-The lane is error-free at every corner and the model agrees with it within 15 %. One row is missed: the canceller
-reaches 9.0 dB at ss_cold against 10 dB, where the victim-high window loses about 3 dB against the low one. The
+The lane is error-free at every corner and the model agrees with it within 16 %. One row is missed: the canceller
+reaches 9.0 dB at ss_cold against 10 dB, where the victim-high window loses about 3.7 dB against the low one. The
 victim's pulse at ss_hot is 0.77 of ss_cold's against the plan's 0.8. The six timing and routing rows of the
 controllers' flow are not measured, because the flow is not written. Of the stretch figures, 1.190 pJ/bit meets
 1.2 pJ/bit, and 16 dB of crosstalk reduction is reached at no corner. These rows, the doubled wire loads, the

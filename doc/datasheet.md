@@ -21,21 +21,21 @@ the neighbours PRBS-9 and PRBS-11, and 127 bits are compared after a lead-in of 
 The eye window starts after two words. The lane bench (`bench/link.py lane`) first characterises the blocks at its
 corner, trains the controllers on the link model and runs the deck on the codes they found. The deck holds
 three receiver nodes in its DC search, because the TSPC dividers have no DC operating point at ss_hot with the
-clocks held, and in this run every lane deck found its DC solution. Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907.
+clocks held, and in this run every lane deck found its DC solution. Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 756c7da.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | PRBS-7 errors of 127 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input | 187.38 mV | 126.59 mV | 171.54 mV | 196.94 mV | at least 50 mV |
-| eye height from the model, same bits and codes | 198.14 mV | 145.48 mV | 181.65 mV | 204.66 mV | |
-| model against lane | 5.74 % | 14.92 % | 5.89 % | 3.92 % | within 20 % |
-| energy | 1.190 pJ/bit | 0.986 pJ/bit | 0.863 pJ/bit | 1.581 pJ/bit | at most 1.8 pJ/bit at tt (stretch 1.2) |
-| neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 68 / 58 | at least 50 |
+| eye height at the slicer input | 180.83 mV | 127.82 mV | 172.94 mV | 199.03 mV | at least 50 mV |
+| eye height from the model, same bits and codes | 195.21 mV | 148.02 mV | 180.89 mV | 202.21 mV |  |
+| model against lane | 7.95 % | 15.80 % | 4.60 % | 1.60 % | within 20 % |
+| energy | 1.190 pJ/bit | 0.986 pJ/bit | 0.864 pJ/bit | 1.576 pJ/bit | at most 1.8 pJ/bit at tt (stretch 1.2) |
+| neighbour edges in the window, A / B | 67 / 59 | 67 / 59 | 67 / 59 | 67 / 59 | at least 50 |
 | neighbour edge offset, A / B | -0.0071 / -0.0027 UI | -0.0112 / +0.0005 UI | -0.0092 / -0.0013 UI | -0.0048 / -0.0035 UI | within 0.1 UI |
 
 The lane's slicers are the seeded copies that the characterisation measured (seed 7), so the trims that CAL found
 on the model correct real offsets in the lane (note on seeded slicers in the lane). On the repaired bias the eye at
-ss_hot is 126.6 mV against 60.7 mV on the earlier bias, and the model's eye is within 15 % of the lane's at every
+ss_hot is 127.8 mV against 60.7 mV on the earlier bias, and the model's eye is within 16 % of the lane's at every
 corner with no factor fitted to the lane (25.3 % at ss_hot before).
 
 The eye with the taps at zero and on the trained codes at tt is plotted in `doc/img/lane_eyes.png`, from a hand run
@@ -47,32 +47,33 @@ Each data slicer decides at its own clock edges, so its margins are taken at tho
 trimmed threshold: the lowest sent one above the threshold, and the threshold above the highest sent zero. The
 threshold is the link model's, the seeded slicer's threshold at trim 0 from the characterisation plus its trained
 trim code times the trim step. The characterisation drives its slicers as the summing node does. Run: the lane
-runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907, 127 compared bits.
+runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit 756c7da, 127 compared bits.
 
 | margin | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| even slicer, ones | 96.56 mV | 65.65 mV | 89.37 mV | 105.90 mV |
-| even slicer, zeros | 90.83 mV | 60.94 mV | 82.49 mV | 92.27 mV |
-| odd slicer, ones | 97.42 mV | 67.66 mV | 88.84 mV | 107.67 mV |
-| odd slicer, zeros | 92.67 mV | 65.79 mV | 86.07 mV | 91.97 mV |
-| smallest | 90.83 mV | 60.94 mV | 82.49 mV | 91.97 mV |
+| even slicer, ones | 93.10 mV | 62.65 mV | 92.75 mV | 109.71 mV |
+| even slicer, zeros | 87.73 mV | 65.17 mV | 80.19 mV | 91.34 mV |
+| odd slicer, ones | 94.94 mV | 68.30 mV | 92.69 mV | 108.03 mV |
+| odd slicer, zeros | 90.83 mV | 69.42 mV | 85.78 mV | 91.01 mV |
+| smallest | 87.73 mV | 62.65 mV | 80.19 mV | 91.01 mV |
 
-The zeros' side is the smaller at every corner. At ss_hot the smaller side leaves 60.9 mV of the 126.6 mV eye,
-against 26.6 mV of 60.7 mV on the earlier bias.
+The zeros' side is the smaller at every corner but ss_hot, where the even slicer's ones side leaves 62.7 mV of the
+127.8 mV eye, against 26.6 mV of 60.7 mV on the earlier bias.
 
 ## Training and codes
 
 The controllers are trained on the link model at each corner, in the order CAL, SCAN, ALIGN, ADAPT and RESCAN
 (`doc/logic.md`). The slicers in the model carry the offsets of a seeded slicer run (seed 7), so CAL has real work.
-Run: the lane runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907.
+Run: the model runs of `signoff run`, schematic, `.ci/run` on a clean clone of commit 756c7da; the lane runs train
+alike and end on the same tap codes.
 
 | control | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| taps A (0, 1, 2) | +8, -7, -1 | +6, -6, 0 | +6, -5, -1 | +11, -8, -3 |
-| taps B (3, 4, 5) | +8, -7, -1 | +6, -6, 0 | +6, -5, -1 | +11, -9, -2 |
-| clock delay (data phase) | 40 | 23 | 27 | 56 |
-| trims, data even / odd, error even / odd | 4, -3, 5, -4 | 5, -1, 7, -3 | 3, -5, 3, -7 | 5, -1, 6, -3 |
-| error levels, even / odd | 24 / 24 | 19 / 18 | 28 / 25 | 23 / 25 |
+| taps A (0, 1, 2) | +6, -4, -2 | +5, -5, 0 | +5, -4, -1 | +7, -4, -3 |
+| taps B (3, 4, 5) | +6, -4, -2 | +5, -5, 0 | +5, -4, -1 | +7, -4, -3 |
+| clock delay (data phase) | 45 | 24 | 28 | 4 |
+| trims, data even / odd, error even / odd | 4, -3, 5, -4 | 6, -1, 7, -3 | 2, -6, 3, -7 | 4, -2, 6, -4 |
+| error levels, even / odd | 25 / 25 | 19 / 17 | 29 / 26 | 23 / 23 |
 
 ALIGN finds both neighbours on their true offsets at every corner. On the repaired receiver the crosstalk decides
 nearly every error sample, so a peak no longer reaches 1.25 times the next, and ALIGN now asks the peak to clear the
@@ -100,23 +101,25 @@ timing and the tap weights). A training trace at tt is plotted in `doc/img/model
 The canceller bench holds the victim quiet, low and then high, while both neighbour `tx_lane` copies send PRBS, and
 takes the crosstalk as the difference from the same deck with the neighbours quiet (note on the canceller bench).
 Its slicers, DACs and latches are the lane's seeded copies with their trained trims, so the kickback on the summing
-node is the lane's. Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907, on the codes
+node is the lane's. Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 756c7da, on the codes
 trained in the same run (section Training and codes). Every deck found its DC solution.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| peak reduction, victim low | 16.53 dB | 14.97 dB | 12.25 dB | 13.29 dB | |
-| peak reduction, victim high | 11.97 dB | 15.24 dB | 8.97 dB | 11.81 dB | |
-| peak reduction, worse level | 11.97 dB | 14.97 dB | 8.97 dB | 11.81 dB | at least 10 dB (stretch 16) |
-| peak crosstalk at zero codes, victim low / high | 55.5 / 45.5 mV | 33.8 / 28.3 mV | 46.1 / 40.8 mV | 64.6 / 49.9 mV | |
-| reduction at the sampling instants, worse level | 1.88 dB | 10.82 dB | 2.76 dB | -4.47 dB | |
-| slicer kickback, 2-UI periodic part, peak to peak | 4.19 mV | 3.13 mV | 4.11 mV | 6.90 mV | |
+| peak reduction, victim low | 15.32 dB | 12.99 dB | 12.69 dB | 11.62 dB |  |
+| peak reduction, victim high | 11.06 dB | 13.13 dB | 9.04 dB | 11.27 dB |  |
+| peak reduction, worse level | 11.06 dB | 12.99 dB | 9.04 dB | 11.27 dB | at least 10 dB (stretch 16) |
+| peak crosstalk at zero codes, victim low / high | 48.7 / 40.5 mV | 35.3 / 29.4 mV | 47.1 / 41.7 mV | 47.4 / 38.5 mV |  |
+| reduction at the sampling instants, worse level | 3.95 dB | 13.60 dB | 4.29 dB | -2.56 dB |  |
+| slicer kickback, 2-UI periodic part, peak to peak | 4.28 mV | 2.97 mV | 4.49 mV | 6.29 mV |  |
 
 The row is met at tt, ss_hot and ff_cold and missed at ss_cold, and the stretch figure of 16 dB is reached at no
-corner. On the repaired bias ss_hot went from 8.71 to 14.97 dB and ss_cold fell from 11.26 to 8.97 dB. The
-victim-high window is the worse one at every corner but ss_hot. There the crosstalk at zero codes is 0.82 to 0.89 of
-the low window's while the model carries one gain for both levels, and the residue peaks just after each slicer
-clock edge. Nominal slicer copies give the same figure, and the cause stands open (note on the canceller bench,
+corner. On the repaired bias ss_hot went from 8.71 to 14.97 dB and ss_cold fell from 11.26 to 8.97 dB. With the
+delay stages timed and mended on the lane's own edges (note on the delay stage on the lane's edges) tt went from
+11.97 to 11.06 dB, ss_hot to 12.99 dB, ff_cold from 11.81 to 11.27 dB and ss_cold to 9.04 dB. The victim-high
+window is the worse one at every corner but ss_hot. There the crosstalk at zero codes is 0.81 to 0.89 of the low
+window's while the model carries one gain for both levels, and the residue peaks just after each slicer clock
+edge. Nominal slicer copies give the same figure, and the cause stands open (note on the canceller bench,
 attempts 17 to 20 and section Victim high at ss_cold on the repaired bias).
 
 ## Link model
@@ -124,17 +127,17 @@ attempts 17 to 20 and section Victim high at ss_cold on the repaired bias).
 The model (`doc/model.md`) takes each corner's characterised responses and runs the Verilated controllers bit by
 bit. The vertical opening is an estimate at 1e-12 from the ISI distribution with 1 mV rms noise and 0.02 UI rms
 jitter, not a simulated error rate. The FEXT responses come from neighbour steps (note on characterisation for
-the link model). Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit b463907, model on the run's
+the link model). Run: `signoff run`, schematic, `.ci/run` on a clean clone of commit 756c7da, model on the run's
 own characterisation.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| vertical opening at 1e-12, trained codes | 171.38 mV | 119.58 mV | 150.75 mV | 173.07 mV | at least 25 mV |
-| superposition check against a transistor PRBS run, 8 held-out bits | 4.6 % | 6.0 % | 4.2 % | 4.3 % | |
-| through gain under PRBS over the lone-bit gain | 0.960 | 0.940 | 0.949 | 0.970 | |
-| victim's pulse peak at the summing node | 235.9 mV | 170.6 mV | 221.7 mV | 244.3 mV | ss_hot at least 0.8 of ss_cold (plan) |
+| vertical opening at 1e-12, trained codes | 163.38 mV | 118.68 mV | 150.57 mV | 168.91 mV | at least 25 mV |
+| superposition check against a transistor PRBS run, 8 held-out bits | 4.0 % | 6.6 % | 4.4 % | 4.4 % |  |
+| through gain under PRBS over the lone-bit gain | 0.957 | 0.937 | 0.946 | 0.965 |  |
+| victim's pulse peak at the summing node | 225.9 mV | 176.1 mV | 227.3 mV | 218.7 mV | ss_hot at least 0.8 of ss_cold (plan) |
 
-The victim's pulse at ss_hot is 0.770 of ss_cold's, against 0.57 on the earlier bias and the plan's 0.8, which stands
+The victim's pulse at ss_hot is 0.775 of ss_cold's, against 0.57 on the earlier bias and the plan's 0.8, which stands
 open in `signoff/pending`.
 
 The opening against the clock code at tt is plotted in `doc/img/model_opening_scan.png`. The superposition check
@@ -262,17 +265,16 @@ The bench drives each line in turn at the transmitter end of the package trace f
 edges and a transmitter pad, through the receiver's pad, termination and rx_input into the canceller on the
 codes trained at tt, with four slicers and a trim DAC on the summing node, while the other two lines lie low. The
 pattern is eight ones and eight zeros, and each stage is timed from its own driver on the line's rising and
-falling edges. Run: the delay_stage bench's deck, schematic, by hand at each corner (`PLUX_CORNER`) and by
-`signoff sim signoff/plux.toml delay_stage --corner tt`, on the cells of this table's commit.
+falling edges. Run: delay_stage bench, schematic (`signoff run`, `.ci/run` on a clean clone of commit 756c7da).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| stages A1 and B1, rising / falling edge | 29.70 / 31.32 ps | 37.72 / 40.56 ps | 38.12 / 40.96 ps | 22.41 / 23.35 ps | 14 to 45 ps, 28 to 35 ps at tt |
-| stages A2 and B2, rising / falling edge | 30.11 / 30.93 ps | 39.51 / 41.35 ps | 39.95 / 40.90 ps | 21.82 / 22.51 ps | 14 to 45 ps, 28 to 35 ps at tt |
-| victim stage, rising / falling edge | 29.72 / 31.19 ps | 37.80 / 40.42 ps | 38.04 / 40.68 ps | 22.30 / 23.17 ps | 14 to 45 ps, 28 to 35 ps at tt |
-| small-signal gain, first stage | 1.009 | 0.910 | 0.931 | 1.090 | |
-| input common mode (rx_input's output) | 0.546 V | 0.517 V | 0.520 V | 0.573 V | |
-| output common mode | 0.550 V | 0.522 V | 0.522 V | 0.577 V | |
+| stages A1 and B1, rising / falling edge | 29.75 / 31.42 ps | 31.79 / 34.09 ps | 32.50 / 34.85 ps | 28.07 / 29.30 ps | 14 to 45 ps, 28 to 35 ps at tt |
+| stages A2 and B2, rising / falling edge | 30.05 / 30.91 ps | 32.88 / 34.55 ps | 33.66 / 34.67 ps | 27.25 / 28.10 ps | 14 to 45 ps, 28 to 35 ps at tt |
+| victim stage, rising / falling edge | 29.77 / 31.30 ps | 32.07 / 34.18 ps | 32.62 / 34.79 ps | 27.65 / 28.79 ps | 14 to 45 ps, 28 to 35 ps at tt |
+| small-signal gain, first stage | 1.009 | 0.910 | 0.931 | 1.090 |  |
+| input common mode (rx_input's output) | 0.546 V | 0.517 V | 0.520 V | 0.573 V |  |
+| output common mode | 0.550 V | 0.522 V | 0.522 V | 0.577 V |  |
 
 The small-signal gain is taken at 100 MHz and the common modes at the operating point with every line low.
 

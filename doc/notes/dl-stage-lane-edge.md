@@ -1,9 +1,9 @@
 # Delay stage on the lane's own edges
 
-The delay_stage bench drove each first stage from an ideal 10 ps step through 1220 Ω × res_scale and 2 fF. The
-stage's own input capacitance slowed that step to a 37 ps (10 to 90 %) edge at the stage input, about twice
-rx_input's, and there every stage met 28 to 35 ps at tt (30.9 to 31.8 ps). Driven as in the lane, the stages at
-tt were 24.5 to 27.9 ps, below the window.
+The delay_stage bench drove each first stage from an ideal 10 ps step through 1220 Ω × res_scale and 2 fF, which
+the stage's own input slows to an edge far slower than rx_input's, and there every stage met 28 to 35 ps at tt
+(30.9 to 31.8 ps in the whole run of commit b463907). Driven as in the lane, the stages at tt were 24.5 to
+27.9 ps, below the window.
 
 ## The drive the bench now uses
 
@@ -50,8 +50,8 @@ figure of merit is the gap between a first and a second stage with both near 30 
    real. Not taken.
 2. A classic Cherry-Hooper, with R1 replaced by an ideal current source in a study copy so that RF alone loads
    the gm stage (756 shapes in four grids, tt). Near 15 ps the stage is flat (a gap of 0.17 ps), but scaled to
-   29 to 31 ps the gap was 2.2 ps at best (RF 1.2 kΩ, Rs 400 Ω, C1 18 fF, C2 85 fF). It would also need PMOS loads matched to
-   the gm stage's tails within a few per cent. Not built.
+   29 to 31 ps the gap was 2.2 ps at best (RF 1.2 kΩ, Rs 400 Ω, C1 18 fF, C2 85 fF). It would also need PMOS
+   loads matched to the gm stage's tails within a few per cent. Not built.
 3. The floor, from ideal transfers in the same estimate: a third-order Bessel of 30 ps delays rx_input's edge by
    27.49 ps and a stage's output by 28.98 ps, a second-order Bessel by 25.39 and 28.51 ps, and three equal poles
    by 25.70 and 27.97 ps. So no stage of two or three poles near 30 ps treats rx_input's edge and a stage's
@@ -83,7 +83,7 @@ figure of merit is the gap between a first and a second stage with both near 30 
    stages (2.5 and 4 fF), set by an instance parameter `cfin` of dl_stage. Every stage then lay between 29.22
    and 32.25 ps at every corner. By `signoff sim` the canceller gave 14.12 dB at ss_hot (14.97 dB on the cells
    of commit fc771e6 in the same bench, 9.54 dB with plain capacitors), 11.06 dB at tt and 9.73 dB at ss_cold,
-   but 9.90 dB at ff_cold, a miss where it held before (11.81 dB, at 20 to 22 ps). Replaced by 7.
+   but 9.90 dB at ff_cold, a miss where it held before (11.81 dB on the cells of commit b463907). Replaced by 7.
 7. Taken: the input and output poles on gate capacitors as in 6, and the gm-stage pole on its plain 12 fF
    capacitor as in 5, so the delay grows about 1.1 times at ss and shrinks about 0.9 times at ff. A copy with
    the gm-stage pole alone on a gate capacitor gave 10.42 dB at ss_hot and 11.28 dB at ff_cold; this one gave
@@ -96,12 +96,12 @@ figure of merit is the gap between a first and a second stage with both near 30 
 
 Neither the poles nor the capacitors flatten the stage's delay. At tt the victim's stage delays by 38.6 ps at
 0.5 GHz, 33.9 ps at 4 GHz and 26.7 ps at 8 GHz (31.9, 28.3 and 22.8 ps before). The first stages' rising and
-falling edges still differ by up to 2.3 ps, because rx_input's rising edge is the faster one.
+falling edges still differ by up to 2.4 ps, because rx_input's rising edge is the faster one.
 
 ## Figures
 
-Schematic, `signoff sim signoff/plux.toml delay_stage --corner C` on the final cells (the whole run of the
-datasheet gives the same figures).
+Schematic, delay_stage bench in the whole run of commit 756c7da (`signoff run`, `.ci/run` on a clean clone);
+`signoff sim signoff/plux.toml delay_stage --corner C` on the same cells gave the same figures.
 
 | corner | A1, B1 rising / falling | A2, B2 rising / falling | victim rising / falling |
 |---|---|---|---|
@@ -118,3 +118,17 @@ on the plain-capacitor cells of 5, whose tt delays match these within 0.1 ps.
 A hand deck of two stages, the first with 62 fins of input capacitor behind 1220 Ω × res_scale at VDD less
 0.15 V, with the supply stepped by 20 mV in 10 ps, moves the output common mode by 15.6 to 15.7 mV with no
 overshoot at any of the four corners, within 2.2 mV of its end value 2 ns after the step.
+
+In the same whole run every row holds where it held on the cells of commit b463907, and the canceller at ss_cold
+stays a miss:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| canceller, worse level | 11.06 dB (11.97) | 12.99 dB (14.97) | 9.04 dB (8.97) | 11.27 dB (11.81) |
+| lane eye | 180.83 mV (187.38) | 127.82 mV (126.59) | 172.94 mV (171.54) | 199.03 mV (196.94) |
+| smallest decision margin | 87.73 mV (90.83) | 62.65 mV (60.94) | 80.19 mV (82.49) | 91.01 mV (91.97) |
+| model against lane | 7.95 % (5.74) | 15.80 % (14.92) | 4.60 % (5.89) | 1.60 % (3.92) |
+| victim pulse peak | 225.9 mV (235.9) | 176.1 mV (170.6) | 227.3 mV (221.7) | 218.7 mV (244.3) |
+
+Figures of the run of commit b463907 in brackets. Energy at tt stays 1.190 pJ/bit, PRBS has no error at any
+corner, and tap reach, slicer offset and rx_input's rows are unchanged.
