@@ -368,3 +368,12 @@ def test_fixed_fins_refuse_a_count_that_cannot_size_the_mismatch(body, params):
 def test_fixed_fins_read_defaults_without_the_params_word():
     from plux.mismatch import fixed_fins
     assert "nfin=38\n" in fixed_fins(PARAMETERISED.replace(" params:", ""))
+
+
+def test_seed_library_keeps_the_parameters_of_a_cell_without_devices():
+    cells = {**CELLS, "tap_cell": ".subckt tap_cell inp inn foldp foldn vss params: w=1\nR1 foldp inp 1k\n.ends"}
+    text = CANCELLER.replace("a1p a1n foldp foldn vss tap_cell", "a1p a1n foldp foldn vss tap_cell w=2")
+    library, _ = sum_offset.seed_library(11, cells, text)
+    canceller = next(body for body in library if body.startswith(".subckt canceller_11"))
+    assert "xtap1 a1p a1n foldp foldn vss tap_cell w=2\n" in canceller
+    assert "xtap0 ap an foldp foldn vss tap_cell\n" in canceller

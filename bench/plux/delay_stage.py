@@ -9,7 +9,7 @@ the second stages from the first.
 
 import math
 
-from plux import spice
+from plux import parts, spice
 from plux.codes import tap_sources, tied
 
 # DRIVE
@@ -64,7 +64,7 @@ def differential(node):
 def deck(folder):
     text = [f"* delay_stage, the lane's edges\n.include {spice.header(folder)}\n"
             f".include {spice.netlist(folder, CELLS)}\n.include {spice.CELLS / 'canceller.sp'}\n"
-            f".include {spice.ROOT / 'bench' / 'channel' / 'trace.sp'}\n",
+            f".include {parts.TRACE}\n",
             "\n* SUPPLY\nVrx vdd_rx 0 {vdd}\n",
             "* The gate capacitors of dl_stage carry no current, so their internal nodes need the shunt.\n"
             f".option rshunt={spice.SHUNT_OHMS:.0e}\n",
@@ -72,13 +72,10 @@ def deck(folder):
             "\n* CHANNEL\nXtrace tx_a tx_v tx_b rx_a rx_v rx_b 0 trace3\n",
             "\n* RECEIVER FRONT END\nXvref vref vdd_rx 0 rx_vref\n"]
     for line in ORDER:
-        text.append(f"Xpadr{line} rx_{line} 0 pad_esd\nXterm{line} rx_{line} tap_{line} vdd_rx rx_term\n"
-                    f"Xin{line} tap_{line} vref {line}p {line}n vdd_rx 0 rx_input\n")
+        text.append(parts.rx_pad(line) + f"Xin{line} tap_{line} vref {line}p {line}n vdd_rx 0 rx_input\n")
 
     # CANCELLER
-    ports = " ".join(f"t{j}_{p}" for j in range(6) for p in ("code0", "code1", "code2", "code3", "code4", "sign",
-                                                             "signb"))
-    text.append(f"\n* CANCELLER\nXcan vp vn ap an bp bn {ports} sump sumn vdd_rx 0 canceller\n")
+    text.append("\n* CANCELLER\n" + parts.canceller())
     text.append(tap_sources(CODES))
 
     # SUMMING-NODE LOAD

@@ -80,8 +80,9 @@ def seed_library(seed, cells, canceller_text):
         raise ValueError("no subcircuit canceller")
     lines.append(re.sub(r"^(\.subckt\s+)canceller\b", rf"\1canceller_{seed}", header.group(0).rstrip(), flags=re.I))
     for instance, ports, cell, params in assembly_instances(canceller_text, "canceller"):
-        # The copy carries the instance's fin counts, so the instance passes no parameter to it.
-        lines.append(f"{instance} {ports} {copy('c' + instance, cell, params)}")
+        # A seeded copy carries the instance's fin counts; a cell without devices is used as it is, with them.
+        name = copy('c' + instance, cell, params)
+        lines.append(f"{instance} {ports} {name}" + (f" {params}" if params and name == cell else ""))
     lines.append(f".ends canceller_{seed}")
     library.append("\n".join(lines))
     for name, _, level in SLICERS:
