@@ -65,8 +65,9 @@ range time-out, the planted LMS sign fault fails 8 of them, and the Icarus reset
 among 180 output bits. The 717 unit tests and the link model's 108 tests pass. The run ended SIGNOFF OPEN after
 1336 s of wall time on 8 cores (1217 s in the signoff spec check) and took 9,748 CPU s, about 81 minutes on a
 two-core machine: inside the total of the CPU budget of the Plux architecture (Budgets), but over three of its
-lines. Whole runs of the earlier code on the same kind of machine took 1985 to 2121 s and 14,044 to 15,078 CPU s,
-so the spread between runs is large (`signoff/pending`).
+lines. A later whole run on commit f451917, whose benches print the same figures, took 1245 s and 8,854 CPU s.
+Whole runs of the earlier code on the same kind of machine took 1985 to 2121 s and 14,044 to 15,078 CPU s, so
+the spread between runs is large (`signoff/pending`).
 
 The lane is error-free at every corner and the model agrees with it within 16 %. One row is missed: the canceller
 reaches 9.0 dB at ss_cold against 10 dB, where the victim-high window loses about 3.7 dB against the low one. The
